@@ -1,0 +1,134 @@
+Design review
+=============
+
+The design review of the architecture examined the plan before any design work began. It looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets, and it reported only faults that a concrete case could show. Thirteen findings were made, eleven of them serious and two minor. The architecture was changed to fix each of them, and no requirement was eased. The identifiers R1 to R13 are used for these findings throughout the project.
+
+Order of work and coverage
+--------------------------
+
+The last column of the findings table names the test or run that covers each finding. A test or run is named there only if it exists today. Where the part is not built yet, the step of the order of work that will cover it is named instead (the architecture, section Order of work). The order of work has seven steps.
+
+1. ecrl_buf_1 and ecrl_tap.
+2. Liberty and Verilog, with the cell benches.
+3. Calibration, the model-bin check and the sizing study, with ecrl_buf_2.
+4. ecrl_and2_1 and ecrl_ao21_1.
+5. The block of central cells, routed, with the pin-access report and the utilisation.
+6. Energy against PC ramp.
+7. The remaining cells and the full block.
+
+Only step 1 is being built now. ecrl_buf_1 and ecrl_tap are generated through the xschem schematic, the Magic layout, GDS and LEF, and they are judged in CI by the sign-off command ``signoff run signoff/ecrl.toml``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - **R1**
+
+       The residual breaks the fall arc and makes setup depend on history
+     - A recovering rail stops at its residual. For the buffer at tt the residual is 0.63 V with 5 ns quarters, 0.73 V with 1 ns and 0.90 V with 0.2 ns. For the and2 it reaches 1.08 V at 0.2 ns, and at ss it lies between 0.57 and 0.88 V. The 20% slew point (0.36 V at tt) is never reached, and at 0.2 ns quarters the 50% point is passed only after PC has fallen, so no fall table point can be measured. The and2 at 5 ns quarters gives a setup near -0.35 ns from a power-up start but -2.7 ns after toggling cycles, because the wrong rail starts its rise at its residual of 0.587 V. At 1 ns quarters at ss the right rail ends the rise at 1.225 V, so no arrival meets a rule of 90% by the end of the rise.
+     - Serious
+     - A working range of PC quarters is defined, in which the residual stays under the stated low level and the rising rail reaches 90% of vdd by the middle of the hold quarter at both corners. A residual bench finds it, the datasheet states it and the Liberty index stays inside it. The fall thresholds lie above the worst residual. Every edge is measured after two toggling cycles, and the worse previous value is taken. Setup is set by a 10% delay push-out and by a wrong-rail rise of at most 10% of vdd above its start.
+     - Not built yet. Step 2 covers ecrl_buf_1 and step 4 adds ecrl_and2_1. Both cells at ss and the shortest grid quarter must then give finite cell_fall, fall_transition and setup that signoff's arcs check passes. A project test must show that the steady-state setup is not smaller than the power-up one, and the power-up case is kept.
+   * - **R2**
+
+       The Liberty function loses the output during the hold quarter
+     - Consider ecrl_and2_1 at depth k. During its hold quarter the previous stage recovers, so every input rail is null, and stage k+1 reads X in that quarter. The transistors and the Verilog hold X high, but the Liberty function ``A&B&PC`` gives 0. Signoff's logic check never sees this case, because the legal pairs exclude null inputs.
+     - Serious
+     - The Verilog model holds its value while PC is high and the inputs are null. A four-phase bench of the project's own compares every extracted logic cell with its Verilog model through all four quarters at both corners. A latch or statetable form of Liberty, judged with signoff vectors, is tried and adopted if signoff and OpenSTA accept it. Otherwise the function form stays and the difference is documented.
+     - Not built yet. The Verilog models and the four-phase bench come in step 2. The case on ecrl_and2_1 comes in step 4. With PC high, null inputs and a previous result of 1, it must give X = 1 in both the transistors and the Verilog.
+   * - **R3**
+
+       The router writes no per-pin access report
+     - OpenROAD's pin_access and detailed_route log only totals, and they name a pin only when it has no access point at all (DRT-0073). Input A of ecrl_buf_1, drawn as a li1 pad covering one met1 track, gets one on-grid access point, and a script reading the log passes it.
+     - Serious
+     - After pin_access, flow/access_points.py (run by ``openroad -python``) writes every access point of every signal pin, with its low and high types, to a report. ecrl/pin_access.py requires two distinct points whose types are both on-grid.
+     - Not built yet. Step 5 covers it with cases for a one-track pad, which must be listed and fail, a two-track pad, which must pass, and a missing or garbled report, which must fail. The count must agree with a hand count from the LEF shape and the tracks.
+   * - **R4**
+
+       The central block cannot be clean without fill
+     - At 50 to 85% utilisation the placer leaves gaps of one site or more. A gap of 0.48 or 0.96 um between n-well bands breaks the 1.27 um n-well spacing rule. A wider gap leaves a well island with no tap, so LVS sees a floating VPB. The fill cells are not central cells and are drawn last.
+     - Serious
+     - ecrl_tap is one site wide and fills every gap of the central block. ecrl_fill_1 and ecrl_fill_2 replace it as filler once they are drawn.
+     - Not built yet. ecrl_tap is generated at that width in step 1, but the block check comes in step 5. The central block at the committed utilisation must then show no n-well spacing error in Magic or KLayout and a single VPB net in LVS.
+   * - **R5**
+
+       xschem's batch netlist of a top schematic has no .subckt
+     - Netlisting a cell schematic in batch with xschem's default of top_is_subckt 0 writes the .subckt line commented out and no .ends. Signoff extract and lvs then find no subcircuit ecrl_buf_1.
+     - Serious
+     - Batch netlisting runs with ``--tcl 'set top_is_subckt 1; set undo_type memory'``, and the generator places the pins in the stated port order.
+     - Covered today. The test tests/test_schematic.py checks that build/xschem/ecrl_buf_1.spice starts with ``.subckt ecrl_buf_1 A A_N PC VGND VNB VPB VPWR X X_N`` and ends with .ends. Signoff's lvs check matches the netlist in CI.
+   * - **R6**
+
+       The planted ao21 swap cannot fail logic
+     - If the Liberty function and the Verilog were derived from the pull-down networks, a swap of A1 and B1 in the catalogue would change the transistors, the Liberty and the Verilog together. At A1 = 1, A2 = 0, B1 = 0 all three give 1 and logic passes. Only the rebuilt check fails, which catches the fault for the wrong reason.
+     - Serious
+     - Each cell's function is a separate expression in the catalogue, and the Liberty and the Verilog are derived from it. The fault patches the networks only. The generator does not check the networks against the expression, since that is signoff's logic check.
+     - Covered in part. The catalogue in ecrl/catalogue.py keeps each cell's function expression apart from its pull-down networks. The swap fault itself is not built yet and comes with ecrl_ao21_1 in step 4. ``signoff run --only logic`` on a patched copy must then fail at that vector at both corners, and the faults check must show the entry caught by logic.
+   * - **R7**
+
+       The bin check cannot see the W=1u fault, and a width just below a bin edge rarely leaves the bins
+     - The W=1u patch changes only the schematic, while the benches run on extracted netlists whose widths come from the layout. The bin check therefore passes, and either lvs fails instead, which is the wrong catch, or the build crashes, which is no catch. With L = 0.15 um the nfet and pfet bins join without gaps from 0.42 um upwards, so a width of 0.99 or 0.54 um lands in the next bin down and simulates. ngspice exits with status 1 rather than 0 and prints the model error on stderr only.
+     - Serious
+     - The bin check runs in the netlist step on every xschem netlist and applies scale=1u. The W=1u fault is a command fault whose build stops at the netlist step. The bin-edge fault puts 0.41 um on a device that sits at the lowest edge, in the committed sizes table. The log reader reads stderr and the log and fails on a non-zero exit.
+     - Not built yet. Step 3 covers it. In a patched copy the netlist target of ecrl_buf_1 must fail and name the device, its width and the bin edge, while a clean copy passes. A width case inside a bin must pass and the bin-edge case must fail.
+   * - **R8**
+
+       ``[[rebuilt]]`` compares generated files with themselves
+     - The generator wrote the committed sizes, schematics and layouts in place, so the rebuild in CI overwrote them and ``[[rebuilt]]`` compared each file with itself. A stale committed .mag passed, and a patched sizes table was rewritten before any check ran.
+     - Serious
+     - Every step writes under build/, and ``make views`` copies the built files over the committed copies. ``[[rebuilt]]`` pairs each committed view with its built twin. Views are made from the committed sizes table.
+     - Covered today by signoff's rebuilt check in CI, which fails when a committed view is stale.
+   * - **R9**
+
+       CI does not fit in 60 minutes on a two-core machine
+     - The stage budgets added up to 55 of the 60 minutes on 8 cores before installs, extraction and tests, and a utilisation ladder in CI added 20 to 25 minutes. On 2 cores characterisation alone took 60 minutes (120 core-minutes), and the total came to about 115 minutes.
+     - Serious
+     - Budgets are stated in core-minutes, with the two-core machine as the binding case. Each cell and corner gets one ngspice process. The utilisation ladder is a study with a committed report, and CI routes the committed step alone. CI prints each stage's wall time and ngspice process count.
+     - Covered in part. CI prints the stage times and process counts today, and the two-core timing is recorded in the README. The run of the whole flow on a fresh clone under ``taskset -c 0,1``, with every stage within its budget, can only be judged once the flow is complete in step 7.
+   * - **R10**
+
+       Setup and hold searches run thousands of ngspice processes
+     - With 30 input pins, setup and hold, a 2 by 2 grid and two corners there are 480 searches. At 8 transients each and about 3 s a process, most of it model loading, they take 192 core-minutes.
+     - Serious
+     - One process per cell and corner steps through the grid with alterparam and reset. Searches drive staggered copies of the cell, so that a search ends in 2 or 3 transients. The constraint grid is stated.
+     - Not built yet. Step 2 covers characterisation, where make must print the process count and core-seconds within the budget. Step 4 adds the check that one setup of ecrl_and2_1, found again by plain bisection, agrees within the search step.
+   * - **R11**
+
+       A 0.01 um width scan does not fit the sizing budget
+     - One differential sweep pair took 9 s including model loading. Scanning the series network of and2_1 from 0.42 to 1.26 um in steps of that size takes 84 candidates, which is 5.6 to 18 minutes for one network.
+     - Serious
+     - Widths are found by bisection to the same step over a range extended to 3 um, which needs 9 candidates. A sweep runs at 20 mV and then at 2 mV near the jump, in one direction per network. Energy is simulated only for the chosen width and the next, and the candidate count is capped.
+     - Not built yet. Step 3 covers it with ecrl_buf_2. The sizing report must list each network's candidates and each session's time, and a second sizing run must reproduce the committed sizes table exactly.
+   * - **R12**
+
+       The utilisation cross-check reads 100% after fill
+     - With a one-site filler every free site is covered, so cell area over core area is 1.00 at every step. That is twice OpenROAD's figure at 50%.
+     - Minor
+     - The figure sums the netlist's cells only, leaves out the fills and reports the tap share on its own line.
+     - Not built yet. Step 5 covers it with a case holding one logic cell, one tap and fills over a known core area.
+   * - **R13**
+
+       A wide PC rule on met1 takes neighbouring access points
+     - The met1 tracks are 0.37 um apart, with 0.14 um spacing and a 0.23 um mcon pad (0.26 um for the met1 to met2 via). A 0.28 um PC wire leaves 0.115 um to a pad on the next track, so three of the seven usable tracks lose their vias along it.
+     - Minor
+     - The PC rule keeps its met1 width between 0.15 and 0.20 um and widens on met2 and above. The busiest phase peaks near 0.57 mA even at 0.2 ns quarters, which is under the 0.85 mA limit of a 0.14 um wire.
+     - Not built yet. Step 5 covers it. The central block must route with this rule with no detailed-route violation and no pin under two on-grid access points.
+
+Items noted but not shown to fail
+---------------------------------
+
+The design review of the architecture noted two risks that no case showed to fail. Both concern the energy row of the specification, which allows 12 fJ times the drive.
+
+The probe and2 leaves about 2.6 fJ of margin under that limit. The energy bench comes with the cell benches in step 2, and it first looks at this margin on a project cell when ecrl_and2_1 is extracted in step 4.
+
+Extraction may add about 1.4 fF to each rail of ecrl_xor2_1 and ecrl_mux2_1, which would bring their energy to 11.5 to 12.3 fJ. These two cells are drawn in step 7, and the energy bench is run on their extracted netlists as soon as they exist, ahead of the rest of that step.
+
+A miss in either case is entered in the pending list (the architecture, section Sign-off and CI), and the limit is not eased.

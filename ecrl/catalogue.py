@@ -1,0 +1,69 @@
+from dataclasses import dataclass, field
+
+SUPPLIES = ("PC", "VGND", "VNB", "VPB", "VPWR")
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str
+    sites: int
+    inputs: tuple = ()
+    outputs: tuple = ()
+    function: str = ""
+    pull_x_n: object = None
+    pull_x: object = None
+    legal: str = ""
+    ports: tuple = field(default=())
+
+    @property
+    def pins(self):
+        if self.ports:
+            return self.ports
+        return self.inputs + SUPPLIES + self.outputs
+
+    @property
+    def is_logic(self):
+        return self.kind == "logic"
+
+
+def rails(network):
+    """input rails of a pull-down network, in order of first use"""
+    if isinstance(network, str):
+        return [network]
+    seen = []
+    for part in network[1:]:
+        for rail in rails(part):
+            if rail not in seen:
+                seen.append(rail)
+    return seen
+
+
+# a network is a rail name, or ("series", ...) or ("parallel", ...) of networks;
+# pull_x_n realises the function and pulls X_N low, pull_x realises its complement
+CELLS = {
+    "ecrl_buf_1": Cell(
+        name="ecrl_buf_1",
+        kind="logic",
+        sites=5,
+        inputs=("A", "A_N"),
+        outputs=("X", "X_N"),
+        function="A",
+        pull_x_n="A",
+        pull_x="A_N",
+        legal="(A ^ A_N)",
+    ),
+    "ecrl_tap": Cell(
+        name="ecrl_tap",
+        kind="tap",
+        sites=1,
+        ports=("VGND", "VPWR"),
+    ),
+}
+
+
+def cell(name):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise KeyError(f"no cell {name} in the catalogue") from None

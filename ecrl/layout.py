@@ -1,0 +1,278 @@
+import argparse
+import sys
+from pathlib import Path
+
+from ecrl import catalogue, rules as rule_table, sizes as size_table
+
+GRID = 0.005
+CONTACT = 0.17
+POLY = 0.15
+
+# magic layer order on output; diffusion comes before poly so that gates form on load
+LAYERS = [
+    "nwell", "pwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "poly",
+    "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont",
+    "locali", "viali", "metal1",
+]
+
+PORT_USE = {
+    "PC": "clock input",
+    "VGND": "ground bidirectional abutment",
+    "VNB": "ground bidirectional",
+    "VPB": "power bidirectional",
+    "VPWR": "power bidirectional abutment",
+}
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def units(value):
+    steps = value / GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise LayoutError(f"{value} um is off the {GRID} um grid")
+    return round(steps)
+
+
+class Layout:
+    def __init__(self, name, width, height):
+        self.name = name
+        self.width = width
+        self.height = height
+        self.shapes = {layer: [] for layer in LAYERS}
+        self.labels = []
+        self.properties = []
+
+    def rect(self, layer, x1, y1, x2, y2):
+        if x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"empty {layer} rectangle {x1} {y1} {x2} {y2}")
+        self.shapes[layer].append((x1, y1, x2, y2))
+
+    def contact(self, layer, x, y):
+        half = CONTACT / 2
+        self.rect(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, box, text, number, use):
+        self.labels.append((layer, box, text, number, use))
+
+    def mag(self, first_line):
+        lines = [f"magic {first_line}", "tech sky130A", "magscale 1 2", "timestamp 0"]
+        for layer in LAYERS:
+            if not self.shapes[layer]:
+                continue
+            lines.append(f"<< {layer} >>")
+            for box in self.shapes[layer]:
+                lines.append("rect " + " ".join(str(units(v)) for v in box))
+        lines.append("<< labels >>")
+        for layer, box, text, number, use in self.labels:
+            corners = " ".join(str(units(v)) for v in box)
+            lines.append(f"flabel {layer} s {corners} 0 FreeSans 160 0 0 0 {text}")
+            lines.append(f"port {number} nsew {use}")
+        lines.append("<< properties >>")
+        lines.append(f"string FIXED_BBOX 0 0 {units(self.width)} {units(self.height)}")
+        for key, value in self.properties:
+            lines.append(f"string {key} {value}")
+        lines.append("<< end >>")
+        return "\n".join(lines) + "\n"
+
+
+def frame(cell, rules):
+    """row frame shared by every cell: rails, wells and implant bands"""
+    width = cell.sites * rules.site_width
+    height = rules.row_height
+    layout = Layout(cell.name, width, height)
+    li1 = rules["rails"]["li1_width"] / 2
+    met1 = rules["rails"]["met1_width"] / 2
+    overhang = rules["nwell"]["overhang"]
+
+    # rails
+    for y in (0.0, height):
+        layout.rect("locali", 0.0, y - li1, width, y + li1)
+        layout.rect("metal1", 0.0, y - met1, width, y + met1)
+        for x in rules.columns(width):
+            layout.contact("viali", x, y)
+    pins = {name: number for number, name in enumerate(cell.pins, start=1)}
+    layout.label("metal1", (0.0, -met1, width, met1), "VGND", pins["VGND"], PORT_USE["VGND"])
+    layout.label("metal1", (0.0, height - met1, width, height + met1), "VPWR",
+                 pins["VPWR"], PORT_USE["VPWR"])
+
+    # wells
+    layout.rect("nwell", -overhang, rules["nwell"]["bottom"], width + overhang, height + overhang)
+
+    # implants are fixed bands, so neighbours never leave a narrow gap
+    lower = rules["implant"]["lower"]
+    upper = rules["implant"]["upper"]
+    top_implant, bottom_implant = ("PSDM", "NSDM") if cell.is_logic else ("NSDM", "PSDM")
+    layout.properties.append(("LEFclass", "CORE WELLTAP" if cell.kind == "tap" else "CORE"))
+    layout.properties.append(("LEFsite", rules["site"]["name"]))
+    layout.properties.append(("LEFsymmetry", "X Y"))
+    layout.properties.append((f"MASKHINTS_{bottom_implant}",
+                              f"0 {units(lower[0])} {units(width)} {units(lower[1])}"))
+    layout.properties.append((f"MASKHINTS_{top_implant}",
+                              f"0 {units(upper[0])} {units(width)} {units(upper[1])}"))
+    return layout
+
+
+def tap(cell, rules):
+    layout = frame(cell, rules)
+    x = rules.columns(layout.width)[0]
+    half = CONTACT / 2
+    height = layout.height
+    lower = rules["diffusion"]["lower"]
+    upper = rules["diffusion"]["upper"]
+
+    # substrate tie to VGND
+    tie_top = lower[0] + 0.48
+    layout.rect("psubdiff", x - half, lower[0], x + half, tie_top)
+    contact_y = (lower[0] + tie_top) / 2
+    layout.contact("psubdiffcont", x, contact_y)
+    layout.rect("locali", x - half, 0.0, x + half, contact_y + half + 0.08)
+
+    # well tie to VPWR
+    tie_bottom = upper[1] - 0.48
+    layout.rect("nsubdiff", x - half, tie_bottom, x + half, upper[1])
+    contact_y = (tie_bottom + upper[1]) / 2
+    layout.contact("nsubdiffcont", x, contact_y)
+    layout.rect("locali", x - half, contact_y - half - 0.08, x + half, height)
+
+    layout.rect("pwell", 0.0, rules["implant"]["lower"][0], layout.width,
+                rules["implant"]["lower"][1])
+    return layout
+
+
+def single_stage(cell, widths, rules):
+    """a latch over two one-device pull-downs, as in a buffer"""
+    if not (isinstance(cell.pull_x_n, str) and isinstance(cell.pull_x, str)):
+        raise LayoutError(f"{cell.name}: only one-device pull-down networks have a layout template")
+
+    layout = frame(cell, rules)
+    pins = {name: number for number, name in enumerate(cell.pins, start=1)}
+    half = CONTACT / 2
+    gate = POLY / 2
+    column = rules.columns(layout.width)
+    if len(column) != 5:
+        raise LayoutError(f"{cell.name}: the one-stage template is five sites wide")
+    x_out, x_source, x_out_n = column[1], column[2], column[3]
+    gate_left = (x_out + x_source) / 2
+    gate_right = (x_source + x_out_n) / 2
+    upper = rules["diffusion"]["upper"]
+
+    # latch pfets: X | gate X_N | PC | gate X | X_N
+    latch = widths["latch"]
+    if upper[0] + latch > upper[1] + 1e-9:
+        raise LayoutError(f"{cell.name}: a latch of {latch} um does not fit one finger")
+    p_bottom, p_top = upper[0], upper[0] + latch
+    p_middle = round((p_bottom + p_top) / 2 / GRID) * GRID
+    layout.rect("pdiff", x_out - half - 0.04, p_bottom, x_out_n + half + 0.04, p_top)
+    for x in (x_out, x_source, x_out_n):
+        layout.contact("pdiffc", x, p_middle)
+    cap = p_top + 0.13
+
+    # pull-down nfets: X | gate pull_x | VGND | gate pull_x_n | X_N
+    width_x, width_x_n = widths["pull_x"], widths["pull_x_n"]
+    if abs(width_x - width_x_n) > 1e-9 or width_x > 0.42 + 1e-9:
+        raise LayoutError(f"{cell.name}: the template draws two equal nfets of at most 0.42 um")
+    n_top = 0.87
+    n_bottom = n_top - width_x
+    n_middle = round((n_bottom + n_top) / 2 / GRID) * GRID
+    layout.rect("ndiff", x_out - half - 0.04, n_bottom, x_out_n + half + 0.04, n_top)
+    for x in (x_out, x_source, x_out_n):
+        layout.contact("ndiffc", x, n_middle)
+
+    # gate of the X pfet, tied to X_N above the cross-under
+    contact_y = 1.985
+    layout.rect("poly", gate_left - gate, contact_y + half, gate_left + gate, cap)
+    layout.rect("poly", gate_left - half - 0.05, contact_y - half - 0.08,
+                gate_left + half + 0.05, contact_y + half + 0.08)
+    layout.contact("polycont", gate_left, contact_y)
+    layout.rect("locali", gate_left - half, contact_y - half - 0.08,
+                x_out_n + half, contact_y + half + 0.08)
+
+    # gate of the X_N pfet, run under the X_N strap to the X column
+    jog_x = x_out - 0.10
+    contact_y = 1.345
+    layout.rect("poly", gate_right - gate, contact_y - gate + 0.06, gate_right + gate, cap)
+    layout.rect("poly", jog_x - half - 0.08, contact_y - gate + 0.06, gate_right + gate,
+                contact_y + gate + 0.06)
+    layout.rect("poly", jog_x - half - 0.08, contact_y - half - 0.05,
+                jog_x + half + 0.08, contact_y + half + 0.05)
+    layout.contact("polycont", jog_x, contact_y)
+
+    # X column, stepped left past the gate contact of the X pfet
+    pin_low, pin_high = n_middle - half - 0.08, 2.86
+    layout.rect("locali", x_out - half, pin_low, x_out + half, 1.65)
+    layout.rect("locali", jog_x - half, 1.18, x_out + half, 1.65)
+    layout.rect("locali", jog_x - half, 1.65, jog_x + half, 2.49)
+    layout.rect("locali", jog_x - half, 2.32, x_out + half, 2.49)
+    layout.rect("locali", x_out - half, 2.32, x_out + half, pin_high)
+    layout.label("locali", (x_out - half, 2.32, x_out + half, pin_high), "X", pins["X"],
+                 "signal output")
+
+    # X_N column
+    layout.rect("locali", x_out_n - half, pin_low, x_out_n + half, pin_high)
+    layout.label("locali", (x_out_n - half, 2.32, x_out_n + half, pin_high), "X_N",
+                 pins["X_N"], "signal output")
+
+    # PC on the shared source
+    layout.rect("locali", x_source - half, 2.32, x_source + half, pin_high)
+    layout.label("locali", (x_source - half, 2.32, x_source + half, pin_high), "PC",
+                 pins["PC"], PORT_USE["PC"])
+
+    # VGND on the shared source
+    layout.rect("locali", x_source - half, 0.0, x_source + half, n_middle + half + 0.08)
+
+    # input gates, each led under the diffusion to a contact on the outer column
+    jog_low, jog_high = 0.225, 0.375
+    contact_y = 0.665
+    for rail, x_gate, x_pin, side in ((cell.pull_x, gate_left, column[0], -1),
+                                      (cell.pull_x_n, gate_right, column[4], 1)):
+        x_contact = x_pin - side * 0.08
+        layout.rect("poly", x_gate - gate, jog_low, x_gate + gate, n_top + 0.13)
+        layout.rect("poly", min(x_contact, x_gate - gate), jog_low,
+                    max(x_contact, x_gate + gate), jog_high)
+        layout.rect("poly", x_contact - half - 0.05, jog_low, x_contact + half + 0.05,
+                    contact_y + half + 0.08)
+        layout.contact("polycont", x_contact, contact_y)
+        box = (min(x_pin - half, x_contact - half), 0.47,
+               max(x_pin + half, x_contact + half), 1.01)
+        layout.rect("locali", *box)
+        layout.label("locali", box, rail, pins[rail], "signal input")
+
+    # bodies
+    layout.rect("pwell", 0.0, rules["implant"]["lower"][0], layout.width,
+                rules["implant"]["lower"][1])
+    layout.label("pwell", (0.0, 0.19, 0.17, 0.36), "VNB", pins["VNB"], PORT_USE["VNB"])
+    layout.label("nwell", (0.0, 3.0, 0.17, 3.17), "VPB", pins["VPB"], PORT_USE["VPB"])
+    return layout
+
+
+def build(name, rules, widths=None):
+    cell = catalogue.cell(name)
+    if cell.kind == "tap":
+        return tap(cell, rules)
+    if cell.is_logic:
+        return single_stage(cell, widths, rules)
+    raise LayoutError(f"{name}: no layout for kind {cell.kind}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ecrl.layout")
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--sizes", type=Path, default=size_table.SIZES)
+    parser.add_argument("cells", nargs="+")
+    arguments = parser.parse_args(argv)
+
+    rules = rule_table.load()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    for name in arguments.cells:
+        cell = catalogue.cell(name)
+        widths = size_table.of(name, arguments.sizes) if cell.is_logic else None
+        layout = build(name, rules, widths)
+        text = layout.mag("# written by the hoist-charge generator, ecrl/layout.py")
+        (arguments.out / f"{name}.mag").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
