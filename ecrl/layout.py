@@ -77,6 +77,30 @@ class Layout:
         return "\n".join(lines) + "\n"
 
 
+def crossings(box, rules, width):
+    """li1 column and met1 track crossings whose mcon lies wholly inside box"""
+    x1, y1, x2, y2 = box
+    half = CONTACT / 2
+    inside = 0
+    for x in rules.columns(width):
+        for y in rules.rows():
+            if x1 <= x - half + 1e-9 and x + half <= x2 + 1e-9 \
+                    and y1 <= y - half + 1e-9 and y + half <= y2 + 1e-9:
+                inside += 1
+    return inside
+
+
+def check_pins(layout, rules):
+    needed = rules["pin_grid"]["crossings"]
+    for layer, box, text, _, use in layout.labels:
+        if layer != "locali":
+            continue
+        found = crossings(box, rules, layout.width)
+        if found < needed:
+            raise LayoutError(f"{layout.name}: pin {text} covers {found} grid crossings, "
+                              f"fewer than {needed}")
+
+
 def frame(cell, rules):
     """row frame shared by every cell: rails, wells and implant bands"""
     width = cell.sites * rules.site_width
@@ -252,7 +276,9 @@ def build(name, rules, widths=None):
     if cell.kind == "tap":
         return tap(cell, rules)
     if cell.is_logic:
-        return single_stage(cell, widths, rules)
+        layout = single_stage(cell, widths, rules)
+        check_pins(layout, rules)
+        return layout
     raise LayoutError(f"{name}: no layout for kind {cell.kind}")
 
 
