@@ -1,4 +1,5 @@
 PYTHON ?= python3
+VENV = .venv
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD = build
 
@@ -54,13 +55,22 @@ views: library
 	cp $(ABSTRACTS) lef/
 	cp $(MODELS) verilog/
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+$(VENV)/bin/pytest: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+pytest: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 signoff: library
 	signoff run signoff/ecrl.toml
 
-test: pytest signoff
+# each stage prints its wall time and its count of ngspice processes
+test: $(VENV)/bin/pytest
+	$(PYTHON) -m ecrl.stage views -- $(MAKE) --no-print-directory library
+	$(PYTHON) -m ecrl.stage tests -- $(VENV)/bin/python -m pytest -q tests
+	$(PYTHON) -m ecrl.stage signoff -- signoff run signoff/ecrl.toml
 
 clean:
 	rm -rf $(BUILD)

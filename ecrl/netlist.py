@@ -11,7 +11,7 @@ RCFILE = "sky130A/libs.tech/xschem/xschemrc"
 TIMEOUT = 120
 
 # without top_is_subckt the .subckt line is commented out and there is no .ends;
-# with disk undo, parallel runs share undo folders and can exit with no netlist
+# without undo_type memory, parallel runs can exit with no netlist
 SETTINGS = "set top_is_subckt 1; set undo_type memory"
 
 
@@ -34,7 +34,9 @@ def check(path, name, pins):
     try:
         text = path.read_text()
     except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error.strerror}") from error
+        raise NetlistError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path} is not text") from None
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     if not lines:
         raise NetlistError(f"{path} is empty")
@@ -46,6 +48,11 @@ def check(path, name, pins):
         raise NetlistError(f"{path} has no .subckt line")
     if header.split() != expected.split():
         raise NetlistError(f"{path} header reads '{header}', not '{expected}'")
+
+    # xschem exits 0 on some missing symbols and only leaves a comment in their place
+    missing = next((line for line in lines if line.startswith("*") and "IS MISSING" in line), None)
+    if missing is not None:
+        raise NetlistError(f"{path} has a missing symbol: {missing.lstrip('* ')}")
 
     # closing line
     last = lines[-1].split()

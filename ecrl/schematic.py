@@ -6,8 +6,8 @@ from pathlib import Path
 from ecrl import catalogue, rules, sizes
 from ecrl.catalogue import SUPPLIES
 
-# xschem reads a leading '#' line as a comment record and drops it on a resave,
-# so a schematic edited by hand no longer claims to come from the generator
+# xschem reads a leading '#' line as a comment record and drops it when it saves,
+# so a schematic edited in xschem no longer claims to come from the generator
 MARK = "# written by the hoist-charge generator (ecrl/schematic.py)"
 VERSION = "v {xschem version=3.4.7 file_version=1.2}"
 
@@ -154,7 +154,7 @@ def schematic_text(cell, found, length):
         symbol = PORT_SYMBOLS[_side(cell, pin)[1]]
         lines.append(f"C {{{symbol}}} 0 {index * PORT_PITCH - PORT_PITCH} 0 0 {{name=p{index} lab={pin}}}")
 
-    # devices in rows: latch, then each pull-down network
+    # one row per network
     labels = 0
     rows = {}
     for device in found:

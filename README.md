@@ -1,0 +1,70 @@
+# hoist-charge
+
+hoist-charge is a library of dual-rail ECRL (efficient charge-recovery logic) standard cells for the sky130A process, on a 3.33 um row with a 0.48 um site. A Python generator, the package `ecrl`, is the single source of every cell. For each cell and drive it writes an xschem schematic, which is the source for LVS, and a Magic layout. The netlist, GDS, LEF and Verilog views are derived from those two.
+
+An ECRL gate is a pair of cross-coupled pfet_01v8 devices whose sources are the power clock PC, over two nMOS pull-down networks to VGND. The network for the function pulls X_N low and the network for its complement pulls X low, so exactly one rail of the output follows PC up while PC is high. Inputs and outputs are dual-rail pairs, and PC is an ordinary li1 pin that the router connects with a wider non-default rule. The n-wells are tied to VPWR and the substrate to VGND by the tap cell, and logic cells are tapless.
+
+## Cells
+
+| cell | function | inputs | outputs | sites |
+|---|---|---|---|---|
+| ecrl_buf_1 | X = A | A A_N | X X_N | 5 |
+| ecrl_tap | n-well to VPWR, substrate to VGND | | | 1 |
+
+Every logic cell also has PC, VGND, VNB, VPB and VPWR. The SPICE port order is the inputs, PC, VGND, VNB, VPB, VPWR, then the outputs, and every view uses it. The tap's schematic names only VGND and VPWR.
+
+The widths in cells/sizes.toml are provisional. They are the narrowest legal devices (0.42 um at L = 0.15 um) until the sizing study replaces them. The remaining cells of the first release (buffers at drives 2 and 4, and2 at drives 1 and 2, ao21, xor2, mux2, the tie and two fills) are listed in signoff/pending until they are built.
+
+## Row and rules
+
+The rule table, rules/ecrl_sky130.toml, is the one place for every geometric rule of the library. The layout generator, the site LEF and the table below read it. Distances are in um.
+
+<!-- rule table: written by ecrl/readme.py from rules/ecrl_sky130.toml -->
+
+| entry | value | set by |
+|---|---|---|
+| site | ecrl_site, 0.48 x 3.33 um, CLASS CORE, SYMMETRY Y | The sky130hs row height and site, so that the platform's technology LEF and tracks serve unchanged. |
+| cell width | a whole number of 0.48 um sites | The sky130hs row height and site, so that the platform's technology LEF and tracks serve unchanged. |
+| rails | VGND at y = 0 and VPWR at y = 3.33, li1 0.17 um and met1 0.48 um wide, mcon every 0.48 um | Centred on the row edges with half in each cell. li1 is at its least width (li.1) and met1 is as wide as the sky130hs rails. |
+| tracks | li1 x 0.48 from 0.24, y 0.37 from 0.185; met1 x 0.37 from 0.185, y 0.37 from 0.185; met2 x 0.48 from 0.24, y 0.48 from 0.24; met3 x 0.74 from 0.37, y 0.74 from 0.37; met4 x 0.96 from 0.48, y 0.96 from 0.48; met5 x 3.33 from 1.85, y 3.33 from 1.85 | The sky130hs platform's make_tracks.tcl. |
+| n-well | from y = 1.6 um to 0.19 um past the top edge, and 0.19 um past each side | The highest ndiff (1.125) plus difftap.9 (0.34) gives 1.465, and 1.60 keeps every pdiff 0.18 inside (difftap.8). The overhang lets abutted bands merge, as in sky130_fd_sc_hd. |
+| implants | lower band y = 0.19 to 1.25 um, upper band y = 2.26 to 3.14 um, across the whole cell | Bands span the cell width so that neighbours leave no narrow gap. The 0.19 margin at the row edge and the 1.01 between bands keep nsd.2 and psd.2 (0.38) across flipped rows and at corners. The upper band starts 0.11 above the highest poly contact (licon.9). |
+| diffusion | nfets and the substrate tie within y = 0.315 to 1.125 um, pfets and the well tie within y = 2.385 to 3.015 um, 0.135 um from the cell side | The implant bands less the nsd.5a and psd.5a enclosure (0.125), and half of difftap.3 (0.27) from the cell side. |
+| pin grid | signal and PC pins on li1, each covering 2 or more crossings of li1 x tracks with met1 y tracks | Two on-grid access points for each pin, as the Request for an ECRL cell library asks. |
+| devices | sky130_fd_pr__nfet_01v8 or sky130_fd_pr__nfet_01v8_lvt pull-downs, sky130_fd_pr__pfet_01v8 latch, L = 0.15 um, W from 0.42 to 3.0 um | difftap.2 sets the least gate width. The nfet_01v8 and pfet_01v8 model bins join without gaps from 0.42 um upwards at L = 0.15 um. |
+
+<!-- end of rule table -->
+
+## Building
+
+The machine needs Python 3.11 or newer, Magic, Netgen, xschem, ngspice, Icarus Verilog, GNU make and the sky130A process kit under `$PDK_ROOT`. Sign-off needs the `signoff` command (version 1.6c was used). On a fresh machine, one command builds the library and one passes the tests:
+
+```
+make library
+make test
+```
+
+`make library` writes every view under build/. `make test` builds the library, installs pytest into .venv, runs the project's tests and then `signoff run signoff/ecrl.toml`. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
+
+| target | writes |
+|---|---|
+| build/xschem/CELL.sch, .sym | schematic and symbol (ecrl/schematic.py) |
+| build/xschem/CELL.spice | netlist by xschem in batch (ecrl/netlist.py) |
+| build/mag/CELL.mag | layout (ecrl/layout.py) |
+| build/gds/CELL.gds, build/lef/CELL.lef | Magic's gds write and lef write (ecrl/views.tcl) |
+| build/lef/ecrl_site.lef | the site (ecrl/lef.py) |
+| build/verilog/CELL.v | behavioural model (ecrl/verilog.py) |
+
+`make views` copies the built views over the committed ones in xschem/, mag/, lef/ and verilog/. Each committed view says in its first line that the generator wrote it, and sign-off compares each with its rebuilt twin.
+
+## Sign-off
+
+The project is signed off by the `signoff` command, configured in signoff/ecrl.toml. The specification's part, signoff/ecrl.limits.toml, is locked and is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. While items of the first release are still open, the last line is SIGNOFF OPEN, and every open item is a row of signoff/pending with its reason. CI prints that list at the end of every run.
+
+The planted faults are patches in tests/faults/. Each starts by saying that it is a deliberate test bug, and sign-off's faults check applies it to a copy of the project and requires the named check to fail.
+
+| fault | patch | caught by |
+|---|---|---|
+| the gate of one cross-coupled pfet cut from its output node | tests/faults/pfet_gate_cut.patch | lvs of ecrl_buf_1 |
+
+## Run times
