@@ -85,14 +85,14 @@ Findings
      - The generator wrote the committed sizes, schematics and layouts in place, so the rebuild in CI overwrote them and ``[[rebuilt]]`` compared each file with itself. A stale committed .mag passed, and a patched sizes table was rewritten before any check ran.
      - Serious
      - Every step writes under build/, and ``make views`` copies the built files over the committed copies. ``[[rebuilt]]`` pairs each committed view with its built twin. Views are made from the committed sizes table.
-     - Covered today by signoff's rebuilt check in CI, which fails when a committed view is stale.
+     - Covered today by signoff's rebuilt check in CI. In a scratch copy of commit 4f75af6, the first coordinate of mag/ecrl_buf_1.mag was moved by 0.01 um and ``signoff run --only rebuilt`` failed on that file alone.
    * - **R9**
 
        CI does not fit in 60 minutes on a two-core machine
      - The stage budgets added up to 55 of the 60 minutes on 8 cores before installs, extraction and tests, and a utilisation ladder in CI added 20 to 25 minutes. On 2 cores characterisation alone took 60 minutes (120 core-minutes), and the total came to about 115 minutes.
      - Serious
      - Budgets are stated in core-minutes, with the two-core machine as the binding case. Each cell and corner gets one ngspice process. The utilisation ladder is a study with a committed report, and CI routes the committed step alone. CI prints each stage's wall time and ngspice process count.
-     - Covered in part. CI prints the stage times and process counts today, and the two-core timing is recorded in the README. The run of the whole flow on a fresh clone under ``taskset -c 0,1``, with every stage within its budget, can only be judged once the flow is complete in step 7.
+     - Covered in part. CI prints the stage times and process counts today, and the README's section Run times records .ci/run on eight cores and under ``taskset -c 0,1``. The run of the whole flow on a fresh clone under ``taskset -c 0,1``, with every stage within its budget, can only be judged once the flow is complete in step 7.
    * - **R10**
 
        Setup and hold searches run thousands of ngspice processes

@@ -182,6 +182,11 @@ def single_stage(cell, widths, rules):
     gate_right = (x_source + x_out_n) / 2
     upper = rules["diffusion"]["upper"]
 
+    # pins span the vias of two met1 tracks, low ones for inputs and high ones for outputs and PC
+    track = rules.rows()
+    input_low, input_high = track[1] - half, track[2] + half
+    pin_low, pin_high = track[6] - half, track[7] + half
+
     # latch pfets: X | gate X_N | PC | gate X | X_N
     latch = widths["latch"]
     if upper[0] + latch > upper[1] + 1e-9:
@@ -197,6 +202,8 @@ def single_stage(cell, widths, rules):
     width_x, width_x_n = widths["pull_x"], widths["pull_x_n"]
     if abs(width_x - width_x_n) > 1e-9 or width_x > 0.42 + 1e-9:
         raise LayoutError(f"{cell.name}: the template draws two equal nfets of at most 0.42 um")
+
+    # the gate end caps stay 0.21 under the cross-under's contact pad (poly.2)
     n_top = 0.87
     n_bottom = n_top - width_x
     n_middle = round((n_bottom + n_top) / 2 / GRID) * GRID
@@ -204,8 +211,9 @@ def single_stage(cell, widths, rules):
     for x in (x_out, x_source, x_out_n):
         layout.contact("ndiffc", x, n_middle)
 
-    # gate of the X pfet, tied to X_N above the cross-under
-    contact_y = 1.985
+    # gate of the X pfet, tied to X_N above the cross-under; the strap stays 0.17 under
+    # the PC pin (li.3) and the contact 0.235 under the pdiff (licon.9)
+    contact_y = pin_low - 0.17 - 0.08 - half
     layout.rect("poly", gate_left - gate, contact_y + half, gate_left + gate, cap)
     layout.rect("poly", gate_left - half - 0.05, contact_y - half - 0.08,
                 gate_left + half + 0.05, contact_y + half + 0.08)
@@ -213,7 +221,8 @@ def single_stage(cell, widths, rules):
     layout.rect("locali", gate_left - half, contact_y - half - 0.08,
                 x_out_n + half, contact_y + half + 0.08)
 
-    # gate of the X_N pfet, run under the X_N strap to the X column
+    # gate of the X_N pfet, run under the X_N strap to the X column; X steps 0.1 um left
+    # so that the strap above keeps li.3, and this contact's npc clears the other by 0.27
     jog_x = x_out - 0.10
     contact_y = 1.345
     layout.rect("poly", gate_right - gate, contact_y - gate + 0.06, gate_right + gate, cap)
@@ -224,23 +233,23 @@ def single_stage(cell, widths, rules):
     layout.contact("polycont", jog_x, contact_y)
 
     # X column, stepped left past the gate contact of the X pfet
-    pin_low, pin_high = n_middle - half - 0.08, 2.86
-    layout.rect("locali", x_out - half, pin_low, x_out + half, 1.65)
-    layout.rect("locali", jog_x - half, 1.18, x_out + half, 1.65)
-    layout.rect("locali", jog_x - half, 1.65, jog_x + half, 2.49)
-    layout.rect("locali", jog_x - half, 2.32, x_out + half, 2.49)
-    layout.rect("locali", x_out - half, 2.32, x_out + half, pin_high)
-    layout.label("locali", (x_out - half, 2.32, x_out + half, pin_high), "X", pins["X"],
+    drain_low = n_middle - half - 0.08
+    layout.rect("locali", x_out - half, drain_low, x_out + half, 1.65)
+    layout.rect("locali", jog_x - half, input_high + 0.17, x_out + half, 1.65)
+    layout.rect("locali", jog_x - half, 1.65, jog_x + half, pin_low + 0.17)
+    layout.rect("locali", jog_x - half, pin_low, x_out + half, pin_low + 0.17)
+    layout.rect("locali", x_out - half, pin_low, x_out + half, pin_high)
+    layout.label("locali", (x_out - half, pin_low, x_out + half, pin_high), "X", pins["X"],
                  "signal output")
 
     # X_N column
-    layout.rect("locali", x_out_n - half, pin_low, x_out_n + half, pin_high)
-    layout.label("locali", (x_out_n - half, 2.32, x_out_n + half, pin_high), "X_N",
+    layout.rect("locali", x_out_n - half, drain_low, x_out_n + half, pin_high)
+    layout.label("locali", (x_out_n - half, pin_low, x_out_n + half, pin_high), "X_N",
                  pins["X_N"], "signal output")
 
     # PC on the shared source
-    layout.rect("locali", x_source - half, 2.32, x_source + half, pin_high)
-    layout.label("locali", (x_source - half, 2.32, x_source + half, pin_high), "PC",
+    layout.rect("locali", x_source - half, pin_low, x_source + half, pin_high)
+    layout.label("locali", (x_source - half, pin_low, x_source + half, pin_high), "PC",
                  pins["PC"], PORT_USE["PC"])
 
     # VGND on the shared source
@@ -258,8 +267,8 @@ def single_stage(cell, widths, rules):
         layout.rect("poly", x_contact - half - 0.05, jog_low, x_contact + half + 0.05,
                     contact_y + half + 0.08)
         layout.contact("polycont", x_contact, contact_y)
-        box = (min(x_pin - half, x_contact - half), 0.47,
-               max(x_pin + half, x_contact + half), 1.01)
+        box = (min(x_pin - half, x_contact - half), input_low,
+               max(x_pin + half, x_contact + half), input_high)
         layout.rect("locali", *box)
         layout.label("locali", box, rail, pins[rail], "signal input")
 
