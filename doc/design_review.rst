@@ -16,7 +16,7 @@ The last column of the findings table names the test or run that covers each fin
 6. Energy against PC ramp.
 7. The remaining cells and the full block.
 
-Only step 1 is being built now. ecrl_buf_1 and ecrl_tap are generated through the xschem schematic, the Magic layout, GDS and LEF, and they are judged in CI by the sign-off command ``signoff run signoff/ecrl.toml``.
+Step 1 is built. ecrl_buf_1 and ecrl_tap are generated through the xschem schematic, the Magic layout, GDS and LEF, and they are judged in CI by the sign-off command ``signoff run signoff/ecrl.toml``.
 
 Findings
 --------

@@ -16,7 +16,7 @@ LAYERS = [
 ]
 
 PORT_USE = {
-    "PC": "clock input",
+    "PC": "signal input",
     "VGND": "ground bidirectional abutment",
     "VNB": "ground bidirectional",
     "VPB": "power bidirectional",

@@ -73,7 +73,7 @@ port 8 nsew signal output
 flabel locali s 319 464 353 572 0 FreeSans 160 0 0 0 X_N
 port 9 nsew signal output
 flabel locali s 223 464 257 572 0 FreeSans 160 0 0 0 PC
-port 3 nsew clock input
+port 3 nsew signal input
 flabel locali s 31 94 81 202 0 FreeSans 160 0 0 0 A_N
 port 2 nsew signal input
 flabel locali s 399 94 449 202 0 FreeSans 160 0 0 0 A

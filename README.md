@@ -13,6 +13,16 @@ An ECRL gate is a pair of cross-coupled pfet_01v8 devices whose sources are the 
 
 Every logic cell also has PC, VGND, VNB, VPB and VPWR. The SPICE port order is the inputs, PC, VGND, VNB, VPB, VPWR, then the outputs, and every view uses it. The tap's schematic names only VGND and VPWR.
 
+| pin | direction | drawn on | use |
+|---|---|---|---|
+| A, A_N and the other input rails | input | li1 | dual-rail data, valid while PC rises |
+| PC | input | li1 | power clock, routed as a signal with a wider rule |
+| X, X_N | output | li1 | dual-rail result, one rail following PC up |
+| VGND | inout | li1 and met1 rail at y = 0 | nfet sources |
+| VPWR | inout | li1 and met1 rail at the top edge | well bias through the tap, no device current in a logic cell |
+| VNB | inout | pwell | nfet bodies, tied to VGND by the tap |
+| VPB | inout | nwell | pfet bodies, tied to VPWR by the tap |
+
 The widths in cells/sizes.toml are provisional. They are the narrowest legal devices (0.42 um at L = 0.15 um) until the sizing study replaces them. The remaining cells of the first release (buffers at drives 2 and 4, and2 at drives 1 and 2, ao21, xor2, mux2, the tie and two fills) are listed in signoff/pending until they are built.
 
 ## Row and rules
@@ -60,6 +70,8 @@ make test
 ## Sign-off
 
 The project is signed off by the `signoff` command, configured in signoff/ecrl.toml. The specification's part, signoff/ecrl.limits.toml, is locked and is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. While items of the first release are still open, the last line is SIGNOFF OPEN, and every open item is a row of signoff/pending with its reason. CI prints that list at the end of every run.
+
+Two items are not judged for ecrl_tap. The original check compares only cells that hold devices, so the tap is not compared with the kit's cells. The lvs check leaves the tap's ties to the wells to the routed block, where every transistor's body is compared, and that comes with the block of central cells.
 
 The planted faults are patches in tests/faults/. Each starts by saying that it is a deliberate test bug, and sign-off's faults check applies it to a copy of the project and requires the named check to fail.
 
