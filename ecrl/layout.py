@@ -146,7 +146,7 @@ def tap(cell, rules):
     lower = rules["diffusion"]["lower"]
     upper = rules["diffusion"]["upper"]
 
-    # substrate tie to VGND
+    # substrate tie to VGND; both ties are 0.48 um long, well over the least tap area (psd.10b)
     tie_top = lower[0] + 0.48
     layout.rect("psubdiff", x - half, lower[0], x + half, tie_top)
     contact_y = (lower[0] + tie_top) / 2

@@ -1,7 +1,6 @@
 set cell $env(CELL)
 set build $env(BUILD)
 
-gds readonly false
 cd $build/mag
 load $cell
 select top cell
