@@ -81,12 +81,12 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 
 ## Run times
 
-These times were taken on commit 4f75af6 in a fresh clone with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz). The whole `signoff run` includes the planted fault.
+These times were taken on commit 4a83c2b in a fresh clone with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz). The whole `signoff run` includes the planted fault.
 
 | run | cores | wall time | CPU time |
 |---|---|---|---|
-| `signoff run signoff/ecrl.toml`, whole | 8 | 15 s | 33 s |
-| `bash .ci/run` | 8 | 32 s | |
-| `taskset -c 0,1 bash .ci/run` | 2 | 37 s | |
+| `signoff run signoff/ecrl.toml`, whole | 8 | 15 s | 34 s |
+| `bash .ci/run` | 8 | 33 s | 49 s |
+| `taskset -c 0,1 bash .ci/run` | 2 | 38 s | 47 s |
 
 The budget for the whole sign-off run was an estimate of 50 core-minutes before this run. With two cells and no characterisation yet it takes about half a core-minute, so the estimate stands for the full library until characterisation and the block are added.
