@@ -32,7 +32,7 @@ def table(rules):
                  f"SYMMETRY {site['symmetry']}", site["basis"]),
         ("cell width", f"a whole number of {site['width']} um sites", site["basis"]),
         ("rails", f"VGND at y = 0 and VPWR at y = {site['height']}, li1 {rails['li1_width']} um "
-                  f"and met1 {rails['met1_width']} um wide, mcon every {rails['mcon_pitch']} um",
+                  f"and met1 {rails['met1_width']} um wide, joined by mcon on every li1 column",
          rails["basis"]),
         ("tracks", "; ".join(f"{layer} {tracks(rules.track(layer))}" for layer in layers),
          rules["tracks"]["basis"]),

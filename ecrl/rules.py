@@ -8,7 +8,7 @@ RULES = ROOT / "rules" / "ecrl_sky130.toml"
 
 REQUIRED = {
     "site": ["name", "width", "height", "class", "symmetry", "basis"],
-    "rails": ["li1_width", "met1_width", "mcon_pitch", "basis"],
+    "rails": ["li1_width", "met1_width", "basis"],
     "tracks": ["li1", "met1", "met2", "met3", "met4", "met5", "basis"],
     "nwell": ["bottom", "overhang", "basis"],
     "implant": ["lower", "upper", "basis"],

@@ -35,7 +35,7 @@ The rule table, rules/ecrl_sky130.toml, is the one place for every geometric rul
 |---|---|---|
 | site | ecrl_site, 0.48 x 3.33 um, CLASS CORE, SYMMETRY Y | The sky130hs row height and site, so that the platform's technology LEF and tracks serve unchanged. |
 | cell width | a whole number of 0.48 um sites | The sky130hs row height and site, so that the platform's technology LEF and tracks serve unchanged. |
-| rails | VGND at y = 0 and VPWR at y = 3.33, li1 0.17 um and met1 0.48 um wide, mcon every 0.48 um | Centred on the row edges with half in each cell. li1 is at its least width (li.1) and met1 is as wide as the sky130hs rails. |
+| rails | VGND at y = 0 and VPWR at y = 3.33, li1 0.17 um and met1 0.48 um wide, joined by mcon on every li1 column | Centred on the row edges with half in each cell. li1 is at its least width (li.1) and met1 is as wide as the sky130hs rails. |
 | tracks | li1 x 0.48 from 0.24, y 0.37 from 0.185; met1 x 0.37 from 0.185, y 0.37 from 0.185; met2 x 0.48 from 0.24, y 0.48 from 0.24; met3 x 0.74 from 0.37, y 0.74 from 0.37; met4 x 0.96 from 0.48, y 0.96 from 0.48; met5 x 3.33 from 1.85, y 3.33 from 1.85 | The sky130hs platform's make_tracks.tcl. |
 | n-well | from y = 1.6 um to 0.19 um past the top edge, and 0.19 um past each side | The highest ndiff (1.125) plus difftap.9 (0.34) gives 1.465, and 1.60 keeps every pdiff 0.18 inside (difftap.8). The overhang lets abutted bands merge, as in sky130_fd_sc_hd. |
 | implants | lower band y = 0.19 to 1.25 um, upper band y = 2.26 to 3.14 um, across the whole cell | Bands span the cell width so that neighbours leave no narrow gap. The 0.19 margin at the row edge and the 1.01 between bands keep nsd.2 and psd.2 (0.38) across flipped rows and at corners. The upper band starts 0.11 above the highest poly contact (licon.9). |
