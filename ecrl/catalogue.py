@@ -23,6 +23,10 @@ class Cell:
         return self.inputs + SUPPLIES + self.outputs
 
     @property
+    def port_numbers(self):
+        return {name: number for number, name in enumerate(self.pins, start=1)}
+
+    @property
     def is_logic(self):
         return self.kind == "logic"
 

@@ -116,13 +116,14 @@ def frame(cell, rules):
         layout.rect("metal1", 0.0, y - met1, width, y + met1)
         for x in rules.columns(width):
             layout.contact("viali", x, y)
-    pins = {name: number for number, name in enumerate(cell.pins, start=1)}
+    pins = cell.port_numbers
     layout.label("metal1", (0.0, -met1, width, met1), "VGND", pins["VGND"], PORT_USE["VGND"])
     layout.label("metal1", (0.0, height - met1, width, height + met1), "VPWR",
                  pins["VPWR"], PORT_USE["VPWR"])
 
     # wells
     layout.rect("nwell", -overhang, rules["nwell"]["bottom"], width + overhang, height + overhang)
+    layout.rect("pwell", 0.0, rules["implant"]["lower"][0], width, rules["implant"]["lower"][1])
 
     # implants are fixed bands, so neighbours never leave a narrow gap
     lower = rules["implant"]["lower"]
@@ -159,9 +160,6 @@ def tap(cell, rules):
     contact_y = (tie_bottom + upper[1]) / 2
     layout.contact("nsubdiffcont", x, contact_y)
     layout.rect("locali", x - half, contact_y - half - 0.08, x + half, height)
-
-    layout.rect("pwell", 0.0, rules["implant"]["lower"][0], layout.width,
-                rules["implant"]["lower"][1])
     return layout
 
 
@@ -171,7 +169,7 @@ def single_stage(cell, widths, rules):
         raise LayoutError(f"{cell.name}: only one-device pull-down networks have a layout template")
 
     layout = frame(cell, rules)
-    pins = {name: number for number, name in enumerate(cell.pins, start=1)}
+    pins = cell.port_numbers
     half = CONTACT / 2
     gate = POLY / 2
     column = rules.columns(layout.width)
@@ -273,9 +271,8 @@ def single_stage(cell, widths, rules):
         layout.label("locali", box, rail, pins[rail], "signal input")
 
     # bodies
-    layout.rect("pwell", 0.0, rules["implant"]["lower"][0], layout.width,
-                rules["implant"]["lower"][1])
-    layout.label("pwell", (0.0, 0.19, 0.17, 0.36), "VNB", pins["VNB"], PORT_USE["VNB"])
+    band = rules["implant"]["lower"][0]
+    layout.label("pwell", (0.0, band, CONTACT, band + CONTACT), "VNB", pins["VNB"], PORT_USE["VNB"])
     layout.label("nwell", (0.0, 3.0, 0.17, 3.17), "VPB", pins["VPB"], PORT_USE["VPB"])
     return layout
 

@@ -10,12 +10,9 @@ def ngspice_runs(folder, since):
     """command records (*.cmd) written since a moment that start ngspice"""
     count = 0
     for record in Path(folder).rglob("*.cmd"):
-        try:
-            if record.stat().st_mtime < since:
-                continue
-            text = record.read_text(errors="replace")
-        except OSError:
+        if record.stat().st_mtime < since:
             continue
+        text = record.read_text(errors="replace")
         count += sum(1 for line in text.splitlines() if "ngspice" in line.split("#")[0])
     return count
 

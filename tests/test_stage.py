@@ -1,6 +1,8 @@
 import os
 import time
 
+import pytest
+
 from ecrl import stage
 
 
@@ -26,3 +28,9 @@ def test_exit_status_is_passed_on(capsys):
     assert stage.main(["failing", "--", "false"]) == 1
     assert "stage failing:" in capsys.readouterr().out
     assert stage.main(["passing", "--", "true"]) == 0
+
+
+def test_unreadable_record_fails(tmp_path):
+    (tmp_path / "logic.log.cmd").mkdir()
+    with pytest.raises(OSError):
+        stage.ngspice_runs(tmp_path, 0)
