@@ -2,9 +2,12 @@ PYTHON ?= python3
 VENV = .venv
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD = build
+JOBS ?= $(shell nproc)
 
 LOGIC = ecrl_buf_1
 CELLS = $(LOGIC) ecrl_tap
+CORNERS = tt_025C_1v80 ss_100C_1v60
+TYPICAL = tt_025C_1v80
 
 SCHEMATICS = $(CELLS:%=$(BUILD)/xschem/%.sch)
 SYMBOLS = $(CELLS:%=$(BUILD)/xschem/%.sym)
@@ -13,15 +16,21 @@ LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 STREAMS = $(CELLS:%=$(BUILD)/gds/%.gds)
 ABSTRACTS = $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/ecrl_site.lef
 MODELS = $(LOGIC:%=$(BUILD)/verilog/%.v)
+EXTRACTED = $(CELLS:%=$(BUILD)/extracted/%.spice)
+RANGE = $(BUILD)/working_range/working_range.toml
+RESULTS = $(foreach corner,$(CORNERS),$(LOGIC:%=$(BUILD)/lib/cells/%__$(corner).json))
+LIBERTY = $(CORNERS:%=$(BUILD)/lib/ecrl__%.lib)
+FOURPHASE = $(CORNERS:%=fourphase-%)
 
 GENERATOR = ecrl/__init__.py ecrl/catalogue.py ecrl/rules.py ecrl/sizes.py rules/ecrl_sky130.toml
 SIZES = cells/sizes.toml
 
-.PHONY: library views test pytest signoff clean
+.PHONY: library extracted characterisation fourphase $(FOURPHASE) views test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
+.SECONDEXPANSION:
 
-library: $(NETLISTS) $(STREAMS) $(ABSTRACTS) $(MODELS)
+library: $(NETLISTS) $(STREAMS) $(ABSTRACTS) $(EXTRACTED) $(LIBERTY) $(MODELS)
 
 # schematics and netlists
 $(BUILD)/xschem/%.sch $(BUILD)/xschem/%.sym &: ecrl/schematic.py $(GENERATOR) $(SIZES)
@@ -43,17 +52,47 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: $(BUILD)/mag/%.mag ecrl/views.tcl ecrl/
 $(BUILD)/lef/ecrl_site.lef: ecrl/lef.py $(GENERATOR)
 	$(PYTHON) -m ecrl.lef site $@
 
-# behavioural models
-$(BUILD)/verilog/%.v: ecrl/verilog.py $(GENERATOR)
-	$(PYTHON) -m ecrl.verilog --out $(BUILD)/verilog $*
+# extraction, the netlist that characterisation and the benches simulate
+$(BUILD)/extracted/%.spice: $(BUILD)/mag/%.mag $(BUILD)/xschem/%.spice signoff/ecrl.toml
+	signoff extract signoff/ecrl.toml $*
+
+extracted: $(EXTRACTED)
+
+# working range of PC quarters, from the residual study of ecrl_buf_1
+$(RANGE): ecrl/working_range.py ecrl/spice.py $(BUILD)/extracted/ecrl_buf_1.spice signoff/ecrl.toml signoff/ecrl.limits.toml
+	$(PYTHON) -m ecrl.working_range --out $@
+
+# characterisation, one ngspice session for each cell and corner
+CHARACTERISER = ecrl/characterise.py ecrl/spice.py ecrl/waveform.py ecrl/liberty.py ecrl/catalogue.py
+
+$(BUILD)/lib/cells/%.json: $(RANGE) $(CHARACTERISER) $$(BUILD)/extracted/$$(word 1,$$(subst __, ,$$*)).spice
+	$(PYTHON) -m ecrl.characterise $(word 1,$(subst __, ,$*)) $(word 2,$(subst __, ,$*)) \
+		--netlist $(BUILD)/extracted/$(word 1,$(subst __, ,$*)).spice --range $(RANGE) --out $@
+
+$(BUILD)/lib/ecrl__%.lib: $$(foreach cell,$$(LOGIC),$(BUILD)/lib/cells/$$(cell)__$$*.json) ecrl/liberty.py
+	$(PYTHON) -m ecrl.liberty $* --out $@ $(filter %.json,$^)
+
+characterisation: $(LIBERTY)
+
+# behavioural models, with delays and limits from the typical library
+$(BUILD)/verilog/%.v: ecrl/verilog.py $(GENERATOR) $(BUILD)/lib/ecrl__$(TYPICAL).lib
+	$(PYTHON) -m ecrl.verilog --out $(BUILD)/verilog --liberty $(BUILD)/lib/ecrl__$(TYPICAL).lib $*
+
+# the extracted cell against its Verilog model through four quarters
+$(FOURPHASE): fourphase-%: $(EXTRACTED) $(MODELS) ecrl/fourphase.py
+	$(PYTHON) -m ecrl.fourphase --corner $* --out $(BUILD)/fourphase/$*
+
+fourphase: $(FOURPHASE)
 
 # committed copies of the built views
 views: library
-	mkdir -p xschem mag lef verilog
+	mkdir -p xschem mag lef lib verilog reports
 	cp $(SCHEMATICS) $(SYMBOLS) xschem/
 	cp $(LAYOUTS) mag/
 	cp $(ABSTRACTS) lef/
+	cp $(LIBERTY) lib/
 	cp $(MODELS) verilog/
+	cp $(RANGE) reports/
 
 $(VENV)/bin/pytest: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -68,7 +107,9 @@ signoff: library
 
 # each stage prints its wall time and its count of ngspice processes
 test: $(VENV)/bin/pytest
-	$(PYTHON) -m ecrl.stage views -- $(MAKE) --no-print-directory library
+	$(PYTHON) -m ecrl.stage views -- $(MAKE) --no-print-directory $(NETLISTS) $(STREAMS) $(ABSTRACTS) $(EXTRACTED)
+	$(PYTHON) -m ecrl.stage characterisation -- $(MAKE) --no-print-directory -j $(JOBS) $(RANGE) $(LIBERTY) $(MODELS)
+	$(PYTHON) -m ecrl.stage fourphase -- $(MAKE) --no-print-directory -j $(JOBS) fourphase
 	$(PYTHON) -m ecrl.stage tests -- $(VENV)/bin/python -m pytest -q tests
 	$(PYTHON) -m ecrl.stage signoff -- signoff run signoff/ecrl.toml
 

@@ -1,5 +1,6 @@
 import argparse
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -27,11 +28,14 @@ def main(argv=None):
         parser.error("no command given")
 
     start = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     status = subprocess.call(command)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time() - start
+    cores = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     runs = ngspice_runs(os.environ.get("STAGE_RECORDS", "build"), start)
-    print(f"stage {arguments.name}: {wall:.0f} s wall, {runs} ngspice processes, exit {status}",
-          flush=True)
+    print(f"stage {arguments.name}: {wall:.0f} s wall, {cores:.0f} core-seconds, "
+          f"{runs} ngspice processes, exit {status}", flush=True)
     return status
 
 

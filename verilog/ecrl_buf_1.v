@@ -1,4 +1,5 @@
 // written by the hoist-charge generator, ecrl/verilog.py
+`timescale 1ns / 1ps
 module ecrl_buf_1 (A, A_N, PC, X, X_N);
   input A, A_N, PC;
   output X, X_N;
@@ -11,4 +12,12 @@ module ecrl_buf_1 (A, A_N, PC, X, X_N);
 
   assign X = PC & state;
   assign X_N = PC & ~state;
+  specify
+    (PC => X) = (0.5998, 0.04479);
+    (PC => X_N) = (0.6005, 0.0432);
+    $setuphold(posedge PC, posedge A, -0.0184, 4.671);
+    $setuphold(posedge PC, negedge A, 0.3915, -0.3607);
+    $setuphold(posedge PC, posedge A_N, -0.0046, 4.671);
+    $setuphold(posedge PC, negedge A_N, 0.3731, -0.3607);
+  endspecify
 endmodule

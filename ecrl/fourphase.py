@@ -1,0 +1,493 @@
+import argparse
+import ast
+import math
+import operator
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+from ecrl import catalogue, characterise, spice
+
+ROOT = spice.ROOT
+CONFIG = ROOT / "signoff" / "ecrl.toml"
+CELL = "ecrl_buf_1"
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+MODEL = ROOT / "build" / "verilog" / f"{CELL}.v"
+
+QUARTERS_PS = (5000, 1000)
+LOAD = "5f"
+SEQUENCE = (0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0)
+
+# sample points in quarters after the start of a cycle's evaluate quarter
+POINTS = (
+    ("evaluate_end", Fraction(1), "evaluate end"),
+    ("hold_mid", Fraction(3, 2), "hold middle"),
+    ("hold_end", Fraction(2), "hold end"),
+    ("wait_mid", Fraction(7, 2), "wait middle"),
+)
+HOLD_POINTS = ("hold_mid", "hold_end")
+
+# the specification asks for a valid level by the middle of the hold quarter, so the end of
+# evaluate is printed but not judged: at short quarters the rising rail is still on its way
+JUDGED = ("hold_mid", "hold_end", "wait_mid")
+RANGE = ROOT / "build" / "working_range" / "working_range.toml"
+
+BENCH_FIRST_LINE = "// written by ecrl/fourphase.py"
+DECK_FIRST_LINE = "* written by ecrl/fourphase.py"
+TABLE_FIRST_LINE = "# written by ecrl/fourphase.py"
+SAMPLE_LINE = re.compile(r"^sample (\S+)((?: [01xz])+)$")
+END_LINE = "end of bench"
+
+OPERATORS = {
+    ast.Add: operator.add,
+    ast.Sub: operator.sub,
+    ast.Mult: operator.mul,
+    ast.Div: operator.truediv,
+    ast.USub: operator.neg,
+    ast.UAdd: operator.pos,
+}
+
+
+class FourPhaseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sample:
+    name: str
+    quarter_ps: int
+    cycle: int
+    point: str
+    time_ps: int
+    value: int
+
+
+@dataclass(frozen=True)
+class Reading:
+    sample: Sample
+    rail: str
+    volts: float | None
+    transistors: str
+    model: str
+    problem: str
+
+
+def expression(text, vdd):
+    """a level written as a number or as an arithmetic expression of vdd"""
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        return float(text)
+    if not isinstance(text, str):
+        raise FourPhaseError(f"level {text!r} is neither a number nor an expression")
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id == "vdd":
+            return vdd
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.operand))
+        raise FourPhaseError(f"level {text!r} is not an expression of vdd")
+
+    try:
+        result = value(ast.parse(text, mode="eval"))
+    except (SyntaxError, ZeroDivisionError):
+        raise FourPhaseError(f"level {text!r} is not an expression of vdd") from None
+    if not math.isfinite(result):
+        raise FourPhaseError(f"level {text!r} is not finite")
+    return result
+
+
+def levels(cell, vdd, path=CONFIG):
+    """highest 0 and lowest 1 of each output rail, from the cell's levels in the configuration"""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise FourPhaseError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise FourPhaseError(f"{path}: {error}") from None
+
+    entries = [entry for entry in table.get("cell", []) if entry.get("name") == cell.name]
+    if len(entries) != 1:
+        raise FourPhaseError(f"{path} has {len(entries)} [[cell]] entries for {cell.name}")
+    given = entries[0].get("levels")
+    if not isinstance(given, dict):
+        raise FourPhaseError(f"{path}: {cell.name} states no levels")
+
+    found = {}
+    for rail in cell.outputs:
+        pair = given.get(rail)
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise FourPhaseError(f"{path}: {cell.name} levels of {rail} are not [highest 0, lowest 1]")
+        low, high = (expression(item, vdd) for item in pair)
+        if not low < high:
+            raise FourPhaseError(f"{path}: {cell.name} {rail} highest 0 ({low:g} V) "
+                                 f"is not below its lowest 1 ({high:g} V)")
+        found[rail] = (low, high)
+    return found
+
+
+def bit(volts, level):
+    low, high = level
+    if volts >= high:
+        return "1"
+    if volts <= low:
+        return "0"
+    return "-"
+
+
+def waveforms(sequence):
+    """PC and both input rails as corners in whole quarters and levels of 0 or 1 (times vdd)"""
+    pc = [(0, 0)]
+    true_rail = [(0, 0)]
+    complement = [(0, 0)]
+    for index, value in enumerate(sequence):
+        start = 1 + 4 * index
+        pc += [(start, 0), (start + 1, 1), (start + 2, 1), (start + 3, 0)]
+
+        # the previous stage evaluates in our wait quarter and recovers in our hold quarter
+        rail = true_rail if value else complement
+        rail += [(start - 1, 0), (start, 1), (start + 1, 1), (start + 2, 0)]
+    stop = 1 + 4 * len(sequence)
+    for corners in (pc, true_rail, complement):
+        corners.append((stop, 0))
+    return {"PC": tidy(pc), "true": tidy(true_rail), "complement": tidy(complement)}, stop
+
+
+def tidy(corners):
+    kept = []
+    for corner in corners:
+        if kept and kept[-1][0] == corner[0]:
+            if kept[-1][1] != corner[1]:
+                raise FourPhaseError(f"a step at quarter {corner[0]}")
+            continue
+        kept.append(corner)
+    return kept
+
+
+def pwl(corners):
+    points = []
+    for quarters, level in corners:
+        time = "0" if quarters == 0 else f"{{{quarters}*quarter}}"
+        points.append(f"{time} {'{vdd}' if level else '0'}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def digitise(corners, quarter_ps):
+    """events of a rail read as 1 above vdd/2, on the testbench's 1 ps grid"""
+    events = [(0, corners[0][1])]
+    for (start, before), (end, after) in zip(corners, corners[1:]):
+        if before == after:
+            continue
+        middle = Fraction(start + end, 2) * quarter_ps
+
+        # a rail exactly at vdd/2 reads 0, so a rising edge lands one step after its midpoint
+        time = math.floor(middle) + 1 if after else math.ceil(middle)
+        events.append((time, after))
+    return events
+
+
+def samples(sequence, quarter_ps):
+    found = []
+    for index, value in enumerate(sequence):
+        start = 1 + 4 * index
+        for point, offset, _ in POINTS:
+            time = (start + offset) * quarter_ps
+            if time.denominator != 1:
+                raise FourPhaseError(f"sample {point} of a {quarter_ps} ps quarter is off the 1 ps grid")
+            name = f"q{quarter_ps}_c{index + 1:02d}_{point}"
+            found.append(Sample(name, quarter_ps, index + 1, point, int(time), value))
+    return found
+
+
+def figure(sample, rail):
+    return f"{sample.name}_{rail}".lower()
+
+
+def deck(cell, corner, netlist, quarters_ps=QUARTERS_PS, sequence=SEQUENCE):
+    true_name, complement_name = cell.inputs
+    shapes, stop = waveforms(sequence)
+    nodes = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+    pins = " ".join(nodes.get(pin, pin.lower()) for pin in cell.pins)
+
+    lines = [DECK_FIRST_LINE, spice.header(corner, [netlist]).rstrip("\n"),
+             f".param quarter={quarters_ps[0]}p", "",
+             "vpwr vpwr 0 {vdd}",
+             f"vpc pc 0 {pwl(shapes['PC'])}",
+             f"v{true_name.lower()} {true_name.lower()} 0 {pwl(shapes['true'])}",
+             f"v{complement_name.lower()} {complement_name.lower()} 0 {pwl(shapes['complement'])}",
+             f"xdut {pins} {cell.name}"]
+    for rail in cell.outputs:
+        lines.append(f"cload_{rail.lower()} {rail.lower()} 0 {LOAD}")
+
+    # one process, the models loaded once, each quarter after a reset
+    lines += ["", ".control"]
+    expected = []
+    for number, quarter_ps in enumerate(quarters_ps):
+        if number:
+            lines += [f"alterparam quarter={quarter_ps}p", "reset"]
+        lines.append(f"tran {quarter_ps // 200}p {stop * quarter_ps}p 0 {quarter_ps // 100}p")
+        for sample in samples(sequence, quarter_ps):
+            for rail in cell.outputs:
+                name = figure(sample, rail)
+                expected.append(name)
+                lines.append(f"meas tran {name} find v({rail.lower()}) at={sample.time_ps}p")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), expected
+
+
+def bench(cell, quarters_ps=QUARTERS_PS, sequence=SEQUENCE):
+    true_name, complement_name = cell.inputs
+    shapes, stop = waveforms(sequence)
+    signals = {"PC": "PC", "true": true_name, "complement": complement_name}
+    ports = cell.inputs + ("PC",) + cell.outputs
+    rails = ", ".join(cell.outputs)
+
+    lines = [BENCH_FIRST_LINE, "`timescale 1ps/1ps", "module fourphase_bench;",
+             f"  reg {', '.join(cell.inputs + ('PC',))};", f"  wire {rails};", "",
+             f"  {cell.name} dut ({', '.join(f'.{port}({port})' for port in ports)});", ""]
+
+    stimulus = []
+    reads = []
+    offset = 0
+    for quarter_ps in quarters_ps:
+        events = {}
+        for shape, signal in signals.items():
+            for time, value in digitise(shapes[shape], quarter_ps):
+                events.setdefault(offset + time, []).append(f"{signal} = {value};")
+        stimulus.append(events)
+        for sample in samples(sequence, quarter_ps):
+            reads.append((offset + sample.time_ps, sample.name))
+        offset += stop * quarter_ps
+
+    lines.append("  initial begin")
+    now = 0
+    for events in stimulus:
+        for time in sorted(events):
+            lines.append(f"    #{time - now} {' '.join(events[time])}")
+            now = time
+    lines += ["  end", "", "  // strobe reads the outputs after every change of the same step",
+              "  initial begin"]
+    now = 0
+    formats = " ".join("%b" for _ in cell.outputs)
+    for time, name in reads:
+        lines.append(f"    #{time - now} $strobe(\"sample {name} {formats}\", {rails});")
+        now = time
+    lines += [f"    #1 $display(\"{END_LINE}\");", "  end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def parse_vvp(text, rails):
+    found = {}
+    ended = False
+    for line in text.splitlines():
+        if ended:
+            raise FourPhaseError(f"vvp printed after the end of the bench: {line!r}")
+        if line == END_LINE:
+            ended = True
+            continue
+        match = SAMPLE_LINE.match(line)
+        if not match or len(match.group(2).split()) != len(rails):
+            raise FourPhaseError(f"cannot read vvp line {line!r}")
+        if match.group(1) in found:
+            raise FourPhaseError(f"vvp printed sample {match.group(1)} twice")
+        found[match.group(1)] = dict(zip(rails, match.group(2).split()))
+    if not ended:
+        raise FourPhaseError("vvp output ends before the bench did")
+    return found
+
+
+def compare(expected, readings, model, level):
+    """every rail of every sample from both sides, with an empty problem where they agree"""
+    rows = []
+    for sample in expected:
+        for rail in level:
+            volts = readings.get(figure(sample, rail))
+            transistors = "?" if volts is None else bit(volts, level[rail])
+            said = model.get(sample.name, {}).get(rail, "?")
+            if volts is None:
+                problem = "no transistor reading"
+            elif said == "?":
+                problem = "no model sample"
+            elif transistors == "-":
+                problem = "between the levels"
+            elif said not in "01":
+                problem = f"model reads {said}"
+            elif said != transistors:
+                problem = "disagree"
+            else:
+                problem = ""
+            rows.append(Reading(sample, rail, volts, transistors, said, problem))
+    extra = sorted(set(model) - {sample.name for sample in expected})
+    if extra:
+        raise FourPhaseError(f"vvp printed an unexpected sample {extra[0]}")
+    return rows
+
+
+def held_after_one(rows, rail):
+    """design review R2, the true output in the hold quarter after a result of 1"""
+    return [row for row in rows if row.rail == rail and row.sample.point in HOLD_POINTS
+            and row.sample.value == 1]
+
+
+def extreme(rows, wanted):
+    """the weakest rail of those the model reads as wanted"""
+    volts = [row.volts for row in rows if row.volts is not None and row.model == wanted]
+    if not volts:
+        return None
+    return min(volts) if wanted == "1" else max(volts)
+
+
+def volts_text(value):
+    return "-" if value is None else f"{value:.3f} V"
+
+
+def summary(rows, rail):
+    lines = [f"{'quarter':<9}{'point':<15}{'readings':>9}{'agree':>7}{'lowest 1':>11}{'highest 0':>11}"]
+    for quarter_ps in dict.fromkeys(row.sample.quarter_ps for row in rows):
+        for point, _, label in POINTS:
+            group = [row for row in rows if row.sample.quarter_ps == quarter_ps and row.sample.point == point]
+            agree = sum(1 for row in group if not row.problem)
+            lines.append(f"{quarter_ps / 1000:g} ns".ljust(9) + f"{label:<15}{len(group):>9}{agree:>7}"
+                         f"{volts_text(extreme(group, '1')):>11}{volts_text(extreme(group, '0')):>11}")
+
+    lines.append("")
+    for quarter_ps in dict.fromkeys(row.sample.quarter_ps for row in rows):
+        group = held_after_one([row for row in rows if row.sample.quarter_ps == quarter_ps], rail)
+        kept = sum(1 for row in group if row.transistors == "1" and row.model == "1")
+        lowest = min((row.volts for row in group if row.volts is not None), default=None)
+        lines.append(f"R2 at {quarter_ps / 1000:g} ns, hold with null inputs after a 1: {rail} = 1 "
+                     f"in both at {kept} of {len(group)} readings, lowest {volts_text(lowest)}")
+    return lines
+
+
+def failures(rows, rail):
+    bad = [row for row in rows if row.problem and row.sample.point in JUDGED]
+    held = held_after_one(rows, rail)
+    if not held:
+        bad.append(None)
+    bad += [row for row in held if not row.problem and row.transistors != "1"]
+    return bad
+
+
+def describe(row):
+    if row is None:
+        return "no hold reading after a 1, so design review R2 is not shown"
+    sample = row.sample
+    return (f"{sample.quarter_ps / 1000:g} ns cycle {sample.cycle} {sample.point} {row.rail}: "
+            f"{volts_text(row.volts)} reads {row.transistors}, model {row.model}, "
+            f"{row.problem or 'held rail lost'}")
+
+
+def table(rows):
+    lines = [TABLE_FIRST_LINE, "quarter_ps\tcycle\tpoint\tinput\trail\tvolts\ttransistors\tmodel\tproblem"]
+    for row in rows:
+        sample = row.sample
+        volts = "" if row.volts is None else f"{row.volts:.4f}"
+        lines.append(f"{sample.quarter_ps}\t{sample.cycle}\t{sample.point}\t{sample.value}\t{row.rail}\t"
+                     f"{volts}\t{row.transistors}\t{row.model}\t{row.problem}")
+    return "\n".join(lines) + "\n"
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise FourPhaseError(f"{name} is not on PATH")
+    return path
+
+
+def simulate_model(cell, model, out, quarters_ps=QUARTERS_PS, sequence=SEQUENCE):
+    compiler, simulator = tool("iverilog"), tool("vvp")
+    model, out = Path(model), Path(out)
+    if not model.is_file():
+        raise FourPhaseError(f"no Verilog model at {model}")
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "bench.v").write_text(bench(cell, quarters_ps, sequence))
+
+    compiled = subprocess.run([compiler, "-g2005", "-s", "fourphase_bench", "-o", "bench.vvp",
+                               "bench.v", str(model.resolve())],
+                              cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (out / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        said = (compiled.stderr.strip() or compiled.stdout.strip()).splitlines()
+        raise FourPhaseError(f"iverilog exited {compiled.returncode}: {said[0] if said else 'no message'}")
+
+    run = subprocess.run([simulator, "-n", "bench.vvp"], cwd=out, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    (out / "vvp.log").write_text(run.stdout)
+    (out / "vvp.err").write_text(run.stderr)
+    if run.returncode != 0 or run.stderr.strip():
+        said = run.stderr.strip().splitlines()
+        raise FourPhaseError(f"vvp exited {run.returncode}: {said[0] if said else 'no message'}")
+    return parse_vvp(run.stdout, cell.outputs)
+
+
+def bench_corner(name, out, netlist=NETLIST, model=MODEL, config=CONFIG,
+                 quarters_ps=QUARTERS_PS, sequence=SEQUENCE):
+    cell = catalogue.cell(CELL)
+    if len(cell.inputs) != 2 or cell.inputs[1] != f"{cell.inputs[0]}_N":
+        raise FourPhaseError(f"{cell.name} is not a cell of one input pair")
+    corner = spice.corner(name)
+    level = levels(cell, corner.vdd, config)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    text, expected_figures = deck(cell, corner, netlist, quarters_ps, sequence)
+    result = spice.run(text, out, expect=expected_figures)
+    model_bits = simulate_model(cell, model, out, quarters_ps, sequence)
+    expected = [sample for quarter_ps in quarters_ps for sample in samples(sequence, quarter_ps)]
+    rows = compare(expected, result.figures, model_bits, level)
+    (out / "samples.tsv").write_text(table(rows))
+    return cell, corner, level, rows, result.seconds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ecrl.fourphase")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    parser.add_argument("--model", type=Path, default=MODEL)
+    parser.add_argument("--range", type=Path, default=RANGE)
+    arguments = parser.parse_args(argv)
+
+    try:
+        # the longest and the shortest quarter of the working range
+        shortest, longest = characterise.working_range(arguments.range)
+        quarters_ps = (round(longest / 1e-12), round(shortest / 1e-12))
+        cell, corner, level, rows, seconds = bench_corner(arguments.corner, arguments.out,
+                                                          arguments.netlist, arguments.model,
+                                                          quarters_ps=quarters_ps)
+    except (FourPhaseError, characterise.CharacteriseError, spice.SimulationError, KeyError,
+            OSError) as error:
+        print(f"fourphase {CELL} {arguments.corner}: FAIL, {error}")
+        return 1
+
+    rail = cell.outputs[0]
+    print(f"fourphase {cell.name} {corner.name}, ngspice {seconds:.1f} s")
+    for name, (low, high) in level.items():
+        print(f"{name}: 0 at or below {low:.3f} V, 1 at or above {high:.3f} V")
+    print()
+    print("\n".join(summary(rows, rail)))
+    bad = failures(rows, rail)
+    for row in bad:
+        print(describe(row))
+    lagging = [row for row in rows if row.problem and row.sample.point not in JUDGED]
+    for row in lagging:
+        print(f"not judged: {describe(row)}")
+    agree = sum(1 for row in rows if not row.problem)
+    print(f"verdict: {'FAIL' if bad else 'pass'}, {agree} of {len(rows)} readings agree, "
+          f"{len(lagging)} unjudged readings at the end of evaluate disagree")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

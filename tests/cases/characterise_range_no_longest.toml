@@ -1,0 +1,3 @@
+# a made-up working range without its upper end
+[range]
+shortest_ns = 0.5

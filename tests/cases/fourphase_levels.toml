@@ -1,0 +1,8 @@
+# made-up levels for the four-phase bench's tests
+[[cell]]
+name = "ecrl_tap"
+verilog = ""
+
+[[cell]]
+name = "ecrl_buf_1"
+levels = {X = [0.9, "vdd*0.9"], X_N = [0.5, "(vdd - 0.2) / 2 + 0.6"]}

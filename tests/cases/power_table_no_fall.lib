@@ -1,0 +1,49 @@
+/* written by hand for tests/test_power.py: the hand table without the fall_power of X */
+library (power_table) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  nom_process : 1.0;
+  nom_temperature : 25;
+  nom_voltage : 1.0;
+  power_lut_template (energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.3, 1.2, 6");
+    index_2 ("0.001, 0.004");
+  }
+  cell (table_cell) {
+    area : 1;
+    pin (PC) {
+      direction : input;
+      clock : true;
+      capacitance : 0.001;
+    }
+    pin (X) {
+      direction : output;
+      function : "PC";
+      internal_power () {
+        related_pin : "PC";
+        rise_power (energy) {
+          values ("0.004, 0.003", "0.002, -0.001", "0.001, -0.003");
+        }
+      }
+    }
+    pin (X_N) {
+      direction : output;
+      function : "PC";
+      internal_power () {
+        related_pin : "PC";
+        rise_power (energy) {
+          values ("0.004, 0.003", "0.002, -0.002", "0.001, -0.004");
+        }
+        fall_power (energy) {
+          values ("0, 0", "0, 0", "0, 0");
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,58 @@
+/* written by hand for tests/test_second_opinion.py, after the form of the characterisation's Liberty */
+library (ecrl__tt_025C_1v80) {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  capacitive_load_unit (1, pf);
+  nom_voltage : 1.8;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 75;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 75;
+  lu_table_template (delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.15, 0.948, 6");
+    index_2 ("0.0005, 0.002, 0.005");
+  }
+  lu_table_template (constraint) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.15, 0.948, 6");
+  }
+  cell (ecrl_buf_1) {
+    pin (PC) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0046;
+    }
+    pin (A) {
+      direction : input;
+      timing () {
+        related_pin : "PC";
+        timing_type : setup_rising;
+        rise_constraint (constraint) { values ("0.3, -0.02, -0.1"); }
+        fall_constraint (constraint) { values ("-0.08, 0.39, 5.9"); }
+      }
+      timing () {
+        related_pin : "PC";
+        timing_type : hold_rising;
+        rise_constraint (constraint) { values ("0.7, 4.7, 29.9"); }
+        fall_constraint (constraint) { values ("0.13, -0.36, -4"); }
+      }
+    }
+    pin (X) {
+      direction : output;
+      function : "(A)&PC";
+      max_capacitance : 0.005;
+      timing () {
+        related_pin : "PC";
+        timing_type : rising_edge;
+        cell_rise (delay) {
+          values ( \
+            "0.18, 0.21, 0.26", \
+            "0.48, 0.6, 0.75", \
+            "1.06, 1.56, 1.96" );
+        }
+      }
+    }
+  }
+}

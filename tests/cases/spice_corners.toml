@@ -1,0 +1,13 @@
+# made-up corners for the corner reader's tests
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "ss_100C_1v60"
+process = "ss"
+vdd = 1.6
+temp = 100

@@ -1,0 +1,3 @@
+# limits that name no corner
+kind = "cells"
+kit = "sky130"

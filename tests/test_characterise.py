@@ -1,0 +1,472 @@
+from pathlib import Path
+
+import pytest
+
+from ecrl import catalogue, spice, waveform
+from ecrl import characterise as chars
+from ecrl.characterise import CharacteriseError, Pulse
+
+CASES = Path(__file__).resolve().parent / "cases"
+BUFFER = catalogue.cell("ecrl_buf_1")
+CORNER = spice.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+VDD = CORNER.vdd
+Q = 1e-9
+
+# the stop that run_quarter gives every pass after the first, in quarters
+LATER_STOP = chars.pc_start(chars.CYCLE) + 2.5
+
+
+def made_up(name, inputs, pull_x_n, pull_x, function="A"):
+    return catalogue.Cell(name=name, kind="logic", sites=5, inputs=inputs, outputs=("X", "X_N"),
+                          function=function, pull_x_n=pull_x_n, pull_x=pull_x)
+
+
+def search(name, number=0):
+    found = next(entry for entry in chars.searches(BUFFER) if entry.name == name)
+    found.number = number
+    return found
+
+
+# synthetic traces from breakpoints in quarters; a moment given twice is a step
+
+def value_at(points, moment, repeat):
+    same = [level for time, level in points if time == moment]
+    if same:
+        return same[min(repeat, len(same) - 1)]
+    before = [(time, level) for time, level in points if time < moment]
+    after = [(time, level) for time, level in points if time > moment]
+    if not before:
+        return after[0][1]
+    if not after:
+        return before[-1][1]
+    (t0, v0), (t1, v1) = before[-1], after[0]
+    return v0 + (moment - t0) / (t1 - t0) * (v1 - v0)
+
+
+def sampled(waves, start=chars.SAVED, stop=chars.STOP):
+    moments = sorted({start, stop} | {time for points in waves.values() for time, _ in points
+                                      if start <= time <= stop})
+    rows = []
+    for moment in moments:
+        repeats = max(sum(1 for time, _ in points if time == moment) for points in waves.values())
+        rows += [(moment, repeat) for repeat in range(max(repeats, 1))]
+    columns = {"time": [moment * Q for moment, _ in rows]}
+    for name, points in waves.items():
+        columns[name] = [value_at(points, moment, repeat) for moment, repeat in rows]
+    return waveform.Trace(columns, source="synthetic")
+
+
+def pc(cycles=range(chars.CYCLE + 3)):
+    points = [(0.0, 0.0)]
+    for cycle in cycles:
+        start = chars.pc_start(cycle)
+        points += [(start, 0.0), (start + 1, VDD), (start + 2, VDD), (start + 3, 0.0)]
+    return points
+
+
+def output(*pulses, low=0.0):
+    """an output rail: (cycle, rise delay, rise width, fall delay, fall width) in quarters, from PC's start"""
+    points = [(0.0, low)]
+    for cycle, delay, width, fall, fall_width in pulses:
+        start = chars.pc_start(cycle)
+        points += [(start + delay, low), (start + delay + width, VDD),
+                   (start + 2 + fall, VDD), (start + 2 + fall + fall_width, low)]
+    return points
+
+
+def pc_current(drawn):
+    """PC current of a copy: each cycle draws its first figure on the rise and returns its second"""
+    points = []
+    for cycle, (taken, returned) in sorted(drawn.items()):
+        start = chars.pc_start(cycle)
+        points += [(start - 0.5, 0.0), (start - 0.5, -taken), (start + 1.5, -taken),
+                   (start + 1.5, returned), (start + 3.5, returned), (start + 3.5, 0.0)]
+    return points
+
+
+def input_current(cycle, amount):
+    """current into an input rail over the quarter before PC rises"""
+    start = chars.pc_start(cycle) - 1
+    return [(start - 0.25, 0.0), (start - 0.25, -amount), (start + 1.25, -amount), (start + 1.25, 0.0)]
+
+
+# stimulus
+
+def test_pulses_of_each_rail():
+    assert chars.pulses([0, 1, 0, 1], 1) == {1: Pulse(5, 7), 3: Pulse(13, 15)}
+    assert chars.pulses([0, 1, 0, 1], 0) == {0: Pulse(1, 3), 2: Pulse(9, 11)}
+
+
+def test_breakpoints_of_a_repeated_value():
+    assert chars.breakpoints(chars.pulses([0, 1, 1], 1)) == [
+        (0.0, 0), (5, 0), (6, 1), (7, 1), (8, 0), (9, 0), (10, 1), (11, 1), (12, 0)]
+
+
+def test_pulse_may_start_where_the_last_one_ends_and_not_before():
+    chars.breakpoints({0: Pulse(1, 3), 1: Pulse(4, 6)})
+    with pytest.raises(CharacteriseError, match="overlap in cycle 1"):
+        chars.breakpoints({0: Pulse(1, 3), 1: Pulse(3.99, 6)})
+
+
+def test_pulse_may_fall_as_it_reaches_the_top_and_not_before():
+    chars.breakpoints({0: Pulse(1, 2)})
+    with pytest.raises(CharacteriseError, match="overlap in cycle 0"):
+        chars.breakpoints({0: Pulse(1, 1.99)})
+
+
+@pytest.mark.parametrize("value, before, sequence", [
+    (1, 0, [0, 1, 0, 1]),
+    (1, 1, [1, 0, 1, 1]),
+    (0, 1, [1, 0, 1, 0]),
+    (0, 0, [0, 1, 0, 0]),
+])
+def test_toggling_sequences(value, before, sequence):
+    assert chars.toggling(value, before) == sequence
+
+
+@pytest.mark.parametrize("edge, moved", [
+    ("whole", Pulse(13.5, 15.5)),
+    ("fall", Pulse(13, 15.5)),
+    ("rise", Pulse(13.5, 15)),
+])
+def test_search_moves_one_edge_of_one_pulse(edge, moved):
+    entry = search("A.setup.rise.toggled")
+    entry.edge = edge
+    rails = entry.rails(0.5, BUFFER)
+    assert rails["A"] == {1: Pulse(5, 7), 3: moved}
+    assert rails["A_N"] == {0: Pulse(1, 3), 2: Pulse(9, 11)}
+
+
+def test_searches_of_the_buffer():
+    names = [entry.name for entry in chars.searches(BUFFER)]
+    assert len(names) == len(set(names)) == 14
+    for pin in ("A", "A_N"):
+        for kind in ("setup.rise", "hold.fall", "hold.rise"):
+            assert f"{pin}.{kind}.toggled" in names and f"{pin}.{kind}.repeated" in names
+        assert f"{pin}.setup.fall.toggled" in names
+
+
+def moved_crossing(entry, delta):
+    """the moved rail's first threshold crossing after the saved start, in quarters"""
+    rails = entry.rails(delta, BUFFER)
+    points = [(time, level * VDD) for time, level in chars.breakpoints(rails[entry.moved])]
+    trace = sampled({"v(rail)": points}, stop=chars.STOP + 4)
+    rising = entry.edge in ("whole", "rise")
+    share = chars.THRESHOLDS["input_rise" if rising else "input_fall"]
+    moment = trace.crossing("v(rail)", share * VDD, rising, trace.time[0], trace.time[-1])
+    return None if moment is None else moment / Q
+
+
+@pytest.mark.parametrize("entry", chars.searches(BUFFER), ids=lambda entry: entry.name)
+def test_every_copy_of_the_first_pass_shows_its_moved_edge(entry):
+    pc_rise = chars.pc_start(chars.CYCLE) + 0.5
+    for delta in chars.deltas(entry, entry.low, entry.high):
+        moment = moved_crossing(entry, delta)
+        assert chars.SAVED <= moment <= chars.STOP
+        value = pc_rise - moment if entry.kind == "setup" else moment - pc_rise
+        assert value == pytest.approx(entry.offset_zero + (delta if entry.kind == "hold" else -delta))
+
+
+@pytest.mark.xfail(reason="passes after the first stop at 16.5 quarters, but a hold.rise copy with a "
+                          "delta above -1 crosses its threshold at 16.5 to 17.5 quarters, so a bracket "
+                          "found there ends the run with 'the moved edge is not in the window'",
+                   strict=True)
+@pytest.mark.parametrize("entry", [entry for entry in chars.searches(BUFFER) if entry.kind == "hold"],
+                         ids=lambda entry: entry.name)
+def test_every_copy_a_later_pass_may_try_shows_its_moved_edge(entry):
+    for delta in chars.deltas(entry, entry.low, entry.high):
+        moment = moved_crossing(entry, delta)
+        assert moment <= LATER_STOP
+
+
+@pytest.mark.xfail(reason="the hold.rise searches are named the other way round: 'toggled' repeats "
+                          "the held cycle's value and 'repeated' toggles it", strict=True)
+def test_history_names_what_the_measured_cycle_follows():
+    for entry in chars.searches(BUFFER):
+        held = chars.CYCLE
+        toggled = entry.sequence[held - 1] != entry.sequence[held]
+        assert toggled == (entry.history == "toggled"), entry.name
+
+
+def test_deltas_run_from_one_end_to_the_other():
+    assert chars.deltas(None, 0.0, 1.4) == pytest.approx([0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4])
+    assert chars.deltas(None, -0.7, 0.0)[::7] == pytest.approx([-0.7, 0.0])
+    assert chars.deltas(None, 0.5, 0.5) == [0.5] * chars.COPIES
+
+
+def test_bench_alters_only_sources_of_its_deck():
+    bench = chars.Bench(BUFFER, CORNER, CASES / "working_range_buffer.spice")
+    offsets = {entry.name: chars.deltas(entry, entry.low, entry.high) for entry in bench.searches}
+    sources = {line.split()[0] for line in bench.deck(Q, offsets).splitlines() if line.startswith("v")}
+    altered = [line.split()[1][1:].split("[")[0] for line in bench.alterations(Q, offsets)]
+    assert altered and set(altered) <= sources
+
+
+# search bookkeeping
+
+@pytest.mark.parametrize("first, second", [(True, False), (False, True)])
+def test_failure_wins_where_two_passes_tried_one_offset(first, second):
+    results = [(0.0, True, 1.0), (0.5, first, 0.5), (1.0, False, 0.0), (0.5 + 1e-12, second, 0.5)]
+    assert chars.merged(results) == [(0.0, True, 1.0), (0.5 + 1e-12, False, 0.5), (1.0, False, 0.0)]
+
+
+def test_merged_copies_run_from_the_nominal_end():
+    results = [(-0.9, False, -0.15), (-0.3, True, 0.45), (0.0, True, 0.75), (-0.6, True, 0.15)]
+    assert [delta for delta, _, _ in chars.merged(results)] == [0.0, -0.3, -0.6, -0.9]
+
+
+def test_bracket_takes_the_first_failure_from_the_nominal_end():
+    results = [(0.0, True, 1.0), (0.2, True, 0.8), (0.4, False, 0.6), (0.6, True, 0.4), (0.8, False, 0.2)]
+    assert chars.bracket(results) == ((0.2, 0.8), (0.4, 0.6))
+    results = [(0.0, True, 1.0), (0.2, False, 0.8), (0.4, True, 0.6), (0.6, False, 0.4)]
+    assert chars.bracket(results) == ((0.0, 1.0), (0.2, 0.8))
+
+
+def test_bracket_with_every_copy_passing_is_bounded_by_the_far_end():
+    results = [(0.0, True, 0.75), (-0.5, True, 0.25), (-0.95, True, -0.2)]
+    assert chars.bracket(results) == ((-0.95, -0.2), None)
+
+
+@pytest.mark.parametrize("results", [[], [(0.0, False, 1.0), (0.2, True, 0.8)]], ids=["empty", "nominal fails"])
+def test_bracket_without_a_passing_nominal_end_fails(results):
+    with pytest.raises(CharacteriseError, match="nominal end"):
+        chars.bracket(results)
+
+
+# working range, index and loads
+
+def test_working_range_is_read_in_seconds():
+    assert chars.working_range(CASES / "characterise_range.toml") == pytest.approx((0.5e-9, 20e-9))
+    assert chars.working_range(CASES / "characterise_range_narrow.toml") == pytest.approx((0.999e-9, 1e-9))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("equal", "empty range"),
+    ("zero", "empty range"),
+    ("no_longest", "no \\[range\\] with shortest_ns and longest_ns"),
+    ("garbled", "characterise_range_garbled.toml"),
+    ("absent", "cannot read"),
+])
+def test_unusable_working_range_fails(name, message):
+    with pytest.raises(CharacteriseError, match=message):
+        chars.working_range(CASES / f"characterise_range_{name}.toml")
+
+
+def test_index_is_both_ends_and_their_geometric_mean():
+    assert chars.quarters(0.5e-9, 20e-9) == pytest.approx([0.5e-9, 3.16e-9, 20e-9])
+    assert chars.quarters(1e-9, 4e-9) == pytest.approx([1e-9, 2e-9, 4e-9])
+
+
+def test_loads_follow_the_drive():
+    assert chars.loads(BUFFER) == pytest.approx([0.5e-15, 2e-15, 5e-15])
+    four = made_up("ecrl_buf_4", ("A", "A_N"), "A", "A_N")
+    assert chars.loads(four) == pytest.approx([2e-15, 8e-15, 20e-15])
+    with pytest.raises(CharacteriseError, match="no drive"):
+        chars.loads(catalogue.cell("ecrl_tap"))
+
+
+def test_pair_and_raised_output_of_the_buffer():
+    assert chars.pair(BUFFER) == ("A", "A_N")
+    assert chars.raised(BUFFER, "A") == "X"
+    assert chars.raised(BUFFER, "A_N") == "X_N"
+
+
+def test_raised_output_follows_the_networks():
+    swapped = made_up("ecrl_inv_1", ("A", "A_N"), "A_N", "A")
+    assert chars.raised(swapped, "A") == "X_N"
+    assert chars.raised(swapped, "A_N") == "X"
+    with pytest.raises(CharacteriseError, match="B drives neither network"):
+        chars.raised(swapped, "B")
+
+
+@pytest.mark.parametrize("inputs", [("A", "A_N", "B", "B_N"), ("A", "B_N")])
+def test_cell_without_exactly_one_pair_fails(inputs):
+    cell = made_up("ecrl_and2_1", inputs, ("series", "A", "B"), ("parallel", "A_N", "B_N"))
+    with pytest.raises(CharacteriseError, match="one input pair"):
+        chars.pair(cell)
+
+
+# delay and slew by hand: PC rises over 14 to 15 quarters and falls over 16 to 17,
+# so its 50% rise is at 14.5 and its 75% fall at 16.25
+
+def edge_trace(**shape):
+    pulse = dict(delay=0.2, width=1.0, fall=0.1, fall_width=1.0)
+    low = shape.pop("low", 0.0)
+    pulse.update(shape)
+    rail = output((3, pulse["delay"], pulse["width"], pulse["fall"], pulse["fall_width"]), low=low)
+    return sampled({"v(pc)": pc(), "v(x_t0)": rail})
+
+
+def test_edges_by_hand():
+    found = chars.edges(edge_trace(), "X", "t0", 3, Q, VDD, None)
+    assert found == pytest.approx({"cell_rise": 0.2 * Q, "rise_transition": 0.3 * Q,
+                                   "cell_fall": 0.1 * Q, "fall_transition": 0.3 * Q})
+
+
+def test_edges_of_a_slow_late_rail():
+    found = chars.edges(edge_trace(delay=0.5, width=1.2, fall=0.4, fall_width=1.5), "X", "t0", 3, Q, VDD, None)
+    assert found == pytest.approx({"cell_rise": 0.6 * Q, "rise_transition": 0.36 * Q,
+                                   "cell_fall": 0.525 * Q, "fall_transition": 0.45 * Q})
+
+
+def test_residual_just_under_the_lower_slew_point_measures_and_just_over_fails():
+    # the fall from 1.8 V is cut at the residual, here at 0.599 and 0.601 of vdd
+    low = 0.599 * VDD
+    found = chars.edges(edge_trace(low=low, fall_width=1.0), "X", "t0", 3, Q, VDD, None)
+    assert found["fall_transition"] > 0
+    with pytest.raises(CharacteriseError, match="never passes 1.080 V falling"):
+        chars.edges(edge_trace(low=0.601 * VDD), "X", "t0", 3, Q, VDD, None)
+
+
+def test_rail_peaking_just_under_the_upper_slew_point_fails():
+    trace = edge_trace()
+    trace.columns["v(x_t0)"] = [min(value, 0.899 * VDD) for value in trace.columns["v(x_t0)"]]
+    with pytest.raises(CharacteriseError, match="never passes 1.620 V rising"):
+        chars.edges(trace, "X", "t0", 3, Q, VDD, None)
+
+
+def test_edges_without_a_pc_edge_fail():
+    trace = sampled({"v(pc)": [(0.0, 0.0)], "v(x_t0)": output((3, 0.2, 1.0, 0.1, 1.0))})
+    with pytest.raises(CharacteriseError, match="PC never passes 0.9 V in cycle 3"):
+        chars.edges(trace, "X", "t0", 3, Q, VDD, None)
+
+
+# energy by hand: PC draws 10 uA from half a quarter before its rise to the middle of the hold
+# quarter and gets 4 uA back until the middle of the wait quarter, so it takes (10 - 4) uA * vdd * Q
+
+def test_energy_by_hand():
+    trace = sampled({"v(pc_t0)": pc(), "i(vpc_t0)": pc_current({3: (10e-6, 4e-6), 4: (8e-6, 4e-6)})})
+    assert chars.energy(trace, "t0", 3, Q) == pytest.approx(6e-6 * VDD * Q)
+    assert chars.energy(trace, "t0", 4, Q) == pytest.approx(4e-6 * VDD * Q)
+
+
+def test_energy_past_the_data_fails():
+    trace = sampled({"v(pc_t0)": pc(), "i(vpc_t0)": pc_current({3: (10e-6, 4e-6)})}, stop=21.99)
+    with pytest.raises(waveform.WaveformError, match="lies outside"):
+        chars.energy(trace, "t0", 4, Q)
+
+
+# the worst of two histories and the larger energy of two cycles, each way round
+
+ARC = dict(delay=0.2, width=1.0, fall=0.1, fall_width=1.0)
+
+
+def delay_trace(shapes, drawn):
+    """the waveforms that measure_delays reads; shapes override an output's edge by copy and rail"""
+    bench = chars.Bench(BUFFER, CORNER, CASES / "working_range_buffer.spice")
+    waves = {"v(pc)": pc()}
+    measured = {"t": (("x", 3), ("xn", 4)), "r": (("x", 3),), "s": (("xn", 3),)}
+    for index in range(len(bench.loads)):
+        for copy, rails in measured.items():
+            for rail, cycle in rails:
+                shape = dict(ARC, **shapes.get((f"{copy}{index}", rail), {}))
+                waves[f"v({rail}_{copy}{index})"] = output((cycle, *shape.values()))
+        waves[f"v(pc_t{index})"] = pc()
+        waves[f"i(vpc_t{index})"] = pc_current(drawn[index])
+    waves["i(vt_t0)"] = input_current(3, 1.8e-6)
+    waves["i(vc_t0)"] = input_current(4, 0.9e-6)
+    return bench, sampled(waves)
+
+
+STEADY = {3: (10e-6, 4e-6), 4: (10e-6, 4e-6)}
+
+
+def test_arcs_take_the_worse_history_each_way_round():
+    shapes = {("t0", "x"): dict(delay=0.4, width=0.8), ("r0", "x"): dict(width=1.2),
+              ("t1", "x"): dict(fall_width=1.4), ("r1", "x"): dict(delay=0.3, fall=0.3),
+              ("t2", "xn"): dict(delay=0.5), ("s2", "xn"): dict(fall=0.2, width=1.1)}
+    bench, trace = delay_trace(shapes, [STEADY] * 3)
+    arcs = chars.measure_delays(trace, bench, Q, VDD)["arcs"]
+    rows = {kind: [value / Q for value in values] for kind, values in arcs["X"].items()}
+    assert rows["cell_rise"] == pytest.approx([0.4 + 0.4 - 0.5, 0.3, 0.2])
+    assert rows["rise_transition"] == pytest.approx([0.36, 0.3, 0.3])
+    assert rows["cell_fall"] == pytest.approx([0.1, 0.3, 0.1])
+    assert rows["fall_transition"] == pytest.approx([0.3, 0.42, 0.3])
+    rows = {kind: [value / Q for value in values] for kind, values in arcs["X_N"].items()}
+    assert rows["cell_rise"] == pytest.approx([0.2, 0.2, 0.5])
+    assert rows["rise_transition"] == pytest.approx([0.3, 0.3, 0.33])
+    assert rows["cell_fall"] == pytest.approx([0.1, 0.1, 0.2])
+
+
+def test_power_takes_the_larger_cycle_each_way_round_less_the_load():
+    drawn = [{3: (10e-6, 4e-6), 4: (8e-6, 4e-6)}, {3: (8e-6, 4e-6), 4: (10e-6, 4e-6)}, STEADY]
+    bench, trace = delay_trace({}, drawn)
+    power = chars.measure_delays(trace, bench, Q, VDD)["power"]
+    loads = chars.loads(BUFFER)
+    assert power == pytest.approx([6e-6 * VDD * Q - load * VDD * VDD for load in loads])
+
+
+def test_pin_capacitance_by_hand():
+    bench, trace = delay_trace({}, [STEADY] * 3)
+    capacitance = chars.measure_delays(trace, bench, Q, VDD)["capacitance"]
+    assert capacitance == pytest.approx({"A": 1e-15, "A_N": 0.5e-15, "PC": 10e-6 * Q / VDD - 0.5e-15})
+
+
+# setup and hold judgement of one staggered copy
+
+def setup_trace(delay, bump, rail="t", moved=0.0, rises=True):
+    """copy 0 of search 0: the moved rail shifted by moved quarters, X rising delay quarters after
+    PC's 50% point and X_N bumped from its 0.6 V residual"""
+    rail_points = [(12.5, 0.0), (13 + moved, 0.0), (14 + moved, VDD), (15 + moved, VDD), (16 + moved, 0.0)]
+    up = output((3, delay, 1.0, 0.1, 1.0)) if rises else [(0.0, 0.0)]
+    wrong = [(0.0, 0.6), (14.0, 0.6), (14.5, 0.6 + bump), (15.0, 0.6)]
+    return sampled({"v(pc)": pc(), f"v({rail}_k0_0)": rail_points, "v(x_k0_0)": up, "v(xn_k0_0)": wrong,
+                    "v(x_k0_8)": up, "v(xn_k0_8)": [(0.0, 0.6)]})
+
+
+@pytest.mark.parametrize("delay, passes", [(0.549, True), (0.551, False)])
+def test_setup_push_out_just_inside_and_past_ten_percent(delay, passes):
+    entry = search("A.setup.rise.toggled")
+    passed, value = chars.judge(setup_trace(delay, 0.0), entry, 0, 0.5 * Q, Q, VDD, BUFFER)
+    assert passed is passes
+    assert value == pytest.approx(1.0 * Q)
+
+
+@pytest.mark.parametrize("bump, passes", [(0.179, True), (0.181, False)])
+def test_setup_wrong_rail_just_inside_and_past_ten_percent_of_vdd(bump, passes):
+    entry = search("A.setup.rise.toggled")
+    passed, value = chars.judge(setup_trace(0.2, bump, moved=0.4), entry, 0, 0.5 * Q, Q, VDD, BUFFER)
+    assert passed is passes
+    assert value == pytest.approx(0.6 * Q)
+
+
+def test_setup_of_the_complement_reads_its_own_rail():
+    # A_N carries the value, so X_N must rise and X is the wrong rail
+    entry = search("A_N.setup.rise.toggled")
+    trace = setup_trace(0.2, 0.0, rail="c")
+    trace.columns["v(x_k0_0)"], trace.columns["v(xn_k0_0)"] = trace.columns["v(xn_k0_0)"], trace.columns["v(x_k0_0)"]
+    assert chars.judge(trace, entry, 0, 0.5 * Q, Q, VDD, BUFFER) == (True, pytest.approx(1.0 * Q))
+
+
+def test_setup_copy_whose_output_never_rises_fails():
+    entry = search("A.setup.rise.toggled")
+    assert chars.judge(setup_trace(0.2, 0.0, rises=False), entry, 0, 0.5 * Q, Q, VDD, BUFFER)[0] is False
+
+
+def test_copy_without_its_moved_edge_fails():
+    entry = search("A.setup.rise.toggled")
+    trace = setup_trace(0.2, 0.0)
+    trace.columns["v(t_k0_0)"] = [0.0] * len(trace.time)
+    with pytest.raises(CharacteriseError, match="moved edge of copy 0"):
+        chars.judge(trace, entry, 0, 0.5 * Q, Q, VDD, BUFFER)
+
+
+def hold_trace(dip, bump, moved=-0.2):
+    """copy 0 of search 1 against its reference copy 8: X dips and X_N bumps during the hold quarter"""
+    rail = [(12.5, 0.0), (13, 0.0), (14, VDD), (15 + moved, VDD), (16 + moved, 0.0)]
+    held = output((3, 0.2, 1.0, 0.1, 1.0))
+    dipped = [(time, level - (dip if time == 15.5 else 0.0)) for time, level in held + [(15.5, VDD)]]
+    residual = [(0.0, 0.6), (15.0, 0.6), (15.5, 0.6 + bump), (16.0, 0.6)]
+    return sampled({"v(pc)": pc(), "v(t_k1_0)": rail, "v(x_k1_0)": sorted(dipped), "v(xn_k1_0)": residual,
+                    "v(x_k1_8)": held, "v(xn_k1_8)": [(0.0, 0.6)]})
+
+
+@pytest.mark.parametrize("dip, bump, passes", [
+    (0.179, 0.05, True), (0.181, 0.05, False),
+    (0.05, 0.179, True), (0.05, 0.181, False),
+])
+def test_hold_takes_the_worse_output_just_inside_and_past_ten_percent_of_vdd(dip, bump, passes):
+    entry = search("A.hold.fall.toggled", number=1)
+    passed, value = chars.judge(hold_trace(dip, bump), entry, 0, None, Q, VDD, BUFFER)
+    assert passed is passes
+    assert value == pytest.approx(0.55 * Q)

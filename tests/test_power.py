@@ -1,0 +1,417 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "flow" / "power.tcl"
+RUNS = ROOT / "build" / "power"
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
+CELL = "ecrl_buf_1"
+OUTPUTS = ("X", "X_N")
+
+# The characterised table and the energy bench agree within 0.4% at the table's own quarters
+# (3.16 and 20 ns, both corners), so 2% either side covers the two measurements.
+AGREEMENT = 0.02
+
+# OpenSTA's arithmetic is repeated by hand, so only its six printed digits separate the two
+ARITHMETIC = 0.002
+
+GUARD = 300
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ACTIVITY = re.compile(r"^activity\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
+COMPLAINT = re.compile(r"\b(error|warning)\b", re.IGNORECASE)
+PIN = re.compile(r"\bpin\s*\(\s*(\w+)\s*\)\s*\{")
+NUMBER = r"[-+0-9.eE]+"
+
+
+class PowerError(RuntimeError):
+    pass
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PowerError(f"{what} reads '{text}', not a number") from None
+    if not math.isfinite(value):
+        raise PowerError(f"{what} reads '{text}'")
+    return value
+
+
+def report(text):
+    """the script's figures, the activity of each pin and the total power in watts"""
+    figures, activities, total = {}, {}, None
+    for line in text.splitlines():
+        if match := FIGURE.match(line):
+            figures[match.group(1)] = number(match.group(2), match.group(1))
+        elif match := ACTIVITY.match(line):
+            activities[match.group(1)] = number(match.group(2), f"activity of {match.group(1)}")
+        elif match := TOTAL.match(line):
+            total = number(match.group(4), "total power")
+    for name in ("period_ns", "transition_ns", "load_pf"):
+        if name not in figures:
+            raise PowerError(f"no {name} in the report")
+    for pin in OUTPUTS:
+        if pin not in activities:
+            raise PowerError(f"no activity of {pin} in the report")
+    if total is None:
+        raise PowerError("no Total line in the report")
+    if total <= 0:
+        raise PowerError(f"total power is {total:g} W")
+    return figures, activities, total
+
+
+def judge(status, stdout, stderr):
+    if status != 0:
+        said = (stderr.strip() or stdout.strip()).splitlines()
+        raise PowerError(f"sta exited {status}: {said[-1] if said else 'no message'}")
+    complaints = [line for line in (stderr + stdout).splitlines() if COMPLAINT.search(line)]
+    if complaints:
+        raise PowerError(f"sta said: {complaints[0].strip()}")
+    if stderr.strip():
+        raise PowerError(f"sta wrote to stderr: {stderr.strip().splitlines()[0]}")
+    return report(stdout)
+
+
+def opensta(liberty, folder):
+    """report_power of one cell, as energy per period in fJ, with the script's figures"""
+    tool = shutil.which("sta")
+    if tool is None:
+        raise PowerError("sta is not on PATH")
+    if not Path(liberty).is_file():
+        raise PowerError(f"no Liberty at {liberty}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, LIBERTY=str(Path(liberty).resolve()), POWER_DIR=str(folder.resolve()))
+    try:
+        result = subprocess.run([tool, "-no_splash", "-exit", str(SCRIPT)], cwd=folder, env=environment,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=GUARD)
+    except subprocess.TimeoutExpired:
+        raise PowerError(f"sta ran over {GUARD} s") from None
+    (folder / "sta.log").write_text(result.stdout)
+    (folder / "sta.err").write_text(result.stderr)
+    figures, activities, total = judge(result.returncode, result.stdout, result.stderr)
+    return total * figures["period_ns"] * 1e6, figures, activities
+
+
+def simulated(status, stdout, stderr):
+    """the energy bench's figure in fJ"""
+    if status != 0:
+        said = (stderr.strip() or stdout.strip()).splitlines()
+        raise PowerError(f"the energy bench exited {status}: {said[-1] if said else 'no message'}")
+    for line in stdout.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) == f"{CELL}_energy_fj":
+            value = number(match.group(2), match.group(1))
+            if value <= 0:
+                raise PowerError(f"the energy bench gives {value:g} fJ")
+            return value
+    raise PowerError(f"the energy bench printed no {CELL}_energy_fj")
+
+
+def values(block, what):
+    rows = re.findall(r'"([^"]*)"', block)
+    if not rows:
+        raise PowerError(f"{what} has no values")
+    return [[number(item, what) for item in row.split(",")] for row in rows]
+
+
+def table(text):
+    """vdd, the energy index and the rise and fall energy of each output, in Liberty units"""
+    voltage = re.search(rf"\bnom_voltage\s*:\s*({NUMBER})\s*;", text)
+    template = re.search(r"power_lut_template\s*\(\s*energy\s*\)\s*\{(.*?)\}", text, re.DOTALL)
+    if not voltage or not template:
+        raise PowerError("no nom_voltage or power_lut_template (energy)")
+    index = {}
+    for name in ("index_1", "index_2"):
+        found = re.search(rf"{name}\s*\(\s*\"([^\"]*)\"\s*\)", template.group(1))
+        if not found:
+            raise PowerError(f"the energy template has no {name}")
+        index[name] = [number(item, name) for item in found.group(1).split(",")]
+    for name, points in index.items():
+        if any(later <= earlier for earlier, later in zip(points, points[1:])):
+            raise PowerError(f"{name} of the energy template does not rise")
+
+    pins = {}
+    heads = list(PIN.finditer(text))
+    for place, head in enumerate(heads):
+        end = heads[place + 1].start() if place + 1 < len(heads) else len(text)
+        pins[head.group(1)] = text[head.end():end]
+    energies = {}
+    for pin in OUTPUTS:
+        if pin not in pins:
+            raise PowerError(f"no pin {pin}")
+        energies[pin] = {}
+        for edge in ("rise_power", "fall_power"):
+            found = re.search(rf"{edge}\s*\(\s*energy\s*\)\s*\{{\s*values\s*\((.*?)\)\s*;", pins[pin], re.DOTALL)
+            if not found:
+                raise PowerError(f"pin {pin} has no {edge} (energy)")
+            grid = values(found.group(1), f"{pin} {edge}")
+            if len(grid) != len(index["index_1"]) or any(len(row) != len(index["index_2"]) for row in grid):
+                raise PowerError(f"{pin} {edge} does not fit the energy template")
+            energies[pin][edge] = grid
+    return float(voltage.group(1)), index["index_1"], index["index_2"], energies
+
+
+def bracket(points, value, what):
+    if not points[0] <= value <= points[-1]:
+        raise PowerError(f"{what} {value:g} lies outside the index {points[0]:g} to {points[-1]:g}")
+    for low in range(len(points) - 1):
+        if value <= points[low + 1]:
+            return low, (value - points[low]) / (points[low + 1] - points[low])
+
+
+def interpolate(slews, loads, grid, slew, load):
+    row, across = bracket(slews, slew, "slew")
+    column, up = bracket(loads, load, "load")
+
+    def at(i):
+        return grid[i][column] + up * (grid[i][column + 1] - grid[i][column])
+
+    return at(row) + across * (at(row + 1) - at(row))
+
+
+def cycle_energy(text, slew, load, transitions):
+    """energy per period in fJ as OpenSTA counts it: for each output transition half of
+    rise_power plus fall_power and half of C vdd^2"""
+    vdd, slews, loads, energies = table(text)
+    total = 0.0
+    for pin in OUTPUTS:
+        edges = energies[pin]
+        internal = (interpolate(slews, loads, edges["rise_power"], slew, load)
+                    + interpolate(slews, loads, edges["fall_power"], slew, load)) / 2
+        total += transitions[pin] * (internal + load * vdd * vdd / 2)
+    return total * 1e3
+
+
+def allowance(text, slew, load):
+    """how far the table's straight line between its index quarters may lie above the true energy, in fJ
+
+    Energy per cycle falls with the quarter q as a + b/q, the adiabatic loss b/q over a constant
+    non-adiabatic part. Through the two bracketing points of the index, the chord of such a curve
+    lies above it by the returned amount; the characteristic of the cell is flatter than 1/q, so
+    its true excess is smaller. The slew is a fixed share of the quarter, so slews stand in for q.
+    """
+    vdd, slews, loads, energies = table(text)
+    row, across = bracket(slews, slew, "slew")
+    near, far = slews[row], slews[row + 1]
+    one = {pin: 1.0 for pin in OUTPUTS}
+    fast = cycle_energy(text, near, load, one)
+    slow = cycle_energy(text, far, load, one)
+    if fast <= slow:
+        raise PowerError(f"the table's energy does not fall with the quarter ({fast:.3f} fJ at slew {near:g}, "
+                         f"{slow:.3f} fJ at {far:g}), so the a + b/q bound does not hold")
+    chord = 1 / near + across * (1 / far - 1 / near)
+    return (fast - slow) * (chord - 1 / slew) / (1 / near - 1 / far)
+
+
+def compare(reported, simulated_fj, excess):
+    """OpenSTA's energy per period against the bench's, in fJ"""
+    low = simulated_fj * (1 - AGREEMENT)
+    high = simulated_fj * (1 + AGREEMENT) + excess
+    if not low <= reported <= high:
+        raise PowerError(f"OpenSTA gives {reported:.3f} fJ a period, the bench {simulated_fj:.3f} fJ; "
+                         f"the window is {low:.3f} to {high:.3f} fJ")
+    return reported / simulated_fj - 1
+
+
+def halved(text):
+    """the library with every internal_power table halved"""
+    def half(match):
+        numbers = re.sub(NUMBER, lambda item: f"{float(item.group(0)) / 2:g}", match.group(2))
+        return match.group(1) + numbers + match.group(3)
+
+    changed, count = re.subn(r"((?:rise|fall)_power\s*\(\s*energy\s*\)\s*\{\s*values\s*\()(.*?)(\)\s*;)",
+                             half, text, flags=re.DOTALL)
+    if count == 0:
+        raise PowerError("no internal_power table to halve")
+    body = changed.split("\n", 1)[1] if changed.startswith("/*") else changed
+    return "/* written by tests/test_power.py: the library with its internal_power halved */\n" + body
+
+
+# parsing the script's report
+def case(name):
+    return (CASES / name).read_text()
+
+
+def test_report_gives_total_period_and_activities():
+    figures, activities, total = report(case("power_report.txt"))
+    assert total == pytest.approx(5.869225e-07)
+    assert figures == {"period_ns": 20.0, "transition_ns": 1.5, "load_pf": 0.005}
+    assert activities == {"PC": 1e8, "X": 5e7, "X_N": 5e7}
+
+
+@pytest.mark.parametrize("name, says", [
+    ("power_report_zero.txt", "total power is 0 W"),
+    ("power_report_negative.txt", "total power is -"),
+    ("power_report_missing.txt", "no Total line"),
+    ("power_report_garbled.txt", "total power reads '-nan'"),
+    ("power_report_no_activity.txt", "no activity of X_N"),
+])
+def test_bad_report_fails(name, says):
+    with pytest.raises(PowerError, match=says):
+        report(case(name))
+
+
+def test_failed_or_complaining_sta_fails():
+    good = case("power_report.txt")
+    assert judge(0, good, "")[2] == pytest.approx(5.869225e-07)
+    with pytest.raises(PowerError, match="sta exited 1: Error: cannot read"):
+        judge(1, "", "Error: cannot read file x.lib.\n")
+    with pytest.raises(PowerError, match="Warning 198"):
+        judge(0, "Warning 198: top.v line 5, module ecrl_buf_1 not found.\n" + good, "")
+    with pytest.raises(PowerError, match="sta wrote to stderr"):
+        judge(0, good, "power: LIBERTY is not set\n")
+
+
+def test_garbled_liberty_fails_in_sta(tmp_path):
+    with pytest.raises(PowerError, match="sta exited 1"):
+        opensta(CASES / "power_garbled.lib", tmp_path)
+
+
+def test_liberty_without_the_cell_fails_in_sta(tmp_path):
+    with pytest.raises(PowerError, match="holds no single ecrl_buf_1"):
+        opensta(CASES / "power_table.lib", tmp_path)
+
+
+# the energy bench's output
+def test_bench_figure_is_read():
+    assert simulated(0, "ecrl_buf_1_energy_first_fj = 10.9\necrl_buf_1_energy_fj = 10.9482\n", "") == 10.9482
+
+
+@pytest.mark.parametrize("status, stdout, stderr, says", [
+    (1, "", "energy: ngspice exited 1: could not find a valid modelname\n", "exited 1: energy: ngspice"),
+    (0, "ecrl_buf_1_energy_first_fj = 10.9\n", "", "printed no ecrl_buf_1_energy_fj"),
+    (0, "ecrl_buf_1_energy_fj = nan\n", "", "reads 'nan'"),
+    (0, "ecrl_buf_1_energy_fj = 0\n", "", "gives 0 fJ"),
+])
+def test_bad_bench_output_fails(status, stdout, stderr, says):
+    with pytest.raises(PowerError, match=says):
+        simulated(status, stdout, stderr)
+
+
+# hand figures of tests/cases/power_table.lib: vdd 1 V, slews 0.3 1.2 6 ns, loads 1 and 4 fF
+ONE = {"X": 1.0, "X_N": 1.0}
+
+
+def test_energy_at_a_load_point_matches_the_hand_figure():
+    # X -1.125 fJ and X_N -2.125 fJ at slew 1.5 ns, averaged, plus 4 fJ of load
+    assert cycle_energy(case("power_table.lib"), 1.5, 0.004, ONE) == pytest.approx(2.375)
+
+
+def test_energy_between_loads_matches_the_hand_figure():
+    # X 0.40625 fJ and X_N -0.09375 fJ at 2.5 fF, averaged, plus 2.5 fJ of load
+    assert cycle_energy(case("power_table.lib"), 1.5, 0.0025, ONE) == pytest.approx(2.65625)
+
+
+def test_energy_in_the_first_interval_matches_the_hand_figure():
+    # X 1 fJ and X_N 0.5 fJ at slew 0.75 ns, averaged, plus 4 fJ of load
+    assert cycle_energy(case("power_table.lib"), 0.75, 0.004, ONE) == pytest.approx(4.75)
+
+
+def test_activity_scales_each_output():
+    # two transitions of X, each half of its -1.125 fJ and half of 4 fJ of load
+    assert cycle_energy(case("power_table.lib"), 1.5, 0.004, {"X": 2.0, "X_N": 0.0}) == pytest.approx(2.875)
+
+
+def test_slew_outside_the_index_fails():
+    with pytest.raises(PowerError, match="slew 6.1 lies outside"):
+        cycle_energy(case("power_table.lib"), 6.1, 0.004, ONE)
+
+
+def test_allowance_matches_the_hand_figure():
+    # nodes 2.5 and 0.5 fJ; 3/slew passes through both and gives 2.0 fJ at 1.5 ns, the chord 2.375 fJ
+    assert allowance(case("power_table.lib"), 1.5, 0.004) == pytest.approx(0.375)
+
+
+def test_energy_rising_with_the_quarter_fails():
+    with pytest.raises(PowerError, match="does not fall with the quarter"):
+        allowance(case("power_table_rising.lib"), 1.5, 0.004)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("power_table_ragged.lib", "X_N rise_power does not fit"),
+    ("power_table_no_fall.lib", "pin X has no fall_power"),
+])
+def test_bad_table_fails(name, says):
+    with pytest.raises(PowerError, match=says):
+        table(case(name))
+
+
+def test_halving_halves_every_energy_table():
+    _, _, _, before = table(case("power_table.lib"))
+    _, _, _, after = table(halved(case("power_table.lib")))
+    for pin in OUTPUTS:
+        for edge in ("rise_power", "fall_power"):
+            assert after[pin][edge] == [[value / 2 for value in row] for row in before[pin][edge]]
+
+
+# the window: 2% below the bench, 2% plus the allowance above it
+@pytest.mark.parametrize("reported", [9.81, 10.0, 10.5, 10.69])
+def test_inside_the_window_passes(reported):
+    compare(reported, 10.0, 0.5)
+
+
+@pytest.mark.parametrize("reported", [9.79, 10.711, 20.0, 5.0])
+def test_past_the_window_fails(reported):
+    with pytest.raises(PowerError, match="the window is 9.800 to 10.700 fJ"):
+        compare(reported, 10.0, 0.5)
+
+
+# OpenSTA against the bench on the built library, both corners
+@pytest.fixture(scope="module")
+def bench():
+    """the energy bench at both corners, run side by side"""
+    runs = {}
+    for corner in CORNERS:
+        command = [sys.executable, "-m", "ecrl.energy", "run", "--corner", corner, "--out",
+                   str(RUNS / "energy" / corner)]
+        runs[corner] = subprocess.Popen(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                        stderr=subprocess.PIPE, text=True)
+    found = {}
+    for corner, process in runs.items():
+        try:
+            stdout, stderr = process.communicate(timeout=GUARD)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.communicate()
+            stdout, stderr = "", f"ran over {GUARD} s"
+        found[corner] = (process.returncode, stdout, stderr)
+    return found
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_report_power_agrees_with_the_simulated_energy(corner, bench):
+    liberty = ROOT / "build" / "lib" / f"ecrl__{corner}.lib"
+    reported, figures, activities = opensta(liberty, RUNS / "sta" / corner)
+    text = liberty.read_text()
+
+    # one transition of each rail a period means one rise and one fall a cycle
+    transitions = {pin: activities[pin] * figures["period_ns"] * 1e-9 for pin in OUTPUTS}
+    assert transitions == pytest.approx(ONE)
+    hand = cycle_energy(text, figures["transition_ns"], figures["load_pf"], transitions)
+    assert reported == pytest.approx(hand, rel=ARITHMETIC)
+
+    excess = allowance(text, figures["transition_ns"], figures["load_pf"])
+    compare(reported, simulated(*bench[corner]), excess)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_halved_internal_power_fails_the_comparison(corner, bench):
+    text = halved((ROOT / "build" / "lib" / f"ecrl__{corner}.lib").read_text())
+    copy = RUNS / "halved" / f"ecrl__{corner}.lib"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(text)
+    reported, figures, _ = opensta(copy, RUNS / "halved" / corner)
+    excess = allowance(text, figures["transition_ns"], figures["load_pf"])
+    with pytest.raises(PowerError, match="the window is"):
+        compare(reported, simulated(*bench[corner]), excess)

@@ -1,0 +1,922 @@
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from ecrl import ROOT, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+CELL = "ecrl_buf_1"
+CORNER = "tt_025C_1v80"
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+LIBERTY = ROOT / "build" / "lib" / f"ecrl__{CORNER}.lib"
+RESULTS = ROOT / "build" / "lib" / "cells" / f"{CELL}__{CORNER}.json"
+FOLDER = ROOT / "build" / "second" / CORNER
+PORTS = ("A", "A_N", "PC", "VGND", "VNB", "VPB", "VPWR", "X", "X_N")
+
+# the characterisation's rules, restated from its definitions
+DELAY_GROWTH = 1.10
+DISTURBANCE = 0.10
+SLEW_SHARE = 0.3
+
+# architecture, "Checks the project writes": a transient at the setup time less 30% must fail
+MARGIN = 0.30
+
+# the arcs stand-in against the Liberty tables
+AGREEMENT = 0.05
+DELAY_LOAD = 2e-15
+
+# the bisection moves the arrival from nominal to 1.5 quarters late in 1024 units, so ten
+# transients close it to 1.5/1024 of a quarter (0.73 ps at 0.5 ns)
+SPAN = 1.5
+UNITS = 1024
+STEPS = 10
+
+# ngspice prints a measurement to 7 figures, so a placed edge may sit this far from its target
+PLACEMENT = 1e-14
+
+# each history as the cycles in which A and A_N carry the value, and the cycle measured;
+# cycles before the measured one toggle, and the power-up case starts from all rails at 0 V
+HISTORIES = {
+    "toggled": ((1, 3), (0, 2), 3),
+    "repeated": ((0, 2, 3), (1,), 3),
+    "power_up": ((0,), (), 0),
+}
+
+# copies of the cell in the one transient: history, role and the timing parameter they follow
+COPIES = {
+    "nt": ("toggled", "nominal", None),
+    "sl": ("toggled", "setup", "setup_liberty"),
+    "sf": ("toggled", "setup", "setup_late"),
+    "hl": ("toggled", "hold", "hold_liberty"),
+    "hf": ("toggled", "hold", "hold_early"),
+    "bt": ("toggled", "search", "bt_try"),
+    "nr": ("repeated", "nominal", None),
+    "br": ("repeated", "search", "br_try"),
+    "np": ("power_up", "nominal", None),
+    "bp": ("power_up", "search", "bp_try"),
+    "d": ("toggled", "delay", None),
+}
+SEARCHES = {"bt": "nt", "br": "nr", "bp": "np"}
+
+
+class SecondOpinionError(RuntimeError):
+    pass
+
+
+# liberty reading
+TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+')
+
+
+@dataclass
+class Group:
+    kind: str
+    names: list
+    attributes: dict
+    groups: list
+
+    def all(self, kind, name=None):
+        return [group for group in self.groups
+                if group.kind == kind and (name is None or name in group.names)]
+
+    def one(self, kind, name=None, where=""):
+        found = self.all(kind, name)
+        label = f"{kind} ({name})" if name else kind
+        if not found:
+            raise SecondOpinionError(f"{where or self.kind}: no {label}")
+        if len(found) > 1:
+            raise SecondOpinionError(f"{where or self.kind}: {len(found)} groups {label}")
+        return found[0]
+
+    def attribute(self, name, where=""):
+        if name not in self.attributes:
+            raise SecondOpinionError(f"{where or self.kind}: no {name}")
+        return self.attributes[name]
+
+
+def parse(text, source="liberty"):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    text = re.sub(r"\\\s*\n", " ", text)
+    tokens = TOKEN.findall(text)
+    top = Group("file", [], {}, [])
+    stack = [top]
+    position = 0
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(tokens):
+            raise SecondOpinionError(f"{source} ends inside {stack[-1].kind}")
+        token = tokens[position]
+        position += 1
+        if expected and token != expected:
+            raise SecondOpinionError(f"{source}: '{expected}' expected, '{token}' found")
+        return token
+
+    while position < len(tokens):
+        name = take()
+        if name == "}":
+            if len(stack) == 1:
+                raise SecondOpinionError(f"{source}: a '}}' closes nothing")
+            stack.pop()
+            continue
+        if name in "(){}:;,":
+            raise SecondOpinionError(f"{source}: '{name}' where a name belongs")
+        mark = take()
+        if mark == ":":
+            value = []
+            while (token := take()) != ";":
+                value.append(token.strip('"'))
+            stack[-1].attributes[name] = " ".join(value)
+            continue
+        if mark != "(":
+            raise SecondOpinionError(f"{source}: '{mark}' after {name}")
+        arguments = []
+        while (token := take()) != ")":
+            if token != ",":
+                arguments.append(token.strip('"'))
+        end = take()
+        if end == "{":
+            group = Group(name, arguments, {}, [])
+            stack[-1].groups.append(group)
+            stack.append(group)
+        elif end == ";":
+            stack[-1].attributes[name] = arguments
+        else:
+            raise SecondOpinionError(f"{source}: '{end}' after {name} (...)")
+    if len(stack) > 1:
+        raise SecondOpinionError(f"{source} ends inside {stack[-1].kind}")
+    return top
+
+
+def numbers(text, where):
+    try:
+        found = [float(field) for field in text.replace(",", " ").split()]
+    except ValueError:
+        raise SecondOpinionError(f"{where}: cannot read '{text}'") from None
+    if not found or not all(math.isfinite(value) for value in found):
+        raise SecondOpinionError(f"{where}: cannot read '{text}'")
+    return found
+
+
+TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
+LOAD_UNITS = {"pf": 1e-12, "ff": 1e-15}
+
+
+@dataclass
+class Table:
+    axes: dict
+    values: list
+
+    def at(self, **point):
+        """the entry at a grid point, each axis named by its variable"""
+        if set(point) != set(self.axes):
+            raise SecondOpinionError(f"the table's axes are {', '.join(self.axes)}")
+        index = []
+        for axis, grid in self.axes.items():
+            matches = [n for n, value in enumerate(grid) if math.isclose(value, point[axis], rel_tol=1e-4)]
+            if not matches:
+                raise SecondOpinionError(f"{point[axis]:g} is not a grid point of {axis}")
+            index.append(matches[0])
+        return self.values[index[0]][index[1]] if len(index) == 2 else self.values[0][index[0]]
+
+
+class Liberty:
+    def __init__(self, path):
+        self.path = Path(path)
+        try:
+            text = self.path.read_text()
+        except OSError as error:
+            raise SecondOpinionError(f"cannot read {self.path}: {error.strerror}") from None
+        files = parse(text, str(self.path)).all("library")
+        if len(files) != 1:
+            raise SecondOpinionError(f"{self.path} holds {len(files)} libraries, not one")
+        self.library = files[0]
+        where = str(self.path)
+        unit = self.library.attribute("time_unit", where)
+        load = self.library.attribute("capacitive_load_unit", where)
+        if unit not in TIME_UNITS or not isinstance(load, list) or len(load) != 2 \
+                or load[1].lower() not in LOAD_UNITS:
+            raise SecondOpinionError(f"{where}: units {unit} and {load} are not read here")
+        self.time = TIME_UNITS[unit]
+        self.load = numbers(load[0], where)[0] * LOAD_UNITS[load[1].lower()]
+
+    def share(self, name):
+        return numbers(self.library.attribute(name, str(self.path)), name)[0] / 100
+
+    def pin(self, pin):
+        cell = self.library.one("cell", CELL, str(self.path))
+        return cell.one("pin", pin, f"{self.path} cell {CELL}")
+
+    def capacitance(self, pin, name="capacitance"):
+        return numbers(self.pin(pin).attribute(name, f"pin {pin}"), f"pin {pin} {name}")[0] * self.load
+
+    def table(self, pin, timing_type, name):
+        where = f"{self.path} pin {pin} {timing_type} {name}"
+        timings = [group for group in self.pin(pin).all("timing")
+                   if group.attributes.get("timing_type") == timing_type
+                   and group.attributes.get("related_pin") == "PC"]
+        if len(timings) != 1:
+            raise SecondOpinionError(f"{where}: {len(timings)} timing groups, not one")
+        group = timings[0].one(name, where=where)
+        if len(group.names) != 1:
+            raise SecondOpinionError(f"{where}: no template")
+        templates = self.library.all("lu_table_template", group.names[0])
+        if len(templates) != 1:
+            raise SecondOpinionError(f"{where}: no template {group.names[0]}")
+        template = templates[0]
+        axes = {}
+        for number in (1, 2):
+            variable = template.attributes.get(f"variable_{number}")
+            if variable is None:
+                continue
+            index = group.attributes.get(f"index_{number}", template.attributes.get(f"index_{number}"))
+            if not isinstance(index, list) or len(index) != 1:
+                raise SecondOpinionError(f"{where}: no index_{number}")
+            scale = self.load if "capacitance" in variable else self.time
+            axes[variable] = [value * scale for value in numbers(index[0], f"{where} index_{number}")]
+        rows = group.attribute("values", where)
+        scale = self.time
+        values = [[value * scale for value in numbers(row, f"{where} values")] for row in rows]
+        sizes = [len(axis) for axis in axes.values()]
+        shape = [len(values), len(values[0])] if len(sizes) == 2 else [len(values[0])]
+        if sizes != shape or any(len(row) != len(values[0]) for row in values):
+            raise SecondOpinionError(f"{where}: {shape} values for axes of {sizes}")
+        return Table(axes, values)
+
+
+def constraint(liberty, pin, timing_type, edge):
+    """pairs of PC quarter and constraint, in the order of the index"""
+    table = liberty.table(pin, timing_type, f"{edge}_constraint")
+    slews = table.axes.get("related_pin_transition")
+    if slews is None:
+        raise SecondOpinionError(f"pin {pin} {timing_type}: no related_pin_transition axis")
+    return [(slew / SLEW_SHARE, value) for slew, value in zip(slews, table.values[0])]
+
+
+def largest_setup(liberty, pin="A"):
+    """the grid point where the rise setup is largest; it must be positive"""
+    points = constraint(liberty, pin, "setup_rising", "rise")
+    quarter, value = max(points, key=lambda point: point[1])
+    if value <= 0:
+        raise SecondOpinionError(f"pin {pin}: no positive rise setup, so a 30% test has no meaning")
+    return quarter, value
+
+
+def hold_at(liberty, quarter, pin="A"):
+    for each, value in constraint(liberty, pin, "hold_rising", "fall"):
+        if math.isclose(each, quarter, rel_tol=1e-4):
+            return value
+    raise SecondOpinionError(f"pin {pin}: no fall hold at {quarter:g} s quarters")
+
+
+def shortest_quarter(liberty):
+    table = liberty.table("X", "rising_edge", "cell_rise")
+    return min(table.axes["input_net_transition"]) / SLEW_SHARE
+
+
+def rise_delay(liberty, quarter, load, pin="X"):
+    table = liberty.table(pin, "rising_edge", "cell_rise")
+    return table.at(input_net_transition=SLEW_SHARE * quarter, total_output_net_capacitance=load)
+
+
+def search_step(path, quarter, key="A.setup.rise"):
+    """the step the characterisation closed its search to, at one quarter"""
+    path = Path(path)
+    try:
+        result = json.loads(path.read_text())
+    except OSError as error:
+        raise SecondOpinionError(f"cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise SecondOpinionError(f"{path} is not JSON: {error}") from None
+    try:
+        index = [n for n, each in enumerate(result["quarters"]) if math.isclose(each, quarter, rel_tol=1e-4)]
+        step = result["steps"][key][index[0]]
+    except (KeyError, IndexError, TypeError):
+        raise SecondOpinionError(f"{path}: no {key} step at {quarter:g} s quarters") from None
+    if not isinstance(step, (int, float)) or not step > 0:
+        raise SecondOpinionError(f"{path}: the {key} step at {quarter:g} s quarters reads {step}")
+    return float(step)
+
+
+# the bench
+@dataclass
+class Plan:
+    quarter: float
+    vdd: float
+    rise: float
+    fall: float
+    output: float
+    setup: float
+    hold: float
+    load: float
+
+    def arrive(self, setup):
+        """the shift in quarters that puts the input's rise threshold this far ahead of PC's"""
+        return 1 - setup / self.quarter
+
+    def leave(self, hold):
+        """the shift in quarters that puts the input's fall threshold this far after PC's rise"""
+        shift = hold / self.quarter - (2 - self.fall - self.rise)
+        if shift <= -1:
+            raise SecondOpinionError(f"a hold of {hold:g} s would fall before the rail has risen")
+        return shift
+
+    def window(self, history):
+        cycle = HISTORIES[history][2]
+        return (2 + 4 * cycle) * self.quarter, (4 + 4 * cycle) * self.quarter
+
+
+def plan(liberty):
+    quarter, setup = largest_setup(liberty)
+    return Plan(quarter=quarter, vdd=float(liberty.library.attribute("nom_voltage")),
+                rise=liberty.share("input_threshold_pct_rise"),
+                fall=liberty.share("input_threshold_pct_fall"),
+                output=liberty.share("output_threshold_pct_rise"),
+                setup=setup, hold=hold_at(liberty, quarter),
+                load=liberty.capacitance("X", "max_capacitance"))
+
+
+def ports(netlist):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SecondOpinionError(f"cannot read {netlist}: {error.strerror}") from None
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == CELL:
+            if tuple(fields[2:]) != PORTS:
+                raise SecondOpinionError(f"{netlist}: ports {' '.join(fields[2:])}, not {' '.join(PORTS)}")
+            return
+    raise SecondOpinionError(f"{netlist} holds no subcircuit {CELL}")
+
+
+def rail(cycles, measured):
+    """pwl of one input rail in quarters; the measured cycle's edges follow arrive and leave"""
+    points = ["0 0"]
+    for cycle in cycles:
+        rise, fall = 1 + 4 * cycle, 3 + 4 * cycle
+        if cycle == measured:
+            points += [f"{{({rise}+arrive)*q}} 0", f"{{({rise + 1}+arrive)*q}} {{vdd}}",
+                       f"{{({fall}+arrive+leave)*q}} {{vdd}}", f"{{({fall + 1}+arrive+leave)*q}} 0"]
+        else:
+            points += [f"{{{rise}*q}} 0", f"{{{rise + 1}*q}} {{vdd}}", f"{{{fall}*q}} {{vdd}}", f"{{{fall + 1}*q}} 0"]
+    return f"pwl({' '.join(points)})" if cycles else "0"
+
+
+def circuit(plan):
+    """subcircuits of each history and the copies of the cell"""
+    lines = []
+    for history, (carries, complements, measured) in HISTORIES.items():
+        lines += [f".subckt second_{history} a a_n pc x x_n vpwr arrive=0 leave=0 load=0",
+                  f"va a 0 {rail(carries, measured)}",
+                  f"van a_n 0 {rail(complements, measured)}",
+                  f"xcell a a_n pc 0 0 vpwr vpwr x x_n {CELL}",
+                  "cx x 0 {load}",
+                  "cxn x_n 0 {load}",
+                  ".ends", ""]
+    lines += ["vpwr vpwr 0 {vdd}",
+              "vpc pc 0 pulse(0 {vdd} {2*q} {q} {q} {q} {4*q})",
+              "vpcd pcd 0 pulse(0 {vdd} {2*q} {q} {q} {q} {4*q})"]
+    for name, (history, role, parameter) in COPIES.items():
+        arrive = leave = "0"
+        if role == "setup":
+            arrive = f"{{{parameter}}}"
+        elif role == "hold":
+            leave = f"{{{parameter}}}"
+        elif role == "search":
+            arrive = f"{{{parameter}*span/units}}"
+        pc, load = ("pcd", DELAY_LOAD) if role == "delay" else ("pc", plan.load)
+        lines.append(f"x{name} a_{name} an_{name} {pc} x_{name} xn_{name} vpwr second_{history} "
+                     f"arrive={arrive} leave={leave} load={load:g}")
+    return lines
+
+
+def when(name, vector, level, sense, start, stop):
+    return f"meas tran {name} when {vector}={level:.6g} {sense}=1 from={start:.6g} to={stop:.6g}"
+
+
+def setup_measures(plan, copy, suffix):
+    """input edge, wrong rail and, once it gets there, the right rail's arrival"""
+    history = COPIES[copy][0]
+    start, stop = plan.window(history)
+    edge_from = max(start - 2 * plan.quarter, 0)
+    half = plan.output * plan.vdd
+    return [when(f"{copy}_edge{suffix}", f"v(a_{copy})", plan.rise * plan.vdd, "rise", edge_from, stop),
+            f"meas tran {copy}_start{suffix} find v(xn_{copy}) at={start:.6g}",
+            f"meas tran {copy}_peak{suffix} max v(xn_{copy}) from={start:.6g} to={stop:.6g}",
+            f"meas tran {copy}_high{suffix} max v(x_{copy}) from={start:.6g} to={stop:.6g}",
+            f"if {copy}_high{suffix} ge {half:.6g}",
+            "  " + when(f"{copy}_arrival{suffix}", f"v(x_{copy})", half, "rise", start, stop),
+            "end"]
+
+
+def references(plan, suffix):
+    """PC's rise threshold in each measured cycle and the arrival of each nominal copy"""
+    lines = []
+    level = plan.rise * plan.vdd
+    for name, history in (("pc_steady", "toggled"), ("pc_power_up", "power_up")):
+        start, _ = plan.window(history)
+        lines.append(when(f"{name}{suffix}", "v(pc)", level, "rise", start - plan.quarter, start + plan.quarter))
+    for copy in ("nt", "nr", "np"):
+        start, stop = plan.window(COPIES[copy][0])
+        lines.append(when(f"{copy}_arrival{suffix}", f"v(x_{copy})", plan.output * plan.vdd, "rise", start, stop))
+    return lines
+
+
+def pc_of(copy):
+    return "pc_power_up" if COPIES[copy][0] == "power_up" else "pc_steady"
+
+
+def decision(plan, copy, suffix):
+    """the search's rule inside ngspice, which steers the bisection; python judges it again"""
+    reference = SEARCHES[copy]
+    pc = pc_of(copy)
+    return [f"let pass = 0",
+            f"if {copy}_high{suffix} ge {plan.output * plan.vdd:.6g}",
+            f"  if ({copy}_arrival{suffix} - {pc}{suffix}) le "
+            f"{DELAY_GROWTH:g}*({reference}_arrival{suffix} - {pc}{suffix})",
+            f"    if ({copy}_peak{suffix} - {copy}_start{suffix}) le {DISTURBANCE * plan.vdd:.6g}",
+            "      let pass = 1",
+            "    end",
+            "  end",
+            "end",
+            "if pass",
+            f"  set {copy}_passing = ${copy}_try",
+            "else",
+            f"  set {copy}_failing = ${copy}_try",
+            "end"]
+
+
+def control(plan):
+    start, stop = plan.window("toggled")
+    step = plan.quarter / 200
+    transient = f"tran {step:.6g} {stop + plan.quarter / 2:.6g} 0 {step:.6g}"
+    lines = [".control", transient]
+    lines += references(plan, "")
+    for copy in ("sl", "sf"):
+        lines += setup_measures(plan, copy, "")
+    for copy in ("hl", "hf"):
+        lines.append(when(f"{copy}_edge", f"v(a_{copy})", plan.fall * plan.vdd, "fall", start, stop))
+        for output in ("x", "xn"):
+            lines += [f"let {copy}_{output}_apart = abs(v({output}_{copy}) - v({output}_nt))",
+                      f"meas tran {copy}_{output} max {copy}_{output}_apart from={start:.6g} to={stop:.6g}"]
+
+    # the far end of each search, which must fail
+    lines += references(plan, "_0")
+    for copy in SEARCHES:
+        lines += setup_measures(plan, copy, "_0")
+
+    # rise delay and PC charge of the copy at the delay load
+    lines += [when("d_pc", "v(pcd)", plan.rise * plan.vdd, "rise", start - plan.quarter, start + plan.quarter),
+              when("d_arrival", "v(x_d)", plan.output * plan.vdd, "rise", start, stop),
+              f"meas tran d_charge integ i(vpcd) from={start:.6g} to={start + plan.quarter:.6g}"]
+
+    # bisection, one transient a step
+    lines.append("set step = 0")
+    for copy in SEARCHES:
+        lines += [f"set {copy}_passing = 0", f"set {copy}_failing = {UNITS}"]
+    lines.append(f"repeat {STEPS}")
+    body = ["let next = $step + 1", 'set step = "$&next"']
+    for copy in SEARCHES:
+        body += [f"let middle = (${copy}_passing + ${copy}_failing)/2",
+                 f'set {copy}_try = "$&middle"',
+                 f"alterparam {copy}_try = ${copy}_try",
+                 f'echo "{copy}_try_$step = ${copy}_try"']
+    body += ["reset", transient]
+    body += references(plan, "_$step")
+    for copy in SEARCHES:
+        body += setup_measures(plan, copy, "_$step")
+        body += decision(plan, copy, "_$step")
+    lines += ["  " + line for line in body]
+    lines += ["end", ".endc"]
+    return lines
+
+
+def deck(plan, header):
+    settings = {"q": plan.quarter, "span": SPAN, "units": UNITS,
+                "setup_liberty": plan.arrive(plan.setup),
+                "setup_late": plan.arrive((1 - MARGIN) * plan.setup),
+                "hold_liberty": plan.leave(plan.hold),
+                "hold_early": plan.leave((1 - MARGIN) * plan.hold)}
+    settings.update({f"{copy}_try": UNITS for copy in SEARCHES})
+    lines = [f"* {CELL} second opinion on setup, hold, rise delay and PC capacitance",
+             header.rstrip(),
+             ".param " + " ".join(f"{name}={value:.10g}" for name, value in settings.items()), ""]
+    lines += circuit(plan)
+    lines += [""] + control(plan) + [".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(plan, header, folder):
+    return spice.run(deck(plan, header), folder,
+                     expect=["pc_steady", "nt_arrival", "d_charge", f"bt_try_{STEPS}"]).figures
+
+
+# judging the figures
+def figure(figures, name):
+    if name not in figures:
+        raise SecondOpinionError(f"no figure {name}")
+    return figures[name]
+
+
+@dataclass
+class Setup:
+    passes: bool
+    setup: float
+    delay: float
+    reference: float
+    wrong: float
+
+
+def setup_verdict(figures, plan, copy, reference, suffix=""):
+    pc = figure(figures, f"{pc_of(copy)}{suffix}")
+    edge = figure(figures, f"{copy}_edge{suffix}")
+    high = figure(figures, f"{copy}_high{suffix}")
+    wrong = figure(figures, f"{copy}_peak{suffix}") - figure(figures, f"{copy}_start{suffix}")
+    nominal = figure(figures, f"{reference}_arrival{suffix}") - pc
+    arrival = figures.get(f"{copy}_arrival{suffix}")
+    if (high >= plan.output * plan.vdd) != (arrival is not None):
+        raise SecondOpinionError(f"{copy}{suffix}: the output peaks at {high:.4g} V, "
+                                 f"{'yet' if arrival is not None else 'but'} its arrival "
+                                 f"{'is' if arrival is not None else 'is not'} printed")
+    if arrival is None:
+        return Setup(False, pc - edge, math.inf, nominal, wrong)
+    delay = arrival - pc
+    passes = delay <= DELAY_GROWTH * nominal and wrong <= DISTURBANCE * plan.vdd
+    return Setup(passes, pc - edge, delay, nominal, wrong)
+
+
+@dataclass
+class Hold:
+    passes: bool
+    hold: float
+    deviation: float
+
+
+def hold_verdict(figures, plan, copy):
+    deviation = max(figure(figures, f"{copy}_x"), figure(figures, f"{copy}_xn"))
+    hold = figure(figures, f"{copy}_edge") - figure(figures, "pc_steady")
+    return Hold(deviation <= DISTURBANCE * plan.vdd, hold, deviation)
+
+
+@dataclass
+class Bisection:
+    setup: float
+    step: float
+    far: Setup
+
+
+def bisection(figures, plan, copy):
+    """the search replayed from its printed figures; every step's verdict is judged here again"""
+    reference = SEARCHES[copy]
+    far = setup_verdict(figures, plan, copy, reference, "_0")
+    if far.passes:
+        raise SecondOpinionError(f"{copy}: the far end of the search passes, so it brackets no limit")
+    passing, failing = 0, UNITS
+    setup = None
+    for step in range(1, STEPS + 1):
+        tried = figure(figures, f"{copy}_try_{step}")
+        middle = (passing + failing) // 2
+        if tried != middle:
+            raise SecondOpinionError(f"{copy}: step {step} tried {tried:g}, not {middle}")
+        verdict = setup_verdict(figures, plan, copy, reference, f"_{step}")
+        if verdict.passes:
+            passing, setup = middle, verdict.setup
+        else:
+            failing = middle
+    if setup is None:
+        raise SecondOpinionError(f"{copy}: no arrival later than nominal passes")
+    return Bisection(setup, SPAN / UNITS * (failing - passing) * plan.quarter, far)
+
+
+def agrees(measured, stated, tolerance):
+    return abs(measured - stated) <= tolerance * abs(stated)
+
+
+# cases read here
+def liberty_case(tmp_path, change=None):
+    text = (CASES / "second_buf.lib").read_text()
+    if change:
+        assert text.count(change[0]) == 1
+        text = text.replace(*change)
+    path = tmp_path / "case.lib"
+    path.write_text(text)
+    return Liberty(path)
+
+
+def case_plan():
+    return Plan(quarter=0.5e-9, vdd=1.8, rise=0.5, fall=0.75, output=0.5, setup=0.3e-9, hold=0.13e-9, load=5e-15)
+
+
+def case_figures(**changes):
+    figures = {"pc_steady": 7.25e-9, "nt_arrival": 7.45e-9, "sl_edge": 6.95e-9, "sl_high": 1.8,
+               "sl_arrival": 7.46e-9, "sl_peak": 0.1, "sl_start": 0.02}
+    figures.update(changes)
+    return {name: value for name, value in figures.items() if value is not None}
+
+
+def searched(outcomes):
+    """figures of a search whose steps pass or fail as given, in the deck's order"""
+    figures = {"pc_steady_0": 7.25e-9, "nt_arrival_0": 7.45e-9, "bt_edge_0": 7.5e-9,
+               "bt_high_0": 0.5, "bt_peak_0": 1.0, "bt_start_0": 0.1}
+    passing, failing = 0, UNITS
+    for step, passes in enumerate(outcomes, start=1):
+        middle = (passing + failing) // 2
+        figures.update({f"bt_try_{step}": middle, f"pc_steady_{step}": 7.25e-9,
+                        f"nt_arrival_{step}": 7.45e-9, f"bt_edge_{step}": 7.0e-9 + middle * 1e-13,
+                        f"bt_high_{step}": 1.8, f"bt_arrival_{step}": 7.46e-9 if passes else 7.48e-9,
+                        f"bt_peak_{step}": 0.05, f"bt_start_{step}": 0.0})
+        passing, failing = (middle, failing) if passes else (passing, middle)
+    return figures
+
+
+def test_liberty_case_gives_each_figure(tmp_path):
+    liberty = liberty_case(tmp_path)
+    assert largest_setup(liberty) == pytest.approx((0.5e-9, 0.3e-9))
+    assert hold_at(liberty, 0.5e-9) == pytest.approx(0.13e-9)
+    assert shortest_quarter(liberty) == pytest.approx(0.5e-9)
+    assert rise_delay(liberty, 0.5e-9, 2e-15) == pytest.approx(0.21e-9)
+    assert liberty.capacitance("PC") == pytest.approx(4.6e-15)
+    assert liberty.capacitance("X", "max_capacitance") == pytest.approx(5e-15)
+    assert plan(liberty).fall == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("values, quarter", [("0.3, 0.1, -0.1", 0.5e-9), ("-0.1, 0.1, 0.3", 20e-9),
+                                             ("0.1, 0.3, -0.1", 3.16e-9)])
+def test_largest_setup_in_any_order(tmp_path, values, quarter):
+    liberty = liberty_case(tmp_path, ('values ("0.3, -0.02, -0.1")', f'values ("{values}")'))
+    found, value = largest_setup(liberty)
+    assert found == pytest.approx(quarter)
+    assert value == pytest.approx(0.3e-9)
+
+
+def test_setup_that_is_nowhere_positive_fails(tmp_path):
+    liberty = liberty_case(tmp_path, ('values ("0.3, -0.02, -0.1")', 'values ("0, -0.02, -0.1")'))
+    with pytest.raises(SecondOpinionError, match="no positive"):
+        largest_setup(liberty)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(SecondOpinionError, match="cannot read"):
+        Liberty(tmp_path / "none.lib")
+
+
+@pytest.mark.parametrize("change, reader", [
+    (("timing_type : setup_rising;", "timing_type : setup_falling;"), lambda lib: largest_setup(lib)),
+    (("fall_constraint (constraint) { values (\"0.13, -0.36, -4\"); }", ""), lambda lib: hold_at(lib, 0.5e-9)),
+    (("cell_rise (delay)", "cell_riser (delay)"), lambda lib: rise_delay(lib, 0.5e-9, 2e-15)),
+    (("capacitance : 0.0046;", ""), lambda lib: lib.capacitance("PC")),
+    (("max_capacitance : 0.005;", ""), lambda lib: plan(lib)),
+    (("related_pin_transition;\n    index_1 (\"0.15, 0.948, 6\");", "related_pin_transition;"),
+     lambda lib: largest_setup(lib)),
+    (("input_threshold_pct_fall : 75;", ""), lambda lib: plan(lib)),
+])
+def test_missing_table_or_attribute_fails(tmp_path, change, reader):
+    with pytest.raises(SecondOpinionError):
+        reader(liberty_case(tmp_path, change))
+
+
+@pytest.mark.parametrize("change", [('"0.3, -0.02, -0.1"', '"0.3, -0.02"'),
+                                    ('"0.3, -0.02, -0.1"', '"0.3, fast, -0.1"'),
+                                    ("    pin (A) {", "    pin (A) {{"),
+                                    ('time_unit : "1ns";', 'time_unit : "1us";')])
+def test_garbled_liberty_fails(tmp_path, change):
+    with pytest.raises(SecondOpinionError):
+        largest_setup(liberty_case(tmp_path, change))
+
+
+def test_delay_off_the_grid_fails(tmp_path):
+    with pytest.raises(SecondOpinionError, match="grid point"):
+        rise_delay(liberty_case(tmp_path), 0.5e-9, 3e-15)
+
+
+def test_search_step_is_read(tmp_path):
+    path = tmp_path / "cell.json"
+    path.write_text(json.dumps({"quarters": [5e-10, 3.16e-9, 2e-8], "steps": {"A.setup.rise": [2.19e-12, 1e-11, 9e-11]}}))
+    assert search_step(path, 0.5e-9) == pytest.approx(2.19e-12)
+
+
+@pytest.mark.parametrize("text", ["", "{", json.dumps({"quarters": [5e-10], "steps": {}}),
+                                  json.dumps({"quarters": [5e-10], "steps": {"A.setup.rise": [None]}}),
+                                  json.dumps({"quarters": [1e-9], "steps": {"A.setup.rise": [2e-12]}})])
+def test_missing_or_garbled_search_step_fails(tmp_path, text):
+    path = tmp_path / "cell.json"
+    path.write_text(text)
+    with pytest.raises(SecondOpinionError):
+        search_step(path, 0.5e-9)
+    with pytest.raises(SecondOpinionError, match="cannot read"):
+        search_step(tmp_path / "none.json", 0.5e-9)
+
+
+def test_edges_are_placed_at_the_asked_constraints():
+    placed = case_plan()
+    assert placed.arrive(placed.setup) == pytest.approx(0.4)
+    assert placed.arrive(placed.quarter) == pytest.approx(0)
+    assert placed.leave(0.75 * placed.quarter) == pytest.approx(0)
+    assert placed.leave(0.13e-9) == pytest.approx(-0.49)
+    with pytest.raises(SecondOpinionError, match="before the rail has risen"):
+        placed.leave(-0.25 * placed.quarter)
+
+
+# a nominal delay of 0.2 ns: the limit is 0.22 ns, and the wrong rail may rise by 0.18 V
+@pytest.mark.parametrize("arrival, passes", [(7.4699e-9, True), (7.4701e-9, False)])
+def test_setup_delay_just_inside_passes_and_just_past_fails(arrival, passes):
+    verdict = setup_verdict(case_figures(sl_arrival=arrival), case_plan(), "sl", "nt")
+    assert verdict.passes is passes
+    assert verdict.setup == pytest.approx(0.3e-9)
+
+
+@pytest.mark.parametrize("peak, passes", [(0.1799, True), (0.1801, False)])
+def test_wrong_rail_just_inside_passes_and_just_past_fails(peak, passes):
+    verdict = setup_verdict(case_figures(sl_peak=peak, sl_start=0.0), case_plan(), "sl", "nt")
+    assert verdict.passes is passes
+
+
+def test_output_that_never_arrives_fails():
+    verdict = setup_verdict(case_figures(sl_high=0.85, sl_arrival=None), case_plan(), "sl", "nt")
+    assert not verdict.passes and verdict.delay == math.inf
+
+
+@pytest.mark.parametrize("changes", [{"sl_high": 1.8, "sl_arrival": None}, {"sl_high": 0.5},
+                                     {"sl_peak": None}, {"nt_arrival": None}, {"pc_steady": None}])
+def test_missing_or_contradicting_setup_figure_fails(changes):
+    with pytest.raises(SecondOpinionError):
+        setup_verdict(case_figures(**changes), case_plan(), "sl", "nt")
+
+
+@pytest.mark.parametrize("x, xn, passes", [(0.18, 0.05, True), (0.05, 0.18, True), (0.1801, 0.05, False),
+                                           (0.05, 0.1801, False)])
+def test_hold_deviation_of_either_rail_in_either_order(x, xn, passes):
+    figures = {"hl_x": x, "hl_xn": xn, "hl_edge": 7.38e-9, "pc_steady": 7.25e-9}
+    verdict = hold_verdict(figures, case_plan(), "hl")
+    assert verdict.passes is passes
+    assert verdict.hold == pytest.approx(0.13e-9)
+
+
+def test_missing_hold_figure_fails():
+    with pytest.raises(SecondOpinionError, match="hl_xn"):
+        hold_verdict({"hl_x": 0.1, "hl_edge": 7.38e-9, "pc_steady": 7.25e-9}, case_plan(), "hl")
+
+
+@pytest.mark.parametrize("outcomes", [[True] * 10, [False] * 9 + [True], [True, False] * 5, [False, True] * 5])
+def test_bisection_replays_the_deck(outcomes):
+    found = bisection(searched(outcomes), case_plan(), "bt")
+    passing = 0
+    failing = UNITS
+    for passes in outcomes:
+        middle = (passing + failing) // 2
+        passing, failing = (middle, failing) if passes else (passing, middle)
+    assert found.setup == pytest.approx(7.25e-9 - 7.0e-9 - passing * 1e-13)
+    assert found.step == pytest.approx(0.5e-9 * SPAN / UNITS)
+
+
+def test_bisection_whose_deck_steered_wrong_fails():
+    figures = searched([True] * 10)
+    figures["bt_arrival_3"] = 7.48e-9
+    with pytest.raises(SecondOpinionError, match="step 4 tried"):
+        bisection(figures, case_plan(), "bt")
+
+
+def test_bisection_with_a_passing_far_end_or_no_pass_fails():
+    figures = searched([True] * 10)
+    figures.update({"bt_high_0": 1.8, "bt_arrival_0": 7.46e-9, "bt_peak_0": 0.0})
+    with pytest.raises(SecondOpinionError, match="far end"):
+        bisection(figures, case_plan(), "bt")
+    with pytest.raises(SecondOpinionError, match="no arrival"):
+        bisection(searched([False] * 10), case_plan(), "bt")
+
+
+def test_bisection_missing_a_step_fails():
+    figures = searched([True] * 10)
+    del figures["bt_try_7"]
+    with pytest.raises(SecondOpinionError, match="bt_try_7"):
+        bisection(figures, case_plan(), "bt")
+
+
+@pytest.mark.parametrize("measured, agreed", [(1.0499, True), (0.9501, True), (1.0501, False), (0.9499, False)])
+def test_five_percent_agreement(measured, agreed):
+    assert agrees(measured, 1.0, AGREEMENT) is agreed
+
+
+def test_deck_names_every_copy_and_search():
+    text = deck(case_plan(), ".param vdd=1.8")
+    for copy in COPIES:
+        assert f"\nx{copy} a_{copy} an_{copy} " in text
+    for copy in SEARCHES:
+        assert f"alterparam {copy}_try = ${copy}_try" in text
+    assert text.count("tran 2.5e-12 8.25e-09 0 2.5e-12") == 2
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(f".subckt {CELL} A A_N PC VGND VNB VPB VPWR X_N X\n.ends\n")
+    with pytest.raises(SecondOpinionError, match="ports"):
+        ports(path)
+    path.write_text(".subckt other A\n.ends\n")
+    with pytest.raises(SecondOpinionError, match="no subcircuit"):
+        ports(path)
+    with pytest.raises(SecondOpinionError, match="cannot read"):
+        ports(tmp_path / "none.spice")
+
+
+# short runs on a stand-in cell with no kit models
+def stand_in(tmp_path, change=None):
+    text = (CASES / "second_stand_in.spice").read_text()
+    if change:
+        assert text.count(change[0]) == 1
+        text = text.replace(*change)
+    path = tmp_path / "stand_in.spice"
+    path.write_text(text)
+    return f".param vdd=1.8\n.include {path}\n"
+
+
+def test_stand_in_runs_the_whole_deck(tmp_path):
+    figures = simulate(case_plan(), stand_in(tmp_path), tmp_path / "run")
+    assert figure(figures, f"bt_try_{STEPS}") >= 0
+
+
+@pytest.mark.parametrize("change, message", [
+    (("v=v(PC)*v(A)/1.8", "v=v(PC)*v(A)/"), "ngspice"),
+    (("v=v(PC)*v(A)/1.8", "v=v(PC)*v(A)/4"), "nt_arrival"),
+    ((".ends ecrl_buf_1", ".ends ecrl_buf_1\n.include /nonexistent/models.spice"), "ngspice"),
+    (("Cx X VGND 1f", "Mx X A VGND VGND nomodel w=1u l=1u"), "ngspice"),
+])
+def test_stand_in_with_an_error_or_failed_measurement_fails(tmp_path, change, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        simulate(case_plan(), stand_in(tmp_path, change), tmp_path / "run")
+
+
+# the extracted cell at tt, in one ngspice process
+@pytest.fixture(scope="module")
+def second():
+    liberty = Liberty(LIBERTY)
+    ports(NETLIST)
+    bench = plan(liberty)
+    figures = simulate(bench, spice.header(spice.corner(CORNER), [NETLIST]), FOLDER)
+    return liberty, bench, figures
+
+
+def test_setup_at_the_liberty_value_passes(second):
+    _, bench, figures = second
+    verdict = setup_verdict(figures, bench, "sl", "nt")
+    assert verdict.setup == pytest.approx(bench.setup, abs=PLACEMENT)
+    assert verdict.passes, verdict
+
+
+def test_setup_30_percent_later_fails(second):
+    _, bench, figures = second
+    verdict = setup_verdict(figures, bench, "sf", "nt")
+    assert verdict.setup == pytest.approx((1 - MARGIN) * bench.setup, abs=PLACEMENT)
+    assert not verdict.passes, verdict
+
+
+def test_hold_at_the_liberty_value_passes(second):
+    _, bench, figures = second
+    verdict = hold_verdict(figures, bench, "hl")
+    assert verdict.hold == pytest.approx(bench.hold, abs=PLACEMENT)
+    assert verdict.passes, verdict
+
+
+def test_hold_30_percent_earlier_fails(second):
+    _, bench, figures = second
+    verdict = hold_verdict(figures, bench, "hf")
+    assert verdict.hold == pytest.approx((1 - MARGIN) * bench.hold, abs=PLACEMENT)
+    assert not verdict.passes, verdict
+
+
+def test_bisected_setup_agrees_with_liberty_within_the_search_step(second):
+    _, bench, figures = second
+    found = max(bisection(figures, bench, "bt").setup, bisection(figures, bench, "br").setup)
+    step = search_step(RESULTS, bench.quarter)
+    assert abs(found - bench.setup) <= step, (found, bench.setup, step)
+
+
+def test_power_up_setup_is_found(second):
+    _, bench, figures = second
+    found = bisection(figures, bench, "bp")
+    assert found.step < bench.quarter / 100
+    assert -bench.quarter < found.setup < bench.quarter
+
+
+def test_steady_setup_is_not_smaller_than_power_up(second):
+    _, bench, figures = second
+    assert bench.setup >= bisection(figures, bench, "bp").setup
+
+
+def test_rise_delay_agrees_with_liberty(second):
+    liberty, bench, figures = second
+    quarter = shortest_quarter(liberty)
+    assert quarter == pytest.approx(bench.quarter)
+    measured = figure(figures, "d_arrival") - figure(figures, "d_pc")
+    stated = rise_delay(liberty, quarter, DELAY_LOAD)
+    assert agrees(measured, stated, AGREEMENT), (measured, stated)
+
+
+def test_pc_capacitance_agrees_with_liberty(second):
+    liberty, bench, figures = second
+    measured = -figure(figures, "d_charge") / bench.vdd - DELAY_LOAD
+    stated = liberty.capacitance("PC")
+    assert agrees(measured, stated, AGREEMENT), (measured, stated)
