@@ -25,7 +25,7 @@ FOURPHASE = $(CORNERS:%=fourphase-%)
 GENERATOR = ecrl/__init__.py ecrl/catalogue.py ecrl/rules.py ecrl/sizes.py rules/ecrl_sky130.toml
 SIZES = cells/sizes.toml
 
-.PHONY: library extracted characterisation fourphase $(FOURPHASE) views test pytest signoff clean
+.PHONY: library extracted characterisation fourphase $(FOURPHASE) datasheet views test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -83,6 +83,10 @@ $(FOURPHASE): fourphase-%: $(EXTRACTED) $(MODELS) ecrl/fourphase.py
 	$(PYTHON) -m ecrl.fourphase --corner $* --out $(BUILD)/fourphase/$*
 
 fourphase: $(FOURPHASE)
+
+# the datasheet quotes the runs above and the dc, energy and tap benches on this commit
+datasheet: $(LIBERTY) $(RANGE) $(EXTRACTED) $(LAYOUTS) fourphase
+	$(PYTHON) -m ecrl.datasheet --out doc/datasheet.rst
 
 # committed copies of the built views
 views: library

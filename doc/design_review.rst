@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture examined the plan before any design work began. It looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets, and it reported only faults that a concrete case could show. Thirteen findings were made, eleven of them serious and two minor. The architecture was changed to fix each of them, and no requirement was eased. The identifiers R1 to R13 are used for these findings throughout the project.
+The design review of the architecture examined the plan before any design work began. It looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets, and it reported only faults that a concrete case could show. Thirteen findings were made in the first round, eleven of them serious and two minor. A second reading of the plan and the specification added R14 and R15, the first layout writer gave R16, and a review of the layout template, the Liberty energy and the block's own timing check gave R17 to R20. The architecture was changed to fix each of them, and no requirement was eased. The identifiers R1 to R20 are used for these findings throughout the project.
 
 Order of work and coverage
 --------------------------
@@ -16,7 +16,7 @@ The last column of the findings table names the test or run that covers each fin
 6. Energy against PC ramp.
 7. The remaining cells and the full block.
 
-Step 1 is built. ecrl_buf_1 and ecrl_tap are generated through the xschem schematic, the Magic layout, GDS and LEF, and they are judged in CI by the sign-off command ``signoff run signoff/ecrl.toml``.
+Steps 1 and 2 are built. ecrl_buf_1 and ecrl_tap are generated through the xschem schematic, the Magic layout, GDS and LEF, ecrl_buf_1 is characterised at both corners into Liberty and a Verilog model, and both cells are judged in CI by the sign-off command ``signoff run signoff/ecrl.toml``.
 
 Findings
 --------
@@ -36,14 +36,14 @@ Findings
      - A recovering rail stops at its residual. For the buffer at tt the residual is 0.63 V with 5 ns quarters, 0.73 V with 1 ns and 0.90 V with 0.2 ns. For the and2 it reaches 1.08 V at 0.2 ns, and at ss it lies between 0.57 and 0.88 V. The 20% slew point (0.36 V at tt) is never reached, and at 0.2 ns quarters the 50% point is passed only after PC has fallen, so no fall table point can be measured. The and2 at 5 ns quarters gives a setup near -0.35 ns from a power-up start but -2.7 ns after toggling cycles, because the wrong rail starts its rise at its residual of 0.587 V. At 1 ns quarters at ss the right rail ends the rise at 1.225 V, so no arrival meets a rule of 90% by the end of the rise.
      - Serious
      - A working range of PC quarters is defined, in which the residual stays under the stated low level and the rising rail reaches 90% of vdd by the middle of the hold quarter at both corners. A residual bench finds it, the datasheet states it and the Liberty index stays inside it. The fall thresholds lie above the worst residual. Every edge is measured after two toggling cycles, and the worse previous value is taken. Setup is set by a 10% delay push-out and by a wrong-rail rise of at most 10% of vdd above its start.
-     - Not built yet. Step 2 covers ecrl_buf_1 and step 4 adds ecrl_and2_1. Both cells at ss and the shortest grid quarter must then give finite cell_fall, fall_transition and setup that signoff's arcs check passes. A project test must show that the steady-state setup is not smaller than the power-up one, and the power-up case is kept.
+     - Covered for ecrl_buf_1. The study ``python3 -m ecrl.working_range`` sets the working range (0.5 to 20 ns quarters at both corners), reports/working_range.toml holds it and the Liberty index lies at its ends and middle. The fall thresholds are 75% for delays and 60 to 90% for slews, and every fall table point measures at both corners, including ss at the 0.5 ns quarter, where signoff's arcs check passes cell_fall. tests/test_second_opinion.py keeps the power-up setup case and shows that the steady-state setup is not smaller. signoff's arcs check differs from the rise tables because it starts from settled inputs, which is a 'tool:' row of signoff/pending. ecrl_and2_1 is added in step 4.
    * - **R2**
 
        The Liberty function loses the output during the hold quarter
      - Consider ecrl_and2_1 at depth k. During its hold quarter the previous stage recovers, so every input rail is null, and stage k+1 reads X in that quarter. The transistors and the Verilog hold X high, but the Liberty function ``A&B&PC`` gives 0. Signoff's logic check never sees this case, because the legal pairs exclude null inputs.
      - Serious
      - The Verilog model holds its value while PC is high and the inputs are null. A four-phase bench of the project's own compares every extracted logic cell with its Verilog model through all four quarters at both corners. A latch or statetable form of Liberty, judged with signoff vectors, is tried and adopted if signoff and OpenSTA accept it. Otherwise the function form stays and the difference is documented.
-     - Not built yet. The Verilog models and the four-phase bench come in step 2. The case on ecrl_and2_1 comes in step 4. With PC high, null inputs and a previous result of 1, it must give X = 1 in both the transistors and the Verilog.
+     - Covered for ecrl_buf_1. ``make fourphase`` runs ecrl/fourphase.py at both corners and at the shortest and longest quarter of the working range, and X stays 1 in the transistors and the Verilog at every hold reading after a 1. The Liberty now uses the statetable form, and signoff's logic check passes it with four-quarter vectors, where the function form failed at the hold step (doc/liberty_forms.rst). The end of the evaluate quarter is printed but not judged, and tests/test_fourphase.py keeps the 1 ns case there as a listed miss. The case on ecrl_and2_1 comes in step 4.
    * - **R3**
 
        The router writes no per-pin access report
@@ -92,14 +92,14 @@ Findings
      - The stage budgets added up to 55 of the 60 minutes on 8 cores before installs, extraction and tests, and a utilisation ladder in CI added 20 to 25 minutes. On 2 cores characterisation alone took 60 minutes (120 core-minutes), and the total came to about 115 minutes.
      - Serious
      - Budgets are stated in core-minutes, with the two-core machine as the binding case. Each cell and corner gets one ngspice process. The utilisation ladder is a study with a committed report, and CI routes the committed step alone. CI prints each stage's wall time and ngspice process count.
-     - Covered in part. CI prints the stage times and process counts today, and the README's section Run times records .ci/run on eight cores and under ``taskset -c 0,1``. The run of the whole flow on a fresh clone under ``taskset -c 0,1``, with every stage within its budget, can only be judged once the flow is complete in step 7.
+     - Covered in part. CI prints each stage's wall time, core-seconds and ngspice process count, and the README's section Run times records .ci/run on eight cores and under ``taskset -c 0,1``. The run of the whole flow on a fresh clone under ``taskset -c 0,1``, with every stage within its budget, can only be judged once the flow is complete in step 7.
    * - **R10**
 
        Setup and hold searches run thousands of ngspice processes
      - With 30 input pins, setup and hold, a 2 by 2 grid and two corners there are 480 searches. At 8 transients each and about 3 s a process, most of it model loading, they take 192 core-minutes.
      - Serious
      - One process per cell and corner steps through the grid with alterparam and reset. Searches drive staggered copies of the cell, so that a search ends in 2 or 3 transients. The constraint grid is stated.
-     - Not built yet. Step 2 covers characterisation, where make must print the process count and core-seconds within the budget. Step 4 adds the check that one setup of ecrl_and2_1, found again by plain bisection, agrees within the search step.
+     - Covered for ecrl_buf_1. ecrl/characterise.py runs one ngspice session for each cell and corner, loads the models once, and steps through the grid by altering its sources, with eight staggered copies per search and three transients per quarter. CI's characterisation stage prints its process count and core-seconds (README, section Run times). tests/test_second_opinion.py finds the setup of A at the shortest quarter again by plain bisection and agrees within the search step. The same check on ecrl_and2_1 comes in step 4.
    * - **R11**
 
        A 0.01 um width scan does not fit the sizing budget
@@ -122,12 +122,62 @@ Findings
      - The PC rule keeps its met1 width between 0.15 and 0.20 um and widens on met2 and above. The busiest phase peaks near 0.57 mA even at 0.2 ns quarters, which is under the 0.85 mA limit of a 0.14 um wire.
      - Not built yet. Step 5 covers it. The central block must route with this rule with no detailed-route violation and no pin under two on-grid access points.
 
+   * - **R14**
+
+       Liberty energy counts the load twice
+     - The probe and2 at tt with 5 ns quarters and 5 fF on each rail draws 9.4 fJ from PC per cycle, which already includes charging the load and the charge returned to PC. A timing tool adds C times vdd squared (16.2 fJ) for the rail that rises and falls, so it would report at least 25.6 fJ.
+     - Serious
+     - internal_power holds the PC energy per cycle less the load term that the tool adds, and it may be negative.
+     - Covered for ecrl_buf_1. tests/test_power.py runs flow/power.tcl in OpenSTA for one cell driving 5 fF with 5 ns quarters and compares the reported power over one period with the energy bench at both corners, and a copy of the Liberty with halved internal power fails it.
+   * - **R15**
+
+       Nothing limits a cell's load to the one its working range holds for
+     - The working range holds for 5 fF times the drive. A select rail of the carry-select adder feeds about six gates, near 10 fF with wire, and a drive 1 cell on it misses the swing and the residual at the shortest quarter while routing, DRC, LVS and a path-only OpenSTA run all pass.
+     - Serious
+     - max_capacitance of 5 fF times the drive on X and X_N, drives picked from the fanout, and the project's OpenSTA run on the routed block fails on any capacitance, slew or setup violation.
+     - Covered in part. The Liberty of ecrl_buf_1 states max_capacitance 0.005 pF on X and X_N. The block's OpenSTA run comes in step 5.
+   * - **R16**
+
+       The layout generator draws only one cell
+     - The first layout writer places ecrl_buf_1 from coordinates written for it and refuses any other network, so ecrl_and2_1 and every drive 2 cell raise LayoutError.
+     - Serious
+     - One template for every logic cell, built from the networks, with Euler-path order, shared diffusion and equal fingers.
+     - Not built yet. The template comes with ecrl_buf_2 and ecrl_and2_1 in steps 3 and 4.
+   * - **R17**
+
+       Sizing picks widths that the template cannot draw
+     - Pfets from 0.64 to 0.83 um cannot be drawn as one finger or as two of at least 0.42 um, and two fingers do not carry the current of one device of their total width.
+     - Serious
+     - Candidates are drawable widths only, each simulated as its fingers, and the layout writer stops with a named error on a width it cannot split.
+     - Not built yet. Step 3 covers it with the sizing study.
+   * - **R18**
+
+       The block's timing check has an empty slew check and no second opinion on setup
+     - With no max_transition in the Liberty, 50 fF loads and a 1 ns PC edge give no slew violator, and ideal PC clocks give a delay and slew of 13 ps.
+     - Serious
+     - max_transition on X and X_N, the check at both ends of the working range with the PC ramp as clock transition, and a failure on any PC pin with zero slew.
+     - Covered in part. The Liberty of ecrl_buf_1 states max_transition on X and X_N at the slew that 5 fF gives at the longest quarter, and on PC at the PC transition of that quarter. The block check comes in step 5.
+   * - **R19**
+
+       A halved energy integral passes every planned check
+     - A bug that halves the energy per cycle halves the device-dissipation sum over the same window too, and the Liberty and OpenSTA agree with the halved figure.
+     - Serious
+     - The second opinion is ngspice's own integral of PC power over ten toggling cycles, divided by ten in the deck, and the report_power test uses a global activity and fails on zero.
+     - Covered for ecrl_buf_1. benches/energy.sp prints the ten-cycle figure beside the reader's, and the reader fails beyond 5%. tests/test_energy.py halves a copy of the reader, which must fail that comparison. tests/test_power.py covers the OpenSTA side.
+   * - **R20**
+
+       Drive by fanout may leave a cell out of the block
+     - With 0.84 um select nfets the mux select rail carries about 8.4 fF, so ecrl_buf_4 is never chosen, and signoff's routed check needs every row cell in the block.
+     - Minor
+     - The block generator uses every row cell at least once by rule and still checks every net against max_capacitance.
+     - Not built yet. Step 5 and step 7 cover it.
+
 Items noted but not shown to fail
 ---------------------------------
 
 The design review of the architecture noted two risks that no case showed to fail. Both concern the energy row of the specification, which allows 12 fJ times the drive.
 
-The probe and2 leaves about 2.6 fJ of margin under that limit. The energy bench comes with the cell benches in step 2, and it first looks at this margin on a project cell when ecrl_and2_1 is extracted in step 4.
+The probe and2 leaves about 2.6 fJ of margin under that limit. The energy bench exists since step 2, and ecrl_buf_1 draws 10.95 fJ at tt and 9.68 fJ at ss on it (doc/datasheet.rst), a margin of 1.05 fJ. It first looks at the and2 margin on a project cell when ecrl_and2_1 is extracted in step 4.
 
 Extraction may add about 1.4 fF to each rail of ecrl_xor2_1 and ecrl_mux2_1, which would bring their energy to 11.5 to 12.3 fJ. These two cells are drawn in step 7, and the energy bench is run on their extracted netlists as soon as they exist, ahead of the rest of that step.
 

@@ -96,7 +96,7 @@ The [[cell]] entry of ecrl_buf_1 keeps its legal pair, precharge and levels, and
      - recover
      - both rails low
 
-A second configuration, build/power/plain.toml, is the same without ``precharge = "!PC"``. It was run with ``--only logic`` for the reason given under Results.
+A second configuration, build/power/plain.toml, is the same without ``precharge = "!PC"``. It was run with ``--only logic`` for the reason given under Results from signoff. These files sit in the build folder and are not kept in the repository, and the groups, vectors and commands given here are enough to repeat the study.
 
 Results from signoff
 --------------------

@@ -33,6 +33,9 @@ LONGEST = 0.05
 STOP = 2 + 4 * (CYCLE + 2) + 0.5
 SAVED = 2 + 4 * CYCLE - 1.5
 
+# later passes stop once the next cycle's rail, moved as early as a hold search moves it, has risen
+SEARCHED = 2 + 4 * (CYCLE + 1) + 0.5
+
 
 class CharacteriseError(RuntimeError):
     pass
@@ -135,7 +138,9 @@ def toggling(value, before):
 
 @dataclass
 class Search:
-    """one constraint search: value = offset_zero - delta at the last passing delta"""
+    """one constraint search: the edge it moves, and how far, in quarters from the nominal edge;
+    offset_zero is the constraint of the nominal edge, from which a setup falls by the offset and
+    a hold moves with it"""
     name: str
     pin: str
     kind: str
@@ -176,7 +181,7 @@ def searches(cell):
             found.append(Search(f"{pin}.hold.fall.{history}", pin, "hold", "fall", history,
                                 toggling(value, before), pin, CYCLE, "fall", 0.75, -0.95, 0.0))
             # pin rises early to carry the next value while the other rail's result is held
-            sequence = toggling(1 - value, before) + [value]
+            sequence = toggling(1 - value, 1 - before) + [value]
             found.append(Search(f"{pin}.hold.rise.{history}", pin, "hold", "rise", history,
                                 sequence, pin, CYCLE + 1, "rise", 3.0, -3.0, 0.0))
         # pin, which carried the last value, goes null late while the other rail rises
@@ -460,7 +465,7 @@ def run_quarter(session, bench, quarter, folder, position):
     measured = None
     for attempt in range(PASSES):
         offsets = {name: deltas(None, low, high) for name, (low, high) in ranges.items()}
-        stop = STOP if attempt == 0 else pc_start(CYCLE) + 2.5
+        stop = STOP if attempt == 0 else SEARCHED
         step = quarter / STEPS_PER_QUARTER
         table = folder / f"q{position}_pass{attempt}.txt"
         saved = search_names + (delay_names if attempt == 0 else ["v(pc)"])

@@ -36,9 +36,17 @@ def row(values, scale):
     return ", ".join(f"{value / scale:.6g}" for value in values)
 
 
-def table(name, template, rows, scale, indent):
-    if any(value is None or not math.isfinite(value) for line in rows for value in line):
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def table(name, template, rows, scale, indent, shape=None):
+    if not isinstance(rows, list) or any(not isinstance(line, list) for line in rows):
+        raise LibertyError(f"{name} is not a table")
+    if any(not finite(value) for line in rows for value in line):
         raise LibertyError(f"{name} holds a missing value")
+    if shape and (len(rows) != shape[0] or any(len(line) != shape[1] for line in rows)):
+        raise LibertyError(f"{name} is not {shape[0]} by {shape[1]}")
     lines = [f"{indent}{name} ({template}) {{",
              f"{indent}  values ( \\"]
     for number, line in enumerate(rows):
@@ -48,20 +56,89 @@ def table(name, template, rows, scale, indent):
     return lines
 
 
-def vector(name, template, values, scale, indent):
-    if any(value is None or not math.isfinite(value) for value in values):
+def vector(name, template, values, scale, indent, length=None):
+    if not isinstance(values, list) or any(not finite(value) for value in values):
         raise LibertyError(f"{name} holds a missing value")
+    if length and len(values) != length:
+        raise LibertyError(f"{name} holds {len(values)} values, not {length}")
     return [f'{indent}{name} ({template}) {{ values ("{row(values, scale)}"); }}']
 
 
-def complement(expression, cell):
-    """the function of X_N written in the rails: each rail swapped for its pair, & for |"""
-    names = sorted(cell.inputs, key=len, reverse=True)
-    pattern = re.compile("|".join(re.escape(name) for name in names) + r"|[&|]")
-    swap = {"&": "|", "|": "&"}
-    for name in cell.inputs:
-        swap[name] = name[:-2] if name.endswith("_N") else f"{name}_N"
-    return pattern.sub(lambda match: swap[match.group(0)], expression)
+def evaluate(expression, values):
+    """a Liberty expression over the true rails for one assignment; ! binds first, then &, ^ and |"""
+    items = re.findall(r"[A-Za-z_]\w*|[!&|^()]|\S", expression)
+    position = 0
+
+    def take():
+        nonlocal position
+        if position >= len(items):
+            raise LibertyError(f"'{expression}' ends too soon")
+        position += 1
+        return items[position - 1]
+
+    def peek():
+        return items[position] if position < len(items) else None
+
+    def operand():
+        item = take()
+        if item == "!":
+            return not operand()
+        if item == "(":
+            value = either()
+            if take() != ")":
+                raise LibertyError(f"'{expression}' lacks a closing bracket")
+            return value
+        if item not in values:
+            raise LibertyError(f"'{item}' in '{expression}' is not a true rail of the cell")
+        return bool(values[item])
+
+    def both():
+        value = operand()
+        while peek() == "&":
+            take()
+            value = operand() and value
+        return value
+
+    def differ():
+        value = both()
+        while peek() == "^":
+            take()
+            value = both() != value
+        return value
+
+    def either():
+        value = differ()
+        while peek() == "|":
+            take()
+            value = differ() or value
+        return value
+
+    value = either()
+    if position != len(items):
+        raise LibertyError(f"cannot read '{expression}' past '{items[position]}'")
+    return value
+
+
+def statetable(cell):
+    """the outputs as held nodes: low while PC is low, set by valid inputs, kept by null ones"""
+    true_rails = [name for name in cell.inputs if not name.endswith("_N")]
+    rows = [" ".join(["L"] + ["-"] * len(cell.inputs)) + " : - - : L L"]
+    for number in range(2 ** len(true_rails)):
+        values = {name: bool(number >> place & 1) for place, name in enumerate(reversed(true_rails))}
+        rails = []
+        for name in cell.inputs:
+            level = values[name] if name in values else not values[name[:-2]]
+            rails.append("H" if level else "L")
+        result = evaluate(cell.function, values)
+        rows.append(" ".join(["H"] + rails) + f" : - - : {'H L' if result else 'L H'}")
+    rows.append(" ".join(["H"] + ["L"] * len(cell.inputs)) + " : - - : N N")
+    lines = [f'    statetable ("PC {" ".join(cell.inputs)}", "IQ IQN") {{']
+    for number, line in enumerate(rows):
+        start = '      table : "' if number == 0 else "               "
+        end = '";' if number == len(rows) - 1 else ", \\"
+        lines.append(f"{start}{line}{end}")
+    lines.append("    }")
+    return lines
 
 
 def area(cell):
@@ -81,7 +158,44 @@ def read(path):
                 "constraints", "capacitance", "leakage"):
         if key not in result:
             raise LibertyError(f"{path} has no {key}")
+    check(result, path)
     return result
+
+
+def check(result, path):
+    """every figure of a characterisation result present, finite and of the index's shape"""
+    def numbers(values, what):
+        if not isinstance(values, list) or not values or not all(finite(value) for value in values):
+            raise LibertyError(f"{path}: {what} is not a list of numbers")
+
+    for key in ("vdd", "temp"):
+        if not finite(result[key]):
+            raise LibertyError(f"{path}: {key} is not a number")
+    for key in ("arcs", "power", "constraints"):
+        if not isinstance(result[key], dict):
+            raise LibertyError(f"{path}: {key} is not a table")
+    numbers(result["quarters"], "quarters")
+    numbers(result["loads"], "loads")
+    shape = (len(result["quarters"]), len(result["loads"]))
+    for output, tables in result["arcs"].items():
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if not isinstance(tables, dict) or kind not in tables:
+                raise LibertyError(f"{path}: {output} has no {kind}")
+            table(f"{output} {kind}", "", tables[kind], 1.0, "", shape)
+    for output, rows in result["power"].items():
+        table(f"{output} energy", "", rows, 1.0, "", shape)
+    for key, values in result["constraints"].items():
+        vector(key, "", values, 1.0, "", shape[0])
+    if not isinstance(result["capacitance"], dict):
+        raise LibertyError(f"{path}: capacitance is not a table of pins")
+    for pin, value in result["capacitance"].items():
+        if not finite(value):
+            raise LibertyError(f"{path}: the capacitance of {pin} is not a number")
+    if not isinstance(result["leakage"], dict) or not result["leakage"]:
+        raise LibertyError(f"{path}: leakage names no state")
+    for name, state in result["leakage"].items():
+        if not isinstance(state, dict) or not finite(state.get("power")) or not isinstance(state.get("state"), dict):
+            raise LibertyError(f"{path}: leakage state {name} lacks its power or its inputs")
 
 
 def header(corner, index, loads):
@@ -146,12 +260,12 @@ def leakage_when(state, cell):
 
 
 def cell_group(result, cell, corner):
-    vdd = corner.vdd
     index = result["quarters"]
     loads = result["loads"]
     slews = [SLEW_SHARE * quarter for quarter in index]
     pair = [name for name in cell.inputs]
-    function = {"X": f"({cell.function})&PC", "X_N": f"({complement(cell.function, cell)})&PC"}
+    # the held nodes carry the hold quarter, where the inputs are null and PC is high
+    function = {"X": "IQ", "X_N": "IQN"}
     zeros = [[0.0] * len(loads) for _ in index]
 
     lines = [f"  cell ({cell.name}) {{",
@@ -168,6 +282,8 @@ def cell_group(result, cell, corner):
               "    pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }",
               "    pg_pin (VPB) { pg_type : nwell; voltage_name : VPB; }",
               "    pg_pin (VNB) { pg_type : pwell; voltage_name : VNB; }"]
+
+    lines += statetable(cell)
 
     # the power clock
     lines += ["    pin (PC) {",
@@ -207,7 +323,8 @@ def cell_group(result, cell, corner):
         tables = arcs.get(output)
         if tables is None:
             raise LibertyError(f"{cell.name}: no arcs of {output}")
-        slowest = max(max(tables["rise_transition"][-1]), max(tables["fall_transition"][-1]))
+        # the slew that the largest load gives at the longest quarter
+        slowest = max(tables["rise_transition"][-1][-1], tables["fall_transition"][-1][-1])
         lines += [f"    pin ({output}) {{",
                   "      direction : output;",
                   f'      function : "{function[output]}";',
@@ -248,6 +365,8 @@ def write(paths, corner_name):
             raise LibertyError(f"{result['cell']} was characterised at {result['corner']}, not {corner.name}")
         if result["quarters"] != first["quarters"] or result["vdd"] != corner.vdd:
             raise LibertyError(f"{result['cell']} has another index or supply than {first['cell']}")
+        if result["temp"] != corner.temp:
+            raise LibertyError(f"{result['cell']} was characterised at {result['temp']} C, not {corner.temp:g} C")
     lines = [FIRST_LINE] + header(corner, first["quarters"], first["loads"])
     for result in results:
         lines += cell_group(result, catalogue.cell(result["cell"]), corner)

@@ -192,16 +192,16 @@ class Session:
         self.guard = guard
         self.left = commands
         self.count = 0
+        self.closed = False
         self.transcript = open(self.folder / "ngspice.log", "w")
-        self.errors = open(self.folder / "ngspice.err", "w")
         environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+        # stderr joins stdout, so an error always lands before the mark of its own command
         self.process = subprocess.Popen(command, cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1, env=environment)
         self.lines = queue.Queue()
-        self.stderr = queue.Queue()
         threading.Thread(target=self._pump, args=(self.process.stdout, self.lines), daemon=True).start()
-        threading.Thread(target=self._pump, args=(self.process.stderr, self.stderr), daemon=True).start()
         self.send("source deck.sp")
 
     @staticmethod
@@ -210,13 +210,17 @@ class Session:
             sink.put(line)
         sink.put(None)
 
+    def fail(self, message):
+        self.close(quiet=True)
+        raise SimulationError(f"{self.folder}: {message}")
+
     def send(self, *commands):
         """runs commands and returns their output; any sign of failure raises"""
-        if self.process.poll() is not None:
-            raise SimulationError(f"{self.folder}: ngspice has exited ({self.process.returncode})")
+        if self.closed or self.process.poll() is not None:
+            self.fail(f"ngspice has exited ({self.process.returncode})")
         self.left -= len(commands)
         if self.left < 0:
-            raise SimulationError(f"{self.folder}: the session's command count is spent")
+            self.fail("the session's command count is spent")
         self.count += 1
         mark = f"{self.MARK}{self.count}"
         text = "".join(f"{line}\n" for line in commands) + f"echo {mark}\n"
@@ -224,7 +228,7 @@ class Session:
             self.process.stdin.write(text)
             self.process.stdin.flush()
         except BrokenPipeError:
-            raise SimulationError(f"{self.folder}: ngspice closed its input") from None
+            self.fail("ngspice closed its input")
 
         output = []
         deadline = time.time() + self.guard
@@ -232,30 +236,24 @@ class Session:
             try:
                 line = self.lines.get(timeout=max(deadline - time.time(), 0.01))
             except queue.Empty:
-                self.close()
-                raise SimulationError(f"{self.folder}: ngspice ran over {self.guard} s") from None
+                self.fail(f"ngspice ran over {self.guard} s")
             if line is None:
-                raise SimulationError(f"{self.folder}: ngspice exited during '{commands[0]}'")
+                self.fail(f"ngspice exited during '{commands[0]}'")
             self.transcript.write(line)
             if line.strip() == mark:
                 break
             output.append(line)
-        said = []
-        while not self.stderr.empty():
-            line = self.stderr.get()
-            if line is not None:
-                self.errors.write(line)
-                said.append(line)
-        stdout = "".join(output)
-        stderr = "".join(said)
-        bad = failures(stderr) + failures(stdout)
+        said = "".join(output)
+        bad = failures(said)
         if bad:
-            self.close()
-            raise SimulationError(f"{self.folder}: ngspice reported: {bad[0]}")
-        return stdout
+            self.fail(f"ngspice reported: {bad[0]}")
+        return said
 
-    def close(self):
-        """ends the process; an error that ngspice printed late still fails the session"""
+    def close(self, quiet=False):
+        """ends the process; an error printed late or a failed exit still fails the session"""
+        if self.closed:
+            return self.process.returncode
+        self.closed = True
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
@@ -265,20 +263,21 @@ class Session:
                 self.process.kill()
                 self.process.wait()
         late = []
-        for stream in (self.lines, self.stderr):
-            while True:
-                try:
-                    line = stream.get(timeout=5)
-                except queue.Empty:
-                    break
-                if line is None:
-                    break
-                late.append(line)
-        if not self.transcript.closed:
-            self.transcript.writelines(late)
-            self.transcript.close()
-            self.errors.close()
-            bad = failures("".join(late))
-            if bad:
-                raise SimulationError(f"{self.folder}: ngspice reported: {bad[0]}")
+        while True:
+            try:
+                line = self.lines.get(timeout=5)
+            except queue.Empty:
+                break
+            if line is None:
+                break
+            late.append(line)
+        self.transcript.writelines(late)
+        self.transcript.close()
+        if quiet:
+            return self.process.returncode
+        bad = failures("".join(late))
+        if bad:
+            raise SimulationError(f"{self.folder}: ngspice reported: {bad[0]}")
+        if self.process.returncode != 0:
+            raise SimulationError(f"{self.folder}: ngspice exited {self.process.returncode}")
         return self.process.returncode

@@ -65,6 +65,12 @@ library (ecrl__ss_100C_1v60) {
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
     pg_pin (VPB) { pg_type : nwell; voltage_name : VPB; }
     pg_pin (VNB) { pg_type : pwell; voltage_name : VNB; }
+    statetable ("PC A A_N", "IQ IQN") {
+      table : "L - - : - - : L L, \
+               H L H : - - : L H, \
+               H H L : - - : H L, \
+               H L L : - - : N N";
+    }
     pin (PC) {
       direction : input;
       clock : true;
@@ -111,7 +117,7 @@ library (ecrl__ss_100C_1v60) {
     }
     pin (X) {
       direction : output;
-      function : "(A)&PC";
+      function : "IQ";
       max_capacitance : 0.005;
       max_transition : 6.13838;
       related_power_pin : VPWR;
@@ -166,7 +172,7 @@ library (ecrl__ss_100C_1v60) {
     }
     pin (X_N) {
       direction : output;
-      function : "(A_N)&PC";
+      function : "IQN";
       max_capacitance : 0.005;
       max_transition : 6.13848;
       related_power_pin : VPWR;

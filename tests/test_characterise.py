@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ecrl import catalogue, spice, waveform
+from ecrl import ROOT, catalogue, spice, waveform
 from ecrl import characterise as chars
 from ecrl.characterise import CharacteriseError, Pulse
 
@@ -13,7 +13,7 @@ VDD = CORNER.vdd
 Q = 1e-9
 
 # the stop that run_quarter gives every pass after the first, in quarters
-LATER_STOP = chars.pc_start(chars.CYCLE) + 2.5
+LATER_STOP = chars.SEARCHED
 
 
 def made_up(name, inputs, pull_x_n, pull_x, function="A"):
@@ -56,21 +56,26 @@ def sampled(waves, start=chars.SAVED, stop=chars.STOP):
     return waveform.Trace(columns, source="synthetic")
 
 
-def pc(cycles=range(chars.CYCLE + 3)):
+def pc():
     points = [(0.0, 0.0)]
-    for cycle in cycles:
+    for cycle in range(chars.CYCLE + 3):
         start = chars.pc_start(cycle)
         points += [(start, 0.0), (start + 1, VDD), (start + 2, VDD), (start + 3, 0.0)]
     return points
 
 
-def output(*pulses, low=0.0):
+# the usual edge: rising 0.2 quarters into the evaluate quarter over one quarter, falling 0.1 into
+# the recover quarter over one quarter
+ARC = dict(delay=0.2, width=1.0, fall=0.1, fall_width=1.0)
+
+
+def output(*pulses):
     """an output rail: (cycle, rise delay, rise width, fall delay, fall width) in quarters, from PC's start"""
-    points = [(0.0, low)]
+    points = [(0.0, 0.0)]
     for cycle, delay, width, fall, fall_width in pulses:
         start = chars.pc_start(cycle)
-        points += [(start + delay, low), (start + delay + width, VDD),
-                   (start + 2 + fall, VDD), (start + 2 + fall + fall_width, low)]
+        points += [(start + delay, 0.0), (start + delay + width, VDD),
+                   (start + 2 + fall, VDD), (start + 2 + fall + fall_width, 0.0)]
     return points
 
 
@@ -154,7 +159,8 @@ def moved_crossing(entry, delta):
     rising = entry.edge in ("whole", "rise")
     share = chars.THRESHOLDS["input_rise" if rising else "input_fall"]
     moment = trace.crossing("v(rail)", share * VDD, rising, trace.time[0], trace.time[-1])
-    return None if moment is None else moment / Q
+    assert moment is not None, f"{entry.name} at {delta:g} quarters"
+    return moment / Q
 
 
 @pytest.mark.parametrize("entry", chars.searches(BUFFER), ids=lambda entry: entry.name)
@@ -167,20 +173,12 @@ def test_every_copy_of_the_first_pass_shows_its_moved_edge(entry):
         assert value == pytest.approx(entry.offset_zero + (delta if entry.kind == "hold" else -delta))
 
 
-@pytest.mark.xfail(reason="passes after the first stop at 16.5 quarters, but a hold.rise copy with a "
-                          "delta above -1 crosses its threshold at 16.5 to 17.5 quarters, so a bracket "
-                          "found there ends the run with 'the moved edge is not in the window'",
-                   strict=True)
-@pytest.mark.parametrize("entry", [entry for entry in chars.searches(BUFFER) if entry.kind == "hold"],
-                         ids=lambda entry: entry.name)
+@pytest.mark.parametrize("entry", chars.searches(BUFFER), ids=lambda entry: entry.name)
 def test_every_copy_a_later_pass_may_try_shows_its_moved_edge(entry):
     for delta in chars.deltas(entry, entry.low, entry.high):
-        moment = moved_crossing(entry, delta)
-        assert moment <= LATER_STOP
+        assert chars.SAVED <= moved_crossing(entry, delta) <= LATER_STOP
 
 
-@pytest.mark.xfail(reason="the hold.rise searches are named the other way round: 'toggled' repeats "
-                          "the held cycle's value and 'repeated' toggles it", strict=True)
 def test_history_names_what_the_measured_cycle_follows():
     for entry in chars.searches(BUFFER):
         held = chars.CYCLE
@@ -192,14 +190,6 @@ def test_deltas_run_from_one_end_to_the_other():
     assert chars.deltas(None, 0.0, 1.4) == pytest.approx([0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4])
     assert chars.deltas(None, -0.7, 0.0)[::7] == pytest.approx([-0.7, 0.0])
     assert chars.deltas(None, 0.5, 0.5) == [0.5] * chars.COPIES
-
-
-def test_bench_alters_only_sources_of_its_deck():
-    bench = chars.Bench(BUFFER, CORNER, CASES / "working_range_buffer.spice")
-    offsets = {entry.name: chars.deltas(entry, entry.low, entry.high) for entry in bench.searches}
-    sources = {line.split()[0] for line in bench.deck(Q, offsets).splitlines() if line.startswith("v")}
-    altered = [line.split()[1][1:].split("[")[0] for line in bench.alterations(Q, offsets)]
-    assert altered and set(altered) <= sources
 
 
 # search bookkeeping
@@ -290,11 +280,8 @@ def test_cell_without_exactly_one_pair_fails(inputs):
 # so its 50% rise is at 14.5 and its 75% fall at 16.25
 
 def edge_trace(**shape):
-    pulse = dict(delay=0.2, width=1.0, fall=0.1, fall_width=1.0)
-    low = shape.pop("low", 0.0)
-    pulse.update(shape)
-    rail = output((3, pulse["delay"], pulse["width"], pulse["fall"], pulse["fall_width"]), low=low)
-    return sampled({"v(pc)": pc(), "v(x_t0)": rail})
+    pulse = dict(ARC, **shape)
+    return sampled({"v(pc)": pc(), "v(x_t0)": output((3, *pulse.values()))})
 
 
 def test_edges_by_hand():
@@ -309,13 +296,16 @@ def test_edges_of_a_slow_late_rail():
                                    "cell_fall": 0.525 * Q, "fall_transition": 0.45 * Q})
 
 
-def test_residual_just_under_the_lower_slew_point_measures_and_just_over_fails():
-    # the fall from 1.8 V is cut at the residual, here at 0.599 and 0.601 of vdd
-    low = 0.599 * VDD
-    found = chars.edges(edge_trace(low=low, fall_width=1.0), "X", "t0", 3, Q, VDD, None)
-    assert found["fall_transition"] > 0
-    with pytest.raises(CharacteriseError, match="never passes 1.080 V falling"):
-        chars.edges(edge_trace(low=0.601 * VDD), "X", "t0", 3, Q, VDD, None)
+@pytest.mark.parametrize("share, measures", [(0.599, True), (0.601, False)])
+def test_residual_just_under_the_lower_slew_point_measures_and_just_over_fails(share, measures):
+    # the rail falls from vdd to its residual over one quarter and stays there
+    rail = [(0.0, 0.0), (14.2, 0.0), (15.2, VDD), (16.1, VDD), (17.1, share * VDD)]
+    trace = sampled({"v(pc)": pc(), "v(x_t0)": rail})
+    if measures:
+        assert chars.edges(trace, "X", "t0", 3, Q, VDD, None)["fall_transition"] > 0
+    else:
+        with pytest.raises(CharacteriseError, match="never passes 1.080 V falling"):
+            chars.edges(trace, "X", "t0", 3, Q, VDD, None)
 
 
 def test_rail_peaking_just_under_the_upper_slew_point_fails():
@@ -326,7 +316,7 @@ def test_rail_peaking_just_under_the_upper_slew_point_fails():
 
 
 def test_edges_without_a_pc_edge_fail():
-    trace = sampled({"v(pc)": [(0.0, 0.0)], "v(x_t0)": output((3, 0.2, 1.0, 0.1, 1.0))})
+    trace = sampled({"v(pc)": [(0.0, 0.0)], "v(x_t0)": output((3, *ARC.values()))})
     with pytest.raises(CharacteriseError, match="PC never passes 0.9 V in cycle 3"):
         chars.edges(trace, "X", "t0", 3, Q, VDD, None)
 
@@ -348,12 +338,9 @@ def test_energy_past_the_data_fails():
 
 # the worst of two histories and the larger energy of two cycles, each way round
 
-ARC = dict(delay=0.2, width=1.0, fall=0.1, fall_width=1.0)
-
-
 def delay_trace(shapes, drawn):
     """the waveforms that measure_delays reads; shapes override an output's edge by copy and rail"""
-    bench = chars.Bench(BUFFER, CORNER, CASES / "working_range_buffer.spice")
+    bench = chars.Bench(BUFFER, CORNER, CASES / "characterise_stand_in.spice")
     waves = {"v(pc)": pc()}
     measured = {"t": (("x", 3), ("xn", 4)), "r": (("x", 3),), "s": (("xn", 3),)}
     for index in range(len(bench.loads)):
@@ -372,13 +359,13 @@ STEADY = {3: (10e-6, 4e-6), 4: (10e-6, 4e-6)}
 
 
 def test_arcs_take_the_worse_history_each_way_round():
-    shapes = {("t0", "x"): dict(delay=0.4, width=0.8), ("r0", "x"): dict(width=1.2),
+    shapes = {("t0", "x"): dict(delay=0.5, width=0.8), ("r0", "x"): dict(width=1.2),
               ("t1", "x"): dict(fall_width=1.4), ("r1", "x"): dict(delay=0.3, fall=0.3),
               ("t2", "xn"): dict(delay=0.5), ("s2", "xn"): dict(fall=0.2, width=1.1)}
     bench, trace = delay_trace(shapes, [STEADY] * 3)
     arcs = chars.measure_delays(trace, bench, Q, VDD)["arcs"]
     rows = {kind: [value / Q for value in values] for kind, values in arcs["X"].items()}
-    assert rows["cell_rise"] == pytest.approx([0.4 + 0.4 - 0.5, 0.3, 0.2])
+    assert rows["cell_rise"] == pytest.approx([0.4, 0.3, 0.2])
     assert rows["rise_transition"] == pytest.approx([0.36, 0.3, 0.3])
     assert rows["cell_fall"] == pytest.approx([0.1, 0.3, 0.1])
     assert rows["fall_transition"] == pytest.approx([0.3, 0.42, 0.3])
@@ -454,7 +441,7 @@ def test_copy_without_its_moved_edge_fails():
 def hold_trace(dip, bump, moved=-0.2):
     """copy 0 of search 1 against its reference copy 8: X dips and X_N bumps during the hold quarter"""
     rail = [(12.5, 0.0), (13, 0.0), (14, VDD), (15 + moved, VDD), (16 + moved, 0.0)]
-    held = output((3, 0.2, 1.0, 0.1, 1.0))
+    held = output((3, *ARC.values()))
     dipped = [(time, level - (dip if time == 15.5 else 0.0)) for time, level in held + [(15.5, VDD)]]
     residual = [(0.0, 0.6), (15.0, 0.6), (15.5, 0.6 + bump), (16.0, 0.6)]
     return sampled({"v(pc)": pc(), "v(t_k1_0)": rail, "v(x_k1_0)": sorted(dipped), "v(xn_k1_0)": residual,
@@ -470,3 +457,53 @@ def test_hold_takes_the_worse_output_just_inside_and_past_ten_percent_of_vdd(dip
     passed, value = chars.judge(hold_trace(dip, bump), entry, 0, None, Q, VDD, BUFFER)
     assert passed is passes
     assert value == pytest.approx(0.55 * Q)
+
+
+# the bench on a resistor stand-in for the buffer, with empty model sections
+
+@pytest.fixture
+def stand_in(monkeypatch):
+    monkeypatch.setattr(spice, "models", lambda: CASES / "characterise_models.lib")
+    bench = chars.Bench(BUFFER, CORNER, CASES / "characterise_stand_in.spice")
+    offsets = {entry.name: chars.deltas(entry, entry.low, entry.high) for entry in bench.searches}
+    session = spice.Session(bench.deck(2 * Q, offsets), ROOT / "build" / "chartests" / "bench")
+    yield bench, offsets, session
+    session.close()
+
+
+def test_leakage_of_the_stand_in_by_hand(stand_in):
+    # PC at vdd feeds two 200 kOhm paths, and VPWR feeds 1 MOhm in every state
+    bench, _, session = stand_in
+    found = chars.leakage(session, bench)
+    assert {name: state["power"] for name, state in found.items()} == pytest.approx(
+        {"l0": VDD * VDD / 100e3 + VDD * VDD / 1e6, "l1": VDD * VDD / 100e3 + VDD * VDD / 1e6,
+         "l2": VDD * VDD / 1e6})
+
+
+def test_altered_stand_in_shows_the_stimulus_and_its_energy(stand_in):
+    bench, offsets, session = stand_in
+    table = session.folder / "stand_in.txt"
+    session.send(*bench.alterations(Q, offsets),
+                 f"tran {Q / 20:.4g} {chars.STOP * Q:.6g} {chars.SAVED * Q:.6g}",
+                 "set wr_singlescale", "set wr_vecnames",
+                 f"wrdata {table.name} v(pc) v(t_k0_0) v(t_k0_7) v(pc_t0) i(vpc_t0)")
+    trace = waveform.read(table)
+    first = bench.searches[0]
+    assert first.name == "A.setup.rise.toggled" and offsets[first.name][7] == 1.5
+
+    def rise(name):
+        return trace.crossing(name, VDD / 2, True, trace.time[0], trace.time[-1]) / Q
+
+    assert (rise("v(pc)"), rise("v(t_k0_0)"), rise("v(t_k0_7)")) == pytest.approx((14.5, 13.5, 15.0))
+
+    # 100 kOhm to ground on PC: a third of vdd^2 Q / R on each ramp and a whole one while high
+    assert chars.energy(trace, "t0", 3, Q) == pytest.approx(5 / 3 * VDD * VDD * Q / 100e3, rel=1e-3)
+
+
+def test_bench_alters_only_sources_of_its_deck(monkeypatch):
+    monkeypatch.setattr(spice, "models", lambda: CASES / "characterise_models.lib")
+    bench = chars.Bench(BUFFER, CORNER, CASES / "characterise_stand_in.spice")
+    offsets = {entry.name: chars.deltas(entry, entry.low, entry.high) for entry in bench.searches}
+    sources = {line.split()[0] for line in bench.deck(Q, offsets).splitlines() if line.startswith("v")}
+    altered = [line.split()[1][1:].split("[")[0] for line in bench.alterations(Q, offsets)]
+    assert altered and set(altered) <= sources

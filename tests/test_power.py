@@ -20,7 +20,7 @@ OUTPUTS = ("X", "X_N")
 # (3.16 and 20 ns, both corners), so 2% either side covers the two measurements.
 AGREEMENT = 0.02
 
-# OpenSTA's arithmetic is repeated by hand, so only its six printed digits separate the two
+# OpenSTA's arithmetic is repeated by hand, so only leakage and six printed digits separate the two
 ARITHMETIC = 0.002
 
 GUARD = 300
@@ -196,12 +196,13 @@ def cycle_energy(text, slew, load, transitions):
 def allowance(text, slew, load):
     """how far the table's straight line between its index quarters may lie above the true energy, in fJ
 
-    Energy per cycle falls with the quarter q as a + b/q, the adiabatic loss b/q over a constant
-    non-adiabatic part. Through the two bracketing points of the index, the chord of such a curve
-    lies above it by the returned amount; the characteristic of the cell is flatter than 1/q, so
-    its true excess is smaller. The slew is a fixed share of the quarter, so slews stand in for q.
+    Energy per cycle against the quarter q bends no more sharply than a + b/q, the adiabatic loss
+    b/q over a constant non-adiabatic part. Through the two bracketing points of the index, the chord of
+    such a curve lies above it by the returned amount, and the bench's figures at 5 ns fall between
+    the curve and the chord at both corners. The slew is a fixed share of the quarter, so slews
+    stand in for q.
     """
-    vdd, slews, loads, energies = table(text)
+    _, slews, _, _ = table(text)
     row, across = bracket(slews, slew, "slew")
     near, far = slews[row], slews[row + 1]
     one = {pin: 1.0 for pin in OUTPUTS}
@@ -271,6 +272,8 @@ def test_failed_or_complaining_sta_fails():
         judge(0, "Warning 198: top.v line 5, module ecrl_buf_1 not found.\n" + good, "")
     with pytest.raises(PowerError, match="sta wrote to stderr"):
         judge(0, good, "power: LIBERTY is not set\n")
+    with pytest.raises(PowerError, match="sta said: Error: 164"):
+        judge(0, "", "Error: 164 x.lib line 3, syntax error\n")
 
 
 def test_garbled_liberty_fails_in_sta(tmp_path):

@@ -1,4 +1,3 @@
-import os
 import time
 from pathlib import Path
 
@@ -220,8 +219,6 @@ def test_error_printed_after_the_last_command_fails_the_close():
         session.close()
 
 
-@pytest.mark.xfail(reason="close() returns the status of a killed ngspice (-9) instead of raising, "
-                          "and characterise() does not look at it", strict=True)
 def test_close_after_the_process_was_killed_fails():
     session = spice.Session(DIVIDER, RUNS / "session")
     session.send("op")
@@ -231,9 +228,6 @@ def test_close_after_the_process_was_killed_fails():
         session.close()
 
 
-@pytest.mark.xfail(reason="send() reads stderr only as far as its reader thread has got when the "
-                          "stdout mark arrives, so an error on stderr alone can pass the command "
-                          "that caused it (35 of 300 sends in a plain loop)", strict=True)
 def test_error_on_stderr_reaching_the_reader_late_fails_its_command(monkeypatch):
     # hold each stderr warning back a little, as a busy machine does
     def slow(stream, sink):

@@ -1,9 +1,10 @@
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
-from ecrl import catalogue, verilog
+from ecrl import catalogue, liberty, verilog
 
 BENCH = """
 module bench;
@@ -51,3 +52,91 @@ def test_buffer_holds_through_null_inputs(tmp_path):
 def test_first_line_names_the_generator():
     text = verilog.model(catalogue.cell("ecrl_buf_1"))
     assert text.splitlines()[0] == verilog.FIRST_LINE
+
+
+# timing from the Liberty
+
+CASES = Path(__file__).resolve().parent / "cases"
+TIMED = CASES / "liberty_specify.lib"
+BUFFER = catalogue.cell("ecrl_buf_1")
+
+
+def library(text=None):
+    return liberty.parse(text if text is not None else TIMED.read_text())
+
+
+def test_specify_takes_the_middle_of_every_table():
+    assert verilog.specify(BUFFER, library()) == [
+        "  specify",
+        "    (PC => X) = (0.225, 0.055);",
+        "    (PC => X_N) = (0.525, 0.065);",
+        "    $setuphold(posedge PC, posedge A, 0.25, 4.65);",
+        "    $setuphold(posedge PC, negedge A, 0.45, -0.35);",
+        "    $setuphold(posedge PC, posedge A_N, 0.15, 4.75);",
+        "    $setuphold(posedge PC, negedge A_N, 0.35, -0.55);",
+        "  endspecify",
+    ]
+
+
+@pytest.mark.parametrize("rows, middle", [
+    (['"7"'], 7.0),
+    (['"1, 2, 3"'], 2.0),
+    (['"1, 2, 3"', '"4, 5, 6"', '"7, 8, 9"'], 5.0),
+    (['"9, 8, 7"', '"6, 5, 4"', '"3, 2, 1"'], 5.0),
+])
+def test_middle_of_a_table(rows, middle):
+    table = library(f"cell_rise (delay) {{ values ({', '.join(rows)}); }}")
+    assert verilog.middle(table) == middle
+
+
+@pytest.mark.parametrize("found, renamed, message", [
+    ("timing_type : falling_edge;", "timing_type : combinational;", "X lacks an edge arc"),
+    ("timing_type : rising_edge;", "timing_type : combinational;", "X lacks an edge arc"),
+    ("timing_type : setup_rising;", "timing_type : setup_falling;", "A lacks setup or hold"),
+    ("timing_type : hold_rising;", "timing_type : hold_falling;", "A lacks setup or hold"),
+    ("pin (A_N)", "pin (B_N)", "holds 0 pin groups for A_N"),
+    ("cell (ecrl_buf_1)", "cell (ecrl_buf_2)", "holds 0 cell groups for ecrl_buf_1"),
+])
+def test_library_without_an_arc_fails(found, renamed, message):
+    # only the first occurrence changes, which lies in X or in A
+    text = TIMED.read_text().replace(found, renamed, 1)
+    with pytest.raises(liberty.LibertyError, match=message):
+        verilog.specify(BUFFER, library(text))
+
+
+def test_table_without_values_fails():
+    text = TIMED.read_text().replace('values ("0.31, 0.25, 0.11");', "", 1)
+    with pytest.raises(liberty.LibertyError, match="rise_constraint has no values"):
+        verilog.specify(BUFFER, library(text))
+
+
+def test_timed_model_compiles_and_still_holds(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    text = verilog.model(BUFFER, library())
+    assert text.splitlines()[0] == verilog.FIRST_LINE
+    assert "    (PC => X) = (0.225, 0.055);" in text.splitlines()
+    model = tmp_path / "ecrl_buf_1.v"
+    model.write_text(text)
+    bench = tmp_path / "bench.v"
+    bench.write_text(BENCH)
+    compiled = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-o", str(compiled), str(model), str(bench)], check=True)
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, check=True)
+    lines = [line for line in run.stdout.splitlines() if line.split()[0] in ("evaluate", "hold", "recover")]
+    assert lines == ["evaluate 1 0", "hold 1 0", "recover 0 0", "evaluate 0 1"]
+
+
+def test_command_writes_generated_models(tmp_path):
+    assert verilog.main(["--out", str(tmp_path), "--liberty", str(TIMED), "ecrl_buf_1"]) == 0
+    text = (tmp_path / "ecrl_buf_1.v").read_text()
+    assert text.splitlines()[0] == verilog.FIRST_LINE
+    assert "$setuphold(posedge PC, negedge A_N, 0.35, -0.55);" in text
+
+
+def test_command_with_a_library_cut_short_fails(tmp_path):
+    cut = tmp_path / "cut.lib"
+    cut.write_text(TIMED.read_text()[:-40])
+    with pytest.raises(SystemExit, match="verilog: "):
+        verilog.main(["--out", str(tmp_path / "models"), "--liberty", str(cut), "ecrl_buf_1"])
+    assert not (tmp_path / "models" / "ecrl_buf_1.v").exists()

@@ -1,0 +1,114 @@
+Characterisation
+================
+
+Each logic cell is characterised at tt_025C_1v80 and ss_100C_1v60 on the netlist that ``signoff extract`` writes, with the combined sky130A models. The results are the library files lib/ecrl__CORNER.lib and the delays and limits of the Verilog models in verilog/. This manual gives the definitions that the tables follow. The datasheet (doc/datasheet.rst) gives the figures.
+
+Operation assumed
+-----------------
+
+PC is a trapezoid of four equal quarters: it rises, stays high, falls and stays low. A cell's inputs come from a stage one quarter earlier, so the rail that carries a value rises in the quarter before PC rises, stays high while PC rises, and falls while PC is high. Both input rails are therefore null in the hold quarter, and the cell holds its result through it.
+
+Every PC edge and every input edge of the characterisation is a straight ramp one quarter long. The PC transition in the tables is the slew of that ramp between the slew thresholds, 0.3 times the quarter.
+
+Working range
+-------------
+
+The working range is the set of quarters for which, at both corners and with 5 fF times the drive on each rail, the residual of a recovered rail stays under the stated low level of 0.9 V and the rising rail reaches 90% of vdd by the middle of the hold quarter. ``python3 -m ecrl.working_range`` measures both figures from 0.2 to 20 ns quarters on ecrl_buf_1, with toggling and repeating data, and writes the range to reports/working_range.toml. The range today is 0.5 to 20 ns. The Liberty index of PC transitions holds the shortest quarter, the longest quarter and their geometric mean.
+
+Thresholds
+----------
+
+A recovering rail stops at its residual, so the fall thresholds lie above the stated low level at both corners (0.9 V is 56% of vdd at ss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - threshold
+     - rise
+     - fall
+   * - delay, input and output
+     - 50%
+     - 75%
+   * - slew
+     - 60% to 90%
+     - 60% to 90%
+
+Sessions
+--------
+
+There is one ngspice process for each cell and corner, with one thread. It loads the models once and is fed commands through a pipe. The netlist holds every copy of the cell that the session needs, and each pass alters the breakpoints of the sources and runs one transient. A run is three passes at each of the three quarters of the index.
+
+The measured cycle is the fourth. The three cycles before it carry data, so every measured edge follows at least two cycles of toggling data. Each figure is measured twice, once after the opposite value (toggled) and once after the same value (repeated), and the worse is kept.
+
+Output arcs
+-----------
+
+X and X_N rise at the PC rise and fall at the PC fall, so each output has a rising_edge arc with cell_rise and rise_transition and a falling_edge arc with cell_fall and fall_transition, both related to PC. The tables are indexed by the PC transition and by the load on the output, 0.1, 0.4 and 1.0 times max_capacitance.
+
+The outputs are described by a statetable over PC and the input rails, whose internal nodes IQ and IQN are low while PC is low, follow the function while PC is high and the inputs are valid, and keep their value while PC is high and the inputs are null. X is IQ and X_N is IQN. This form states the hold quarter, which a function of the inputs cannot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit
+     - value
+   * - max_capacitance on X and X_N
+     - 5 fF times the drive, the load for which the working range holds
+   * - max_transition on X and X_N
+     - the larger of the rise and fall slew at that load and the longest quarter
+   * - max_transition on PC
+     - the PC transition of the longest quarter
+
+Setup and hold
+--------------
+
+Setup and hold of each input rail are measured against the 50% point of the PC rise, for both senses of the input, at each quarter of the index and at the largest load. The constraint tables have one index, the PC transition, because the input's own edge is the output of a stage on the same quarter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - the moved edge
+     - rule
+   * - setup, rise
+     - the rail rises late to carry this cycle's value
+     - the PC-to-output delay grows by at most 10%, and the wrong rail rises by at most 10% of vdd above its level at the start of the PC rise
+   * - setup, fall
+     - the rail that carried the last value goes null late while the other rail rises
+     - the same
+   * - hold, fall
+     - the rail goes null early after carrying this cycle's value
+     - neither output moves by more than 10% of vdd from its nominal waveform over the evaluate and hold quarters
+   * - hold, rise
+     - the rail rises early to carry the next value while the other rail's result is held
+     - the same
+
+A setup is the latest passing arrival, and a hold the earliest, each taken at the edge's own threshold crossing. The search drives eight copies of the cell per search with staggered edges in one transient, narrows the range to the last passing and first failing copy, and repeats twice. The reported value is the last passing copy, and the step is the final bracket. Where every copy passes, the far end of the range bounds the constraint from above, and the datasheet says so.
+
+Energy, capacitance and leakage
+-------------------------------
+
+internal_power of X and X_N, related to PC, holds in rise_power the energy drawn from PC per cycle on toggling data, the worse of two cycles, less the load's C times vdd squared, which a timing tool adds for the rail that rises and falls. It may be negative at large loads. fall_power is zero.
+
+The capacitance of an input rail is the charge its source delivers over its rise, over vdd. The capacitance of PC is the charge PC delivers over its rise on toggling data, over vdd, less the load, at the lightest load of the index. It includes the crowbar current of each evaluation.
+
+Leakage is the power drawn from PC and VPWR at an operating point in each static state: PC high with each valid input, and PC low with null inputs. cell_leakage_power is their mean.
+
+Checks against sign-off
+-----------------------
+
+signoff's liberty and logic checks pass these files. Its arcs check re-simulates the PC arcs from inputs held since power-up and takes energy from the supplies only, so the rise arcs, the PC capacitance and the energy at ss differ from its figures. Those items are 'tool:' rows of signoff/pending, and the project's own second opinions stand in for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second opinion
+   * - rise delay, PC capacitance
+     - tests/test_second_opinion.py, an independent deck at the shortest quarter
+   * - setup and hold
+     - tests/test_second_opinion.py, the Liberty value and 30% short of it, and plain bisection
+   * - energy
+     - tests/test_power.py, OpenSTA's report_power against the energy bench
+   * - four-phase behaviour
+     - ecrl/fourphase.py, the extracted cell against its Verilog model

@@ -23,6 +23,8 @@ Every logic cell also has PC, VGND, VNB, VPB and VPWR. The SPICE port order is t
 | VNB | inout | pwell | nfet bodies, tied to VGND by the tap |
 | VPB | inout | nwell | pfet bodies, tied to VPWR by the tap |
 
+ecrl_buf_1 is characterised at tt_025C_1v80 and ss_100C_1v60 into lib/ecrl__CORNER.lib, and its Verilog model in verilog/ carries delays and timing limits from the tt library. PC is the clock of every logic cell. Its quarter must lie in the working range, 0.5 to 20 ns today, and each output may drive at most 5 fF times the drive. The definitions behind the tables are in doc/characterisation.rst, and the figures of both cells at both corners are in doc/datasheet.rst.
+
 The widths in cells/sizes.toml are provisional. They are the narrowest legal devices (0.42 um at L = 0.15 um) until the sizing study replaces them. The remaining cells of the first release (buffers at drives 2 and 4, and2 at drives 1 and 2, ao21, xor2, mux2, the tie and two fills) are listed in signoff/pending until they are built.
 
 ## Row and rules
@@ -47,14 +49,14 @@ The rule table, rules/ecrl_sky130.toml, is the one place for every geometric rul
 
 ## Building
 
-The machine needs Python 3.11 or newer, Magic, Netgen, xschem, ngspice, Icarus Verilog, GNU make and the sky130A process kit under `$PDK_ROOT`. Sign-off needs the `signoff` command (version 1.6c was used). On a fresh machine, one command builds the library and one passes the tests:
+The machine needs Python 3.11 or newer, Magic, Netgen, xschem, ngspice, Icarus Verilog, OpenSTA (`sta`), GNU make and the sky130A process kit under `$PDK_ROOT`. Sign-off needs the `signoff` command (version 1.6c was used). On a fresh machine, one command builds the library and one passes the tests:
 
 ```
 make library
 make test
 ```
 
-`make library` writes every view under build/. `make test` builds the library, installs pytest into .venv, runs the project's tests and then `signoff run signoff/ecrl.toml`. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
+`make library` writes every view under build/, including the characterisation, which takes about two and a half minutes of one core for each cell and corner. `make test` builds the library, runs the four-phase bench, installs pytest into .venv, runs the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
 
 | target | writes |
 |---|---|
@@ -63,13 +65,23 @@ make test
 | build/mag/CELL.mag | layout (ecrl/layout.py) |
 | build/gds/CELL.gds, build/lef/CELL.lef | Magic's gds write and lef write (ecrl/views.tcl) |
 | build/lef/ecrl_site.lef | the site (ecrl/lef.py) |
-| build/verilog/CELL.v | behavioural model (ecrl/verilog.py) |
+| build/extracted/CELL.spice | the netlist that characterisation and the benches simulate (`signoff extract`) |
+| build/working_range/working_range.toml | the working range of PC quarters (ecrl/working_range.py) |
+| build/lib/cells/CELL__CORNER.json | one characterisation session's tables (ecrl/characterise.py) |
+| build/lib/ecrl__CORNER.lib | the library of one corner (ecrl/liberty.py) |
+| build/verilog/CELL.v | behavioural model with delays and limits from the tt library (ecrl/verilog.py) |
+| `make fourphase` | the extracted cell against its Verilog model through four quarters at each corner (ecrl/fourphase.py) |
+| `make datasheet` | doc/datasheet.rst, from the runs above and the dc, energy and tap benches (ecrl/datasheet.py) |
 
-`make views` copies the built views over the committed ones in xschem/, mag/, lef/ and verilog/. Each committed view says in its first line that the generator wrote it, and sign-off compares each with its rebuilt twin.
+`make views` copies the built views over the committed ones in xschem/, mag/, lef/, lib/, verilog/ and reports/. Each committed view says in its first line that the generator wrote it, and sign-off compares each with its rebuilt twin.
 
 ## Sign-off
 
 The project is signed off by the `signoff` command, configured in signoff/ecrl.toml. The specification's part, signoff/ecrl.limits.toml, is locked and is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. While items of the first release are still open, the last line is SIGNOFF OPEN, and every open item is a row of signoff/pending with its reason. CI prints that list at the end of every run.
+
+The benches that signoff runs are benches/dc.sp (flip point, rest current and the rest of the DC study), benches/energy.sp (energy per cycle from PC) and benches/tap.sp (the tap's leakage and ties), each with a Python reader that prints the figures. The tap's rows on its own figures are in signoff/ecrl.toml. Its tie resistances come from the layout's contacts and li1 and the kit's resistance figures, because the extracted tap has no well or substrate node.
+
+signoff's arcs check re-simulates the PC rise from inputs held since power-up, and it takes a cell's energy from its supplies, while an ECRL cell draws all of it from PC. The rise arcs and the energy at ss therefore differ from the library, which follows toggling data as the specification asks. These items are rows of signoff/pending whose reason starts with 'tool:', and the project's second opinions in tests/test_second_opinion.py and tests/test_power.py stand in for them.
 
 Two items are not judged for ecrl_tap. The original check compares only cells that hold devices, so the tap is not compared with the kit's cells. The lvs check leaves the tap's ties to the wells to the routed block, where every transistor's body is compared, and that comes with the block of central cells.
 
