@@ -99,7 +99,7 @@ Findings
      - With 30 input pins, setup and hold, a 2 by 2 grid and two corners there are 480 searches. At 8 transients each and about 3 s a process, most of it model loading, they take 192 core-minutes.
      - Serious
      - One process per cell and corner steps through the grid with alterparam and reset. Searches drive staggered copies of the cell, so that a search ends in 2 or 3 transients. The constraint grid is stated.
-     - Covered for ecrl_buf_1. ecrl/characterise.py runs one ngspice session for each cell and corner, loads the models once, and steps through the grid by altering its sources, with eight staggered copies per search and three transients per quarter. CI's characterisation stage prints its process count and core-seconds (README, section Run times). tests/test_second_opinion.py finds the setup of A at the shortest quarter again by plain bisection and agrees within the search step. The same check on ecrl_and2_1 comes in step 4.
+     - Covered for ecrl_buf_1. ecrl/characterise.py runs one ngspice session for each cell and corner, loads the models once, and steps through the grid by altering its sources, with eight staggered copies per search and three transients per quarter. CI's characterisation stage prints its process count and core-seconds (README, section Run times). A session takes about 170 s of one core, against the 75 core-seconds a session that the budget allows on average, so the budget is a release row of signoff/pending. tests/test_second_opinion.py finds the setup of A at the shortest quarter again by plain bisection and agrees within the search step. The same check on ecrl_and2_1 comes in step 4.
    * - **R11**
 
        A 0.01 um width scan does not fit the sizing budget

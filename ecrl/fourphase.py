@@ -1,17 +1,15 @@
 import argparse
-import ast
 import math
-import operator
 import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
 from ecrl import catalogue, characterise, spice
+from ecrl.levels import LevelError, stated
 
 ROOT = spice.ROOT
 CONFIG = ROOT / "signoff" / "ecrl.toml"
@@ -43,16 +41,6 @@ TABLE_FIRST_LINE = "# written by ecrl/fourphase.py"
 SAMPLE_LINE = re.compile(r"^sample (\S+)((?: [01xz])+)$")
 END_LINE = "end of bench"
 
-OPERATORS = {
-    ast.Add: operator.add,
-    ast.Sub: operator.sub,
-    ast.Mult: operator.mul,
-    ast.Div: operator.truediv,
-    ast.USub: operator.neg,
-    ast.UAdd: operator.pos,
-}
-
-
 class FourPhaseError(RuntimeError):
     pass
 
@@ -77,63 +65,12 @@ class Reading:
     problem: str
 
 
-def expression(text, vdd):
-    """a level written as a number or as an arithmetic expression of vdd"""
-    if isinstance(text, (int, float)) and not isinstance(text, bool):
-        return float(text)
-    if not isinstance(text, str):
-        raise FourPhaseError(f"level {text!r} is neither a number nor an expression")
-
-    def value(node):
-        if isinstance(node, ast.Expression):
-            return value(node.body)
-        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
-            return float(node.value)
-        if isinstance(node, ast.Name) and node.id == "vdd":
-            return vdd
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](value(node.left), value(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](value(node.operand))
-        raise FourPhaseError(f"level {text!r} is not an expression of vdd")
-
-    try:
-        result = value(ast.parse(text, mode="eval"))
-    except (SyntaxError, ZeroDivisionError):
-        raise FourPhaseError(f"level {text!r} is not an expression of vdd") from None
-    if not math.isfinite(result):
-        raise FourPhaseError(f"level {text!r} is not finite")
-    return result
-
-
 def levels(cell, vdd, path=CONFIG):
     """highest 0 and lowest 1 of each output rail, from the cell's levels in the configuration"""
-    path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise FourPhaseError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FourPhaseError(f"{path}: {error}") from None
-
-    entries = [entry for entry in table.get("cell", []) if entry.get("name") == cell.name]
-    if len(entries) != 1:
-        raise FourPhaseError(f"{path} has {len(entries)} [[cell]] entries for {cell.name}")
-    given = entries[0].get("levels")
-    if not isinstance(given, dict):
-        raise FourPhaseError(f"{path}: {cell.name} states no levels")
-
-    found = {}
-    for rail in cell.outputs:
-        pair = given.get(rail)
-        if not isinstance(pair, list) or len(pair) != 2:
-            raise FourPhaseError(f"{path}: {cell.name} levels of {rail} are not [highest 0, lowest 1]")
-        low, high = (expression(item, vdd) for item in pair)
-        if not low < high:
-            raise FourPhaseError(f"{path}: {cell.name} {rail} highest 0 ({low:g} V) "
-                                 f"is not below its lowest 1 ({high:g} V)")
-        found[rail] = (low, high)
-    return found
+        return stated(cell.name, cell.outputs, vdd, path)
+    except LevelError as error:
+        raise FourPhaseError(str(error)) from None
 
 
 def bit(volts, level):

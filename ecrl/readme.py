@@ -1,6 +1,5 @@
 import argparse
 import sys
-from pathlib import Path
 
 from ecrl import ROOT, rules as rule_table
 

@@ -1,7 +1,5 @@
 import argparse
-import ast
 import math
-import operator
 import shlex
 import sys
 import tomllib
@@ -10,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ecrl import ROOT, spice
+from ecrl.levels import LevelError, stated
 
 CONFIG = ROOT / "signoff" / "ecrl.toml"
 CELL = "ecrl_buf_1"
@@ -29,9 +28,6 @@ MEASURED = range(2, CYCLES)
 
 # value of A in each cycle, repeating
 PATTERNS = {"toggle": (1, 0), "one": (1,), "zero": (0,)}
-
-OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub,
-             ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
 class StudyError(RuntimeError):
@@ -56,68 +52,14 @@ class Sweep:
         return self.residual[index] < self.levels.low and self.swing[index] >= self.levels.high
 
 
-def evaluate(text, vdd):
-    """a level written as a number or as arithmetic in vdd"""
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
-            return float(node.value)
-        if isinstance(node, ast.Name) and node.id == "vdd":
-            return vdd
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
-            value = walk(node.operand)
-            return -value if isinstance(node.op, ast.USub) else value
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        raise StudyError(f"level {text!r} is not arithmetic in vdd")
-
-    if type(text) in (int, float):
-        value = float(text)
-    elif isinstance(text, str):
-        try:
-            tree = ast.parse(text.strip(), mode="eval")
-        except SyntaxError:
-            raise StudyError(f"level {text!r} cannot be read") from None
-        try:
-            value = walk(tree)
-        except ZeroDivisionError:
-            raise StudyError(f"level {text!r} divides by zero") from None
-    else:
-        raise StudyError(f"level {text!r} is neither a number nor an expression")
-    if not math.isfinite(value):
-        raise StudyError(f"level {text!r} is not finite")
-    return value
-
-
 def levels(vdd, cell=CELL, config=CONFIG):
     """the highest 0 and the lowest 1 of the cell's outputs, the strictest over both rails"""
-    config = Path(config)
     try:
-        table = tomllib.loads(config.read_text())
-    except OSError as error:
-        raise StudyError(f"cannot read {config}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{config}: {error}") from None
-
-    entries = [entry for entry in table.get("cell", []) if entry.get("name") == cell]
-    if len(entries) != 1:
-        raise StudyError(f"{config}: {len(entries)} [[cell]] entries for {cell}, not one")
-    stated = entries[0].get("levels")
-    if not isinstance(stated, dict):
-        raise StudyError(f"{config}: {cell} states no levels")
-
-    lows, highs = [], []
-    for rail in RAILS:
-        pair = stated.get(rail)
-        if not isinstance(pair, list) or len(pair) != 2:
-            raise StudyError(f"{config}: {cell} has no [highest 0, lowest 1] for {rail}")
-        low, high = (evaluate(value, vdd) for value in pair)
-        if not 0 < low < high < vdd:
-            raise StudyError(f"{config}: {cell} levels of {rail} give {low:g} and {high:g} V "
-                             f"at vdd {vdd:g} V, not 0 < highest 0 < lowest 1 < vdd")
-        lows.append(low)
-        highs.append(high)
+        found = stated(cell, RAILS, vdd, config)
+    except LevelError as error:
+        raise StudyError(str(error)) from None
+    lows = [low for low, _ in found.values()]
+    highs = [high for _, high in found.values()]
     return Levels(round(min(lows), 6), round(max(highs), 6))
 
 

@@ -276,7 +276,7 @@ def test_cell_without_exactly_one_pair_fails(inputs):
         chars.pair(cell)
 
 
-# delay and slew by hand: PC rises over 14 to 15 quarters and falls over 16 to 17,
+# hand calculation of delay and slew: PC rises over 14 to 15 quarters and falls over 16 to 17,
 # so its 50% rise is at 14.5 and its 75% fall at 16.25
 
 def edge_trace(**shape):
@@ -321,7 +321,7 @@ def test_edges_without_a_pc_edge_fail():
         chars.edges(trace, "X", "t0", 3, Q, VDD, None)
 
 
-# energy by hand: PC draws 10 uA from half a quarter before its rise to the middle of the hold
+# hand calculation of energy: PC draws 10 uA from half a quarter before its rise to the middle of the hold
 # quarter and gets 4 uA back until the middle of the wait quarter, so it takes (10 - 4) uA * vdd * Q
 
 def test_energy_by_hand():

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ecrl import catalogue, fourphase, spice, verilog
+from ecrl import catalogue, fourphase, levels, spice, verilog
 
 CASES = Path(__file__).resolve().parent / "cases"
 BUFFER = catalogue.cell("ecrl_buf_1")
@@ -57,8 +57,8 @@ def test_absent_configuration_fails(tmp_path):
 
 @pytest.mark.parametrize("text", ["vdd**2", "vdd*x", "vdd/0", "", True, [0.9]])
 def test_level_outside_the_grammar_fails(text):
-    with pytest.raises(fourphase.FourPhaseError):
-        fourphase.expression(text, 1.8)
+    with pytest.raises(levels.LevelError):
+        levels.evaluate(text, 1.8)
 
 
 def test_levels_just_past_each_threshold():

@@ -20,7 +20,7 @@ OUTPUTS = ("X", "X_N")
 # (3.16 and 20 ns, both corners), so 2% either side covers the two measurements.
 AGREEMENT = 0.02
 
-# OpenSTA's arithmetic is repeated by hand, so only leakage and six printed digits separate the two
+# OpenSTA's arithmetic is repeated here, so only leakage and six printed digits separate the two
 ARITHMETIC = 0.002
 
 GUARD = 300

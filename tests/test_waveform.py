@@ -80,7 +80,7 @@ def test_every_measure_fails_past_the_data(ramp, method, arguments):
         getattr(ramp, method)(*arguments)
 
 
-# values, crossings and extremes by hand on straight lines
+# hand-computed values, crossings and extremes on straight lines
 
 def test_values_between_samples_are_interpolated(ramp):
     assert ramp.at("v(pc)", 0.5 * NS) == pytest.approx(0.9)

@@ -1,4 +1,4 @@
-/* made up by hand for the reader's and the Verilog model's tests: each table's middle entry
+/* made up for the reader's and the Verilog model's tests: each table's middle entry
    is the only one with a 5 in its last place */
 library (ecrl__tt_025C_1v80) {
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* written by hand for tests/test_power.py: the tt library cut short */
+/* written for tests/test_power.py: the tt library cut short */
 library (ecrl__tt_025C_1v80) {
   /* PC and every input edge in characterisation are straight ramps, each one PC quarter
      long; a PC transition of 0.3 times the quarter is that ramp's slew */

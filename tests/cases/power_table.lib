@@ -1,4 +1,4 @@
-/* written by hand for tests/test_power.py: energy tables with hand figures */
+/* written for tests/test_power.py: energy tables with hand figures */
 library (power_table) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* written by hand for tests/test_power.py: the hand table without the fall_power of X */
+/* written for tests/test_power.py: the hand table without the fall_power of X */
 library (power_table) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* written by hand for tests/test_power.py: the hand table with a value missing from X_N */
+/* written for tests/test_power.py: the hand table with a value missing from X_N */
 library (power_table) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* written by hand for tests/test_power.py: the hand table with its energy rising with the quarter */
+/* written for tests/test_power.py: the hand table with its energy rising with the quarter */
 library (power_table) {
   delay_model : table_lookup;
   time_unit : "1ns";

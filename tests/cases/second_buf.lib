@@ -8,6 +8,10 @@ library (ecrl__tt_025C_1v80) {
   input_threshold_pct_fall : 75;
   output_threshold_pct_rise : 50;
   output_threshold_pct_fall : 75;
+  slew_lower_threshold_pct_rise : 60;
+  slew_upper_threshold_pct_rise : 90;
+  slew_lower_threshold_pct_fall : 60;
+  slew_upper_threshold_pct_fall : 90;
   lu_table_template (delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -52,6 +56,21 @@ library (ecrl__tt_025C_1v80) {
             "0.48, 0.6, 0.75", \
             "1.06, 1.56, 1.96" );
         }
+        rise_transition (delay) { values ("0.095, 0.1, 0.129", "0.85, 0.8, 0.74", "5.96, 5.93, 5.84"); }
+      }
+      timing () {
+        related_pin : "PC";
+        timing_type : falling_edge;
+        cell_fall (delay) { values ("0.023, 0.0425, 0.079", "0.024, 0.045, 0.087", "0.024, 0.046, 0.089"); }
+        fall_transition (delay) { values ("0.16, 0.176, 0.22", "0.96, 0.98, 1.02", "6.01, 6.03, 6.08"); }
+      }
+    }
+    pin (X_N) {
+      direction : output;
+      timing () {
+        related_pin : "PC";
+        timing_type : rising_edge;
+        rise_transition (delay) { values ("0.098, 0.101, 0.128", "0.86, 0.81, 0.74", "5.96, 5.93, 5.85"); }
       }
     }
   }

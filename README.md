@@ -93,12 +93,20 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 
 ## Run times
 
-These times were taken on commit 4a83c2b in a fresh clone with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz). The whole `signoff run` includes the planted fault.
+These times were taken on commit b51c1fd in a fresh clone with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed. The whole `signoff run` includes the planted fault.
+
+| stage | wall time | core-seconds | ngspice processes |
+|---|---|---|---|
+| install | 9 s | | 0 |
+| views (schematics, netlists, layouts, GDS, LEF, extraction) | 8 s | 9 | 0 |
+| characterisation (working range and two sessions) | 214 s | 424 | 4 |
+| four-phase bench | 9 s | 17 | 2 |
+| project tests | 95 s | 113 | 14 |
+| `signoff run signoff/ecrl.toml`, whole | 15 s | 53 | 16 |
 
 | run | cores | wall time | CPU time |
 |---|---|---|---|
-| `signoff run signoff/ecrl.toml`, whole | 8 | 15 s | 34 s |
-| `bash .ci/run` | 8 | 33 s | 49 s |
-| `taskset -c 0,1 bash .ci/run` | 2 | 38 s | 47 s |
+| `bash .ci/run` | 8 | 352 s | 626 s |
+| `taskset -c 0,1 bash .ci/run` | 2 | 408 s | 677 s |
 
-The budget for the whole sign-off run was an estimate of 50 core-minutes before this run. With two cells and no characterisation yet it takes about half a core-minute, so the estimate stands for the full library until characterisation and the block are added.
+The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. A session of ecrl_buf_1 takes about 170 core-seconds, so the budget is a release row of signoff/pending until the sessions are made cheaper.
