@@ -104,8 +104,10 @@ signoff's liberty and logic checks pass these files. Its arcs check re-simulates
 
    * - figure
      - second opinion
-   * - rise delay, PC capacitance
-     - tests/test_second_opinion.py, an independent deck at the shortest quarter
+   * - rise delay of X, PC capacitance
+     - tests/test_second_opinion.py, an independent deck at the shortest quarter, tt
+   * - rise slews of X and X_N, fall delay and fall slew of X
+     - tests/test_second_opinion.py, a deck of the output arcs alone at both corners, the shortest quarter and 2 fF
    * - setup and hold
      - tests/test_second_opinion.py, the Liberty value and 30% short of it, and plain bisection
    * - energy

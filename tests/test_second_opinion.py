@@ -15,6 +15,7 @@ NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 LIBERTY = ROOT / "build" / "lib" / f"ecrl__{CORNER}.lib"
 RESULTS = ROOT / "build" / "lib" / "cells" / f"{CELL}__{CORNER}.json"
 FOLDER = ROOT / "build" / "second" / CORNER
+ARC_CORNERS = (CORNER, "ss_100C_1v60")
 PORTS = ("A", "A_N", "PC", "VGND", "VNB", "VPB", "VPWR", "X", "X_N")
 
 # the characterisation's rules, restated from its definitions
@@ -46,6 +47,8 @@ HISTORIES = {
     "toggled": ((1, 3), (0, 2), 3),
     "repeated": ((0, 2, 3), (1,), 3),
     "power_up": ((0,), (), 0),
+    "toggled_complement": ((0, 2), (1, 3), 3),
+    "repeated_complement": ((1,), (0, 2, 3), 3),
 }
 
 # copies of the cell in the one transient: history, role and the timing parameter they follow
@@ -66,6 +69,18 @@ COPIES = {
     "dl": ("toggled", "delay", None),
 }
 SEARCHES = {"bt": "nt", "br": "nr", "bp": "np"}
+
+# the output arcs run alone, on copies at 2 fF that raise X or X_N in the measured cycle
+ARC_COPIES = {
+    "at": ("toggled", "arc", None),
+    "ar": ("repeated", "arc", None),
+    "ct": ("toggled_complement", "arc", None),
+    "cr": ("repeated_complement", "arc", None),
+}
+ARCS = {"X": ("at", "ar"), "X_N": ("ct", "cr")}
+OUTPUT_NODES = {"X": "x", "X_N": "xn"}
+EDGES = {"cell_rise": "rising_edge", "rise_transition": "rising_edge",
+         "cell_fall": "falling_edge", "fall_transition": "falling_edge"}
 
 
 class SecondOpinionError(RuntimeError):
@@ -288,7 +303,11 @@ def shortest_quarter(liberty):
 
 
 def rise_delay(liberty, quarter, load, pin="X"):
-    table = liberty.table(pin, "rising_edge", "cell_rise")
+    return stated(liberty, pin, "cell_rise", quarter, load)
+
+
+def stated(liberty, pin, name, quarter, load):
+    table = liberty.table(pin, EDGES[name], name)
     return table.at(input_net_transition=SLEW_SHARE * quarter, total_output_net_capacitance=load)
 
 
@@ -323,6 +342,9 @@ class Plan:
     hold: float
     load: float
     lightest: float
+    output_fall: float
+    rise_slew: tuple
+    fall_slew: tuple
 
     def delay_load(self, copy):
         return DELAY_LOAD if copy == "d" else self.lightest
@@ -343,15 +365,29 @@ class Plan:
         return (2 + 4 * cycle) * self.quarter, (4 + 4 * cycle) * self.quarter
 
 
+def conditions(liberty):
+    """supply, thresholds and loads as the Liberty states them"""
+    return {"vdd": numbers(liberty.library.attribute("nom_voltage", str(liberty.path)), "nom_voltage")[0],
+            "rise": liberty.share("input_threshold_pct_rise"),
+            "fall": liberty.share("input_threshold_pct_fall"),
+            "output": liberty.share("output_threshold_pct_rise"),
+            "output_fall": liberty.share("output_threshold_pct_fall"),
+            "rise_slew": (liberty.share("slew_lower_threshold_pct_rise"),
+                          liberty.share("slew_upper_threshold_pct_rise")),
+            "fall_slew": (liberty.share("slew_lower_threshold_pct_fall"),
+                          liberty.share("slew_upper_threshold_pct_fall")),
+            "load": liberty.capacitance("X", "max_capacitance"),
+            "lightest": min(liberty.table("X", "rising_edge", "cell_rise").axes["total_output_net_capacitance"])}
+
+
 def plan(liberty):
     quarter, setup = largest_setup(liberty)
-    return Plan(quarter=quarter, vdd=float(liberty.library.attribute("nom_voltage")),
-                rise=liberty.share("input_threshold_pct_rise"),
-                fall=liberty.share("input_threshold_pct_fall"),
-                output=liberty.share("output_threshold_pct_rise"),
-                setup=setup, hold=hold_at(liberty, quarter),
-                load=liberty.capacitance("X", "max_capacitance"),
-                lightest=min(liberty.table("X", "rising_edge", "cell_rise").axes["total_output_net_capacitance"]))
+    return Plan(quarter=quarter, setup=setup, hold=hold_at(liberty, quarter), **conditions(liberty))
+
+
+def arcs_plan(liberty):
+    """the output arcs alone, at the shortest quarter, with no setup or hold to place"""
+    return Plan(quarter=shortest_quarter(liberty), setup=None, hold=None, **conditions(liberty))
 
 
 def ports(netlist):
@@ -381,10 +417,13 @@ def rail(cycles, measured):
     return f"pwl({' '.join(points)})" if cycles else "0"
 
 
-def circuit(plan):
+def circuit(plan, copies=COPIES):
     """subcircuits of each history and the copies of the cell"""
     lines = []
+    used = {history for history, _, _ in copies.values()}
     for history, (carries, complements, measured) in HISTORIES.items():
+        if history not in used:
+            continue
         lines += [f".subckt second_{history} a a_n pc x x_n vpwr arrive=0 leave=0 load=0",
                   f"va a 0 {rail(carries, measured)}",
                   f"van a_n 0 {rail(complements, measured)}",
@@ -394,7 +433,7 @@ def circuit(plan):
                   ".ends", ""]
     lines += ["vpwr vpwr 0 {vdd}",
               "vpc pc 0 pulse(0 {vdd} {2*q} {q} {q} {q} {4*q})"]
-    for name, (history, role, parameter) in COPIES.items():
+    for name, (history, role, parameter) in copies.items():
         arrive = leave = "0"
         if role == "setup":
             arrive = f"{{{parameter}}}"
@@ -406,6 +445,8 @@ def circuit(plan):
         if role == "delay":
             pc, load = f"pc_{name}", plan.delay_load(name)
             lines.append(f"vpc_{name} pc_{name} 0 pulse(0 {{vdd}} {{2*q}} {{q}} {{q}} {{q}} {{4*q}})")
+        elif role == "arc":
+            load = DELAY_LOAD
         lines.append(f"x{name} a_{name} an_{name} {pc} x_{name} xn_{name} vpwr second_{history} "
                      f"arrive={arrive} leave={leave} load={load:g}")
     return lines
@@ -467,10 +508,42 @@ def decision(plan, copy, suffix):
             "end"]
 
 
+def transient_command(plan, stop):
+    step = plan.quarter / 200
+    return f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
+
+
+def arc_names():
+    return ["pc_fall"] + [f"{copy}_{name}" for copy in ARC_COPIES
+                          for name in ("rise_lower", "rise_upper", "fall_arrival", "fall_upper", "fall_lower")]
+
+
+def arc_control(plan):
+    """a transient that takes in the PC fall, and both edges of the output each arc copy raises"""
+    start, stop = plan.window("toggled")
+    end = stop + 2 * plan.quarter
+    lines = [transient_command(plan, end),
+             when("pc_fall", "v(pc)", plan.fall * plan.vdd, "fall", stop, stop + plan.quarter)]
+    for pin, copies in ARCS.items():
+        for copy in copies:
+            output = f"v({OUTPUT_NODES[pin]}_{copy})"
+            lower, upper = plan.rise_slew
+            lines += [when(f"{copy}_rise_lower", output, lower * plan.vdd, "rise", start, stop),
+                      when(f"{copy}_rise_upper", output, upper * plan.vdd, "rise", start, stop)]
+
+            # seek the fall from the hold quarter on, where the stand-in cell already follows its input
+            # down. an extracted cell that fell there would show a delay far short of the table's
+            lower, upper = plan.fall_slew
+            held = start + plan.quarter
+            lines += [when(f"{copy}_fall_arrival", output, plan.output_fall * plan.vdd, "fall", held, end),
+                      when(f"{copy}_fall_upper", output, upper * plan.vdd, "fall", held, end),
+                      when(f"{copy}_fall_lower", output, lower * plan.vdd, "fall", held, end)]
+    return lines
+
+
 def control(plan):
     start, stop = plan.window("toggled")
-    step = plan.quarter / 200
-    transient = f"tran {step:.6g} {stop + plan.quarter / 2:.6g} 0 {step:.6g}"
+    transient = transient_command(plan, stop + plan.quarter / 2)
     lines = [".control", transient]
     lines += references(plan, "")
     for copy in ("sl", "sf", "rl", "rf"):
@@ -533,6 +606,18 @@ def deck(plan, header):
 def simulate(plan, header, folder):
     return spice.run(deck(plan, header), folder,
                      expect=["pc_steady", "nt_arrival", "d_charge", "dl_charge", f"bt_try_{STEPS}"]).figures
+
+
+def arcs_deck(plan, header):
+    lines = [f"* written by tests/test_second_opinion.py: {CELL} output arcs",
+             header.rstrip(), f".param q={plan.quarter:.10g}", ""]
+    lines += circuit(plan, ARC_COPIES)
+    lines += ["", ".control"] + arc_control(plan) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_arcs(plan, header, folder):
+    return spice.run(arcs_deck(plan, header), folder, expect=arc_names()).figures
 
 
 # judging the figures
@@ -622,6 +707,18 @@ def pc_capacitance(figures, plan, copy):
     return -figure(figures, f"{copy}_charge") / plan.vdd - plan.delay_load(copy)
 
 
+def edges(figures, copy):
+    """rise slew, fall delay and fall slew of the output one arc copy raises"""
+    return {"rise_transition": figure(figures, f"{copy}_rise_upper") - figure(figures, f"{copy}_rise_lower"),
+            "cell_fall": figure(figures, f"{copy}_fall_arrival") - figure(figures, "pc_fall"),
+            "fall_transition": figure(figures, f"{copy}_fall_lower") - figure(figures, f"{copy}_fall_upper")}
+
+
+def worse(figures, pin, name):
+    """the worse of the toggled and the repeated history, as the Liberty takes it"""
+    return max(edges(figures, copy)[name] for copy in ARCS[pin])
+
+
 def agrees(measured, stated, tolerance):
     return abs(measured - stated) <= tolerance * abs(stated)
 
@@ -639,7 +736,7 @@ def liberty_case(tmp_path, change=None):
 
 def case_plan():
     return Plan(quarter=0.5e-9, vdd=1.8, rise=0.5, fall=0.75, output=0.5, setup=0.3e-9, hold=0.13e-9, load=5e-15,
-                lightest=0.5e-15)
+                lightest=0.5e-15, output_fall=0.75, rise_slew=(0.6, 0.9), fall_slew=(0.6, 0.9))
 
 
 def case_figures(**changes):
@@ -647,6 +744,13 @@ def case_figures(**changes):
                "sl_arrival": 7.46e-9, "sl_peak": 0.1, "sl_start": 0.02}
     figures.update(changes)
     return {name: value for name, value in figures.items() if value is not None}
+
+
+def arc_case(copy, share):
+    """one arc copy's figures, its rise slew, fall slew and fall delay a share of 0.1, 0.18 and 0.04 ns"""
+    return {f"{copy}_rise_lower": 7.1e-9, f"{copy}_rise_upper": 7.1e-9 + share * 0.1e-9,
+            "pc_fall": 8.125e-9, f"{copy}_fall_arrival": 8.125e-9 + share * 0.04e-9,
+            f"{copy}_fall_upper": 8.09e-9, f"{copy}_fall_lower": 8.09e-9 + share * 0.18e-9}
 
 
 def searched(outcomes, copy="bt"):
@@ -718,6 +822,26 @@ def test_missing_table_or_attribute_fails(tmp_path, change, reader):
 def test_garbled_liberty_fails(tmp_path, change):
     with pytest.raises(SecondOpinionError):
         largest_setup(liberty_case(tmp_path, change))
+
+
+@pytest.mark.parametrize("pin, name, value, change", [
+    ("X", "rise_transition", 0.1e-9, ('rise_transition (delay) { values ("0.095', 'rise_slew (delay) { values ("')),
+    ("X_N", "rise_transition", 0.101e-9, ('rise_transition (delay) { values ("0.098', 'rise_slew (delay) { values ("')),
+    ("X", "cell_fall", 0.0425e-9, ("cell_fall (delay)", "cell_faller (delay)")),
+    ("X", "fall_transition", 0.176e-9, ("fall_transition (delay)", "fall_slew (delay)")),
+])
+def test_arc_table_is_read_and_a_missing_one_fails(tmp_path, pin, name, value, change):
+    assert stated(liberty_case(tmp_path), pin, name, 0.5e-9, 2e-15) == pytest.approx(value)
+    with pytest.raises(SecondOpinionError, match=f"pin {pin} .*no {name}"):
+        stated(liberty_case(tmp_path, change), pin, name, 0.5e-9, 2e-15)
+
+
+@pytest.mark.parametrize("line", ["output_threshold_pct_fall : 75;", "slew_lower_threshold_pct_rise : 60;",
+                                  "slew_upper_threshold_pct_fall : 90;"])
+def test_missing_arc_threshold_fails(tmp_path, line):
+    assert arcs_plan(liberty_case(tmp_path)).fall_slew == pytest.approx((0.6, 0.9))
+    with pytest.raises(SecondOpinionError, match=line.split()[0]):
+        arcs_plan(liberty_case(tmp_path, (line, "")))
 
 
 def test_delay_off_the_grid_fails(tmp_path):
@@ -850,6 +974,23 @@ def test_five_percent_agreement(measured, agreed):
     assert agrees(measured, 1.0, AGREEMENT) is agreed
 
 
+@pytest.mark.parametrize("toggled, repeated", [(1.0, 0.9), (0.9, 1.0)])
+def test_arc_is_the_worse_history_in_either_order(toggled, repeated):
+    figures = {**arc_case("at", toggled), **arc_case("ar", repeated),
+               **arc_case("ct", repeated), **arc_case("cr", toggled)}
+    assert worse(figures, "X", "rise_transition") == pytest.approx(0.1e-9)
+    assert worse(figures, "X", "cell_fall") == pytest.approx(0.04e-9)
+    assert worse(figures, "X", "fall_transition") == pytest.approx(0.18e-9)
+    assert worse(figures, "X_N", "rise_transition") == pytest.approx(0.1e-9)
+
+
+def test_arc_with_a_missing_figure_fails():
+    figures = {**arc_case("at", 1.0), **arc_case("ar", 1.0)}
+    del figures["ar_fall_lower"]
+    with pytest.raises(SecondOpinionError, match="ar_fall_lower"):
+        worse(figures, "X", "fall_transition")
+
+
 def test_deck_names_every_copy_and_search():
     text = deck(case_plan(), ".param vdd=1.8")
     for copy in COPIES:
@@ -901,6 +1042,21 @@ def test_stand_in_bisection_finds_the_hand_setup(tmp_path):
 def test_stand_in_with_an_error_or_failed_measurement_fails(tmp_path, change, message):
     with pytest.raises(spice.SimulationError, match=message):
         simulate(case_plan(), stand_in(tmp_path, change), tmp_path / "run")
+
+
+# the stand-in rails follow PC up and their input down, each a straight ramp one quarter long,
+# so both slews are 0.3 quarters and the fall comes a whole quarter before PC's
+def test_stand_in_arcs_give_the_hand_figures(tmp_path):
+    figures = simulate_arcs(case_plan(), stand_in(tmp_path), tmp_path / "run")
+    hand = {"rise_transition": 0.15e-9, "cell_fall": -0.5e-9, "fall_transition": 0.15e-9}
+    for copies in ARCS.values():
+        for copy in copies:
+            assert edges(figures, copy) == pytest.approx(hand, abs=PLACEMENT), copy
+
+
+def test_stand_in_arcs_with_a_rail_that_never_rises_fail(tmp_path):
+    with pytest.raises(spice.SimulationError, match="ct_rise_lower"):
+        simulate_arcs(case_plan(), stand_in(tmp_path, ("v=v(PC)*v(A_N)/1.8", "v=0")), tmp_path / "run")
 
 
 # the extracted cell at tt, in one ngspice process
@@ -1001,3 +1157,27 @@ def test_pc_capacitance_agrees_with_liberty_at_the_lightest_load(second):
     measured = pc_capacitance(figures, bench, "dl")
     stated = liberty.capacitance("PC")
     assert agrees(measured, stated, AGREEMENT), (measured, stated)
+
+
+# the output arcs at both corners, each in one short ngspice process of its own
+@pytest.fixture(scope="module", params=ARC_CORNERS)
+def arcs(request):
+    path = ROOT / "build" / "lib" / f"ecrl__{request.param}.lib"
+    liberty = Liberty(path)
+    ports(NETLIST)
+    bench = arcs_plan(liberty)
+    corner = spice.corner(request.param)
+    if not math.isclose(bench.vdd, corner.vdd):
+        raise SecondOpinionError(f"{path} states {bench.vdd:g} V, the corner {corner.vdd:g} V")
+    folder = ROOT / "build" / "second" / "arcs" / request.param
+    figures = simulate_arcs(bench, spice.header(corner, [NETLIST]), folder)
+    return liberty, bench, figures
+
+
+@pytest.mark.parametrize("pin, name", [("X", "rise_transition"), ("X_N", "rise_transition"),
+                                       ("X", "cell_fall"), ("X", "fall_transition")])
+def test_arc_agrees_with_liberty(arcs, pin, name):
+    liberty, bench, figures = arcs
+    measured = worse(figures, pin, name)
+    value = stated(liberty, pin, name, bench.quarter, DELAY_LOAD)
+    assert agrees(measured, value, AGREEMENT), (measured, value)
