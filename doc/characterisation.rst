@@ -45,7 +45,7 @@ Output arcs
 
 X and X_N rise at the PC rise and fall at the PC fall, so each output has a rising_edge arc with cell_rise and rise_transition and a falling_edge arc with cell_fall and fall_transition, both related to PC. The tables are indexed by the PC transition and by the load on the output, 0.1, 0.4 and 1.0 times max_capacitance.
 
-The outputs are described by a statetable over PC and the input rails, whose internal nodes IQ and IQN are low while PC is low, follow the function while PC is high and the inputs are valid, and keep their value while PC is high and the inputs are null. X is IQ and X_N is IQN. This form states the hold quarter, which a function of the inputs cannot.
+The outputs are described by a statetable over PC and the input rails, whose internal nodes IQ and IQN follow the function while PC is high and the inputs are valid, and keep their value otherwise. X is IQ&PC and X_N is IQN&PC. This form states the hold quarter, which a function of the inputs cannot, and a PC rise over null inputs repeats the last value, as a rail's residual does.
 
 .. list-table::
    :header-rows: 1

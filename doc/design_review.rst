@@ -3,6 +3,8 @@ Design review
 
 The design review of the architecture examined the plan before any design work began. It looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets, and it reported only faults that a concrete case could show. Thirteen findings were made in the first round, eleven of them serious and two minor. A second reading of the plan and the specification added R14 and R15, the first layout writer gave R16, and a review of the layout template, the Liberty energy and the block's own timing check gave R17 to R20. The architecture was changed to fix each of them, and no requirement was eased. The identifiers R1 to R20 are used for these findings throughout the project.
 
+The characterisation of step 2 changed the plan in its details (the Characterisation manual), and one fresh reviewer, given only the requirements, the architecture and that manual, reviewed the change with short ngspice runs of its own on the extracted ecrl_buf_1. It made seven findings, R21 to R27, two of them serious.
+
 Order of work and coverage
 --------------------------
 
@@ -171,6 +173,56 @@ Findings
      - Minor
      - The block generator uses every row cell at least once by rule and still checks every net against max_capacitance.
      - Not built yet. Step 5 and step 7 cover it.
+
+   * - **R21**
+
+       The setup rule gives a false limit on repeated data
+     - When the previous value repeats, the rising rail starts at its residual and the latch rebuilds the old value even without the input. Ten percent of that history's own delay is 9 ps at ss with 0.5 ns quarters, so every arrival later than 425 ps before the PC rise failed although the output was right, and pass and fail were not even monotonic at tt. The worse history then set setups of 400 to 425 ps at ss and 275 to 300 ps at tt, and a stage-to-stage path at 0.5 ns would show a slack of -237 ps at ss.
+     - Serious
+     - The push-out is judged against the rise delay that the library states at that quarter and load, the worse history's, and the wrong-rail rule is kept for both histories.
+     - ecrl/characterise.py (``stated_delay``). The datasheet's setup table shows the new limits at both corners. tests/test_characterise.py checks the push-out rule just inside and past 10% and that the reference is the larger of the copy's own delay and the library's, in both orders.
+   * - **R22**
+
+       The characterisation does not fit its budget
+     - Every search's copies share one transient, and the staggered edges of all copies set the common time step, so a transient's cost grows faster than its copy count (the reviewer timed 69 s of CPU for 128 copies against 0.56 s for 8). A buffer session took about 170 core-seconds, and cells with two or three input pairs would take far longer, against 75 a session on average.
+     - Serious
+     - Five copies per search over four passes in place of eight over three. The budget stays a release row of signoff/pending until a timed session of ecrl_ao21_1 shows where the line must lie.
+     - CI's characterisation stage prints core-seconds (README, section Run times). release:budget:characterisation in signoff/pending.
+   * - **R23**
+
+       The statetable missed a PC rise over null inputs
+     - After a valid cycle with A = 1, three cycles of null inputs give X = 1.79 V at tt at every mid-hold, since the residual repeats the last value, while a statetable that clears its nodes while PC is low gives 0.
+     - Minor
+     - IQ and IQN keep their value while PC is low, and X is IQ&PC, as the Verilog model already does. Power-up before the first valid cycle stays undefined.
+     - signoff's liberty and logic checks with the four-quarter vectors. tests/test_liberty.py checks the table's rows.
+   * - **R24**
+
+       At ss the rise delay threshold lies below the residual that the working range allows
+     - 50% of 1.6 V is 0.80 V, and the working range accepts residuals up to 0.90 V. ecrl_buf_1 at ss and 0.5 ns starts its repeated rise at 0.771 V, and at 6.4 fF at 0.809 V, where the delay became a dip and a second crossing.
+     - Minor
+     - The rise delay and the lower slew point are taken at the last rising crossing before the rail reaches 90%, so a dip is not read as the edge. The thresholds stay, and the toggled history, which starts near 0 V, sets the rise tables.
+     - ecrl/characterise.py (``edges``). No case at 6.4 fF is run yet, and the margin is listed in the closing items of the characterisation.
+   * - **R25**
+
+       max_transition as stated can never fire
+     - At 20 ns a heavier load shortens the 60 to 90% slew (5.65 ns at 5 fF, 3.17 ns at 50 fF), and at 0.5 ns and ss a 10 fF load misses the swing with a slew of only 254 ps, so only max_capacitance catches either case.
+     - Minor
+     - No change to the library. max_capacitance is the binding load limit, and the block's timing check (step 5) judges slew against the table's slew at max_capacitance for the quarter it times.
+     - Not built yet. Step 5 covers it with ecrl_buf_1 at 10 fF at 0.5 ns and ss, which both checks must flag.
+   * - **R26**
+
+       The PC capacitance is not a PC driver's load
+     - The charge PC gives over its rise, less the load, is 4.65 fF at 0.5 ns and 7.25 fF at 20 ns, and a driver feeding ecrl_buf_1 at 5 fF supplies 9.73 fF of charge at 20 ns.
+     - Minor
+     - The datasheet gives the charge PC delivers over its rise and the hold quarter, load included, at every point of the index. The Liberty keeps one pin capacitance at the lightest load, which signoff's arcs check accepts.
+     - doc/datasheet.rst, section Timing. No test of ten cells on one PC source is run yet.
+   * - **R27**
+
+       The setup less 30% second opinion is undefined near zero setup
+     - Toggled setups at tt lie between -16 and 0 ps at 3.16 ns and between -100 and 0 ps at 20 ns, so 30% of them is under the search step, and for a negative setup 30% less is an earlier arrival, which passes.
+     - Minor
+     - The second opinion is taken at the grid point where the setup is largest and positive, and it says so when none is.
+     - tests/test_second_opinion.py.
 
 Items noted but not shown to fail
 ---------------------------------

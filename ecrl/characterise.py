@@ -17,13 +17,13 @@ LOAD_PER_DRIVE = 5e-15
 LOAD_SHARES = (0.1, 0.4, 1.0)
 
 # each search drives this many staggered copies per transient, for this many transients
-COPIES = 8
-PASSES = 3
+COPIES = 5
+PASSES = 4
 
 # the measured cycle; the cycles before it toggle
 CYCLE = 3
 
-# push-out rule for setup, disturbance rule for hold
+# push-out rule for setup, against the library's rise delay, and disturbance rule for hold
 DELAY_GROWTH = 1.10
 DISTURBANCE = 0.10
 
@@ -321,12 +321,22 @@ def edges(trace, output, name, cycle, quarter, vdd, pc):
                                     f"{'rising' if rising else 'falling'} in cycle {cycle}")
         return moment
 
+    def last(level, begin, end):
+        """the last rising crossing before end: a rail that starts near the threshold from its
+        residual may dip below it and cross again, and the final crossing is the edge"""
+        moment = cross(level, True, begin, end)
+        while True:
+            later = trace.crossing(net, level * vdd, True, moment + 1e-15, end) if moment < end else None
+            if later is None or later <= moment:
+                return moment
+            moment = later
+
     pc_rise = pc_crossing(trace, share["input_rise"] * vdd, True, cycle, quarter)
     pc_fall = pc_crossing(trace, share["input_fall"] * vdd, False, cycle, quarter)
+    top = cross(share["slew_upper"], True, start, rise_end)
     return {
-        "cell_rise": cross(share["output_rise"], True, start, rise_end) - pc_rise,
-        "rise_transition": cross(share["slew_upper"], True, start, rise_end)
-        - cross(share["slew_lower"], True, start, rise_end),
+        "cell_rise": last(share["output_rise"], start, top) - pc_rise,
+        "rise_transition": top - last(share["slew_lower"], start, top),
         "cell_fall": cross(share["output_fall"], False, rise_end, fall_end) - pc_fall,
         "fall_transition": cross(share["slew_lower"], False, rise_end, fall_end)
         - cross(share["slew_upper"], False, rise_end, fall_end),
@@ -418,6 +428,7 @@ def characterise(cell, corner, netlist, folder, shortest, longest):
                 for kind, row in tables.items():
                     result["arcs"].setdefault(output, {}).setdefault(kind, []).append(row)
                 result["power"].setdefault(output, []).append(measured["power"])
+            result.setdefault("charge", []).append(measured["charge"])
             for key, (value, step) in measured["constraints"].items():
                 result["constraints"].setdefault(key, []).append(value)
                 result["steps"].setdefault(key, []).append(step)
@@ -478,7 +489,10 @@ def run_quarter(session, bench, quarter, folder, position):
         if attempt == 0:
             measured = measure_delays(trace, bench, quarter, vdd)
         for search in bench.searches:
-            reference = reference_delay(trace, search, bench, quarter, vdd) if search.kind == "setup" else None
+            reference = None
+            if search.kind == "setup":
+                reference = push_out_base(reference_delay(trace, search, bench, quarter, vdd),
+                                          stated_delay(measured, search, bench))
             for copy, delta in enumerate(offsets[search.name]):
                 passed, value = judge(trace, search, copy, reference, quarter, vdd, bench.cell)
                 seen[search.name].append((delta, passed, value))
@@ -507,6 +521,20 @@ def run_quarter(session, bench, quarter, folder, position):
     return measured
 
 
+def stated_delay(measured, search, bench):
+    """the rise delay that the library states at this quarter and the searches' load, which is
+    the worse history's; a repeated value rises early from its residual, and 10% of its own
+    delay would reject arrivals that the library's timing allows"""
+    carrier = search.sequence[CYCLE]
+    up = raised(bench.cell, bench.true_rail if carrier == 1 else bench.complement)
+    return measured["arcs"][up]["cell_rise"][-1]
+
+
+def push_out_base(own, stated):
+    """the delay a setup copy may exceed by 10%: the larger of its reference copy's and the library's"""
+    return max(own, stated)
+
+
 def reference_delay(trace, search, bench, quarter, vdd):
     number = f"k{search.number}_{COPIES}"
     carrier = search.sequence[CYCLE]
@@ -526,6 +554,7 @@ def measure_delays(trace, bench, quarter, vdd):
                      ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
             for output in ("X", "X_N")}
     power = [None] * len(bench.loads)
+    delivered = [None] * len(bench.loads)
     up_true = raised(bench.cell, bench.true_rail)
     up_complement = raised(bench.cell, bench.complement)
     for index, load in enumerate(bench.loads):
@@ -539,6 +568,10 @@ def measure_delays(trace, bench, quarter, vdd):
         drawn = max(energy(trace, f"t{index}", cycle, quarter) for cycle in (3, 4))
         power[index] = drawn - load * vdd * vdd
 
+        # charge PC gives over its rise and the hold quarter, load included, for the datasheet
+        start = pc_start(3) * quarter
+        delivered[index] = -trace.integral(f"i(vpc_t{index})", start, start + 2 * quarter)
+
     # pin capacitance at the lightest load: charge over swing of each rail's rise, and of PC's
     name = "t0"
     capacitance = {}
@@ -549,7 +582,7 @@ def measure_delays(trace, bench, quarter, vdd):
     start = pc_start(3) * quarter
     charge = -trace.integral(f"i(vpc_{name})", start, start + quarter)
     capacitance["PC"] = charge / vdd - bench.loads[0]
-    return {"arcs": arcs, "power": power, "capacitance": capacitance}
+    return {"arcs": arcs, "power": power, "charge": delivered, "capacitance": capacitance}
 
 
 def main(argv=None):

@@ -247,7 +247,15 @@ def build(out):
                                                   for n in CORNERS])
     text += grid(["figure", *CORNERS], rows)
     text += ["", "The PC capacitance is the charge PC gives over its rise on toggling data, over vdd, less",
-             "the load, so it includes the crowbar current of each evaluation."]
+             "the load, so it includes the crowbar current of each evaluation. A PC driver supplies more:",
+             "the charge below is what PC gives over its rise and the hold quarter on toggling data, with",
+             "the load, in fC.", ""]
+    rows = []
+    for position, quarter in enumerate(results[CORNERS[0]]["quarters"]):
+        for column, load in enumerate(results[CORNERS[0]]["loads"]):
+            rows.append([f"{quarter * 1e9:g}", f"{load * 1e15:g}"]
+                        + [f"{results[name]['charge'][position][column] * 1e15:.2f}" for name in CORNERS])
+    text += grid(["quarter (ns)", "load (fF)", *CORNERS], rows)
 
     # four phases
     text += section("Four-phase operation")

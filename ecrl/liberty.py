@@ -120,9 +120,10 @@ def evaluate(expression, values):
 
 
 def statetable(cell):
-    """the outputs as held nodes: low while PC is low, set by valid inputs, kept by null ones"""
+    """the held nodes: set by valid inputs while PC is high and kept otherwise, since a rail's
+    residual repeats the last value when PC rises over null inputs"""
     true_rails = [name for name in cell.inputs if not name.endswith("_N")]
-    rows = [" ".join(["L"] + ["-"] * len(cell.inputs)) + " : - - : L L"]
+    rows = [" ".join(["L"] + ["-"] * len(cell.inputs)) + " : - - : N N"]
     for number in range(2 ** len(true_rails)):
         values = {name: bool(number >> place & 1) for place, name in enumerate(reversed(true_rails))}
         rails = []
@@ -265,7 +266,7 @@ def cell_group(result, cell, corner):
     slews = [SLEW_SHARE * quarter for quarter in index]
     pair = [name for name in cell.inputs]
     # the held nodes carry the hold quarter, where the inputs are null and PC is high
-    function = {"X": "IQ", "X_N": "IQN"}
+    function = {"X": "IQ&PC", "X_N": "IQN&PC"}
     zeros = [[0.0] * len(loads) for _ in index]
 
     lines = [f"  cell ({cell.name}) {{",

@@ -66,7 +66,7 @@ library (ecrl__ss_100C_1v60) {
     pg_pin (VPB) { pg_type : nwell; voltage_name : VPB; }
     pg_pin (VNB) { pg_type : pwell; voltage_name : VNB; }
     statetable ("PC A A_N", "IQ IQN") {
-      table : "L - - : - - : L L, \
+      table : "L - - : - - : N N, \
                H L H : - - : L H, \
                H H L : - - : H L, \
                H L L : - - : N N";
@@ -74,52 +74,52 @@ library (ecrl__ss_100C_1v60) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 0.00440273;
+      capacitance : 0.0043982;
       max_transition : 6;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.000907713;
+      capacitance : 0.000907032;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.42347, 0.1612, 1.02"); }
-        fall_constraint (constraint) { values ("-0.14796, -0.0138, 4.577"); }
+        rise_constraint (constraint) { values ("0.06348, 0.1605, 0.898"); }
+        fall_constraint (constraint) { values ("-0.14844, 0, 4.531"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.65598, 4.4222, 28.338"); }
-        fall_constraint (constraint) { values ("0.22682, 0.0594, -3.945"); }
+        rise_constraint (constraint) { values ("0.65625, 4.44375, 28.359"); }
+        fall_constraint (constraint) { values ("0.22656, 0.0599, -4"); }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.000909454;
+      capacitance : 0.000909459;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.42347, 0.1612, 1.108"); }
-        fall_constraint (constraint) { values ("-0.14796, -0.0138, 4.461"); }
+        rise_constraint (constraint) { values ("0.06641, 0.1605, 0.898"); }
+        fall_constraint (constraint) { values ("-0.14844, 0, 4.531"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.65598, 4.4222, 28.338"); }
-        fall_constraint (constraint) { values ("0.22267, 0.0594, -3.945"); }
+        rise_constraint (constraint) { values ("0.65625, 4.4067, 28.359"); }
+        fall_constraint (constraint) { values ("0.22285, 0.0599, -4"); }
       }
     }
     pin (X) {
       direction : output;
-      function : "IQ";
+      function : "IQ&PC";
       max_capacitance : 0.005;
-      max_transition : 6.13838;
+      max_transition : 6.1378;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -127,15 +127,15 @@ library (ecrl__ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay) {
           values ( \
-            "0.220269, 0.254425, 0.312266", \
-            "0.626331, 0.752994, 0.917887", \
-            "1.59334, 1.98424, 2.6067" );
+            "0.220353, 0.25426, 0.312122", \
+            "0.638687, 0.754487, 0.916416", \
+            "1.54483, 2.14475, 2.64488" );
         }
         rise_transition (delay) {
           values ( \
-            "0.0906573, 0.107241, 0.159589", \
-            "0.776754, 0.717846, 0.666729", \
-            "5.927, 5.83953, 5.59665" );
+            "0.0906179, 0.107218, 0.160831", \
+            "0.762864, 0.712818, 0.665302", \
+            "5.93306, 5.7895, 5.5428" );
         }
       }
       timing () {
@@ -143,24 +143,24 @@ library (ecrl__ss_100C_1v60) {
         timing_type : falling_edge;
         cell_fall (delay) {
           values ( \
-            "0.0322355, 0.0592142, 0.110565", \
-            "0.0339833, 0.0645502, 0.125006", \
-            "0.0347628, 0.0665579, 0.130953" );
+            "0.0322663, 0.0592477, 0.11076", \
+            "0.0339676, 0.0645546, 0.125147", \
+            "0.0347837, 0.0664918, 0.130685" );
         }
         fall_transition (delay) {
           values ( \
-            "0.166387, 0.195157, 0.28887", \
-            "0.966245, 0.996596, 1.06563", \
-            "6.01979, 6.05458, 6.13838" );
+            "0.166327, 0.195111, 0.288641", \
+            "0.966266, 0.997062, 1.06677", \
+            "6.01989, 6.05466, 6.1378" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy) {
           values ( \
-            "0.0066812, 0.00611496, 0.00584762", \
-            "0.00463005, 0.00215302, -0.00183905", \
-            "0.00333704, 0.000943768, -0.00555539" );
+            "0.00668429, 0.00610256, 0.00584269", \
+            "0.00465313, 0.00214756, -0.00189302", \
+            "0.00312644, 0.000807825, -0.00564692" );
         }
         fall_power (energy) {
           values ( \
@@ -172,7 +172,7 @@ library (ecrl__ss_100C_1v60) {
     }
     pin (X_N) {
       direction : output;
-      function : "IQN";
+      function : "IQN&PC";
       max_capacitance : 0.005;
       max_transition : 6.13848;
       related_power_pin : VPWR;
@@ -182,15 +182,15 @@ library (ecrl__ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay) {
           values ( \
-            "0.214667, 0.251188, 0.308701", \
-            "0.618819, 0.750113, 0.913204", \
-            "1.45555, 2.12181, 2.63391" );
+            "0.214664, 0.251191, 0.308719", \
+            "0.618821, 0.75008, 0.913189", \
+            "1.45555, 2.12171, 2.63381" );
         }
         rise_transition (delay) {
           values ( \
-            "0.0926873, 0.106822, 0.157691", \
-            "0.791111, 0.726614, 0.670829", \
-            "5.93025, 5.8528, 5.6126" );
+            "0.092451, 0.106558, 0.158684", \
+            "0.775385, 0.723085, 0.669267", \
+            "5.93462, 5.8115, 5.556" );
         }
       }
       timing () {
@@ -204,8 +204,8 @@ library (ecrl__ss_100C_1v60) {
         }
         fall_transition (delay) {
           values ( \
-            "0.165996, 0.193889, 0.28512", \
-            "0.966224, 0.996285, 1.06472", \
+            "0.165951, 0.193889, 0.285123", \
+            "0.966224, 0.99639, 1.06522", \
             "6.01986, 6.05474, 6.13848" );
         }
       }
@@ -213,9 +213,9 @@ library (ecrl__ss_100C_1v60) {
         related_pin : "PC";
         rise_power (energy) {
           values ( \
-            "0.0066812, 0.00611496, 0.00584762", \
-            "0.00463005, 0.00215302, -0.00183905", \
-            "0.00333704, 0.000943768, -0.00555539" );
+            "0.00668429, 0.00610256, 0.00584269", \
+            "0.00465313, 0.00214756, -0.00189302", \
+            "0.00312644, 0.000807825, -0.00564692" );
         }
         fall_power (energy) {
           values ( \

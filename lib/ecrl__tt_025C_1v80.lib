@@ -66,7 +66,7 @@ library (ecrl__tt_025C_1v80) {
     pg_pin (VPB) { pg_type : nwell; voltage_name : VPB; }
     pg_pin (VNB) { pg_type : pwell; voltage_name : VNB; }
     statetable ("PC A A_N", "IQ IQN") {
-      table : "L - - : - - : L L, \
+      table : "L - - : - - : N N, \
                H L H : - - : L H, \
                H H L : - - : H L, \
                H L L : - - : N N";
@@ -74,52 +74,52 @@ library (ecrl__tt_025C_1v80) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 0.00465517;
+      capacitance : 0.00463002;
       max_transition : 6;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.000925483;
+      capacitance : 0.000924891;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.29665, -0.0184, -0.117"); }
-        fall_constraint (constraint) { values ("-0.0809, 0.3915, 5.86"); }
+        rise_constraint (constraint) { values ("0.01367, -0.0062, -0.156"); }
+        fall_constraint (constraint) { values ("-0.08203, 0.395, 5.781"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.70408, 4.6709, 29.913"); }
-        fall_constraint (constraint) { values ("0.13542, -0.3607, -4"); }
+        rise_constraint (constraint) { values ("0.703125, 4.6659, 30"); }
+        fall_constraint (constraint) { values ("0.13564, -0.3623, -4"); }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.000926469;
+      capacitance : 0.000926515;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.31633, -0.0046, -0.117"); }
-        fall_constraint (constraint) { values ("-0.0809, 0.3731, 5.743"); }
+        rise_constraint (constraint) { values ("0.01367, -0.0062, -0.039"); }
+        fall_constraint (constraint) { values ("-0.08203, 0.395, 5.781"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.70408, 4.6709, 29.913"); }
-        fall_constraint (constraint) { values ("0.13265, -0.3607, -4"); }
+        rise_constraint (constraint) { values ("0.703125, 4.6659, 30"); }
+        fall_constraint (constraint) { values ("0.13193, -0.3623, -4"); }
       }
     }
     pin (X) {
       direction : output;
-      function : "IQ";
+      function : "IQ&PC";
       max_capacitance : 0.005;
-      max_transition : 6.08012;
+      max_transition : 6.07944;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -127,15 +127,15 @@ library (ecrl__tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay) {
           values ( \
-            "0.17826, 0.211208, 0.257534", \
-            "0.478874, 0.599844, 0.745198", \
-            "1.05677, 1.56366, 1.95771" );
+            "0.178015, 0.211209, 0.257417", \
+            "0.500686, 0.60413, 0.747013", \
+            "0.983854, 1.51539, 2.08523" );
         }
         rise_transition (delay) {
           values ( \
-            "0.0952622, 0.100344, 0.12875", \
-            "0.852973, 0.799264, 0.739753", \
-            "5.96067, 5.92966, 5.83853" );
+            "0.0953027, 0.100395, 0.129017", \
+            "0.845443, 0.7862, 0.736206", \
+            "6.00139, 5.93428, 5.80129" );
         }
       }
       timing () {
@@ -143,24 +143,24 @@ library (ecrl__tt_025C_1v80) {
         timing_type : falling_edge;
         cell_fall (delay) {
           values ( \
-            "0.0228237, 0.0425125, 0.0790313", \
-            "0.0235102, 0.0447937, 0.0870677", \
-            "0.0238397, 0.0455854, 0.0894882" );
+            "0.0228462, 0.0425541, 0.0790669", \
+            "0.0235043, 0.0447399, 0.087014", \
+            "0.023864, 0.0455558, 0.0893394" );
         }
         fall_transition (delay) {
           values ( \
-            "0.159128, 0.176237, 0.223211", \
-            "0.95813, 0.976462, 1.01813", \
-            "6.01073, 6.03092, 6.08012" );
+            "0.159067, 0.176153, 0.223531", \
+            "0.958079, 0.976548, 1.01853", \
+            "6.01076, 6.03088, 6.07944" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy) {
           values ( \
-            "0.00687373, 0.00582538, 0.00536578", \
-            "0.00584933, 0.00237459, -0.00411443", \
-            "0.00632923, 0.00300289, -0.00729551" );
+            "0.00682901, 0.00583226, 0.0053542", \
+            "0.00584618, 0.00241253, -0.0040952", \
+            "0.00613515, 0.00299439, -0.00762949" );
         }
         fall_power (energy) {
           values ( \
@@ -172,7 +172,7 @@ library (ecrl__tt_025C_1v80) {
     }
     pin (X_N) {
       direction : output;
-      function : "IQN";
+      function : "IQN&PC";
       max_capacitance : 0.005;
       max_transition : 6.0802;
       related_power_pin : VPWR;
@@ -182,15 +182,15 @@ library (ecrl__tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay) {
           values ( \
-            "0.172646, 0.208653, 0.255276", \
-            "0.481791, 0.600534, 0.743516", \
-            "1.20572, 1.46656, 2.09326" );
+            "0.17265, 0.208641, 0.255274", \
+            "0.481778, 0.600485, 0.743485", \
+            "1.20572, 1.46651, 2.09319" );
         }
         rise_transition (delay) {
           values ( \
-            "0.0978022, 0.10129, 0.12769", \
-            "0.862362, 0.807627, 0.743966", \
-            "5.96118, 5.93135, 5.84519" );
+            "0.0978262, 0.101256, 0.127806", \
+            "0.858234, 0.793861, 0.740934", \
+            "5.96118, 5.93486, 5.81089" );
         }
       }
       timing () {
@@ -199,13 +199,13 @@ library (ecrl__tt_025C_1v80) {
         cell_fall (delay) {
           values ( \
             "0.0215089, 0.0410472, 0.0776592", \
-            "0.0221625, 0.0432015, 0.0852503", \
+            "0.0221625, 0.0432015, 0.0852106", \
             "0.022546, 0.0441512, 0.0879296" );
         }
         fall_transition (delay) {
           values ( \
-            "0.158967, 0.175686, 0.222087", \
-            "0.958134, 0.976123, 1.01856", \
+            "0.158954, 0.175686, 0.222087", \
+            "0.958134, 0.976176, 1.01856", \
             "6.01075, 6.03085, 6.0802" );
         }
       }
@@ -213,9 +213,9 @@ library (ecrl__tt_025C_1v80) {
         related_pin : "PC";
         rise_power (energy) {
           values ( \
-            "0.00687373, 0.00582538, 0.00536578", \
-            "0.00584933, 0.00237459, -0.00411443", \
-            "0.00632923, 0.00300289, -0.00729551" );
+            "0.00682901, 0.00583226, 0.0053542", \
+            "0.00584618, 0.00241253, -0.0040952", \
+            "0.00613515, 0.00299439, -0.00762949" );
         }
         fall_power (energy) {
           values ( \

@@ -187,8 +187,9 @@ def test_history_names_what_the_measured_cycle_follows():
 
 
 def test_deltas_run_from_one_end_to_the_other():
-    assert chars.deltas(None, 0.0, 1.4) == pytest.approx([0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4])
-    assert chars.deltas(None, -0.7, 0.0)[::7] == pytest.approx([-0.7, 0.0])
+    step = 1.4 / (chars.COPIES - 1)
+    assert chars.deltas(None, 0.0, 1.4) == pytest.approx([index * step for index in range(chars.COPIES)])
+    assert chars.deltas(None, -0.7, 0.0)[::chars.COPIES - 1] == pytest.approx([-0.7, 0.0])
     assert chars.deltas(None, 0.5, 0.5) == [0.5] * chars.COPIES
 
 
@@ -398,7 +399,7 @@ def setup_trace(delay, bump, rail="t", moved=0.0, rises=True):
     up = output((3, delay, 1.0, 0.1, 1.0)) if rises else [(0.0, 0.0)]
     wrong = [(0.0, 0.6), (14.0, 0.6), (14.5, 0.6 + bump), (15.0, 0.6)]
     return sampled({"v(pc)": pc(), f"v({rail}_k0_0)": rail_points, "v(x_k0_0)": up, "v(xn_k0_0)": wrong,
-                    "v(x_k0_8)": up, "v(xn_k0_8)": [(0.0, 0.6)]})
+                    f"v(x_k0_{chars.COPIES})": up, f"v(xn_k0_{chars.COPIES})": [(0.0, 0.6)]})
 
 
 @pytest.mark.parametrize("delay, passes", [(0.549, True), (0.551, False)])
@@ -439,13 +440,13 @@ def test_copy_without_its_moved_edge_fails():
 
 
 def hold_trace(dip, bump, moved=-0.2):
-    """copy 0 of search 1 against its reference copy 8: X dips and X_N bumps during the hold quarter"""
+    """copy 0 of search 1 against its reference copy: X dips and X_N bumps during the hold quarter"""
     rail = [(12.5, 0.0), (13, 0.0), (14, VDD), (15 + moved, VDD), (16 + moved, 0.0)]
     held = output((3, *ARC.values()))
     dipped = [(time, level - (dip if time == 15.5 else 0.0)) for time, level in held + [(15.5, VDD)]]
     residual = [(0.0, 0.6), (15.0, 0.6), (15.5, 0.6 + bump), (16.0, 0.6)]
     return sampled({"v(pc)": pc(), "v(t_k1_0)": rail, "v(x_k1_0)": sorted(dipped), "v(xn_k1_0)": residual,
-                    "v(x_k1_8)": held, "v(xn_k1_8)": [(0.0, 0.6)]})
+                    f"v(x_k1_{chars.COPIES})": held, f"v(xn_k1_{chars.COPIES})": [(0.0, 0.6)]})
 
 
 @pytest.mark.parametrize("dip, bump, passes", [
@@ -486,15 +487,16 @@ def test_altered_stand_in_shows_the_stimulus_and_its_energy(stand_in):
     session.send(*bench.alterations(Q, offsets),
                  f"tran {Q / 20:.4g} {chars.STOP * Q:.6g} {chars.SAVED * Q:.6g}",
                  "set wr_singlescale", "set wr_vecnames",
-                 f"wrdata {table.name} v(pc) v(t_k0_0) v(t_k0_7) v(pc_t0) i(vpc_t0)")
+                 f"wrdata {table.name} v(pc) v(t_k0_0) v(t_k0_{chars.COPIES - 1}) v(pc_t0) i(vpc_t0)")
     trace = waveform.read(table)
     first = bench.searches[0]
-    assert first.name == "A.setup.rise.toggled" and offsets[first.name][7] == 1.5
+    assert first.name == "A.setup.rise.toggled" and offsets[first.name][-1] == 1.5
 
     def rise(name):
         return trace.crossing(name, VDD / 2, True, trace.time[0], trace.time[-1]) / Q
 
-    assert (rise("v(pc)"), rise("v(t_k0_0)"), rise("v(t_k0_7)")) == pytest.approx((14.5, 13.5, 15.0))
+    last = f"v(t_k0_{chars.COPIES - 1})"
+    assert (rise("v(pc)"), rise("v(t_k0_0)"), rise(last)) == pytest.approx((14.5, 13.5, 15.0))
 
     # 100 kOhm to ground on PC: a third of vdd^2 Q / R on each ramp and a whole one while high
     assert chars.energy(trace, "t0", 3, Q) == pytest.approx(5 / 3 * VDD * VDD * Q / 100e3, rel=1e-3)
@@ -507,3 +509,20 @@ def test_bench_alters_only_sources_of_its_deck(monkeypatch):
     sources = {line.split()[0] for line in bench.deck(Q, offsets).splitlines() if line.startswith("v")}
     altered = [line.split()[1][1:].split("[")[0] for line in bench.alterations(Q, offsets)]
     assert altered and set(altered) <= sources
+
+
+# push-out base of setup searches
+def test_setup_searches_are_judged_against_the_library_delay():
+    bench = chars.Bench(BUFFER, CORNER, Path("unused.spice"))
+    measured = {"arcs": {"X": {"cell_rise": [1e-10, 2e-10, 3e-10]}, "X_N": {"cell_rise": [4e-10, 5e-10, 6e-10]}}}
+    found = {search.name: chars.stated_delay(measured, search, bench)
+             for search in bench.searches if search.kind == "setup"}
+    assert found["A.setup.rise.toggled"] == 3e-10
+    assert found["A.setup.rise.repeated"] == 3e-10
+    assert found["A_N.setup.rise.toggled"] == 6e-10
+    assert found["A.setup.fall.toggled"] == 6e-10
+
+
+@pytest.mark.parametrize("own, stated", [(1e-10, 2.5e-10), (2.5e-10, 1e-10)])
+def test_push_out_base_is_the_larger_delay_in_either_order(own, stated):
+    assert chars.push_out_base(own, stated) == 2.5e-10

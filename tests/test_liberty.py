@@ -96,8 +96,8 @@ def test_input_constraints_follow_the_result(cell):
 
 def test_outputs_rise_at_the_pc_rise_and_fall_at_its_fall(cell):
     pin = cell.one("pin", "X")
-    assert pin.attributes["function"] == "IQ"
-    assert cell.one("pin", "X_N").attributes["function"] == "IQN"
+    assert pin.attributes["function"] == "IQ&PC"
+    assert cell.one("pin", "X_N").attributes["function"] == "IQN&PC"
     rise = timing(pin, "rising_edge")
     assert rise.one("cell_rise").values() == [pytest.approx([0.11, 0.12, 0.13]), pytest.approx([0.21, 0.22, 0.23]),
                                               pytest.approx([0.31, 0.32, 0.33])]
@@ -257,7 +257,7 @@ def rows(cell):
 
 
 def test_buffer_statetable():
-    assert rows(BUFFER) == [(["L", "-", "-"], ["L", "L"]),
+    assert rows(BUFFER) == [(["L", "-", "-"], ["N", "N"]),
                             (["H", "L", "H"], ["L", "H"]),
                             (["H", "H", "L"], ["H", "L"]),
                             (["H", "L", "L"], ["N", "N"])]
@@ -271,7 +271,7 @@ def test_buffer_statetable():
 ], ids=lambda cell: cell.name)
 def test_statetable_sets_one_node_for_every_valid_input_and_holds_on_null(cell):
     found = rows(cell)
-    assert found[0] == (["L"] + ["-"] * len(cell.inputs), ["L", "L"])
+    assert found[0] == (["L"] + ["-"] * len(cell.inputs), ["N", "N"])
     assert found[-1] == (["H"] + ["L"] * len(cell.inputs), ["N", "N"])
     valid = found[1:-1]
     assert len(valid) == 2 ** (len(cell.inputs) // 2)
