@@ -36,7 +36,7 @@ A recovering rail stops at its residual, so the fall thresholds lie above the st
 Sessions
 --------
 
-There is one ngspice process for each cell and corner, with one thread. It loads the models once and is fed commands through a pipe. The netlist holds every copy of the cell that the session needs, and each pass alters the breakpoints of the sources and runs one transient. A run is three passes at each of the three quarters of the index.
+There is one ngspice process for each cell and corner, with one thread. It loads the models once and is fed commands through a pipe. The netlist holds every copy of the cell that the session needs, and each pass alters the breakpoints of the sources and runs one transient. A run is four passes at each of the three quarters of the index.
 
 The measured cycle is the fourth. The three cycles before it carry data, so every measured edge follows at least two cycles of toggling data. Each figure is measured twice, once after the opposite value (toggled) and once after the same value (repeated), and the worse is kept.
 
@@ -83,7 +83,7 @@ Setup and hold of each input rail are measured against the 50% point of the PC r
      - the rail rises early to carry the next value while the other rail's result is held
      - the same
 
-A setup is the latest passing arrival, and a hold the earliest, each taken at the edge's own threshold crossing. The search drives eight copies of the cell per search with staggered edges in one transient, narrows the range to the last passing and first failing copy, and repeats twice. The reported value is the last passing copy, and the step is the final bracket. Where every copy passes, the far end of the range bounds the constraint from above, and the datasheet says so.
+A setup is the latest passing arrival, and a hold the earliest, each taken at the edge's own threshold crossing. The search drives five copies of the cell per search with staggered edges in one transient, narrows the range to the last passing and first failing copy, and repeats three times. The reported value is the last passing copy, and the step is the final bracket. Where every copy passes, the far end of the range bounds the constraint from above, and the datasheet says so.
 
 Energy, capacitance and leakage
 -------------------------------

@@ -6,7 +6,7 @@ Datasheet of ecrl_buf_1 and ecrl_tap
 ecrl_buf_1 is the drive 1 buffer of the library, X = A in dual rail. Its latch is a pair of
 cross-coupled pfet_01v8 devices fed from PC, and one nfet_01v8 in each pull-down network.
 ecrl_tap ties the n-well to VPWR and the substrate to VGND and has no logic. Every figure
-below comes from the extracted netlists (signoff extract) of commit b51c1fd, with the
+below comes from the extracted netlists (signoff extract) of commit f96c0f0, with the
 combined sky130A models, in the run named beside it.
 
 Runs
@@ -23,7 +23,7 @@ tap               benches/tap.sp and ecrl/tap.py  leakage and ties of ecrl_tap
 fourphase         python3 -m ecrl.fourphase       transistors against the Verilog model
 ================  ==============================  =========================================
 
-All were run by `make datasheet` on commit b51c1fd.
+All were run by `make datasheet` on commit f96c0f0.
 
 Conditions
 ----------
@@ -116,15 +116,15 @@ and repeated data is taken.
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.5           0.5        0.178       0.095      0.023       0.159      8.49
+0.5           0.5        0.178       0.095      0.023       0.159      8.45
 0.5           2          0.211       0.100      0.043       0.176      12.31
-0.5           5          0.258       0.129      0.079       0.223      21.57
-3.16          0.5        0.479       0.853      0.024       0.958      7.47
-3.16          2          0.600       0.799      0.045       0.976      8.85
-3.16          5          0.745       0.740      0.087       1.018      12.09
-20            0.5        1.057       5.961      0.024       6.011      7.95
-20            2          1.564       5.930      0.046       6.031      9.48
-20            5          1.958       5.839      0.089       6.080      8.90
+0.5           5          0.257       0.129      0.079       0.224      21.55
+3.16          0.5        0.501       0.845      0.024       0.958      7.47
+3.16          2          0.604       0.786      0.045       0.977      8.89
+3.16          5          0.747       0.736      0.087       1.019      12.10
+20            0.5        0.984       6.001      0.024       6.011      7.76
+20            2          1.515       5.934      0.046       6.031      9.47
+20            5          2.085       5.801      0.089       6.079      8.57
 ============  =========  ==========  =========  ==========  =========  ==============
 
 **ss_100C_1v60**, X (X_N within a few percent), delays and slews in ns:
@@ -133,14 +133,14 @@ quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
 0.5           0.5        0.220       0.091      0.032       0.166      7.96
-0.5           2          0.254       0.107      0.059       0.195      11.23
-0.5           5          0.312       0.160      0.111       0.289      18.65
-3.16          0.5        0.626       0.777      0.034       0.966      5.91
-3.16          2          0.753       0.718      0.065       0.997      7.27
-3.16          5          0.918       0.667      0.125       1.066      10.96
-20            0.5        1.593       5.927      0.035       6.020      4.62
-20            2          1.984       5.840      0.067       6.055      6.06
-20            5          2.607       5.597      0.131       6.138      7.24
+0.5           2          0.254       0.107      0.059       0.195      11.22
+0.5           5          0.312       0.161      0.111       0.289      18.64
+3.16          0.5        0.639       0.763      0.034       0.966      5.93
+3.16          2          0.754       0.713      0.065       0.997      7.27
+3.16          5          0.916       0.665      0.125       1.067      10.91
+20            0.5        1.545       5.933      0.035       6.020      4.41
+20            2          2.145       5.789      0.066       6.055      5.93
+20            5          2.645       5.543      0.131       6.138      7.15
 ============  =========  ==========  =========  ==========  =========  ==============
 
 Setup and hold of each input against the 50% point of the PC rise, in ns. A negative setup
@@ -151,30 +151,30 @@ lets the input arrive after that point. The step is the search's last bracket.
 ==================  ===============  ================  =================
 input, limit, edge  0.5 ns           3.16 ns           20 ns
 ==================  ===============  ================  =================
-A hold fall         0.135 (1.4 ps)   -0.361 (8.7 ps)   -4.000 (bound)
-A hold rise         0.704 (4.4 ps)   4.671 (27.6 ps)   29.913 (175.0 ps)
-A setup fall        -0.081 (2.9 ps)  0.392 (18.4 ps)   5.860 (117.0 ps)
-A setup rise        0.297 (2.2 ps)   -0.018 (13.8 ps)  -0.117 (87.0 ps)
-A_N hold fall       0.133 (1.4 ps)   -0.361 (8.7 ps)   -4.000 (bound)
-A_N hold rise       0.704 (4.4 ps)   4.671 (27.6 ps)   29.913 (175.0 ps)
-A_N setup fall      -0.081 (2.9 ps)  0.373 (18.4 ps)   5.743 (116.0 ps)
-A_N setup rise      0.316 (15.3 ps)  -0.005 (13.8 ps)  -0.117 (87.0 ps)
+A hold fall         0.136 (1.9 ps)   -0.362 (11.7 ps)  -4.000 (bound)
+A hold rise         0.703 (5.9 ps)   4.666 (37.0 ps)   30.000 (234.0 ps)
+A setup fall        -0.082 (3.9 ps)  0.395 (24.7 ps)   5.781 (156.0 ps)
+A setup rise        0.014 (2.9 ps)   -0.006 (18.5 ps)  -0.156 (117.0 ps)
+A_N hold fall       0.132 (1.8 ps)   -0.362 (11.7 ps)  -4.000 (bound)
+A_N hold rise       0.703 (5.9 ps)   4.666 (37.0 ps)   30.000 (234.0 ps)
+A_N setup fall      -0.082 (3.9 ps)  0.395 (24.7 ps)   5.781 (156.0 ps)
+A_N setup rise      0.014 (2.9 ps)   -0.006 (18.5 ps)  -0.039 (117.0 ps)
 ==================  ===============  ================  =================
 
 **ss_100C_1v60**:
 
-==================  ===============  ================  =================
-input, limit, edge  0.5 ns           3.16 ns           20 ns
-==================  ===============  ================  =================
-A hold fall         0.227 (1.4 ps)   0.059 (8.7 ps)    -3.945 (55.0 ps)
-A hold rise         0.656 (4.4 ps)   4.422 (27.7 ps)   28.338 (175.0 ps)
-A setup fall        -0.148 (2.9 ps)  -0.014 (18.4 ps)  4.577 (116.0 ps)
-A setup rise        0.423 (15.3 ps)  0.161 (13.8 ps)   1.020 (87.0 ps)
-A_N hold fall       0.223 (1.4 ps)   0.059 (8.7 ps)    -3.945 (55.0 ps)
-A_N hold rise       0.656 (4.4 ps)   4.422 (27.7 ps)   28.338 (175.0 ps)
-A_N setup fall      -0.148 (2.9 ps)  -0.014 (18.4 ps)  4.461 (117.0 ps)
-A_N setup rise      0.423 (15.3 ps)  0.161 (13.8 ps)   1.108 (88.0 ps)
-==================  ===============  ================  =================
+==================  ===============  ===============  =================
+input, limit, edge  0.5 ns           3.16 ns          20 ns
+==================  ===============  ===============  =================
+A hold fall         0.227 (1.9 ps)   0.060 (11.8 ps)  -4.000 (bound)
+A hold rise         0.656 (5.9 ps)   4.444 (37.0 ps)  28.359 (234.0 ps)
+A setup fall        -0.148 (3.9 ps)  0.000 (24.7 ps)  4.531 (156.0 ps)
+A setup rise        0.063 (2.9 ps)   0.161 (18.5 ps)  0.898 (117.0 ps)
+A_N hold fall       0.223 (1.9 ps)   0.060 (11.8 ps)  -4.000 (bound)
+A_N hold rise       0.656 (5.9 ps)   4.407 (37.0 ps)  28.359 (234.0 ps)
+A_N setup fall      -0.148 (3.9 ps)  0.000 (24.7 ps)  4.531 (156.0 ps)
+A_N setup rise      0.066 (2.9 ps)   0.161 (18.5 ps)  0.898 (117.0 ps)
+==================  ===============  ===============  =================
 
 Where every staggered copy of a search passed, the far end of the search bounds the limit
 from above and the table says bound.
@@ -182,16 +182,32 @@ from above and the table says bound.
 =========================  ============  ============
 figure                     tt_025C_1v80  ss_100C_1v60
 =========================  ============  ============
-A capacitance (fF)         0.925         0.908
-A_N capacitance (fF)       0.926         0.909
-PC capacitance (fF)        4.655         4.403
+A capacitance (fF)         0.925         0.907
+A_N capacitance (fF)       0.927         0.909
+PC capacitance (fF)        4.630         4.398
 leakage, A&!A_N&PC (pW)    29.26         200.27
 leakage, !A&A_N&PC (pW)    29.26         200.27
 leakage, !A&!A_N&!PC (pW)  9.83          12.84
 =========================  ============  ============
 
 The PC capacitance is the charge PC gives over its rise on toggling data, over vdd, less
-the load, so it includes the crowbar current of each evaluation.
+the load, so it includes the crowbar current of each evaluation. A PC driver supplies more:
+the charge below is what PC gives over its rise and the hold quarter on toggling data, with
+the load, in fC.
+
+============  =========  ============  ============
+quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
+============  =========  ============  ============
+0.5           0.5        9.62          8.92
+0.5           2          12.34         11.26
+0.5           5          18.44         16.41
+3.16          0.5        11.35         9.58
+3.16          2          13.33         11.33
+3.16          5          17.26         15.50
+20            0.5        13.56         9.26
+20            2          15.87         12.00
+20            5          17.15         15.17
+============  =========  ============  ============
 
 Four-phase operation
 --------------------

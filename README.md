@@ -56,7 +56,7 @@ make library
 make test
 ```
 
-`make library` writes every view under build/, including the characterisation, which takes about two and a half minutes of one core for each cell and corner. `make test` builds the library, runs the four-phase bench, installs pytest into .venv, runs the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
+`make library` writes every view under build/, including the characterisation, which takes under two minutes of one core for each cell and corner. `make test` builds the library, runs the four-phase bench, installs pytest into .venv, runs the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
 
 | target | writes |
 |---|---|
@@ -81,7 +81,7 @@ The project is signed off by the `signoff` command, configured in signoff/ecrl.t
 
 The benches that signoff runs are benches/dc.sp (flip point, rest current and the rest of the DC study), benches/energy.sp (energy per cycle from PC) and benches/tap.sp (the tap's leakage and ties), each with a Python reader that prints the figures. The tap's rows on its own figures are in signoff/ecrl.toml. Its tie resistances come from the layout's contacts and li1 and the kit's resistance figures, because the extracted tap has no well or substrate node.
 
-signoff's arcs check re-simulates the PC rise from inputs held since power-up, and it takes a cell's energy from its supplies, while an ECRL cell draws all of it from PC. The rise arcs and the energy at ss therefore differ from the library, which follows toggling data as the specification asks. These items are rows of signoff/pending whose reason starts with 'tool:', and the project's second opinions in tests/test_second_opinion.py and tests/test_power.py stand in for them.
+signoff's arcs check simulates each PC edge after one earlier cycle with fast edges and inputs settled long before PC rises, and it takes a cell's energy from its supplies, while an ECRL cell draws all of it from PC. The rise arcs, one fall slew and the energy therefore differ from the library, which follows quarter-long edges after several cycles of data as the specification asks. These items are rows of signoff/pending whose reason starts with 'tool:', and the project's second opinions in tests/test_second_opinion.py and tests/test_power.py stand in for them.
 
 Two items are not judged for ecrl_tap. The original check compares only cells that hold devices, so the tap is not compared with the kit's cells. The lvs check leaves the tap's ties to the wells to the routed block, where every transistor's body is compared, and that comes with the block of central cells.
 
