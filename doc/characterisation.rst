@@ -109,7 +109,7 @@ signoff's liberty and logic checks pass these files. Its arcs check re-simulates
    * - rise slews of X and X_N, fall delay and fall slew of X
      - tests/test_second_opinion.py, a deck of the output arcs alone at both corners, the shortest quarter and 2 fF
    * - setup and hold
-     - tests/test_second_opinion.py, the Liberty value and 30% short of it, and plain bisection
+     - tests/test_second_opinion.py: the Liberty value at tt and the shortest quarter, found again there by plain bisection, and the Liberty value and 30% short of it at the grid point whose setup is the largest share of its quarter (ss and 0.5 ns today); the power-up case starts with its outputs held at 0 V
    * - energy
      - tests/test_power.py, OpenSTA's report_power against the energy bench
    * - four-phase behaviour

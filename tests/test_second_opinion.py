@@ -1,6 +1,7 @@
 import json
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,14 +12,14 @@ from ecrl import ROOT, spice
 CASES = Path(__file__).resolve().parent / "cases"
 CELL = "ecrl_buf_1"
 CORNER = "tt_025C_1v80"
+CORNERS = (CORNER, "ss_100C_1v60")
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
-LIBERTY = ROOT / "build" / "lib" / f"ecrl__{CORNER}.lib"
-RESULTS = ROOT / "build" / "lib" / "cells" / f"{CELL}__{CORNER}.json"
-FOLDER = ROOT / "build" / "second" / CORNER
-ARC_CORNERS = (CORNER, "ss_100C_1v60")
+RUNS = ROOT / "build" / "second"
 PORTS = ("A", "A_N", "PC", "VGND", "VNB", "VPB", "VPWR", "X", "X_N")
 
-# the characterisation's rules, restated from its definitions
+# the characterisation's rules, restated from its definitions. a setup copy's delay may exceed by
+# 10% the larger of its own history's nominal delay and the library's cell_rise of X at the quarter
+# and the search load, since a repeated value rises early from its residual
 DELAY_GROWTH = 1.10
 DISTURBANCE = 0.10
 SLEW_SHARE = 0.3
@@ -30,13 +31,13 @@ MARGIN = 0.30
 AGREEMENT = 0.05
 DELAY_LOAD = 2e-15
 
-# the bisection moves the arrival from nominal to one quarter late, where the input crosses its
-# threshold together with PC, in 1024 units, so ten transients close it to 0.49 ps at 0.5 ns.
-# the characterisation searches to 1.5 quarters, but past about 1.1 quarters the repeated history
-# passes again on the latch's previous value, and no bisection can bracket that
-SPAN = 1.0
-UNITS = 1024
-STEPS = 10
+# the bisection moves the arrival from nominal to 1.5 quarters late, as far as the characterisation
+# searches, in 2048 units, so eleven transients close it to 0.37 ps at 0.5 ns. power-up setups lie
+# below zero. a repeated value rebuilds from its residual without its input, so that history may
+# pass at the far end, which then bounds its setup
+SPAN = 1.5
+UNITS = 2048
+STEPS = 11
 
 # ngspice prints a measurement to 7 figures, so a placed edge may sit this far from its target
 PLACEMENT = 1e-14
@@ -69,6 +70,11 @@ COPIES = {
     "dl": ("toggled", "delay", None),
 }
 SEARCHES = {"bt": "nt", "br": "nr", "bp": "np"}
+
+# the run at tt leaves the 30% setup copies to the margin run at the largest setup, which needs
+# neither searches nor the delay copies
+SECOND_COPIES = {name: each for name, each in COPIES.items() if name not in ("sf", "rf")}
+MARGIN_COPIES = {name: COPIES[name] for name in ("nt", "nr", "sl", "sf", "rl", "rf", "hl", "hf")}
 
 # the output arcs run alone, on copies at 2 fF that raise X or X_N in the measured cycle
 ARC_COPIES = {
@@ -273,13 +279,24 @@ def constraint(liberty, pin, timing_type, edge):
     return [(slew / SLEW_SHARE, value) for slew, value in zip(slews, table.values[0])]
 
 
-def largest_setup(liberty, pin="A"):
-    """the grid point where the rise setup is largest; it must be positive"""
-    points = constraint(liberty, pin, "setup_rising", "rise")
-    quarter, value = max(points, key=lambda point: point[1])
+def largest_setup(liberties, pin="A"):
+    """the corner and grid point where the rise setup is largest for its quarter; it must be positive.
+    the characterisation's search step is a fixed share of the quarter, so this is the point where
+    30% of the setup lies furthest outside that step"""
+    points = [(corner, quarter, value) for corner, liberty in liberties.items()
+              for quarter, value in constraint(liberty, pin, "setup_rising", "rise")]
+    corner, quarter, value = max(points, key=lambda point: point[2] / point[1])
     if value <= 0:
-        raise SecondOpinionError(f"pin {pin}: no positive rise setup, so a 30% test has no meaning")
-    return quarter, value
+        raise SecondOpinionError(f"pin {pin}: no positive rise setup at {' or '.join(liberties)}, "
+                                 "so a 30% test has no meaning")
+    return corner, quarter, value
+
+
+def setup_at(liberty, quarter, pin="A"):
+    for each, value in constraint(liberty, pin, "setup_rising", "rise"):
+        if math.isclose(each, quarter, rel_tol=1e-4):
+            return value
+    raise SecondOpinionError(f"pin {pin}: no rise setup at {quarter:g} s quarters")
 
 
 def hold_at(liberty, quarter, pin="A"):
@@ -345,6 +362,7 @@ class Plan:
     output_fall: float
     rise_slew: tuple
     fall_slew: tuple
+    stated: float
 
     def delay_load(self, copy):
         return DELAY_LOAD if copy == "d" else self.lightest
@@ -380,14 +398,17 @@ def conditions(liberty):
             "lightest": min(liberty.table("X", "rising_edge", "cell_rise").axes["total_output_net_capacitance"])}
 
 
-def plan(liberty):
-    quarter, setup = largest_setup(liberty)
-    return Plan(quarter=quarter, setup=setup, hold=hold_at(liberty, quarter), **conditions(liberty))
+def plan(liberty, quarter):
+    """the constraints at one quarter of the index, and the rise delay the library states there
+    at the search load"""
+    given = conditions(liberty)
+    return Plan(quarter=quarter, setup=setup_at(liberty, quarter), hold=hold_at(liberty, quarter),
+                stated=rise_delay(liberty, quarter, given["load"]), **given)
 
 
 def arcs_plan(liberty):
     """the output arcs alone, at the shortest quarter, with no setup or hold to place"""
-    return Plan(quarter=shortest_quarter(liberty), setup=None, hold=None, **conditions(liberty))
+    return Plan(quarter=shortest_quarter(liberty), setup=None, hold=None, stated=None, **conditions(liberty))
 
 
 def ports(netlist):
@@ -449,6 +470,12 @@ def circuit(plan, copies=COPIES):
             load = DELAY_LOAD
         lines.append(f"x{name} a_{name} an_{name} {pc} x_{name} xn_{name} vpwr second_{history} "
                      f"arrive={arrive} leave={leave} load={load:g}")
+
+    # hold the power-up outputs at 0 V in the operating point. left free, leakage from the well
+    # floats both rails to about 0.88 V at tt, and they drift through 50% with no input at all
+    held = [name for name, (history, _, _) in copies.items() if history == "power_up"]
+    if held:
+        lines.append(".ic " + " ".join(f"v({rail}_{name})=0" for name in held for rail in ("x", "xn")))
     return lines
 
 
@@ -471,17 +498,28 @@ def setup_measures(plan, copy, suffix):
             "end"]
 
 
-def references(plan, suffix):
+def references(plan, suffix, copies):
     """PC's rise threshold in each measured cycle and the arrival of each nominal copy"""
     lines = []
     level = plan.rise * plan.vdd
+    histories = {history for history, _, _ in copies.values()}
     for name, history in (("pc_steady", "toggled"), ("pc_power_up", "power_up")):
+        if history not in histories:
+            continue
         start, _ = plan.window(history)
         lines.append(when(f"{name}{suffix}", "v(pc)", level, "rise", start - plan.quarter, start + plan.quarter))
-    for copy in ("nt", "nr", "np"):
+    for copy in nominal_copies(copies):
         start, stop = plan.window(COPIES[copy][0])
         lines.append(when(f"{copy}_arrival{suffix}", f"v(x_{copy})", plan.output * plan.vdd, "rise", start, stop))
     return lines
+
+
+def nominal_copies(copies):
+    return [name for name, (_, role, _) in copies.items() if role == "nominal"]
+
+
+def role_copies(copies, role):
+    return [name for name, (_, each, _) in copies.items() if each == role]
 
 
 def pc_of(copy):
@@ -493,9 +531,12 @@ def decision(plan, copy, suffix):
     reference = SEARCHES[copy]
     pc = pc_of(copy)
     return ["let pass = 0",
+            f"let base = {reference}_arrival{suffix} - {pc}{suffix}",
+            f"if base lt {plan.stated:.6g}",
+            f"  let base = {plan.stated:.6g}",
+            "end",
             f"if {copy}_high{suffix} ge {plan.output * plan.vdd:.6g}",
-            f"  if ({copy}_arrival{suffix} - {pc}{suffix}) le "
-            f"{DELAY_GROWTH:g}*({reference}_arrival{suffix} - {pc}{suffix})",
+            f"  if ({copy}_arrival{suffix} - {pc}{suffix}) le {DELAY_GROWTH:g}*base",
             f"    if ({copy}_peak{suffix} - {copy}_start{suffix}) le {DISTURBANCE * plan.vdd:.6g}",
             "      let pass = 1",
             "    end",
@@ -541,46 +582,49 @@ def arc_control(plan):
     return lines
 
 
-def control(plan):
+def control(plan, copies):
     start, stop = plan.window("toggled")
     transient = transient_command(plan, stop + plan.quarter / 2)
+    searches = role_copies(copies, "search")
     lines = [".control", transient]
-    lines += references(plan, "")
-    for copy in ("sl", "sf", "rl", "rf"):
+    lines += references(plan, "", copies)
+    for copy in role_copies(copies, "setup"):
         lines += setup_measures(plan, copy, "")
-    for copy in ("hl", "hf"):
+    for copy in role_copies(copies, "hold"):
         lines.append(when(f"{copy}_edge", f"v(a_{copy})", plan.fall * plan.vdd, "fall", start, stop))
         for output in ("x", "xn"):
             lines += [f"let {copy}_{output}_apart = abs(v({output}_{copy}) - v({output}_nt))",
                       f"meas tran {copy}_{output} max {copy}_{output}_apart from={start:.6g} to={stop:.6g}"]
 
-    # the far end of each search, which must fail
-    lines += references(plan, "_0")
-    for copy in SEARCHES:
-        lines += setup_measures(plan, copy, "_0")
-
     # rise delay and charge drawn from PC over its rise, at 2 fF and at the lightest load
-    for copy in ("d", "dl"):
+    for copy in role_copies(copies, "delay"):
         lines += [when(f"{copy}_pc", f"v(pc_{copy})", plan.rise * plan.vdd, "rise",
                        start - plan.quarter, start + plan.quarter),
                   when(f"{copy}_arrival", f"v(x_{copy})", plan.output * plan.vdd, "rise", start, stop),
                   f"meas tran {copy}_charge integ i(vpc_{copy}) from={start:.6g} to={start + plan.quarter:.6g}",
                   f"meas tran {copy}_level find v(x_{copy}) at={start + plan.quarter:.6g}"]
+    if not searches:
+        return lines + [".endc"]
+
+    # the far end of each search, which must fail
+    lines += references(plan, "_0", copies)
+    for copy in searches:
+        lines += setup_measures(plan, copy, "_0")
 
     # bisection, one transient a step
     lines.append("set step = 0")
-    for copy in SEARCHES:
+    for copy in searches:
         lines += [f"set {copy}_passing = 0", f"set {copy}_failing = {UNITS}"]
     lines.append(f"repeat {STEPS}")
     body = ["let next = $step + 1", 'set step = "$&next"']
-    for copy in SEARCHES:
+    for copy in searches:
         body += [f"let middle = (${copy}_passing + ${copy}_failing)/2",
                  f'set {copy}_try = "$&middle"',
                  f"alterparam {copy}_try = ${copy}_try",
                  f'echo "{copy}_try_$step = ${copy}_try"']
     body += ["reset", transient]
-    body += references(plan, "_$step")
-    for copy in SEARCHES:
+    body += references(plan, "_$step", copies)
+    for copy in searches:
         body += setup_measures(plan, copy, "_$step")
         body += decision(plan, copy, "_$step")
     lines += ["  " + line for line in body]
@@ -588,24 +632,31 @@ def control(plan):
     return lines
 
 
-def deck(plan, header):
+def deck(plan, header, copies=COPIES):
     settings = {"q": plan.quarter, "span": SPAN, "units": UNITS,
                 "setup_liberty": plan.arrive(plan.setup),
                 "setup_late": plan.arrive((1 - MARGIN) * plan.setup),
                 "hold_liberty": plan.leave(plan.hold),
                 "hold_early": plan.leave((1 - MARGIN) * plan.hold)}
-    settings.update({f"{copy}_try": UNITS for copy in SEARCHES})
+    settings.update({f"{copy}_try": UNITS for copy in role_copies(copies, "search")})
     lines = [f"* written by tests/test_second_opinion.py: {CELL} setup, hold, rise delay and PC charge",
              header.rstrip(),
              ".param " + " ".join(f"{name}={value:.10g}" for name, value in settings.items()), ""]
-    lines += circuit(plan)
-    lines += [""] + control(plan) + [".end"]
+    lines += circuit(plan, copies)
+    lines += [""] + control(plan, copies) + [".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(plan, header, folder):
-    return spice.run(deck(plan, header), folder,
-                     expect=["pc_steady", "nt_arrival", "d_charge", "dl_charge", f"bt_try_{STEPS}"]).figures
+def expected(copies):
+    """figures a whole run prints in any case"""
+    names = ["pc_steady"] + [f"{copy}_arrival" for copy in nominal_copies(copies)]
+    names += [f"{copy}_charge" for copy in role_copies(copies, "delay")]
+    names += [f"{copy}_try_{STEPS}" for copy in role_copies(copies, "search")]
+    return names
+
+
+def simulate(plan, header, folder, copies=COPIES):
+    return spice.run(deck(plan, header, copies), folder, expect=expected(copies)).figures
 
 
 def arcs_deck(plan, header):
@@ -632,6 +683,7 @@ class Setup:
     passes: bool
     setup: float
     delay: float
+    nominal: float
     reference: float
     wrong: float
 
@@ -647,11 +699,12 @@ def setup_verdict(figures, plan, copy, reference, suffix=""):
         raise SecondOpinionError(f"{copy}{suffix}: the output peaks at {high:.4g} V, "
                                  f"{'yet' if arrival is not None else 'but'} its arrival "
                                  f"{'is' if arrival is not None else 'is not'} printed")
+    reference = max(nominal, plan.stated)
     if arrival is None:
-        return Setup(False, pc - edge, math.inf, nominal, wrong)
+        return Setup(False, pc - edge, math.inf, nominal, reference, wrong)
     delay = arrival - pc
-    passes = delay <= DELAY_GROWTH * nominal and wrong <= DISTURBANCE * plan.vdd
-    return Setup(passes, pc - edge, delay, nominal, wrong)
+    passes = delay <= DELAY_GROWTH * reference and wrong <= DISTURBANCE * plan.vdd
+    return Setup(passes, pc - edge, delay, nominal, reference, wrong)
 
 
 @dataclass
@@ -697,9 +750,35 @@ def bisection(figures, plan, copy):
     return Bisection(setup, SPAN / UNITS * (failing - passing) * plan.quarter, far)
 
 
+def bound(figures, plan, copy):
+    """the far end of a search that passes at every step, which bounds the setup from above"""
+    far = setup_verdict(figures, plan, copy, SEARCHES[copy], "_0")
+    if not far.passes:
+        raise SecondOpinionError(f"{copy}: the far end of the search fails, so it bounds nothing")
+    passing = 0
+    for step in range(1, STEPS + 1):
+        tried = figure(figures, f"{copy}_try_{step}")
+        middle = (passing + UNITS) // 2
+        if tried != middle:
+            raise SecondOpinionError(f"{copy}: step {step} tried {tried:g}, not {middle}")
+        if not setup_verdict(figures, plan, copy, SEARCHES[copy], f"_{step}").passes:
+            raise SecondOpinionError(f"{copy}: step {step} fails between passing arrivals")
+        passing = middle
+    return far.setup
+
+
 def steady_setup(figures, plan):
-    """the worse of the toggled and the repeated history, as the Liberty takes it"""
-    return max(bisection(figures, plan, "bt").setup, bisection(figures, plan, "br").setup)
+    """the worse of the toggled and the repeated history, as the Liberty takes it. a history
+    that passes at the far end counts as that bound, which must lie below the other's setup"""
+    found, bounds = [], []
+    for copy in ("bt", "br"):
+        if setup_verdict(figures, plan, copy, SEARCHES[copy], "_0").passes:
+            bounds.append(bound(figures, plan, copy))
+        else:
+            found.append(bisection(figures, plan, copy).setup)
+    if not found or max(bounds, default=-math.inf) >= max(found):
+        raise SecondOpinionError("neither history brackets a setup above the other's bound")
+    return max(found)
 
 
 def pc_capacitance(figures, plan, copy):
@@ -724,19 +803,19 @@ def agrees(measured, stated, tolerance):
 
 
 # cases read here
-def liberty_case(tmp_path, change=None):
+def liberty_case(tmp_path, change=None, name="case"):
     text = (CASES / "second_buf.lib").read_text()
     if change:
         assert text.count(change[0]) == 1
         text = text.replace(*change)
-    path = tmp_path / "case.lib"
+    path = tmp_path / f"{name}.lib"
     path.write_text(text)
     return Liberty(path)
 
 
-def case_plan():
+def case_plan(stated=0.15e-9):
     return Plan(quarter=0.5e-9, vdd=1.8, rise=0.5, fall=0.75, output=0.5, setup=0.3e-9, hold=0.13e-9, load=5e-15,
-                lightest=0.5e-15, output_fall=0.75, rise_slew=(0.6, 0.9), fall_slew=(0.6, 0.9))
+                lightest=0.5e-15, output_fall=0.75, rise_slew=(0.6, 0.9), fall_slew=(0.6, 0.9), stated=stated)
 
 
 def case_figures(**changes):
@@ -771,28 +850,46 @@ def searched(outcomes, copy="bt"):
 
 def test_liberty_case_gives_each_figure(tmp_path):
     liberty = liberty_case(tmp_path)
-    assert largest_setup(liberty) == pytest.approx((0.5e-9, 0.3e-9))
+    assert largest_setup({"tt": liberty}) == pytest.approx(("tt", 0.5e-9, 0.3e-9))
+    assert setup_at(liberty, 3.16e-9) == pytest.approx(-0.02e-9)
     assert hold_at(liberty, 0.5e-9) == pytest.approx(0.13e-9)
     assert shortest_quarter(liberty) == pytest.approx(0.5e-9)
     assert rise_delay(liberty, 0.5e-9, 2e-15) == pytest.approx(0.21e-9)
     assert liberty.capacitance("PC") == pytest.approx(4.6e-15)
     assert liberty.capacitance("X", "max_capacitance") == pytest.approx(5e-15)
-    assert plan(liberty).fall == pytest.approx(0.75)
+    assert plan(liberty, 0.5e-9).fall == pytest.approx(0.75)
 
 
-@pytest.mark.parametrize("values, quarter", [("0.3, 0.1, -0.1", 0.5e-9), ("-0.1, 0.1, 0.3", 20e-9),
-                                             ("0.1, 0.3, -0.1", 3.16e-9)])
-def test_largest_setup_in_any_order(tmp_path, values, quarter):
+# the rise delay the push-out is judged against is the table's at the quarter and max_capacitance
+@pytest.mark.parametrize("quarter, value", [(0.5e-9, 0.26e-9), (3.16e-9, 0.75e-9), (20e-9, 1.96e-9)])
+def test_stated_delay_is_read_at_the_search_load(tmp_path, quarter, value):
+    assert plan(liberty_case(tmp_path), quarter).stated == pytest.approx(value)
+
+
+# the largest for its quarter: 0.3 ns at 20 ns is a smaller share than 0.1 ns at 3.16 ns
+@pytest.mark.parametrize("values, quarter, value", [("0.3, 0.1, -0.1", 0.5e-9, 0.3e-9),
+                                                    ("-0.1, 0.1, 0.3", 3.16e-9, 0.1e-9),
+                                                    ("-0.1, 0.1, 1.0", 20e-9, 1.0e-9),
+                                                    ("0.01, 0.3, -0.1", 3.16e-9, 0.3e-9)])
+def test_largest_setup_in_any_order(tmp_path, values, quarter, value):
     liberty = liberty_case(tmp_path, ('values ("0.3, -0.02, -0.1")', f'values ("{values}")'))
-    found, value = largest_setup(liberty)
-    assert found == pytest.approx(quarter)
-    assert value == pytest.approx(0.3e-9)
+    corner, found, setup = largest_setup({"tt": liberty})
+    assert (corner, found, setup) == pytest.approx(("tt", quarter, value))
+
+
+@pytest.mark.parametrize("first, second, corner", [("0.05, -0.02, -0.1", "0.06, 0.16, 0.9", "ss"),
+                                                   ("0.06, 0.16, 0.9", "0.05, -0.02, -0.1", "tt")])
+def test_largest_setup_of_either_corner_in_either_order(tmp_path, first, second, corner):
+    tt = liberty_case(tmp_path, ('values ("0.3, -0.02, -0.1")', f'values ("{first}")'))
+    ss = liberty_case(tmp_path, ('values ("0.3, -0.02, -0.1")', f'values ("{second}")'), "ss")
+    assert largest_setup({"tt": tt, "ss": ss}) == pytest.approx((corner, 0.5e-9, 0.06e-9))
 
 
 def test_setup_that_is_nowhere_positive_fails(tmp_path):
-    liberty = liberty_case(tmp_path, ('values ("0.3, -0.02, -0.1")', 'values ("0, -0.02, -0.1")'))
-    with pytest.raises(SecondOpinionError, match="no positive"):
-        largest_setup(liberty)
+    tt = liberty_case(tmp_path, ('values ("0.3, -0.02, -0.1")', 'values ("0, -0.02, -0.1")'))
+    ss = liberty_case(tmp_path, ('values ("0.3, -0.02, -0.1")', 'values ("-0.01, 0, -0.1")'), "ss")
+    with pytest.raises(SecondOpinionError, match="no positive rise setup at tt or ss"):
+        largest_setup({"tt": tt, "ss": ss})
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -801,14 +898,18 @@ def test_missing_liberty_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, reader", [
-    (("timing_type : setup_rising;", "timing_type : setup_falling;"), lambda lib: largest_setup(lib)),
+    (("timing_type : setup_rising;", "timing_type : setup_falling;"), lambda lib: largest_setup({"tt": lib})),
+    (("timing_type : setup_rising;", "timing_type : setup_falling;"), lambda lib: plan(lib, 0.5e-9)),
     (("fall_constraint (constraint) { values (\"0.13, -0.36, -4\"); }", ""), lambda lib: hold_at(lib, 0.5e-9)),
     (("cell_rise (delay)", "cell_riser (delay)"), lambda lib: rise_delay(lib, 0.5e-9, 2e-15)),
+    (("cell_rise (delay)", "cell_riser (delay)"), lambda lib: plan(lib, 0.5e-9)),
+    (('"1.06, 1.56, 1.96"', '"1.06, 1.56"'), lambda lib: plan(lib, 20e-9)),
     (("capacitance : 0.0046;", ""), lambda lib: lib.capacitance("PC")),
-    (("max_capacitance : 0.005;", ""), lambda lib: plan(lib)),
+    (("max_capacitance : 0.005;", ""), lambda lib: plan(lib, 0.5e-9)),
+    (("max_capacitance : 0.005;", "max_capacitance : 0.004;"), lambda lib: plan(lib, 0.5e-9)),
     (("related_pin_transition;\n    index_1 (\"0.15, 0.948, 6\");", "related_pin_transition;"),
-     lambda lib: largest_setup(lib)),
-    (("input_threshold_pct_fall : 75;", ""), lambda lib: plan(lib)),
+     lambda lib: largest_setup({"tt": lib})),
+    (("input_threshold_pct_fall : 75;", ""), lambda lib: plan(lib, 0.5e-9)),
 ])
 def test_missing_table_or_attribute_fails(tmp_path, change, reader):
     with pytest.raises(SecondOpinionError):
@@ -821,7 +922,7 @@ def test_missing_table_or_attribute_fails(tmp_path, change, reader):
                                     ('time_unit : "1ns";', 'time_unit : "1us";')])
 def test_garbled_liberty_fails(tmp_path, change):
     with pytest.raises(SecondOpinionError):
-        largest_setup(liberty_case(tmp_path, change))
+        largest_setup({"tt": liberty_case(tmp_path, change)})
 
 
 @pytest.mark.parametrize("pin, name, value, change", [
@@ -885,6 +986,16 @@ def test_setup_delay_just_inside_passes_and_just_past_fails(arrival, passes):
     assert verdict.setup == pytest.approx(0.3e-9)
 
 
+# the same nominal delay of 0.2 ns against a stated 0.25 ns: the limit is 0.275 ns
+@pytest.mark.parametrize("stated, arrival, passes", [(0.25e-9, 7.5249e-9, True), (0.25e-9, 7.5251e-9, False),
+                                                     (0.15e-9, 7.4699e-9, True), (0.15e-9, 7.4701e-9, False)])
+def test_push_out_is_against_the_larger_of_own_and_stated_delay(stated, arrival, passes):
+    verdict = setup_verdict(case_figures(sl_arrival=arrival), case_plan(stated), "sl", "nt")
+    assert verdict.passes is passes
+    assert verdict.nominal == pytest.approx(0.2e-9)
+    assert verdict.reference == pytest.approx(max(0.2e-9, stated))
+
+
 @pytest.mark.parametrize("peak, passes", [(0.1799, True), (0.1801, False)])
 def test_wrong_rail_just_inside_passes_and_just_past_fails(peak, passes):
     verdict = setup_verdict(case_figures(sl_peak=peak, sl_start=0.0), case_plan(), "sl", "nt")
@@ -926,7 +1037,8 @@ def test_missing_hold_figure_fails():
         hold_verdict({"hl_x": 0.1, "hl_edge": 7.38e-9, "pc_steady": 7.25e-9}, case_plan(), "hl")
 
 
-@pytest.mark.parametrize("outcomes", [[True] * 10, [False] * 9 + [True], [True, False] * 5, [False, True] * 5])
+@pytest.mark.parametrize("outcomes", [[True] * STEPS, [False] * (STEPS - 1) + [True],
+                                      ([True, False] * STEPS)[:STEPS], ([False, True] * STEPS)[:STEPS]])
 def test_bisection_replays_the_deck(outcomes):
     found = bisection(searched(outcomes), case_plan(), "bt")
     passing = 0
@@ -938,32 +1050,67 @@ def test_bisection_replays_the_deck(outcomes):
     assert found.step == pytest.approx(0.5e-9 * SPAN / UNITS)
 
 
-# every step passing ends 1023 units late (0.1477 ns), one pass then failures end at 512 (0.1988 ns)
-@pytest.mark.parametrize("toggled, repeated, worse", [([True] * 10, [True] + [False] * 9, 0.1988e-9),
-                                                      ([True] + [False] * 9, [True] * 10, 0.1988e-9)])
+# every step passing ends 2047 units late (0.0453 ns), one pass then failures end at 1024 (0.1476 ns)
+@pytest.mark.parametrize("toggled, repeated, worse", [([True] * STEPS, [True] + [False] * (STEPS - 1), 0.1476e-9),
+                                                      ([True] + [False] * (STEPS - 1), [True] * STEPS, 0.1476e-9)])
 def test_steady_setup_is_the_worse_history_in_either_order(toggled, repeated, worse):
     figures = {**searched(toggled, "bt"), **searched(repeated, "br")}
     assert steady_setup(figures, case_plan()) == pytest.approx(worse)
 
 
+def passing_far_end(figures, copy):
+    figures.update({f"{copy}_high_0": 1.8, f"{copy}_arrival_0": 7.46e-9, f"{copy}_peak_0": 0.0})
+    return figures
+
+
+# a history that passes at the far end bounds its setup by it, 0.25 ns after PC
+@pytest.mark.parametrize("bounded, found", [("bt", "br"), ("br", "bt")])
+def test_steady_setup_takes_a_bounded_history_in_either_order(bounded, found):
+    figures = {**passing_far_end(searched([True] * STEPS, bounded), bounded),
+               **searched([True] + [False] * (STEPS - 1), found)}
+    assert bound(figures, case_plan(), bounded) == pytest.approx(-0.25e-9)
+    assert steady_setup(figures, case_plan()) == pytest.approx(0.1476e-9)
+
+
+def test_steady_setup_with_no_bracket_or_a_bound_above_fails():
+    figures = {**passing_far_end(searched([True] * STEPS, "bt"), "bt"),
+               **passing_far_end(searched([True] * STEPS, "br"), "br")}
+    with pytest.raises(SecondOpinionError, match="neither history"):
+        steady_setup(figures, case_plan())
+    figures = {**passing_far_end(searched([True] * STEPS, "bt"), "bt"),
+               **searched([True] + [False] * (STEPS - 1), "br")}
+    figures["bt_edge_0"] = 7.0e-9
+    with pytest.raises(SecondOpinionError, match="neither history"):
+        steady_setup(figures, case_plan())
+
+
+def test_bound_with_a_failing_step_or_a_failing_far_end_fails():
+    figures = passing_far_end(searched([True] * STEPS, "br"), "br")
+    figures["br_arrival_6"] = 7.48e-9
+    with pytest.raises(SecondOpinionError, match="step 6 fails"):
+        bound(figures, case_plan(), "br")
+    with pytest.raises(SecondOpinionError, match="bounds nothing"):
+        bound(searched([True] * STEPS, "br"), case_plan(), "br")
+
+
 def test_bisection_whose_deck_steered_wrong_fails():
-    figures = searched([True] * 10)
+    figures = searched([True] * STEPS)
     figures["bt_arrival_3"] = 7.48e-9
     with pytest.raises(SecondOpinionError, match="step 4 tried"):
         bisection(figures, case_plan(), "bt")
 
 
 def test_bisection_with_a_passing_far_end_or_no_pass_fails():
-    figures = searched([True] * 10)
+    figures = searched([True] * STEPS)
     figures.update({"bt_high_0": 1.8, "bt_arrival_0": 7.46e-9, "bt_peak_0": 0.0})
     with pytest.raises(SecondOpinionError, match="far end"):
         bisection(figures, case_plan(), "bt")
     with pytest.raises(SecondOpinionError, match="no arrival"):
-        bisection(searched([False] * 10), case_plan(), "bt")
+        bisection(searched([False] * STEPS), case_plan(), "bt")
 
 
 def test_bisection_missing_a_step_fails():
-    figures = searched([True] * 10)
+    figures = searched([True] * STEPS)
     del figures["bt_try_7"]
     with pytest.raises(SecondOpinionError, match="bt_try_7"):
         bisection(figures, case_plan(), "bt")
@@ -997,7 +1144,19 @@ def test_deck_names_every_copy_and_search():
         assert f"\nx{copy} a_{copy} an_{copy} " in text
     for copy in SEARCHES:
         assert f"alterparam {copy}_try = ${copy}_try" in text
+        assert f"let base = {SEARCHES[copy]}_arrival_$step - {pc_of(copy)}_$step" in text
+    assert text.count("if base lt 1.5e-10\n") == 3
+    assert "\n.ic v(x_np)=0 v(xn_np)=0 v(x_bp)=0 v(xn_bp)=0\n" in text
     assert text.count("tran 2.5e-12 8.25e-09 0 2.5e-12") == 2
+
+
+def test_margin_deck_is_one_transient_of_its_own_copies():
+    text = deck(case_plan(), ".param vdd=1.8", MARGIN_COPIES)
+    for copy in COPIES:
+        assert (f"\nx{copy} a_{copy} an_{copy} " in text) is (copy in MARGIN_COPIES)
+    assert "alterparam" not in text and "pc_power_up" not in text and ".ic" not in text
+    assert text.count("tran 2.5e-12 8.25e-09 0 2.5e-12") == 1
+    assert expected(MARGIN_COPIES) == ["pc_steady", "nt_arrival", "nr_arrival"]
 
 
 def test_netlist_with_other_ports_fails(tmp_path):
@@ -1023,13 +1182,21 @@ def stand_in(tmp_path, change=None):
     return f".param vdd=1.8\n.include {path}\n"
 
 
-# each stand-in rail is PC times its input, so an output is on time only while the input is
-# whole by PC's threshold crossing, half a quarter after its own: a setup of 0.25 ns
-def test_stand_in_bisection_finds_the_hand_setup(tmp_path):
-    figures = simulate(case_plan(), stand_in(tmp_path), tmp_path / "run")
+# each stand-in rail is PC times its input, so its nominal delay is nil. with nothing stated the
+# output is on time only while the input is whole by PC's threshold crossing, half a quarter after
+# its own: a setup of 0.25 ns. with a stated delay the output may cross 10% of it late; X over vdd
+# is t(t - s) in quarters from PC's start, so an input starting at s = -0.25 sets the stated delay
+# that gives a setup of 0.125 ns
+CROSSING = (-0.25 + math.sqrt(0.25 ** 2 + 2)) / 2
+LENIENT = (CROSSING - 0.5) * 0.5e-9 / DELAY_GROWTH
+
+
+@pytest.mark.parametrize("stated, setup", [(0.0, 0.25e-9), (LENIENT, 0.125e-9)])
+def test_stand_in_bisection_finds_the_hand_setup(tmp_path, stated, setup):
+    figures = simulate(case_plan(stated), stand_in(tmp_path), tmp_path / "run")
     for copy in SEARCHES:
-        found = bisection(figures, case_plan(), copy)
-        assert found.setup == pytest.approx(0.25e-9, abs=found.step + PLACEMENT)
+        found = bisection(figures, case_plan(stated), copy)
+        assert found.setup == pytest.approx(setup, abs=found.step + PLACEMENT)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -1059,57 +1226,131 @@ def test_stand_in_arcs_with_a_rail_that_never_rises_fail(tmp_path):
         simulate_arcs(case_plan(), stand_in(tmp_path, ("v=v(PC)*v(A_N)/1.8", "v=0")), tmp_path / "run")
 
 
-# the extracted cell at tt, in one ngspice process
-@pytest.fixture(scope="module")
-def second():
-    liberty = Liberty(LIBERTY)
+def library(corner):
+    return ROOT / "build" / "lib" / f"ecrl__{corner}.lib"
+
+
+def results(corner):
+    return ROOT / "build" / "lib" / "cells" / f"{CELL}__{corner}.json"
+
+
+def corner_header(liberty, name):
+    corner = spice.corner(name)
+    vdd = numbers(liberty.library.attribute("nom_voltage", str(liberty.path)), "nom_voltage")[0]
+    if not math.isclose(vdd, corner.vdd):
+        raise SecondOpinionError(f"{liberty.path} states {vdd:g} V, the corner {corner.vdd:g} V")
+    return spice.header(corner, [NETLIST])
+
+
+def run_second():
+    """the extracted cell at tt and the shortest quarter, searches included"""
+    liberty = Liberty(library(CORNER))
     ports(NETLIST)
-    bench = plan(liberty)
-    figures = simulate(bench, spice.header(spice.corner(CORNER), [NETLIST]), FOLDER)
+    bench = plan(liberty, shortest_quarter(liberty))
+    figures = simulate(bench, corner_header(liberty, CORNER), RUNS / CORNER, SECOND_COPIES)
     return liberty, bench, figures
 
 
-def test_setup_at_the_liberty_value_passes(second):
-    _, bench, figures = second
+def run_margin():
+    """the grid point of the largest setup at either corner, in one transient"""
+    liberties = {corner: Liberty(library(corner)) for corner in CORNERS}
+    ports(NETLIST)
+    corner, quarter, _ = largest_setup(liberties)
+    bench = plan(liberties[corner], quarter)
+    figures = simulate(bench, corner_header(liberties[corner], corner), RUNS / "margin" / corner, MARGIN_COPIES)
+    return corner, bench, figures
+
+
+def run_arcs(corner):
+    """the output arcs alone at one corner"""
+    liberty = Liberty(library(corner))
+    ports(NETLIST)
+    bench = arcs_plan(liberty)
+    figures = simulate_arcs(bench, corner_header(liberty, corner), RUNS / "arcs" / corner)
+    return liberty, bench, figures
+
+
+# four ngspice processes, two at a time. each spends about 10 s loading the models, and a
+# failed run fails only the tests of its own fixture
+@pytest.fixture(scope="module")
+def launched():
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {"second": pool.submit(run_second), "margin": pool.submit(run_margin)}
+        runs.update({corner: pool.submit(run_arcs, corner) for corner in CORNERS})
+        yield runs
+
+
+@pytest.fixture(scope="module")
+def second(launched):
+    return launched["second"].result()
+
+
+@pytest.fixture(scope="module")
+def margin(launched):
+    return launched["margin"].result()
+
+
+@pytest.fixture(params=["second", "margin"])
+def run(request):
+    """either run, as its plan and figures"""
+    found = request.getfixturevalue(request.param)
+    return found[1], found[2]
+
+
+def test_setup_at_the_liberty_value_passes(run):
+    bench, figures = run
     verdict = setup_verdict(figures, bench, "sl", "nt")
     assert verdict.setup == pytest.approx(bench.setup, abs=PLACEMENT)
     assert verdict.passes, verdict
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the Liberty setup comes from the repeated history, "
-                   "and toggled data still passes 30% later")
-def test_setup_30_percent_later_fails(second):
-    _, bench, figures = second
-    verdict = setup_verdict(figures, bench, "sf", "nt")
-    assert verdict.setup == pytest.approx((1 - MARGIN) * bench.setup, abs=PLACEMENT)
-    assert not verdict.passes, verdict
-
-
-def test_setup_at_the_liberty_value_passes_with_repeated_data(second):
-    _, bench, figures = second
+def test_setup_at_the_liberty_value_passes_with_repeated_data(run):
+    bench, figures = run
     verdict = setup_verdict(figures, bench, "rl", "nr")
     assert verdict.setup == pytest.approx(bench.setup, abs=PLACEMENT)
     assert verdict.passes, verdict
 
 
-def test_setup_30_percent_later_fails_with_repeated_data(second):
-    _, bench, figures = second
+def test_largest_setup_is_where_the_margin_runs(margin):
+    corner, bench, _ = margin
+    found = largest_setup({name: Liberty(library(name)) for name in CORNERS})
+    assert (corner, bench.quarter, bench.setup) == pytest.approx(found)
+
+
+def test_30_percent_of_the_largest_setup_lies_outside_the_search_step(margin):
+    corner, bench, _ = margin
+    step = search_step(results(corner), bench.quarter)
+    assert MARGIN * bench.setup > step, (bench.setup, step)
+
+
+def test_setup_30_percent_later_fails(margin):
+    _, bench, figures = margin
+    verdict = setup_verdict(figures, bench, "sf", "nt")
+    assert verdict.setup == pytest.approx((1 - MARGIN) * bench.setup, abs=PLACEMENT)
+    assert not verdict.passes, verdict
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the Liberty setup is the toggled history's, and repeated "
+                   "data rises from its residual and rebuilds the old value, so it still passes 30% later")
+def test_setup_30_percent_later_fails_with_repeated_data(margin):
+    _, bench, figures = margin
     verdict = setup_verdict(figures, bench, "rf", "nr")
     assert verdict.setup == pytest.approx((1 - MARGIN) * bench.setup, abs=PLACEMENT)
     assert not verdict.passes, verdict
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at this bench's finer time step the hold limit lies "
-                   "a fraction of a picosecond after the Liberty value, and the rails move just over 10% of vdd")
-def test_hold_at_the_liberty_value_passes(second):
-    _, bench, figures = second
+@pytest.mark.parametrize("run", ["second", pytest.param("margin", marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: at ss and this bench's finer time step the hold limit lies a fraction "
+    "of a picosecond after the Liberty value, and the rails move just over 10% of vdd"))], indirect=True)
+def test_hold_at_the_liberty_value_passes(run):
+    bench, figures = run
     verdict = hold_verdict(figures, bench, "hl")
     assert verdict.hold == pytest.approx(meaningful(bench.hold), abs=PLACEMENT)
     assert verdict.passes, verdict
 
 
-def test_hold_30_percent_earlier_fails(second):
-    _, bench, figures = second
+def test_hold_30_percent_earlier_fails(run):
+    bench, figures = run
     verdict = hold_verdict(figures, bench, "hf")
     assert verdict.hold == pytest.approx((1 - MARGIN) * meaningful(bench.hold), abs=PLACEMENT)
     assert not verdict.passes, verdict
@@ -1118,7 +1359,7 @@ def test_hold_30_percent_earlier_fails(second):
 def test_bisected_setup_agrees_with_liberty_within_the_search_step(second):
     _, bench, figures = second
     found = steady_setup(figures, bench)
-    step = search_step(RESULTS, bench.quarter)
+    step = search_step(results(CORNER), bench.quarter)
     assert abs(found - bench.setup) <= step, (found, bench.setup, step)
 
 
@@ -1131,16 +1372,15 @@ def test_power_up_setup_is_found(second):
 
 def test_steady_setup_is_not_smaller_than_power_up(second):
     _, bench, figures = second
-    assert bench.setup >= bisection(figures, bench, "bp").setup
+    power_up = bisection(figures, bench, "bp").setup
+    assert bench.setup >= power_up, (bench.setup, power_up)
 
 
 def test_rise_delay_agrees_with_liberty(second):
     liberty, bench, figures = second
-    quarter = shortest_quarter(liberty)
-    assert quarter == pytest.approx(bench.quarter)
     measured = figure(figures, "d_arrival") - figure(figures, "d_pc")
-    stated = rise_delay(liberty, quarter, DELAY_LOAD)
-    assert agrees(measured, stated, AGREEMENT), (measured, stated)
+    value = rise_delay(liberty, bench.quarter, DELAY_LOAD)
+    assert agrees(measured, value, AGREEMENT), (measured, value)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the Liberty holds one PC capacitance, taken at the "
@@ -1160,18 +1400,9 @@ def test_pc_capacitance_agrees_with_liberty_at_the_lightest_load(second):
 
 
 # the output arcs at both corners, each in one short ngspice process of its own
-@pytest.fixture(scope="module", params=ARC_CORNERS)
-def arcs(request):
-    path = ROOT / "build" / "lib" / f"ecrl__{request.param}.lib"
-    liberty = Liberty(path)
-    ports(NETLIST)
-    bench = arcs_plan(liberty)
-    corner = spice.corner(request.param)
-    if not math.isclose(bench.vdd, corner.vdd):
-        raise SecondOpinionError(f"{path} states {bench.vdd:g} V, the corner {corner.vdd:g} V")
-    folder = ROOT / "build" / "second" / "arcs" / request.param
-    figures = simulate_arcs(bench, spice.header(corner, [NETLIST]), folder)
-    return liberty, bench, figures
+@pytest.fixture(scope="module", params=CORNERS)
+def arcs(request, launched):
+    return launched[request.param].result()
 
 
 @pytest.mark.parametrize("pin, name", [("X", "rise_transition"), ("X_N", "rise_transition"),
