@@ -1,4 +1,4 @@
-/* written by hand for tests/test_second_opinion.py, after the form of the characterisation's Liberty */
+/* written for tests/test_second_opinion.py, after the form of the characterisation's Liberty */
 library (ecrl__tt_025C_1v80) {
   time_unit : "1ns";
   voltage_unit : "1V";
