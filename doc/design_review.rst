@@ -101,7 +101,7 @@ Findings
      - With 30 input pins, setup and hold, a 2 by 2 grid and two corners there are 480 searches. At 8 transients each and about 3 s a process, most of it model loading, they take 192 core-minutes.
      - Serious
      - One process per cell and corner steps through the grid with alterparam and reset. Searches drive staggered copies of the cell, so that a search ends in 2 or 3 transients. The constraint grid is stated.
-     - Covered for ecrl_buf_1. ecrl/characterise.py runs one ngspice session for each cell and corner, loads the models once, and steps through the grid by altering its sources, with five staggered copies per search and four transients per quarter. CI's characterisation stage prints its process count and core-seconds (README, section Run times). A session takes about 105 s of one core, against the 75 core-seconds a session that the budget allows on average, so the budget is a release row of signoff/pending (R22). tests/test_second_opinion.py finds the setup of A at the shortest quarter again by plain bisection and agrees within the search step. The same check on ecrl_and2_1 comes in step 4.
+     - Covered for ecrl_buf_1. ecrl/characterise.py runs one ngspice session for each cell and corner, loads the models once, and steps through the grid by altering its sources, with five staggered copies per search and four transients per quarter. CI's characterisation stage prints its process count and core-seconds (README, section Run times). A session takes between 99 and 154 s of one core (README, section Run times), against the 75 core-seconds a session that the budget allows on average, so the budget is a release row of signoff/pending (R22). tests/test_second_opinion.py finds the setup of A at the shortest quarter again by plain bisection and agrees within the search step. The same check on ecrl_and2_1 comes in step 4.
    * - **R11**
 
        A 0.01 um width scan does not fit the sizing budget
@@ -186,7 +186,7 @@ Findings
        The characterisation does not fit its budget
      - Every search's copies share one transient, and the staggered edges of all copies set the common time step, so a transient's cost grows faster than its copy count (the reviewer timed 69 s of CPU for 128 copies against 0.56 s for 8). A buffer session took about 170 core-seconds, and cells with two or three input pairs would take far longer, against 75 a session on average.
      - Serious
-     - Five copies per search over four passes in place of eight over three, which brought a buffer session from about 170 to about 105 core-seconds at a like search step. The budget stays a release row of signoff/pending until a timed session of ecrl_ao21_1 shows where the line must lie.
+     - Five copies per search over four passes in place of eight over three, which brought a buffer session from 171 to 180 s of one core to 99 to 154 s at a like search step. The budget stays a release row of signoff/pending until a timed session of ecrl_ao21_1 shows where the line must lie.
      - CI's characterisation stage prints core-seconds (README, section Run times). release:budget:characterisation in signoff/pending.
    * - **R23**
 

@@ -93,20 +93,20 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 
 ## Run times
 
-These times were taken on commit b51c1fd in a fresh clone with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed. The whole `signoff run` includes the planted fault.
+These times were taken on commits a190ee0 and cba17ad, which hold the same code, in fresh clones with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed on eight cores. The whole `signoff run` includes the planted fault.
 
 | stage | wall time | core-seconds | ngspice processes |
 |---|---|---|---|
-| install | 9 s | | 0 |
-| views (schematics, netlists, layouts, GDS, LEF, extraction) | 8 s | 9 | 0 |
-| characterisation (working range and two sessions) | 214 s | 424 | 4 |
-| four-phase bench | 9 s | 17 | 2 |
-| project tests | 95 s | 113 | 14 |
-| `signoff run signoff/ecrl.toml`, whole | 15 s | 53 | 16 |
+| install | 12 s | | 0 |
+| views (schematics, netlists, layouts, GDS, LEF, extraction) | 9 s | 10 | 0 |
+| characterisation (working range and two sessions) | 180 s | 349 | 4 |
+| four-phase bench | 12 s | 23 | 2 |
+| project tests | 132 s | 190 | 17 |
+| `signoff run signoff/ecrl.toml`, whole | 15 s | 52 | 16 |
 
 | run | cores | wall time | CPU time |
 |---|---|---|---|
-| `bash .ci/run` | 8 | 352 s | 626 s |
-| `taskset -c 0,1 bash .ci/run` | 2 | 408 s | 677 s |
+| `bash .ci/run` | 8 | 363 s | 637 s |
+| `taskset -c 0,1 bash .ci/run` | 2 | 400 s | 680 s |
 
-The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. A session of ecrl_buf_1 takes about 170 core-seconds, so the budget is a release row of signoff/pending until the sessions are made cheaper.
+The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. A session of ecrl_buf_1 took between 99 and 154 s of one core in the runs on commits f96c0f0 and a190ee0, so the budget is a release row of signoff/pending (design review R22).
