@@ -2,6 +2,9 @@ from dataclasses import dataclass, field
 
 SUPPLIES = ("PC", "VGND", "VNB", "VPB", "VPWR")
 
+# load on each output rail for each unit of drive: max_capacitance, and the load the working range holds for
+LOAD_PER_DRIVE = 5e-15
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -29,6 +32,14 @@ class Cell:
     @property
     def is_logic(self):
         return self.kind == "logic"
+
+
+def drive(name):
+    """the drive of a cell, the number its name ends in"""
+    suffix = name.rsplit("_", 1)[-1]
+    if "_" not in name or not suffix.isdigit():
+        raise ValueError(f"{name} has no drive in its name")
+    return int(suffix)
 
 
 def rails(network):

@@ -12,8 +12,7 @@ from ecrl.liberty import THRESHOLDS
 FIRST_LINE = "written by the hoist-charge characterisation (ecrl/characterise.py)"
 RANGE = Path("reports/working_range.toml")
 
-# max_capacitance per drive, the load for which the working range holds
-LOAD_PER_DRIVE = 5e-15
+# loads of the index, as shares of max_capacitance
 LOAD_SHARES = (0.1, 0.4, 1.0)
 
 # each search drives this many staggered copies per transient, for this many transients
@@ -43,9 +42,9 @@ class CharacteriseError(RuntimeError):
 
 def drive(cell):
     try:
-        return int(cell.name.rsplit("_", 1)[1])
-    except (IndexError, ValueError):
-        raise CharacteriseError(f"{cell.name} has no drive in its name") from None
+        return catalogue.drive(cell.name)
+    except ValueError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def working_range(path=RANGE):
@@ -74,7 +73,7 @@ def quarters(shortest, longest):
 
 
 def loads(cell):
-    return [share * LOAD_PER_DRIVE * drive(cell) for share in LOAD_SHARES]
+    return [share * catalogue.LOAD_PER_DRIVE * drive(cell) for share in LOAD_SHARES]
 
 
 def pair(cell):

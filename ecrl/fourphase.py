@@ -18,7 +18,6 @@ NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 MODEL = ROOT / "build" / "verilog" / f"{CELL}.v"
 
 QUARTERS_PS = (5000, 1000)
-LOAD = "5f"
 SEQUENCE = (0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0)
 
 # sample points in quarters after the start of a cycle's evaluate quarter
@@ -163,8 +162,9 @@ def deck(cell, corner, netlist, quarters_ps=QUARTERS_PS, sequence=SEQUENCE):
              f"v{true_name.lower()} {true_name.lower()} 0 {pwl(shapes['true'])}",
              f"v{complement_name.lower()} {complement_name.lower()} 0 {pwl(shapes['complement'])}",
              f"xdut {pins} {cell.name}"]
+    load = catalogue.LOAD_PER_DRIVE * catalogue.drive(cell.name)
     for rail in cell.outputs:
-        lines.append(f"cload_{rail.lower()} {rail.lower()} 0 {LOAD}")
+        lines.append(f"cload_{rail.lower()} {rail.lower()} 0 {load:g}")
 
     # one process, the models loaded once, each quarter after a reset
     lines += ["", ".control"]

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ecrl import ROOT, spice
+from ecrl import ROOT, catalogue, spice
 from ecrl.levels import LevelError, stated
 
 CONFIG = ROOT / "signoff" / "ecrl.toml"
@@ -18,9 +18,6 @@ RAILS = ("X", "X_N")
 
 # PC quarter lengths in ns
 QUARTERS = (0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 3, 5, 7, 10, 14, 20)
-
-# load on each output rail for drive 1, scaled by the drive
-LOAD_PER_DRIVE = 5e-15
 
 # cycles 0 and 1 toggle from power-up and are not measured
 CYCLES = 6
@@ -64,10 +61,10 @@ def levels(vdd, cell=CELL, config=CONFIG):
 
 
 def drive(cell):
-    suffix = cell.rsplit("_", 1)[-1]
-    if not suffix.isdigit():
-        raise StudyError(f"{cell} has no drive suffix")
-    return int(suffix)
+    try:
+        return catalogue.drive(cell)
+    except ValueError as error:
+        raise StudyError(str(error)) from None
 
 
 def name(figure, index, pattern, cycle):
@@ -100,7 +97,7 @@ def sources(pattern, values):
 
 
 def deck(corner, quarters, netlist=NETLIST, cell=CELL):
-    load = LOAD_PER_DRIVE * drive(cell)
+    load = catalogue.LOAD_PER_DRIVE * drive(cell)
     lines = [f"* residual and swing of {cell} against the PC quarter, {corner.name}",
              spice.header(corner, [netlist]).rstrip("\n"),
              f".param q={quarters[0]:g}n",
@@ -201,7 +198,7 @@ def listing(values):
 def write(path, sweeps, shortest, longest, command, cell=CELL):
     lines = [f"# written by the working-range study: {command}",
              f'cell = "{cell}"',
-             f"load_ff = {number(round(LOAD_PER_DRIVE * drive(cell) * 1e15, 3))}",
+             f"load_ff = {number(round(catalogue.LOAD_PER_DRIVE * drive(cell) * 1e15, 3))}",
              "",
              "[range]",
              f"shortest_ns = {number(shortest)}",

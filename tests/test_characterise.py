@@ -526,3 +526,14 @@ def test_setup_searches_are_judged_against_the_library_delay():
 @pytest.mark.parametrize("own, stated", [(1e-10, 2.5e-10), (2.5e-10, 1e-10)])
 def test_push_out_base_is_the_larger_delay_in_either_order(own, stated):
     assert chars.push_out_base(own, stated) == 2.5e-10
+
+
+@pytest.mark.parametrize("name, found", [("ecrl_buf_1", 1), ("ecrl_buf_12", 12), ("ecrl_and2_2", 2)])
+def test_drive_is_the_number_the_name_ends_in(name, found):
+    assert catalogue.drive(name) == found
+
+
+@pytest.mark.parametrize("name", ["ecrl_tap", "buf", "ecrl_buf_", "ecrl_buf_1x"])
+def test_name_without_a_drive_fails(name):
+    with pytest.raises(ValueError, match="no drive"):
+        catalogue.drive(name)
