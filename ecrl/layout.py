@@ -186,7 +186,9 @@ def single_stage(cell, widths, rules):
     pin_low, pin_high = track[6] - half, track[7] + half
 
     # latch pfets: X | gate X_N | PC | gate X | X_N
-    latch = widths["latch"]
+    if any(widths[key].count != 1 for key in ("latch", "pull_x", "pull_x_n")):
+        raise LayoutError(f"{cell.name}: the one-stage template draws one finger a device")
+    latch = widths["latch"].width
     if upper[0] + latch > upper[1] + 1e-9:
         raise LayoutError(f"{cell.name}: a latch of {latch} um does not fit one finger")
     p_bottom, p_top = upper[0], upper[0] + latch
@@ -197,7 +199,7 @@ def single_stage(cell, widths, rules):
     cap = p_top + 0.13
 
     # pull-down nfets: X | gate pull_x | VGND | gate pull_x_n | X_N
-    width_x, width_x_n = widths["pull_x"], widths["pull_x_n"]
+    width_x, width_x_n = widths["pull_x"].width, widths["pull_x_n"].width
     if abs(width_x - width_x_n) > 1e-9 or width_x > 0.42 + 1e-9:
         raise LayoutError(f"{cell.name}: the template draws two equal nfets of at most 0.42 um")
 

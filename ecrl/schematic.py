@@ -1,6 +1,6 @@
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ecrl import catalogue, rules, sizes
@@ -88,13 +88,14 @@ def expand(network, top, bottom, cell):
     return walk(network, top, bottom)
 
 
-def _width(widths, key, table):
+def _fingers(widths, key, table):
+    """a device's fingers; the model-bin check of the netlist step judges the width itself"""
     value = widths.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SchematicError(f"{key} width must be a number in um, not {value!r}")
-    low, high = table["devices"]["min_width"], table["devices"]["max_width"]
-    if not low <= value <= high:
-        raise SchematicError(f"{key} width {value} lies outside {low} to {high} um")
+    if not isinstance(value, sizes.Fingers):
+        raise SchematicError(f"{key} must be given as fingers, not {value!r}")
+    high = table["devices"]["max_width"]
+    if value.total > high + 1e-9:
+        raise SchematicError(f"{key} width {value} is over {high} um in all")
     return value
 
 
@@ -116,24 +117,33 @@ def devices(cell, widths, table):
         raise SchematicError(f"{cell.name} needs two outputs, true and complement, not {cell.outputs}")
     true, complement = cell.outputs
     latch = table["devices"]["latch"]
-    latch_width = _width(widths, "latch", table)
+    latch_fingers = _fingers(widths, "latch", table)
     pull_down = _pull_down(widths, table)
 
     # cross-coupled pair
-    found = [
-        Device(f"MP_{true}", "latch", latch, true, complement, "PC", "VPB", latch_width),
-        Device(f"MP_{complement}", "latch", latch, complement, true, "PC", "VPB", latch_width),
-    ]
+    found = []
+    for drain, gate in ((true, complement), (complement, true)):
+        found += _split(Device(f"MP_{drain}", "latch", latch, drain, gate, "PC", "VPB", latch_fingers.width),
+                        latch_fingers.count)
 
     # pull-down networks
     for network, output in (("pull_x_n", complement), ("pull_x", true)):
         if getattr(cell, network) is None:
             raise SchematicError(f"{cell.name} has no {network} network")
-        width = _width(widths, network, table)
+        network_fingers = _fingers(widths, network, table)
         branches = expand(getattr(cell, network), output, "VGND", cell)
         for index, (gate, drain, source) in enumerate(branches, start=1):
-            found.append(Device(f"MN_{output}_{index}", network, pull_down, drain, gate, source, "VNB", width))
+            device = Device(f"MN_{output}_{index}", network, pull_down, drain, gate, source, "VNB",
+                            network_fingers.width)
+            found += _split(device, network_fingers.count)
     return found
+
+
+def _split(device, count):
+    """one instance a finger, named with a finger suffix when there are several"""
+    if count == 1:
+        return [device]
+    return [replace(device, name=f"{device.name}_F{finger}") for finger in range(1, count + 1)]
 
 
 def _quote(text):

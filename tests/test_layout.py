@@ -10,7 +10,7 @@ def table():
 
 def buffer(table, **changes):
     widths = dict(sizes.of("ecrl_buf_1"))
-    widths.update(changes)
+    widths.update({key: sizes.Fingers(1, value) for key, value in changes.items()})
     return layout.build("ecrl_buf_1", table, widths)
 
 
@@ -69,6 +69,12 @@ def test_unequal_pull_downs_fail_in_either_order(table):
         buffer(table, pull_x=0.42, pull_x_n=0.41)
     with pytest.raises(layout.LayoutError, match="equal"):
         buffer(table, pull_x=0.41, pull_x_n=0.42)
+
+
+def test_fingers_are_refused_by_the_one_stage_template(table):
+    widths = dict(sizes.of("ecrl_buf_1"), latch=sizes.Fingers(2, 0.42))
+    with pytest.raises(layout.LayoutError, match="one finger a device"):
+        layout.build("ecrl_buf_1", table, widths)
 
 
 def test_unknown_cell_fails(table):

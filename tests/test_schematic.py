@@ -8,12 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from ecrl import ROOT, netlist, rules, schematic
+from ecrl import ROOT, netlist, rules, schematic, sizes
 from ecrl.catalogue import CELLS, Cell
 
 CASES = Path(__file__).parent / "cases"
 BUF_HEADER = ".subckt ecrl_buf_1 A A_N PC VGND VNB VPB VPWR X X_N"
-WIDTHS = {"latch": 0.42, "pull_x_n": 0.42, "pull_x": 0.42, "pull_down": "sky130_fd_pr__nfet_01v8"}
+ONE = sizes.Fingers(1, 0.42)
+WIDTHS = {"latch": ONE, "pull_x_n": ONE, "pull_x": ONE, "pull_down": "sky130_fd_pr__nfet_01v8"}
 
 # ports deliberately out of alphabetical order, so the header test proves the order is ours
 MADE_UP = Cell(
@@ -203,10 +204,12 @@ def test_internal_net_may_not_merge_with_a_port():
 
 # widths and models
 
+# the least width is the model-bin check's, in the netlist step, so 0.41 um reaches the netlist
 @pytest.mark.parametrize("key", ["latch", "pull_x_n", "pull_x"])
 @pytest.mark.parametrize("value, legal", [
-    (0.42, True), (0.41, False), (3.0, True), (3.01, False),
-    ("0.42", False), (True, False), (None, False),
+    (sizes.Fingers(1, 0.41), True), (sizes.Fingers(1, 3.0), True), (sizes.Fingers(1, 3.01), False),
+    (sizes.Fingers(5, 0.6), True), (sizes.Fingers(5, 0.61), False),
+    (0.42, False), ("0.42", False), (True, False), (None, False),
 ])
 def test_width_limits(key, value, legal):
     widths = dict(WIDTHS, **{key: value})
@@ -392,3 +395,12 @@ def test_command_lines_fail_with_one_line(tmp_path, words):
     result = command(*(word.format(tmp=tmp_path) for word in words))
     assert result.returncode != 0
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_fingers_become_parallel_instances():
+    widths = dict(WIDTHS, latch=sizes.Fingers(2, 0.43))
+    found = schematic.devices(logic_cell("A"), widths, rules.load())
+    pfets = [(device.name, device.drain, device.gate, device.source, device.width)
+             for device in found if device.is_pfet]
+    assert pfets == [("MP_X_F1", "X", "X_N", "PC", 0.43), ("MP_X_F2", "X", "X_N", "PC", 0.43),
+                     ("MP_X_N_F1", "X_N", "X", "PC", 0.43), ("MP_X_N_F2", "X_N", "X", "PC", 0.43)]
