@@ -24,13 +24,39 @@ FOURPHASE = $(CORNERS:%=fourphase-%)
 
 GENERATOR = ecrl/__init__.py ecrl/catalogue.py ecrl/rules.py ecrl/sizes.py rules/ecrl_sky130.toml
 SIZES = cells/sizes.toml
+SIZINGS = $(LOGIC:%=$(BUILD)/sizing/%.json)
+SIZING_REPORT = $(BUILD)/reports/sizing.md
+RUN = commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
-.PHONY: library extracted characterisation fourphase $(FOURPHASE) datasheet views test pytest signoff clean
+# the drive 1 cell of the same function, which a wider drive is sized against
+first_drive = $(patsubst %_$(lastword $(subst _, ,$(1))),%_1,$(1))
+
+.PHONY: library sizes extracted characterisation fourphase $(FOURPHASE) datasheet views test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
 
 library: $(NETLISTS) $(STREAMS) $(ABSTRACTS) $(EXTRACTED) $(LIBERTY) $(MODELS)
+
+# sizing, one session for each cell and drive; views are made from the committed table, which
+# [[rebuilt]] holds equal to the one built here
+SIZER = ecrl/sizing.py ecrl/spice.py ecrl/dc.py ecrl/schematic.py ecrl/liberty.py ecrl/working_range.py \
+	$(GENERATOR) reports/working_range.toml signoff/ecrl.limits.toml
+
+$(BUILD)/sizing/%.json: $(SIZER) $$(filter-out $$@,$(BUILD)/sizing/$$(call first_drive,$$*).json)
+	$(PYTHON) -m ecrl.sizing cell $* --out $@ \
+		$(if $(filter-out $*,$(call first_drive,$*)),--reference $(BUILD)/sizing/$(call first_drive,$*).json)
+
+$(BUILD)/sizes.toml: $(SIZINGS)
+	$(PYTHON) -m ecrl.sizing table --out $@ $^
+
+$(SIZING_REPORT): $(SIZINGS)
+	$(PYTHON) -m ecrl.sizing report --out $@ --run "$(RUN)" $^
+
+# adopts the study's table and report; make views then follows it
+sizes: $(BUILD)/sizes.toml $(SIZING_REPORT)
+	cp $(BUILD)/sizes.toml $(SIZES)
+	cp $(SIZING_REPORT) reports/sizing.md
 
 # schematics and netlists
 $(BUILD)/xschem/%.sch $(BUILD)/xschem/%.sym &: ecrl/schematic.py $(GENERATOR) $(SIZES)
@@ -104,6 +130,7 @@ $(VENV)/bin/pytest: requirements.txt
 	touch $@
 
 pytest: $(VENV)/bin/pytest
+	$(PYTHON) -m ecrl.stage sizing -- $(MAKE) --no-print-directory -j $(JOBS) $(BUILD)/sizes.toml $(SIZING_REPORT)
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: library
@@ -111,6 +138,7 @@ signoff: library
 
 # each stage prints its wall time and its count of ngspice processes
 test: $(VENV)/bin/pytest
+	$(PYTHON) -m ecrl.stage sizing -- $(MAKE) --no-print-directory -j $(JOBS) $(BUILD)/sizes.toml $(SIZING_REPORT)
 	$(PYTHON) -m ecrl.stage views -- $(MAKE) --no-print-directory $(NETLISTS) $(STREAMS) $(ABSTRACTS) $(EXTRACTED)
 	$(PYTHON) -m ecrl.stage characterisation -- $(MAKE) --no-print-directory -j $(JOBS) $(RANGE) $(LIBERTY) $(MODELS)
 	$(PYTHON) -m ecrl.stage fourphase -- $(MAKE) --no-print-directory -j $(JOBS) fourphase

@@ -30,6 +30,11 @@ FAILURES = (
     re.compile(r"\bignored\b", re.IGNORECASE),
 )
 
+# ngspice falls back from dynamic to true gmin stepping and then to source stepping, and a
+# solve that fails them all ends in its own error line
+STEPPING = re.compile(r"^\s*warning: (dynamic|true) gmin stepping failed\s*$", re.IGNORECASE)
+RECOVERED = re.compile(r"^\s*note: (true gmin|source) stepping completed\s*$", re.IGNORECASE)
+
 # the settings signoff's own simulations use, so that both read a deck alike
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -125,8 +130,16 @@ def figures(text):
 
 
 def failures(text):
-    return [line.strip() for line in text.splitlines()
-            if any(pattern.search(line) for pattern in FAILURES)]
+    """lines that mark a failed run; a failed gmin step is forgiven only when a later step completes"""
+    lines = text.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        if not any(pattern.search(line) for pattern in FAILURES):
+            continue
+        if STEPPING.search(line) and any(RECOVERED.search(later) for later in lines[index + 1:]):
+            continue
+        found.append(line.strip())
+    return found
 
 
 def judge(status, stdout, stderr, expect=()):

@@ -1,0 +1,240 @@
+import json
+
+import pytest
+
+from ecrl import ROOT, dc, sizes, sizing, spice
+from ecrl.catalogue import Cell
+
+CASES = ROOT / "tests" / "cases"
+
+
+def sweep(name):
+    columns = dc.table(CASES / f"sizing_buf_1_{name}.dat", ("vd", "vo"))
+    return columns["vd"], columns["vo"]
+
+
+# drawable widths
+
+def test_drawable_pfets_skip_the_gap_past_one_band():
+    found = sizing.drawable(0.63, 0.42, 3.0)
+    totals = [value.total for value in found]
+    assert found[0] == sizes.Fingers(1, 0.42)
+    assert totals == sorted(totals)
+    assert not [total for total in totals if 0.63 < total < 0.84]
+    assert found[totals.index(0.63)] == sizes.Fingers(1, 0.63)
+    assert found[totals.index(0.84)] == sizes.Fingers(2, 0.42)
+    assert found[totals.index(0.86)] == sizes.Fingers(2, 0.43)
+    assert max(totals) == pytest.approx(3.0)
+
+
+def test_drawable_widths_take_the_fewest_fingers():
+    found = sizing.drawable(0.81, 0.42, 3.0)
+    by_total = {value.total: value for value in found}
+    assert by_total[1.26] == sizes.Fingers(2, 0.63)
+    assert by_total[1.68] == sizes.Fingers(3, 0.56)
+    assert 0.81 in by_total and 0.82 not in by_total
+
+
+def test_finger_past_its_band_has_no_drawing():
+    with pytest.raises(sizing.SizingError, match="no finger fits"):
+        sizing.drawable(0.41, 0.42, 3.0)
+
+
+# bisection
+
+def counting(edge):
+    asked = []
+
+    def passes(value):
+        asked.append(value)
+        return value >= edge
+    return passes, asked
+
+
+@pytest.mark.parametrize("edge", range(12))
+def test_bisection_finds_every_edge(edge):
+    passes, asked = counting(edge)
+    assert sizing.bisect(list(range(12)), passes) == edge
+    assert len(asked) <= 6
+
+
+@pytest.mark.parametrize("edge", range(12))
+@pytest.mark.parametrize("start", [0, 3, 5, 11])
+def test_bisection_from_a_start_finds_the_edge_from_either_side(edge, start):
+    passes, asked = counting(edge)
+    assert sizing.bisect(list(range(12)), passes, start) == edge
+    assert len(set(asked)) == len(asked)
+
+
+def test_bisection_from_the_edge_itself_asks_twice():
+    passes, asked = counting(7)
+    assert sizing.bisect(list(range(40)), passes, 7) == 7
+    assert asked == [7, 6]
+
+
+def test_a_falling_figure_is_searched_by_its_own_sense():
+    flips = [0.66, 0.64, 0.62, 0.605, 0.599, 0.55, 0.5]
+    assert sizing.bisect(list(range(len(flips))), lambda index: flips[index] <= 0.6) == 4
+
+
+def test_nothing_that_passes_fails():
+    with pytest.raises(sizing.SizingError, match="not even"):
+        sizing.bisect(list(range(5)), lambda value: False)
+    with pytest.raises(sizing.SizingError, match="not even"):
+        sizing.bisect(list(range(5)), lambda value: False, 2)
+    with pytest.raises(sizing.SizingError, match="no candidates"):
+        sizing.bisect([], lambda value: True)
+
+
+# readings of a stored sweep
+
+def test_crossings_of_the_stored_sweeps():
+    up = sizing.crossing(*sweep("up_fine"), rising=True)
+    down = sizing.crossing(*sweep("down_fine"), rising=False)
+    assert up == pytest.approx(0.4329, abs=2e-4)
+    assert down == pytest.approx(-0.4329, abs=2e-4)
+    coarse = sizing.crossing(*sweep("up_coarse"), rising=True)
+    assert abs(coarse - up) < sizing.COARSE
+
+
+def test_crossing_against_the_sweep_fails():
+    vd, vo = sweep("up_fine")
+    with pytest.raises(sizing.SizingError, match="swapped"):
+        sizing.crossing(vd, vo, rising=False)
+
+
+def test_sweep_without_one_crossing_fails():
+    vd, vo = sweep("up_fine")
+    with pytest.raises(sizing.SizingError, match="never crosses"):
+        sizing.crossing(vd[:5], vo[:5], rising=True)
+    with pytest.raises(sizing.SizingError, match="2 times"):
+        sizing.crossing([0, 1, 2, 3], [-1, 1, -1, -1], rising=True)
+    with pytest.raises(sizing.SizingError, match="two or more"):
+        sizing.crossing(vd, vo[:-1], rising=True)
+
+
+def test_gain_of_the_stored_sweep_is_a_bound_at_its_step():
+    vd, vo = sweep("up_fine")
+    steepest, step = sizing.gain(vd, vo)
+    assert step == pytest.approx(0.002)
+    assert steepest > 100
+    reversed_steepest, _ = sizing.gain(vd[::-1], vo[::-1])
+    assert reversed_steepest == pytest.approx(steepest)
+
+
+def test_gain_needs_two_points():
+    with pytest.raises(sizing.SizingError):
+        sizing.gain([0.1, 0.1], [0, 1])
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(dc.StudyError):
+        dc.table(CASES / "dc_garbled_up.dat", ("vd", "vo"))
+
+
+@pytest.mark.parametrize("flips", [{"a": 0.59, "b": -0.61}, {"b": -0.61, "a": 0.59}])
+def test_worst_flip_in_either_order(flips):
+    assert sizing.worst_flip(flips) == ("b", -0.61)
+
+
+@pytest.mark.parametrize("values", [{"x": 1.52, "x_n": 1.47}, {"x_n": 1.47, "x": 1.52}])
+def test_least_in_either_order(values):
+    assert sizing.least(values) == ("x_n", 1.47)
+
+
+def test_empty_judgements_fail():
+    with pytest.raises(sizing.SizingError):
+        sizing.worst_flip({})
+    with pytest.raises(sizing.SizingError):
+        sizing.least({})
+
+
+# plans of cells
+
+AND2 = Cell(name="ecrl_nokitand_1", kind="logic", sites=7, inputs=("A", "A_N", "B", "B_N"),
+            outputs=("X", "X_N"), function="A & B", pull_x_n=("series", "A", "B"),
+            pull_x=("parallel", "A_N", "B_N"))
+
+
+def test_other_pairs_steer_the_swept_one():
+    assert sizing.steering(AND2, "A") == {"B": 1}
+    assert sizing.steering(AND2, "B") == {"A": 1}
+    assert sizing.true_vectors(AND2, ["A", "B"]) == [{"A": 1, "B": 1}]
+
+
+def test_a_pair_that_never_steers_fails():
+    stuck = Cell(name="ecrl_nokitstuck_1", kind="logic", sites=7, inputs=("A", "A_N", "B", "B_N"),
+                 outputs=("X", "X_N"), function="B", pull_x_n="B", pull_x="B_N")
+    with pytest.raises(sizing.SizingError, match="never follows A"):
+        sizing.steering(stuck, "A")
+
+
+def test_netlist_carries_fingers_as_multipliers():
+    table = sizing.rule_table.load()
+    plan = sizing.plan("ecrl_buf_1", table)
+    fixed = {"latch": sizes.Fingers(2, 0.43), "pull_x_n": sizes.Fingers(1, 0.51), "pull_x": sizes.Fingers(1, 0.51)}
+    text = sizing.subckt(plan, "reference", fixed)
+    assert "XMP_X X X_N PC VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.43 m=2" in text
+    assert "XMN_X_N_1 X_N A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.51 m=1" in text
+    assert "W={latch_width} m={latch_fingers}" in sizing.subckt(plan, "sized")
+
+
+def test_wider_drive_needs_its_reference():
+    with pytest.raises(sizing.SizingError, match="drive 1"):
+        sizing.plan("ecrl_buf_2", sizing.rule_table.load())
+
+
+# results
+
+def result(tmp_path, name="ecrl_buf_1", **changes):
+    entry = {"cell": name, "pull_down": "sky130_fd_pr__nfet_01v8",
+             "widths": {network: {"fingers": 1, "width": 0.42} for network in sizes.NETWORKS}}
+    entry.update(changes)
+    path = tmp_path / f"{name}_{len(list(tmp_path.iterdir()))}.json"
+    path.write_text(json.dumps(entry))
+    return path
+
+
+def test_merge_writes_the_sizes_table(tmp_path):
+    table = sizing.merge([result(tmp_path)])
+    assert table["ecrl_buf_1"]["latch"] == sizes.Fingers(1, 0.42)
+    assert sizes.text(table).startswith(sizes.MARK)
+
+
+def test_merge_refuses_twice_sized_and_unknown_cells(tmp_path):
+    with pytest.raises(sizing.SizingError, match="twice"):
+        sizing.merge([result(tmp_path), result(tmp_path)])
+    with pytest.raises(sizing.SizingError, match="not in the catalogue"):
+        sizing.merge([result(tmp_path, "ecrl_nokit_1")])
+
+
+def test_garbled_or_missing_result_fails(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ not json")
+    with pytest.raises(sizing.SizingError, match="no readable"):
+        sizing.load(garbled)
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.load(tmp_path / "absent.json")
+    short = result(tmp_path, widths={"latch": {"fingers": 1, "width": 0.42}})
+    with pytest.raises(sizing.SizingError, match="lacks pull_x_n"):
+        sizing.load(short)
+    with pytest.raises(sizing.SizingError, match="no readable"):
+        sizing.load(result(tmp_path, widths={network: 0.42 for network in sizes.NETWORKS}))
+
+
+# a second simulation of the drive figure
+
+def test_drive_current_is_the_pfet_current_at_half_vdd(tmp_path):
+    """the sizing report's drive of ecrl_buf_1 at tt against one bare pfet with its gate at 0 V
+
+    the cell's X_N sits some 12 mV above ground, so the cell's figure is a little under the bare pfet's;
+    it reads the result that the sizing stage wrote, and fails when there is none
+    """
+    corner = spice.corner(sizing.TYPICAL)
+    deck = ("* one pfet at the drive bias\n" + spice.header(corner)
+            + "vpc pc 0 {vdd}\nvx x 0 {vdd/2}\n"
+            + "xp x 0 pc pc sky130_fd_pr__pfet_01v8 L=0.15 W=0.42\n"
+            + ".control\nop\nlet drive = -i(vx)\nprint drive\n.endc\n.end\n")
+    bare = -spice.run(deck, tmp_path / "bare", expect=["drive"]).figures["drive"]
+    cell = sizing.load(sizing.FOLDER / "ecrl_buf_1.json")["currents"][sizing.TYPICAL]
+    assert 0.95 * bare < cell <= bare
