@@ -31,10 +31,14 @@ RUN = commit $(shell git rev-parse --short HEAD 2>/dev/null)
 # the drive 1 cell of the same function, which a wider drive is sized against
 first_drive = $(patsubst %_$(lastword $(subst _, ,$(1))),%_1,$(1))
 
-.PHONY: library sizes extracted characterisation fourphase $(FOURPHASE) datasheet views test pytest signoff clean
+.PHONY: calibration library sizes extracted characterisation fourphase $(FOURPHASE) datasheet views test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
+
+# the inverter of "From switch to device" beside the lesson's figures, compared and never gated
+calibration:
+	$(PYTHON) -m ecrl.calibration --out $(BUILD)/calibration
 
 library: $(NETLISTS) $(STREAMS) $(ABSTRACTS) $(EXTRACTED) $(LIBERTY) $(MODELS)
 
@@ -130,7 +134,6 @@ $(VENV)/bin/pytest: requirements.txt
 	touch $@
 
 pytest: $(VENV)/bin/pytest
-	$(PYTHON) -m ecrl.stage sizing -- $(MAKE) --no-print-directory -j $(JOBS) $(BUILD)/sizes.toml $(SIZING_REPORT)
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: library
@@ -138,6 +141,7 @@ signoff: library
 
 # each stage prints its wall time and its count of ngspice processes
 test: $(VENV)/bin/pytest
+	$(PYTHON) -m ecrl.stage calibration -- $(MAKE) --no-print-directory calibration
 	$(PYTHON) -m ecrl.stage sizing -- $(MAKE) --no-print-directory -j $(JOBS) $(BUILD)/sizes.toml $(SIZING_REPORT)
 	$(PYTHON) -m ecrl.stage views -- $(MAKE) --no-print-directory $(NETLISTS) $(STREAMS) $(ABSTRACTS) $(EXTRACTED)
 	$(PYTHON) -m ecrl.stage characterisation -- $(MAKE) --no-print-directory -j $(JOBS) $(RANGE) $(LIBERTY) $(MODELS)
