@@ -200,6 +200,7 @@ def check(result, path):
 
 
 def header(corner, index, loads):
+    """the library's head; loads maps each drive to its load index"""
     slews = [SLEW_SHARE * quarter for quarter in index]
     share = {key: round(value * 100) for key, value in THRESHOLDS.items()}
     return [
@@ -234,23 +235,24 @@ def header(corner, index, loads):
         "  default_inout_pin_cap : 0.001;",
         "  default_fanout_load : 1;",
         "  default_leakage_power_density : 0;",
-        "  lu_table_template (delay) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{row(slews, NANO)}");',
-        f'    index_2 ("{row(loads, PICO)}");',
-        "  }",
         "  lu_table_template (constraint) {",
         "    variable_1 : related_pin_transition;",
         f'    index_1 ("{row(slews, NANO)}");',
         "  }",
-        "  power_lut_template (energy) {",
+    ] + [line for drive in sorted(loads) for line in (
+        f"  lu_table_template (delay_{drive}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{row(slews, NANO)}");',
+        f'    index_2 ("{row(loads[drive], PICO)}");',
+        "  }",
+        f"  power_lut_template (energy_{drive}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{row(slews, NANO)}");',
-        f'    index_2 ("{row(loads, PICO)}");',
+        f'    index_2 ("{row(loads[drive], PICO)}");',
         "  }",
-    ]
+    )]
 
 
 def leakage_when(state, cell):
@@ -268,6 +270,8 @@ def cell_group(result, cell, corner):
     # the held nodes carry the hold quarter, where the inputs are null and PC is high
     function = {"X": "IQ&PC", "X_N": "IQN&PC"}
     zeros = [[0.0] * len(loads) for _ in index]
+    drive = catalogue.drive(cell.name)
+    delay, energy = f"delay_{drive}", f"energy_{drive}"
 
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {area(cell):g};"]
@@ -336,20 +340,20 @@ def cell_group(result, cell, corner):
                   "      timing () {",
                   '        related_pin : "PC";',
                   "        timing_type : rising_edge;"]
-        lines += table("cell_rise", "delay", tables["cell_rise"], NANO, "        ")
-        lines += table("rise_transition", "delay", tables["rise_transition"], NANO, "        ")
+        lines += table("cell_rise", delay, tables["cell_rise"], NANO, "        ")
+        lines += table("rise_transition", delay, tables["rise_transition"], NANO, "        ")
         lines += ["      }",
                   "      timing () {",
                   '        related_pin : "PC";',
                   "        timing_type : falling_edge;"]
-        lines += table("cell_fall", "delay", tables["cell_fall"], NANO, "        ")
-        lines += table("fall_transition", "delay", tables["fall_transition"], NANO, "        ")
+        lines += table("cell_fall", delay, tables["cell_fall"], NANO, "        ")
+        lines += table("fall_transition", delay, tables["fall_transition"], NANO, "        ")
         lines += ["      }",
                   "      internal_power () {",
                   '        related_pin : "PC";']
         # energy per PC cycle less the load's C vdd^2, which the timing tool adds itself
-        lines += table("rise_power", "energy", result["power"][output], PICO, "        ")
-        lines += table("fall_power", "energy", zeros, PICO, "        ")
+        lines += table("rise_power", energy, result["power"][output], PICO, "        ")
+        lines += table("fall_power", energy, zeros, PICO, "        ")
         lines += ["      }", "    }"]
     lines.append("  }")
     return lines
@@ -361,6 +365,7 @@ def write(paths, corner_name):
     if not results:
         raise LibertyError("no characterised cell")
     first = results[0]
+    loads = {}
     for result in results:
         if result["corner"] != corner.name:
             raise LibertyError(f"{result['cell']} was characterised at {result['corner']}, not {corner.name}")
@@ -368,7 +373,10 @@ def write(paths, corner_name):
             raise LibertyError(f"{result['cell']} has another index or supply than {first['cell']}")
         if result["temp"] != corner.temp:
             raise LibertyError(f"{result['cell']} was characterised at {result['temp']} C, not {corner.temp:g} C")
-    lines = [FIRST_LINE] + header(corner, first["quarters"], first["loads"])
+        drive = catalogue.drive(result["cell"])
+        if loads.setdefault(drive, result["loads"]) != result["loads"]:
+            raise LibertyError(f"{result['cell']} has another load index than the other cells of drive {drive}")
+    lines = [FIRST_LINE] + header(corner, first["quarters"], loads)
     for result in results:
         lines += cell_group(result, catalogue.cell(result["cell"]), corner)
     lines.append("}")
@@ -383,7 +391,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         text = write(arguments.results, arguments.corner)
-    except (KeyError, LibertyError, spice.SimulationError) as error:
+    except (KeyError, ValueError, LibertyError, spice.SimulationError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1
     arguments.out.parent.mkdir(parents=True, exist_ok=True)

@@ -30,17 +30,17 @@ library (ecrl__ss_100C_1v60) {
   default_inout_pin_cap : 0.001;
   default_fanout_load : 1;
   default_leakage_power_density : 0;
-  lu_table_template (delay) {
+  lu_table_template (constraint) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.15, 0.948, 6");
+  }
+  lu_table_template (delay_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.15, 0.948, 6");
     index_2 ("0.0005, 0.002, 0.005");
   }
-  lu_table_template (constraint) {
-    variable_1 : related_pin_transition;
-    index_1 ("0.15, 0.948, 6");
-  }
-  power_lut_template (energy) {
+  power_lut_template (energy_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.15, 0.948, 6");
@@ -125,13 +125,13 @@ library (ecrl__ss_100C_1v60) {
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
-        cell_rise (delay) {
+        cell_rise (delay_1) {
           values ( \
             "0.220353, 0.25426, 0.312122", \
             "0.638687, 0.754487, 0.916416", \
             "1.54483, 2.14475, 2.64488" );
         }
-        rise_transition (delay) {
+        rise_transition (delay_1) {
           values ( \
             "0.0906179, 0.107218, 0.160831", \
             "0.762864, 0.712818, 0.665302", \
@@ -141,13 +141,13 @@ library (ecrl__ss_100C_1v60) {
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
-        cell_fall (delay) {
+        cell_fall (delay_1) {
           values ( \
             "0.0322663, 0.0592477, 0.11076", \
             "0.0339676, 0.0645546, 0.125147", \
             "0.0347837, 0.0664918, 0.130685" );
         }
-        fall_transition (delay) {
+        fall_transition (delay_1) {
           values ( \
             "0.166327, 0.195111, 0.288641", \
             "0.966266, 0.997062, 1.06677", \
@@ -156,13 +156,13 @@ library (ecrl__ss_100C_1v60) {
       }
       internal_power () {
         related_pin : "PC";
-        rise_power (energy) {
+        rise_power (energy_1) {
           values ( \
             "0.00668429, 0.00610256, 0.00584269", \
             "0.00465313, 0.00214756, -0.00189302", \
             "0.00312644, 0.000807825, -0.00564692" );
         }
-        fall_power (energy) {
+        fall_power (energy_1) {
           values ( \
             "0, 0, 0", \
             "0, 0, 0", \
@@ -180,13 +180,13 @@ library (ecrl__ss_100C_1v60) {
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
-        cell_rise (delay) {
+        cell_rise (delay_1) {
           values ( \
             "0.214664, 0.251191, 0.308719", \
             "0.618821, 0.75008, 0.913189", \
             "1.45555, 2.12171, 2.63381" );
         }
-        rise_transition (delay) {
+        rise_transition (delay_1) {
           values ( \
             "0.092451, 0.106558, 0.158684", \
             "0.775385, 0.723085, 0.669267", \
@@ -196,13 +196,13 @@ library (ecrl__ss_100C_1v60) {
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
-        cell_fall (delay) {
+        cell_fall (delay_1) {
           values ( \
             "0.0304831, 0.0572472, 0.108441", \
             "0.0321215, 0.062324, 0.122861", \
             "0.0329863, 0.0645048, 0.128645" );
         }
-        fall_transition (delay) {
+        fall_transition (delay_1) {
           values ( \
             "0.165951, 0.193889, 0.285123", \
             "0.966224, 0.99639, 1.06522", \
@@ -211,13 +211,13 @@ library (ecrl__ss_100C_1v60) {
       }
       internal_power () {
         related_pin : "PC";
-        rise_power (energy) {
+        rise_power (energy_1) {
           values ( \
             "0.00668429, 0.00610256, 0.00584269", \
             "0.00465313, 0.00214756, -0.00189302", \
             "0.00312644, 0.000807825, -0.00564692" );
         }
-        fall_power (energy) {
+        fall_power (energy_1) {
           values ( \
             "0, 0, 0", \
             "0, 0, 0", \

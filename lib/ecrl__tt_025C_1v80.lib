@@ -30,17 +30,17 @@ library (ecrl__tt_025C_1v80) {
   default_inout_pin_cap : 0.001;
   default_fanout_load : 1;
   default_leakage_power_density : 0;
-  lu_table_template (delay) {
+  lu_table_template (constraint) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.15, 0.948, 6");
+  }
+  lu_table_template (delay_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.15, 0.948, 6");
     index_2 ("0.0005, 0.002, 0.005");
   }
-  lu_table_template (constraint) {
-    variable_1 : related_pin_transition;
-    index_1 ("0.15, 0.948, 6");
-  }
-  power_lut_template (energy) {
+  power_lut_template (energy_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.15, 0.948, 6");
@@ -125,13 +125,13 @@ library (ecrl__tt_025C_1v80) {
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
-        cell_rise (delay) {
+        cell_rise (delay_1) {
           values ( \
             "0.178015, 0.211209, 0.257417", \
             "0.500686, 0.60413, 0.747013", \
             "0.983854, 1.51539, 2.08523" );
         }
-        rise_transition (delay) {
+        rise_transition (delay_1) {
           values ( \
             "0.0953027, 0.100395, 0.129017", \
             "0.845443, 0.7862, 0.736206", \
@@ -141,13 +141,13 @@ library (ecrl__tt_025C_1v80) {
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
-        cell_fall (delay) {
+        cell_fall (delay_1) {
           values ( \
             "0.0228462, 0.0425541, 0.0790669", \
             "0.0235043, 0.0447399, 0.087014", \
             "0.023864, 0.0455558, 0.0893394" );
         }
-        fall_transition (delay) {
+        fall_transition (delay_1) {
           values ( \
             "0.159067, 0.176153, 0.223531", \
             "0.958079, 0.976548, 1.01853", \
@@ -156,13 +156,13 @@ library (ecrl__tt_025C_1v80) {
       }
       internal_power () {
         related_pin : "PC";
-        rise_power (energy) {
+        rise_power (energy_1) {
           values ( \
             "0.00682901, 0.00583226, 0.0053542", \
             "0.00584618, 0.00241253, -0.0040952", \
             "0.00613515, 0.00299439, -0.00762949" );
         }
-        fall_power (energy) {
+        fall_power (energy_1) {
           values ( \
             "0, 0, 0", \
             "0, 0, 0", \
@@ -180,13 +180,13 @@ library (ecrl__tt_025C_1v80) {
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
-        cell_rise (delay) {
+        cell_rise (delay_1) {
           values ( \
             "0.17265, 0.208641, 0.255274", \
             "0.481778, 0.600485, 0.743485", \
             "1.20572, 1.46651, 2.09319" );
         }
-        rise_transition (delay) {
+        rise_transition (delay_1) {
           values ( \
             "0.0978262, 0.101256, 0.127806", \
             "0.858234, 0.793861, 0.740934", \
@@ -196,13 +196,13 @@ library (ecrl__tt_025C_1v80) {
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
-        cell_fall (delay) {
+        cell_fall (delay_1) {
           values ( \
             "0.0215089, 0.0410472, 0.0776592", \
             "0.0221625, 0.0432015, 0.0852106", \
             "0.022546, 0.0441512, 0.0879296" );
         }
-        fall_transition (delay) {
+        fall_transition (delay_1) {
           values ( \
             "0.158954, 0.175686, 0.222087", \
             "0.958134, 0.976176, 1.01856", \
@@ -211,13 +211,13 @@ library (ecrl__tt_025C_1v80) {
       }
       internal_power () {
         related_pin : "PC";
-        rise_power (energy) {
+        rise_power (energy_1) {
           values ( \
             "0.00682901, 0.00583226, 0.0053542", \
             "0.00584618, 0.00241253, -0.0040952", \
             "0.00613515, 0.00299439, -0.00762949" );
         }
-        fall_power (energy) {
+        fall_power (energy_1) {
           values ( \
             "0, 0, 0", \
             "0, 0, 0", \

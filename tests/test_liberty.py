@@ -62,11 +62,11 @@ def test_thresholds_sit_above_the_stated_low_level(library):
 
 
 def test_index_is_the_ramp_slew_and_the_loads_in_pf(library):
-    template = library.one("lu_table_template", "delay")
+    template = library.one("lu_table_template", "delay_1")
     assert template.attributes["index_1"] == ["0.15, 0.6, 2.4"]
     assert template.attributes["index_2"] == ["0.0005, 0.002, 0.005"]
     assert library.one("lu_table_template", "constraint").attributes["index_1"] == ["0.15, 0.6, 2.4"]
-    assert library.one("power_lut_template", "energy").attributes["index_2"] == ["0.0005, 0.002, 0.005"]
+    assert library.one("power_lut_template", "energy_1").attributes["index_2"] == ["0.0005, 0.002, 0.005"]
 
 
 def test_cell_area_and_leakage(cell):

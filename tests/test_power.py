@@ -128,9 +128,9 @@ def values(block, what):
 def table(text):
     """vdd, the energy index and the rise and fall energy of each output, in Liberty units"""
     voltage = re.search(rf"\bnom_voltage\s*:\s*({NUMBER})\s*;", text)
-    template = re.search(r"power_lut_template\s*\(\s*energy\s*\)\s*\{(.*?)\}", text, re.DOTALL)
+    template = re.search(r"power_lut_template\s*\(\s*energy_1\s*\)\s*\{(.*?)\}", text, re.DOTALL)
     if not voltage or not template:
-        raise PowerError("no nom_voltage or power_lut_template (energy)")
+        raise PowerError("no nom_voltage or power_lut_template (energy_1)")
     index = {}
     for name in ("index_1", "index_2"):
         found = re.search(rf"{name}\s*\(\s*\"([^\"]*)\"\s*\)", template.group(1))
@@ -152,9 +152,9 @@ def table(text):
             raise PowerError(f"no pin {pin}")
         energies[pin] = {}
         for edge in ("rise_power", "fall_power"):
-            found = re.search(rf"{edge}\s*\(\s*energy\s*\)\s*\{{\s*values\s*\((.*?)\)\s*;", pins[pin], re.DOTALL)
+            found = re.search(rf"{edge}\s*\(\s*energy_1\s*\)\s*\{{\s*values\s*\((.*?)\)\s*;", pins[pin], re.DOTALL)
             if not found:
-                raise PowerError(f"pin {pin} has no {edge} (energy)")
+                raise PowerError(f"pin {pin} has no {edge} (energy_1)")
             grid = values(found.group(1), f"{pin} {edge}")
             if len(grid) != len(index["index_1"]) or any(len(row) != len(index["index_2"]) for row in grid):
                 raise PowerError(f"{pin} {edge} does not fit the energy template")

@@ -9,7 +9,7 @@ library (power_table) {
   nom_process : 1.0;
   nom_temperature : 25;
   nom_voltage : 1.0;
-  power_lut_template (energy) {
+  power_lut_template (energy_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.3, 1.2, 6");
@@ -27,10 +27,10 @@ library (power_table) {
       function : "PC";
       internal_power () {
         related_pin : "PC";
-        rise_power (energy) {
+        rise_power (energy_1) {
           values ("0.004, 0.003", "0.002, -0.001", "0.001, -0.003");
         }
-        fall_power (energy) {
+        fall_power (energy_1) {
           values ("0, 0", "0, 0", "0, 0");
         }
       }
@@ -40,10 +40,10 @@ library (power_table) {
       function : "PC";
       internal_power () {
         related_pin : "PC";
-        rise_power (energy) {
+        rise_power (energy_1) {
           values ("0.004, 0.003", "0.002", "0.001, -0.004");
         }
-        fall_power (energy) {
+        fall_power (energy_1) {
           values ("0, 0", "0, 0", "0, 0");
         }
       }
