@@ -28,6 +28,10 @@ PERIOD_TOLERANCE = 0.01
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet\w*$", re.IGNORECASE)
 
 
+def headings(suffix=""):
+    return ("time", f"v(pc{suffix})", f"i(vpc{suffix})", f"v(x{suffix})", f"v(x_n{suffix})")
+
+
 class EnergyError(RuntimeError):
     pass
 
@@ -60,9 +64,12 @@ def read(path):
     if not lines:
         raise EnergyError(f"{path} is empty")
 
+    # a second cell in the deck has its nets suffixed, as PC_2 and X_2
     names = tuple(name.lower() for name in lines[0].split())
-    if names != COLUMNS:
-        raise EnergyError(f"{path}: the columns are {' '.join(names) or 'missing'}, not {' '.join(COLUMNS)}")
+    suffix = names[1][len("v(pc"):-1] if len(names) > 1 and names[1].startswith("v(pc") else ""
+    expected = headings(suffix)
+    if names != expected:
+        raise EnergyError(f"{path}: the columns are {' '.join(names) or 'missing'}, not {' '.join(expected)}")
 
     columns = [[] for _ in COLUMNS]
     for number, line in enumerate(lines[1:], start=2):

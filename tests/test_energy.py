@@ -95,6 +95,23 @@ def test_missing_column_fails(tmp_path):
         energy.read(path)
 
 
+def test_suffixed_columns_of_a_second_cell_read_alike(tmp_path):
+    lines = (CASES / "energy_rising.txt").read_text().splitlines()
+    plain = energy.read(CASES / "energy_rising.txt")
+    path = tmp_path / "ecrl_buf_2.energy.txt"
+    path.write_text("\n".join([" time v(PC_2) i(Vpc_2) v(X_2) v(X_N_2)"] + lines[1:]) + "\n")
+    suffixed = energy.read(path)
+    assert (suffixed.time, suffixed.pc, suffixed.current, suffixed.x, suffixed.x_n) == \
+        (plain.time, plain.pc, plain.current, plain.x, plain.x_n)
+
+
+def test_columns_of_two_suffixes_fail(tmp_path):
+    path = tmp_path / "mixed.txt"
+    path.write_text(" time v(PC_2) i(Vpc) v(X_2) v(X_N_2)\n 0 0 0 0 0\n 1e-9 1.8 -1e-6 0 0\n")
+    with pytest.raises(energy.EnergyError, match="the columns are"):
+        energy.read(path)
+
+
 def test_flat_or_irregular_pc_fails(tmp_path):
     lines = (CASES / "energy_steady.txt").read_text().splitlines()
     flat = tmp_path / "flat.txt"
@@ -178,7 +195,7 @@ def test_cell_without_transistors_fails():
 
 def test_compose_puts_the_header_after_the_title_and_needs_a_control_block():
     composed = energy.compose(DECK.read_text(), ".param vdd=1.8\n", ".save all", "* added").splitlines()
-    assert composed[0].startswith("* ecrl_buf_1")
+    assert composed[0].startswith("* energy from PC per cycle")
     assert composed[1] == ".param vdd=1.8"
     assert composed[composed.index(".control") - 1] == ".save all"
     assert composed[composed.index(".endc") - 1] == "* added"
@@ -234,7 +251,7 @@ def test_a_halved_reader_fails_the_ten_cycle_comparison(stand_in_run, tmp_path):
 
     found, complaints, _ = halved.evaluate(out, out / "ngspice.log")
     assert found["ecrl_buf_1_energy_fj"] == pytest.approx(135, rel=2e-3)
-    assert len(complaints) == 1 and "apart" in complaints[0]
+    assert len(complaints) == 2 and all("apart" in complaint for complaint in complaints)
 
 
 def test_deck_with_an_error_fails(tmp_path):

@@ -4,3 +4,8 @@ Rload PC VGND 100k
 Rx A X 1k
 Rxn A_N X_N 1k
 .ends ecrl_buf_1
+.subckt ecrl_buf_2 A A_N PC VGND VNB VPB VPWR X X_N
+Rload PC VGND 100k
+Rx A X 1k
+Rxn A_N X_N 1k
+.ends ecrl_buf_2
