@@ -68,6 +68,17 @@ CELLS = {
         pull_x="A_N",
         legal="(A ^ A_N)",
     ),
+    "ecrl_buf_2": Cell(
+        name="ecrl_buf_2",
+        kind="logic",
+        sites=7,
+        inputs=("A", "A_N"),
+        outputs=("X", "X_N"),
+        function="A",
+        pull_x_n="A",
+        pull_x="A_N",
+        legal="(A ^ A_N)",
+    ),
     "ecrl_tap": Cell(
         name="ecrl_tap",
         kind="tap",

@@ -7,6 +7,12 @@ from ecrl import catalogue, rules as rule_table, sizes as size_table
 GRID = 0.005
 CONTACT = 0.17
 POLY = 0.15
+POLY_SPACE = 0.21
+
+# pull-downs at the least width: diffusion top, input lead bottom, cross-under contact
+N_TOP = 0.87
+LEAD_LOW = 0.225
+CROSS_UNDER = 1.345
 
 # magic layer order on output; diffusion comes before poly so that gates form on load
 LAYERS = [
@@ -163,19 +169,82 @@ def tap(cell, rules):
     return layout
 
 
+def strap_contact(rules):
+    """y of the X_N gate contact, whose strap passes 0.17 under the PC pin (li.3)"""
+    return rules.rows()[6] - CONTACT / 2 - 0.17 - 0.08 - CONTACT / 2
+
+
+# A wider pull-down grows down until its input leads come within half of poly.2 of the row
+# edge, where the flipped row meets them, and then up until the cross-under keeps poly.2 to
+# the X_N gate contact. That limits a one-finger pull-down to 0.67 um, short of the 0.81 um band.
+def pull_down_room(rules):
+    """how far a one-finger pull-down may grow down and then up past the least width"""
+    half = CONTACT / 2
+    drop = LEAD_LOW - POLY_SPACE / 2
+    pad_bottom = strap_contact(rules) - half - 0.08
+    rise = pad_bottom - POLY_SPACE - (CROSS_UNDER + half + 0.05)
+    return round(drop, 6), round(rise, 6)
+
+
+def widest_pull_down(rules):
+    drop, rise = pull_down_room(rules)
+    return round(rules["devices"]["min_width"] + drop + rise, 6)
+
+
+def checked_widths(cell, widths, rules):
+    """the latch and the equal pull-downs, refused by name where the template cannot draw them"""
+    least = rules["devices"]["min_width"]
+    upper = rules["diffusion"]["upper"]
+    band = round(upper[1] - upper[0], 6)
+    widest = widest_pull_down(rules)
+    missing = [key for key in ("latch", "pull_x", "pull_x_n")
+               if not isinstance((widths or {}).get(key), size_table.Fingers)]
+    if missing:
+        raise LayoutError(f"{cell.name}: no fingers given for {', '.join(missing)}")
+
+    latch = widths["latch"]
+    if latch.count not in (1, 2):
+        raise LayoutError(f"{cell.name}: latch of {latch}: "
+                          f"the template draws one or two fingers a pfet")
+    if latch.width < least - 1e-9:
+        raise LayoutError(f"{cell.name}: latch of {latch}: a finger under {least} um")
+    if latch.width > band + 1e-9:
+        raise LayoutError(f"{cell.name}: latch of {latch}: a finger over the {band} um pfet band")
+
+    for key in ("pull_x", "pull_x_n"):
+        device = widths[key]
+        if device.count != 1:
+            raise LayoutError(f"{cell.name}: {key} of {device}: "
+                              f"the template draws one finger a pull-down")
+        if device.width < least - 1e-9:
+            raise LayoutError(f"{cell.name}: {key} of {device}: a finger under {least} um")
+        if device.width > widest + 1e-9:
+            raise LayoutError(f"{cell.name}: {key} of {device}: over the {widest} um "
+                              f"that the template draws")
+    if abs(widths["pull_x"].width - widths["pull_x_n"].width) > 1e-9:
+        raise LayoutError(f"{cell.name}: pull_x of {widths['pull_x']} and pull_x_n of "
+                          f"{widths['pull_x_n']}: the template draws equal pull-downs")
+    return latch, widths["pull_x"].width
+
+
 def single_stage(cell, widths, rules):
-    """a latch over two one-device pull-downs, as in a buffer"""
+    """a latch over two one-device pull-downs, as in a buffer, with one or two fingers a pfet"""
     if not (isinstance(cell.pull_x_n, str) and isinstance(cell.pull_x, str)):
         raise LayoutError(f"{cell.name}: only one-device pull-down networks have a layout template")
+    latch, width_x = checked_widths(cell, widths, rules)
+
+    # one column a contact of the pfet row, and one each side for the inputs
+    sites = 2 * latch.count + 3
+    if cell.sites != sites:
+        raise LayoutError(f"{cell.name}: a latch of {latch} takes {sites} sites, "
+                          f"and the catalogue gives {cell.sites}")
 
     layout = frame(cell, rules)
     pins = cell.port_numbers
     half = CONTACT / 2
     gate = POLY / 2
     column = rules.columns(layout.width)
-    if len(column) != 5:
-        raise LayoutError(f"{cell.name}: the one-stage template is five sites wide")
-    x_out, x_source, x_out_n = column[1], column[2], column[3]
+    x_out, x_source, x_out_n = column[latch.count:latch.count + 3]
     gate_left = (x_out + x_source) / 2
     gate_right = (x_source + x_out_n) / 2
     upper = rules["diffusion"]["upper"]
@@ -185,26 +254,33 @@ def single_stage(cell, widths, rules):
     input_low, input_high = track[1] - half, track[2] + half
     pin_low, pin_high = track[6] - half, track[7] + half
 
-    # latch pfets: X | gate X_N | PC | gate X | X_N
-    if any(widths[key].count != 1 for key in ("latch", "pull_x", "pull_x_n")):
-        raise LayoutError(f"{cell.name}: the one-stage template draws one finger a device")
-    latch = widths["latch"].width
-    if upper[0] + latch > upper[1] + 1e-9:
-        raise LayoutError(f"{cell.name}: a latch of {latch} um does not fit one finger")
-    p_bottom, p_top = upper[0], upper[0] + latch
-    p_middle = round((p_bottom + p_top) / 2 / GRID) * GRID
-    layout.rect("pdiff", x_out - half - 0.04, p_bottom, x_out_n + half + 0.04, p_top)
-    for x in (x_out, x_source, x_out_n):
-        layout.contact("pdiffc", x, p_middle)
+    p_bottom, p_top = upper[0], upper[0] + latch.width
     cap = p_top + 0.13
+    if latch.count == 1:
+        # latch pfets: X | gate X_N | PC | gate X | X_N; on fingers past 0.61 um the
+        # contacts stop below the middle, where the pins still cover them by 0.08 (li.5)
+        p_middle = round((p_bottom + p_top) / 2 / GRID) * GRID
+        p_contact = min(p_middle, pin_high - 0.08 - half)
+        layout.rect("pdiff", x_out - half - 0.04, p_bottom, x_out_n + half + 0.04, p_top)
+        for x in (x_out, x_source, x_out_n):
+            layout.contact("pdiffc", x, p_contact)
+    else:
+        # latch pfets: PC | gate X_N | X | gate X_N | PC | gate X | X_N | gate X | PC; the
+        # contacts sit low, 0.06 inside the diffusion (licon.5c), so that a PC strap crosses
+        # above the X and X_N contacts under VPWR even on 0.42 um fingers
+        p_contact = p_bottom + 0.06 + half
+        layout.rect("pdiff", column[1] - half - 0.04, p_bottom, column[5] + half + 0.04, p_top)
+        for x in column[1:6]:
+            layout.contact("pdiffc", x, p_contact)
 
     # pull-down nfets: X | gate pull_x | VGND | gate pull_x_n | X_N
-    width_x, width_x_n = widths["pull_x"].width, widths["pull_x_n"].width
-    if abs(width_x - width_x_n) > 1e-9 or width_x > 0.42 + 1e-9:
-        raise LayoutError(f"{cell.name}: the template draws two equal nfets of at most 0.42 um")
+    drop, rise = pull_down_room(rules)
+    grow = width_x - rules["devices"]["min_width"]
+    down = min(grow, drop)
+    up = round(grow - down, 6)
 
     # the gate end caps stay 0.21 under the cross-under's contact pad (poly.2)
-    n_top = 0.87
+    n_top = N_TOP + up
     n_bottom = n_top - width_x
     n_middle = round((n_bottom + n_top) / 2 / GRID) * GRID
     layout.rect("ndiff", x_out - half - 0.04, n_bottom, x_out_n + half + 0.04, n_top)
@@ -213,7 +289,8 @@ def single_stage(cell, widths, rules):
 
     # gate of the X pfet, tied to X_N above the cross-under; the strap stays 0.17 under
     # the PC pin (li.3) and the contact 0.235 under the pdiff (licon.9)
-    contact_y = pin_low - 0.17 - 0.08 - half
+    contact_y = strap_contact(rules)
+    strap_low, strap_high = contact_y - half - 0.08, contact_y + half + 0.08
     layout.rect("poly", gate_left - gate, contact_y + half, gate_left + gate, cap)
     layout.rect("poly", gate_left - half - 0.05, contact_y - half - 0.08,
                 gate_left + half + 0.05, contact_y + half + 0.08)
@@ -223,8 +300,9 @@ def single_stage(cell, widths, rules):
 
     # gate of the X_N pfet, run under the X_N strap to the X column; X steps 0.1 um left
     # so that the strap above keeps li.3, and this contact's npc clears the other by 0.27
+    # until the pull-downs pass 0.54 um; the cross-under then rises, and Magic joins the two npc
     jog_x = x_out - 0.10
-    contact_y = 1.345
+    contact_y = CROSS_UNDER + up
     layout.rect("poly", gate_right - gate, contact_y - gate + 0.06, gate_right + gate, cap)
     layout.rect("poly", jog_x - half - 0.08, contact_y - gate + 0.06, gate_right + gate,
                 contact_y + gate + 0.06)
@@ -232,34 +310,68 @@ def single_stage(cell, widths, rules):
                 jog_x + half + 0.08, contact_y + half + 0.05)
     layout.contact("polycont", jog_x, contact_y)
 
+    if latch.count == 2:
+        # outer fingers, joined to the inner gates under the X and X_N contacts; each join
+        # starts on the X_N gate contact's pad so that no notch is left between them
+        join_high = p_bottom - 0.075
+        outer_left = (column[1] + column[2]) / 2
+        outer_right = (column[4] + column[5]) / 2
+        for x in outer_left, outer_right:
+            layout.rect("poly", x - gate, strap_high, x + gate, cap)
+        layout.rect("poly", outer_left - gate, strap_high, gate_left + gate, join_high)
+        layout.rect("poly", gate_right - gate, strap_high, outer_right + gate, join_high)
+
     # X column, stepped left past the gate contact of the X pfet
     drain_low = n_middle - half - 0.08
     layout.rect("locali", x_out - half, drain_low, x_out + half, 1.65)
     layout.rect("locali", jog_x - half, input_high + 0.17, x_out + half, 1.65)
     layout.rect("locali", jog_x - half, 1.65, jog_x + half, pin_low + 0.17)
     layout.rect("locali", jog_x - half, pin_low, x_out + half, pin_low + 0.17)
-    layout.rect("locali", x_out - half, pin_low, x_out + half, pin_high)
-    layout.label("locali", (x_out - half, pin_low, x_out + half, pin_high), "X", pins["X"],
-                 "signal output")
+    if latch.count == 1:
+        layout.rect("locali", x_out - half, pin_low, x_out + half, pin_high)
+        layout.label("locali", (x_out - half, pin_low, x_out + half, pin_high), "X", pins["X"],
+                     "signal output")
 
-    # X_N column
-    layout.rect("locali", x_out_n - half, drain_low, x_out_n + half, pin_high)
-    layout.label("locali", (x_out_n - half, pin_low, x_out_n + half, pin_high), "X_N",
-                 pins["X_N"], "signal output")
+        # X_N column
+        layout.rect("locali", x_out_n - half, drain_low, x_out_n + half, pin_high)
+        layout.label("locali", (x_out_n - half, pin_low, x_out_n + half, pin_high), "X_N",
+                     pins["X_N"], "signal output")
 
-    # PC on the shared source
-    layout.rect("locali", x_source - half, pin_low, x_source + half, pin_high)
-    layout.label("locali", (x_source - half, pin_low, x_source + half, pin_high), "PC",
-                 pins["PC"], PORT_USE["PC"])
+        # PC on the shared source
+        layout.rect("locali", x_source - half, pin_low, x_source + half, pin_high)
+        layout.label("locali", (x_source - half, pin_low, x_source + half, pin_high), "PC",
+                     pins["PC"], PORT_USE["PC"])
+    else:
+        # X and X_N stop at their pfet contacts, and their pins stand on the outer columns,
+        # led there at the height of the X_N strap, since the PC strap closes the row above
+        contact_top = p_contact + half + 0.08
+        layout.rect("locali", x_out - half, pin_low, x_out + half, contact_top)
+        layout.rect("locali", x_out_n - half, drain_low, x_out_n + half, contact_top)
+        layout.rect("locali", column[0] - half, strap_low, jog_x + half, strap_high)
+        layout.rect("locali", x_out_n - half, strap_low, column[-1] + half, strap_high)
+        for x, name in ((column[0], "X"), (column[-1], "X_N")):
+            layout.rect("locali", x - half, strap_low, x + half, pin_high)
+            layout.label("locali", (x - half, pin_low, x + half, pin_high), name, pins[name],
+                         "signal output")
+
+        # PC on the three shared sources, strapped above the row
+        pc_low = contact_top + 0.17
+        pc_high = pc_low + 0.17
+        layout.rect("locali", column[1] - half, pc_low, column[5] + half, pc_high)
+        for x in column[1], column[5]:
+            layout.rect("locali", x - half, p_contact - half - 0.08, x + half, pc_high)
+        layout.rect("locali", x_source - half, pin_low, x_source + half, pc_high)
+        layout.label("locali", (x_source - half, pin_low, x_source + half, pin_high), "PC",
+                     pins["PC"], PORT_USE["PC"])
 
     # VGND on the shared source
     layout.rect("locali", x_source - half, 0.0, x_source + half, n_middle + half + 0.08)
 
     # input gates, each led under the diffusion to a contact on the outer column
-    jog_low, jog_high = 0.225, 0.375
+    jog_low, jog_high = LEAD_LOW - down, LEAD_LOW + POLY - down
     contact_y = 0.665
     for rail, x_gate, x_pin, side in ((cell.pull_x, gate_left, column[0], -1),
-                                      (cell.pull_x_n, gate_right, column[4], 1)):
+                                      (cell.pull_x_n, gate_right, column[-1], 1)):
         x_contact = x_pin - side * 0.08
         layout.rect("poly", x_gate - gate, jog_low, x_gate + gate, n_top + 0.13)
         layout.rect("poly", min(x_contact, x_gate - gate), jog_low,
