@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ecrl import ROOT, spice
+from ecrl import ROOT, catalogue, spice
 
 DECK = ROOT / "benches" / "energy.sp"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -392,7 +392,11 @@ def run(corner, out, cell="ecrl_buf_1", deck=DECK, netlist=None):
     except OSError as error:
         raise EnergyError(f"cannot read {error.filename}: {error.strerror}") from None
     saves, control = dissipation(text, cells, cell)
-    composed = compose(text, spice.header(spice.corner(corner), [netlist]), saves, control)
+
+    # the deck drives every logic cell, so the others come from their extracted netlists
+    netlists = [netlist if name == cell else EXTRACTED / f"{name}.spice"
+                for name, each in catalogue.CELLS.items() if each.is_logic]
+    composed = compose(text, spice.header(spice.corner(corner), netlists), saves, control)
     return bench(composed, out, cell, devices=True)
 
 

@@ -228,11 +228,14 @@ def subckt(plan, name, widths=None):
     cell = plan.cell
     true, complement = cell.outputs
 
+    # diffusion areas and perimeters as the kit's xschem symbols write them for one finger
     def size(network):
         if widths is None:
-            return f"W={{{parameter(network, 'width')}}} m={{{parameter(network, 'fingers')}}}"
-        device = widths[network]
-        return f"W={device.width:g} m={device.count}"
+            width, count = parameter(network, "width"), parameter(network, "fingers")
+        else:
+            width, count = f"{widths[network].width:g}", f"{widths[network].count}"
+        return (f"W={{{width}}} ad={{0.29*{width}}} as={{0.29*{width}}} pd={{2*({width}+0.29)}} "
+                f"ps={{2*({width}+0.29)}} nrd={{0.29/{width}}} nrs={{0.29/{width}}} m={{{count}}}")
 
     lines = [f".subckt {name} {' '.join(cell.pins)}"]
     lines.append(f"XMP_{true} {true} {complement} PC VPB {plan.latch_model} L={plan.length:g} {size('latch')}")

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from ecrl import ROOT, dc, sizes, sizing, spice
+from ecrl import ROOT, dc, energy, sizes, sizing, spice, working_range
 from ecrl.catalogue import Cell
 
 CASES = ROOT / "tests" / "cases"
@@ -174,9 +174,11 @@ def test_netlist_carries_fingers_as_multipliers():
     plan = sizing.plan("ecrl_buf_1", table)
     fixed = {"latch": sizes.Fingers(2, 0.43), "pull_x_n": sizes.Fingers(1, 0.51), "pull_x": sizes.Fingers(1, 0.51)}
     text = sizing.subckt(plan, "reference", fixed)
-    assert "XMP_X X X_N PC VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.43 m=2" in text
-    assert "XMN_X_N_1 X_N A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.51 m=1" in text
-    assert "W={latch_width} m={latch_fingers}" in sizing.subckt(plan, "sized")
+    assert "XMP_X X X_N PC VPB sky130_fd_pr__pfet_01v8 L=0.15 W={0.43} ad={0.29*0.43}" in text
+    assert text.count("m={2}") == 2
+    assert "XMN_X_N_1 X_N A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W={0.51}" in text
+    sized = sizing.subckt(plan, "sized")
+    assert "W={latch_width} ad={0.29*latch_width}" in sized and "m={latch_fingers}" in sized
 
 
 def test_wider_drive_needs_its_reference():
@@ -225,7 +227,8 @@ def test_garbled_or_missing_result_fails(tmp_path):
 # a second simulation of the drive figure
 
 def test_drive_current_is_the_pfet_current_at_half_vdd(tmp_path):
-    """the sizing report's drive of ecrl_buf_1 at tt against one bare pfet with its gate at 0 V
+    """the sizing report's drive of ecrl_buf_1 at tt against one pfet with its gate at 0 V, its diffusion as
+    the kit's xschem symbol gives it
 
     the cell's X_N sits some 12 mV above ground, so the cell's figure is a little under the bare pfet's;
     it reads the result that the sizing stage wrote, and fails when there is none
@@ -233,8 +236,37 @@ def test_drive_current_is_the_pfet_current_at_half_vdd(tmp_path):
     corner = spice.corner(sizing.TYPICAL)
     deck = ("* one pfet at the drive bias\n" + spice.header(corner)
             + "vpc pc 0 {vdd}\nvx x 0 {vdd/2}\n"
-            + "xp x 0 pc pc sky130_fd_pr__pfet_01v8 L=0.15 W=0.42\n"
+            + "xp x 0 pc pc sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 "
+            + "nrd=0.690476 nrs=0.690476\n"
             + ".control\nop\nlet drive = -i(vx)\nprint drive\n.endc\n.end\n")
     bare = -spice.run(deck, tmp_path / "bare", expect=["drive"]).figures["drive"]
     cell = sizing.load(sizing.FOLDER / "ecrl_buf_1.json")["currents"][sizing.TYPICAL]
     assert 0.95 * bare < cell <= bare
+
+
+# second simulations of the swing and the energy, on the schematic netlist of ecrl_buf_1
+
+SCHEMATIC = ROOT / "build" / "xschem" / "ecrl_buf_1.spice"
+
+
+def chosen(test, corner):
+    """the figure that the sizing session recorded for its chosen widths of ecrl_buf_1"""
+    result = sizing.load(sizing.FOLDER / "ecrl_buf_1.json")
+    widths = {network: {"fingers": value.count, "width": value.width} for network, value in result["widths"].items()}
+    found = [item["figure"] for item in result["candidates"]
+             if item["test"] == test and item["corner"] == corner and item["widths"] == widths]
+    assert len(found) == 1, f"the session recorded {len(found)} {test} figures at its chosen widths"
+    return found[0]
+
+
+def test_swing_agrees_with_the_working_range_study(tmp_path):
+    corner = spice.corner(sizing.SLOW)
+    shortest, _ = working_range.load(sizing.RANGE)
+    study = working_range.sweep(corner, (shortest,), netlist=SCHEMATIC, folder=tmp_path)
+    assert chosen("swing", sizing.SLOW) == pytest.approx(study.swing[0], rel=0.05)
+
+
+def test_energy_agrees_with_the_energy_bench(tmp_path):
+    found, complaints = energy.run(sizing.TYPICAL, tmp_path, "ecrl_buf_1", netlist=SCHEMATIC)
+    assert complaints == []
+    assert chosen("energy", sizing.TYPICAL) == pytest.approx(found["ecrl_buf_1_energy_fj"], rel=0.02)
