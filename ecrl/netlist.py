@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ecrl import catalogue
+from ecrl import bins, catalogue, spice
 
 RCFILE = "sky130A/libs.tech/xschem/xschemrc"
 TIMEOUT = 120
@@ -107,7 +107,18 @@ def run(schematic, pins=None):
         raise NetlistError(f"xschem wrote no netlist for {schematic}")
 
     check(target, name, pins)
+    model_bins(target)
     return target
+
+
+def model_bins(target):
+    """the model-bin check at every process of the project's corners; a failing netlist is removed"""
+    try:
+        processes = sorted({corner.process for corner in spice.corners().values()})
+        bins.check([target], processes)
+    except (bins.BinError, spice.SimulationError) as error:
+        target.unlink(missing_ok=True)
+        raise NetlistError(str(error)) from None
 
 
 def main(argv=None):

@@ -11,9 +11,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ecrl import bins
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ecrl.limits.toml"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = bins.MODELS
 
 # a hung simulator must fail the run, never stall CI; signoff allows a bench 30 minutes
 GUARD = 1800
@@ -144,6 +146,14 @@ def judge(status, stdout, stderr, expect=()):
     return found
 
 
+def model_bins(deck, folder):
+    """the model-bin check on a deck and its included netlists, before ngspice starts"""
+    try:
+        bins.check_deck(deck, folder)
+    except bins.BinError as error:
+        raise SimulationError(str(error)) from None
+
+
 def run(deck, folder, expect=(), guard=GUARD):
     """runs one deck in its own folder, one thread, and returns its printed figures"""
     tool = shutil.which("ngspice")
@@ -153,6 +163,7 @@ def run(deck, folder, expect=(), guard=GUARD):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    model_bins(deck, folder)
 
     # the record lets the stage timer count this process
     command = [tool, "-b", "deck.sp"]
@@ -187,6 +198,7 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "deck.sp").write_text(deck)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
+        model_bins(deck, self.folder)
         command = [tool, "-p"]
         (self.folder / "ngspice.cmd").write_text(shlex.join(command) + " < commands\n")
         self.guard = guard

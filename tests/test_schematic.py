@@ -404,3 +404,34 @@ def test_fingers_become_parallel_instances():
              for device in found if device.is_pfet]
     assert pfets == [("MP_X_F1", "X", "X_N", "PC", 0.43), ("MP_X_F2", "X", "X_N", "PC", 0.43),
                      ("MP_X_N_F1", "X_N", "X", "PC", 0.43), ("MP_X_N_F2", "X_N", "X", "PC", 0.43)]
+
+
+# model-bin check of the netlist step
+
+def test_run_stops_a_width_in_no_bin_and_removes_the_netlist(tmp_path):
+    widths = dict(WIDTHS, pull_x_n=sizes.Fingers(1, 0.41))
+    schematic.write(CELLS["ecrl_buf_1"], tmp_path, widths=widths)
+    message = ("XMN_X_N_1 (sky130_fd_pr__nfet_01v8) is 0.41 um wide at L 0.15 um, in no model bin; "
+               "the nearest bin edge is 0.42 um")
+    with pytest.raises(netlist.NetlistError, match=re.escape(message) + "$"):
+        netlist.run(tmp_path / "ecrl_buf_1.sch")
+    assert not (tmp_path / "ecrl_buf_1.spice").exists()
+
+
+def test_run_stops_a_width_written_in_metres(built, tmp_path):
+    text = (built / "ecrl_buf_1.sch").read_text()
+    assert text.count("W=0.42 ") == 4
+    (tmp_path / "ecrl_buf_1.sch").write_text(text.replace("W=0.42 ", "W=0.42u "))
+    with pytest.raises(netlist.NetlistError, match="is 4.2e-07 um wide at L 0.15 um, in no model bin; "
+                                                   "the nearest bin edge is 0.42 um"):
+        netlist.run(tmp_path / "ecrl_buf_1.sch")
+    assert not (tmp_path / "ecrl_buf_1.spice").exists()
+
+
+def test_command_line_fails_with_the_bin_message(tmp_path):
+    widths = dict(WIDTHS, latch=sizes.Fingers(2, 0.41))
+    schematic.write(CELLS["ecrl_buf_1"], tmp_path, widths=widths)
+    result = command("ecrl.netlist", str(tmp_path / "ecrl_buf_1.sch"))
+    assert result.returncode == 1
+    assert result.stderr.strip().endswith("is 0.41 um wide at L 0.15 um, in no model bin; the nearest bin edge "
+                                          "is 0.42 um (3 more devices lie in no bin)")

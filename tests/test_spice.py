@@ -248,3 +248,71 @@ def test_error_on_stderr_reaching_the_reader_late_fails_its_command(monkeypatch)
                 session.close()
             except spice.SimulationError:
                 pass
+
+
+# recorded runs: the probe decks "bins" and "width_in_metres", and a failed meas
+
+def recorded(name):
+    """exit code, stdout and stderr of a recorded run; each file's first line names its run"""
+    def part(suffix):
+        return (CASES / f"runner_{name}.{suffix}").read_text().split("\n", 1)[1]
+    return int(part("status")), part("stdout"), part("stderr")
+
+
+@pytest.mark.parametrize("name", ["bins", "width_in_metres"])
+def test_recorded_model_stop_fails(name):
+    status, stdout, stderr = recorded(name)
+    assert status == 1
+    assert "could not find a valid modelname" in stderr
+    assert "valid modelname" not in stdout
+    with pytest.raises(spice.SimulationError, match="ngspice exited 1"):
+        spice.judge(status, stdout, stderr)
+
+
+@pytest.mark.parametrize("name", ["bins", "width_in_metres"])
+def test_recorded_model_stop_fails_on_stderr_alone(name):
+    _, stdout, stderr = recorded(name)
+    with pytest.raises(spice.SimulationError, match="ngspice reported: Error on line"):
+        spice.judge(0, stdout, stderr)
+    assert "could not find a valid modelname" in spice.failures(stderr)
+
+
+def test_recorded_failed_measurement_fails():
+    status, stdout, stderr = recorded("failed_meas")
+    assert status == 0
+    assert spice.figures(stdout.split(" meas tran late")[0])["early"] == pytest.approx(2.235434e-09)
+    with pytest.raises(spice.SimulationError, match="out of interval"):
+        spice.judge(status, stdout, stderr, expect=["early"])
+    with pytest.raises(spice.SimulationError, match="late when v\\(b\\)=2 rise=1 failed"):
+        spice.judge(status, stdout, "", expect=["early"])
+
+
+# the model-bin check before ngspice starts
+
+BELOW_BINS = ("* nfet one step below the lowest bin\n.lib {models} tt\nVD d 0 0.9\n"
+              "XMN d d 0 0 sky130_fd_pr__nfet_01v8 W=0.41 L=0.15\n.control\nop\n.endc\n.end\n")
+
+
+def test_batch_run_stops_a_device_in_no_bin_before_ngspice_starts(tmp_path):
+    folder = tmp_path / "run"
+    with pytest.raises(spice.SimulationError,
+                       match="deck.sp:4: XMN .* 0.41 um wide at L 0.15 um, in no model bin; "
+                             "the nearest bin edge is 0.42 um$"):
+        spice.run(BELOW_BINS.format(models=spice.models()), folder)
+    assert not (folder / "ngspice.cmd").exists()
+    assert not (folder / "ngspice.log").exists()
+
+
+def test_batch_run_stops_an_included_netlist_in_no_bin(tmp_path):
+    corner = spice.corner("tt_025C_1v80", CASES / "spice_corners.toml")
+    deck = "* bench\n" + spice.header(corner, [CASES / "bins_extracted.spice"]) + ".end\n"
+    with pytest.raises(spice.SimulationError, match="bins_extracted.spice:3: X0 .* 0.41 um wide"):
+        spice.run(deck, tmp_path / "run")
+    assert not (tmp_path / "run" / "ngspice.log").exists()
+
+
+def test_session_stops_a_device_in_no_bin_before_ngspice_starts(tmp_path):
+    folder = tmp_path / "session"
+    with pytest.raises(spice.SimulationError, match="the nearest bin edge is 0.42 um"):
+        spice.Session(BELOW_BINS.format(models=spice.models()), folder)
+    assert not (folder / "ngspice.log").exists()
