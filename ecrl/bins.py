@@ -412,6 +412,16 @@ def check(paths, processes=("tt",), library=None):
     return judge(found, [models(process, library) for process in processes])
 
 
+def project_processes(limits=None):
+    """the process of each corner in the project's limits"""
+    # spice imports this module for its runner, so the corners are read at call time
+    from ecrl import spice
+    try:
+        return sorted({corner.process for corner in spice.corners(limits or spice.LIMITS).values()})
+    except spice.SimulationError as error:
+        raise BinError(str(error)) from None
+
+
 def _kit_root():
     root = os.environ.get("PDK_ROOT")
     return Path(root).resolve() if root else None
@@ -453,11 +463,12 @@ def check_deck(text, folder, where="deck.sp"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ecrl.bins")
     parser.add_argument("--process", action="append", metavar="SECTION",
-                        help="section of the combined models, tt unless given; may repeat")
+                        help="a section of the combined models, such as tt; may repeat; "
+                             "every corner's process when left out")
     parser.add_argument("netlists", nargs="+", metavar="FILE")
     arguments = parser.parse_args(argv)
-    processes = arguments.process or ["tt"]
     try:
+        processes = arguments.process or project_processes()
         count = check(arguments.netlists, processes)
     except BinError as error:
         print(f"bins: {error}", file=sys.stderr)

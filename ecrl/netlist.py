@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ecrl import bins, catalogue, spice
+from ecrl import bins, catalogue
 
 RCFILE = "sky130A/libs.tech/xschem/xschemrc"
 TIMEOUT = 120
@@ -114,9 +114,8 @@ def run(schematic, pins=None):
 def model_bins(target):
     """the model-bin check at every process of the project's corners; a failing netlist is removed"""
     try:
-        processes = sorted({corner.process for corner in spice.corners().values()})
-        bins.check([target], processes)
-    except (bins.BinError, spice.SimulationError) as error:
+        bins.check([target], bins.project_processes())
+    except bins.BinError as error:
         target.unlink(missing_ok=True)
         raise NetlistError(str(error)) from None
 

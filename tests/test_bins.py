@@ -244,6 +244,16 @@ def test_deck_including_a_missing_file_fails(tmp_path):
         bins.check_deck(".include absent.spice\n.end\n", tmp_path)
 
 
+def test_processes_are_the_corners():
+    assert bins.project_processes() == ["ss", "tt"]
+
+
+@pytest.mark.parametrize("case", ["spice_corners_garbled.toml", "spice_corners_absent.toml"])
+def test_unreadable_limits_fail(case):
+    with pytest.raises(bins.BinError, match=case):
+        bins.project_processes(CASES / case)
+
+
 # command line
 
 def command(*words):
@@ -252,8 +262,12 @@ def command(*words):
 
 
 def test_command_line_passes_and_fails(tmp_path):
-    result = command("--process", "tt", "--process", "ss", str(CASES / "bins_buffer.spice"))
+    result = command("--process", "ss", str(CASES / "bins_buffer.spice"))
     assert result.returncode == 0, result.stderr
+    assert result.stdout.strip().endswith(": 4 kit fets, each in a model bin at ss")
+    result = command(str(CASES / "bins_buffer.spice"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip().endswith(": 4 kit fets, each in a model bin at ss, tt")
     result = command(str(CASES / "bins_buffer.spice"), str(CASES / "bins_extracted.spice"))
     assert result.returncode == 1
     assert result.stderr.strip().splitlines() == [
