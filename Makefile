@@ -44,7 +44,7 @@ library: $(NETLISTS) $(STREAMS) $(ABSTRACTS) $(EXTRACTED) $(LIBERTY) $(MODELS)
 
 # sizing, one session for each cell and drive; views are made from the committed table, which
 # [[rebuilt]] holds equal to the one built here
-SIZER = ecrl/sizing.py ecrl/spice.py ecrl/dc.py ecrl/schematic.py ecrl/liberty.py ecrl/working_range.py \
+SIZER = ecrl/sizing.py ecrl/spice.py ecrl/bins.py ecrl/dc.py ecrl/schematic.py ecrl/liberty.py ecrl/working_range.py \
 	$(GENERATOR) reports/working_range.toml signoff/ecrl.limits.toml
 
 $(BUILD)/sizing/%.json: $(SIZER) $$(filter-out $$@,$(BUILD)/sizing/$$(call first_drive,$$*).json)
@@ -66,7 +66,7 @@ sizes: $(BUILD)/sizes.toml $(SIZING_REPORT)
 $(BUILD)/xschem/%.sch $(BUILD)/xschem/%.sym &: ecrl/schematic.py $(GENERATOR) $(SIZES)
 	$(PYTHON) -m ecrl.schematic --out $(BUILD)/xschem $*
 
-$(BUILD)/xschem/%.spice: $(BUILD)/xschem/%.sch $(BUILD)/xschem/%.sym ecrl/netlist.py
+$(BUILD)/xschem/%.spice: $(BUILD)/xschem/%.sch $(BUILD)/xschem/%.sym ecrl/netlist.py ecrl/bins.py
 	$(PYTHON) -m ecrl.netlist $<
 
 # layouts, streams and abstracts
@@ -83,8 +83,9 @@ $(BUILD)/lef/ecrl_site.lef: ecrl/lef.py $(GENERATOR)
 	$(PYTHON) -m ecrl.lef site $@
 
 # extraction, the netlist that characterisation and the benches simulate
-$(BUILD)/extracted/%.spice: $(BUILD)/mag/%.mag $(BUILD)/xschem/%.spice signoff/ecrl.toml
+$(BUILD)/extracted/%.spice: $(BUILD)/mag/%.mag $(BUILD)/xschem/%.spice signoff/ecrl.toml ecrl/bins.py
 	signoff extract signoff/ecrl.toml $*
+	$(PYTHON) -m ecrl.bins $@
 
 extracted: $(EXTRACTED)
 

@@ -287,8 +287,13 @@ def kit_library():
     return (Path(root) / MODELS).resolve()
 
 
-def devices(text, where):
-    """every kit fet of a netlist, with W, L and nf as written"""
+def devices(text, where, parameters=None):
+    """every kit fet of a netlist, with W, L and nf as written
+
+    a value written as {name} takes the named parameter's value, which a caller that alters
+    parameters between runs gives anew for each run
+    """
+    parameters = {key.lower(): value for key, value in (parameters or {}).items()}
     found = []
     control = False
     for line_number, line in logical_lines(text, where):
@@ -327,6 +332,9 @@ def devices(text, where):
                     continue
                 raise BinError(f"{place}: {words[0]} ({model}) has no {key.upper()}")
             value = number(values[key])
+            named = re.fullmatch(r"\{\s*(\w+)\s*\}", values[key])
+            if value is None and named and named.group(1).lower() in parameters:
+                value = float(parameters[named.group(1).lower()])
             if value is None or value <= 0:
                 raise BinError(f"{place}: {words[0]} ({model}) has {key.upper()} '{values[key]}', "
                                f"not a plain number")
@@ -427,14 +435,14 @@ def _kit_root():
     return Path(root).resolve() if root else None
 
 
-def check_deck(text, folder, where="deck.sp"):
+def check_deck(text, folder, where="deck.sp", parameters=None):
     """checks a deck and every file it includes against the models its .lib lines load"""
     folder = Path(folder)
     kit = _kit_root()
     libraries, found, seen = [], [], set()
 
     def scan(text, place, base):
-        found.extend(devices(text, place))
+        found.extend(devices(text, place, parameters))
         for _, line in logical_lines(text, place):
             words = tokens(line)
             word = words[0].lower()

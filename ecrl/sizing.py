@@ -372,11 +372,20 @@ def toggling(cycles=CYCLES):
     return [(cycle + 1) % 2 for cycle in range(cycles)]
 
 
+def values(widths):
+    """the session's parameters for a set of widths"""
+    found = {}
+    for network in NETWORKS:
+        found[parameter(network, "width")] = widths[network].width
+        found[parameter(network, "fingers")] = widths[network].count
+    return found
+
+
 def deck(plan, corner, benches):
     text = f"* sizing session of {plan.cell.name} at {corner.name}\n"
     text += spice.header(corner)
-    text += ".param " + " ".join(f"{parameter(network, part)}=1" for network in NETWORKS
-                                 for part in ("width", "fingers")) + "\n"
+    text += ".param " + " ".join(f"{name}={value:g}" for name, value in
+                                 values({network: sizes.Fingers(1, plan.low) for network in NETWORKS}).items()) + "\n"
     text += subckt(plan, "sized")
     if plan.reference is not None:
         text += subckt(plan, "reference", plan.reference)
@@ -428,8 +437,11 @@ class Session:
         if plan.reference is not None:
             for name in benches:
                 benches[name].append(drive_bench(plan, "reference", "reference"))
+        narrowest = {network: sizes.Fingers(1, plan.low) for network in NETWORKS}
         for name, corner in self.corners.items():
-            self.sessions[name] = spice.Session(deck(plan, corner, benches[name]), self.folder / name)
+            self.sessions[name] = spice.Session(deck(plan, corner, benches[name]), self.folder / name,
+                                                parameters=values(narrowest))
+            self.widths[name] = narrowest
             self.sessions[name].send("set wr_singlescale", "set wr_vecnames")
 
     def close(self):
@@ -444,11 +456,7 @@ class Session:
         """sets the devices' widths and re-reads the circuit, which picks each model bin afresh"""
         if self.widths.get(corner) == widths:
             return
-        commands = []
-        for network in NETWORKS:
-            commands.append(f"alterparam {parameter(network, 'width')}={widths[network].width:g}")
-            commands.append(f"alterparam {parameter(network, 'fingers')}={widths[network].count}")
-        self.sessions[corner].send(*commands, "reset")
+        self.sessions[corner].alter(values(widths))
         self.widths[corner] = dict(widths)
 
     def measure(self, test, corner, widths, run):

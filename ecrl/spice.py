@@ -159,10 +159,10 @@ def judge(status, stdout, stderr, expect=()):
     return found
 
 
-def model_bins(deck, folder):
+def model_bins(deck, folder, parameters=None):
     """the model-bin check on a deck and its included netlists, before ngspice starts"""
     try:
-        bins.check_deck(deck, folder)
+        bins.check_deck(deck, folder, parameters=parameters)
     except bins.BinError as error:
         raise SimulationError(str(error)) from None
 
@@ -203,7 +203,7 @@ class Session:
 
     MARK = "@@ecrl"
 
-    def __init__(self, deck, folder, guard=GUARD, commands=20000):
+    def __init__(self, deck, folder, guard=GUARD, commands=20000, parameters=None):
         tool = shutil.which("ngspice")
         if tool is None:
             raise SimulationError("ngspice is not on PATH")
@@ -211,7 +211,9 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "deck.sp").write_text(deck)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
-        model_bins(deck, self.folder)
+        self.deck = deck
+        self.parameters = dict(parameters or {})
+        model_bins(deck, self.folder, self.parameters)
         command = [tool, "-p"]
         (self.folder / "ngspice.cmd").write_text(shlex.join(command) + " < commands\n")
         self.guard = guard
@@ -228,6 +230,16 @@ class Session:
         self.lines = queue.Queue()
         threading.Thread(target=self._pump, args=(self.process.stdout, self.lines), daemon=True).start()
         self.send("source deck.sp")
+
+    def alter(self, values):
+        """new parameter values, checked against the model bins, then the circuit read afresh"""
+        parameters = dict(self.parameters, **values)
+        try:
+            model_bins(self.deck, self.folder, parameters)
+        except SimulationError as error:
+            self.fail(str(error))
+        self.parameters = parameters
+        return self.send(*(f"alterparam {name}={value:g}" for name, value in values.items()), "reset")
 
     @staticmethod
     def _pump(stream, sink):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ecrl import ROOT, bins
+from ecrl import ROOT, bins, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 STAND_IN = CASES / "bins_library.spice"
@@ -273,3 +273,32 @@ def test_command_line_passes_and_fails(tmp_path):
     assert result.stderr.strip().splitlines() == [
         f"bins: {CASES / 'bins_extracted.spice'}:3: X0 (sky130_fd_pr__nfet_01v8) is 0.41 um wide at L 0.15 um, "
         "in no model bin; the nearest bin edge is 0.42 um"]
+
+
+# widths given by parameters, as the sizing session alters them
+
+PARAMETRISED = "XMN x a 0 0 sky130_fd_pr__nfet_01v8 W={pull_width} L=0.15 m={pull_fingers}\n"
+
+
+def test_parameter_width_takes_its_value():
+    found = bins.devices(PARAMETRISED, "deck", {"pull_width": 0.42, "pull_fingers": 2})
+    assert [(device.name, device.width) for device in found] == [("XMN", 0.42)]
+
+
+def test_parameter_without_a_value_fails():
+    with pytest.raises(bins.BinError, match="not a plain number"):
+        bins.devices(PARAMETRISED, "deck", {"other": 0.42})
+    with pytest.raises(bins.BinError, match="not a plain number"):
+        bins.devices(PARAMETRISED, "deck")
+
+
+def test_altered_width_below_the_edge_stops_the_session(tmp_path):
+    deck = (f"* altered width\n.lib {spice.models()} tt\n.param pull_width=0.42\n"
+            + "v1 a 0 1.8\nr1 a x 10k\n" + PARAMETRISED.replace(" m={pull_fingers}", "") + ".end\n")
+    session = spice.Session(deck, tmp_path, parameters={"pull_width": 0.42})
+    try:
+        session.alter({"pull_width": 0.43})
+        with pytest.raises(spice.SimulationError, match="0.41 um wide .* the nearest bin edge is 0.42 um"):
+            session.alter({"pull_width": 0.41})
+    finally:
+        session.close(quiet=True)

@@ -1202,7 +1202,7 @@ def test_stand_in_bisection_finds_the_hand_setup(tmp_path, stated, setup):
 @pytest.mark.parametrize("change, message", [
     (("v=v(PC)*v(A)/1.8", "v=v(PC)*v(A)/"), "exited 1"),
     (("v=v(PC)*v(A)/1.8", "v=v(PC)*v(A)/4"), "nt_arrival"),
-    ((".ends ecrl_buf_1", ".ends ecrl_buf_1\n.include /nonexistent/models.spice"), "exited 1"),
+    ((".ends ecrl_buf_1", ".ends ecrl_buf_1\n.include /nonexistent/models.spice"), "cannot read /nonexistent/models.spice"),
     (("Cx X VGND 1f", ".model nch.1 nmos level=1 wmin=1u wmax=2u\nMx X A VGND VGND nch w=0.5u l=1u"),
      "exited 1"),
 ])

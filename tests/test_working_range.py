@@ -234,7 +234,7 @@ def test_device_below_every_bin_fails_the_study(tmp_path, capsys):
                  "--netlist", str(CASES / "working_range_below_bin.spice")]
     assert working_range.main(arguments) == 1
     assert not out.exists()
-    assert "exited 1" in capsys.readouterr().err
+    assert "is 0.41 um wide at L 0.15 um, in no model bin; the nearest bin edge is 0.42 um" in capsys.readouterr().err
 
 
 def test_bench_at_one_quarter(tmp_path):
