@@ -228,14 +228,17 @@ def subckt(plan, name, widths=None):
     cell = plan.cell
     true, complement = cell.outputs
 
-    # diffusion areas and perimeters as the kit's xschem symbols write them for one finger
+    # diffusion areas and perimeters as the kit's xschem symbols give one finger; the diffusion
+    # squares are left at the model's default, as Magic's extraction leaves them, so that the
+    # sizing sees the drive and flip point of the drawn cell rather than the symbol's 0.29/W
     def size(network):
         if widths is None:
             width, count = parameter(network, "width"), parameter(network, "fingers")
-        else:
-            width, count = f"{widths[network].width:g}", f"{widths[network].count}"
-        return (f"W={{{width}}} ad={{0.29*{width}}} as={{0.29*{width}}} pd={{2*({width}+0.29)}} "
-                f"ps={{2*({width}+0.29)}} nrd={{0.29/{width}}} nrs={{0.29/{width}}} m={{{count}}}")
+            return (f"W={{{width}}} ad={{0.29*{width}}} as={{0.29*{width}}} pd={{2*({width}+0.29)}} "
+                    f"ps={{2*({width}+0.29)}} m={{{count}}}")
+        width, count = widths[network].width, widths[network].count
+        return (f"W={width:g} ad={0.29 * width:.6g} as={0.29 * width:.6g} pd={2 * (width + 0.29):.6g} "
+                f"ps={2 * (width + 0.29):.6g} m={count}")
 
     lines = [f".subckt {name} {' '.join(cell.pins)}"]
     lines.append(f"XMP_{true} {true} {complement} PC VPB {plan.latch_model} L={plan.length:g} {size('latch')}")

@@ -174,9 +174,9 @@ def test_netlist_carries_fingers_as_multipliers():
     plan = sizing.plan("ecrl_buf_1", table)
     fixed = {"latch": sizes.Fingers(2, 0.43), "pull_x_n": sizes.Fingers(1, 0.51), "pull_x": sizes.Fingers(1, 0.51)}
     text = sizing.subckt(plan, "reference", fixed)
-    assert "XMP_X X X_N PC VPB sky130_fd_pr__pfet_01v8 L=0.15 W={0.43} ad={0.29*0.43}" in text
-    assert text.count("m={2}") == 2
-    assert "XMN_X_N_1 X_N A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W={0.51}" in text
+    assert "XMP_X X X_N PC VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.43 ad=0.1247 as=0.1247 pd=1.44" in text
+    assert text.count(" m=2\n") == 2
+    assert "XMN_X_N_1 X_N A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.51 ad=0.1479" in text
     sized = sizing.subckt(plan, "sized")
     assert "W={latch_width} ad={0.29*latch_width}" in sized and "m={latch_fingers}" in sized
 
@@ -227,8 +227,8 @@ def test_garbled_or_missing_result_fails(tmp_path):
 # a second simulation of the drive figure
 
 def test_drive_current_is_the_pfet_current_at_half_vdd(tmp_path):
-    """the sizing report's drive of ecrl_buf_1 at tt against one pfet with its gate at 0 V, its diffusion as
-    the kit's xschem symbol gives it
+    """the sizing report's drive of ecrl_buf_1 at tt against one pfet with its gate at 0 V, its diffusion
+    areas as the kit's xschem symbol gives them and its diffusion squares at the model's default
 
     the cell's X_N sits some 12 mV above ground, so the cell's figure is a little under the bare pfet's;
     it reads the result that the sizing stage wrote, and fails when there is none
@@ -236,8 +236,7 @@ def test_drive_current_is_the_pfet_current_at_half_vdd(tmp_path):
     corner = spice.corner(sizing.TYPICAL)
     deck = ("* one pfet at the drive bias\n" + spice.header(corner)
             + "vpc pc 0 {vdd}\nvx x 0 {vdd/2}\n"
-            + "xp x 0 pc pc sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 "
-            + "nrd=0.690476 nrs=0.690476\n"
+            + "xp x 0 pc pc sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42\n"
             + ".control\nop\nlet drive = -i(vx)\nprint drive\n.endc\n.end\n")
     bare = -spice.run(deck, tmp_path / "bare", expect=["drive"]).figures["drive"]
     cell = sizing.load(sizing.FOLDER / "ecrl_buf_1.json")["currents"][sizing.TYPICAL]

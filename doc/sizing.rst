@@ -1,0 +1,114 @@
+Sizing
+======
+
+The sizing study sets the width of every transistor of a logic cell by simulation. It runs once for each cell and drive, before any view is made, and its result is the sizes table that the schematic and layout writers read. The study follows the architecture, section Sizing by simulation. This manual gives the rules as the study applies them, the files it writes and the checks that run with it.
+
+Session
+-------
+
+``python3 -m ecrl.sizing cell CELL --out build/sizing/CELL.json`` runs one sizing session. A session holds one ngspice process for each corner, tt_025C_1v80 and ss_100C_1v60, and each process loads the kit's combined models once. Loading the models is the largest part of a session's time, and a second circuit loaded into a process that already holds one loads several times more slowly than the first, so the two corners run in two processes rather than one. The session changes widths with ``alterparam`` and ``reset``. ``reset`` reads the circuit again from memory and picks each device's model bin afresh, which costs a small fraction of a load.
+
+Each process holds one netlist of the cell, written from its catalogue networks, whose widths and finger counts are parameters. The devices carry the diffusion areas and perimeters of the kit's xschem symbols for one finger. Their diffusion squares are left at the model's default, as Magic's extraction leaves them, so the study sees the drive and flip point that the drawn cell has. A device of several fingers is simulated as that many equal devices in parallel (the instance multiplier ``m``).
+
+Before every ``reset`` the runner checks each width against the model bins (see Model bins), so no candidate reaches ngspice outside a bin.
+
+Candidates
+----------
+
+A candidate is a width that the layout template can draw: a count of equal fingers, each from 0.42 um to its band, on the 0.01 um grid. The bands are the diffusion bands of the rule table, 0.81 um for nfets and 0.63 um for pfets. Each total width is drawn with the fewest fingers that give it. Totals between one full finger and two least fingers cannot be drawn, so for pfets the candidates jump from 0.63 um to 2 x 0.42 um.
+
+The candidates of one network are the drawable widths from 0.42 to 3 um in order of total width. Each width is found by bisection over that list, which first tries the narrowest and the widest candidate. A later round of the search starts from the last round's width and steps out in doubling strides to the nearest failing and passing pair before it bisects, so a width that moves by one step costs two or three candidates. A session stops with an error after 120 simulations.
+
+Rules
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Target
+     - Measurement
+     - Rule
+   * - drive
+     - The current that X sources with PC at vdd and X held at vdd/2, the input making X high, at tt and ss. For a cell with several true vectors the least current is taken.
+     - Drive 1 takes the narrowest pfet. Drive N takes the narrowest drawable pfet that gives at least N times the current of its drive 1 cell at both corners. The drive 1 cell is simulated in the same session from its own sizing result.
+   * - swing
+     - The level of the rising rail at the middle of the hold quarter, with 5 fF times the drive on each rail, at ss and the shortest quarter of the working range (reports/working_range.toml). The input toggles for five cycles and the last two are judged.
+     - The pfet is widened until the lower of the two levels reaches 90% of vdd.
+   * - flip point
+     - The differential input at which the outputs cross, with PC at vdd and a common mode of vdd/2, the other pairs at values under which X follows the swept pair. A sweep at 20 mV finds the jump and a second at 2 mV within 40 mV of it reads the crossing.
+     - Each pull-down network is the narrowest giving a flip point of 0.6 V or less at tt, in the one direction in which it pulls: X_N's network going up, X's network going down. For a cell with several pairs the flip point farthest from zero is judged.
+   * - energy
+     - The energy drawn from PC per cycle at tt, on toggling data with 5 ns quarters and 5 fF times the drive on each rail, averaged over the last two of five cycles.
+     - For each pull-down network, the next wider width replaces the chosen one if it draws less energy.
+
+The latch and the pull-down networks load each other, so the drive, swing and flip searches repeat in rounds until no width moves, at most three times. The energy step applies to the pull-down networks only, since the drive row already fixes the latch at its narrowest width. After the energy step the drive, swing and flip rows are checked once more at the chosen widths.
+
+The DC study's sweeps solve each point afresh from the ``.nodeset`` of the copy under test, because the runner uses ngspice's HSPICE compatibility as signoff does. Most points therefore start with gmin stepping. A point where dynamic gmin stepping fails and true gmin or source stepping then completes is a converged point, and the runner accepts it. A point where every method fails ends in an error line, and the session fails.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - File
+     - Content
+   * - build/sizing/CELL.json
+     - The widths, the drive currents and their reference, the DC study at the chosen widths, the energy, every candidate with its figure, and the session's time.
+   * - build/sizes.toml
+     - The sizes table of every logic cell, written by ``python3 -m ecrl.sizing table``.
+   * - build/reports/sizing.md
+     - The sizing report, written by ``python3 -m ecrl.sizing report``. It lists the result, the drive currents and their ratios to drive 1, the DC study's figures at the chosen widths, what scaling drive 1's widths by the drive would have given, and every candidate.
+
+``make sizes`` runs the study and copies the table to cells/sizes.toml and the report to reports/sizing.md. The views are made from the committed table, and signoff's rebuilt check compares it with the table that CI's sizing stage has just written, so a stale table fails CI. The committed report names the run that wrote it. Session times differ from run to run, so the report is not compared.
+
+Checks of the study
+-------------------
+
+tests/test_sizing.py holds the study's own tests: the drawable widths, the bisection on a known edge from both sides and from every start, the crossing and gain readings on stored sweeps of ecrl_buf_1, the worst flip point and the least level picked in either order, and missing or garbled results. Three second simulations compare the study's figures for ecrl_buf_1 with independent decks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Figure
+     - Second simulation
+     - Agreement required
+   * - drive at tt
+     - One pfet of the same width and diffusion, gate at 0 V, drain at vdd/2
+     - within 5%, and not above the single device
+   * - swing at ss
+     - The working-range study on the schematic netlist at the shortest quarter
+     - within 5%
+   * - energy at tt
+     - The energy bench, benches/energy.sp, on the schematic netlist
+     - within 2%
+
+Calibration
+-----------
+
+``make calibration`` runs benches/calibration/inverter.sp, the 1/0.15 um inverter of "From switch to device" (section "The inverter's transfer curve") and the lesson's three wider variants, at tt_025C_1v80. ``python3 -m ecrl.calibration`` prints every figure beside the lesson's value: VM, VIL, VIH, the peak gain and its input, the currents at 0 V and 0.9 V, the four rows of PMOS widths and the two derived lines (the VM drop and the peak current ratio of doubling both widths). It is the first stage of ``make test``, so the CI log carries the table. The figures are compared and never gated. The step fails only when the run fails or a figure is missing.
+
+The corner runs at 25 C, while the lesson ran at ngspice's default of 27 C. That temperature accounts for the small differences, for example a VM of 0.8364 V against the lesson's 0.837 V.
+
+Model bins
+----------
+
+``python3 -m ecrl.bins [--process SECTION] FILE...`` checks that every kit fet of a netlist lies inside a model bin. It reads the bins from the kit's combined models, following the section of each corner's process through its ``.include`` and ``.lib`` lines, and applies the models' ``scale=1u`` to each instance's W and L. A bin holds its lower edges and not its upper ones, and the width binned is W over nf, as ngspice bins under ``ngbehavior=hsa``. A device that no bin holds stops the step with its name, its model, its width and the nearest bin edge, for example ``XMN_X_N_1 (sky130_fd_pr__nfet_01v8) is 0.41 um wide at L 0.15 um, in no model bin; the nearest bin edge is 0.42 um``. A width that is not a plain number, a missing or unreadable model file, or a fet whose model has no bins stops it as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Where
+     - What is checked
+   * - netlist step (ecrl/netlist.py)
+     - every netlist that xschem writes, at every corner's process; a failing netlist is removed
+   * - extraction step (Makefile)
+     - every extracted netlist, which the benches and characterisation read
+   * - runner (ecrl/spice.py)
+     - every deck, every netlist it includes outside the kit, and every set of parameters that a session alters
+
+The two bin faults of the architecture's section Faults are command faults in signoff/ecrl.toml. tests/faults/width_in_metres.patch writes each W of the schematic writer with a ``u`` suffix, and tests/faults/bin_edge.patch puts one nfet of ecrl_buf_1 at 0.41 um in cells/sizes.toml. In both, ``make build/xschem/ecrl_buf_1.spice`` stops at the netlist step with the 0.42 um edge in its message.

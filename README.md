@@ -9,6 +9,7 @@ An ECRL gate is a pair of cross-coupled pfet_01v8 devices whose sources are the 
 | cell | function | inputs | outputs | sites |
 |---|---|---|---|---|
 | ecrl_buf_1 | X = A | A A_N | X X_N | 5 |
+| ecrl_buf_2 | X = A, drive 2 | A A_N | X X_N | 7 |
 | ecrl_tap | n-well to VPWR, substrate to VGND | | | 1 |
 
 Every logic cell also has PC, VGND, VNB, VPB and VPWR. The SPICE port order is the inputs, PC, VGND, VNB, VPB, VPWR, then the outputs, and every view uses it. The tap's schematic names only VGND and VPWR.
@@ -23,9 +24,9 @@ Every logic cell also has PC, VGND, VNB, VPB and VPWR. The SPICE port order is t
 | VNB | inout | pwell | nfet bodies, tied to VGND by the tap |
 | VPB | inout | nwell | pfet bodies, tied to VPWR by the tap |
 
-ecrl_buf_1 is characterised at tt_025C_1v80 and ss_100C_1v60 into lib/ecrl__CORNER.lib, and its Verilog model in verilog/ carries delays and timing limits from the tt library. PC is the clock of every logic cell. Its quarter must lie in the working range, 0.5 to 20 ns today, and each output may drive at most 5 fF times the drive. The definitions behind the tables are in doc/characterisation.rst, and the figures of both cells at both corners are in doc/datasheet.rst.
+Both buffers are characterised at tt_025C_1v80 and ss_100C_1v60 into lib/ecrl__CORNER.lib, and their Verilog models in verilog/ carry delays and timing limits from the tt library. PC is the clock of every logic cell. Its quarter must lie in the working range, 0.5 to 20 ns today, and each output may drive at most 5 fF times the drive. The definitions behind the tables are in doc/characterisation.rst, and the figures of the cells at both corners are in doc/datasheet.rst.
 
-The widths in cells/sizes.toml are provisional. They are the narrowest legal devices (0.42 um at L = 0.15 um) until the sizing study replaces them. The remaining cells of the first release (buffers at drives 2 and 4, and2 at drives 1 and 2, ao21, xor2, mux2, the tie and two fills) are listed in signoff/pending until they are built.
+Every width comes from the sizing study (doc/sizing.rst), which sizes each cell and drive by ngspice and never by ratio. cells/sizes.toml holds its result, each device as a count of equal fingers and a finger width, and reports/sizing.md is the report of the run that wrote it. The remaining cells of the first release (the buffer at drive 4, and2 at drives 1 and 2, ao21, xor2, mux2, the tie and two fills) are listed in signoff/pending until they are built.
 
 ## Row and rules
 
@@ -56,10 +57,14 @@ make library
 make test
 ```
 
-`make library` writes every view under build/, including the characterisation, which takes under two minutes of one core for each cell and corner. `make test` builds the library, runs the four-phase bench, installs pytest into .venv, runs the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
+`make library` writes every view under build/ from the committed sizes table, including the characterisation, which takes two to four minutes of one core for each cell and corner. `make test` first prints the inverter calibration table, then runs the sizing study, builds the library, runs the four-phase bench, installs pytest into .venv, runs the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
 
 | target | writes |
 |---|---|
+| `make calibration` | the table of the 1/0.15 um inverter of "From switch to device" and its three wider variants, each figure beside the lesson's (ecrl/calibration.py) |
+| build/sizing/CELL.json | one sizing session's result (ecrl/sizing.py) |
+| build/sizes.toml, build/reports/sizing.md | the sizes table and the sizing report of every logic cell |
+| `make sizes` | runs the sizing study and copies its table to cells/sizes.toml and its report to reports/sizing.md |
 | build/xschem/CELL.sch, .sym | schematic and symbol (ecrl/schematic.py) |
 | build/xschem/CELL.spice | netlist by xschem in batch (ecrl/netlist.py) |
 | build/mag/CELL.mag | layout (ecrl/layout.py) |
@@ -73,7 +78,9 @@ make test
 | `make fourphase` | the extracted cell against its Verilog model through four quarters at each corner (ecrl/fourphase.py) |
 | `make datasheet` | doc/datasheet.rst, from the runs above and the dc, energy and tap benches (ecrl/datasheet.py) |
 
-`make views` copies the built views over the committed ones in xschem/, mag/, lef/, lib/, verilog/ and reports/. Each committed view says in its first line that the generator wrote it, and sign-off compares each with its rebuilt twin.
+`make views` copies the built views over the committed ones in xschem/, mag/, lef/, lib/, verilog/ and reports/. Each committed view says in its first line that the generator wrote it, and sign-off compares each with its rebuilt twin, cells/sizes.toml included.
+
+The model-bin check, `python3 -m ecrl.bins [--process SECTION] FILE...`, reads the bins of every kit fet from the kit's combined models and applies their scale of 1u to each instance's W and L. The netlist step runs it on every netlist that xschem writes, the extraction step on every extracted netlist, and the ngspice runner on every deck, every netlist that the deck includes and every width that a sizing session sets. A device that no bin holds stops the step with its name, model, width and the nearest bin edge (doc/sizing.rst, section Model bins).
 
 ## Sign-off
 
@@ -90,6 +97,8 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 | fault | patch | caught by |
 |---|---|---|
 | the gate of one cross-coupled pfet cut from its output node | tests/faults/pfet_gate_cut.patch | lvs of ecrl_buf_1 |
+| W written as 1u under scale=1u in the schematic writer | tests/faults/width_in_metres.patch | the model-bin check of the netlist step, `make build/xschem/ecrl_buf_1.spice` |
+| an nfet of ecrl_buf_1 at 0.41 um in cells/sizes.toml | tests/faults/bin_edge.patch | the model-bin check of the netlist step, `make build/xschem/ecrl_buf_1.spice` |
 
 ## Run times
 

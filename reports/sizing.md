@@ -1,4 +1,4 @@
-Written by the sizing study (python3 -m ecrl.sizing report) from the sessions of commit 2109c7b.
+Written by the sizing study (python3 -m ecrl.sizing report) from the sessions of commit 14ac1e9.
 
 # Sizing report
 
@@ -8,8 +8,8 @@ Each cell and drive is sized in one session, one ngspice process a corner, by th
 
 | cell | latch | pull_x_n | pull_x | candidates | simulations | session time |
 |---|---|---|---|---|---|---|
-| ecrl_buf_1 | 0.42 um | 0.42 um | 0.42 um | 6 | 8 | 32.2 s |
-| ecrl_buf_2 | 2 x 0.43 um | 0.46 um | 0.46 um | 48 | 55 | 74.1 s |
+| ecrl_buf_1 | 0.42 um | 0.42 um | 0.42 um | 6 | 8 | 31.4 s |
+| ecrl_buf_2 | 2 x 0.43 um | 0.51 um | 0.51 um | 51 | 58 | 70.4 s |
 
 ## Drive
 
@@ -17,8 +17,8 @@ Current that X sources with PC at vdd and X held at vdd/2, and its ratio to the 
 
 | cell | tt current | ss current | ratio at tt | ratio at ss |
 |---|---|---|---|---|
-| ecrl_buf_1 | 53.97 uA | 35.47 uA | 1.000 | 1.000 |
-| ecrl_buf_2 | 109.17 uA | 71.91 uA | 2.023 | 2.027 |
+| ecrl_buf_1 | 60.21 uA | 38.61 uA | 1.000 | 1.000 |
+| ecrl_buf_2 | 122.15 uA | 78.59 uA | 2.029 | 2.036 |
 
 ## DC study at the chosen widths
 
@@ -26,8 +26,8 @@ At tt with PC at vdd, from sweeps at 2 mV both ways. The peak gain is a lower bo
 
 | cell | flip up | flip down | hysteresis | unity up | unity down | peak gain | rest | crowbar | energy |
 |---|---|---|---|---|---|---|---|---|---|
-| ecrl_buf_1 | 0.4088 V | -0.4088 V | 0.8176 V | 0.2298 V | -0.2298 V | over 1464 at 2 mV | 0.013 nA | 16.63 uA | 8.55 fJ |
-| ecrl_buf_2 | 0.5988 V | -0.5988 V | 1.1977 V | 0.5577 V | -0.5577 V | over 1559 at 2 mV | 0.029 nA | 19.03 uA | 16.59 fJ |
+| ecrl_buf_1 | 0.4328 V | -0.4328 V | 0.8656 V | 0.2818 V | -0.2818 V | over 1483 at 2 mV | 0.013 nA | 17.42 uA | 8.44 fJ |
+| ecrl_buf_2 | 0.5988 V | -0.5988 V | 1.1977 V | 0.5561 V | -0.5561 V | over 1560 at 2 mV | 0.030 nA | 21.69 uA | 16.38 fJ |
 
 ## Sizing by ratio
 
@@ -35,8 +35,8 @@ What drive 1's widths times the drive would have given, beside the study's resul
 
 | cell | by | widths | drive ratio at tt | at ss | flip up | flip down | energy |
 |---|---|---|---|---|---|---|---|
-| ecrl_buf_2 | study | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.46 um | 2.023 | 2.027 | 0.5988 V | -0.5988 V | 16.59 fJ |
-| ecrl_buf_2 | ratio | latch 2 x 0.42 um, pull_x_n 2 x 0.42 um, pull_x 2 x 0.42 um | 2.000 | 2.000 | 0.4088 V | -0.4088 V | 17.11 fJ |
+| ecrl_buf_2 | study | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 2.029 | 2.036 | 0.5988 V | -0.5988 V | 16.38 fJ |
+| ecrl_buf_2 | ratio | latch 2 x 0.42 um, pull_x_n 2 x 0.42 um, pull_x 2 x 0.42 um | 2.000 | 2.000 | 0.4329 V | -0.4329 V | 16.87 fJ |
 
 ## Candidates
 
@@ -46,62 +46,65 @@ Every simulation of each session in the order it ran. A drive figure is the rati
 
 | test | corner | widths | figure | result |
 |---|---|---|---|---|
-| swing | ss_100C_1v60 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.48528 | passes |
-| flip up | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 0.408765 | passes |
-| flip down | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | -0.408765 | passes |
-| energy | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 8.5529 | passes |
-| energy | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.43 um, pull_x 0.42 um | 8.5606 | fails |
-| energy | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.43 um | 8.5606 | fails |
+| swing | ss_100C_1v60 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.52207 | passes |
+| flip up | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 0.432906 | passes |
+| flip down | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | -0.432906 | passes |
+| energy | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 8.4367 | passes |
+| energy | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.43 um, pull_x 0.42 um | 8.44465 | fails |
+| energy | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.43 um | 8.44465 | fails |
 
 ### ecrl_buf_2
 
 | test | corner | widths | figure | result |
 |---|---|---|---|---|
 | drive | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 1 | fails |
-| drive | tt_025C_1v80 | latch 5 x 0.6 um, pull_x_n 0.42 um, pull_x 0.42 um | 6.19286 | passes |
-| drive | ss_100C_1v60 | latch 5 x 0.6 um, pull_x_n 0.42 um, pull_x 0.42 um | 6.12686 | passes |
-| drive | tt_025C_1v80 | latch 3 x 0.52 um, pull_x_n 0.42 um, pull_x 0.42 um | 3.52171 | passes |
-| drive | ss_100C_1v60 | latch 3 x 0.52 um, pull_x_n 0.42 um, pull_x 0.42 um | 3.57812 | passes |
-| drive | tt_025C_1v80 | latch 2 x 0.46 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.15347 | passes |
-| drive | ss_100C_1v60 | latch 2 x 0.46 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.1753 | passes |
-| drive | tt_025C_1v80 | latch 0.55 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.2999 | fails |
-| drive | tt_025C_1v80 | latch 0.61 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.45147 | fails |
-| drive | tt_025C_1v80 | latch 2 x 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.96921 | fails |
-| drive | tt_025C_1v80 | latch 2 x 0.44 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.06288 | passes |
-| drive | ss_100C_1v60 | latch 2 x 0.44 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.07171 | passes |
-| drive | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.01646 | passes |
-| drive | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.01828 | passes |
-| swing | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.48495 | passes |
-| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 0.619613 | fails |
-| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 4 x 0.75 um, pull_x 0.42 um | -0.00351175 | passes |
-| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 2 x 0.75 um, pull_x 0.42 um | 0.180221 | passes |
-| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.8 um, pull_x 0.42 um | 0.384866 | passes |
-| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.61 um, pull_x 0.42 um | 0.495232 | passes |
-| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.42 um | 0.559192 | passes |
-| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.42 um | 0.589473 | passes |
-| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.44 um, pull_x 0.42 um | 0.60345 | fails |
-| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.42 um | 0.597536 | passes |
-| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.42 um | -0.627499 | fails |
-| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 4 x 0.75 um | 0.00148045 | passes |
-| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 2 x 0.75 um | -0.182337 | passes |
-| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.8 um | -0.388902 | passes |
-| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.61 um | -0.498978 | passes |
-| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.51 um | -0.565327 | passes |
-| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.46 um | -0.597499 | passes |
-| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.44 um | -0.6115 | fails |
-| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.45 um | -0.603407 | fails |
-| drive | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.46 um | 2.02123 | passes |
-| drive | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.46 um | 2.02514 | passes |
-| drive | tt_025C_1v80 | latch 2 x 0.42 um, pull_x_n 0.45 um, pull_x 0.46 um | 1.9736 | fails |
-| swing | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.46 um | 1.48667 | passes |
-| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.45 um, pull_x 0.46 um | 0.605425 | fails |
-| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.46 um | 0.599503 | passes |
-| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.46 um | -0.599503 | passes |
-| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.45 um | -0.605425 | fails |
-| drive | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.46 um | 2.02265 | passes |
-| drive | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.46 um | 2.02712 | passes |
-| drive | tt_025C_1v80 | latch 2 x 0.42 um, pull_x_n 0.46 um, pull_x 0.46 um | 1.97491 | fails |
-| swing | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.46 um | 1.48853 | passes |
-| energy | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.46 um | 16.5886 | passes |
-| energy | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.47 um, pull_x 0.46 um | 16.5924 | fails |
-| energy | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.47 um | 16.5924 | fails |
+| drive | tt_025C_1v80 | latch 5 x 0.6 um, pull_x_n 0.42 um, pull_x 0.42 um | 6.22169 | passes |
+| drive | ss_100C_1v60 | latch 5 x 0.6 um, pull_x_n 0.42 um, pull_x 0.42 um | 6.14161 | passes |
+| drive | tt_025C_1v80 | latch 3 x 0.52 um, pull_x_n 0.42 um, pull_x 0.42 um | 3.51551 | passes |
+| drive | ss_100C_1v60 | latch 3 x 0.52 um, pull_x_n 0.42 um, pull_x 0.42 um | 3.57616 | passes |
+| drive | tt_025C_1v80 | latch 2 x 0.46 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.15144 | passes |
+| drive | ss_100C_1v60 | latch 2 x 0.46 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.17489 | passes |
+| drive | tt_025C_1v80 | latch 0.55 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.28949 | fails |
+| drive | tt_025C_1v80 | latch 0.61 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.43851 | fails |
+| drive | tt_025C_1v80 | latch 2 x 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.97187 | fails |
+| drive | tt_025C_1v80 | latch 2 x 0.44 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.06328 | passes |
+| drive | ss_100C_1v60 | latch 2 x 0.44 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.07239 | passes |
+| drive | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.018 | passes |
+| drive | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.01941 | passes |
+| swing | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.52184 | passes |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 0.643545 | fails |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 4 x 0.75 um, pull_x 0.42 um | 0.0144854 | passes |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 2 x 0.75 um, pull_x 0.42 um | 0.202445 | passes |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.8 um, pull_x 0.42 um | 0.413036 | passes |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.61 um, pull_x 0.42 um | 0.521168 | passes |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.42 um | 0.585423 | passes |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.42 um | 0.615582 | fails |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.48 um, pull_x 0.42 um | 0.601428 | fails |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.42 um | 0.59555 | passes |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.42 um | -0.655654 | fails |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 4 x 0.75 um | -0.0185385 | passes |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 2 x 0.75 um | -0.208519 | passes |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.8 um | -0.420811 | passes |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.61 um | -0.531272 | passes |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.51 um | -0.59749 | passes |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.46 um | -0.627505 | fails |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.48 um | -0.61552 | fails |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.49 um | -0.609458 | fails |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.5 um | -0.603373 | fails |
+| drive | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.51 um | 2.02673 | passes |
+| drive | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.51 um | 2.03282 | passes |
+| drive | tt_025C_1v80 | latch 2 x 0.42 um, pull_x_n 0.49 um, pull_x 0.51 um | 1.97989 | fails |
+| swing | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.51 um | 1.52542 | passes |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.51 um | 0.611467 | fails |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.5 um, pull_x 0.51 um | 0.605395 | fails |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.52 um, pull_x 0.51 um | 0.593449 | passes |
+| flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 0.599495 | passes |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | -0.599495 | passes |
+| flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.5 um | -0.605395 | fails |
+| drive | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 2.02868 | passes |
+| drive | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 2.03567 | passes |
+| drive | tt_025C_1v80 | latch 2 x 0.42 um, pull_x_n 0.51 um, pull_x 0.51 um | 1.98169 | fails |
+| swing | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 1.52744 | passes |
+| energy | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 16.3834 | passes |
+| energy | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.52 um, pull_x 0.51 um | 16.3897 | fails |
+| energy | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.52 um | 16.3897 | fails |
