@@ -18,7 +18,7 @@ The last column of the findings table names the test or run that covers each fin
 6. Energy against PC ramp.
 7. The remaining cells and the full block.
 
-Steps 1 and 2 are built. ecrl_buf_1 and ecrl_tap are generated through the xschem schematic, the Magic layout, GDS and LEF, ecrl_buf_1 is characterised at both corners into Liberty and a Verilog model, and both cells are judged in CI by the sign-off command ``signoff run signoff/ecrl.toml``.
+Steps 1 to 3 are built. ecrl_buf_1, ecrl_buf_2 and ecrl_tap are generated through the xschem schematic, the Magic layout, GDS and LEF, both buffers are sized by the sizing study and characterised at both corners into Liberty and Verilog models, and the cells are judged in CI by the sign-off command ``signoff run signoff/ecrl.toml``.
 
 Findings
 --------
@@ -80,7 +80,7 @@ Findings
      - The W=1u patch changes only the schematic, while the benches run on extracted netlists whose widths come from the layout. The bin check therefore passes, and either lvs fails instead, which is the wrong catch, or the build crashes, which is no catch. With L = 0.15 um the nfet and pfet bins join without gaps from 0.42 um upwards, so a width of 0.99 or 0.54 um lands in the next bin down and simulates. ngspice exits with status 1 rather than 0 and prints the model error on stderr only.
      - Serious
      - The bin check runs in the netlist step on every xschem netlist and applies scale=1u. The W=1u fault is a command fault whose build stops at the netlist step. The bin-edge fault puts 0.41 um on a device that sits at the lowest edge, in the committed sizes table. The log reader reads stderr and the log and fails on a non-zero exit.
-     - Not built yet. Step 3 covers it. In a patched copy the netlist target of ecrl_buf_1 must fail and name the device, its width and the bin edge, while a clean copy passes. A width case inside a bin must pass and the bin-edge case must fail.
+     - Covered. ecrl/bins.py reads the bins from the kit's models and runs in the netlist step, the extraction step and the ngspice runner (the Sizing manual, section Model bins). signoff's faults check plants tests/faults/width_in_metres.patch and tests/faults/bin_edge.patch, and in each ``make build/xschem/ecrl_buf_1.spice`` stops with the 0.42 um edge in its message. tests/test_bins.py passes 0.42 and 0.54 um and refuses 0.41 um, W=1u and W 0.82 um over two fingers, and fails on a garbled or missing model file. tests/test_spice.py judges stored real ngspice output of the two probe decks and of a failed measurement.
    * - **R8**
 
        ``[[rebuilt]]`` compares generated files with themselves
@@ -108,7 +108,7 @@ Findings
      - One differential sweep pair took 9 s including model loading. Scanning the series network of and2_1 from 0.42 to 1.26 um in steps of that size takes 84 candidates, which is 5.6 to 18 minutes for one network.
      - Serious
      - Widths are found by bisection to the same step over a range extended to 3 um, which needs 9 candidates. A sweep runs at 20 mV and then at 2 mV near the jump, in one direction per network. Energy is simulated only for the chosen width and the next, and the candidate count is capped.
-     - Not built yet. Step 3 covers it with ecrl_buf_2. The sizing report must list each network's candidates and each session's time, and a second sizing run must reproduce the committed sizes table exactly.
+     - Covered for ecrl_buf_1 and ecrl_buf_2. ecrl/sizing.py bisects over drawable widths, sweeps at 20 mV and then 2 mV in one direction per network, simulates energy for the chosen width and the next wider, and stops after 120 simulations. reports/sizing.md lists every candidate and each session's time. CI's sizing stage sizes every logic cell again, and signoff's rebuilt check requires its table to equal cells/sizes.toml. tests/test_sizing.py finds a known edge by bisection from both sides.
    * - **R12**
 
        The utilisation cross-check reads 100% after fill
@@ -144,14 +144,14 @@ Findings
      - The first layout writer places ecrl_buf_1 from coordinates written for it and refuses any other network, so ecrl_and2_1 and every drive 2 cell raise LayoutError.
      - Serious
      - One template for every logic cell, built from the networks, with Euler-path order, shared diffusion and equal fingers.
-     - Not built yet. The template comes with ecrl_buf_2 and ecrl_and2_1 in steps 3 and 4.
+     - Covered in part. ecrl_buf_2 is drawn by an extension of the buffer template with two pfet fingers a side, and passes drc, lvs, lef, abutment and original. The template built from the networks comes with ecrl_and2_1 in step 4.
    * - **R17**
 
        Sizing picks widths that the template cannot draw
      - Pfets from 0.64 to 0.83 um cannot be drawn as one finger or as two of at least 0.42 um, and two fingers do not carry the current of one device of their total width.
      - Serious
      - Candidates are drawable widths only, each simulated as its fingers, and the layout writer stops with a named error on a width it cannot split.
-     - Not built yet. Step 3 covers it with the sizing study.
+     - Covered for the buffers. The sizing study's candidates are drawable widths, simulated as their fingers in parallel, and ecrl_buf_2 came out at two pfet fingers of 0.43 um a side (reports/sizing.md). The sizes table, the schematic and the layout carry the finger count and width. tests/test_layout.py refuses 2 x 0.41 um and a single pfet finger of 0.64 um by cell, device and width. The comparison of the extracted ecrl_buf_2 with the sizing report comes in step 4.
    * - **R18**
 
        The block's timing check has an empty slew check and no second opinion on setup
@@ -223,6 +223,35 @@ Findings
      - Minor
      - The 30% check is taken at the grid point whose setup is the largest share of its quarter, at either corner (ss and 0.5 ns today, 63.5 ps against a 2.9 ps step), and it fails with a message when no setup is positive.
      - tests/test_second_opinion.py: test_largest_setup_is_where_the_margin_runs, test_30_percent_of_the_largest_setup_lies_outside_the_search_step and test_setup_30_percent_later_fails.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+A second reading of the plan and the specification, with nothing simulated, gave two cases, R28 and R29. Each was run in its shortest form before it was entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - **R28**
+
+       Liberty energy would count the load twice
+     - If internal_power held the energy drawn from PC per cycle, which already charges and recovers the load, the timing tool would add C vdd^2 for each rail transition on top. For the probe and2 at 5 ns quarters and 5 fF that reports 25.6 fJ or more against the 9.4 fJ drawn.
+     - Serious
+     - Already in the plan and built. internal_power holds the PC energy per cycle less the load's C vdd^2, and may be negative.
+     - tests/test_power.py runs OpenSTA's report_power on ecrl_buf_1 at 5 fF at both corners and requires it to agree with the energy bench, and a copy of the library with the internal power halved must fail that comparison.
+   * - **R29**
+
+       Nothing limits a cell's load to the one its working range holds
+     - The working range holds at 5 fF times the drive. At twice that load and the shortest quarter of 0.5 ns, the extracted ecrl_buf_1 leaves a residual of 1.047 V at tt and 1.043 V at ss, over the 0.9 V low level, and its rising rail reaches only 1.083 V by mid-hold at ss, under the 1.44 V high level. At 5 fF the same study gives 0.889 V, 0.885 V and 1.465 V.
+     - Serious
+     - max_capacitance on X and X_N is 5 fF times the drive in both libraries. The block's OpenSTA run with routed parasitics must fail on any max-capacitance violation, which comes with the block.
+     - tests/test_loads.py runs the working-range study on ecrl_buf_1 at the shortest quarter with the Liberty's max_capacitance, which must pass, and with twice it, which must fail. The block's load check is the row block:loads of signoff/pending until step 5.
 
 Items noted but not shown to fail
 ---------------------------------
