@@ -221,12 +221,25 @@ def test_two_pairs_take_the_larger_flip_and_the_joint_crowbar(tmp_path, flips, l
 
 
 def test_post_prints_figures_from_the_signoff_folder(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(buffer(tmp_path)))
+    buffer(tmp_path)
+    sweep(tmp_path, "ecrl_buf_2_a", 0.611, True)
+    sweep(tmp_path, "ecrl_buf_2_a", -0.608, False)
+    rest(tmp_path, "ecrl_buf_2", {"1": 29e-12, "0": 28e-12})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert dc.main([]) == 0
     printed = spice.figures(capsys.readouterr().out)
     assert printed["ecrl_buf_1_flip_v"] == pytest.approx(0.433, abs=1e-6)
     assert printed["ecrl_buf_1_rest_na"] == pytest.approx(0.014)
+    assert printed["ecrl_buf_2_flip_v"] == pytest.approx(0.611, abs=1e-6)
+    assert printed["ecrl_buf_2_rest_na"] == pytest.approx(0.029)
+
+
+def test_post_without_one_cell_of_the_catalogue_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(buffer(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert dc.main([]) == 1
+    assert "ecrl_buf_2_a_up.dat" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("folder, vdd", [(None, "1.8"), ("here", None), ("here", "1.8 V")])

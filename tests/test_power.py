@@ -231,7 +231,7 @@ def halved(text):
         numbers = re.sub(NUMBER, lambda item: f"{float(item.group(0)) / 2:g}", match.group(2))
         return match.group(1) + numbers + match.group(3)
 
-    changed, count = re.subn(r"((?:rise|fall)_power\s*\(\s*energy\s*\)\s*\{\s*values\s*\()(.*?)(\)\s*;)",
+    changed, count = re.subn(r"((?:rise|fall)_power\s*\(\s*energy_\d+\s*\)\s*\{\s*values\s*\()(.*?)(\)\s*;)",
                              half, text, flags=re.DOTALL)
     if count == 0:
         raise PowerError("no internal_power table to halve")
