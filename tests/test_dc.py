@@ -288,7 +288,7 @@ def opinions():
     corner = spice.corner("tt_025C_1v80")
 
     def figures():
-        return dc.run(corner.name, RUNS / "dc", ["ecrl_buf_1"])
+        return dc.run(corner.name, RUNS / "dc")
 
     def second(name, expect):
         text = dc.deck(corner, ["ecrl_buf_1"], BENCHES / f"{name}.sp")
