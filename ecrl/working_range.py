@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import shlex
 import sys
@@ -11,10 +12,12 @@ from ecrl import ROOT, catalogue, spice
 from ecrl.levels import LevelError, stated
 
 CONFIG = ROOT / "signoff" / "ecrl.toml"
-CELL = "ecrl_buf_1"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 FOLDER = ROOT / "build" / "working_range"
 RAILS = ("X", "X_N")
+
+# ngspice processes at a time, one for each cell and corner
+PROCESSES = 2
 
 # PC quarter lengths in ns
 QUARTERS = (0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 3, 5, 7, 10, 14, 20)
@@ -37,8 +40,14 @@ class Levels:
     high: float
 
 
+def judged(levels, residual, swing):
+    return residual < levels.low and swing >= levels.high
+
+
 @dataclass(frozen=True)
 class Sweep:
+    """one cell at one corner"""
+    cell: str
     corner: str
     levels: Levels
     quarters: tuple
@@ -46,10 +55,25 @@ class Sweep:
     swing: tuple
 
     def passes(self, index):
-        return self.residual[index] < self.levels.low and self.swing[index] >= self.levels.high
+        return judged(self.levels, self.residual[index], self.swing[index])
 
 
-def levels(vdd, cell=CELL, config=CONFIG):
+@dataclass(frozen=True)
+class Worst:
+    """every cell at one corner: per quarter the worst figure of each kind and the cells that set it"""
+    corner: str
+    levels: Levels
+    quarters: tuple
+    residual: tuple
+    swing: tuple
+    residual_cells: tuple
+    swing_cells: tuple
+
+    def passes(self, index):
+        return judged(self.levels, self.residual[index], self.swing[index])
+
+
+def levels(vdd, cell, config=CONFIG):
     """the highest 0 and the lowest 1 of the cell's outputs, the strictest over both rails"""
     try:
         found = stated(cell, RAILS, vdd, config)
@@ -58,6 +82,36 @@ def levels(vdd, cell=CELL, config=CONFIG):
     lows = [low for low, _ in found.values()]
     highs = [high for _, high in found.values()]
     return Levels(round(min(lows), 6), round(max(highs), 6))
+
+
+def logic_cells():
+    found = [name for name, cell in catalogue.CELLS.items() if cell.is_logic]
+    if not found:
+        raise StudyError("the catalogue holds no logic cell")
+    return found
+
+
+def netlists(cells, folder=EXTRACTED):
+    """the extracted netlist of every cell, all present before any run starts"""
+    found = {}
+    for cell in cells:
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise StudyError(f"no extracted netlist of {cell} at {path}")
+        found[cell] = path
+    return found
+
+
+def fits(cell):
+    """the bench drives one input pair and reads X = A, so any other cell is refused by name"""
+    try:
+        entry = catalogue.cell(cell)
+    except KeyError as error:
+        raise StudyError(error.args[0]) from None
+    wanted = ("A", "A_N") + catalogue.SUPPLIES + RAILS
+    if entry.pins != wanted or entry.function != "A":
+        raise StudyError(f"{cell} has ports {' '.join(entry.pins)} and X = {entry.function}; the residual "
+                         f"bench drives {' '.join(wanted)} with X = A only")
 
 
 def drive(cell):
@@ -96,7 +150,8 @@ def sources(pattern, values):
     return lines
 
 
-def deck(corner, quarters, netlist=NETLIST, cell=CELL):
+def deck(corner, quarters, netlist, cell):
+    fits(cell)
     load = catalogue.LOAD_PER_DRIVE * drive(cell)
     lines = [f"* residual and swing of {cell} against the PC quarter, {corner.name}",
              spice.header(corner, [netlist]).rstrip("\n"),
@@ -154,27 +209,63 @@ def reduce(figures, quarters):
     return tuple(residual), tuple(swing)
 
 
-def sweep(corner, quarters=QUARTERS, netlist=NETLIST, folder=FOLDER, config=CONFIG):
-    stated = levels(corner.vdd, config=config)
-    result = spice.run(deck(corner, quarters, netlist), Path(folder) / corner.name,
+def sweep(cell, corner, quarters, netlist, folder=FOLDER, config=CONFIG):
+    """one cell at one corner, in its own run folder"""
+    stated = levels(corner.vdd, cell, config)
+    result = spice.run(deck(corner, quarters, netlist, cell), Path(folder) / cell / corner.name,
                        expect=expected(quarters))
     residual, swing = reduce(result.figures, quarters)
-    return Sweep(corner.name, stated, tuple(quarters), residual, swing)
+    return Sweep(cell, corner.name, stated, tuple(quarters), residual, swing)
 
 
-def pick(sweeps):
-    """shortest and longest quarter of the widest run that passes at every corner"""
+def worst(sweeps):
+    """per corner and quarter, the highest residual and the lowest swing over cells, judged against the
+    strictest levels any cell states"""
     if not sweeps:
-        raise StudyError("no corner was simulated")
+        raise StudyError("no cell was simulated")
     quarters = sweeps[0].quarters
+    corners = list(dict.fromkeys(each.corner for each in sweeps))
+    cells = list(dict.fromkeys(each.cell for each in sweeps))
     for each in sweeps:
+        if each.quarters != quarters or len(each.residual) != len(quarters) \
+                or len(each.swing) != len(quarters):
+            raise StudyError(f"{each.cell} at {each.corner} does not hold one figure of each kind "
+                             f"per quarter")
+
+    found = []
+    for corner in corners:
+        group = [each for each in sweeps if each.corner == corner]
+        named = [each.cell for each in group]
+        for cell in cells:
+            if named.count(cell) != 1:
+                raise StudyError(f"{named.count(cell)} sweeps of {cell} at {corner}, not one")
+        residual, swing, residual_cells, swing_cells = [], [], [], []
+        for index in range(len(quarters)):
+            highest = max(each.residual[index] for each in group)
+            lowest = min(each.swing[index] for each in group)
+            residual.append(highest)
+            swing.append(lowest)
+            residual_cells.append(tuple(each.cell for each in group if each.residual[index] == highest))
+            swing_cells.append(tuple(each.cell for each in group if each.swing[index] == lowest))
+        strictest = Levels(min(each.levels.low for each in group), max(each.levels.high for each in group))
+        found.append(Worst(corner, strictest, quarters, tuple(residual), tuple(swing),
+                           tuple(residual_cells), tuple(swing_cells)))
+    return found
+
+
+def pick(tables):
+    """shortest and longest quarter of the widest run that passes at every corner"""
+    if not tables:
+        raise StudyError("no corner was simulated")
+    quarters = tables[0].quarters
+    for each in tables:
         if each.quarters != quarters or len(each.residual) != len(quarters) \
                 or len(each.swing) != len(quarters):
             raise StudyError(f"{each.corner} does not hold one figure of each kind per quarter")
 
     runs, start = [], None
     for index in range(len(quarters) + 1):
-        good = index < len(quarters) and all(each.passes(index) for each in sweeps)
+        good = index < len(quarters) and all(each.passes(index) for each in tables)
         if good and start is None:
             start = index
         elif not good and start is not None:
@@ -187,6 +278,29 @@ def pick(sweeps):
     return max(runs, key=lambda run: (run[1] / run[0], run[0]))
 
 
+def misses(sweeps, tables, index):
+    """each cell, corner and figure that fails at one quarter, against its corner's levels"""
+    levels_at = {each.corner: each.levels for each in tables}
+    found = []
+    for each in sweeps:
+        stated = levels_at[each.corner]
+        residual, swing = each.residual[index], each.swing[index]
+        where = f"{each.quarters[index]:g} ns, {each.cell} at {each.corner}"
+        if residual >= stated.low:
+            found.append(f"{where}: residual {residual:.4f} V, not under {stated.low:g} V")
+        if swing < stated.high:
+            found.append(f"{where}: swing {swing:.4f} V, under {stated.high:g} V")
+    return found
+
+
+def outside(sweeps, tables, shortest, longest):
+    """what fails at the studied quarter next to each end of the range, empty where the study ends"""
+    quarters = tables[0].quarters
+    below, above = quarters.index(shortest) - 1, quarters.index(longest) + 1
+    return ((misses(sweeps, tables, below) if below >= 0 else []),
+            (misses(sweeps, tables, above) if above < len(quarters) else []))
+
+
 def number(value):
     return repr(float(value))
 
@@ -195,22 +309,45 @@ def listing(values):
     return "[" + ", ".join(number(float(value)) for value in values) + "]"
 
 
-def write(path, sweeps, shortest, longest, command, cell=CELL):
+def strings(values):
+    return "[" + ", ".join(json.dumps(value) for value in values) + "]"
+
+
+def write(path, sweeps, tables, shortest, longest, command):
+    cells = list(dict.fromkeys(each.cell for each in sweeps))
+    below, above = outside(sweeps, tables, shortest, longest)
     lines = [f"# written by the working-range study: {command}",
-             f'cell = "{cell}"',
-             f"load_ff = {number(round(catalogue.LOAD_PER_DRIVE * drive(cell) * 1e15, 3))}",
+             f"cells = {strings(cells)}",
+             f"load_per_drive_ff = {number(round(catalogue.LOAD_PER_DRIVE * 1e15, 3))}",
              "",
              "[range]",
              f"shortest_ns = {number(shortest)}",
-             f"longest_ns = {number(longest)}"]
-    for each in sweeps:
+             f"longest_ns = {number(longest)}",
+             f"outside_shortest = {strings(below)}",
+             f"outside_longest = {strings(above)}"]
+    for each in tables:
         lines += ["",
                   f"[corner.{each.corner}]",
                   f"low_v = {number(each.levels.low)}",
                   f"high_v = {number(each.levels.high)}",
                   f"quarter_ns = {listing(each.quarters)}",
                   f"residual_v = {listing(each.residual)}",
-                  f"swing_v = {listing(each.swing)}"]
+                  f"residual_cells = [{', '.join(strings(group) for group in each.residual_cells)}]",
+                  f"swing_v = {listing(each.swing)}",
+                  f"swing_cells = [{', '.join(strings(group) for group in each.swing_cells)}]"]
+    for cell in cells:
+        lines += ["",
+                  f"[cell.{cell}]",
+                  f"load_ff = {number(round(catalogue.LOAD_PER_DRIVE * drive(cell) * 1e15, 3))}"]
+        for each in sweeps:
+            if each.cell != cell:
+                continue
+            lines += ["",
+                      f"[cell.{cell}.{each.corner}]",
+                      f"low_v = {number(each.levels.low)}",
+                      f"high_v = {number(each.levels.high)}",
+                      f"residual_v = {listing(each.residual)}",
+                      f"swing_v = {listing(each.swing)}"]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -233,45 +370,68 @@ def load(path):
     return float(shortest), float(longest)
 
 
-def table(sweeps):
+def table(tables):
     lines = []
-    for each in sweeps:
+    for each in tables:
+        width = max(len(" ".join(group)) for group in each.residual_cells + each.swing_cells) + 2
         lines.append(f"{each.corner}: residual under {each.levels.low:g} V, "
-                     f"swing at least {each.levels.high:g} V")
-        lines.append(f"{'quarter ns':>10} {'residual V':>11} {'swing V':>8}  result")
+                     f"swing at least {each.levels.high:g} V, worst over cells")
+        lines.append(f"{'quarter ns':>10} {'residual V':>11}  {'set by':<{width}}{'swing V':>8}  "
+                     f"{'set by':<{width}}result")
         for index, quarter in enumerate(each.quarters):
             verdict = "pass" if each.passes(index) else "fail"
-            lines.append(f"{quarter:>10g} {each.residual[index]:>11.4f} {each.swing[index]:>8.4f}  {verdict}")
+            lines.append(f"{quarter:>10g} {each.residual[index]:>11.4f}  "
+                         f"{' '.join(each.residual_cells[index]):<{width}}{each.swing[index]:>8.4f}  "
+                         f"{' '.join(each.swing_cells[index]):<{width}}{verdict}")
         lines.append("")
     return "\n".join(lines)
+
+
+def simulate(cells, corners, paths, folder):
+    """every cell at every corner, at most PROCESSES runs at a time"""
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        jobs = [pool.submit(sweep, cell, corner, QUARTERS, paths[cell], folder)
+                for cell in cells for corner in corners]
+        try:
+            return [job.result() for job in jobs]
+        except BaseException:
+            for job in jobs:
+                job.cancel()
+            raise
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ecrl.working_range")
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--folder", type=Path, default=FOLDER)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED,
+                        help="folder of the extracted netlists, CELL.spice for every logic cell")
     arguments = parser.parse_args(argv)
     command = shlex.join(["python3", "-m", "ecrl.working_range"] +
                          (sys.argv[1:] if argv is None else list(argv)))
 
     try:
+        cells = logic_cells()
+        for cell in cells:
+            fits(cell)
+        paths = netlists(cells, arguments.extracted)
         corners = list(spice.corners().values())
-
-        # one process per corner, at most two at a time
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(sweep, corner, QUARTERS, arguments.netlist, arguments.folder)
-                    for corner in corners]
-            sweeps = [job.result() for job in jobs]
-
-        print(table(sweeps))
-        shortest, longest = pick(sweeps)
+        sweeps = simulate(cells, corners, paths, arguments.folder)
+        tables = worst(sweeps)
+        print(table(tables))
+        shortest, longest = pick(tables)
+        below, above = outside(sweeps, tables, shortest, longest)
     except (StudyError, spice.SimulationError) as error:
         print(f"working range: {error}", file=sys.stderr)
         return 1
 
-    write(arguments.out, sweeps, shortest, longest, command)
-    print(f"working range: {shortest:g} to {longest:g} ns quarters at every corner")
+    write(arguments.out, sweeps, tables, shortest, longest, command)
+    for end, found in (("shortest", below), ("longest", above)):
+        if not found:
+            print(f"the {end} quarter is the study's own end")
+        for line in found:
+            print(f"next to the {end} quarter, {line}")
+    print(f"working range: {shortest:g} to {longest:g} ns quarters for {', '.join(cells)} at every corner")
     return 0
 
 
