@@ -13,9 +13,8 @@ from ecrl.levels import LevelError, stated
 
 ROOT = spice.ROOT
 CONFIG = ROOT / "signoff" / "ecrl.toml"
-CELL = "ecrl_buf_1"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
-MODEL = ROOT / "build" / "verilog" / f"{CELL}.v"
+EXTRACTED = ROOT / "build" / "extracted"
+MODELS = ROOT / "build" / "verilog"
 
 QUARTERS_PS = (5000, 1000)
 SEQUENCE = (0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0)
@@ -368,11 +367,34 @@ def simulate_model(cell, model, out, quarters_ps=QUARTERS_PS, sequence=SEQUENCE)
     return parse_vvp(run.stdout, cell.outputs)
 
 
-def bench_corner(name, out, netlist=NETLIST, model=MODEL, config=CONFIG,
-                 quarters_ps=QUARTERS_PS, sequence=SEQUENCE):
-    cell = catalogue.cell(CELL)
+def netlist_of(cell):
+    return EXTRACTED / f"{cell}.spice"
+
+
+def model_of(cell):
+    return MODELS / f"{cell}.v"
+
+
+def logic_cell(name):
+    """a logic cell of the catalogue that this bench can drive: one input pair, X following it"""
+    try:
+        cell = catalogue.cell(name)
+    except KeyError as error:
+        raise FourPhaseError(error.args[0]) from None
+    if not cell.is_logic:
+        raise FourPhaseError(f"{name} is not a logic cell")
     if len(cell.inputs) != 2 or cell.inputs[1] != f"{cell.inputs[0]}_N":
-        raise FourPhaseError(f"{cell.name} is not a cell of one input pair")
+        raise FourPhaseError(f"{name} is not a cell of one input pair")
+    if cell.function.strip() != cell.inputs[0]:
+        raise FourPhaseError(f"{name} gives X = {cell.function}, and the bench reads X = {cell.inputs[0]}")
+    return cell
+
+
+def bench_corner(cell_name, name, out, netlist=None, model=None, config=CONFIG,
+                 quarters_ps=QUARTERS_PS, sequence=SEQUENCE):
+    cell = logic_cell(cell_name)
+    netlist = netlist_of(cell.name) if netlist is None else netlist
+    model = model_of(cell.name) if model is None else model
     corner = spice.corner(name)
     level = levels(cell, corner.vdd, config)
     out = Path(out)
@@ -389,23 +411,26 @@ def bench_corner(name, out, netlist=NETLIST, model=MODEL, config=CONFIG,
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ecrl.fourphase")
+    parser.add_argument("--cell", required=True)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    parser.add_argument("--model", type=Path, default=MODEL)
+    parser.add_argument("--netlist", type=Path, help="build/extracted/CELL.spice unless given")
+    parser.add_argument("--model", type=Path, help="build/verilog/CELL.v unless given")
     parser.add_argument("--range", type=Path, default=RANGE)
     arguments = parser.parse_args(argv)
 
     try:
+        logic_cell(arguments.cell)
+
         # the longest and the shortest quarter of the working range
         shortest, longest = characterise.working_range(arguments.range)
         quarters_ps = (round(longest / 1e-12), round(shortest / 1e-12))
-        cell, corner, level, rows, seconds = bench_corner(arguments.corner, arguments.out,
+        cell, corner, level, rows, seconds = bench_corner(arguments.cell, arguments.corner, arguments.out,
                                                           arguments.netlist, arguments.model,
                                                           quarters_ps=quarters_ps)
     except (FourPhaseError, characterise.CharacteriseError, spice.SimulationError, KeyError,
             OSError) as error:
-        print(f"fourphase {CELL} {arguments.corner}: FAIL, {error}")
+        print(f"fourphase {arguments.cell} {arguments.corner}: FAIL, {error}")
         return 1
 
     rail = cell.outputs[0]

@@ -6,6 +6,7 @@ import pytest
 from ecrl import catalogue, fourphase, levels, spice, verilog
 
 CASES = Path(__file__).resolve().parent / "cases"
+RANGE = ["--range", str(CASES / "characterise_range.toml")]
 BUFFER = catalogue.cell("ecrl_buf_1")
 LEVELS = {"X": (0.9, 1.62), "X_N": (0.9, 1.62)}
 
@@ -265,23 +266,57 @@ def test_failed_spice_run_fails_the_bench(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(spice, "models", lambda: tmp_path / "models.lib")
     monkeypatch.setattr(spice, "run", refuse)
-    status = fourphase.main(["--corner", "tt_025C_1v80", "--out", str(tmp_path / "run"),
-                             "--netlist", str(CASES / "netlist_good.spice")])
+    status = fourphase.main(["--cell", "ecrl_buf_1", "--corner", "tt_025C_1v80", "--out", str(tmp_path / "run"),
+                             "--netlist", str(CASES / "netlist_good.spice")] + RANGE)
     assert status == 1
     assert "FAIL" in capsys.readouterr().out
 
 
 def test_missing_netlist_fails_the_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(spice, "models", lambda: tmp_path / "models.lib")
-    status = fourphase.main(["--corner", "tt_025C_1v80", "--out", str(tmp_path / "run"),
-                             "--netlist", str(tmp_path / "absent.spice")])
+    status = fourphase.main(["--cell", "ecrl_buf_1", "--corner", "tt_025C_1v80", "--out", str(tmp_path / "run"),
+                             "--netlist", str(tmp_path / "absent.spice")] + RANGE)
     assert status == 1
     assert "no netlist" in capsys.readouterr().out
 
 
+def test_each_cell_reads_its_own_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "models", lambda: tmp_path / "models.lib")
+    monkeypatch.setattr(fourphase, "EXTRACTED", tmp_path / "extracted")
+    status = fourphase.main(["--cell", "ecrl_buf_2", "--corner", "tt_025C_1v80", "--out", str(tmp_path / "run")] + RANGE)
+    assert status == 1
+    said = capsys.readouterr().out
+    assert said.startswith("fourphase ecrl_buf_2 tt_025C_1v80: FAIL")
+    assert f"no netlist at {tmp_path / 'extracted' / 'ecrl_buf_2.spice'}" in said
+    assert fourphase.model_of("ecrl_buf_2").name == "ecrl_buf_2.v"
+
+
 def test_unknown_corner_fails_the_bench(tmp_path, capsys):
-    assert fourphase.main(["--corner", "ff_n40C_1v95", "--out", str(tmp_path)]) == 1
+    assert fourphase.main(["--cell", "ecrl_buf_1", "--corner", "ff_n40C_1v95", "--out", str(tmp_path)]) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name, message", [("ecrl_nothing_1", "no cell ecrl_nothing_1"),
+                                           ("ecrl_tap", "not a logic cell"),
+                                           ("ecrl_and2_1", "not a cell of one input pair"),
+                                           ("ecrl_pass_1", "X = B")])
+def test_cell_the_bench_cannot_drive_fails(tmp_path, monkeypatch, capsys, name, message):
+    monkeypatch.setitem(catalogue.CELLS, "ecrl_and2_1", catalogue.Cell(
+        name="ecrl_and2_1", kind="logic", sites=7, inputs=("A", "A_N", "B", "B_N"), outputs=("X", "X_N"),
+        function="A & B"))
+    monkeypatch.setitem(catalogue.CELLS, "ecrl_pass_1", catalogue.Cell(
+        name="ecrl_pass_1", kind="logic", sites=5, inputs=("B", "B_N"), outputs=("X", "X_N"), function="B_N"))
+    assert fourphase.main(["--cell", name, "--corner", "tt_025C_1v80", "--out", str(tmp_path)]) == 1
+    said = capsys.readouterr().out
+    assert said.startswith(f"fourphase {name} tt_025C_1v80: FAIL")
+    assert message in said
+
+
+def test_bench_without_a_cell_fails(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        fourphase.main(["--corner", "tt_025C_1v80", "--out", str(tmp_path)])
+    assert stopped.value.code == 2
+    assert "--cell" in capsys.readouterr().err
 
 
 def test_deck_steps_the_quarter_in_one_process(tmp_path, monkeypatch):
@@ -301,12 +336,13 @@ def test_deck_steps_the_quarter_in_one_process(tmp_path, monkeypatch):
 def short_run(tmp_path_factory):
     need("ngspice")
     need("iverilog")
-    if not fourphase.NETLIST.is_file():
-        pytest.fail(f"no extracted netlist at {fourphase.NETLIST}, made by make extracted")
+    netlist = fourphase.netlist_of(BUFFER.name)
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist at {netlist}, made by make extracted")
     folder = tmp_path_factory.mktemp("fourphase")
     model = folder / "ecrl_buf_1.v"
     model.write_text(verilog.model(BUFFER))
-    _, _, _, rows, _ = fourphase.bench_corner("tt_025C_1v80", folder / "run", model=model,
+    _, _, _, rows, _ = fourphase.bench_corner(BUFFER.name, "tt_025C_1v80", folder / "run", model=model,
                                               quarters_ps=(5000, 1000), sequence=(0, 1, 1, 0))
     return rows
 
