@@ -7,11 +7,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ecrl import ROOT, catalogue, dc, energy, liberty, spice, tap
+from ecrl import ROOT, catalogue, dc, energy, liberty, rules, sizes, spice, tap
 
 FIRST_LINE = ".. written by ecrl/datasheet.py (make datasheet) from the runs named in it"
-CELL = "ecrl_buf_1"
 TAP = "ecrl_tap"
+
+# the energy deck integrates the input power of this cell's inputs alone, so its dissipation
+# balance is run for this cell and the other cells show the PC figures only
+BALANCED = "ecrl_buf_1"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 BUILD = ROOT / "build"
 
@@ -61,11 +64,44 @@ def load_json(path):
         raise DatasheetError(f"{path} is not JSON: {error}") from None
 
 
-def working_range(path):
+def logic_cells():
+    found = [name for name, cell in catalogue.CELLS.items() if cell.is_logic]
+    if not found:
+        raise DatasheetError("the catalogue holds no logic cell")
+    return found
+
+
+def working_range(path, cells):
+    """the study's report, which must cover every logic cell of the catalogue"""
     try:
-        return tomllib.loads(Path(path).read_text())
+        span = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"cannot read {path}: {error}") from None
+    covered = span.get("cells")
+    if not isinstance(covered, list) or sorted(covered) != sorted(cells):
+        raise DatasheetError(f"{path} covers {covered!r}, and the catalogue's logic cells are "
+                             f"{', '.join(cells)}")
+    return span
+
+
+def energy_run(corner, folder, cells):
+    """the energy deck once with every cell's netlist, the dissipation balance on BALANCED"""
+    netlists = [BUILD / "extracted" / f"{cell}.spice" for cell in cells]
+    if BALANCED not in cells:
+        raise DatasheetError(f"{BALANCED}, whose inputs the energy deck integrates, is not a logic cell")
+    try:
+        deck = energy.DECK.read_text()
+        reference = netlists[cells.index(BALANCED)].read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {error.filename}: {error.strerror}") from None
+    saves, control = energy.dissipation(deck, reference, BALANCED)
+    composed = energy.compose(deck, spice.header(spice.corner(corner), netlists), saves, control)
+    found, complaints = energy.bench(composed, folder, BALANCED, devices=True)
+    for cell in cells:
+        if f"{cell}_energy_fj" not in found:
+            raise DatasheetError(f"the energy deck at {corner} gives no waveform of {cell}")
+        found[f"{cell}_energy_ten_fj"] = energy.logged(Path(folder) / "ngspice.log", cell)[0]
+    return found, complaints
 
 
 def tap_run(corner, folder):
@@ -96,35 +132,152 @@ def fourphase_rows(path):
     return counts
 
 
+def listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def spread(result):
+    """the largest difference between the X and X_N delays, as a share of X's"""
+    arcs = result["arcs"]
+    return max(abs(other - own) / own
+               for table in ("cell_rise", "cell_fall")
+               for own_row, other_row in zip(arcs["X"][table], arcs["X_N"][table])
+               for own, other in zip(own_row, other_row))
+
+
+def range_section(span, cells):
+    corner = {name: span["corner"][name] for name in CORNERS}
+    quarters = corner[CORNERS[0]]["quarter_ns"]
+    shortest, longest = span["range"]["shortest_ns"], span["range"]["longest_ns"]
+    low = {name: corner[name]["low_v"] for name in CORNERS}
+    high = {name: corner[name]["high_v"] for name in CORNERS}
+
+    def passes(residual, swing, name):
+        return residual < low[name] and swing >= high[name]
+
+    rows = []
+    for index, quarter in enumerate(quarters):
+        line = [f"{quarter:g}"]
+        passed = True
+        for name in CORNERS:
+            residual, swing = corner[name]["residual_v"][index], corner[name]["swing_v"][index]
+            passed = passed and passes(residual, swing, name)
+            line += [f"{residual:.3f}", f"{swing:.3f}"]
+        rows.append(line + ["in" if passed else "out"])
+
+    text = section("Working range of PC")
+    text += [
+        "The residual is the highest level of a recovered rail in the wait quarter, and the swing is",
+        "the lowest level of the rising rail at the middle of the hold quarter, each the worse of",
+        f"toggling and repeating data, with {catalogue.LOAD_PER_DRIVE * 1e15:g} fF times the drive on each rail. "
+        f"The study runs {listed(cells)}",
+        "at both corners and takes the worst cell at each quarter (run range). The stated low level is",
+        f"{low[CORNERS[0]]:g} V at both corners, and the swing must reach {high[CORNERS[0]]:g} V at tt and "
+        f"{high[CORNERS[1]]:g} V at ss.",
+        "",
+        f"**The working range is {shortest:g} ns to {longest:g} ns quarters.**",
+        "",
+    ]
+    text += grid(["quarter (ns)", "tt residual (V)", "tt swing (V)", "ss residual (V)", "ss swing (V)", "range"],
+                 rows)
+
+    # each cell at the ends of the range and at the studied quarters just outside them
+    ends = [quarters.index(shortest), quarters.index(longest)]
+    shown = sorted({index for index in (ends[0] - 1, ends[0], ends[1], ends[1] + 1) if 0 <= index < len(quarters)})
+    rows = []
+    failing = {}
+    for cell in cells:
+        for index in shown:
+            line = [cell, f"{quarters[index]:g}"]
+            passed = True
+            for name in CORNERS:
+                entry = span["cell"][cell][name]
+                residual, swing = entry["residual_v"][index], entry["swing_v"][index]
+                if not passes(residual, swing, name):
+                    passed = False
+                    failing.setdefault(quarters[index], []).append(f"{cell} at {name}")
+                line += [f"{residual:.3f}", f"{swing:.3f}"]
+            rows.append(line + ["in" if passed else "out"])
+    text += ["", "Each cell at the ends of the range and at the studied quarters just outside them:", ""]
+    text += grid(["cell", "quarter (ns)", "tt residual (V)", "tt swing (V)", "ss residual (V)", "ss swing (V)",
+                  "range"], rows)
+
+    # the cells that set each end
+    text += [""]
+    for index, label in ((ends[0] - 1, "shortest"), (ends[1] + 1, "longest")):
+        if 0 <= index < len(quarters):
+            text.append(f"At {quarters[index]:g} ns, next to the {label} end, "
+                        f"{listed(failing.get(quarters[index], ['no cell']))} fail.")
+        else:
+            text.append(f"The {label} end is the {label} quarter studied.")
+    text += ["The worst figures at each end of the range come from these cells:", ""]
+    rows = []
+    for index in ends:
+        for name in CORNERS:
+            rows.append([f"{quarters[index]:g}", name,
+                         f"{corner[name]['residual_v'][index]:.3f}", " ".join(corner[name]["residual_cells"][index]),
+                         f"{corner[name]['swing_v'][index]:.3f}", " ".join(corner[name]["swing_cells"][index])])
+    text += grid(["quarter (ns)", "corner", "residual (V)", "set by", "swing (V)", "set by"], rows)
+    return text
+
+
 def build(out):
     commit = revision()
+    cells = logic_cells()
     corners = {name: spice.corner(name) for name in CORNERS}
-    results = {name: load_json(BUILD / "lib" / "cells" / f"{CELL}__{name}.json") for name in CORNERS}
-    span = working_range(BUILD / "working_range" / "working_range.toml")
+    results = {(cell, name): load_json(BUILD / "lib" / "cells" / f"{cell}__{name}.json")
+               for cell in cells for name in CORNERS}
+    span = working_range(BUILD / "working_range" / "working_range.toml", cells)
     dcs, energies, taps = {}, {}, {}
     for name, corner in corners.items():
-        dcs[name] = dc.run(name, BUILD / "datasheet" / "dc" / name, [CELL])
-        energies[name], complaints = energy.run(name, BUILD / "datasheet" / "energy" / name)
+        dcs[name] = dc.run(name, BUILD / "datasheet" / "dc" / name, cells)
+        energies[name], complaints = energy_run(name, BUILD / "datasheet" / "energy" / name, cells)
         if complaints:
             raise DatasheetError(f"energy bench at {name}: {complaints[0]}")
         taps[name] = tap_run(corner, BUILD / "datasheet" / "tap" / name)
+    fourphases = {(cell, name): fourphase_rows(BUILD / "fourphase" / cell / name / "samples.tsv")
+                  for cell in cells for name in CORNERS}
 
-    text = [FIRST_LINE, "", "Datasheet of ecrl_buf_1 and ecrl_tap", "=" * 36, ""]
+    title = f"Datasheet of {listed(cells + [TAP])}"
+    text = [FIRST_LINE, "", title, "=" * len(title), ""]
     text += [
-        "ecrl_buf_1 is the drive 1 buffer of the library, X = A in dual rail. Its latch is a pair of",
-        "cross-coupled pfet_01v8 devices fed from PC, and one nfet_01v8 in each pull-down network.",
-        "ecrl_tap ties the n-well to VPWR and the substrate to VGND and has no logic. Every figure",
-        f"below comes from the extracted netlists (signoff extract) of commit {commit}, with the",
-        "combined sky130A models, in the run named beside it.",
+        f"The logic cells are {listed(cells)}. Each is a dual-rail gate built from a pair of",
+        "cross-coupled pfet_01v8 devices fed from PC and an nfet pull-down network on each output rail.",
+        "ecrl_tap ties the n-well to VPWR and the substrate to VGND and has no logic. Every figure below",
+        f"comes from the extracted netlists (signoff extract) of commit {commit}, with the combined",
+        "sky130A models, in the run named beside it.",
     ]
+
+    # cells
+    table = rules.load()
+    text += section("Cells")
+    rows = []
+    for cell in cells:
+        entry = catalogue.cell(cell)
+        devices = sizes.of(cell)
+        load = catalogue.LOAD_PER_DRIVE * catalogue.drive(cell) * 1e15
+        rows.append([cell, f"X = {entry.function}", f"{catalogue.drive(cell)}", f"{load:g}", str(devices["latch"]),
+                     f"{devices['pull_x_n']}, {devices['pull_x']}", f"{entry.sites}", f"{liberty.area(entry):.4f}"])
+    tap_cell = catalogue.cell(TAP)
+    rows.append([TAP, "well ties", "-", "-", "-", "-", f"{tap_cell.sites}", f"{liberty.area(tap_cell):.4f}"])
+    text += grid(["cell", "function", "drive", "load (fF)", "latch pfets", "pull-downs (X_N, X)", "sites",
+                  "area (um2)"], rows)
+    text += ["",
+             f"A site is {table.site_width:g} um by {table.row_height:g} um (rules/ecrl_sky130.toml), and the "
+             "area is the sites times the",
+             "site, as the Liberty files and the LEF abstracts state it. The widths are those of cells/sizes.toml,",
+             "each device as equal fingers with L = 0.15 um. The load is max_capacitance, the load for which",
+             "the working range holds."]
+
     text += section("Runs")
     text += grid(["run", "command", "what it measures"], [
         ["range", "python3 -m ecrl.working_range", "residual and swing against the PC quarter"],
-        ["characterisation", "python3 -m ecrl.characterise", "Liberty tables, one session per corner"],
+        ["characterisation", "python3 -m ecrl.characterise", "Liberty tables, one session per cell and corner"],
         ["dc", "python3 -m ecrl.dc run", "benches/dc.sp, the DC study"],
         ["energy", "python3 -m ecrl.energy run", "benches/energy.sp, energy per cycle"],
         ["tap", "benches/tap.sp and ecrl/tap.py", "leakage and ties of ecrl_tap"],
-        ["fourphase", "python3 -m ecrl.fourphase", "transistors against the Verilog model"],
+        ["fourphase", "python3 -m ecrl.fourphase", "transistors against the Verilog model, per cell and corner"],
     ])
     text += ["", f"All were run by `make datasheet` on commit {commit}."]
 
@@ -132,70 +285,55 @@ def build(out):
     text += grid(["corner", "process", "vdd (V)", "temperature (C)"],
                  [[c.name, c.process, f"{c.vdd:g}", f"{c.temp:g}"] for c in corners.values()])
 
-    # working range
-    text += section("Working range of PC")
-    rows = []
-    first = span["corner"][CORNERS[0]]
-    for index, quarter in enumerate(first["quarter_ns"]):
-        line = [f"{quarter:g}"]
-        passed = True
-        for name in CORNERS:
-            entry = span["corner"][name]
-            residual, swing = entry["residual_v"][index], entry["swing_v"][index]
-            passed = passed and residual < entry["low_v"] and swing >= entry["high_v"]
-            line += [f"{residual:.3f}", f"{swing:.3f}"]
-        rows.append(line + ["in" if passed else "out"])
-    low = {name: span["corner"][name]["low_v"] for name in CORNERS}
-    high = {name: span["corner"][name]["high_v"] for name in CORNERS}
-    text += [
-        "The residual is the highest level of a recovered rail in the wait quarter, and the swing is",
-        "the lowest level of the rising rail at the middle of the hold quarter, each the worse of",
-        "toggling and repeating data, with 5 fF on each rail (run range). The stated low level is",
-        f"{low[CORNERS[0]]:g} V at both corners, and the swing must reach {high[CORNERS[0]]:g} V at tt and "
-        f"{high[CORNERS[1]]:g} V at ss.",
-        "",
-        f"**The working range is {span['range']['shortest_ns']:g} ns to {span['range']['longest_ns']:g} ns quarters.**",
-        "",
-    ]
-    text += grid(["quarter (ns)", "tt residual (V)", "tt swing (V)", "ss residual (V)", "ss swing (V)", "range"],
-                 rows)
+    text += range_section(span, cells)
 
     # dc study
     text += section("DC study")
     text += ["PC is held at vdd and vd = v(A) - v(A_N) is swept both ways at a common mode of vdd/2",
              "(run dc). The gain is a lower bound, since the curve jumps within one sweep step.", ""]
-    keys = [("flip point, larger (V)", f"{CELL}_flip_v", "{:.4f}"),
-            ("flip point, sweeping up (V)", f"{CELL}_a_flip_up_v", "{:.4f}"),
-            ("flip point, sweeping down (V)", f"{CELL}_a_flip_down_v", "{:.4f}"),
-            ("offset (V)", f"{CELL}_a_offset_v", "{:.4f}"),
-            ("hysteresis (V)", f"{CELL}_a_hysteresis_v", "{:.4f}"),
-            ("slope 1, upper side (V)", f"{CELL}_a_unity_up_v", "{:.4f}"),
-            ("slope 1, lower side (V)", f"{CELL}_a_unity_down_v", "{:.4f}"),
-            ("peak gain, at least", f"{CELL}_a_gain", "{:.0f}"),
-            ("sweep step (mV)", f"{CELL}_a_gain_step_mv", "{:g}"),
-            ("rest current, worst vector (nA)", f"{CELL}_rest_na", "{:.4f}"),
-            ("crowbar current, worse branch (uA)", f"{CELL}_crowbar_ua", "{:.2f}")]
-    text += grid(["figure", *CORNERS], [[label] + [form.format(dcs[name][key]) for name in CORNERS]
-                                          for label, key, form in keys])
+    for cell in cells:
+        keys = [("flip point, larger (V)", f"{cell}_flip_v", "{:.4f}"),
+                ("flip point, sweeping up (V)", f"{cell}_a_flip_up_v", "{:.4f}"),
+                ("flip point, sweeping down (V)", f"{cell}_a_flip_down_v", "{:.4f}"),
+                ("offset (V)", f"{cell}_a_offset_v", "{:.4f}"),
+                ("hysteresis (V)", f"{cell}_a_hysteresis_v", "{:.4f}"),
+                ("slope 1, upper side (V)", f"{cell}_a_unity_up_v", "{:.4f}"),
+                ("slope 1, lower side (V)", f"{cell}_a_unity_down_v", "{:.4f}"),
+                ("peak gain, at least", f"{cell}_a_gain", "{:.0f}"),
+                ("sweep step (mV)", f"{cell}_a_gain_step_mv", "{:g}"),
+                ("rest current, worst vector (nA)", f"{cell}_rest_na", "{:.4f}"),
+                ("crowbar current, worse branch (uA)", f"{cell}_crowbar_ua", "{:.2f}")]
+        text += [f"**{cell}**:", ""]
+        text += grid(["figure", *CORNERS], [[label] + [form.format(dcs[name][key]) for name in CORNERS]
+                                              for label, key, form in keys])
+        text += [""]
 
     # energy
     text += section("Energy")
-    text += ["Energy drawn from PC per cycle with the data toggling every cycle, 5 ns quarters and 5 fF",
-             "on each rail (run energy). The bench takes the larger of two cycles and checks it against",
-             "ngspice's own integral over ten cycles and against the sum of the devices' dissipation.", ""]
-    keys = [("energy per cycle (fJ)", f"{CELL}_energy_fj", "{:.2f}"),
-            ("first and second cycle (fJ)", None, None),
-            ("ten-cycle integral over ten (fJ)", f"{CELL}_energy_ten_fj", "{:.2f}"),
-            ("devices' dissipation, first cycle (fJ)", f"{CELL}_dissipation_first_fj", "{:.2f}"),
-            ("residual after recovery (V)", f"{CELL}_residual_first_v", "{:.3f}")]
-    rows = []
-    for label, key, form in keys:
-        if key is None:
-            rows.append([label] + [f"{energies[n][f'{CELL}_energy_first_fj']:.2f}, "
-                                   f"{energies[n][f'{CELL}_energy_second_fj']:.2f}" for n in CORNERS])
-        else:
-            rows.append([label] + [form.format(energies[name][key]) for name in CORNERS])
-    text += grid(["figure", *CORNERS], rows)
+    text += ["Energy drawn from PC per cycle with the data toggling every cycle, 5 ns quarters and "
+             f"{catalogue.LOAD_PER_DRIVE * 1e15:g} fF",
+             "times the drive on each rail (run energy). The bench takes the larger of two cycles and "
+             "checks it against",
+             "ngspice's own integral over ten cycles. The deck integrates the power of "
+             f"{BALANCED}'s inputs only, so",
+             f"the balance against the sum of the devices' dissipation is shown for {BALANCED} alone.", ""]
+    for cell in cells:
+        keys = [("energy per cycle (fJ)", f"{cell}_energy_fj", "{:.2f}"),
+                ("first and second cycle (fJ)", None, None),
+                ("ten-cycle integral over ten (fJ)", f"{cell}_energy_ten_fj", "{:.2f}")]
+        if cell == BALANCED:
+            keys.append(("devices' dissipation, first cycle (fJ)", f"{cell}_dissipation_first_fj", "{:.2f}"))
+        keys.append(("residual after recovery (V)", f"{cell}_residual_first_v", "{:.3f}"))
+        rows = []
+        for label, key, form in keys:
+            if key is None:
+                rows.append([label] + [f"{energies[n][f'{cell}_energy_first_fj']:.2f}, "
+                                       f"{energies[n][f'{cell}_energy_second_fj']:.2f}" for n in CORNERS])
+            else:
+                rows.append([label] + [form.format(energies[name][key]) for name in CORNERS])
+        text += [f"**{cell}**:", ""]
+        text += grid(["figure", *CORNERS], rows)
+        text += [""]
 
     # timing
     share = {key: round(value * 100) for key, value in liberty.THRESHOLDS.items()}
@@ -207,68 +345,80 @@ def build(out):
         f"Delays are taken at {share['input_rise']}% of vdd on rising edges and {share['input_fall']}% "
         f"on falling ones, and slews between {share['slew_lower']}% and {share['slew_upper']}%, because a recovering",
         "rail stops at its residual. Every edge follows three cycles of data, and the worse of toggled",
-        "and repeated data is taken.", ""]
-    for name in CORNERS:
-        result = results[name]
-        text += [f"**{name}**, X (X_N within a few percent), delays and slews in ns:", ""]
+        "and repeated data is taken. Each table gives X, and the heading gives the largest difference",
+        "of the X_N delays from X's.", ""]
+    for cell in cells:
+        entry = catalogue.cell(cell)
+        for name in CORNERS:
+            result = results[(cell, name)]
+            text += [f"**{cell}, {name}**, X (X_N delays within {spread(result):.1%}), delays and slews in ns:", ""]
+            rows = []
+            for position, quarter in enumerate(result["quarters"]):
+                for column, load in enumerate(result["loads"]):
+                    arcs = result["arcs"]["X"]
+                    rows.append([f"{quarter * 1e9:g}", f"{load * 1e15:g}",
+                                 ns(arcs["cell_rise"][position][column]), ns(arcs["rise_transition"][position][column]),
+                                 ns(arcs["cell_fall"][position][column]), ns(arcs["fall_transition"][position][column]),
+                                 f"{(result['power']['X'][position][column] + load * result['vdd'] ** 2) * 1e15:.2f}"])
+            text += grid(["quarter (ns)", "load (fF)", "rise delay", "rise slew", "fall delay", "fall slew",
+                          "PC energy (fJ)"], rows)
+            text += [""]
+        text += ["Setup and hold of each input against the 50% point of the PC rise, in ns. A negative setup",
+                 "lets the input arrive after that point. The step is the search's last bracket, and where every",
+                 "staggered copy of a search passed, the far end of the search bounds the limit from above and",
+                 "the table says bound.", ""] if cell == cells[0] else []
+        for name in CORNERS:
+            result = results[(cell, name)]
+            rows = []
+            for key in sorted(result["constraints"]):
+                values = result["constraints"][key]
+                steps = result["steps"][key]
+                rows.append([key.replace(".", " ")] + [
+                    f"{ns(value)} ({'bound' if step is None else ps(step) + ' ps'})"
+                    for value, step in zip(values, steps)])
+            text += [f"**{cell}, {name}**, setup and hold:", ""]
+            text += grid(["input, limit, edge", *[f"{q * 1e9:g} ns" for q in result["quarters"]]], rows)
+            text += [""]
         rows = []
-        for position, quarter in enumerate(result["quarters"]):
-            for column, load in enumerate(result["loads"]):
-                arcs = result["arcs"]["X"]
-                rows.append([f"{quarter * 1e9:g}", f"{load * 1e15:g}",
-                             ns(arcs["cell_rise"][position][column]), ns(arcs["rise_transition"][position][column]),
-                             ns(arcs["cell_fall"][position][column]), ns(arcs["fall_transition"][position][column]),
-                             f"{(result['power']['X'][position][column] + load * result['vdd'] ** 2) * 1e15:.2f}"])
-        text += grid(["quarter (ns)", "load (fF)", "rise delay", "rise slew", "fall delay", "fall slew",
-                      "PC energy (fJ)"], rows)
+        for pin in entry.inputs + ("PC",):
+            rows.append([f"{pin} capacitance (fF)"] + [f"{results[(cell, n)]['capacitance'][pin] * 1e15:.3f}"
+                                                       for n in CORNERS])
+        for state, leak in results[(cell, CORNERS[0])]["leakage"].items():
+            when = liberty.leakage_when(leak["state"], entry)
+            rows.append([f"leakage, {when} (pW)"] + [f"{results[(cell, n)]['leakage'][state]['power'] * 1e12:.2f}"
+                                                      for n in CORNERS])
+        text += [f"**{cell}**, pins and leakage:", ""]
+        text += grid(["figure", *CORNERS], rows)
         text += [""]
-    text += ["Setup and hold of each input against the 50% point of the PC rise, in ns. A negative setup",
-             "lets the input arrive after that point. The step is the search's last bracket.", ""]
-    for name in CORNERS:
-        result = results[name]
-        rows = []
-        for key in sorted(result["constraints"]):
-            values = result["constraints"][key]
-            steps = result["steps"][key]
-            rows.append([key.replace(".", " ")] + [
-                f"{ns(value)} ({'bound' if step is None else ps(step) + ' ps'})"
-                for value, step in zip(values, steps)])
-        text += [f"**{name}**:", ""]
-        text += grid(["input, limit, edge", *[f"{q * 1e9:g} ns" for q in result["quarters"]]], rows)
-        text += [""]
-    text += ["Where every staggered copy of a search passed, the far end of the search bounds the limit",
-             "from above and the table says bound.", ""]
-    rows = []
-    for label, key in (("A", "A"), ("A_N", "A_N"), ("PC", "PC")):
-        rows.append([f"{label} capacitance (fF)"] + [f"{results[n]['capacitance'][key] * 1e15:.3f}" for n in CORNERS])
-    for state, entry in results[CORNERS[0]]["leakage"].items():
-        when = liberty.leakage_when(entry["state"], catalogue.cell(CELL))
-        rows.append([f"leakage, {when} (pW)"] + [f"{results[n]['leakage'][state]['power'] * 1e12:.2f}"
-                                                  for n in CORNERS])
-    text += grid(["figure", *CORNERS], rows)
-    text += ["", "The PC capacitance is the charge PC gives over its rise on toggling data, over vdd, less",
+    text += ["The PC capacitance is the charge PC gives over its rise on toggling data, over vdd, less",
              "the load, so it includes the crowbar current of each evaluation. A PC driver supplies more:",
              "the charge below is what PC gives over its rise and the hold quarter on toggling data, with",
              "the load, in fC.", ""]
-    rows = []
-    for position, quarter in enumerate(results[CORNERS[0]]["quarters"]):
-        for column, load in enumerate(results[CORNERS[0]]["loads"]):
-            rows.append([f"{quarter * 1e9:g}", f"{load * 1e15:g}"]
-                        + [f"{results[name]['charge'][position][column] * 1e15:.2f}" for name in CORNERS])
-    text += grid(["quarter (ns)", "load (fF)", *CORNERS], rows)
+    for cell in cells:
+        first = results[(cell, CORNERS[0])]
+        rows = []
+        for position, quarter in enumerate(first["quarters"]):
+            for column, load in enumerate(first["loads"]):
+                rows.append([f"{quarter * 1e9:g}", f"{load * 1e15:g}"]
+                            + [f"{results[(cell, name)]['charge'][position][column] * 1e15:.2f}" for name in CORNERS])
+        text += [f"**{cell}**, PC charge:", ""]
+        text += grid(["quarter (ns)", "load (fF)", *CORNERS], rows)
+        text += [""]
 
     # four phases
     text += section("Four-phase operation")
-    text += ["The extracted cell and its Verilog model run the same data through all four quarters, with",
+    text += ["Each extracted cell and its Verilog model run the same data through all four quarters, with",
              "null inputs in the hold quarter, at the longest and the shortest quarter of the working range",
              "(run fourphase). The end of the evaluate quarter is printed but not judged, since the",
              "specification asks for a valid level by the middle of the hold quarter.", ""]
     rows = []
-    for name in CORNERS:
-        counts = fourphase_rows(BUILD / "fourphase" / name / "samples.tsv")
-        for (quarter, point), (total, agree) in sorted(counts.items(), key=lambda item: (-item[0][0], item[0][1])):
-            rows.append([name, f"{quarter / 1000:g}", point.replace("_", " "), f"{agree} of {total}"])
-    text += grid(["corner", "quarter (ns)", "point", "readings that agree"], rows)
+    for cell in cells:
+        for name in CORNERS:
+            counts = fourphases[(cell, name)]
+            for (quarter, point), (total, agree) in sorted(counts.items(),
+                                                           key=lambda item: (-item[0][0], item[0][1])):
+                rows.append([cell, name, f"{quarter / 1000:g}", point.replace("_", " "), f"{agree} of {total}"])
+    text += grid(["cell", "corner", "quarter (ns)", "point", "readings that agree"], rows)
 
     # tap
     text += section("ecrl_tap")
@@ -282,7 +432,11 @@ def build(out):
             ("substrate tie (ohm)", "ecrl_tap_substrate_tie_ohm", "{:.1f}")]
     text += grid(["figure", *CORNERS], [[label] + [form.format(taps[name][key]) for name in CORNERS]
                                           for label, key, form in keys])
-    Path(out).write_text("\n".join(text) + "\n")
+
+    # one blank line between blocks
+    kept = [line for index, line in enumerate(text) if line or index == 0 or text[index - 1]]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(kept) + "\n")
 
 
 def main(argv=None):
@@ -292,7 +446,7 @@ def main(argv=None):
     try:
         build(arguments.out)
     except (DatasheetError, spice.SimulationError, dc.StudyError, energy.EnergyError, tap.TapError,
-            KeyError) as error:
+            sizes.SizeError, rules.RuleError, KeyError, IndexError, TypeError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0
