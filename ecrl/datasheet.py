@@ -275,7 +275,7 @@ def build(out):
         ["range", "python3 -m ecrl.working_range", "residual and swing against the PC quarter"],
         ["characterisation", "python3 -m ecrl.characterise", "Liberty tables, one session per cell and corner"],
         ["dc", "python3 -m ecrl.dc run", "benches/dc.sp, the DC study"],
-        ["energy", "python3 -m ecrl.energy run", "benches/energy.sp, energy per cycle"],
+        ["energy", "benches/energy.sp and ecrl/energy.py", "energy per cycle, every logic cell in one run"],
         ["tap", "benches/tap.sp and ecrl/tap.py", "leakage and ties of ecrl_tap"],
         ["fourphase", "python3 -m ecrl.fourphase", "transistors against the Verilog model, per cell and corner"],
     ])
