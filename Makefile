@@ -20,7 +20,7 @@ EXTRACTED = $(CELLS:%=$(BUILD)/extracted/%.spice)
 RANGE = $(BUILD)/working_range/working_range.toml
 RESULTS = $(foreach corner,$(CORNERS),$(LOGIC:%=$(BUILD)/lib/cells/%__$(corner).json))
 LIBERTY = $(CORNERS:%=$(BUILD)/lib/ecrl__%.lib)
-FOURPHASE = $(CORNERS:%=fourphase-%)
+FOURPHASE = $(foreach corner,$(CORNERS),$(LOGIC:%=fourphase-%-$(corner)))
 
 GENERATOR = ecrl/__init__.py ecrl/catalogue.py ecrl/rules.py ecrl/sizes.py rules/ecrl_sky130.toml
 SIZES = cells/sizes.toml
@@ -89,8 +89,9 @@ $(BUILD)/extracted/%.spice: $(BUILD)/mag/%.mag $(BUILD)/xschem/%.spice signoff/e
 
 extracted: $(EXTRACTED)
 
-# working range of PC quarters, from the residual study of ecrl_buf_1
-$(RANGE): ecrl/working_range.py ecrl/spice.py $(BUILD)/extracted/ecrl_buf_1.spice signoff/ecrl.toml signoff/ecrl.limits.toml
+# working range of PC quarters, from the residual study of every logic cell
+$(RANGE): ecrl/working_range.py ecrl/spice.py ecrl/catalogue.py $(LOGIC:%=$(BUILD)/extracted/%.spice) \
+		signoff/ecrl.toml signoff/ecrl.limits.toml
 	$(PYTHON) -m ecrl.working_range --out $@
 
 # characterisation, one ngspice session for each cell and corner
@@ -109,9 +110,15 @@ characterisation: $(LIBERTY)
 $(BUILD)/verilog/%.v: ecrl/verilog.py $(GENERATOR) $(BUILD)/lib/ecrl__$(TYPICAL).lib
 	$(PYTHON) -m ecrl.verilog --out $(BUILD)/verilog --liberty $(BUILD)/lib/ecrl__$(TYPICAL).lib $*
 
-# the extracted cell against its Verilog model through four quarters
-$(FOURPHASE): fourphase-%: $(EXTRACTED) $(MODELS) ecrl/fourphase.py
-	$(PYTHON) -m ecrl.fourphase --corner $* --out $(BUILD)/fourphase/$*
+# each extracted cell against its Verilog model through four quarters, one target for each cell and
+# corner, named fourphase-CELL-CORNER
+fourphase_cell = $(word 1,$(subst -, ,$(1)))
+fourphase_corner = $(word 2,$(subst -, ,$(1)))
+
+$(FOURPHASE): fourphase-%: $$(BUILD)/extracted/$$(call fourphase_cell,$$*).spice \
+		$$(BUILD)/verilog/$$(call fourphase_cell,$$*).v $(RANGE) ecrl/fourphase.py
+	$(PYTHON) -m ecrl.fourphase --cell $(call fourphase_cell,$*) --corner $(call fourphase_corner,$*) \
+		--out $(BUILD)/fourphase/$(call fourphase_cell,$*)/$(call fourphase_corner,$*)
 
 fourphase: $(FOURPHASE)
 

@@ -13,7 +13,7 @@ Every PC edge and every input edge of the characterisation is a straight ramp on
 Working range
 -------------
 
-The working range is the set of quarters for which, at both corners and with 5 fF times the drive on each rail, the residual of a recovered rail stays under the stated low level of 0.9 V and the rising rail reaches 90% of vdd by the middle of the hold quarter. ``python3 -m ecrl.working_range`` measures both figures from 0.2 to 20 ns quarters on ecrl_buf_1, with toggling and repeating data, and writes the range to reports/working_range.toml. The range today is 0.5 to 20 ns. The Liberty index of PC transitions holds the shortest quarter, the longest quarter and their geometric mean.
+The working range is the set of quarters for which, at both corners and with 5 fF times the drive on each rail, the residual of a recovered rail stays under the stated low level of 0.9 V and the rising rail reaches 90% of vdd by the middle of the hold quarter. ``python3 -m ecrl.working_range`` measures both figures from 0.2 to 20 ns quarters on every logic cell of the catalogue, each with 5 fF times its drive, with toggling and repeating data, takes the worst cell at each quarter and writes the range to reports/working_range.toml. The range today is 0.5 to 20 ns. The Liberty index of PC transitions holds the shortest quarter, the longest quarter and their geometric mean.
 
 Thresholds
 ----------

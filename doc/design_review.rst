@@ -38,14 +38,14 @@ Findings
      - A recovering rail stops at its residual. For the buffer at tt the residual is 0.63 V with 5 ns quarters, 0.73 V with 1 ns and 0.90 V with 0.2 ns. For the and2 it reaches 1.08 V at 0.2 ns, and at ss it lies between 0.57 and 0.88 V. The 20% slew point (0.36 V at tt) is never reached, and at 0.2 ns quarters the 50% point is passed only after PC has fallen, so no fall table point can be measured. The and2 at 5 ns quarters gives a setup near -0.35 ns from a power-up start but -2.7 ns after toggling cycles, because the wrong rail starts its rise at its residual of 0.587 V. At 1 ns quarters at ss the right rail ends the rise at 1.225 V, so no arrival meets a rule of 90% by the end of the rise.
      - Serious
      - A working range of PC quarters is defined, in which the residual stays under the stated low level and the rising rail reaches 90% of vdd by the middle of the hold quarter at both corners. A residual bench finds it, the datasheet states it and the Liberty index stays inside it. The fall thresholds lie above the worst residual. Every edge is measured after two toggling cycles, and the worse previous value is taken. Setup is set by a 10% delay push-out and by a wrong-rail rise of at most 10% of vdd above its start.
-     - Covered for ecrl_buf_1. The study ``python3 -m ecrl.working_range`` sets the working range (0.5 to 20 ns quarters at both corners), reports/working_range.toml holds it and the Liberty index lies at its ends and middle. The fall thresholds are 75% for delays and 60 to 90% for slews, and every fall table point measures at both corners, including ss at the 0.5 ns quarter, where signoff's arcs check passes cell_fall. tests/test_second_opinion.py keeps the power-up setup case and shows that the steady-state setup is not smaller (13.7 ps against -109.7 ps at tt and 0.5 ns quarters, under the setup rule of R21). signoff's arcs check differs from the rise tables because it starts from settled inputs, which is a 'tool:' row of signoff/pending. ecrl_and2_1 is added in step 4.
+     - Covered for ecrl_buf_1 and ecrl_buf_2. The study ``python3 -m ecrl.working_range`` sets the working range (0.5 to 20 ns quarters at both corners), reports/working_range.toml holds it and the Liberty index lies at its ends and middle. The fall thresholds are 75% for delays and 60 to 90% for slews, and every fall table point measures at both corners, including ss at the 0.5 ns quarter, where signoff's arcs check passes cell_fall. tests/test_second_opinion.py keeps the power-up setup case and shows that the steady-state setup is not smaller (13.7 ps against -109.7 ps at tt and 0.5 ns quarters, under the setup rule of R21). signoff's arcs check differs from the rise tables because it starts from settled inputs, which is a 'tool:' row of signoff/pending. ecrl_and2_1 is added in step 4.
    * - **R2**
 
        The Liberty function loses the output during the hold quarter
      - Consider ecrl_and2_1 at depth k. During its hold quarter the previous stage recovers, so every input rail is null, and stage k+1 reads X in that quarter. The transistors and the Verilog hold X high, but the Liberty function ``A&B&PC`` gives 0. Signoff's logic check never sees this case, because the legal pairs exclude null inputs.
      - Serious
      - The Verilog model holds its value while PC is high and the inputs are null. A four-phase bench of the project's own compares every extracted logic cell with its Verilog model through all four quarters at both corners. A latch or statetable form of Liberty, judged with signoff vectors, is tried and adopted if signoff and OpenSTA accept it. Otherwise the function form stays and the difference is documented.
-     - Covered for ecrl_buf_1. ``make fourphase`` runs ecrl/fourphase.py at both corners and at the shortest and longest quarter of the working range, and X stays 1 in the transistors and the Verilog at every hold reading after a 1. The Liberty now uses the statetable form, and signoff's logic check passes it with four-quarter vectors, where the function form failed at the hold step (doc/liberty_forms.rst). The end of the evaluate quarter is printed but not judged, and tests/test_fourphase.py keeps the 1 ns case there as a listed miss. The case on ecrl_and2_1 comes in step 4.
+     - Covered for ecrl_buf_1 and ecrl_buf_2. ``make fourphase`` runs ecrl/fourphase.py for every logic cell at both corners and at the shortest and longest quarter of the working range, and X stays 1 in the transistors and the Verilog at every hold reading after a 1. The Liberty now uses the statetable form, and signoff's logic check passes it with four-quarter vectors, where the function form failed at the hold step (doc/liberty_forms.rst). The end of the evaluate quarter is printed but not judged, and tests/test_fourphase.py keeps the 1 ns case there as a listed miss. The case on ecrl_and2_1 comes in step 4.
    * - **R3**
 
        The router writes no per-pin access report

@@ -261,7 +261,7 @@ def chosen(test, corner):
 def test_swing_agrees_with_the_working_range_study(tmp_path):
     corner = spice.corner(sizing.SLOW)
     shortest, _ = working_range.load(sizing.RANGE)
-    study = working_range.sweep(corner, (shortest,), netlist=SCHEMATIC, folder=tmp_path)
+    study = working_range.sweep("ecrl_buf_1", corner, (shortest,), SCHEMATIC, tmp_path)
     assert chosen("swing", sizing.SLOW) == pytest.approx(study.swing[0], rel=0.05)
 
 

@@ -71,11 +71,11 @@ make test
 | build/gds/CELL.gds, build/lef/CELL.lef | Magic's gds write and lef write (ecrl/views.tcl) |
 | build/lef/ecrl_site.lef | the site (ecrl/lef.py) |
 | build/extracted/CELL.spice | the netlist that characterisation and the benches simulate (`signoff extract`) |
-| build/working_range/working_range.toml | the working range of PC quarters (ecrl/working_range.py) |
+| build/working_range/working_range.toml | the working range of PC quarters over every logic cell (ecrl/working_range.py) |
 | build/lib/cells/CELL__CORNER.json | one characterisation session's tables (ecrl/characterise.py) |
 | build/lib/ecrl__CORNER.lib | the library of one corner (ecrl/liberty.py) |
 | build/verilog/CELL.v | behavioural model with delays and limits from the tt library (ecrl/verilog.py) |
-| `make fourphase` | the extracted cell against its Verilog model through four quarters at each corner (ecrl/fourphase.py) |
+| `make fourphase` | each logic cell, extracted, against its Verilog model through four quarters at each corner, one target fourphase-CELL-CORNER each (ecrl/fourphase.py) |
 | `make datasheet` | doc/datasheet.rst, from the runs above and the dc, energy and tap benches (ecrl/datasheet.py) |
 
 `make views` copies the built views over the committed ones in xschem/, mag/, lef/, lib/, verilog/ and reports/. Each committed view says in its first line that the generator wrote it, and sign-off compares each with its rebuilt twin, cells/sizes.toml included.
