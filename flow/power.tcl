@@ -1,32 +1,37 @@
-# PC quarter and output load of the energy bench
+# PC quarter of the energy bench
 set quarter 5.0
-set load 0.005
 set period [expr {4 * $quarter}]
 set transition [expr {0.3 * $quarter}]
 
-# Liberty file and run folder
-foreach name {LIBERTY POWER_DIR} {
+# Liberty file, cell, its load in pF and the run folder
+foreach name {LIBERTY CELL LOAD POWER_DIR} {
   if {![info exists env($name)] || $env($name) eq ""} {
     puts stderr "power: $name is not set"
     exit 1
   }
 }
+set cell $env(CELL)
+set load $env(LOAD)
+if {![string is double -strict $load] || $load <= 0} {
+  puts stderr "power: LOAD reads '$load', not a load in pF"
+  exit 1
+}
 file mkdir $env(POWER_DIR)
 
 # one cell with its pins as top ports
-set netlist [file join $env(POWER_DIR) ecrl_buf_1_top.v]
+set netlist [file join $env(POWER_DIR) ${cell}_top.v]
 set out [open $netlist w]
 puts $out "// written by flow/power.tcl"
 puts $out "module top (A, A_N, PC, X, X_N);"
 puts $out "  input A, A_N, PC;"
 puts $out "  output X, X_N;"
-puts $out "  ecrl_buf_1 cell (.A(A), .A_N(A_N), .PC(PC), .X(X), .X_N(X_N));"
+puts $out "  $cell cell (.A(A), .A_N(A_N), .PC(PC), .X(X), .X_N(X_N));"
 puts $out "endmodule"
 close $out
 
 read_liberty $env(LIBERTY)
-if {[llength [get_lib_cells -quiet */ecrl_buf_1]] != 1} {
-  puts stderr "power: $env(LIBERTY) holds no single ecrl_buf_1"
+if {[llength [get_lib_cells -quiet */$cell]] != 1} {
+  puts stderr "power: $env(LIBERTY) holds no single $cell"
   exit 1
 }
 read_verilog $netlist

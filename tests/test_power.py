@@ -8,16 +8,21 @@ from pathlib import Path
 
 import pytest
 
+from ecrl import catalogue
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "flow" / "power.tcl"
 RUNS = ROOT / "build" / "power"
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
-CELL = "ecrl_buf_1"
+CELLS = [name for name, each in catalogue.CELLS.items() if each.is_logic]
 OUTPUTS = ("X", "X_N")
 
-# The characterised table and the energy bench agree within 0.4% at the table's own quarters
-# (3.16 and 20 ns, both corners), so 2% either side covers the two measurements.
+# At the table's own quarters the characterised table lies within 0.7% of the energy bench at
+# 3.16 ns and 0.9 to 3.6% under it at 20 ns, for both cells at both corners (benches/energy.sp run
+# at those quarters on the library of commit d8595b1). The 5 ns point lies a ninth of the way along
+# the slew index, where the straight line between those deviations is at most 0.7% under the bench,
+# so 2% either side covers the two measurements.
 AGREEMENT = 0.02
 
 # OpenSTA's arithmetic is repeated here, so only leakage and six printed digits separate the two
@@ -35,6 +40,11 @@ NUMBER = r"[-+0-9.eE]+"
 
 class PowerError(RuntimeError):
     pass
+
+
+def load_pf(cell):
+    """the energy bench's load on each rail, 5 fF times the drive"""
+    return catalogue.LOAD_PER_DRIVE * catalogue.drive(cell) * 1e12
 
 
 def number(text, what):
@@ -82,8 +92,8 @@ def judge(status, stdout, stderr):
     return report(stdout)
 
 
-def opensta(liberty, folder):
-    """report_power of one cell, as energy per period in fJ, with the script's figures"""
+def opensta(liberty, folder, cell, load):
+    """report_power of one cell driving a load in pF, as energy per period in fJ, with the script's figures"""
     tool = shutil.which("sta")
     if tool is None:
         raise PowerError("sta is not on PATH")
@@ -91,7 +101,8 @@ def opensta(liberty, folder):
         raise PowerError(f"no Liberty at {liberty}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, LIBERTY=str(Path(liberty).resolve()), POWER_DIR=str(folder.resolve()))
+    environment = dict(os.environ, LIBERTY=str(Path(liberty).resolve()), POWER_DIR=str(folder.resolve()),
+                       CELL=cell, LOAD=str(load))
     try:
         result = subprocess.run([tool, "-no_splash", "-exit", str(SCRIPT)], cwd=folder, env=environment,
                                 stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=GUARD)
@@ -103,19 +114,19 @@ def opensta(liberty, folder):
     return total * figures["period_ns"] * 1e6, figures, activities
 
 
-def simulated(status, stdout, stderr):
-    """the energy bench's figure in fJ"""
+def simulated(status, stdout, stderr, cell):
+    """the energy bench's figure for one cell in fJ"""
     if status != 0:
         said = (stderr.strip() or stdout.strip()).splitlines()
         raise PowerError(f"the energy bench exited {status}: {said[-1] if said else 'no message'}")
     for line in stdout.splitlines():
         match = FIGURE.match(line)
-        if match and match.group(1) == f"{CELL}_energy_fj":
+        if match and match.group(1) == f"{cell}_energy_fj":
             value = number(match.group(2), match.group(1))
             if value <= 0:
                 raise PowerError(f"the energy bench gives {value:g} fJ")
             return value
-    raise PowerError(f"the energy bench printed no {CELL}_energy_fj")
+    raise PowerError(f"the energy bench printed no {cell}_energy_fj")
 
 
 def values(block, what):
@@ -125,12 +136,36 @@ def values(block, what):
     return [[number(item, what) for item in row.split(",")] for row in rows]
 
 
-def table(text):
-    """vdd, the energy index and the rise and fall energy of each output, in Liberty units"""
+def group(text, cell):
+    """the text inside one cell's group"""
+    heads = list(re.finditer(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text))
+    if len(heads) != 1:
+        raise PowerError(f"the library holds {len(heads)} cells {cell}, not one")
+    depth = 1
+    for position in range(heads[0].end(), len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[heads[0].end():position]
+    raise PowerError(f"cell {cell} is never closed")
+
+
+def table(text, cell):
+    """vdd, the energy index and the rise and fall energy of each output of one cell, in Liberty units"""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    body = group(text, cell)
+
+    # a drive has its own load index, so the cell's tables name their template
+    names = set(re.findall(r"\b(?:rise|fall)_power\s*\(\s*(\w+)\s*\)", body))
+    if len(names) != 1:
+        raise PowerError(f"cell {cell} uses {len(names)} energy templates, not one")
+    template_name = names.pop()
     voltage = re.search(rf"\bnom_voltage\s*:\s*({NUMBER})\s*;", text)
-    template = re.search(r"power_lut_template\s*\(\s*energy_1\s*\)\s*\{(.*?)\}", text, re.DOTALL)
+    template = re.search(rf"power_lut_template\s*\(\s*{template_name}\s*\)\s*\{{(.*?)\}}", text, re.DOTALL)
     if not voltage or not template:
-        raise PowerError("no nom_voltage or power_lut_template (energy_1)")
+        raise PowerError(f"no nom_voltage or power_lut_template ({template_name})")
     index = {}
     for name in ("index_1", "index_2"):
         found = re.search(rf"{name}\s*\(\s*\"([^\"]*)\"\s*\)", template.group(1))
@@ -142,19 +177,20 @@ def table(text):
             raise PowerError(f"{name} of the energy template does not rise")
 
     pins = {}
-    heads = list(PIN.finditer(text))
+    heads = list(PIN.finditer(body))
     for place, head in enumerate(heads):
-        end = heads[place + 1].start() if place + 1 < len(heads) else len(text)
-        pins[head.group(1)] = text[head.end():end]
+        end = heads[place + 1].start() if place + 1 < len(heads) else len(body)
+        pins[head.group(1)] = body[head.end():end]
     energies = {}
     for pin in OUTPUTS:
         if pin not in pins:
             raise PowerError(f"no pin {pin}")
         energies[pin] = {}
         for edge in ("rise_power", "fall_power"):
-            found = re.search(rf"{edge}\s*\(\s*energy_1\s*\)\s*\{{\s*values\s*\((.*?)\)\s*;", pins[pin], re.DOTALL)
+            found = re.search(rf"{edge}\s*\(\s*{template_name}\s*\)\s*\{{\s*values\s*\((.*?)\)\s*;",
+                              pins[pin], re.DOTALL)
             if not found:
-                raise PowerError(f"pin {pin} has no {edge} (energy_1)")
+                raise PowerError(f"pin {pin} has no {edge} ({template_name})")
             grid = values(found.group(1), f"{pin} {edge}")
             if len(grid) != len(index["index_1"]) or any(len(row) != len(index["index_2"]) for row in grid):
                 raise PowerError(f"{pin} {edge} does not fit the energy template")
@@ -180,10 +216,10 @@ def interpolate(slews, loads, grid, slew, load):
     return at(row) + across * (at(row + 1) - at(row))
 
 
-def cycle_energy(text, slew, load, transitions):
+def cycle_energy(text, cell, slew, load, transitions):
     """energy per period in fJ as OpenSTA counts it: for each output transition half of
     rise_power plus fall_power and half of C vdd^2"""
-    vdd, slews, loads, energies = table(text)
+    vdd, slews, loads, energies = table(text, cell)
     total = 0.0
     for pin in OUTPUTS:
         edges = energies[pin]
@@ -193,7 +229,7 @@ def cycle_energy(text, slew, load, transitions):
     return total * 1e3
 
 
-def allowance(text, slew, load):
+def allowance(text, cell, slew, load):
     """how far the table's straight line between its index quarters may lie above the true energy, in fJ
 
     Energy per cycle against the quarter q bends no more sharply than a + b/q, the adiabatic loss
@@ -202,12 +238,12 @@ def allowance(text, slew, load):
     the curve and the chord at both corners. The slew is a fixed share of the quarter, so slews
     stand in for q.
     """
-    _, slews, _, _ = table(text)
+    _, slews, _, _ = table(text, cell)
     row, across = bracket(slews, slew, "slew")
     near, far = slews[row], slews[row + 1]
     one = {pin: 1.0 for pin in OUTPUTS}
-    fast = cycle_energy(text, near, load, one)
-    slow = cycle_energy(text, far, load, one)
+    fast = cycle_energy(text, cell, near, load, one)
+    slow = cycle_energy(text, cell, far, load, one)
     if fast <= slow:
         raise PowerError(f"the table's energy does not fall with the quarter ({fast:.3f} fJ at slew {near:g}, "
                          f"{slow:.3f} fJ at {far:g}), so the a + b/q bound does not hold")
@@ -278,67 +314,116 @@ def test_failed_or_complaining_sta_fails():
 
 def test_garbled_liberty_fails_in_sta(tmp_path):
     with pytest.raises(PowerError, match="sta exited 1"):
-        opensta(CASES / "power_garbled.lib", tmp_path)
+        opensta(CASES / "power_garbled.lib", tmp_path, "ecrl_buf_1", 0.005)
 
 
 def test_liberty_without_the_cell_fails_in_sta(tmp_path):
     with pytest.raises(PowerError, match="holds no single ecrl_buf_1"):
-        opensta(CASES / "power_table.lib", tmp_path)
+        opensta(CASES / "power_table.lib", tmp_path, "ecrl_buf_1", 0.005)
+
+
+@pytest.mark.parametrize("load, says", [("", "LOAD is not set"), ("5f", "LOAD reads '5f'"), ("0", "LOAD reads '0'")])
+def test_missing_or_garbled_load_fails_in_sta(tmp_path, load, says):
+    with pytest.raises(PowerError, match=f"sta exited 1: power: {says}"):
+        opensta(CASES / "power_table.lib", tmp_path, "table_cell", load)
+
+
+def test_load_is_five_femtofarads_a_unit_of_drive():
+    assert [load_pf(cell) for cell in ("ecrl_buf_1", "ecrl_buf_2")] == pytest.approx([0.005, 0.01])
 
 
 # the energy bench's output
 def test_bench_figure_is_read():
-    assert simulated(0, "ecrl_buf_1_energy_first_fj = 10.9\necrl_buf_1_energy_fj = 10.9482\n", "") == 10.9482
+    printed = "ecrl_buf_1_energy_first_fj = 10.9\necrl_buf_1_energy_fj = 10.9482\necrl_buf_2_energy_fj = 17.31\n"
+    assert simulated(0, printed, "", "ecrl_buf_1") == 10.9482
+    assert simulated(0, printed, "", "ecrl_buf_2") == 17.31
 
 
 @pytest.mark.parametrize("status, stdout, stderr, says", [
     (1, "", "energy: ngspice exited 1: could not find a valid modelname\n", "exited 1: energy: ngspice"),
     (0, "ecrl_buf_1_energy_first_fj = 10.9\n", "", "printed no ecrl_buf_1_energy_fj"),
+    (0, "ecrl_buf_2_energy_fj = 17.31\n", "", "printed no ecrl_buf_1_energy_fj"),
     (0, "ecrl_buf_1_energy_fj = nan\n", "", "reads 'nan'"),
     (0, "ecrl_buf_1_energy_fj = 0\n", "", "gives 0 fJ"),
 ])
 def test_bad_bench_output_fails(status, stdout, stderr, says):
     with pytest.raises(PowerError, match=says):
-        simulated(status, stdout, stderr)
+        simulated(status, stdout, stderr, "ecrl_buf_1")
 
 
-# hand figures of tests/cases/power_table.lib: vdd 1 V, slews 0.3 1.2 6 ns, loads 1 and 4 fF
+# hand figures of tests/cases/power_table.lib: vdd 1 V, slews 0.3 1.2 6 ns, loads 1 and 4 fF for
+# table_cell, which comes second, and 2 and 8 fF with twice its energies for table_cell_2
 ONE = {"X": 1.0, "X_N": 1.0}
 
 
 def test_energy_at_a_load_point_matches_the_hand_figure():
     # X -1.125 fJ and X_N -2.125 fJ at slew 1.5 ns, averaged, plus 4 fJ of load
-    assert cycle_energy(case("power_table.lib"), 1.5, 0.004, ONE) == pytest.approx(2.375)
+    assert cycle_energy(case("power_table.lib"), "table_cell", 1.5, 0.004, ONE) == pytest.approx(2.375)
+
+
+def test_each_cell_is_read_from_its_own_tables():
+    # X -2.25 fJ and X_N -4.25 fJ at slew 1.5 ns and 8 fF, averaged, plus 8 fJ of load
+    text = case("power_table.lib")
+    assert cycle_energy(text, "table_cell_2", 1.5, 0.008, ONE) == pytest.approx(4.75)
+    assert cycle_energy(text, "table_cell", 1.5, 0.004, ONE) == pytest.approx(2.375)
+    with pytest.raises(PowerError, match="load 0.008 lies outside the index 0.001 to 0.004"):
+        cycle_energy(text, "table_cell", 1.5, 0.008, ONE)
+
+
+@pytest.mark.parametrize("cell, change, says", [
+    ("absent_cell", None, "holds 0 cells absent_cell"),
+    ("table_cell_2", ("power_lut_template (energy_2)", "power_lut_template (energy_3)"),
+     r"no nom_voltage or power_lut_template \(energy_2\)"),
+    ("table_cell_2", ('rise_power (energy_2) {\n          values ("0.008, 0.006", "0.004, -0.002"',
+                      'rise_power (energy_1) {\n          values ("0.008, 0.006", "0.004, -0.002"'),
+     "uses 2 energy templates"),
+    ("table_cell", ("  cell (table_cell) {", "  cell (table_cell) {\n  cell (table_cell) {"),
+     "holds 2 cells table_cell"),
+])
+def test_missing_or_ambiguous_cell_fails(cell, change, says):
+    text = case("power_table.lib")
+    if change:
+        assert text.count(change[0]) == 1
+        text = text.replace(*change)
+    with pytest.raises(PowerError, match=says):
+        table(text, cell)
+
+
+def test_cell_cut_short_fails():
+    text = case("power_table.lib")
+    with pytest.raises(PowerError, match="cell table_cell is never closed"):
+        table(text[:text.index("pin (X_N)", text.index("cell (table_cell)"))], "table_cell")
 
 
 def test_energy_between_loads_matches_the_hand_figure():
     # X 0.40625 fJ and X_N -0.09375 fJ at 2.5 fF, averaged, plus 2.5 fJ of load
-    assert cycle_energy(case("power_table.lib"), 1.5, 0.0025, ONE) == pytest.approx(2.65625)
+    assert cycle_energy(case("power_table.lib"), "table_cell", 1.5, 0.0025, ONE) == pytest.approx(2.65625)
 
 
 def test_energy_in_the_first_interval_matches_the_hand_figure():
     # X 1 fJ and X_N 0.5 fJ at slew 0.75 ns, averaged, plus 4 fJ of load
-    assert cycle_energy(case("power_table.lib"), 0.75, 0.004, ONE) == pytest.approx(4.75)
+    assert cycle_energy(case("power_table.lib"), "table_cell", 0.75, 0.004, ONE) == pytest.approx(4.75)
 
 
 def test_activity_scales_each_output():
     # two transitions of X, each half of its -1.125 fJ and half of 4 fJ of load
-    assert cycle_energy(case("power_table.lib"), 1.5, 0.004, {"X": 2.0, "X_N": 0.0}) == pytest.approx(2.875)
+    assert cycle_energy(case("power_table.lib"), "table_cell", 1.5, 0.004, {"X": 2.0, "X_N": 0.0}) \
+        == pytest.approx(2.875)
 
 
 def test_slew_outside_the_index_fails():
     with pytest.raises(PowerError, match="slew 6.1 lies outside"):
-        cycle_energy(case("power_table.lib"), 6.1, 0.004, ONE)
+        cycle_energy(case("power_table.lib"), "table_cell", 6.1, 0.004, ONE)
 
 
 def test_allowance_matches_the_hand_figure():
     # nodes 2.5 and 0.5 fJ; 3/slew passes through both and gives 2.0 fJ at 1.5 ns, the chord 2.375 fJ
-    assert allowance(case("power_table.lib"), 1.5, 0.004) == pytest.approx(0.375)
+    assert allowance(case("power_table.lib"), "table_cell", 1.5, 0.004) == pytest.approx(0.375)
 
 
 def test_energy_rising_with_the_quarter_fails():
     with pytest.raises(PowerError, match="does not fall with the quarter"):
-        allowance(case("power_table_rising.lib"), 1.5, 0.004)
+        allowance(case("power_table_rising.lib"), "table_cell", 1.5, 0.004)
 
 
 @pytest.mark.parametrize("name, says", [
@@ -347,12 +432,13 @@ def test_energy_rising_with_the_quarter_fails():
 ])
 def test_bad_table_fails(name, says):
     with pytest.raises(PowerError, match=says):
-        table(case(name))
+        table(case(name), "table_cell")
 
 
-def test_halving_halves_every_energy_table():
-    _, _, _, before = table(case("power_table.lib"))
-    _, _, _, after = table(halved(case("power_table.lib")))
+@pytest.mark.parametrize("cell", ["table_cell", "table_cell_2"])
+def test_halving_halves_every_energy_table(cell):
+    _, _, _, before = table(case("power_table.lib"), cell)
+    _, _, _, after = table(halved(case("power_table.lib")), cell)
     for pin in OUTPUTS:
         for edge in ("rise_power", "fall_power"):
             assert after[pin][edge] == [[value / 2 for value in row] for row in before[pin][edge]]
@@ -370,10 +456,10 @@ def test_past_the_window_fails(reported):
         compare(reported, 10.0, 0.5)
 
 
-# OpenSTA against the bench on the built library, both corners
+# OpenSTA against the bench on the built library, every logic cell at both corners
 @pytest.fixture(scope="module")
 def bench():
-    """the energy bench at both corners, run side by side"""
+    """the energy bench at both corners, run side by side; one deck drives every logic cell"""
     runs = {}
     for corner in CORNERS:
         command = [sys.executable, "-m", "ecrl.energy", "run", "--corner", corner, "--out",
@@ -392,29 +478,32 @@ def bench():
     return found
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_report_power_agrees_with_the_simulated_energy(corner, bench):
+def test_report_power_agrees_with_the_simulated_energy(corner, cell, bench):
     liberty = ROOT / "build" / "lib" / f"ecrl__{corner}.lib"
-    reported, figures, activities = opensta(liberty, RUNS / "sta" / corner)
+    reported, figures, activities = opensta(liberty, RUNS / "sta" / corner / cell, cell, load_pf(cell))
     text = liberty.read_text()
+    assert figures["load_pf"] == pytest.approx(load_pf(cell))
 
     # one transition of each rail a period means one rise and one fall a cycle
     transitions = {pin: activities[pin] * figures["period_ns"] * 1e-9 for pin in OUTPUTS}
     assert transitions == pytest.approx(ONE)
-    hand = cycle_energy(text, figures["transition_ns"], figures["load_pf"], transitions)
+    hand = cycle_energy(text, cell, figures["transition_ns"], figures["load_pf"], transitions)
     assert reported == pytest.approx(hand, rel=ARITHMETIC)
 
-    excess = allowance(text, figures["transition_ns"], figures["load_pf"])
-    compare(reported, simulated(*bench[corner]), excess)
+    excess = allowance(text, cell, figures["transition_ns"], figures["load_pf"])
+    compare(reported, simulated(*bench[corner], cell), excess)
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_halved_internal_power_fails_the_comparison(corner, bench):
+def test_halved_internal_power_fails_the_comparison(corner, cell, bench):
     text = halved((ROOT / "build" / "lib" / f"ecrl__{corner}.lib").read_text())
     copy = RUNS / "halved" / f"ecrl__{corner}.lib"
     copy.parent.mkdir(parents=True, exist_ok=True)
     copy.write_text(text)
-    reported, figures, _ = opensta(copy, RUNS / "halved" / corner)
-    excess = allowance(text, figures["transition_ns"], figures["load_pf"])
+    reported, figures, _ = opensta(copy, RUNS / "halved" / corner / cell, cell, load_pf(cell))
+    excess = allowance(text, cell, figures["transition_ns"], figures["load_pf"])
     with pytest.raises(PowerError, match="the window is"):
-        compare(reported, simulated(*bench[corner]), excess)
+        compare(reported, simulated(*bench[corner], cell), excess)

@@ -7,14 +7,16 @@ from pathlib import Path
 
 import pytest
 
-from ecrl import ROOT, spice
+from ecrl import ROOT, catalogue, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
-CELL = "ecrl_buf_1"
 CORNER = "tt_025C_1v80"
 CORNERS = (CORNER, "ss_100C_1v60")
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 RUNS = ROOT / "build" / "second"
+
+# the output arcs cover every logic cell; the setup and hold runs cover the first
+CELLS = tuple(name for name, each in catalogue.CELLS.items() if each.is_logic)
+CELL = "ecrl_buf_1"
 PORTS = ("A", "A_N", "PC", "VGND", "VNB", "VPB", "VPWR", "X", "X_N")
 
 # the characterisation's rules, restated from its definitions. a setup copy's delay may exceed by
@@ -27,7 +29,8 @@ SLEW_SHARE = 0.3
 # a transient at the setup time less 30% must fail, and likewise for hold
 MARGIN = 0.30
 
-# the arcs stand-in against the Liberty tables
+# the arcs stand-in against the Liberty tables. the arcs load is this much a unit of drive, the
+# middle point of each drive's load index
 AGREEMENT = 0.05
 DELAY_LOAD = 2e-15
 
@@ -76,7 +79,8 @@ SEARCHES = {"bt": "nt", "br": "nr", "bp": "np"}
 SECOND_COPIES = {name: each for name, each in COPIES.items() if name not in ("sf", "rf")}
 MARGIN_COPIES = {name: COPIES[name] for name in ("nt", "nr", "sl", "sf", "rl", "rf", "hl", "hf")}
 
-# the output arcs run alone, on copies at 2 fF that raise X or X_N in the measured cycle
+# the output arcs run alone, on copies at 2 fF a unit of drive that raise X or X_N in the measured
+# cycle, every cell's copies on the one PC
 ARC_COPIES = {
     "at": ("toggled", "arc", None),
     "ar": ("repeated", "arc", None),
@@ -84,6 +88,7 @@ ARC_COPIES = {
     "cr": ("repeated_complement", "arc", None),
 }
 ARCS = {"X": ("at", "ar"), "X_N": ("ct", "cr")}
+ARC_MEASURES = ("rise_arrival", "rise_lower", "rise_upper", "fall_arrival", "fall_upper", "fall_lower")
 OUTPUT_NODES = {"X": "x", "X_N": "xn"}
 EDGES = {"cell_rise": "rising_edge", "rise_transition": "rising_edge",
          "cell_fall": "falling_edge", "fall_transition": "falling_edge"}
@@ -207,8 +212,11 @@ class Table:
 
 
 class Liberty:
-    def __init__(self, path):
+    """one cell of a library, with the library's units and thresholds"""
+
+    def __init__(self, path, cell=CELL):
         self.path = Path(path)
+        self.cell = cell
         try:
             text = self.path.read_text()
         except OSError as error:
@@ -230,8 +238,8 @@ class Liberty:
         return numbers(self.library.attribute(name, str(self.path)), name)[0] / 100
 
     def pin(self, pin):
-        cell = self.library.one("cell", CELL, str(self.path))
-        return cell.one("pin", pin, f"{self.path} cell {CELL}")
+        cell = self.library.one("cell", self.cell, str(self.path))
+        return cell.one("pin", pin, f"{self.path} cell {self.cell}")
 
     def capacitance(self, pin, name="capacitance"):
         return numbers(self.pin(pin).attribute(name, f"pin {pin}"), f"pin {pin} {name}")[0] * self.load
@@ -411,18 +419,45 @@ def arcs_plan(liberty):
     return Plan(quarter=shortest_quarter(liberty), setup=None, hold=None, stated=None, **conditions(liberty))
 
 
-def ports(netlist):
+def shared_plan(liberties):
+    """the arcs plan of a deck that holds several cells; they share its one PC, so their shortest
+    quarters must agree"""
+    plans = {cell: arcs_plan(liberty) for cell, liberty in liberties.items()}
+    if not plans:
+        raise SecondOpinionError("no cell for the arcs deck")
+    first, *others = plans
+    for cell in others:
+        if not math.isclose(plans[cell].quarter, plans[first].quarter, rel_tol=1e-4):
+            raise SecondOpinionError(f"the shortest quarter of {cell} is {plans[cell].quarter * 1e9:g} ns and of "
+                                     f"{first} {plans[first].quarter * 1e9:g} ns, and one deck has one PC")
+    return plans[first]
+
+
+def arc_load(cell):
+    return DELAY_LOAD * catalogue.drive(cell)
+
+
+def tagged(copy, cell):
+    """an arc copy's name in a deck that holds several cells"""
+    return f"{copy}_{cell}"
+
+
+def netlist(cell):
+    return ROOT / "build" / "extracted" / f"{cell}.spice"
+
+
+def ports(netlist, cell=CELL):
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise SecondOpinionError(f"cannot read {netlist}: {error.strerror}") from None
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == CELL:
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
             if tuple(fields[2:]) != PORTS:
                 raise SecondOpinionError(f"{netlist}: ports {' '.join(fields[2:])}, not {' '.join(PORTS)}")
             return
-    raise SecondOpinionError(f"{netlist} holds no subcircuit {CELL}")
+    raise SecondOpinionError(f"{netlist} holds no subcircuit {cell}")
 
 
 def rail(cycles, measured):
@@ -438,22 +473,29 @@ def rail(cycles, measured):
     return f"pwl({' '.join(points)})" if cycles else "0"
 
 
-def circuit(plan, copies=COPIES):
-    """subcircuits of each history and the copies of the cell"""
+SUPPLIES = ["vpwr vpwr 0 {vdd}", "vpc pc 0 pulse(0 {vdd} {2*q} {q} {q} {q} {4*q})"]
+
+
+def histories(copies, cell, prefix):
+    """a subcircuit of the cell with its inputs for each history the copies use"""
     lines = []
     used = {history for history, _, _ in copies.values()}
     for history, (carries, complements, measured) in HISTORIES.items():
         if history not in used:
             continue
-        lines += [f".subckt second_{history} a a_n pc x x_n vpwr arrive=0 leave=0 load=0",
+        lines += [f".subckt {prefix}_{history} a a_n pc x x_n vpwr arrive=0 leave=0 load=0",
                   f"va a 0 {rail(carries, measured)}",
                   f"van a_n 0 {rail(complements, measured)}",
-                  f"xcell a a_n pc 0 0 vpwr vpwr x x_n {CELL}",
+                  f"xcell a a_n pc 0 0 vpwr vpwr x x_n {cell}",
                   "cx x 0 {load}",
                   "cxn x_n 0 {load}",
                   ".ends", ""]
-    lines += ["vpwr vpwr 0 {vdd}",
-              "vpc pc 0 pulse(0 {vdd} {2*q} {q} {q} {q} {4*q})"]
+    return lines
+
+
+def circuit(plan, copies=COPIES):
+    """subcircuits of each history and the copies of the cell"""
+    lines = histories(copies, CELL, "second") + SUPPLIES
     for name, (history, role, parameter) in copies.items():
         arrive = leave = "0"
         if role == "setup":
@@ -466,8 +508,6 @@ def circuit(plan, copies=COPIES):
         if role == "delay":
             pc, load = f"pc_{name}", plan.delay_load(name)
             lines.append(f"vpc_{name} pc_{name} 0 pulse(0 {{vdd}} {{2*q}} {{q}} {{q}} {{q}} {{4*q}})")
-        elif role == "arc":
-            load = DELAY_LOAD
         lines.append(f"x{name} a_{name} an_{name} {pc} x_{name} xn_{name} vpwr second_{history} "
                      f"arrive={arrive} leave={leave} load={load:g}")
 
@@ -554,32 +594,56 @@ def transient_command(plan, stop):
     return f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
 
 
-def arc_names():
-    return ["pc_fall"] + [f"{copy}_{name}" for copy in ARC_COPIES
-                          for name in ("rise_lower", "rise_upper", "fall_arrival", "fall_upper", "fall_lower")]
+def arcs_circuit(cells):
+    """every cell's arc copies on the one PC, each cell at its own load"""
+    lines = []
+    for cell in cells:
+        lines += histories(ARC_COPIES, cell, cell)
+    lines += SUPPLIES
+    for cell in cells:
+        for copy, (history, _, _) in ARC_COPIES.items():
+            name = tagged(copy, cell)
+            lines.append(f"x{name} a_{name} an_{name} pc x_{name} xn_{name} vpwr {cell}_{history} "
+                         f"load={arc_load(cell):g}")
+    return lines
 
 
-def arc_control(plan):
+def arc_names(cells):
+    return ["pc_rise", "pc_fall"] + [f"{tagged(copy, cell)}_{name}" for cell in cells for copy in ARC_COPIES
+                                     for name in ARC_MEASURES]
+
+
+def arc_control(plan, cells):
     """a transient that takes in the PC fall, and both edges of the output each arc copy raises"""
     start, stop = plan.window("toggled")
     end = stop + 2 * plan.quarter
     lines = [transient_command(plan, end),
+             when("pc_rise", "v(pc)", plan.rise * plan.vdd, "rise", start - plan.quarter, start + plan.quarter),
              when("pc_fall", "v(pc)", plan.fall * plan.vdd, "fall", stop, stop + plan.quarter)]
-    for pin, copies in ARCS.items():
-        for copy in copies:
-            output = f"v({OUTPUT_NODES[pin]}_{copy})"
-            lower, upper = plan.rise_slew
-            lines += [when(f"{copy}_rise_lower", output, lower * plan.vdd, "rise", start, stop),
-                      when(f"{copy}_rise_upper", output, upper * plan.vdd, "rise", start, stop)]
-
-            # seek the fall from the hold quarter on, where the stand-in cell already follows its input
-            # down. an extracted cell that fell there would show a delay far short of the table's
-            lower, upper = plan.fall_slew
-            held = start + plan.quarter
-            lines += [when(f"{copy}_fall_arrival", output, plan.output_fall * plan.vdd, "fall", held, end),
-                      when(f"{copy}_fall_upper", output, upper * plan.vdd, "fall", held, end),
-                      when(f"{copy}_fall_lower", output, lower * plan.vdd, "fall", held, end)]
+    for cell in cells:
+        for pin, copies in ARCS.items():
+            for copy in copies:
+                lines += output_edges(plan, tagged(copy, cell), OUTPUT_NODES[pin])
     return lines
+
+
+def output_edges(plan, copy, node):
+    """the rise and the fall of the output one arc copy raises"""
+    start, stop = plan.window("toggled")
+    end = stop + 2 * plan.quarter
+    output = f"v({node}_{copy})"
+    lower, upper = plan.rise_slew
+    lines = [when(f"{copy}_rise_arrival", output, plan.output * plan.vdd, "rise", start, stop),
+             when(f"{copy}_rise_lower", output, lower * plan.vdd, "rise", start, stop),
+             when(f"{copy}_rise_upper", output, upper * plan.vdd, "rise", start, stop)]
+
+    # seek the fall from the hold quarter on, where the stand-in cell already follows its input
+    # down. an extracted cell that fell there would show a delay far short of the table's
+    lower, upper = plan.fall_slew
+    held = start + plan.quarter
+    return lines + [when(f"{copy}_fall_arrival", output, plan.output_fall * plan.vdd, "fall", held, end),
+                    when(f"{copy}_fall_upper", output, upper * plan.vdd, "fall", held, end),
+                    when(f"{copy}_fall_lower", output, lower * plan.vdd, "fall", held, end)]
 
 
 def control(plan, copies):
@@ -659,16 +723,16 @@ def simulate(plan, header, folder, copies=COPIES):
     return spice.run(deck(plan, header, copies), folder, expect=expected(copies)).figures
 
 
-def arcs_deck(plan, header):
-    lines = [f"* written by tests/test_second_opinion.py: {CELL} output arcs",
+def arcs_deck(plan, header, cells):
+    lines = [f"* written by tests/test_second_opinion.py: output arcs of {', '.join(cells)}",
              header.rstrip(), f".param q={plan.quarter:.10g}", ""]
-    lines += circuit(plan, ARC_COPIES)
-    lines += ["", ".control"] + arc_control(plan) + [".endc", ".end"]
+    lines += arcs_circuit(cells)
+    lines += ["", ".control"] + arc_control(plan, cells) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate_arcs(plan, header, folder):
-    return spice.run(arcs_deck(plan, header), folder, expect=arc_names()).figures
+def simulate_arcs(plan, header, folder, cells):
+    return spice.run(arcs_deck(plan, header, cells), folder, expect=arc_names(cells)).figures
 
 
 # judging the figures
@@ -787,15 +851,16 @@ def pc_capacitance(figures, plan, copy):
 
 
 def edges(figures, copy):
-    """rise slew, fall delay and fall slew of the output one arc copy raises"""
-    return {"rise_transition": figure(figures, f"{copy}_rise_upper") - figure(figures, f"{copy}_rise_lower"),
+    """rise delay and slew, fall delay and fall slew of the output one arc copy raises"""
+    return {"cell_rise": figure(figures, f"{copy}_rise_arrival") - figure(figures, "pc_rise"),
+            "rise_transition": figure(figures, f"{copy}_rise_upper") - figure(figures, f"{copy}_rise_lower"),
             "cell_fall": figure(figures, f"{copy}_fall_arrival") - figure(figures, "pc_fall"),
             "fall_transition": figure(figures, f"{copy}_fall_lower") - figure(figures, f"{copy}_fall_upper")}
 
 
-def worse(figures, pin, name):
+def worse(figures, cell, pin, name):
     """the worse of the toggled and the repeated history, as the Liberty takes it"""
-    return max(edges(figures, copy)[name] for copy in ARCS[pin])
+    return max(edges(figures, tagged(copy, cell))[name] for copy in ARCS[pin])
 
 
 def agrees(measured, stated, tolerance):
@@ -803,14 +868,14 @@ def agrees(measured, stated, tolerance):
 
 
 # cases read here
-def liberty_case(tmp_path, change=None, name="case"):
+def liberty_case(tmp_path, change=None, name="case", cell=CELL):
     text = (CASES / "second_buf.lib").read_text()
     if change:
         assert text.count(change[0]) == 1
         text = text.replace(*change)
     path = tmp_path / f"{name}.lib"
     path.write_text(text)
-    return Liberty(path)
+    return Liberty(path, cell)
 
 
 def case_plan(stated=0.15e-9):
@@ -825,11 +890,14 @@ def case_figures(**changes):
     return {name: value for name, value in figures.items() if value is not None}
 
 
-def arc_case(copy, share):
-    """one arc copy's figures, its rise slew, fall slew and fall delay a share of 0.1, 0.18 and 0.04 ns"""
-    return {f"{copy}_rise_lower": 7.1e-9, f"{copy}_rise_upper": 7.1e-9 + share * 0.1e-9,
-            "pc_fall": 8.125e-9, f"{copy}_fall_arrival": 8.125e-9 + share * 0.04e-9,
-            f"{copy}_fall_upper": 8.09e-9, f"{copy}_fall_lower": 8.09e-9 + share * 0.18e-9}
+def arc_case(copy, share, cell=CELL):
+    """one arc copy's figures, its rise delay, rise slew, fall delay and fall slew a share of 0.2, 0.1,
+    0.04 and 0.18 ns"""
+    name = tagged(copy, cell)
+    return {"pc_rise": 6.875e-9, f"{name}_rise_arrival": 6.875e-9 + share * 0.2e-9,
+            f"{name}_rise_lower": 7.1e-9, f"{name}_rise_upper": 7.1e-9 + share * 0.1e-9,
+            "pc_fall": 8.125e-9, f"{name}_fall_arrival": 8.125e-9 + share * 0.04e-9,
+            f"{name}_fall_upper": 8.09e-9, f"{name}_fall_lower": 8.09e-9 + share * 0.18e-9}
 
 
 def searched(outcomes, copy="bt"):
@@ -1125,17 +1193,70 @@ def test_five_percent_agreement(measured, agreed):
 def test_arc_is_the_worse_history_in_either_order(toggled, repeated):
     figures = {**arc_case("at", toggled), **arc_case("ar", repeated),
                **arc_case("ct", repeated), **arc_case("cr", toggled)}
-    assert worse(figures, "X", "rise_transition") == pytest.approx(0.1e-9)
-    assert worse(figures, "X", "cell_fall") == pytest.approx(0.04e-9)
-    assert worse(figures, "X", "fall_transition") == pytest.approx(0.18e-9)
-    assert worse(figures, "X_N", "rise_transition") == pytest.approx(0.1e-9)
+    assert worse(figures, CELL, "X", "cell_rise") == pytest.approx(0.2e-9)
+    assert worse(figures, CELL, "X", "rise_transition") == pytest.approx(0.1e-9)
+    assert worse(figures, CELL, "X", "cell_fall") == pytest.approx(0.04e-9)
+    assert worse(figures, CELL, "X", "fall_transition") == pytest.approx(0.18e-9)
+    assert worse(figures, CELL, "X_N", "rise_transition") == pytest.approx(0.1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.5), (0.5, 1.0)])
+def test_each_cell_is_judged_on_its_own_copies(first, second):
+    figures = {}
+    for cell, share in (("ecrl_buf_1", first), ("ecrl_buf_2", second)):
+        for copy in ARC_COPIES:
+            figures.update(arc_case(copy, share, cell))
+    assert worse(figures, "ecrl_buf_1", "X", "cell_rise") == pytest.approx(first * 0.2e-9)
+    assert worse(figures, "ecrl_buf_2", "X", "cell_rise") == pytest.approx(second * 0.2e-9)
+    assert worse(figures, "ecrl_buf_2", "X_N", "rise_transition") == pytest.approx(second * 0.1e-9)
 
 
 def test_arc_with_a_missing_figure_fails():
     figures = {**arc_case("at", 1.0), **arc_case("ar", 1.0)}
-    del figures["ar_fall_lower"]
-    with pytest.raises(SecondOpinionError, match="ar_fall_lower"):
-        worse(figures, "X", "fall_transition")
+    del figures["ar_ecrl_buf_1_fall_lower"]
+    with pytest.raises(SecondOpinionError, match="ar_ecrl_buf_1_fall_lower"):
+        worse(figures, CELL, "X", "fall_transition")
+    with pytest.raises(SecondOpinionError, match="at_ecrl_buf_2_rise_arrival"):
+        worse(figures, "ecrl_buf_2", "X", "cell_rise")
+
+
+# a drive 2 cell is read at 4 fF, the middle point of its own load index, where 2 fF is no grid point
+@pytest.mark.parametrize("cell, pin, name, value", [("ecrl_buf_1", "X", "cell_rise", 0.21e-9),
+                                                    ("ecrl_buf_2", "X", "cell_rise", 0.2e-9),
+                                                    ("ecrl_buf_2", "X_N", "rise_transition", 0.1002e-9),
+                                                    ("ecrl_buf_2", "X", "fall_transition", 0.172e-9)])
+def test_arc_is_read_at_the_cells_own_load(tmp_path, cell, pin, name, value):
+    liberty = liberty_case(tmp_path, cell=cell)
+    assert stated(liberty, pin, name, 0.5e-9, arc_load(cell)) == pytest.approx(value)
+    if cell != "ecrl_buf_1":
+        with pytest.raises(SecondOpinionError, match="grid point"):
+            stated(liberty, pin, name, 0.5e-9, DELAY_LOAD)
+
+
+@pytest.mark.parametrize("order", [("ecrl_buf_1", "ecrl_buf_2"), ("ecrl_buf_2", "ecrl_buf_1")])
+def test_arcs_deck_needs_one_shortest_quarter(tmp_path, order):
+    assert shared_plan({cell: liberty_case(tmp_path, cell=cell) for cell in order}).quarter == pytest.approx(0.5e-9)
+    change = ('lu_table_template (delay_2) {\n    variable_1 : input_net_transition;\n'
+              '    variable_2 : total_output_net_capacitance;\n    index_1 ("0.15,',
+              'lu_table_template (delay_2) {\n    variable_1 : input_net_transition;\n'
+              '    variable_2 : total_output_net_capacitance;\n    index_1 ("0.3,')
+    liberties = {cell: liberty_case(tmp_path, change, cell=cell) for cell in order}
+    with pytest.raises(SecondOpinionError, match="shortest quarter of .* ns, and one deck has one PC"):
+        shared_plan(liberties)
+    with pytest.raises(SecondOpinionError, match="no cell"):
+        shared_plan({})
+
+
+def test_arcs_deck_runs_each_cell_at_its_own_load():
+    text = arcs_deck(case_plan(), ".param vdd=1.8", ("ecrl_buf_1", "ecrl_buf_2"))
+    for cell, load in (("ecrl_buf_1", "2e-15"), ("ecrl_buf_2", "4e-15")):
+        for copy, (history, _, _) in ARC_COPIES.items():
+            name = tagged(copy, cell)
+            assert f"\nx{name} a_{name} an_{name} pc x_{name} xn_{name} vpwr {cell}_{history} load={load}\n" in text
+        definition = text[text.index(f".subckt {cell}_toggled "):]
+        assert definition[:definition.index(".ends")].count(f"xcell a a_n pc 0 0 vpwr vpwr x x_n {cell}\n") == 1
+    assert text.count("\nvpc pc 0 ") == 1
+    assert text.count("tran 2.5e-12 ") == 1
 
 
 def test_deck_names_every_copy_and_search():
@@ -1211,19 +1332,30 @@ def test_stand_in_with_an_error_or_failed_measurement_fails(tmp_path, change, me
         simulate(case_plan(), stand_in(tmp_path, change), tmp_path / "run")
 
 
-# the stand-in rails follow PC up and their input down, each a straight ramp one quarter long,
-# so both slews are 0.3 quarters and the fall comes a whole quarter before PC's
+# the stand-in rails of ecrl_buf_1 follow PC up and their input down, each a straight ramp one
+# quarter long, so they cross 50% with PC, both slews are 0.3 quarters and the fall comes a whole
+# quarter before PC's. those of ecrl_buf_2 rise as the square of PC, crossing 50% at 0.7071 of the
+# ramp and rising from 60% to 90% between 0.7746 and 0.9487 of it
+STAND_IN_ARCS = {
+    "ecrl_buf_1": {"cell_rise": 0.0, "rise_transition": 0.15e-9, "cell_fall": -0.5e-9, "fall_transition": 0.15e-9},
+    "ecrl_buf_2": {"cell_rise": (math.sqrt(0.5) - 0.5) * 0.5e-9,
+                   "rise_transition": (math.sqrt(0.9) - math.sqrt(0.6)) * 0.5e-9,
+                   "cell_fall": -0.5e-9, "fall_transition": 0.15e-9},
+}
+
+
 def test_stand_in_arcs_give_the_hand_figures(tmp_path):
-    figures = simulate_arcs(case_plan(), stand_in(tmp_path), tmp_path / "run")
-    hand = {"rise_transition": 0.15e-9, "cell_fall": -0.5e-9, "fall_transition": 0.15e-9}
-    for copies in ARCS.values():
-        for copy in copies:
-            assert edges(figures, copy) == pytest.approx(hand, abs=PLACEMENT), copy
+    figures = simulate_arcs(case_plan(), stand_in(tmp_path), tmp_path / "run", tuple(STAND_IN_ARCS))
+    for cell, hand in STAND_IN_ARCS.items():
+        for copies in ARCS.values():
+            for copy in copies:
+                assert edges(figures, tagged(copy, cell)) == pytest.approx(hand, abs=PLACEMENT), (cell, copy)
 
 
 def test_stand_in_arcs_with_a_rail_that_never_rises_fail(tmp_path):
-    with pytest.raises(spice.SimulationError, match="ct_rise_lower"):
-        simulate_arcs(case_plan(), stand_in(tmp_path, ("v=v(PC)*v(A_N)/1.8", "v=0")), tmp_path / "run")
+    with pytest.raises(spice.SimulationError, match="ct_ecrl_buf_1_rise"):
+        simulate_arcs(case_plan(), stand_in(tmp_path, ("v=v(PC)*v(A_N)/1.8", "v=0")), tmp_path / "run",
+                      tuple(STAND_IN_ARCS))
 
 
 def library(corner):
@@ -1234,18 +1366,18 @@ def results(corner):
     return ROOT / "build" / "lib" / "cells" / f"{CELL}__{corner}.json"
 
 
-def corner_header(liberty, name):
+def corner_header(liberty, name, cells=(CELL,)):
     corner = spice.corner(name)
     vdd = numbers(liberty.library.attribute("nom_voltage", str(liberty.path)), "nom_voltage")[0]
     if not math.isclose(vdd, corner.vdd):
         raise SecondOpinionError(f"{liberty.path} states {vdd:g} V, the corner {corner.vdd:g} V")
-    return spice.header(corner, [NETLIST])
+    return spice.header(corner, [netlist(cell) for cell in cells])
 
 
 def run_second():
     """the extracted cell at tt and the shortest quarter, searches included"""
     liberty = Liberty(library(CORNER))
-    ports(NETLIST)
+    ports(netlist(CELL))
     bench = plan(liberty, shortest_quarter(liberty))
     figures = simulate(bench, corner_header(liberty, CORNER), RUNS / CORNER, SECOND_COPIES)
     return liberty, bench, figures
@@ -1254,7 +1386,7 @@ def run_second():
 def run_margin():
     """the grid point of the largest setup at either corner, in one transient"""
     liberties = {corner: Liberty(library(corner)) for corner in CORNERS}
-    ports(NETLIST)
+    ports(netlist(CELL))
     corner, quarter, _ = largest_setup(liberties)
     bench = plan(liberties[corner], quarter)
     figures = simulate(bench, corner_header(liberties[corner], corner), RUNS / "margin" / corner, MARGIN_COPIES)
@@ -1262,12 +1394,14 @@ def run_margin():
 
 
 def run_arcs(corner):
-    """the output arcs alone at one corner"""
-    liberty = Liberty(library(corner))
-    ports(NETLIST)
-    bench = arcs_plan(liberty)
-    figures = simulate_arcs(bench, corner_header(liberty, corner), RUNS / "arcs" / corner)
-    return liberty, bench, figures
+    """the output arcs of every logic cell at one corner, in one deck"""
+    liberties = {cell: Liberty(library(corner), cell) for cell in CELLS}
+    for cell in CELLS:
+        ports(netlist(cell), cell)
+    bench = shared_plan(liberties)
+    header = corner_header(liberties[CELLS[0]], corner, CELLS)
+    figures = simulate_arcs(bench, header, RUNS / "arcs" / corner, CELLS)
+    return liberties, bench, figures
 
 
 # four ngspice processes, two at a time. each spends about 10 s loading the models, and a
@@ -1399,16 +1533,17 @@ def test_pc_capacitance_agrees_with_liberty_at_the_lightest_load(second):
     assert agrees(measured, stated, AGREEMENT), (measured, stated)
 
 
-# the output arcs at both corners, each in one short ngspice process of its own
+# the output arcs of every logic cell, in one short ngspice process at each corner
 @pytest.fixture(scope="module", params=CORNERS)
 def arcs(request, launched):
     return launched[request.param].result()
 
 
-@pytest.mark.parametrize("pin, name", [("X", "rise_transition"), ("X_N", "rise_transition"),
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("pin, name", [("X", "cell_rise"), ("X", "rise_transition"), ("X_N", "rise_transition"),
                                        ("X", "cell_fall"), ("X", "fall_transition")])
-def test_arc_agrees_with_liberty(arcs, pin, name):
-    liberty, bench, figures = arcs
-    measured = worse(figures, pin, name)
-    value = stated(liberty, pin, name, bench.quarter, DELAY_LOAD)
+def test_arc_agrees_with_liberty(arcs, cell, pin, name):
+    liberties, bench, figures = arcs
+    measured = worse(figures, cell, pin, name)
+    value = stated(liberties[cell], pin, name, bench.quarter, arc_load(cell))
     assert agrees(measured, value, AGREEMENT), (measured, value)

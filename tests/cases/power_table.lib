@@ -15,6 +15,46 @@ library (power_table) {
     index_1 ("0.3, 1.2, 6");
     index_2 ("0.001, 0.004");
   }
+  power_lut_template (energy_2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.3, 1.2, 6");
+    index_2 ("0.002, 0.008");
+  }
+  cell (table_cell_2) {
+    area : 2;
+    pin (PC) {
+      direction : input;
+      clock : true;
+      capacitance : 0.002;
+    }
+    pin (X) {
+      direction : output;
+      function : "PC";
+      internal_power () {
+        related_pin : "PC";
+        rise_power (energy_2) {
+          values ("0.008, 0.006", "0.004, -0.002", "0.002, -0.006");
+        }
+        fall_power (energy_2) {
+          values ("0, 0", "0, 0", "0, 0");
+        }
+      }
+    }
+    pin (X_N) {
+      direction : output;
+      function : "PC";
+      internal_power () {
+        related_pin : "PC";
+        rise_power (energy_2) {
+          values ("0.008, 0.006", "0.004, -0.004", "0.002, -0.008");
+        }
+        fall_power (energy_2) {
+          values ("0, 0", "0, 0", "0, 0");
+        }
+      }
+    }
+  }
   cell (table_cell) {
     area : 1;
     pin (PC) {
