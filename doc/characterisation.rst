@@ -104,13 +104,13 @@ signoff's liberty and logic checks pass these files. Its arcs check re-simulates
 
    * - figure
      - second opinion
-   * - rise delay of X, PC capacitance
-     - tests/test_second_opinion.py, an independent deck at the shortest quarter, tt
-   * - rise slews of X and X_N, fall delay and fall slew of X
-     - tests/test_second_opinion.py, a deck of the output arcs alone at both corners, the shortest quarter and 2 fF
+   * - PC capacitance
+     - tests/test_second_opinion.py, an independent deck of ecrl_buf_1 at the shortest quarter, tt
+   * - rise delay and slew of X, rise slew of X_N, fall delay and fall slew of X
+     - tests/test_second_opinion.py, one deck of the output arcs of every logic cell at each corner, at the shortest quarter and 2 fF times the drive
    * - setup and hold
      - tests/test_second_opinion.py: the Liberty value at tt and the shortest quarter, found again there by plain bisection, and the Liberty value and 30% short of it at the grid point whose setup is the largest share of its quarter (ss and 0.5 ns today); the power-up case starts with its outputs held at 0 V
    * - energy
-     - tests/test_power.py, OpenSTA's report_power against the energy bench
+     - tests/test_power.py, OpenSTA's report_power for each logic cell at 5 fF times the drive against the energy bench
    * - four-phase behaviour
      - ecrl/fourphase.py, the extracted cell against its Verilog model
