@@ -253,6 +253,77 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - max_capacitance on X and X_N is 5 fF times the drive in both libraries. The block's OpenSTA run with routed parasitics must fail on any max-capacitance violation, which comes with the block.
      - tests/test_loads.py runs the working-range study on ecrl_buf_1 at the shortest quarter with the Liberty's max_capacitance, which must pass, and with twice it, which must fail. The block's load check is the row block:loads of signoff/pending until step 5.
 
+Review of the sizing study
+--------------------------
+
+The sizing study of step 3 changed the plan in its details (the Sizing manual), and one fresh reviewer, given only the requirements, the architecture and that manual, reviewed it with short ngspice runs of its own. For cells not in the catalogue yet it added catalogue entries in memory and called the project's sizing code. It made eight findings, R30 to R37, three of them serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - **R30**
+
+       The swing row cannot size ecrl_and2_2
+     - The drive row gives a latch of 2 x 0.44 um, and the swing row then widened only the latch while both pull-downs sat at 0.42 um. Every latch from 2 x 0.44 to 5 x 0.6 um failed the 1.44 V target at ss and 0.5 ns (1.366 V at 2 x 0.44 um, 0.188 V at 5 x 0.6 um), because the series stack can no longer flip a wider latch, while a pull_x_n of 0.6 um gave 1.503 V.
+     - Serious
+     - The flip search runs before the swing search, and the swing row widens the pull-down network that takes the other rail low, from its flip width, while the latch keeps the drive row's width. Each rail's swing is judged on the network that lets it rise. Up to five rounds are allowed.
+     - tests/test_sizing.py: test_swing_widens_the_pull_down_and_keeps_the_latch and test_drive_two_keeps_its_latch_where_a_latch_swing_search_would_fail, on a stand-in session whose swing falls as the latch widens. ecrl_and2_2 itself is sized in step 7.
+   * - **R31**
+
+       The bin-check message rounds away the fault
+     - ngspice and the check both refuse 0.41999997 um, and the message read "0.42 um wide ... the nearest bin edge is 0.42 um".
+     - Minor
+     - Widths and edges print with eight digits.
+     - tests/test_bins.py: test_width_a_hair_under_the_edge_prints_apart_from_it.
+   * - **R32**
+
+       The calibration does not reproduce the lesson's figures
+     - At the project's tt corner of 25 C, VM is 0.8364 V against 0.837 V and the current at 0.9 V is 18.89 uA against 19.2 uA. At 27 C, the lesson's condition, every figure matches the lesson to its last digit. A 1.6% offset would hide a model or option error of that size.
+     - Serious
+     - The calibration runs at the lesson's condition, the tt models at 1.8 V and 27 C.
+     - ``make calibration``, the first stage of CI, prints the table. tests/test_calibration.py runs the bench and requires VM within 1 mV of 0.837 V.
+   * - **R33**
+
+       The sizing stage would overrun its budget with the gates
+     - The sessions that the reviewer timed took 35.8 s (ecrl_buf_1), 71.2 s (ecrl_buf_2), 76.2 s (ecrl_buf_4), 37.0 s (ecrl_and2_1) and 90.7 s (ecrl_ao21_1), the last three without the DC study. One full 2 mV study sweep of the ao21_1 session circuit cost 50.6 core-s, because every copy of the cell sits in one circuit, so its six study sweeps come to about 304 core-s, and by the reviewer's estimate five sessions come to about 660 of the 720 core-s.
+     - Serious
+     - Not fixed yet. The study for cells with more than one input pair is not written, and the session stops on such a cell. With the gates of step 4, the study sweeps at 20 mV with 2 mV windows around each jump, and each analysis gets a circuit of only the copies it reads. The budget is the row release:budget:sizing of signoff/pending.
+     - reports/sizing.md gives each session's time. The ao21_1 session is timed in step 4.
+   * - **R34**
+
+       The sizing netlist is optimistic for swing and energy
+     - The sizing netlist has no wiring. For ecrl_buf_1 its energy per cycle at tt is 8.44 fJ (reports/sizing.md) against 10.95 fJ for the extracted cell (doc/datasheet.rst), and its swing at ss is higher than the extracted cell's (1.522 V against 1.465 V on the X rail in the reviewer's run). ecrl_and2_1 passes the swing row with 25 mV to spare on its sizing netlist.
+     - Minor
+     - Not fixed yet. The layout template of step 4 gives per-rail wiring estimates that the sizing netlist can carry. The energy row of the specification is judged on the extracted cells by signoff's spec check.
+     - tests/test_sizing.py: test_energy_agrees_with_the_extracted_cell, a listed miss.
+   * - **R35**
+
+       The flip study steers the other pairs with one vector only
+     - For ecrl_ao21_1 at 0.42 um the B1 pair is swept with A1 = A2 = 0. With A1 = 1 and A2 = 0 the flip-down point moves from -0.4888 V to -0.5048 V.
+     - Minor
+     - Not built yet. Cells with several pairs come in step 4, where the study sweeps every vector under which X follows the pair and keeps the worst.
+     - Step 4.
+   * - **R36**
+
+       The working range does not measure the gates
+     - The working-range study refuses a cell whose function is not X = A. On its sizing netlist ecrl_and2_1 recovers to 0.9004 V at tt and 0.5 ns, just over the 0.9 V low level.
+     - Minor
+     - Not built yet. The study takes every drawn logic cell, and ecrl_and2_1 is drawn in step 4.
+     - Step 4.
+   * - **R37**
+
+       The architecture describes the DC branches by sweep direction
+     - Under ngbehavior=hsa each DC point is solved afresh from the .nodeset, so the nodeset chooses the branch, and an upward sweep from the X-high nodeset crosses at -0.428 V.
+     - Minor
+     - The Sizing manual and benches/dc.sp state that the nodeset chooses the branch. The architecture is the shared plan and is not edited here.
+     - tests/test_dc.py: test_flip_points_agree_with_a_slow_ramp, where a slow transient ramp of vd agrees with the nodeset method.
+
 Items noted but not shown to fail
 ---------------------------------
 

@@ -33,8 +33,8 @@ Rules
      - The current that X sources with PC at vdd and X held at vdd/2, the input making X high, at tt and ss. For a cell with several true vectors the least current is taken.
      - Drive 1 takes the narrowest pfet. Drive N takes the narrowest drawable pfet that gives at least N times the current of its drive 1 cell at both corners. The drive 1 cell is simulated in the same session from its own sizing result.
    * - swing
-     - The level of the rising rail at the middle of the hold quarter, with 5 fF times the drive on each rail, at ss and the shortest quarter of the working range (reports/working_range.toml). The input toggles for five cycles and the last two are judged.
-     - The pfet is widened until the lower of the two levels reaches 90% of vdd.
+     - The level of each rail at the middle of the hold quarter of a cycle in which it rises, with 5 fF times the drive on each rail, at ss and the shortest quarter of the working range (reports/working_range.toml). The input toggles for five cycles and the last two are judged, one for each rail.
+     - The pull-down network that takes the other rail low is widened from its flip-point width until the rail reaches 90% of vdd. The latch keeps the drive row's width, because a wider latch makes a series stack harder to flip and loses swing (design review R30).
    * - flip point
      - The differential input at which the outputs cross, with PC at vdd and a common mode of vdd/2, the other pairs at values under which X follows the swept pair. A sweep at 20 mV finds the jump and a second at 2 mV within 40 mV of it reads the crossing.
      - Each pull-down network is the narrowest giving a flip point of 0.6 V or less at tt, in the one direction in which it pulls: X_N's network going up, X's network going down. For a cell with several pairs the flip point farthest from zero is judged.
@@ -42,7 +42,7 @@ Rules
      - The energy drawn from PC per cycle at tt, on toggling data with 5 ns quarters and 5 fF times the drive on each rail, averaged over the last two of five cycles.
      - For each pull-down network, the next wider width replaces the chosen one if it draws less energy.
 
-The latch and the pull-down networks load each other, so the drive, swing and flip searches repeat in rounds until no width moves, at most three times. The energy step applies to the pull-down networks only, since the drive row already fixes the latch at its narrowest width. After the energy step the drive, swing and flip rows are checked once more at the chosen widths.
+The latch and the pull-down networks load each other, so the drive, flip and swing searches repeat in rounds until no width moves, at most five times. The energy step applies to the pull-down networks only, since the drive row already fixes the latch at its narrowest width. After the energy step the drive, swing and flip rows are checked once more at the chosen widths.
 
 The DC study's sweeps solve each point afresh from the ``.nodeset`` of the copy under test, because the runner uses ngspice's HSPICE compatibility as signoff does. Most points therefore start with gmin stepping. A point where dynamic gmin stepping fails and true gmin or source stepping then completes is a converged point, and the runner accepts it. A point where every method fails ends in an error line, and the session fails.
 
@@ -89,9 +89,9 @@ tests/test_sizing.py holds the study's own tests: the drawable widths, the bisec
 Calibration
 -----------
 
-``make calibration`` runs benches/calibration/inverter.sp, the 1/0.15 um inverter of "From switch to device" (section "The inverter's transfer curve") and the lesson's three wider variants, at tt_025C_1v80. ``python3 -m ecrl.calibration`` prints every figure beside the lesson's value: VM, VIL, VIH, the peak gain and its input, the currents at 0 V and 0.9 V, the four rows of PMOS widths and the two derived lines (the VM drop and the peak current ratio of doubling both widths). It is the first stage of ``make test``, so the CI log carries the table. The figures are compared and never gated. The step fails only when the run fails or a figure is missing.
+``make calibration`` runs benches/calibration/inverter.sp, the 1/0.15 um inverter of "From switch to device" (section "The inverter's transfer curve") and the lesson's three wider variants. ``python3 -m ecrl.calibration`` prints every figure beside the lesson's value: VM, VIL, VIH, the peak gain and its input, the currents at 0 V and 0.9 V, the four rows of PMOS widths and the two derived lines (the VM drop and the peak current ratio of doubling both widths). It is the first stage of ``make test``, so the CI log carries the table. The figures are compared and never gated. The step fails only when the run fails or a figure is missing.
 
-The corner runs at 25 C, while the lesson ran at ngspice's default of 27 C. That temperature accounts for the small differences, for example a VM of 0.8364 V against the lesson's 0.837 V.
+The bench runs at the lesson's condition, the tt models at 1.8 V and ngspice's default of 27 C, not at the project's tt corner of 25 C, whose 2 C would move VM by 0.6 mV and the current at 0.9 V by 1.6% and so hide a model or option error of that size (design review R32).
 
 Model bins
 ----------

@@ -344,7 +344,8 @@ def devices(text, where, parameters=None):
 
 
 def _um(metres):
-    return f"{metres * 1e6:.6g}"
+    # eight digits, so that a width a hair under an edge never prints as the edge itself
+    return f"{metres * 1e6:.8g}"
 
 
 def nearest(bins, width, length):

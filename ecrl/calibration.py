@@ -6,7 +6,9 @@ from pathlib import Path
 from ecrl import ROOT, spice
 
 DECK = ROOT / "benches" / "calibration" / "inverter.sp"
-CORNER = "tt_025C_1v80"
+# the lesson's own condition, tt models at 1.8 V and ngspice's default of 27 C; the project's
+# tt corner sits at 25 C, which moves VM by 0.6 mV and the current at 0.9 V by 1.6%
+CONDITION = spice.Corner("lesson", "tt", 1.8, 27.0)
 UNITS = {"V": 1.0, "mV": 1e3, "uA": 1e6, "pA": 1e12, "": 1.0}
 
 
@@ -26,8 +28,6 @@ class Row:
     derived: bool = False
 
 
-# the lesson ran at ngspice's default of 27 C while the corner sits at 25 C, so the run differs
-# slightly; the same deck at 27 C prints every figure below to its last digit
 LESSON = (
     Row("vm", "VM", "V", 4, "0.837"),
     Row("vil", "VIL", "V", 4, "0.703"),
@@ -65,7 +65,7 @@ def deck(path=DECK):
         raise CalibrationError(f"cannot read {path}: {error.strerror}") from None
     if not lines:
         raise CalibrationError(f"{path} is empty")
-    return lines[0] + spice.header(spice.corner(CORNER)) + "".join(lines[1:])
+    return lines[0] + spice.header(CONDITION) + "".join(lines[1:])
 
 
 def parse(row, text):
@@ -111,7 +111,7 @@ def derived(figures):
 
 
 def run(out):
-    """the bench at the corner, in its own folder, and every figure of the table"""
+    """the bench at the lesson's condition, in its own folder, and every figure of the table"""
     result = spice.run(deck(), out, expect=[row.name for row in MEASURED])
     log = result.folder / "ngspice.log"
     try:
@@ -142,7 +142,7 @@ def table(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ecrl.calibration",
-                                     description=f"runs {DECK.relative_to(ROOT)} at {CORNER} and sets each "
+                                     description=f"runs {DECK.relative_to(ROOT)} at the lesson's condition and sets each "
                                                  "figure beside the lesson's value")
     parser.add_argument("--out", required=True, help="run folder")
     arguments = parser.parse_args(argv)
@@ -152,7 +152,8 @@ def main(argv=None):
     except (CalibrationError, spice.SimulationError) as error:
         print(f"ecrl.calibration: {error}", file=sys.stderr)
         return 1
-    print(f"inverter calibration at {CORNER} against the lesson \"From switch to device\"")
+    print(f"inverter calibration at tt, {CONDITION.vdd:g} V and {CONDITION.temp:g} C against the lesson "
+          "\"From switch to device\"")
     print(table(figures))
     return 0
 

@@ -33,7 +33,7 @@ STEPS_PER_QUARTER = 200
 
 # simulations a session may spend before it stops, and rounds of the drive and flip searches
 CANDIDATES = 120
-ROUNDS = 3
+ROUNDS = 5
 
 
 class SizingError(RuntimeError):
@@ -217,6 +217,9 @@ def true_vectors(cell, pairs):
 # netlist
 
 NETWORKS = sizes.NETWORKS
+
+# the output that rises when a network takes the other output low
+RISES = {"pull_x_n": "X", "pull_x": "X_N"}
 
 
 def parameter(network, part):
@@ -533,24 +536,24 @@ class Session:
         return self.measure(f"flip_{pair}_{way}", TYPICAL, widths, run)
 
     def swing(self, widths):
-        """the least level that the rising rail reaches by the middle of the hold quarter, at ss"""
+        """the level each rail reaches by the middle of the hold quarter when it rises, at ss"""
         corner = self.corners[SLOW]
         stimulus = Stimulus(self.shortest, corner.vdd, toggling())
 
         def run(session, corner_values):
             step = self.shortest / STEPS_PER_QUARTER
             session.send(f"tran {step:.6g} {stimulus.stop:.6g}")
-            levels = {}
+            levels = {"X": {}, "X_N": {}}
             for cycle in range(len(stimulus.values) - JUDGED, len(stimulus.values)):
-                rail = "x" if stimulus.values[cycle] else "x_n"
+                rail = "X" if stimulus.values[cycle] else "X_N"
                 moment = stimulus.start(cycle) + 1.5 * self.shortest
                 name = f"swing_{cycle}"
-                said = session.send(f"meas tran {name} find v(swing_{rail}) at={moment:.6g}")
+                said = session.send(f"meas tran {name} find v(swing_{rail.lower()}) at={moment:.6g}")
                 found = spice.figures(said)
                 if name not in found:
                     raise SizingError(f"no level printed for {name}")
-                levels[name] = found[name]
-            return least(levels)[1]
+                levels[rail][name] = found[name]
+            return {rail: least(found)[1] for rail, found in levels.items()}
         return self.measure("swing", SLOW, widths, run)
 
     def energy(self, widths):
@@ -582,9 +585,11 @@ class Session:
                 break
         return passed
 
-    def swing_ok(self, widths):
-        level = self.swing(widths)
-        return self.record("swing", SLOW, widths, level, level >= SWING_SHARE * self.corners[SLOW].vdd)
+    def swing_ok(self, network, widths):
+        """the rail that this network lets rise, since its pull-down takes the other rail low"""
+        rail = RISES[network]
+        level = self.swing(widths)[rail]
+        return self.record(f"swing {rail}", SLOW, widths, level, level >= SWING_SHARE * self.corners[SLOW].vdd)
 
     def flip_ok(self, network, widths):
         way = "up" if network == "pull_x_n" else "down"
@@ -620,23 +625,24 @@ def size(session):
         before = dict(widths)
         start = (lambda network: None) if round_number == 0 else before.get
 
-        # drive, then swing, for the latch
+        # drive for the latch
         if plan.drive > 1:
             widths["latch"] = bisect(latches, lambda value: session.drive_ok(replace(widths, "latch", value),
                                                                               references), start("latch"))
         else:
             widths["latch"] = latches[0]
-        wider = latches[latches.index(widths["latch"]):]
-        widths["latch"] = bisect(wider, lambda value: session.swing_ok(replace(widths, "latch", value)))
 
-        # flip point, one direction a network
+        # flip point, one direction a network, then swing by widening the network whose rail falls;
+        # a wider latch would make a series stack harder to flip and lose swing (design review R30)
         for network in ("pull_x_n", "pull_x"):
             widths[network] = bisect(pulls, lambda value: session.flip_ok(network, replace(widths, network, value)),
                                      start(network))
+            wider = pulls[pulls.index(widths[network]):]
+            widths[network] = bisect(wider, lambda value: session.swing_ok(network, replace(widths, network, value)))
         if widths == before:
             break
     else:
-        raise SizingError(f"{plan.cell.name}: the drive and flip searches still move after {ROUNDS} rounds")
+        raise SizingError(f"{plan.cell.name}: the drive, flip and swing searches still move after {ROUNDS} rounds")
 
     # energy picks between each network's width and the next wider
     chosen = session.energy(widths)
@@ -658,11 +664,11 @@ def confirm(session, widths, references):
     plan = session.plan
     if plan.drive > 1 and not session.drive_ok(widths, references):
         raise SizingError(f"{plan.cell.name}: the chosen widths lose the drive")
-    if not session.swing_ok(widths):
-        raise SizingError(f"{plan.cell.name}: the chosen widths lose the swing")
     for network in ("pull_x_n", "pull_x"):
         if not session.flip_ok(network, widths):
             raise SizingError(f"{plan.cell.name}: the chosen widths lose the flip point of {network}")
+        if not session.swing_ok(network, widths):
+            raise SizingError(f"{plan.cell.name}: the chosen widths lose the swing of {RISES[network]}")
 
 
 def study(session, widths):
@@ -883,7 +889,7 @@ def report(paths, run_name):
 
     lines += ["", "## Candidates", "",
               "Every simulation of each session in the order it ran. A drive figure is the ratio to drive 1, "
-              "a swing the least level in V by mid-hold at ss and the shortest quarter, a flip point in V at "
+              "a swing the level in V of the named rail by mid-hold at ss and the shortest quarter, a flip point in V at "
               "tt, and an energy in fJ, which passes when it is lower than the chosen width's.", ""]
     for result in results:
         lines += [f"### {result['cell']}", "", "| test | corner | widths | figure | result |", "|---|---|---|---|---|"]

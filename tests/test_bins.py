@@ -38,6 +38,14 @@ def test_one_step_below_the_lowest_edge_fails(tmp_path, model):
         bins.check([netlist(tmp_path, "0.41", model=model)])
 
 
+def test_width_a_hair_under_the_edge_prints_apart_from_it(tmp_path):
+    # design review R31: 0.41999997 um printed as 0.42 um beside an edge of 0.42 um
+    assert bins.check([netlist(tmp_path, "0.41999998")]) == 1
+    with pytest.raises(bins.BinError, match=re.escape("is 0.41999997 um wide") + ".*" +
+                       re.escape("the nearest bin edge is 0.42 um")):
+        bins.check([netlist(tmp_path, "0.41999997")])
+
+
 def test_width_inside_the_next_bin_passes(tmp_path):
     assert bins.check([netlist(tmp_path, "0.54")], ["tt", "ss"]) == 1
 

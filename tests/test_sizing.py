@@ -262,10 +262,66 @@ def test_swing_agrees_with_the_working_range_study(tmp_path):
     corner = spice.corner(sizing.SLOW)
     shortest, _ = working_range.load(sizing.RANGE)
     study = working_range.sweep("ecrl_buf_1", corner, (shortest,), SCHEMATIC, tmp_path)
-    assert chosen("swing", sizing.SLOW) == pytest.approx(study.swing[0], rel=0.05)
+    least = min(chosen(f"swing {rail}", sizing.SLOW) for rail in ("X", "X_N"))
+    assert least == pytest.approx(study.swing[0], rel=0.05)
 
 
 def test_energy_agrees_with_the_energy_bench(tmp_path):
     found, complaints = energy.run(sizing.TYPICAL, tmp_path, "ecrl_buf_1", netlist=SCHEMATIC)
     assert complaints == []
     assert chosen("energy", sizing.TYPICAL) == pytest.approx(found["ecrl_buf_1_energy_fj"], rel=0.02)
+
+
+# the search order on a stand-in session whose figures follow known rules (design review R30)
+
+class StandIn:
+    """figures of a cell in which a wider latch flips later and swings less, as a series stack does"""
+
+    def __init__(self, drive=1):
+        self.plan = sizing.plan("ecrl_buf_1", sizing.rule_table.load())
+        self.plan.drive = drive
+        self.asked = []
+
+    def drive_current(self, corner, widths, label="drive"):
+        return widths["latch"].total
+
+    def drive_ok(self, widths, references):
+        self.asked.append(("drive", widths["latch"]))
+        return widths["latch"].total >= self.plan.drive * references[sizing.TYPICAL] - 1e-9
+
+    def flip_ok(self, network, widths):
+        self.asked.append(("flip", network))
+        return widths["latch"].total / widths[network].total <= 1.5
+
+    def swing_ok(self, network, widths):
+        self.asked.append(("swing", network))
+        return widths[network].total >= 0.6 and widths["latch"].total <= 1.0
+
+    def energy(self, widths):
+        return sum(value.total for value in widths.values())
+
+    def record(self, *arguments):
+        return arguments[-1]
+
+
+def test_swing_widens_the_pull_down_and_keeps_the_latch():
+    session = StandIn()
+    widths, _ = sizing.size(session)
+    assert widths["latch"] == sizes.Fingers(1, 0.42)
+    assert widths["pull_x_n"] == sizes.Fingers(1, 0.6) and widths["pull_x"] == sizes.Fingers(1, 0.6)
+    assert session.asked.index(("flip", "pull_x_n")) < session.asked.index(("swing", "pull_x_n"))
+
+
+def test_drive_two_keeps_its_latch_where_a_latch_swing_search_would_fail():
+    session = StandIn(drive=2)
+    widths, _ = sizing.size(session)
+    assert widths["latch"] == sizes.Fingers(2, 0.42)
+    assert widths["pull_x_n"].total >= widths["latch"].total / 1.5
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, design review R34: the sizing netlist has no wiring, so "
+                   "its energy is about a quarter under the extracted cell's and the sizing never sees the energy row")
+def test_energy_agrees_with_the_extracted_cell(tmp_path):
+    found, complaints = energy.run(sizing.TYPICAL, tmp_path, "ecrl_buf_1")
+    assert complaints == []
+    assert chosen("energy", sizing.TYPICAL) == pytest.approx(found["ecrl_buf_1_energy_fj"], rel=0.05)

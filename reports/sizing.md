@@ -1,4 +1,4 @@
-Written by the sizing study (python3 -m ecrl.sizing report) from the sessions of commit 14ac1e9.
+Written by the sizing study (python3 -m ecrl.sizing report) from the sessions of commit c060b74.
 
 # Sizing report
 
@@ -8,8 +8,8 @@ Each cell and drive is sized in one session, one ngspice process a corner, by th
 
 | cell | latch | pull_x_n | pull_x | candidates | simulations | session time |
 |---|---|---|---|---|---|---|
-| ecrl_buf_1 | 0.42 um | 0.42 um | 0.42 um | 6 | 8 | 31.4 s |
-| ecrl_buf_2 | 2 x 0.43 um | 0.51 um | 0.51 um | 51 | 58 | 70.4 s |
+| ecrl_buf_1 | 0.42 um | 0.42 um | 0.42 um | 7 | 8 | 34.5 s |
+| ecrl_buf_2 | 2 x 0.43 um | 0.51 um | 0.51 um | 52 | 58 | 84.2 s |
 
 ## Drive
 
@@ -40,15 +40,16 @@ What drive 1's widths times the drive would have given, beside the study's resul
 
 ## Candidates
 
-Every simulation of each session in the order it ran. A drive figure is the ratio to drive 1, a swing the least level in V by mid-hold at ss and the shortest quarter, a flip point in V at tt, and an energy in fJ, which passes when it is lower than the chosen width's.
+Every simulation of each session in the order it ran. A drive figure is the ratio to drive 1, a swing the level in V of the named rail by mid-hold at ss and the shortest quarter, a flip point in V at tt, and an energy in fJ, which passes when it is lower than the chosen width's.
 
 ### ecrl_buf_1
 
 | test | corner | widths | figure | result |
 |---|---|---|---|---|
-| swing | ss_100C_1v60 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.52207 | passes |
 | flip up | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 0.432906 | passes |
+| swing X | ss_100C_1v60 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.52207 | passes |
 | flip down | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | -0.432906 | passes |
+| swing X_N | ss_100C_1v60 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.52207 | passes |
 | energy | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.42 um | 8.4367 | passes |
 | energy | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.43 um, pull_x 0.42 um | 8.44465 | fails |
 | energy | tt_025C_1v80 | latch 0.42 um, pull_x_n 0.42 um, pull_x 0.43 um | 8.44465 | fails |
@@ -71,7 +72,6 @@ Every simulation of each session in the order it ran. A drive figure is the rati
 | drive | ss_100C_1v60 | latch 2 x 0.44 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.07239 | passes |
 | drive | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.018 | passes |
 | drive | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 2.01941 | passes |
-| swing | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 1.52184 | passes |
 | flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.42 um, pull_x 0.42 um | 0.643545 | fails |
 | flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 4 x 0.75 um, pull_x 0.42 um | 0.0144854 | passes |
 | flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 2 x 0.75 um, pull_x 0.42 um | 0.202445 | passes |
@@ -81,6 +81,7 @@ Every simulation of each session in the order it ran. A drive figure is the rati
 | flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.46 um, pull_x 0.42 um | 0.615582 | fails |
 | flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.48 um, pull_x 0.42 um | 0.601428 | fails |
 | flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.42 um | 0.59555 | passes |
+| swing X | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.42 um | 1.5317 | passes |
 | flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.42 um | -0.655654 | fails |
 | flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 4 x 0.75 um | -0.0185385 | passes |
 | flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 2 x 0.75 um | -0.208519 | passes |
@@ -91,20 +92,21 @@ Every simulation of each session in the order it ran. A drive figure is the rati
 | flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.48 um | -0.61552 | fails |
 | flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.49 um | -0.609458 | fails |
 | flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.5 um | -0.603373 | fails |
+| swing X_N | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.51 um | 1.52849 | passes |
 | drive | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.51 um | 2.02673 | passes |
 | drive | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.51 um | 2.03282 | passes |
 | drive | tt_025C_1v80 | latch 2 x 0.42 um, pull_x_n 0.49 um, pull_x 0.51 um | 1.97989 | fails |
-| swing | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.51 um | 1.52542 | passes |
 | flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.49 um, pull_x 0.51 um | 0.611467 | fails |
 | flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.5 um, pull_x 0.51 um | 0.605395 | fails |
 | flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.52 um, pull_x 0.51 um | 0.593449 | passes |
 | flip up | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 0.599495 | passes |
+| swing X | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 1.52746 | passes |
 | flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | -0.599495 | passes |
 | flip down | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.5 um | -0.605395 | fails |
+| swing X_N | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 1.52744 | passes |
 | drive | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 2.02868 | passes |
 | drive | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 2.03567 | passes |
 | drive | tt_025C_1v80 | latch 2 x 0.42 um, pull_x_n 0.51 um, pull_x 0.51 um | 1.98169 | fails |
-| swing | ss_100C_1v60 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 1.52744 | passes |
 | energy | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.51 um | 16.3834 | passes |
 | energy | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.52 um, pull_x 0.51 um | 16.3897 | fails |
 | energy | tt_025C_1v80 | latch 2 x 0.43 um, pull_x_n 0.51 um, pull_x 0.52 um | 16.3897 | fails |
