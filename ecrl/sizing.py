@@ -103,28 +103,13 @@ def bisect(candidates, passes, start=None):
 
 
 def crossing(vd, vo, rising):
-    """vd where vo changes sign in the given sense, between the two points either side"""
+    """vd where vo changes sign in the given sense, read as the dc study reads it"""
     if len(vd) != len(vo) or len(vd) < 2:
         raise SizingError("a sweep needs two or more points of vd and vo")
-    changes = [k for k in range(len(vo) - 1) if (vo[k] < 0) != (vo[k + 1] < 0)]
-    way = "up" if rising else "down"
-    if not changes:
-        raise SizingError(f"vo never crosses zero on the way {way}")
-    if len(changes) > 1:
-        raise SizingError(f"vo crosses zero {len(changes)} times on the way {way}")
-    k = changes[0]
-    if (vo[k] < 0) != rising:
-        raise SizingError(f"vo crosses zero against the sweep on the way {way}, so a rail is swapped")
-    return vd[k] + (vd[k + 1] - vd[k]) * vo[k] / (vo[k] - vo[k + 1])
-
-
-def gain(vd, vo):
-    """steepest dvo/dvd between neighbouring points, and the step it was read over"""
-    slopes = [((b - a), (vo_b - vo_a) / (b - a)) for a, b, vo_a, vo_b in zip(vd, vd[1:], vo, vo[1:]) if b != a]
-    if not slopes:
-        raise SizingError("a sweep needs two distinct points to give a slope")
-    step, steepest = max(slopes, key=lambda item: item[1])
-    return steepest, abs(step)
+    try:
+        return dc.crossing(dc.Branch(vd, vo, [], rising))[1]
+    except dc.StudyError as error:
+        raise SizingError(str(error)) from None
 
 
 def worst_flip(flips):
@@ -675,36 +660,33 @@ def study(session, widths):
     """the dc study's figures at the chosen widths, from full 2 mV sweeps both ways"""
     plan = session.plan
     name = plan.cell.name
-    typical = session.corners[TYPICAL]
-    vdd = typical.vdd
+    if len(plan.pairs) > 1:
+        raise SizingError(f"{name}: the study of a cell with several input pairs is not written yet")
+    pair = plan.pairs[0].lower()
+    vdd = session.corners[TYPICAL].vdd
     folder = session.folder / "study"
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.dat"):
         stale.unlink()
     session.use(TYPICAL, widths)
     ngspice = session.sessions[TYPICAL]
-    for pair in plan.pairs:
-        for way in ("up", "down"):
-            copy = f"dc_{pair.lower()}_{way}"
-            start, stop, step = (-vdd, vdd, dc.STEP) if way == "up" else (vdd, -vdd, -dc.STEP)
-            ngspice.send(f"dc v{copy}_d {start:.6g} {stop:.6g} {step:.6g}",
-                         f"let vd = v({copy}_{pair.lower()}) - v({copy}_{pair.lower()}_n)",
-                         f"let vo = v({copy}_x) - v({copy}_x_n)",
-                         f"let ipc = -i(v{copy}_pc)",
-                         f"wrdata {folder / f'{name}_{pair.lower()}_{way}.dat'} vd vo ipc")
-    if len(plan.pairs) > 1:
-        raise SizingError(f"{name}: the study's crowbar sweep of every pair together is not written yet")
 
-    # rest current of each valid vector, one file for each setting of the other pairs
-    first, others = plan.pairs[0], plan.pairs[1:]
-    for index, values in enumerate(itertools.product((-1, 1), repeat=len(others))):
-        commands = [f"alter vrest_{pair.lower()}_d dc = {value * vdd:.6g}" for pair, value in zip(others, values)]
-        columns = " ".join(f"vd_{pair.lower()}" for pair in plan.pairs)
-        lets = [f"let vd_{pair.lower()} = v(rest_{pair.lower()}) - v(rest_{pair.lower()}_n)" for pair in plan.pairs]
-        ngspice.send(*commands, f"dc vrest_{first.lower()}_d {-vdd:.6g} {vdd:.6g} {2 * vdd:.6g}", *lets,
-                     "let ipc = -i(vrest_pc)", f"wrdata {folder / f'{name}_rest{index}.dat'} {columns} ipc")
+    # both branches, each from its own nodeset
+    for way in ("up", "down"):
+        copy = f"dc_{pair}_{way}"
+        start, stop, step = (-vdd, vdd, dc.STEP) if way == "up" else (vdd, -vdd, -dc.STEP)
+        ngspice.send(f"dc v{copy}_d {start:.6g} {stop:.6g} {step:.6g}",
+                     f"let vd = v({copy}_{pair}) - v({copy}_{pair}_n)",
+                     f"let vo = v({copy}_x) - v({copy}_x_n)",
+                     f"let ipc = -i(v{copy}_pc)",
+                     f"wrdata {folder / f'{name}_{pair}_{way}.dat'} vd vo ipc")
+
+    # rest current of both valid vectors
+    ngspice.send(f"dc vrest_{pair}_d {-vdd:.6g} {vdd:.6g} {2 * vdd:.6g}",
+                 f"let vd_{pair} = v(rest_{pair}) - v(rest_{pair}_n)",
+                 "let ipc = -i(vrest_pc)", f"wrdata {folder / f'{name}_rest0.dat'} vd_{pair} ipc")
     try:
-        return dc.study(folder, name, vdd, [pair.lower() for pair in plan.pairs])
+        return dc.study(folder, name, vdd, [pair])
     except dc.StudyError as error:
         raise SizingError(f"{name}: {error}") from None
 

@@ -113,18 +113,20 @@ def test_sweep_without_one_crossing_fails():
         sizing.crossing(vd, vo[:-1], rising=True)
 
 
-def test_gain_of_the_stored_sweep_is_a_bound_at_its_step():
-    vd, vo = sweep("up_fine")
-    steepest, step = sizing.gain(vd, vo)
-    assert step == pytest.approx(0.002)
-    assert steepest > 100
-    reversed_steepest, _ = sizing.gain(vd[::-1], vo[::-1])
-    assert reversed_steepest == pytest.approx(steepest)
+def test_study_of_the_stored_sweeps_reads_flips_and_gain():
+    found = dc.study(CASES / "sizing_study", "ecrl_buf_1", 1.8)
+    assert found["ecrl_buf_1_a_flip_up_v"] == pytest.approx(0.4328, abs=2e-4)
+    assert found["ecrl_buf_1_a_flip_down_v"] == pytest.approx(-0.4328, abs=2e-4)
+    assert found["ecrl_buf_1_flip_v"] == pytest.approx(0.4328, abs=2e-4)
+    assert found["ecrl_buf_1_a_gain_step_mv"] == pytest.approx(2.0)
+    assert found["ecrl_buf_1_a_gain"] > 100
+    assert found["ecrl_buf_1_a_hysteresis_v"] == pytest.approx(2 * found["ecrl_buf_1_a_flip_up_v"], abs=1e-3)
 
 
-def test_gain_needs_two_points():
-    with pytest.raises(sizing.SizingError):
-        sizing.gain([0.1, 0.1], [0, 1])
+def test_fine_crossing_agrees_with_the_study_within_its_step():
+    fine = sizing.crossing(*sweep("up_fine"), rising=True)
+    study = dc.study(CASES / "sizing_study", "ecrl_buf_1", 1.8)["ecrl_buf_1_a_flip_up_v"]
+    assert abs(fine - study) < sizing.FINE
 
 
 def test_garbled_sweep_fails():
