@@ -102,20 +102,22 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 
 ## Run times
 
-These times were taken on commits a190ee0 and cba17ad, which hold the same code, in fresh clones with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed on eight cores. The whole `signoff run` includes the planted fault.
+These times were taken in fresh clones with an empty HOME on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed in the run of commit a614c29 on eight cores. The whole `signoff run` includes the three planted faults.
 
 | stage | wall time | core-seconds | ngspice processes |
 |---|---|---|---|
 | install | 12 s | | 0 |
-| views (schematics, netlists, layouts, GDS, LEF, extraction) | 9 s | 10 | 0 |
-| characterisation (working range and two sessions) | 180 s | 349 | 4 |
-| four-phase bench | 12 s | 23 | 2 |
-| project tests | 132 s | 190 | 17 |
-| `signoff run signoff/ecrl.toml`, whole | 15 s | 52 | 16 |
+| calibration | 11 s | 11 | 1 |
+| sizing (two sessions) | 103 s | 103 | 4 |
+| views (schematics, netlists, layouts, GDS, LEF, extraction) | 19 s | 19 | 0 |
+| characterisation (working range and four sessions) | 297 s | 874 | 8 |
+| four-phase bench | 13 s | 45 | 4 |
+| project tests | 238 s | 299 | 18 |
+| `signoff run signoff/ecrl.toml`, whole | 45 s | 117 | 26 |
 
 | run | cores | wall time | CPU time |
 |---|---|---|---|
-| `bash .ci/run` | 8 | 363 s | 637 s |
-| `taskset -c 0,1 bash .ci/run` | 2 | 400 s | 680 s |
+| `bash .ci/run` on commit a614c29 | 8 | 740 s | 1481 s |
+| `taskset -c 0,1 bash .ci/run` on commit 45d48e3 | 2 | 975 s | 1459 s |
 
-The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. A session of ecrl_buf_1 took between 99 and 154 s of one core in the runs on commits f96c0f0 and a190ee0, so the budget is a release row of signoff/pending (design review R22).
+The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. In the run of commit a614c29 the sessions of ecrl_buf_1 took 156 and 159 s and those of ecrl_buf_2 237 and 239 s of one core, so the budget is a release row of signoff/pending (design review R22). The sizing budget of 12 core-minutes for the first release's sessions is met by the two buffers (29 and 73 s) but not yet shown for the gates, which is a release row too (design review R33).

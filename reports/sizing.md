@@ -1,4 +1,4 @@
-Written by the sizing study (python3 -m ecrl.sizing report) from the sessions of commit c060b74.
+Written by the sizing study (python3 -m ecrl.sizing report) from the sessions of commit a614c29.
 
 # Sizing report
 
@@ -8,8 +8,8 @@ Each cell and drive is sized in one session, one ngspice process a corner, by th
 
 | cell | latch | pull_x_n | pull_x | candidates | simulations | session time |
 |---|---|---|---|---|---|---|
-| ecrl_buf_1 | 0.42 um | 0.42 um | 0.42 um | 7 | 8 | 34.5 s |
-| ecrl_buf_2 | 2 x 0.43 um | 0.51 um | 0.51 um | 52 | 58 | 84.2 s |
+| ecrl_buf_1 | 0.42 um | 0.42 um | 0.42 um | 7 | 8 | 29.1 s |
+| ecrl_buf_2 | 2 x 0.43 um | 0.51 um | 0.51 um | 52 | 58 | 72.9 s |
 
 ## Drive
 
