@@ -44,7 +44,7 @@ Rules
 
 The latch and the pull-down networks load each other, so the drive, flip and swing searches repeat in rounds until no width moves, at most five times. The energy step applies to the pull-down networks only, since the drive row already fixes the latch at its narrowest width. After the energy step the drive, swing and flip rows are checked once more at the chosen widths.
 
-The DC study's sweeps solve each point afresh from the ``.nodeset`` of the copy under test, because the runner uses ngspice's HSPICE compatibility as signoff does. Most points therefore start with gmin stepping. A point where dynamic gmin stepping fails and true gmin or source stepping then completes is a converged point, and the runner accepts it. A point where every method fails ends in an error line, and the session fails.
+The DC study's sweeps solve each point afresh from the ``.nodeset`` of the copy under test, because the runner uses ngspice's HSPICE compatibility as signoff does. Most points therefore start with gmin stepping. A point where dynamic gmin stepping fails and true gmin or source stepping then completes, before the solver starts on the next point, is a converged point, and the runner accepts it. A point where every method fails ends in an error line, and the session fails.
 
 Outputs
 -------

@@ -1,9 +1,8 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from ecrl import ROOT, spice
+from ecrl import ROOT, dc, spice
 
 DECK = ROOT / "benches" / "calibration" / "inverter.sp"
 # the lesson's own condition, tt models at 1.8 V and ngspice's default of 27 C; the project's
@@ -57,15 +56,11 @@ class Figure:
 
 
 def deck(path=DECK):
-    """the bench with the runner's header after its title line"""
-    path = Path(path)
+    """the bench with the runner's header after its title line, as the dc bench places it"""
     try:
-        lines = path.read_text().splitlines(keepends=True)
-    except OSError as error:
-        raise CalibrationError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise CalibrationError(f"{path} is empty")
-    return lines[0] + spice.header(CONDITION) + "".join(lines[1:])
+        return dc.deck(CONDITION, [], path)
+    except dc.StudyError as error:
+        raise CalibrationError(str(error)) from None
 
 
 def parse(row, text):

@@ -1,7 +1,6 @@
 import argparse
 import itertools
 import json
-import math
 import sys
 import time
 from dataclasses import dataclass, field

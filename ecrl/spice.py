@@ -36,6 +36,7 @@ FAILURES = (
 # solve that fails them all ends in its own error line
 STEPPING = re.compile(r"^\s*warning: (dynamic|true) gmin stepping failed\s*$", re.IGNORECASE)
 RECOVERED = re.compile(r"^\s*note: (true gmin|source) stepping completed\s*$", re.IGNORECASE)
+NEXT_POINT = re.compile(r"^\s*note: starting dynamic gmin stepping\s*$", re.IGNORECASE)
 
 # the settings signoff's own simulations use, so that both read a deck alike
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -131,14 +132,24 @@ def figures(text):
     return found
 
 
+def recovered(lines):
+    """whether a fallback completes before the solver starts on its next point"""
+    for line in lines:
+        if RECOVERED.search(line):
+            return True
+        if NEXT_POINT.search(line):
+            return False
+    return False
+
+
 def failures(text):
-    """lines that mark a failed run; a failed gmin step is forgiven only when a later step completes"""
+    """lines that mark a failed run; a failed gmin step is forgiven only when its fallback completes"""
     lines = text.splitlines()
     found = []
     for index, line in enumerate(lines):
         if not any(pattern.search(line) for pattern in FAILURES):
             continue
-        if STEPPING.search(line) and any(RECOVERED.search(later) for later in lines[index + 1:]):
+        if STEPPING.search(line) and recovered(lines[index + 1:]):
             continue
         found.append(line.strip())
     return found

@@ -56,6 +56,37 @@ def test_ordinary_output_holds_no_failure():
     assert spice.failures(text) == []
 
 
+# a failed gmin step whose fallback completes, from a real sizing session
+
+RECOVERED = (CASES / "runner_gmin_recovered.txt").read_text()
+
+
+def test_gmin_step_whose_fallback_completes_is_no_failure():
+    assert "Warning: Dynamic gmin stepping failed" in RECOVERED
+    assert spice.failures(RECOVERED) == []
+
+
+def test_gmin_step_without_its_fallback_fails():
+    cut = RECOVERED.replace("Note: True gmin stepping completed\n", "")
+    assert spice.failures(cut) == ["Warning: Dynamic gmin stepping failed"]
+
+
+def test_fallback_of_a_later_point_does_not_forgive():
+    text = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+            "Note: Starting dynamic gmin stepping\nNote: Starting true gmin stepping\n"
+            "Note: True gmin stepping completed\n")
+    assert spice.failures(text) == ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed"]
+
+
+def test_source_stepping_may_complete_a_failed_true_gmin_step():
+    text = ("Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+            "Note: Source stepping completed\n")
+    assert spice.failures(text) == []
+    assert spice.failures(text.replace("completed", "failed")) == [
+        "Warning: True gmin stepping failed", "Note: Source stepping failed"]
+
+
 # judging a finished run
 
 def test_clean_run_returns_its_figures():
