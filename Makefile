@@ -4,7 +4,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 BUILD = build
 JOBS ?= $(shell nproc)
 
-LOGIC = ecrl_buf_1 ecrl_buf_2
+LOGIC = ecrl_buf_1 ecrl_buf_2 ecrl_and2_1 ecrl_ao21_1
 CELLS = $(LOGIC) ecrl_tap
 CORNERS = tt_025C_1v80 ss_100C_1v60
 TYPICAL = tt_025C_1v80

@@ -10,7 +10,8 @@ LOAD_PER_DRIVE = 5e-15
 class Cell:
     name: str
     kind: str
-    sites: int
+    # a logic cell's width follows from the layout template, so only other cells give it here
+    sites: int = 0
     inputs: tuple = ()
     outputs: tuple = ()
     function: str = ""
@@ -60,7 +61,6 @@ CELLS = {
     "ecrl_buf_1": Cell(
         name="ecrl_buf_1",
         kind="logic",
-        sites=5,
         inputs=("A", "A_N"),
         outputs=("X", "X_N"),
         function="A",
@@ -71,7 +71,6 @@ CELLS = {
     "ecrl_buf_2": Cell(
         name="ecrl_buf_2",
         kind="logic",
-        sites=7,
         inputs=("A", "A_N"),
         outputs=("X", "X_N"),
         function="A",
@@ -82,7 +81,6 @@ CELLS = {
     "ecrl_and2_1": Cell(
         name="ecrl_and2_1",
         kind="logic",
-        sites=7,
         inputs=("A", "A_N", "B", "B_N"),
         outputs=("X", "X_N"),
         function="A & B",
@@ -93,7 +91,6 @@ CELLS = {
     "ecrl_ao21_1": Cell(
         name="ecrl_ao21_1",
         kind="logic",
-        sites=9,
         inputs=("A1", "A1_N", "A2", "A2_N", "B1", "B1_N"),
         outputs=("X", "X_N"),
         function="(A1 & A2) | B1",

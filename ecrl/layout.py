@@ -1,18 +1,30 @@
 import argparse
+import itertools
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from ecrl import catalogue, rules as rule_table, sizes as size_table
+from ecrl import catalogue, rules as rule_table, schematic, sizes as size_table
 
 GRID = 0.005
 CONTACT = 0.17
 POLY = 0.15
 POLY_SPACE = 0.21
 
-# pull-downs at the least width: diffusion top, input lead bottom, cross-under contact
-N_TOP = 0.87
-LEAD_LOW = 0.225
+# latch block: cross-under contact of the X_N pfet gate
 CROSS_UNDER = 1.345
+
+# nfet row: contacts low in the diffusion, so that every column stays free of li1 from
+# 0.815 upwards except where a net rises to the upper strap
+CONTACT_Y = 0.48
+JUMPER_Y = 0.495
+UPPER_STRAP_Y = 0.90
+
+# input gate contacts: low groups under the row 3 pin bars, high groups under row 5
+LOW_GATE_Y = 1.40
+HIGH_GATE_Y = 1.87
+LOW_ROW = 3
+HIGH_ROW = 5
 
 # magic layer order on output; diffusion comes before poly so that gates form on load
 LAYERS = [
@@ -107,9 +119,9 @@ def check_pins(layout, rules):
                               f"fewer than {needed}")
 
 
-def frame(cell, rules):
+def frame(cell, rules, sites=None):
     """row frame shared by every cell: rails, wells and implant bands"""
-    width = cell.sites * rules.site_width
+    width = (sites or cell.sites) * rules.site_width
     height = rules.row_height
     layout = Layout(cell.name, width, height)
     li1 = rules["rails"]["li1_width"] / 2
@@ -169,90 +181,288 @@ def tap(cell, rules):
     return layout
 
 
+@dataclass(frozen=True)
+class Edge:
+    rail: str
+    ends: tuple
+    width: float
+    network: str
+
+
+@dataclass(frozen=True)
+class Strip:
+    nets: tuple
+    edges: tuple
+
+    def reversed(self):
+        return Strip(self.nets[::-1], self.edges[::-1])
+
+
+def band_of(rules, device):
+    lower = rules["diffusion"]["lower" if device == "nfet" else "upper"]
+    return round(lower[1] - lower[0], 6)
+
+
+def checked_fingers(cell, widths, rules):
+    """every network as fingers the template can draw, refused by cell, device and width"""
+    least = rules["devices"]["min_width"]
+    missing = [key for key in size_table.NETWORKS
+               if not isinstance((widths or {}).get(key), size_table.Fingers)]
+    if missing:
+        raise LayoutError(f"{cell.name}: no fingers given for {', '.join(missing)}")
+    for key in size_table.NETWORKS:
+        device = widths[key]
+        kind = "pfet" if key == "latch" else "nfet"
+        band = band_of(rules, kind)
+        if device.width < least - 1e-9:
+            raise LayoutError(f"{cell.name}: {key} {kind} of {device}: a finger under {least} um")
+        if device.width > band + 1e-9:
+            raise LayoutError(f"{cell.name}: {key} {kind} of {device}: a finger over the "
+                              f"{band} um {kind} band, and no count of fingers from {least} um "
+                              f"to the band makes {device.total} um")
+    if widths["latch"].count not in (1, 2):
+        raise LayoutError(f"{cell.name}: latch of {widths['latch']}: the latch block draws "
+                          f"one or two fingers a pfet")
+    return widths
+
+
+def pull_down_edges(cell, widths):
+    """one edge a finger of every pull-down device, between its drain and source nets"""
+    true, complement = cell.outputs
+    edges = []
+    for network, output in (("pull_x_n", complement), ("pull_x", true)):
+        try:
+            branches = schematic.expand(getattr(cell, network), output, "VGND", cell)
+        except schematic.SchematicError as error:
+            raise LayoutError(f"{cell.name}: {network} cannot be drawn: {error}") from None
+        device = widths[network]
+        for gate, drain, source in branches:
+            edges += [Edge(gate, (drain, source), device.width, network)] * device.count
+    return edges
+
+
+def trails(edges, limit=4000):
+    """decompositions of the edges into maximal trails, each started at an odd vertex while
+    one is left, so that the diffusion breaks only where no common net exists"""
+    keys = sorted({(edge.rail, edge.ends, edge.width, edge.network) for edge in edges})
+    counts = {key: sum(1 for edge in edges if (edge.rail, edge.ends, edge.width, edge.network) == key)
+              for key in keys}
+    found = []
+    seen = set()
+
+    def degree(vertex, left):
+        return sum(count * key[1].count(vertex) for key, count in left.items())
+
+    def walk(vertex, left, nets, taken):
+        options = [key for key in keys if left[key] and vertex in key[1]]
+        if not options:
+            yield tuple(nets), tuple(taken)
+            return
+        for key in options:
+            left[key] -= 1
+            other = key[1][1] if key[1][0] == vertex else key[1][0]
+            yield from walk(other, left, nets + [other], taken + [Edge(key[0], key[1], key[2], key[3])])
+            left[key] += 1
+
+    def split(left, done):
+        if len(found) >= limit:
+            return
+        vertices = sorted({vertex for key, count in left.items() if count for vertex in key[1]})
+        if not vertices:
+            name = tuple(sorted(strip.nets + tuple(edge.rail for edge in strip.edges) for strip in done))
+            if name not in seen:
+                seen.add(name)
+                found.append(list(done))
+            return
+        odd = [vertex for vertex in vertices if degree(vertex, left) % 2]
+        for start in odd or vertices:
+            for nets, taken in list(walk(start, left, [start], [])):
+                for edge in taken:
+                    left[(edge.rail, edge.ends, edge.width, edge.network)] -= 1
+                split(left, done + [Strip(nets, taken)])
+                for edge in taken:
+                    left[(edge.rail, edge.ends, edge.width, edge.network)] += 1
+                if len(found) >= limit:
+                    return
+
+    split(dict(counts), [])
+    return found
+
+
+@dataclass
+class Plan:
+    cell: object
+    latch: object
+    columns: list
+    strips: list
+    first_block: int
+    x_out: int
+    x_out_n: int
+    routes: dict
+    groups: list
+    cost: tuple
+
+
+BLOCK = {1: (3, 0, 2), 2: (7, 2, 4)}
+
+
+def plan(cell, edges, latch):
+    """the cheapest order of strips about the latch block, in columns, met1 jumpers and straps"""
+    true, complement = cell.outputs
+    block, out_offset, out_n_offset = BLOCK[latch.count]
+    best = None
+    evaluated = 0
+    for decomposition in trails(edges):
+        indices = range(len(decomposition))
+        for x_trail in [None] + [i for i in indices if true in (decomposition[i].nets[0], decomposition[i].nets[-1])]:
+            for n_trail in [None] + [i for i in indices if i != x_trail and complement in
+                                     (decomposition[i].nets[0], decomposition[i].nets[-1])]:
+                rest = [i for i in indices if i not in (x_trail, n_trail)]
+                for sides in itertools.product(("left", "right"), repeat=len(rest)):
+                    for turns in itertools.product((False, True), repeat=len(rest)):
+                        evaluated += 1
+                        if evaluated > 20000:
+                            break
+                        left, right = [], []
+                        for index, side, turn in zip(rest, sides, turns):
+                            strip = decomposition[index].reversed() if turn else decomposition[index]
+                            (left if side == "left" else right).append(strip)
+                        for x_strip in oriented(decomposition, x_trail, true, last=True):
+                            for n_strip in oriented(decomposition, n_trail, complement, last=False):
+                                candidate = place(cell, latch, left + x_strip, n_strip + right,
+                                                  block, out_offset, out_n_offset)
+                                if candidate and (best is None or candidate.cost < best.cost):
+                                    best = candidate
+    if best is None:
+        raise LayoutError(f"{cell.name}: the template finds no order of the pull-down devices whose "
+                          f"nets it can join with li1 and one level of met1 jumpers, and whose "
+                          f"inputs each stand in one group of neighbouring gates")
+    return best
+
+
+def oriented(decomposition, index, net, last):
+    if index is None:
+        return [[]]
+    strip = decomposition[index]
+    found = []
+    for candidate in (strip, strip.reversed()):
+        end = candidate.nets[-1] if last else candidate.nets[0]
+        if end == net and [candidate] not in found:
+            found.append([candidate])
+    return found
+
+
+def place(cell, latch, left, right, block, out_offset, out_n_offset):
+    """columns of one order, or None where its nets or inputs cannot be joined"""
+    true, complement = cell.outputs
+    columns = []
+    strips = []
+
+    def lay(group):
+        for number, strip in enumerate(group):
+            if number:
+                columns.append(None)
+            first = len(columns)
+            strips.append((first, strip))
+            columns.extend(("net", net) for net in strip.nets)
+
+    if left or latch.count == 1:
+        columns.append(None)
+    lay(left)
+    first_block = len(columns)
+    columns.extend(("block", offset) for offset in range(block))
+    lay(right)
+    if right or latch.count == 1:
+        columns.append(None)
+    x_out, x_out_n = first_block + out_offset, first_block + out_n_offset
+
+    # gate groups: neighbouring gates on one rail share a pin, and levels alternate in a strip
+    groups = []
+    for first, strip in strips:
+        level = 0
+        index = 0
+        while index < len(strip.edges):
+            end = index
+            while end + 1 < len(strip.edges) and strip.edges[end + 1].rail == strip.edges[index].rail:
+                end += 1
+            groups.append((strip.edges[index].rail, first + index, first + end, level % 2))
+            level += 1
+            index = end + 1
+    rails = [group[0] for group in groups]
+    if len(set(rails)) != len(rails):
+        return None
+
+    # terminals of each net that needs joining
+    places = {}
+    for index, column in enumerate(columns):
+        if column and column[0] == "net":
+            places.setdefault(column[1], []).append(index)
+    terminals = {}
+    for net, found in places.items():
+        if net == "VGND":
+            continue
+        if net == true:
+            terminals[net] = sorted(found + [x_out])
+        elif net == complement:
+            terminals[net] = sorted(found + [x_out_n])
+        elif len(found) > 1:
+            terminals[net] = found
+    contacted = {index for net, found in places.items() for index in found
+                 if net in ("VGND", true, complement) or len(found) > 1}
+    contacted |= {x_out, x_out_n}
+    trunks = {true: x_out, complement: x_out_n}
+
+    def fits(net, way, chosen):
+        low, high = terminals[net][0], terminals[net][-1]
+        if way == "contact":
+            return all(index not in contacted for index in range(low + 1, high))
+        if way == "upper":
+            for other, trunk in trunks.items():
+                if other != net and low <= trunk <= high:
+                    return False
+        for other, (other_way, (a, b)) in chosen.items():
+            if other_way == way and not (high < a or b < low):
+                return False
+        return True
+
+    nets = sorted(terminals)
+    best = None
+    for ways in itertools.product(("contact", "upper", "jumper"), repeat=len(nets)):
+        chosen = {}
+        for net, way in zip(nets, ways):
+            if not fits(net, way, chosen):
+                break
+            chosen[net] = (way, (terminals[net][0], terminals[net][-1]))
+        else:
+            cost = (sum(way == "jumper" for way in ways), sum(way == "upper" for way in ways))
+            if best is None or cost < best[0]:
+                best = (cost, chosen)
+    if best is None:
+        return None
+    cost = (len(columns), *best[0], repr([strip.nets for _, strip in strips]))
+    return Plan(cell, latch, columns, strips, first_block, x_out, x_out_n, best[1], groups, cost)
+
+
 def strap_contact(rules):
     """y of the X_N gate contact, whose strap passes 0.17 under the PC pin (li.3)"""
     return rules.rows()[6] - CONTACT / 2 - 0.17 - 0.08 - CONTACT / 2
 
 
-# A wider pull-down grows down until its input leads come within half of poly.2 of the row
-# edge, where the flipped row meets them, and then up until the cross-under keeps poly.2 to
-# the X_N gate contact. That limits a one-finger pull-down to 0.67 um, short of the 0.81 um band.
-def pull_down_room(rules):
-    """how far a one-finger pull-down may grow down and then up past the least width"""
-    half = CONTACT / 2
-    drop = LEAD_LOW - POLY_SPACE / 2
-    pad_bottom = strap_contact(rules) - half - 0.08
-    rise = pad_bottom - POLY_SPACE - (CROSS_UNDER + half + 0.05)
-    return round(drop, 6), round(rise, 6)
-
-
-def widest_pull_down(rules):
-    drop, rise = pull_down_room(rules)
-    return round(rules["devices"]["min_width"] + drop + rise, 6)
-
-
-def checked_widths(cell, widths, rules):
-    """the latch and the equal pull-downs, refused by name where the template cannot draw them"""
-    least = rules["devices"]["min_width"]
-    upper = rules["diffusion"]["upper"]
-    band = round(upper[1] - upper[0], 6)
-    widest = widest_pull_down(rules)
-    missing = [key for key in ("latch", "pull_x", "pull_x_n")
-               if not isinstance((widths or {}).get(key), size_table.Fingers)]
-    if missing:
-        raise LayoutError(f"{cell.name}: no fingers given for {', '.join(missing)}")
-
-    latch = widths["latch"]
-    if latch.count not in (1, 2):
-        raise LayoutError(f"{cell.name}: latch of {latch}: "
-                          f"the template draws one or two fingers a pfet")
-    if latch.width < least - 1e-9:
-        raise LayoutError(f"{cell.name}: latch of {latch}: a finger under {least} um")
-    if latch.width > band + 1e-9:
-        raise LayoutError(f"{cell.name}: latch of {latch}: a finger over the {band} um pfet band")
-
-    for key in ("pull_x", "pull_x_n"):
-        device = widths[key]
-        if device.count != 1:
-            raise LayoutError(f"{cell.name}: {key} of {device}: "
-                              f"the template draws one finger a pull-down")
-        if device.width < least - 1e-9:
-            raise LayoutError(f"{cell.name}: {key} of {device}: a finger under {least} um")
-        if device.width > widest + 1e-9:
-            raise LayoutError(f"{cell.name}: {key} of {device}: over the {widest} um "
-                              f"that the template draws")
-    if abs(widths["pull_x"].width - widths["pull_x_n"].width) > 1e-9:
-        raise LayoutError(f"{cell.name}: pull_x of {widths['pull_x']} and pull_x_n of "
-                          f"{widths['pull_x_n']}: the template draws equal pull-downs")
-    return latch, widths["pull_x"].width
-
-
-def single_stage(cell, widths, rules):
-    """a latch over two one-device pull-downs, as in a buffer, with one or two fingers a pfet"""
-    if not (isinstance(cell.pull_x_n, str) and isinstance(cell.pull_x, str)):
-        raise LayoutError(f"{cell.name}: only one-device pull-down networks have a layout template")
-    latch, width_x = checked_widths(cell, widths, rules)
-
-    # one column a contact of the pfet row, and one each side for the inputs
-    sites = 2 * latch.count + 3
-    if cell.sites != sites:
-        raise LayoutError(f"{cell.name}: a latch of {latch} takes {sites} sites, "
-                          f"and the catalogue gives {cell.sites}")
-
-    layout = frame(cell, rules)
+def latch_block(layout, cell, latch, column, first, rules):
+    """the pfets, their cross-coupling and the X and X_N trunks down to the contact level"""
     pins = cell.port_numbers
     half = CONTACT / 2
     gate = POLY / 2
-    column = rules.columns(layout.width)
-    x_out, x_source, x_out_n = column[latch.count:latch.count + 3]
+
+    # the one-finger block starts at its X column, the two-finger block at the X pin column
+    base = first - 1 if latch.count == 1 else first
+    x_out, x_source, x_out_n = column[base + latch.count:base + latch.count + 3]
     gate_left = (x_out + x_source) / 2
     gate_right = (x_source + x_out_n) / 2
     upper = rules["diffusion"]["upper"]
-
-    # pins span the vias of two met1 tracks, low ones for inputs and high ones for outputs and PC
     track = rules.rows()
-    input_low, input_high = track[1] - half, track[2] + half
     pin_low, pin_high = track[6] - half, track[7] + half
+    drain_low = CONTACT_Y - half - 0.08
 
     p_bottom, p_top = upper[0], upper[0] + latch.width
     cap = p_top + 0.13
@@ -269,23 +479,10 @@ def single_stage(cell, widths, rules):
         # contacts sit low, 0.06 inside the diffusion (licon.5c), so that a PC strap crosses
         # above the X and X_N contacts under VPWR even on 0.42 um fingers
         p_contact = p_bottom + 0.06 + half
-        layout.rect("pdiff", column[1] - half - 0.04, p_bottom, column[5] + half + 0.04, p_top)
-        for x in column[1:6]:
+        layout.rect("pdiff", column[base + 1] - half - 0.04, p_bottom,
+                    column[base + 5] + half + 0.04, p_top)
+        for x in column[base + 1:base + 6]:
             layout.contact("pdiffc", x, p_contact)
-
-    # pull-down nfets: X | gate pull_x | VGND | gate pull_x_n | X_N
-    drop, rise = pull_down_room(rules)
-    grow = width_x - rules["devices"]["min_width"]
-    down = min(grow, drop)
-    up = round(grow - down, 6)
-
-    # the gate end caps stay 0.21 under the cross-under's contact pad (poly.2)
-    n_top = N_TOP + up
-    n_bottom = n_top - width_x
-    n_middle = round((n_bottom + n_top) / 2 / GRID) * GRID
-    layout.rect("ndiff", x_out - half - 0.04, n_bottom, x_out_n + half + 0.04, n_top)
-    for x in (x_out, x_source, x_out_n):
-        layout.contact("ndiffc", x, n_middle)
 
     # gate of the X pfet, tied to X_N above the cross-under; the strap stays 0.17 under
     # the PC pin (li.3) and the contact 0.235 under the pdiff (licon.9)
@@ -300,9 +497,8 @@ def single_stage(cell, widths, rules):
 
     # gate of the X_N pfet, run under the X_N strap to the X column; X steps 0.1 um left
     # so that the strap above keeps li.3, and this contact's npc clears the other by 0.27
-    # until the pull-downs pass 0.54 um; the cross-under then rises, and Magic joins the two npc
     jog_x = x_out - 0.10
-    contact_y = CROSS_UNDER + up
+    contact_y = CROSS_UNDER
     layout.rect("poly", gate_right - gate, contact_y - gate + 0.06, gate_right + gate, cap)
     layout.rect("poly", jog_x - half - 0.08, contact_y - gate + 0.06, gate_right + gate,
                 contact_y + gate + 0.06)
@@ -314,17 +510,16 @@ def single_stage(cell, widths, rules):
         # outer fingers, joined to the inner gates under the X and X_N contacts; each join
         # starts on the X_N gate contact's pad so that no notch is left between them
         join_high = p_bottom - 0.075
-        outer_left = (column[1] + column[2]) / 2
-        outer_right = (column[4] + column[5]) / 2
+        outer_left = (column[base + 1] + column[base + 2]) / 2
+        outer_right = (column[base + 4] + column[base + 5]) / 2
         for x in outer_left, outer_right:
             layout.rect("poly", x - gate, strap_high, x + gate, cap)
         layout.rect("poly", outer_left - gate, strap_high, gate_left + gate, join_high)
         layout.rect("poly", gate_right - gate, strap_high, outer_right + gate, join_high)
 
-    # X column, stepped left past the gate contact of the X pfet
-    drain_low = n_middle - half - 0.08
+    # X trunk, stepped left past the gate contact of the X pfet
     layout.rect("locali", x_out - half, drain_low, x_out + half, 1.65)
-    layout.rect("locali", jog_x - half, input_high + 0.17, x_out + half, 1.65)
+    layout.rect("locali", jog_x - half, CROSS_UNDER - half - 0.08, x_out + half, 1.65)
     layout.rect("locali", jog_x - half, 1.65, jog_x + half, pin_low + 0.17)
     layout.rect("locali", jog_x - half, pin_low, x_out + half, pin_low + 0.17)
     if latch.count == 1:
@@ -332,7 +527,7 @@ def single_stage(cell, widths, rules):
         layout.label("locali", (x_out - half, pin_low, x_out + half, pin_high), "X", pins["X"],
                      "signal output")
 
-        # X_N column
+        # X_N trunk
         layout.rect("locali", x_out_n - half, drain_low, x_out_n + half, pin_high)
         layout.label("locali", (x_out_n - half, pin_low, x_out_n + half, pin_high), "X_N",
                      pins["X_N"], "signal output")
@@ -341,54 +536,140 @@ def single_stage(cell, widths, rules):
         layout.rect("locali", x_source - half, pin_low, x_source + half, pin_high)
         layout.label("locali", (x_source - half, pin_low, x_source + half, pin_high), "PC",
                      pins["PC"], PORT_USE["PC"])
-    else:
-        # X and X_N stop at their pfet contacts, and their pins stand on the outer columns,
-        # led there at the height of the X_N strap, since the PC strap closes the row above
-        contact_top = p_contact + half + 0.08
-        layout.rect("locali", x_out - half, pin_low, x_out + half, contact_top)
-        layout.rect("locali", x_out_n - half, drain_low, x_out_n + half, contact_top)
-        layout.rect("locali", column[0] - half, strap_low, jog_x + half, strap_high)
-        layout.rect("locali", x_out_n - half, strap_low, column[-1] + half, strap_high)
-        for x, name in ((column[0], "X"), (column[-1], "X_N")):
-            layout.rect("locali", x - half, strap_low, x + half, pin_high)
-            layout.label("locali", (x - half, pin_low, x + half, pin_high), name, pins[name],
-                         "signal output")
+        return x_out, x_out_n
 
-        # PC on the three shared sources, strapped above the row
-        pc_low = contact_top + 0.17
-        pc_high = pc_low + 0.17
-        layout.rect("locali", column[1] - half, pc_low, column[5] + half, pc_high)
-        for x in column[1], column[5]:
-            layout.rect("locali", x - half, p_contact - half - 0.08, x + half, pc_high)
-        layout.rect("locali", x_source - half, pin_low, x_source + half, pc_high)
-        layout.label("locali", (x_source - half, pin_low, x_source + half, pin_high), "PC",
-                     pins["PC"], PORT_USE["PC"])
+    # X and X_N stop at their pfet contacts, and their pins stand on the outer columns,
+    # led there at the height of the X_N strap, since the PC strap closes the row above
+    contact_top = p_contact + half + 0.08
+    left_pin, right_pin = column[base], column[base + 6]
+    layout.rect("locali", x_out - half, pin_low, x_out + half, contact_top)
+    layout.rect("locali", x_out_n - half, drain_low, x_out_n + half, contact_top)
+    layout.rect("locali", left_pin - half, strap_low, jog_x + half, strap_high)
+    layout.rect("locali", x_out_n - half, strap_low, right_pin + half, strap_high)
+    for x, name in ((left_pin, "X"), (right_pin, "X_N")):
+        layout.rect("locali", x - half, strap_low, x + half, pin_high)
+        layout.label("locali", (x - half, pin_low, x + half, pin_high), name, pins[name],
+                     "signal output")
 
-    # VGND on the shared source
-    layout.rect("locali", x_source - half, 0.0, x_source + half, n_middle + half + 0.08)
+    # PC on the three shared sources, strapped above the row
+    pc_low = contact_top + 0.17
+    pc_high = pc_low + 0.17
+    layout.rect("locali", column[base + 1] - half, pc_low, column[base + 5] + half, pc_high)
+    for x in column[base + 1], column[base + 5]:
+        layout.rect("locali", x - half, p_contact - half - 0.08, x + half, pc_high)
+    layout.rect("locali", x_source - half, pin_low, x_source + half, pc_high)
+    layout.label("locali", (x_source - half, pin_low, x_source + half, pin_high), "PC",
+                 pins["PC"], PORT_USE["PC"])
+    return x_out, x_out_n
 
-    # input gates, each led under the diffusion to a contact on the outer column
-    jog_low, jog_high = LEAD_LOW - down, LEAD_LOW + POLY - down
-    contact_y = 0.665
-    for rail, x_gate, x_pin, side in ((cell.pull_x, gate_left, column[0], -1),
-                                      (cell.pull_x_n, gate_right, column[-1], 1)):
-        x_contact = x_pin - side * 0.08
-        layout.rect("poly", x_gate - gate, jog_low, x_gate + gate, n_top + 0.13)
-        layout.rect("poly", min(x_contact, x_gate - gate), jog_low,
-                    max(x_contact, x_gate + gate), jog_high)
-        layout.rect("poly", x_contact - half - 0.05, jog_low, x_contact + half + 0.05,
-                    contact_y + half + 0.08)
-        layout.contact("polycont", x_contact, contact_y)
-        box = (min(x_pin - half, x_contact - half), input_low,
-               max(x_pin + half, x_contact + half), input_high)
+
+def pull_downs(layout, found, column, rules):
+    """the nfet strips, their contacts and joins, and the input gates with their pins"""
+    cell = found.cell
+    pins = cell.port_numbers
+    half = CONTACT / 2
+    gate = POLY / 2
+    bottom = rules["diffusion"]["lower"][0]
+    track = rules.rows()
+    contacted = set()
+    for net, (way, _) in found.routes.items():
+        pass
+
+    # diffusion, one strip at a time, each column as wide as the wider gate beside it; the
+    # wider part keeps poly.4 from the narrower gate's end cap
+    for first, strip in found.strips:
+        xs = column[first:first + len(strip.nets)]
+        for index, x in enumerate(xs):
+            left = strip.edges[index - 1].width if index > 0 else None
+            right = strip.edges[index].width if index < len(strip.edges) else None
+            low_x = x - 0.24 + gate if left else x - half - 0.04
+            high_x = x + 0.24 - gate if right else x + half + 0.04
+            present = [width for width in (left, right) if width]
+            layout.rect("ndiff", low_x, bottom, high_x, bottom + min(present))
+            if left and right and abs(left - right) > 1e-9:
+                if left > right:
+                    layout.rect("ndiff", low_x, bottom, high_x - 0.075, bottom + left)
+                else:
+                    layout.rect("ndiff", low_x + 0.075, bottom, high_x, bottom + right)
+        for index, edge in enumerate(strip.edges):
+            x = (xs[index] + xs[index + 1]) / 2
+            layout.rect("ndiff", x - gate, bottom, x + gate, bottom + edge.width)
+
+    # contacts: VGND runs down to its rail, every other contacted net joins at its terminals
+    places = {}
+    for index, entry in enumerate(found.columns):
+        if entry and entry[0] == "net":
+            places.setdefault(entry[1], []).append(index)
+    for net, indices in places.items():
+        if net != "VGND" and net not in found.routes:
+            continue
+        for index in indices:
+            x = column[index]
+            layout.contact("ndiffc", x, CONTACT_Y)
+            low = 0.0 if net == "VGND" else CONTACT_Y - half - 0.08
+            layout.rect("locali", x - half, low, x + half, CONTACT_Y + half + 0.08)
+
+    # joins: li1 at the contact level, the upper li1 strap, or a met1 jumper
+    trunks = {cell.outputs[0]: found.x_out, cell.outputs[1]: found.x_out_n}
+    for net, (way, (low, high)) in found.routes.items():
+        xs = [column[index] for index in places[net]]
+        if net in trunks:
+            xs.append(column[trunks[net]])
+        a, b = column[low], column[high]
+        if way == "contact":
+            layout.rect("locali", a - half, CONTACT_Y - half, b + half, CONTACT_Y + half)
+        elif way == "upper":
+            layout.rect("locali", a - half, UPPER_STRAP_Y - half, b + half, UPPER_STRAP_Y + half)
+            for x in xs:
+                layout.rect("locali", x - half, CONTACT_Y, x + half, UPPER_STRAP_Y + half)
+        else:
+            layout.rect("metal1", a - half - 0.06, JUMPER_Y - half - 0.03,
+                        b + half + 0.06, JUMPER_Y + half + 0.03)
+            for x in xs:
+                layout.contact("viali", x, JUMPER_Y)
+
+    # input gates: one contact a group, alternately under the row 3 and the row 5 pin bar
+    for rail, first_gate, last_gate, level in found.groups:
+        gates = [(column[index] + column[index + 1]) / 2 for index in range(first_gate, last_gate + 1)]
+        y = (LOW_GATE_Y, HIGH_GATE_Y)[level]
+        row = track[(LOW_ROW, HIGH_ROW)[level]]
+        for x in gates:
+            layout.rect("poly", x - gate, bottom - 0.13, x + gate, y + gate)
+        if len(gates) > 1:
+            layout.rect("poly", gates[0] - gate, y - gate, gates[-1] + gate, y + gate)
+        x = gates[len(gates) // 2]
+        layout.rect("poly", x - half - 0.05, y - half - 0.08, x + half + 0.05, y + half + 0.08)
+        layout.contact("polycont", x, y)
+        layout.rect("locali", x - half, y - half - 0.08, x + half, y + half + 0.08)
+        box = (column[first_gate] - half, row - half, column[last_gate + 1] + half, row + half)
         layout.rect("locali", *box)
         layout.label("locali", box, rail, pins[rail], "signal input")
 
+
+def logic(cell, widths, rules):
+    checked_fingers(cell, widths, rules)
+    found = plan(cell, pull_down_edges(cell, widths), widths["latch"])
+    layout = frame(cell, rules, len(found.columns))
+    column = rules.columns(layout.width)
+    latch_block(layout, cell, widths["latch"], column, found.first_block, rules)
+    pull_downs(layout, found, column, rules)
+
     # bodies
+    pins = cell.port_numbers
     band = rules["implant"]["lower"][0]
     layout.label("pwell", (0.0, band, CONTACT, band + CONTACT), "VNB", pins["VNB"], PORT_USE["VNB"])
     layout.label("nwell", (0.0, 3.0, 0.17, 3.17), "VPB", pins["VPB"], PORT_USE["VPB"])
     return layout
+
+
+def sites(name, rules=None, widths=None):
+    """a cell's width in sites, from the template for a logic cell"""
+    rules = rules or rule_table.load()
+    cell = catalogue.cell(name)
+    if not cell.is_logic:
+        return cell.sites
+    widths = widths if widths is not None else size_table.of(name)
+    return round(build(name, rules, widths).width / rules.site_width)
 
 
 def build(name, rules, widths=None):
@@ -396,7 +677,7 @@ def build(name, rules, widths=None):
     if cell.kind == "tap":
         return tap(cell, rules)
     if cell.is_logic:
-        layout = single_stage(cell, widths, rules)
+        layout = logic(cell, widths, rules)
         check_pins(layout, rules)
         return layout
     raise LayoutError(f"{name}: no layout for kind {cell.kind}")

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from ecrl import catalogue, rules, spice
+from ecrl import catalogue, layout, rules, spice
 
 FIRST_LINE = "/* written by the hoist-charge characterisation (ecrl/liberty.py) */"
 LIBRARY = "ecrl"
@@ -144,7 +144,8 @@ def statetable(cell):
 
 def area(cell):
     table = rules.load()
-    return round(cell.sites * table.site_width * table.row_height, 6)
+    sites = layout.sites(cell.name, table) if cell.is_logic else cell.sites
+    return round(sites * table.site_width * table.row_height, 6)
 
 
 def read(path):
