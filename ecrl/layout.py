@@ -286,7 +286,10 @@ def trails(edges, limit=4000):
                     return
 
     split(dict(counts), [])
-    return found
+
+    # a trail may stop early on an odd net, which would break the diffusion on a common net
+    fewest = min(len(decomposition) for decomposition in found)
+    return [decomposition for decomposition in found if len(decomposition) == fewest]
 
 
 @dataclass
@@ -308,36 +311,44 @@ BLOCK = {1: (3, 0, 2), 2: (7, 2, 4)}
 
 def plan(cell, edges, latch):
     """the cheapest order of strips about the latch block, in columns, met1 jumpers and straps"""
+    best = None
+    for candidate in orders(cell, edges, latch):
+        if best is None or candidate.cost < best.cost:
+            best = candidate
+    if best is None:
+        raise LayoutError(f"{cell.name}: the template finds no order of the pull-down devices whose "
+                          f"nets it can join with li1 and one level of met1 jumpers, and whose "
+                          f"inputs each stand in one group of neighbouring gates")
+    return best
+
+
+def orders(cell, edges, latch, limit=20000):
+    """every drawable order of the trails: the trail ending on X left of the latch block, the
+    one starting on X_N right of it, and each other trail on either side either way round"""
     true, complement = cell.outputs
     block, out_offset, out_n_offset = BLOCK[latch.count]
-    best = None
-    evaluated = 0
+    tried = 0
     for decomposition in trails(edges):
         indices = range(len(decomposition))
-        for x_trail in [None] + [i for i in indices if true in (decomposition[i].nets[0], decomposition[i].nets[-1])]:
-            for n_trail in [None] + [i for i in indices if i != x_trail and complement in
-                                     (decomposition[i].nets[0], decomposition[i].nets[-1])]:
+        ends = [(strip.nets[0], strip.nets[-1]) for strip in decomposition]
+        for x_trail in [None] + [i for i in indices if true in ends[i]]:
+            for n_trail in [None] + [i for i in indices if i != x_trail and complement in ends[i]]:
                 rest = [i for i in indices if i not in (x_trail, n_trail)]
                 for sides in itertools.product(("left", "right"), repeat=len(rest)):
                     for turns in itertools.product((False, True), repeat=len(rest)):
-                        evaluated += 1
-                        if evaluated > 20000:
-                            break
                         left, right = [], []
                         for index, side, turn in zip(rest, sides, turns):
                             strip = decomposition[index].reversed() if turn else decomposition[index]
                             (left if side == "left" else right).append(strip)
                         for x_strip in oriented(decomposition, x_trail, true, last=True):
                             for n_strip in oriented(decomposition, n_trail, complement, last=False):
+                                tried += 1
+                                if tried > limit:
+                                    return
                                 candidate = place(cell, latch, left + x_strip, n_strip + right,
                                                   block, out_offset, out_n_offset)
-                                if candidate and (best is None or candidate.cost < best.cost):
-                                    best = candidate
-    if best is None:
-        raise LayoutError(f"{cell.name}: the template finds no order of the pull-down devices whose "
-                          f"nets it can join with li1 and one level of met1 jumpers, and whose "
-                          f"inputs each stand in one group of neighbouring gates")
-    return best
+                                if candidate:
+                                    yield candidate
 
 
 def oriented(decomposition, index, net, last):
@@ -571,9 +582,6 @@ def pull_downs(layout, found, column, rules):
     gate = POLY / 2
     bottom = rules["diffusion"]["lower"][0]
     track = rules.rows()
-    contacted = set()
-    for net, (way, _) in found.routes.items():
-        pass
 
     # diffusion, one strip at a time, each column as wide as the wider gate beside it; the
     # wider part keeps poly.4 from the narrower gate's end cap

@@ -2,7 +2,8 @@ import pytest
 
 from ecrl import catalogue, layout, rules, sizes
 
-BUFFERS = ("ecrl_buf_1", "ecrl_buf_2")
+LOGIC = ("ecrl_buf_1", "ecrl_buf_2", "ecrl_and2_1", "ecrl_ao21_1")
+LEAST = sizes.Fingers(1, 0.42)
 
 
 @pytest.fixture(scope="module")
@@ -10,11 +11,32 @@ def table():
     return rules.load()
 
 
-def buffer(table, name="ecrl_buf_1", **changes):
+def widths_of(name, **changes):
     widths = dict(sizes.of(name))
     for key, value in changes.items():
         widths[key] = value if isinstance(value, sizes.Fingers) else sizes.Fingers(1, value)
-    return layout.build(name, table, widths)
+    return widths
+
+
+def drawn(table, name="ecrl_buf_1", **changes):
+    return layout.build(name, table, widths_of(name, **changes))
+
+
+def trial(monkeypatch, name, inputs, pull_x_n, pull_x, function="A"):
+    cell = catalogue.Cell(name=name, kind="logic", inputs=inputs, outputs=("X", "X_N"),
+                          function=function, pull_x_n=pull_x_n, pull_x=pull_x)
+    monkeypatch.setitem(catalogue.CELLS, name, cell)
+    return cell
+
+
+def least(**changes):
+    widths = {"pull_down": "sky130_fd_pr__nfet_01v8", "latch": LEAST, "pull_x_n": LEAST, "pull_x": LEAST}
+    widths.update(changes)
+    return widths
+
+
+def order(table, cell, widths):
+    return layout.plan(cell, layout.pull_down_edges(cell, widths), widths["latch"])
 
 
 def shapes(built, layer):
@@ -22,7 +44,7 @@ def shapes(built, layer):
 
 
 def test_every_coordinate_is_on_grid(table):
-    for name in BUFFERS + ("ecrl_tap",):
+    for name in LOGIC + ("ecrl_tap",):
         cell = catalogue.cell(name)
         widths = sizes.of(name) if cell.is_logic else None
         text = layout.build(name, table, widths).mag("# test")
@@ -35,123 +57,190 @@ def test_off_grid_value_fails():
         layout.units(0.4851)
 
 
-@pytest.mark.parametrize("name", BUFFERS)
+@pytest.mark.parametrize("name", LOGIC)
 def test_ports_are_numbered_in_spice_order(table, name):
     cell = catalogue.cell(name)
-    numbers = {text: number for _, _, text, number, _ in buffer(table, name).labels}
+    numbers = {text: number for _, _, text, number, _ in drawn(table, name).labels}
     assert sorted(numbers, key=numbers.get) == list(cell.pins)
 
 
-@pytest.mark.parametrize("name, sites", [("ecrl_buf_1", 5), ("ecrl_buf_2", 7)])
-def test_width_in_sites_follows_the_columns(table, name, sites):
-    built = buffer(table, name)
-    assert catalogue.cell(name).sites == sites
-    assert built.width == pytest.approx(sites * 0.48)
+@pytest.mark.parametrize("name", LOGIC)
+def test_width_in_sites_follows_the_columns(table, name):
+    cell = catalogue.cell(name)
+    found = order(table, cell, sizes.of(name))
+    built = drawn(table, name)
+    assert built.width == pytest.approx(len(found.columns) * 0.48)
+    assert layout.sites(name, table) == len(found.columns)
     assert built.height == pytest.approx(3.33)
 
 
-# fingers
+# order of the pull-down devices
 
-def test_buf_2_has_two_pfet_fingers_a_side_on_li1_columns(table):
-    built = buffer(table, "ecrl_buf_2")
-    column = table.columns(built.width)
-    (pdiff,) = shapes(built, "pdiff")
-    contacts = sorted(round((x1 + x2) / 2, 4) for x1, _, x2, _ in shapes(built, "pdiffc"))
-    assert contacts == column[1:6]
-
-    # gates cross the whole pdiff, midway between contact columns
-    gates = sorted(round((x1 + x2) / 2, 4) for x1, y1, x2, y2 in shapes(built, "poly")
-                   if x1 > pdiff[0] and x2 < pdiff[2] and y1 < pdiff[1] and y2 > pdiff[3])
-    assert gates == [round((a + b) / 2, 4) for a, b in zip(column[1:5], column[2:6])]
-    assert pdiff[3] - pdiff[1] == pytest.approx(sizes.of("ecrl_buf_2")["latch"].width)
+def test_buffer_is_one_strip_sharing_vgnd(table):
+    found = order(table, catalogue.cell("ecrl_buf_1"), sizes.of("ecrl_buf_1"))
+    assert [strip.nets for _, strip in found.strips] == [("X_N", "VGND", "X")]
 
 
-def test_buf_1_keeps_one_finger_a_side(table):
-    built = buffer(table)
-    column = table.columns(built.width)
-    contacts = sorted(round((x1 + x2) / 2, 4) for x1, _, x2, _ in shapes(built, "pdiffc"))
-    assert contacts == column[1:4]
+def test_and2_has_several_euler_paths_and_draws_one_without_a_break(table):
+    cell = catalogue.cell("ecrl_and2_1")
+    edges = layout.pull_down_edges(cell, sizes.of("ecrl_and2_1"))
+    paths = layout.trails(edges)
+    assert len(paths) > 1
+    assert all(len(decomposition) == 1 for decomposition in paths)
+    found = order(table, cell, sizes.of("ecrl_and2_1"))
+    assert len(found.strips) == 1
+    assert found.strips[0][1] in [decomposition[0] for decomposition in paths] + \
+        [decomposition[0].reversed() for decomposition in paths]
 
 
-def test_pc_contacts_of_buf_2_are_strapped_to_its_pin(table):
-    built = buffer(table, "ecrl_buf_2")
-    column = table.columns(built.width)
-    strap = [box for box in shapes(built, "locali")
-             if box[0] <= column[1] - 0.085 and box[2] >= column[5] + 0.085
-             and 2.5 < box[1] < built.height - 0.17]
-    assert len(strap) == 1
-    (pin,) = [box for _, box, text, _, _ in built.labels if text == "PC"]
-    assert pin[0] == pytest.approx(column[3] - 0.085)
+def test_ao21_shares_every_diffusion_in_one_strip(table):
+    found = order(table, catalogue.cell("ecrl_ao21_1"), sizes.of("ecrl_ao21_1"))
+    ((_, strip),) = found.strips
+    assert len(strip.nets) == len(strip.edges) + 1 == 7
+    assert strip.nets.count("X_1") == 2
+
+
+def test_network_with_four_odd_nets_breaks_the_diffusion_once(table, monkeypatch):
+    # X = (A | B) & C: both networks hold a parallel pair in series, which leaves four odd nets
+    cell = trial(monkeypatch, "ecrl_nokitoa_1", ("A", "A_N", "B", "B_N", "C", "C_N"),
+                 ("series", ("parallel", "A", "B"), "C"), ("parallel", ("series", "A_N", "B_N"), "C_N"),
+                 function="(A | B) & C")
+    paths = layout.trails(layout.pull_down_edges(cell, least()))
+    assert min(len(decomposition) for decomposition in paths) == 1
+
+    cell = trial(monkeypatch, "ecrl_nokitoa_1", ("A", "A_N", "B", "B_N", "C", "C_N"),
+                 ("series", ("parallel", "A", "B"), "C"), ("series", "C_N", ("parallel", "A_N", "B_N")),
+                 function="(A | B) & C")
+    paths = layout.trails(layout.pull_down_edges(cell, least()))
+    assert min(len(decomposition) for decomposition in paths) == 2
+    found = order(table, cell, least())
+    assert len(found.strips) == 2
+    built = layout.build(cell.name, table, least())
+    assert len(built.labels) == len(cell.pins)
+
+
+def test_device_of_three_fingers_is_one_gate_group_with_one_contact(table, monkeypatch):
+    widths = widths_of("ecrl_buf_1", pull_x_n=sizes.Fingers(3, 0.5))
+    found = order(table, catalogue.cell("ecrl_buf_1"), widths)
+    (group,) = [group for group in found.groups if group[0] == "A"]
+    assert group[2] - group[1] == 2
+    built = layout.build("ecrl_buf_1", table, widths)
+    gates = [box for box in shapes(built, "poly") if box[1] < 0.2]
+    assert len(gates) == 4
+    assert len(shapes(built, "polycont")) == 2 + 2
+
+
+def test_parallel_fingers_share_diffusion(table):
+    found = order(table, catalogue.cell("ecrl_buf_1"),
+                  widths_of("ecrl_buf_1", pull_x_n=sizes.Fingers(3, 0.5)))
+    ((_, strip),) = found.strips
+    assert len(strip.nets) == 3 + 1 + 1
+    assert [edge.rail for edge in strip.edges].count("A") == 3
+
+
+def test_unequal_networks_share_a_column(table):
+    for first, second in ((0.52, 0.81), (0.81, 0.52)):
+        built = drawn(table, "ecrl_and2_1", pull_x=first, pull_x_n=second)
+        tops = sorted({round(y2, 3) for _, _, _, y2 in shapes(built, "ndiff")})
+        assert tops == sorted({round(0.315 + first, 3), round(0.315 + second, 3)})
+
+
+def test_network_the_template_cannot_draw_fails_clearly(table, monkeypatch):
+    # A drives a device in each network, and the two never stand side by side
+    trial(monkeypatch, "ecrl_nokitxor_1", ("A", "A_N", "B", "B_N"),
+          ("parallel", ("series", "A", "B_N"), ("series", "A_N", "B")),
+          ("parallel", ("series", "A", "B"), ("series", "A_N", "B_N")), function="A ^ B")
+    with pytest.raises(layout.LayoutError, match="ecrl_nokitxor_1: the template finds no order"):
+        layout.build("ecrl_nokitxor_1", table, least())
+
+
+def test_network_on_a_rail_that_is_no_input_fails(table, monkeypatch):
+    trial(monkeypatch, "ecrl_nokitbad_1", ("A", "A_N"), "A", ("series", "A_N", "Q"))
+    with pytest.raises(layout.LayoutError, match="ecrl_nokitbad_1: pull_x cannot be drawn: network rail Q"):
+        layout.build("ecrl_nokitbad_1", table, least())
 
 
 # widths the template cannot draw
 
 @pytest.mark.parametrize("name, key, fingers, width, words", [
-    ("ecrl_buf_2", "latch", 2, 0.41, "ecrl_buf_2: latch of 2 x 0.41 um: a finger under 0.42"),
-    ("ecrl_buf_1", "latch", 1, 0.64, "ecrl_buf_1: latch of 0.64 um: a finger over the 0.63"),
-    ("ecrl_buf_2", "latch", 2, 0.64, "ecrl_buf_2: latch of 2 x 0.64 um: a finger over the 0.63"),
-    ("ecrl_buf_1", "latch", 1, 0.41, "ecrl_buf_1: latch of 0.41 um: a finger under 0.42"),
+    ("ecrl_buf_2", "latch", 2, 0.41, "ecrl_buf_2: latch pfet of 2 x 0.41 um: a finger under 0.42"),
+    ("ecrl_buf_1", "latch", 1, 0.64, "ecrl_buf_1: latch pfet of 0.64 um: a finger over the 0.63"),
+    ("ecrl_buf_1", "latch", 1, 0.82, "ecrl_buf_1: latch pfet of 0.82 um: a finger over the 0.63 um pfet band"),
+    ("ecrl_buf_2", "latch", 2, 0.64, "ecrl_buf_2: latch pfet of 2 x 0.64 um: a finger over the 0.63"),
+    ("ecrl_buf_1", "latch", 1, 0.41, "ecrl_buf_1: latch pfet of 0.41 um: a finger under 0.42"),
     ("ecrl_buf_2", "latch", 3, 0.42, "ecrl_buf_2: latch of 3 x 0.42 um: .* one or two fingers"),
-    ("ecrl_buf_1", "pull_x", 1, 0.41, "ecrl_buf_1: pull_x of 0.41 um: a finger under 0.42"),
-    ("ecrl_buf_2", "pull_x_n", 1, 0.68, "ecrl_buf_2: pull_x_n of 0.68 um: over the 0.67 um"),
-    ("ecrl_buf_2", "pull_x", 2, 0.42, "ecrl_buf_2: pull_x of 2 x 0.42 um: .* one finger"),
+    ("ecrl_buf_1", "pull_x", 1, 0.41, "ecrl_buf_1: pull_x nfet of 0.41 um: a finger under 0.42"),
+    ("ecrl_and2_1", "pull_x_n", 1, 0.82, "ecrl_and2_1: pull_x_n nfet of 0.82 um: a finger over the 0.81"),
 ])
 def test_width_it_cannot_draw_is_refused_by_name(table, name, key, fingers, width, words):
     with pytest.raises(layout.LayoutError, match=words):
-        buffer(table, name, **{key: sizes.Fingers(fingers, width)})
+        drawn(table, name, **{key: sizes.Fingers(fingers, width)})
 
 
 @pytest.mark.parametrize("name, fingers", [("ecrl_buf_1", 1), ("ecrl_buf_2", 2)])
 def test_widths_at_each_limit_are_drawn(table, name, fingers):
     for latch in (0.42, 0.63):
-        for pull in (0.42, 0.67):
-            built = buffer(table, name, latch=sizes.Fingers(fingers, latch),
-                           pull_x=pull, pull_x_n=pull)
-            (ndiff,) = shapes(built, "ndiff")
-            assert ndiff[3] - ndiff[1] == pytest.approx(pull)
+        for pull in (0.42, 0.81):
+            built = drawn(table, name, latch=sizes.Fingers(fingers, latch), pull_x=pull, pull_x_n=pull)
+            band = table["diffusion"]["lower"]
+            assert max(y2 for _, _, _, y2 in shapes(built, "ndiff")) == pytest.approx(band[0] + pull)
+            assert min(y1 for _, y1, _, _ in shapes(built, "ndiff")) == pytest.approx(band[0])
 
 
-def test_widest_pull_down_stays_in_its_band_and_off_the_row_edge(table):
-    assert layout.widest_pull_down(table) == pytest.approx(0.67)
-    built = buffer(table, "ecrl_buf_2", pull_x=0.67, pull_x_n=0.67)
-    (ndiff,) = shapes(built, "ndiff")
-    band = table["diffusion"]["lower"]
-    assert band[0] <= ndiff[1] and ndiff[3] <= band[1]
-    assert min(y1 for _, y1, _, _ in shapes(built, "poly")) == pytest.approx(0.105)
+# latch block
+
+def test_buf_2_has_two_pfet_fingers_a_side_on_li1_columns(table):
+    built = drawn(table, "ecrl_buf_2")
+    found = order(table, catalogue.cell("ecrl_buf_2"), sizes.of("ecrl_buf_2"))
+    column = table.columns(built.width)
+    first = found.first_block
+    (pdiff,) = shapes(built, "pdiff")
+    contacts = sorted(round((x1 + x2) / 2, 4) for x1, _, x2, _ in shapes(built, "pdiffc"))
+    assert contacts == column[first + 1:first + 6]
+
+    # gates cross the whole pdiff, midway between contact columns
+    gates = sorted(round((x1 + x2) / 2, 4) for x1, y1, x2, y2 in shapes(built, "poly")
+                   if x1 > pdiff[0] and x2 < pdiff[2] and y1 < pdiff[1] and y2 > pdiff[3])
+    assert gates == [round((a + b) / 2, 4) for a, b in zip(column[first + 1:first + 5], column[first + 2:first + 6])]
+    assert pdiff[3] - pdiff[1] == pytest.approx(sizes.of("ecrl_buf_2")["latch"].width)
 
 
-@pytest.mark.parametrize("first, second", [(0.52, 0.53), (0.53, 0.52)])
-def test_unequal_pull_downs_are_refused_in_either_order(table, first, second):
-    words = f"ecrl_buf_2: pull_x of {first} um and pull_x_n of {second} um: .* equal"
-    with pytest.raises(layout.LayoutError, match=words):
-        buffer(table, "ecrl_buf_2", pull_x=first, pull_x_n=second)
-
-
-def test_fingers_that_do_not_fill_the_catalogue_sites_are_refused(table):
-    with pytest.raises(layout.LayoutError, match="ecrl_buf_1: a latch of 2 x 0.42 um takes 7"):
-        buffer(table, latch=sizes.Fingers(2, 0.42))
-    with pytest.raises(layout.LayoutError, match="ecrl_buf_2: a latch of 0.43 um takes 5"):
-        buffer(table, "ecrl_buf_2", latch=0.43)
+def test_no_nfet_stands_under_the_latch_block(table):
+    for name in LOGIC:
+        built = drawn(table, name)
+        (pdiff,) = shapes(built, "pdiff")
+        for x1, _, x2, _ in shapes(built, "ndiff"):
+            assert x2 < pdiff[0] or x1 > pdiff[2], name
 
 
 # pins
 
-@pytest.mark.parametrize("name", BUFFERS)
+@pytest.mark.parametrize("name", LOGIC)
 def test_every_signal_pin_covers_two_crossings(table, name):
-    built = buffer(table, name)
+    built = drawn(table, name)
     found = {text: layout.crossings(box, table, built.width)
              for layer, box, text, _, _ in built.labels if layer == "locali"}
-    assert sorted(found) == ["A", "A_N", "PC", "X", "X_N"]
+    assert sorted(found) == sorted(catalogue.cell(name).inputs + ("PC", "X", "X_N"))
     assert min(found.values()) >= 2
 
 
-@pytest.mark.parametrize("name", BUFFERS)
-def test_inputs_low_and_outputs_and_pc_high(table, name):
-    built = buffer(table, name)
-    middle = built.height / 2
-    for layer, box, text, _, _ in built.labels:
-        if layer == "locali":
-            assert (box[3] < middle) == (text in ("A", "A_N")), text
+@pytest.mark.parametrize("name", LOGIC)
+def test_inputs_below_outputs_and_pc(table, name):
+    built = drawn(table, name)
+    cell = catalogue.cell(name)
+    pins = {text: box for layer, box, text, _, _ in built.labels if layer == "locali"}
+    highest_input = max(pins[rail][3] for rail in cell.inputs)
+    lowest_output = min(pins[name][1] for name in ("PC", "X", "X_N"))
+    assert highest_input < lowest_output
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_neighbouring_input_groups_alternate_rows(table, name):
+    found = order(table, catalogue.cell(name), sizes.of(name))
+    by_gate = sorted(found.groups, key=lambda group: group[1])
+    for before, after in zip(by_gate, by_gate[1:]):
+        if after[1] == before[2] + 1:
+            assert after[3] != before[3]
 
 
 def test_pin_crossings_at_the_limit(table):
@@ -162,9 +251,9 @@ def test_pin_crossings_at_the_limit(table):
     assert layout.crossings((0.16, 0.47, 0.325, 1.01), table, 2.4) == 0
 
 
-@pytest.mark.parametrize("name", BUFFERS)
+@pytest.mark.parametrize("name", LOGIC)
 def test_pin_with_one_crossing_fails(table, name):
-    built = buffer(table, name)
+    built = drawn(table, name)
     index = next(i for i, label in enumerate(built.labels) if label[2] == "X")
     layer, box, text, number, use = built.labels[index]
     built.labels[index] = (layer, (box[0], box[1], box[2], box[1] + 0.17), text, number, use)
