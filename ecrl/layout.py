@@ -242,8 +242,9 @@ def pull_down_edges(cell, widths):
 
 
 def trails(edges, limit=4000):
-    """decompositions of the edges into maximal trails, each started at an odd vertex while
-    one is left, so that the diffusion breaks only where no common net exists"""
+    """decompositions of the edges into trails, each started at an odd net while one is left
+    and ended where no edge is left or on VGND, so that the diffusion breaks only where no
+    common net exists or on VGND, whose columns meet at the rail without a wire"""
     keys = sorted({(edge.rail, edge.ends, edge.width, edge.network) for edge in edges})
     counts = {key: sum(1 for edge in edges if (edge.rail, edge.ends, edge.width, edge.network) == key)
               for key in keys}
@@ -255,8 +256,9 @@ def trails(edges, limit=4000):
 
     def walk(vertex, left, nets, taken):
         options = [key for key in keys if left[key] and vertex in key[1]]
-        if not options:
+        if not options or (vertex == "VGND" and taken):
             yield tuple(nets), tuple(taken)
+        if not options:
             return
         for key in options:
             left[key] -= 1
@@ -287,9 +289,17 @@ def trails(edges, limit=4000):
 
     split(dict(counts), [])
 
-    # a trail may stop early on an odd net, which would break the diffusion on a common net
-    fewest = min(len(decomposition) for decomposition in found)
-    return [decomposition for decomposition in found if len(decomposition) == fewest]
+    # beyond the fewest trails, each further trail must end on VGND
+    full = dict(counts)
+    odd = {vertex for key in keys for vertex in key[1] if degree(vertex, full) % 2}
+    fewest = max(1, len(odd) // 2)
+    kept = []
+    for decomposition in found:
+        ends = [end for strip in decomposition for end in (strip.nets[0], strip.nets[-1])]
+        if all(end in odd or end == "VGND" for end in ends) and \
+                len(decomposition) <= fewest + ends.count("VGND") // 2:
+            kept.append(decomposition)
+    return kept
 
 
 @dataclass
@@ -363,6 +373,16 @@ def oriented(decomposition, index, net, last):
     return found
 
 
+def joinable(groups, levels):
+    """whether each rail's groups share a level with only other rails' groups between them"""
+    for rail in {group[0] for group in groups}:
+        indices = [number for number, group in enumerate(groups) if group[0] == rail]
+        for number in range(indices[0], indices[-1] + 1):
+            if (groups[number][0] == rail) != (levels[number] == levels[indices[0]]):
+                return False
+    return True
+
+
 def place(cell, latch, left, right, block, out_offset, out_n_offset):
     """columns of one order, or None where its nets or inputs cannot be joined"""
     true, complement = cell.outputs
@@ -387,21 +407,30 @@ def place(cell, latch, left, right, block, out_offset, out_n_offset):
         columns.append(None)
     x_out, x_out_n = first_block + out_offset, first_block + out_n_offset
 
-    # gate groups: neighbouring gates on one rail share a pin, and levels alternate in a strip
+    # gate groups: neighbouring gates on one rail share a contact, and levels alternate in a
+    # strip; one rail's groups share one pin bar, so every group between them takes the other level
     groups = []
     for first, strip in strips:
-        level = 0
+        found = []
         index = 0
         while index < len(strip.edges):
             end = index
             while end + 1 < len(strip.edges) and strip.edges[end + 1].rail == strip.edges[index].rail:
                 end += 1
-            groups.append((strip.edges[index].rail, first + index, first + end, level % 2))
-            level += 1
+            found.append((strip.edges[index].rail, first + index, first + end))
             index = end + 1
-    rails = [group[0] for group in groups]
-    if len(set(rails)) != len(rails):
-        return None
+        for shift in (0, 1):
+            levels = [(number + shift) % 2 for number in range(len(found))]
+            if joinable(found, levels):
+                break
+        else:
+            return None
+        groups += [group + (level,) for group, level in zip(found, levels)]
+    strip_of = {}
+    for number, (first, strip) in enumerate(strips):
+        for rail in {edge.rail for edge in strip.edges}:
+            if strip_of.setdefault(rail, number) != number:
+                return None
 
     # terminals of each net that needs joining
     places = {}
@@ -450,7 +479,10 @@ def place(cell, latch, left, right, block, out_offset, out_n_offset):
                 best = (cost, chosen)
     if best is None:
         return None
-    cost = (len(columns), *best[0], repr([strip.nets for _, strip in strips]))
+
+    # met1 jumpers take the router's tracks, so they count before the width
+    jumpers, uppers = best[0]
+    cost = (jumpers, len(columns), uppers, repr([strip.nets for _, strip in strips]))
     return Plan(cell, latch, columns, strips, first_block, x_out, x_out_n, best[1], groups, cost)
 
 
@@ -637,10 +669,10 @@ def pull_downs(layout, found, column, rules):
                 layout.contact("viali", x, JUMPER_Y)
 
     # input gates: one contact a group, alternately under the row 3 and the row 5 pin bar
+    bars = {}
     for rail, first_gate, last_gate, level in found.groups:
         gates = [(column[index] + column[index + 1]) / 2 for index in range(first_gate, last_gate + 1)]
         y = (LOW_GATE_Y, HIGH_GATE_Y)[level]
-        row = track[(LOW_ROW, HIGH_ROW)[level]]
         for x in gates:
             layout.rect("poly", x - gate, bottom - 0.13, x + gate, y + gate)
         if len(gates) > 1:
@@ -649,7 +681,13 @@ def pull_downs(layout, found, column, rules):
         layout.rect("poly", x - half - 0.05, y - half - 0.08, x + half + 0.05, y + half + 0.08)
         layout.contact("polycont", x, y)
         layout.rect("locali", x - half, y - half - 0.08, x + half, y + half + 0.08)
-        box = (column[first_gate] - half, row - half, column[last_gate + 1] + half, row + half)
+        low, high, _ = bars.get(rail, (first_gate, last_gate + 1, level))
+        bars[rail] = (min(low, first_gate), max(high, last_gate + 1), level)
+
+    # one pin bar a rail, over every group of it
+    for rail, (low, high, level) in bars.items():
+        row = track[(LOW_ROW, HIGH_ROW)[level]]
+        box = (column[low] - half, row - half, column[high] + half, row + half)
         layout.rect("locali", *box)
         layout.label("locali", box, rail, pins[rail], "signal input")
 

@@ -76,9 +76,21 @@ def test_width_in_sites_follows_the_columns(table, name):
 
 # order of the pull-down devices
 
-def test_buffer_is_one_strip_sharing_vgnd(table):
+def test_buffer_breaks_on_vgnd_rather_than_take_a_jumper(table):
     found = order(table, catalogue.cell("ecrl_buf_1"), sizes.of("ecrl_buf_1"))
-    assert [strip.nets for _, strip in found.strips] == [("X_N", "VGND", "X")]
+    assert [strip.nets for _, strip in found.strips] == [("VGND", "X"), ("X_N", "VGND")]
+    assert {way for way, _ in found.routes.values()} == {"contact"}
+
+
+@pytest.mark.parametrize("name", ("ecrl_buf_1", "ecrl_buf_2", "ecrl_and2_1"))
+def test_central_cells_take_no_met1_jumper(table, name):
+    built = drawn(table, name)
+    assert shapes(built, "metal1") == [box for box in shapes(built, "metal1") if box[1] < 0 or box[3] > 3.3]
+
+
+def test_ao21_takes_one_jumper_where_its_parallel_pair_crosses_x(table):
+    found = order(table, catalogue.cell("ecrl_ao21_1"), sizes.of("ecrl_ao21_1"))
+    assert [way for way, _ in found.routes.values()].count("jumper") == 1
 
 
 def test_and2_has_several_euler_paths_and_draws_one_without_a_break(table):
@@ -86,11 +98,11 @@ def test_and2_has_several_euler_paths_and_draws_one_without_a_break(table):
     edges = layout.pull_down_edges(cell, sizes.of("ecrl_and2_1"))
     paths = layout.trails(edges)
     assert len(paths) > 1
-    assert all(len(decomposition) == 1 for decomposition in paths)
+    fewest = [decomposition for decomposition in paths if len(decomposition) == 1]
+    assert len(fewest) > 1
+    # the drawn order breaks on VGND, which spares the jumper that X would need in one strip
     found = order(table, cell, sizes.of("ecrl_and2_1"))
-    assert len(found.strips) == 1
-    assert found.strips[0][1] in [decomposition[0] for decomposition in paths] + \
-        [decomposition[0].reversed() for decomposition in paths]
+    assert [strip.nets for _, strip in found.strips] == [("VGND", "X", "VGND"), ("X_N", "X_N_1", "VGND")]
 
 
 def test_ao21_shares_every_diffusion_in_one_strip(table):
@@ -133,9 +145,31 @@ def test_device_of_three_fingers_is_one_gate_group_with_one_contact(table, monke
 def test_parallel_fingers_share_diffusion(table):
     found = order(table, catalogue.cell("ecrl_buf_1"),
                   widths_of("ecrl_buf_1", pull_x_n=sizes.Fingers(3, 0.5)))
-    ((_, strip),) = found.strips
-    assert len(strip.nets) == 3 + 1 + 1
-    assert [edge.rail for edge in strip.edges].count("A") == 3
+    (strip,) = [strip for _, strip in found.strips if "A" in [edge.rail for edge in strip.edges]]
+    assert len(strip.nets) == 3 + 1
+    assert [edge.rail for edge in strip.edges] == ["A"] * 3
+
+
+def test_series_fingers_split_one_input_and_share_its_pin(table):
+    # a series stack of two-finger devices has no Euler path that keeps both inputs' fingers
+    # together, so one input stands in two groups that share one pin bar
+    widths = widths_of("ecrl_and2_1", pull_x_n=sizes.Fingers(2, 0.63))
+    found = order(table, catalogue.cell("ecrl_and2_1"), widths)
+    (rail,) = [rail for rail in ("A", "B") if [group[0] for group in found.groups].count(rail) == 2]
+    groups = [group for group in found.groups if group[0] == rail]
+    assert groups[0][3] == groups[1][3]
+    between = [group for group in found.groups if groups[0][2] < group[1] < groups[1][1]]
+    assert between and all(group[3] != groups[0][3] for group in between)
+    built = layout.build("ecrl_and2_1", table, widths)
+    (pin,) = [box for _, box, text, _, _ in built.labels if text == rail]
+    column = table.columns(built.width)
+    assert pin[0] <= column[groups[0][1]] and pin[2] >= column[groups[1][2] + 1]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the X network of ecrl_ao21_1 at two fingers leaves "
+                   "one input in groups that no alternation of levels can join")
+def test_ao21_with_two_finger_x_network_is_drawn(table):
+    layout.build("ecrl_ao21_1", table, widths_of("ecrl_ao21_1", pull_x=sizes.Fingers(2, 0.5)))
 
 
 def test_unequal_networks_share_a_column(table):
