@@ -324,6 +324,56 @@ The sizing study of step 3 changed the plan in its details (the Sizing manual), 
      - The Sizing manual and benches/dc.sp state that the nodeset chooses the branch. The architecture is the shared plan and is not edited here.
      - tests/test_dc.py: test_flip_points_agree_with_a_slow_ramp, where a slow transient ramp of vd agrees with the nodeset method.
 
+Review of the layout template
+-----------------------------
+
+The layout template of step 4 changed the plan in its details (the Layout manual), and one fresh reviewer, given only the users' request, the architecture and that manual, reviewed it by drawing the catalogue's cells and networks of the full library with the template and running Magic on them. It made five findings, R38 to R42, four of them serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - **R38**
+
+       ecrl_buf_4 cannot be drawn
+     - The latch block draws at most two fingers a side, so the widest latch is 2 x 0.63 um. In the reviewer's deck that latch gives 3.02 times the current of one 0.42 um pfet at tt and 3.14 times at ss, short of the factor of 4 that the drive row asks of ecrl_buf_4.
+     - Serious
+     - Not fixed yet. The latch block must take any count of fingers a side, with PC and the outputs alternating, before ecrl_buf_4 is sized.
+     - tests/test_layout.py refuses a latch of 3 x 0.42 um by cell and width. ecrl_buf_4 comes in step 7.
+   * - **R39**
+
+       Every central cell takes a met1 jumper
+     - With the fewest trails only, each cell's order put X or X_N on the far side of the other trunk, and each cell carried one met1 jumper over 66 to 72% of its width on row 1, which Magic also wrote into the output pin of the LEF.
+     - Serious
+     - A trail may end on VGND, whose columns meet at the rail, and the template ranks met1 jumpers before columns. ecrl_buf_1, ecrl_buf_2 and ecrl_and2_1 now join every net in li1, at one column more each. ecrl_ao21_1 keeps one jumper, where its parallel pair's inner net crosses X, which li1 cannot do.
+     - tests/test_layout.py: test_central_cells_take_no_met1_jumper and test_ao21_takes_one_jumper_where_its_parallel_pair_crosses_x.
+   * - **R40**
+
+       One input in separated gate groups cannot be drawn
+     - The exclusive or and the multiplexer drive each input in two networks, and a series stack of two-finger devices cannot keep both inputs' fingers together, so the template refused ecrl_and2_1 with pull_x_n at 2 x 0.63 um, any two-finger network of ecrl_ao21_1, and both cells of the full library.
+     - Serious
+     - Partly fixed. One input's separated groups share one pin bar when every group between them takes the other level, so ecrl_and2_1 draws with two-finger networks. ecrl_ao21_1 with a two-finger X network, and the exclusive or and multiplexer, still find no order and stop with a named error.
+     - tests/test_layout.py: test_series_fingers_split_one_input_and_share_its_pin, test_network_the_template_cannot_draw_fails_clearly, and test_ao21_with_two_finger_x_network_is_drawn, a listed miss. The cells of step 7 need the rest.
+   * - **R41**
+
+       OpenROAD drops the well pins
+     - Magic's LEF puts nwell and pwell shapes in VPB and VNB of every logic cell and in VGND and VPWR of ecrl_tap. The sky130hs technology LEF defines neither layer, so OpenROAD reports "undefined layer" and holds no shape for those pins, and none for the tap's supplies.
+     - Serious
+     - Not fixed yet. The block of step 5 reads the cell LEFs in OpenROAD, and the wells are handled there in the cells' LEF or a small technology supplement.
+     - Step 5.
+   * - **R42**
+
+       The cells are about twice as wide as the kit's
+     - No nfet stands under the latch block and each cell has a margin column on both sides. ecrl_buf_1 takes 9 sites against 4 for sky130_fd_sc_hs__buf_1, ecrl_and2_1 11 against 5 and ecrl_ao21_1 12 against 7 for sky130_fd_sc_hs__a21o_1.
+     - Minor
+     - Not fixed. The template trades density for one floorplan that every network of the catalogue can use. A floorplan with nfets under the latch must first move the cross-under and the X_N strap clear of the input contacts.
+     - doc/datasheet.rst gives every cell's area beside the kit cell of its function.
+
 Items noted but not shown to fail
 ---------------------------------
 

@@ -33,9 +33,11 @@ The block holds the two cross-coupled pfets and their fingers, the X and X_N tru
 Pull-down strips
 ----------------
 
-Each finger of each pull-down device is an edge between its drain and source nets. The edges are split into the fewest trails, each started on a net of odd degree while one is left, so that the diffusion breaks only where two trails have no common net. A device of several fingers gives several parallel edges, which a trail crosses in turn, so its fingers stand side by side and share their diffusions.
+Each finger of each pull-down device is an edge between its drain and source nets. The edges are split into trails, each started on a net of odd degree while one is left, so that the diffusion breaks only where two trails have no common net. A device of several fingers gives several parallel edges, which a trail crosses in turn, so its fingers stand side by side and share their diffusions.
 
-Every decomposition into the fewest trails is tried, each trail either way round and on either side of the latch block. The template keeps the order with the fewest columns, then the fewest met1 jumpers, then the fewest upper straps.
+A trail may also end on VGND, whose columns each run to the rail and need no wire between them. That break costs a column, and it lets X end one strip beside the latch block and X_N start another on its far side, where both join their trunks in li1. Without it the output of every central cell but ecrl_ao21_1 would cross the other trunk on a met1 jumper (design review R39).
+
+Every such decomposition is tried, each trail either way round and on either side of the latch block. The template keeps the order with the fewest met1 jumpers, then the fewest columns, then the fewest upper straps.
 
 A column between two devices of unequal width is drawn as wide as the wider one. The wider part starts 0.075 um from the narrower gate, so that its end cap keeps poly.4. The nfets stand on the bottom of the lower band, and their contacts sit 0.48 um above the row edge.
 
@@ -64,7 +66,7 @@ Inputs
 
 The neighbouring gates of one input form a group with one poly contact and one pin. Groups alternate along a strip between a low contact at 1.40 um, whose pin is a li1 bar on row 3, and a high contact at 1.87 um, whose pin is a bar on row 5. Each bar spans the two columns beside the group, so it covers two grid crossings, and the alternation keeps the bars of neighbouring groups on different rows. The columns above the contacts carry no li1 in the nfet part of the cell, which leaves that space to the contacts and bars.
 
-An input whose gates stand in two groups that are not neighbours has no single pin, and the template refuses the order. A cell with no other order stops with an error that names it. The exclusive or and the multiplexer of the full library drive one input in both networks and need that case, which the template does not draw yet.
+An input whose gates stand in two groups that are not neighbours shares one pin bar between them. Both groups then take one level, and every group between them takes the other, so the bar passes over their contacts on the other row. A series stack of two-finger devices needs this, since no Euler path keeps both inputs' fingers together. An order in which no alternation of levels allows it, or in which one input stands in two strips, is refused, and a cell with no other order stops with an error that names it. The exclusive or and the multiplexer of the full library are such cells today, and ecrl_ao21_1 with a two-finger X network is another (design review R40).
 
 Pins
 ----
