@@ -127,6 +127,23 @@ def least(values):
     return name, values[name]
 
 
+@dataclass(frozen=True)
+class Copy:
+    """one pair swept under one vector of the other pairs"""
+    pair: str
+    index: int
+    vector: tuple
+
+    @property
+    def label(self):
+        return f"{self.pair.lower()}_{self.index}"
+
+    def __str__(self):
+        if not self.vector:
+            return self.pair
+        return f"{self.pair} with " + ", ".join(f"{other} = {value}" for other, value in self.vector)
+
+
 @dataclass
 class Plan:
     """what the session sizes: the cell, its drive, the reference cell of drive 1 and the vectors"""
@@ -146,6 +163,12 @@ class Plan:
     @property
     def load(self):
         return catalogue.LOAD_PER_DRIVE * self.drive
+
+    @property
+    def copies(self):
+        """every pair under every vector that steers it, in the order of the pairs"""
+        return [Copy(pair, index, tuple(vector.items()))
+                for pair in self.pairs for index, vector in enumerate(self.steering[pair])]
 
 
 def plan(name, table, reference=None):
@@ -177,13 +200,16 @@ def function(cell, values):
 
 
 def steering(cell, pair):
-    """values of the other pairs under which X follows this pair"""
+    """every vector of the other pairs under which X follows this pair"""
     others = [rail for rail in cell.inputs if not rail.endswith("_N") and rail != pair]
+    found = []
     for values in itertools.product((0, 1), repeat=len(others)):
         fixed = dict(zip(others, values))
         if function(cell, fixed | {pair: 1}) and not function(cell, fixed | {pair: 0}):
-            return fixed
-    raise SizingError(f"{cell.name}: X never follows {pair} alone")
+            found.append(fixed)
+    if not found:
+        raise SizingError(f"{cell.name}: X never follows {pair} alone")
+    return found
 
 
 def true_vectors(cell, pairs):
@@ -255,53 +281,90 @@ def instance(plan, label, nets, model):
     return f"x{label} {' '.join(pins)} {model}\n"
 
 
-def rails(plan, label, values):
-    """dc sources holding each input pair at a valid value"""
-    lines = ""
+# each analysis solves one copy of the cell alone. Copies in one circuit disturb each other, because a
+# point whose gmin stepping fails falls back to source stepping for the whole circuit and loses every
+# copy's nodeset, so one copy's jump moved another's crossing. The copy is not chosen with .if either,
+# since under .if ngspice keeps every model of the kit's library, and some use undefined parameters.
+# alter sets the copy's inputs and hold between analyses, and only a new width or branch needs a reset.
+
+HOLD = 1e-3
+OPEN = 1e15
+
+
+@dataclass(frozen=True)
+class Role:
+    """what the copy does in an analysis: pairs swept by the sweep source, pairs held, branch, hold"""
+    swept: tuple = ()
+    vector: tuple = ()
+    branch: int = None
+    hold: bool = False
+
+
+def rest_vectors(plan):
+    """values of every pair but the first; one sweep of the first pair covers two vectors"""
+    return [dict(zip(plan.pairs[1:], values)) for values in itertools.product((0, 1), repeat=len(plan.pairs) - 1)]
+
+
+def roles(plan):
+    """the copy's roles, by analysis"""
+    pairs = tuple(plan.pairs)
+    found = {
+        "drive": [Role((), tuple(vector.items()), None, True) for vector in plan.vectors],
+        "rest": [Role(pairs[:1], tuple(vector.items())) for vector in rest_vectors(plan)],
+        "crowbar up": [Role(pairs, (), 0)],
+        "crowbar down": [Role(pairs, (), 1)],
+        "transient": [Role((), tuple((pair, 0) for pair in pairs))],
+    }
+    for way, branch in (("up", 0), ("down", 1)):
+        found[f"flip {way}"] = [Role((copy.pair,), copy.vector, branch) for copy in plan.copies]
+    return found
+
+
+def alters(plan, role, vdd):
+    """commands that set the copy's inputs and hold for a role, without a reset"""
+    vector = dict(role.vector)
+    commands = []
     for pair in plan.pairs:
-        value = values[pair]
-        lines += f"v{label}_{pair.lower()} {label}_{pair.lower()} 0 {{{value}*vdd}}\n"
-        lines += f"v{label}_{pair.lower()}_n {label}_{pair.lower()}_n 0 {{{1 - value}*vdd}}\n"
-    return lines
+        swept = pair in role.swept
+        if not swept and pair not in vector:
+            raise SizingError(f"{plan.cell.name}: a role gives pair {pair} no value")
+        gain = 0.5 if swept else 0
+        level = 0 if swept else (vector[pair] - 0.5) * vdd
+        name = pair.lower()
+        commands += [f"alter ec0_{name} gain = {gain:g}", f"alter ec0_{name}_n gain = {-gain:g}",
+                     f"alter vc0_{name} dc = {level:g}", f"alter vc0_{name}_n dc = {-level:g}"]
+    commands.append(f"alter rc0_hold resistance = {HOLD if role.hold else OPEN:g}")
+    return commands
 
 
-def drive_bench(plan, label, model):
-    """X held at vdd/2 with PC at vdd, for every vector that makes X high"""
-    text = ""
-    for index, vector in enumerate(plan.vectors):
-        copy = f"{label}{index}"
-        text += f"v{copy}_pc {copy}_pc 0 {{vdd}}\n"
-        text += f"v{copy}_hold {copy}_x 0 {{vdd/2}}\n"
-        text += rails(plan, copy, vector)
-        text += instance(plan, copy, {}, model)
-    return text
+def copy_of(plan, stimulus):
+    """the cell on the sweep source, with the transient stimulus on its sources
 
-
-def sweep_bench(plan, pair, way):
-    """a copy for one pair and direction, its pair driven differentially about vdd/2"""
-    copy = f"dc_{pair.lower()}_{way}"
-    text = f"v{copy}_pc {copy}_pc 0 {{vdd}}\n"
-    text += f"v{copy}_d {copy}_d 0 0\n"
-    text += f"e{copy}_{pair.lower()} {copy}_{pair.lower()} mid {copy}_d 0 0.5\n"
-    text += f"e{copy}_{pair.lower()}_n {copy}_{pair.lower()}_n mid {copy}_d 0 -0.5\n"
-    for other, value in plan.steering[pair].items():
-        text += f"v{copy}_{other.lower()} {copy}_{other.lower()} 0 {{{value}*vdd}}\n"
-        text += f"v{copy}_{other.lower()}_n {copy}_{other.lower()}_n 0 {{{1 - value}*vdd}}\n"
-    text += instance(plan, copy, {}, "sized")
-    low, high = ("0", "{vdd}") if way == "up" else ("{vdd}", "0")
-    text += f".nodeset v({copy}_x)={low} v({copy}_x_n)={high}\n"
-    return text
-
-
-def rest_bench(plan):
-    """every pair at a rail, set by its own source, for the rest current of each valid vector"""
-    copy = "rest"
-    text = f"v{copy}_pc {copy}_pc 0 {{vdd}}\n"
-    for pair in plan.pairs:
-        text += f"v{copy}_{pair.lower()}_d {copy}_{pair.lower()}_d 0 {{-vdd}}\n"
-        text += f"e{copy}_{pair.lower()} {copy}_{pair.lower()} mid {copy}_{pair.lower()}_d 0 0.5\n"
-        text += f"e{copy}_{pair.lower()}_n {copy}_{pair.lower()}_n mid {copy}_{pair.lower()}_d 0 -0.5\n"
-    text += instance(plan, copy, {}, "sized")
+    a pair sits at vdd/2 plus a level, plus half of v(sweep) when swept, and its complement
+    mirrors it; in a transient the sweep source is at 0 and the sources follow their pwl, which
+    is written less vdd/2
+    """
+    pair = plan.pairs[0]
+    steering = plan.steering[pair][0]
+    half = stimulus.vdd / 2
+    shifted = lambda points: pwl([(moment, value - half) for moment, value in points])
+    text = "vsweep sweep 0 0\n"
+    text += f"vc0_pc c0_pc 0 dc {{vdd}} {pwl(stimulus.pc())}\n"
+    for rail in plan.pairs:
+        name = rail.lower()
+        if rail == pair:
+            rises, falls = stimulus.rail(bool), stimulus.rail(lambda value: not value)
+        else:
+            value = steering[rail]
+            rises, falls = stimulus.rail(lambda _: value), stimulus.rail(lambda _: not value)
+        text += f"ec0_{name} c0_{name}_e mid sweep 0 0\n"
+        text += f"vc0_{name} c0_{name} c0_{name}_e dc 0 {shifted(rises)}\n"
+        text += f"ec0_{name}_n c0_{name}_n_e mid sweep 0 0\n"
+        text += f"vc0_{name}_n c0_{name}_n c0_{name}_n_e dc 0 {shifted(falls)}\n"
+    text += f"rc0_hold c0_x c0_hold {OPEN:g}\nvc0_hold c0_hold mid 0\n"
+    text += f"cc0_x c0_x 0 {plan.load:g}\ncc0_x_n c0_x_n 0 {plan.load:g}\n"
+    text += instance(plan, "c0", {}, "sized")
+    text += ".nodeset v(c0_x)={branch*vdd} v(c0_x_n)={(1-branch)*vdd}\n"
     return text
 
 
@@ -339,23 +402,9 @@ class Stimulus:
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points) + ")"
-
-
-def transient_bench(plan, label, stimulus):
-    """one copy clocked by its own PC, its first pair toggling and the others steering"""
-    pair = plan.pairs[0]
-    text = f"v{label}_pc {label}_pc 0 {pwl(stimulus.pc())}\n"
-    text += f"v{label}_{pair.lower()} {label}_{pair.lower()} 0 {pwl(stimulus.rail(bool))}\n"
-    text += f"v{label}_{pair.lower()}_n {label}_{pair.lower()}_n 0 {pwl(stimulus.rail(lambda value: not value))}\n"
-    for other, value in plan.steering[pair].items():
-        text += f"v{label}_{other.lower()} {label}_{other.lower()} 0 {pwl(stimulus.rail(lambda _: value))}\n"
-        text += (f"v{label}_{other.lower()}_n {label}_{other.lower()}_n 0 "
-                 f"{pwl(stimulus.rail(lambda _: not value))}\n")
-    text += f"c{label}_x {label}_x 0 {plan.load:g}\n"
-    text += f"c{label}_x_n {label}_x_n 0 {plan.load:g}\n"
-    text += instance(plan, label, {}, "sized")
-    return text
+    # a repeated point would make ngspice warn of non-increasing times
+    kept = [point for index, point in enumerate(points) if index == 0 or point != points[index - 1]]
+    return "pwl(" + " ".join(f"{moment:.6g} {value:.6g}" for moment, value in kept) + ")"
 
 
 def toggling(cycles=CYCLES):
@@ -371,17 +420,65 @@ def values(widths):
     return found
 
 
-def deck(plan, corner, benches):
+def deck(plan, corner, stimulus):
     text = f"* sizing session of {plan.cell.name} at {corner.name}\n"
     text += spice.header(corner)
-    text += ".param " + " ".join(f"{name}={value:g}" for name, value in
-                                 values({network: sizes.Fingers(1, plan.low) for network in NETWORKS}).items()) + "\n"
+    narrowest = values({network: sizes.Fingers(1, plan.low) for network in NETWORKS})
+    text += ".param branch=0 " + " ".join(f"{name}={value:g}" for name, value in narrowest.items()) + "\n"
     text += subckt(plan, "sized")
-    if plan.reference is not None:
-        text += subckt(plan, "reference", plan.reference)
     text += "vpwr vpwr 0 {vdd}\nvmid mid 0 {vdd/2}\n"
-    text += "".join(benches)
+    text += copy_of(plan, stimulus)
     return text + ".end\n"
+
+
+# readings of the flip sweeps
+
+def window(crossing, vdd):
+    """the span within WINDOW of a coarse crossing, inside the rails"""
+    return max(crossing - WINDOW, -vdd), min(crossing + WINDOW, vdd)
+
+
+def curves(path, labels, rising, step):
+    """each copy's branch from a wrdata file of vd and, for each label, vo_label and ipc_label"""
+    names = ["vd"] + [f"{kind}_{label}" for label in labels for kind in ("vo", "ipc")]
+    try:
+        columns = dc.table(path, names)
+    except dc.StudyError as error:
+        raise SizingError(str(error)) from None
+    vd = columns["vd"]
+    steps = [after - before for before, after in zip(vd, vd[1:])]
+    if not steps or any(value == 0 or (value > 0) != rising for value in steps):
+        raise SizingError(f"{path}: vd does not run steadily {'up' if rising else 'down'}")
+    if max(abs(value) for value in steps) > step * (1 + 1e-6):
+        raise SizingError(f"{path}: the sweep steps more than {step * 1e3:g} mV")
+    return {label: dc.Branch(vd, columns[f"vo_{label}"], columns[f"ipc_{label}"], rising) for label in labels}
+
+
+def joined(coarse, fine, low, high):
+    """a copy's branch: the coarse points outside a window and the fine points inside it"""
+    inside = lambda value: low - 1e-9 <= value <= high + 1e-9
+    points = [point for point in zip(coarse.vd, coarse.vo, coarse.ipc) if not inside(point[0])]
+    points += [point for point in zip(fine.vd, fine.vo, fine.ipc) if inside(point[0])]
+    points.sort(key=lambda point: point[0], reverse=not coarse.rising)
+    vd, vo, ipc = (list(column) for column in zip(*points))
+    return dc.Branch(vd, vo, ipc, coarse.rising)
+
+
+def flip_of(branch):
+    try:
+        return dc.crossing(branch)[1]
+    except dc.StudyError as error:
+        raise SizingError(str(error)) from None
+
+
+def worst_of(copies, flips):
+    """the copy whose flip point lies farthest from zero, and that flip point"""
+    missing = [str(copy) for copy in copies if copy not in flips]
+    if missing:
+        raise SizingError(f"no flip point for {', '.join(missing)}")
+    named = {str(copy): flips[copy] for copy in copies}
+    name, value = worst_flip(named)
+    return next(copy for copy in copies if str(copy) == name), value
 
 
 # the session
@@ -393,6 +490,7 @@ class Candidate:
     widths: dict
     figure: float
     passed: bool
+    where: str = ""
 
 
 class Session:
@@ -407,31 +505,30 @@ class Session:
         self.recorded = set()
         self.simulations = 0
         self.seen = {}
-        self.widths = {}
+        self.state = {}
+        self.applied = {}
         self.sessions = {}
         self.start = time.time()
+        self.loading = None
         try:
             self._open()
         except BaseException:
             self.close()
             raise
+        self.loading = time.time() - self.start
 
     def _open(self):
         plan = self.plan
         typical, slow = self.corners[TYPICAL], self.corners[SLOW]
-        benches = {TYPICAL: [drive_bench(plan, "drive", "sized"), rest_bench(plan),
-                             transient_bench(plan, "energy", Stimulus(ENERGY_QUARTER, typical.vdd, toggling()))],
-                   SLOW: [drive_bench(plan, "drive", "sized"),
-                          transient_bench(plan, "swing", Stimulus(self.shortest, slow.vdd, toggling()))]}
-        benches[TYPICAL] += [sweep_bench(plan, pair, way) for pair in plan.pairs for way in ("up", "down")]
-        if plan.reference is not None:
-            for name in benches:
-                benches[name].append(drive_bench(plan, "reference", "reference"))
-        narrowest = {network: sizes.Fingers(1, plan.low) for network in NETWORKS}
+        stimuli = {TYPICAL: Stimulus(ENERGY_QUARTER, typical.vdd, toggling()),
+                   SLOW: Stimulus(self.shortest, slow.vdd, toggling())}
+        self.roles = roles(plan)
+        narrowest = values({network: sizes.Fingers(1, plan.low) for network in NETWORKS})
         for name, corner in self.corners.items():
-            self.sessions[name] = spice.Session(deck(plan, corner, benches[name]), self.folder / name,
-                                                parameters=values(narrowest))
-            self.widths[name] = narrowest
+            self.sessions[name] = spice.Session(deck(plan, corner, stimuli[name]), self.folder / name,
+                                                parameters=narrowest | {"branch": 0})
+            self.state[name] = (tuple((network, sizes.Fingers(1, plan.low)) for network in NETWORKS), 0)
+            self.applied[name] = None
             self.sessions[name].send("set wr_singlescale", "set wr_vecnames")
 
     def close(self):
@@ -442,82 +539,126 @@ class Session:
     def seconds(self):
         return time.time() - self.start
 
-    def use(self, corner, widths):
-        """sets the devices' widths and re-reads the circuit, which picks each model bin afresh"""
-        if self.widths.get(corner) == widths:
-            return
-        self.sessions[corner].alter(values(widths))
-        self.widths[corner] = dict(widths)
+    def use(self, corner, widths, role):
+        """sets the widths and the branch by a reset, which picks each model bin afresh, then the role by alter"""
+        key = tuple((network, widths[network]) for network in NETWORKS)
+        branch = self.state[corner][1] if role.branch is None else role.branch
+        if self.state[corner] != (key, branch):
+            self.sessions[corner].alter(values(widths) | {"branch": branch})
+            self.state[corner] = (key, branch)
+            self.applied[corner] = None
+        if self.applied[corner] != role:
+            self.sessions[corner].send(*alters(self.plan, role, self.corners[corner].vdd))
+            self.applied[corner] = role
 
     def measure(self, test, corner, widths, run):
+        """a figure once for each set of widths; run sets the copy's role for each of its analyses"""
         key = (test, corner, tuple((network, widths[network]) for network in NETWORKS))
         if key not in self.seen:
             if self.simulations >= CANDIDATES:
                 raise SizingError(f"{self.plan.cell.name}: the session has spent its {CANDIDATES} candidates")
             self.simulations += 1
-            self.use(corner, widths)
             self.seen[key] = run(self.sessions[corner], self.corners[corner])
         return self.seen[key]
 
-    def record(self, test, corner, widths, figure, passed):
+    def record(self, test, corner, widths, figure, passed, where=""):
         """lists a candidate once, however often a search asks for it again"""
         key = (test, corner, tuple((network, widths[network]) for network in NETWORKS))
         if key in self.recorded:
             return passed
         self.recorded.add(key)
-        self.candidates.append(Candidate(test, corner, dict(widths), figure, passed))
-        print(f"{self.plan.cell.name} {corner} {test}: "
+        self.candidates.append(Candidate(test, corner, dict(widths), figure, passed, where))
+        print(f"{self.plan.cell.name} {corner} {test}{f' of {where}' if where else ''}: "
               + ", ".join(f"{network} {widths[network]}" for network in NETWORKS)
               + f" gives {figure:.6g}, {'passes' if passed else 'fails'}", flush=True)
         return passed
 
     # figures
 
-    def drive_current(self, corner, widths, label="drive"):
+    def drive_current(self, corner, widths):
+        """the least current that X sources at vdd/2 over the vectors that make X high"""
         def run(session, corner_values):
             currents = {}
-            for index in range(len(self.plan.vectors)):
-                said = session.send("op", f"print i(v{label}{index}_hold)")
-                found = spice.figures(said)
-                key = f"i(v{label}{index}_hold)"
-                if key not in found:
-                    raise SizingError(f"no current printed for {label} vector {index}")
-                currents[index] = found[key]
+            for index, role in enumerate(self.roles["drive"]):
+                self.use(corner, widths, role)
+                found = spice.figures(session.send("op", "print i(vc0_hold)"))
+                if "i(vc0_hold)" not in found:
+                    raise SizingError(f"no current printed for drive vector {index}")
+                currents[index] = found["i(vc0_hold)"]
             index, current = least(currents)
             if current <= 0:
                 raise SizingError(f"{self.plan.cell.name}: X sources {current:.4g} A at vdd/2, not a positive current")
             return current
-        return self.measure(label, corner, widths, run)
+        return self.measure("drive", corner, widths, run)
 
-    def flip(self, pair, way, widths):
-        """the flip point of one pair in one direction, from a coarse sweep then a fine one"""
+    def sweep(self, session, start, stop, step, name):
+        """one dc sweep of the copy, written to name.dat and read back as its branch"""
+        rising = stop > start
+        path = self.folder / TYPICAL / f"{name}.dat"
+        path.unlink(missing_ok=True)
+        session.send(f"dc vsweep {start:.6g} {stop:.6g} {step if rising else -step:.6g}", "let vd = v(sweep)",
+                     "let vo_c0 = v(c0_x) - v(c0_x_n)", "let ipc_c0 = -i(vc0_pc)",
+                     f"wrdata {path.name} vd vo_c0 ipc_c0")
+        return curves(path, ["c0"], rising, step)["c0"]
+
+    def sweeps(self, way, widths):
+        """the branch of every pair under every vector that steers it, at 20 mV and at 2 mV within 40 mV of the jump"""
         rising = way == "up"
-        copy = f"dc_{pair.lower()}_{way}"
-
-        def sweep(session, start, stop, step, name):
-            path = self.folder / TYPICAL / f"{name}.dat"
-            path.unlink(missing_ok=True)
-            session.send(f"dc v{copy}_d {start:.6g} {stop:.6g} {step:.6g}",
-                         f"let vd = v({copy}_{pair.lower()}) - v({copy}_{pair.lower()}_n)",
-                         f"let vo = v({copy}_x) - v({copy}_x_n)",
-                         f"wrdata {path.name} vd vo")
-            try:
-                columns = dc.table(path, ("vd", "vo"))
-            except dc.StudyError as error:
-                raise SizingError(str(error)) from None
-            return columns["vd"], columns["vo"]
 
         def run(session, corner):
             vdd = corner.vdd
-            sense = 1 if rising else -1
-            vd, vo = sweep(session, -sense * vdd, sense * vdd, sense * COARSE, f"{copy}_coarse")
-            near = crossing(vd, vo, rising)
-            low, high = max(near - WINDOW, -vdd), min(near + WINDOW, vdd)
-            start, stop = (low, high) if rising else (high, low)
-            vd, vo = sweep(session, start, stop, sense * FINE, f"{copy}_fine")
-            return crossing(vd, vo, rising)
+            found = {}
+            for copy, role in zip(self.plan.copies, self.roles[f"flip {way}"]):
+                self.use(TYPICAL, widths, role)
+                start, stop = (-vdd, vdd) if rising else (vdd, -vdd)
+                coarse = self.sweep(session, start, stop, COARSE, f"{way}_{copy.label}_coarse")
+                low, high = window(flip_of(coarse), vdd)
+                start, stop = (low, high) if rising else (high, low)
+                fine = self.sweep(session, start, stop, FINE, f"{way}_{copy.label}_fine")
+                found[copy] = joined(coarse, fine, low, high)
+            return found
+        return self.measure(f"sweep {way}", TYPICAL, widths, run)
 
-        return self.measure(f"flip_{pair}_{way}", TYPICAL, widths, run)
+    def flips(self, way, widths):
+        """the flip point of every pair under every vector that steers it"""
+        return {copy: flip_of(branch) for copy, branch in self.sweeps(way, widths).items()}
+
+    def crowbar(self, widths):
+        """the current from PC with every input at vdd/2, on the branch of each nodeset"""
+        def run(session, corner):
+            found = {}
+            for way in ("up", "down"):
+                self.use(TYPICAL, widths, self.roles[f"crowbar {way}"][0])
+                start, stop = (-corner.vdd, corner.vdd) if way == "up" else (corner.vdd, -corner.vdd)
+                branch = self.sweep(session, start, stop, COARSE, f"crowbar_{way}")
+                try:
+                    found[f"crowbar_{way}"] = dc.at_zero(branch.vd, branch.ipc)
+                except dc.StudyError as error:
+                    raise SizingError(str(error)) from None
+            return found
+        return self.measure("crowbar", TYPICAL, widths, run)
+
+    def rest(self, widths, folder):
+        """the current from PC under every valid vector at the rails, by vector"""
+        plan = self.plan
+        name = plan.cell.name
+        inputs = [pair.lower() for pair in plan.pairs]
+
+        def run(session, corner):
+            for stale in folder.glob(f"{name}_rest*.dat"):
+                stale.unlink()
+            for index, role in enumerate(self.roles["rest"]):
+                self.use(TYPICAL, widths, role)
+                session.send(f"dc vsweep {-corner.vdd:.6g} {corner.vdd:.6g} {2 * corner.vdd:.6g}",
+                             *(f"let vd_{pair} = v(c0_{pair}) - v(c0_{pair}_n)" for pair in inputs),
+                             "let ipc = -i(vc0_pc)",
+                             f"wrdata {folder / f'{name}_rest{index}.dat'} "
+                             + " ".join(f"vd_{pair}" for pair in inputs) + " ipc")
+            try:
+                return dc.rest(folder, name, inputs, corner.vdd)
+            except dc.StudyError as error:
+                raise SizingError(f"{name}: {error}") from None
+        return self.measure("rest", TYPICAL, widths, run)
 
     def swing(self, widths):
         """the level each rail reaches by the middle of the hold quarter when it rises, at ss"""
@@ -525,6 +666,7 @@ class Session:
         stimulus = Stimulus(self.shortest, corner.vdd, toggling())
 
         def run(session, corner_values):
+            self.use(SLOW, widths, self.roles["transient"][0])
             step = self.shortest / STEPS_PER_QUARTER
             session.send(f"tran {step:.6g} {stimulus.stop:.6g}")
             levels = {"X": {}, "X_N": {}}
@@ -532,7 +674,7 @@ class Session:
                 rail = "X" if stimulus.values[cycle] else "X_N"
                 moment = stimulus.start(cycle) + 1.5 * self.shortest
                 name = f"swing_{cycle}"
-                said = session.send(f"meas tran {name} find v(swing_{rail.lower()}) at={moment:.6g}")
+                said = session.send(f"meas tran {name} find v(c0_{rail.lower()}) at={moment:.6g}")
                 found = spice.figures(said)
                 if name not in found:
                     raise SizingError(f"no level printed for {name}")
@@ -546,10 +688,11 @@ class Session:
         stimulus = Stimulus(ENERGY_QUARTER, corner.vdd, toggling())
 
         def run(session, corner_values):
+            self.use(TYPICAL, widths, self.roles["transient"][0])
             step = ENERGY_QUARTER / STEPS_PER_QUARTER
             begin = stimulus.start(len(stimulus.values) - JUDGED)
             session.send(f"tran {step:.6g} {stimulus.stop:.6g}",
-                         "let energy_power = -v(energy_pc)*i(venergy_pc)")
+                         "let energy_power = -v(c0_pc)*i(vc0_pc)")
             said = session.send(f"meas tran energy integ energy_power from={begin:.6g} to={stimulus.stop:.6g}")
             found = spice.figures(said)
             if "energy" not in found:
@@ -576,10 +719,11 @@ class Session:
         return self.record(f"swing {rail}", SLOW, widths, level, level >= SWING_SHARE * self.corners[SLOW].vdd)
 
     def flip_ok(self, network, widths):
+        """the worst flip point over every pair and every vector that steers it (design review R35)"""
         way = "up" if network == "pull_x_n" else "down"
-        flips = {pair: self.flip(pair, way, widths) for pair in self.plan.pairs}
-        pair, value = worst_flip(flips)
-        return self.record(f"flip {way}", TYPICAL, widths, value, abs(value) <= FLIP_LIMIT)
+        flips = self.flips(way, widths)
+        copy, value = worst_of(self.plan.copies, flips)
+        return self.record(f"flip {way}", TYPICAL, widths, value, abs(value) <= FLIP_LIMIT, str(copy))
 
 
 def replace(widths, network, value):
@@ -598,11 +742,9 @@ def size(session):
     pulls = drawable(plan.bands["pull"], plan.low, plan.high)
     widths = {"latch": latches[0], "pull_x_n": pulls[0], "pull_x": pulls[0]}
 
-    # drive 1's own currents, or its reference copy's
-    if plan.reference is None:
-        references = {corner: session.drive_current(corner, widths) for corner in (TYPICAL, SLOW)}
-    else:
-        references = {corner: session.drive_current(corner, widths, "reference") for corner in (TYPICAL, SLOW)}
+    # drive 1's currents, from the drive 1 sizing result for a wider drive
+    reference = widths if plan.reference is None else plan.reference
+    references = {corner: session.drive_current(corner, reference) for corner in (TYPICAL, SLOW)}
 
     # later rounds start from the last round's widths, since the networks load each other
     for round_number in range(ROUNDS):
@@ -655,39 +797,64 @@ def confirm(session, widths, references):
             raise SizingError(f"{plan.cell.name}: the chosen widths lose the swing of {RISES[network]}")
 
 
+def gain(up, down):
+    """the peak slope of both branches, and the step of the segment that gives it"""
+    found = [((vo_b - vo_a) / (b - a), abs(b - a)) for curve in (up, down)
+             for a, b, vo_a, vo_b in zip(curve.vd, curve.vd[1:], curve.vo, curve.vo[1:])]
+    return max(found)
+
+
+def copy_figures(copy, up, down):
+    """the dc study's figures of one pair under one steering vector"""
+    try:
+        (k_up, flip_up), (k_down, flip_down) = dc.crossing(up), dc.crossing(down)
+        unity_up, unity_down = dc.unity(up, k_up), dc.unity(down, k_down)
+    except dc.StudyError as error:
+        raise SizingError(f"{copy}: {error}") from None
+    peak, step = gain(up, down)
+    return {"pair": copy.pair, "vector": ", ".join(f"{other} = {value}" for other, value in copy.vector),
+            "flip_up_v": flip_up, "flip_down_v": flip_down, "offset_v": (flip_up + flip_down) / 2,
+            "hysteresis_v": flip_up - flip_down, "unity_up_v": unity_up, "unity_down_v": unity_down,
+            "gain": peak, "gain_step_mv": step * 1e3}
+
+
+def figures(name, copies, up, down, crowbars, currents):
+    """the cell's figures and one row for each pair under each steering vector"""
+    rows = [copy_figures(copy, up[copy], down[copy]) for copy in copies]
+    if not currents:
+        raise SizingError(f"{name}: no rest current")
+    _, flip_up = worst_flip({str(copy): row["flip_up_v"] for copy, row in zip(copies, rows)})
+    _, flip_down = worst_flip({str(copy): row["flip_down_v"] for copy, row in zip(copies, rows)})
+    cell = {
+        f"{name}_flip_v": max(abs(flip_up), abs(flip_down)),
+        f"{name}_flip_up_v": flip_up,
+        f"{name}_flip_down_v": flip_down,
+        f"{name}_rest_na": max(map(abs, currents.values())) * 1e9,
+        f"{name}_crowbar_ua": max(crowbars.values()) * 1e6,
+        f"{name}_crowbar_up_ua": crowbars["crowbar_up"] * 1e6,
+        f"{name}_crowbar_down_ua": crowbars["crowbar_down"] * 1e6,
+    }
+    return cell, rows
+
+
+def write_branch(path, branch):
+    lines = [" vd vo ipc"] + [f" {vd:.10e} {vo:.10e} {ipc:.10e}" for vd, vo, ipc in zip(branch.vd, branch.vo, branch.ipc)]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def study(session, widths):
-    """the dc study's figures at the chosen widths, from full 2 mV sweeps both ways"""
+    """the dc study's figures at the chosen widths, from the flip sweeps both ways of every pair and vector"""
     plan = session.plan
     name = plan.cell.name
-    if len(plan.pairs) > 1:
-        raise SizingError(f"{name}: the study of a cell with several input pairs is not written yet")
-    pair = plan.pairs[0].lower()
-    vdd = session.corners[TYPICAL].vdd
     folder = session.folder / "study"
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.dat"):
         stale.unlink()
-    session.use(TYPICAL, widths)
-    ngspice = session.sessions[TYPICAL]
-
-    # both branches, each from its own nodeset
-    for way in ("up", "down"):
-        copy = f"dc_{pair}_{way}"
-        start, stop, step = (-vdd, vdd, dc.STEP) if way == "up" else (vdd, -vdd, -dc.STEP)
-        ngspice.send(f"dc v{copy}_d {start:.6g} {stop:.6g} {step:.6g}",
-                     f"let vd = v({copy}_{pair}) - v({copy}_{pair}_n)",
-                     f"let vo = v({copy}_x) - v({copy}_x_n)",
-                     f"let ipc = -i(v{copy}_pc)",
-                     f"wrdata {folder / f'{name}_{pair}_{way}.dat'} vd vo ipc")
-
-    # rest current of both valid vectors
-    ngspice.send(f"dc vrest_{pair}_d {-vdd:.6g} {vdd:.6g} {2 * vdd:.6g}",
-                 f"let vd_{pair} = v(rest_{pair}) - v(rest_{pair}_n)",
-                 "let ipc = -i(vrest_pc)", f"wrdata {folder / f'{name}_rest0.dat'} vd_{pair} ipc")
-    try:
-        return dc.study(folder, name, vdd, [pair])
-    except dc.StudyError as error:
-        raise SizingError(f"{name}: {error}") from None
+    up, down = session.sweeps("up", widths), session.sweeps("down", widths)
+    for copy in plan.copies:
+        write_branch(folder / f"{name}_{copy.label}_up.dat", up[copy])
+        write_branch(folder / f"{name}_{copy.label}_down.dat", down[copy])
+    return figures(name, plan.copies, up, down, session.crowbar(widths), session.rest(widths, folder))
 
 
 def scaled(plan, reference):
@@ -722,7 +889,7 @@ def run(name, folder, reference_path=None, range_path=RANGE):
     try:
         widths, references = size(session)
         confirm(session, widths, references)
-        figures = study(session, widths)
+        found, rows = study(session, widths)
         currents = {corner: session.drive_current(corner, widths) for corner in (TYPICAL, SLOW)}
         energy = session.energy(widths)
         comparison = None
@@ -733,9 +900,8 @@ def run(name, folder, reference_path=None, range_path=RANGE):
                 "ratio": {corner: session.drive_current(corner, ratio_widths) / references[corner]
                           for corner in (TYPICAL, SLOW)},
                 "energy_fj": session.energy(ratio_widths) * 1e15,
-                "flip": {network: session.flip(pair, way, ratio_widths)
-                         for network, way in (("pull_x_n", "up"), ("pull_x", "down"))
-                         for pair in sizing_plan.pairs[:1]},
+                "flip": {network: worst_of(sizing_plan.copies, session.flips(way, ratio_widths))[1]
+                         for network, way in (("pull_x_n", "up"), ("pull_x", "down"))},
             }
     finally:
         session.close()
@@ -747,11 +913,13 @@ def run(name, folder, reference_path=None, range_path=RANGE):
         "currents": currents,
         "references": references,
         "energy_fj": energy * 1e15,
-        "study": figures,
+        "study": found,
+        "sweeps": rows,
         "scaled": comparison,
         "candidates": session.candidates,
         "simulations": session.simulations,
         "seconds": session.seconds,
+        "loading_seconds": session.loading,
         "shortest_ns": shortest,
     }
 
@@ -765,7 +933,8 @@ def encode(result):
     out = dict(result)
     out["widths"] = widths(result["widths"])
     out["candidates"] = [{"test": item.test, "corner": item.corner, "widths": widths(item.widths),
-                          "figure": item.figure, "passed": item.passed} for item in result["candidates"]]
+                          "figure": item.figure, "passed": item.passed, "where": item.where}
+                         for item in result["candidates"]]
     if result["scaled"] is not None:
         out["scaled"] = dict(result["scaled"], widths=widths(result["scaled"]["widths"]))
     return json.dumps(out, indent=1, sort_keys=True) + "\n"
@@ -814,18 +983,24 @@ def report(paths, run_name):
     lines = [f"Written by the sizing study (python3 -m ecrl.sizing report) from the sessions of {run_name}.",
              "", "# Sizing report", "",
              "Each cell and drive is sized in one session, one ngspice process a corner, by the rules of the "
-             "architecture's sizing table. Widths are in um at L 0.15 um, given as fingers times finger width.",
+             "architecture's sizing table. Widths are in um at L 0.15 um, given as fingers times finger width. "
+             "A session's time is its wall time on one core at a time, loading included.",
              "", "## Result", "",
-             "| cell | latch | pull_x_n | pull_x | candidates | simulations | session time |",
-             "|---|---|---|---|---|---|---|"]
+             "| cell | latch | pull_x_n | pull_x | candidates | simulations | loading | session time |",
+             "|---|---|---|---|---|---|---|---|"]
     for result in results:
         widths = result["widths"]
         lines.append(f"| {result['cell']} | {widths['latch']} | {widths['pull_x_n']} | {widths['pull_x']} "
-                     f"| {len(result['candidates'])} | {result['simulations']} | {result['seconds']:.1f} s |")
+                     f"| {len(result['candidates'])} | {result['simulations']} | {result['loading_seconds']:.1f} s "
+                     f"| {result['seconds']:.1f} s |")
+    lines.append(f"| all | | | | {sum(len(result['candidates']) for result in results)} "
+                 f"| {sum(result['simulations'] for result in results)} "
+                 f"| {sum(result['loading_seconds'] for result in results):.1f} s "
+                 f"| {sum(result['seconds'] for result in results):.1f} s |")
 
     lines += ["", "## Drive", "",
-              "Current that X sources with PC at vdd and X held at vdd/2, and its ratio to the drive 1 cell "
-              "of the same function.", "",
+              "Current that X sources with PC at vdd and X held at vdd/2, the least over the vectors that make X "
+              "high, and its ratio to the drive 1 cell of the same function.", "",
               "| cell | tt current | ss current | ratio at tt | ratio at ss |", "|---|---|---|---|---|"]
     for result in results:
         currents, references = result["currents"], result["references"]
@@ -833,19 +1008,25 @@ def report(paths, run_name):
                      f"| {currents[TYPICAL] / references[TYPICAL]:.3f} | {currents[SLOW] / references[SLOW]:.3f} |")
 
     lines += ["", "## DC study at the chosen widths", "",
-              "At tt with PC at vdd, from sweeps at 2 mV both ways. The peak gain is a lower bound set by "
-              "the step. Energy is drawn from PC per cycle on toggling data with 5 ns quarters and 5 fF "
-              "times the drive on each rail.", "",
-              "| cell | flip up | flip down | hysteresis | unity up | unity down | peak gain | rest | crowbar | energy |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "At tt with PC at vdd. Each pair is swept under every vector of the other pairs under which X "
+              "follows it, at 20 mV and at 2 mV within 40 mV of each jump, so the flip points are read at 2 mV "
+              "and the unity points mostly at 20 mV. The peak gain is a lower bound set by the step it is "
+              "found at.", "",
+              "| cell | pair | other pairs | flip up | flip down | hysteresis | unity up | unity down | peak gain |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for row in result["sweeps"]:
+            lines.append(f"| {result['cell']} | {row['pair']} | {row['vector'] or 'none'} "
+                         f"| {row['flip_up_v']:.4f} V | {row['flip_down_v']:.4f} V | {row['hysteresis_v']:.4f} V "
+                         f"| {row['unity_up_v']:.4f} V | {row['unity_down_v']:.4f} V "
+                         f"| over {row['gain']:.0f} at {row['gain_step_mv']:.0f} mV |")
+    lines += ["", "The worst flip point of each direction over every pair and vector, the rest current of the worst "
+              "valid vector, the crowbar current with every input at vdd/2 on the worse branch, and the energy "
+              "drawn from PC per cycle on toggling data with 5 ns quarters and 5 fF times the drive on each rail.",
+              "", "| cell | flip up | flip down | rest | crowbar | energy |", "|---|---|---|---|---|---|"]
     for result in results:
         study, name = result["study"], result["cell"]
-        pair = next(key[len(name) + 1:-len("_flip_up_v")] for key in study if key.endswith("_flip_up_v"))
-        stem = f"{name}_{pair}"
-        lines.append(f"| {name} | {study[f'{stem}_flip_up_v']:.4f} V | {study[f'{stem}_flip_down_v']:.4f} V "
-                     f"| {study[f'{stem}_hysteresis_v']:.4f} V | {study[f'{stem}_unity_up_v']:.4f} V "
-                     f"| {study[f'{stem}_unity_down_v']:.4f} V "
-                     f"| over {study[f'{stem}_gain']:.0f} at {study[f'{stem}_gain_step_mv']:.0f} mV "
+        lines.append(f"| {name} | {study[f'{name}_flip_up_v']:.4f} V | {study[f'{name}_flip_down_v']:.4f} V "
                      f"| {study[f'{name}_rest_na']:.3f} nA | {study[f'{name}_crowbar_ua']:.2f} uA "
                      f"| {result['energy_fj']:.2f} fJ |")
 
@@ -859,8 +1040,7 @@ def report(paths, run_name):
             other = result["scaled"]
             study, name = result["study"], result["cell"]
             ratio = {corner: result["currents"][corner] / result["references"][corner] for corner in (TYPICAL, SLOW)}
-            flip_up = next(value for key, value in study.items() if key.endswith("_flip_up_v"))
-            flip_down = next(value for key, value in study.items() if key.endswith("_flip_down_v"))
+            flip_up, flip_down = study[f"{name}_flip_up_v"], study[f"{name}_flip_down_v"]
             lines.append(f"| {name} | study | {widths_text(result['widths'])} | {ratio[TYPICAL]:.3f} "
                          f"| {ratio[SLOW]:.3f} | {flip_up:.4f} V | {flip_down:.4f} V | {result['energy_fj']:.2f} fJ |")
             by_ratio = {network: sizes.fingers(value) for network, value in other["widths"].items()}
@@ -871,12 +1051,14 @@ def report(paths, run_name):
     lines += ["", "## Candidates", "",
               "Every simulation of each session in the order it ran. A drive figure is the ratio to drive 1, "
               "a swing the level in V of the named rail by mid-hold at ss and the shortest quarter, a flip point in V at "
-              "tt, and an energy in fJ, which passes when it is lower than the chosen width's.", ""]
+              "tt under the pair and vector that give the worst one, and an energy in fJ, which passes when it is "
+              "lower than the chosen width's.", ""]
     for result in results:
         lines += [f"### {result['cell']}", "", "| test | corner | widths | figure | result |", "|---|---|---|---|---|"]
         for item in result["candidates"]:
             widths = {network: sizes.fingers(value) for network, value in item["widths"].items()}
-            lines.append(f"| {item['test']} | {item['corner']} | {widths_text(widths)} | {item['figure']:.6g} "
+            test = f"{item['test']} of {item['where']}" if item.get("where") else item["test"]
+            lines.append(f"| {test} | {item['corner']} | {widths_text(widths)} | {item['figure']:.6g} "
                          f"| {'passes' if item['passed'] else 'fails'} |")
         lines.append("")
     return "\n".join(lines).rstrip("\n") + "\n"
@@ -904,7 +1086,8 @@ def main(argv=None):
             result = run(arguments.name, arguments.out.parent / arguments.name, arguments.reference, arguments.range)
             arguments.out.write_text(encode(result))
             print(f"{arguments.name}: " + ", ".join(f"{network} {value}" for network, value in result["widths"].items())
-                  + f", {len(result['candidates'])} candidates in {result['seconds']:.1f} s")
+                  + f", {len(result['candidates'])} candidates and {result['simulations']} simulations in "
+                  f"{result['seconds']:.1f} s, {result['loading_seconds']:.1f} s of it loading the models")
         elif arguments.command == "table":
             arguments.out.parent.mkdir(parents=True, exist_ok=True)
             arguments.out.write_text(sizes.text(merge(arguments.results)))

@@ -159,9 +159,40 @@ AND2 = Cell(name="ecrl_nokitand_1", kind="logic", sites=7, inputs=("A", "A_N", "
 
 
 def test_other_pairs_steer_the_swept_one():
-    assert sizing.steering(AND2, "A") == {"B": 1}
-    assert sizing.steering(AND2, "B") == {"A": 1}
+    assert sizing.steering(AND2, "A") == [{"B": 1}]
+    assert sizing.steering(AND2, "B") == [{"A": 1}]
     assert sizing.true_vectors(AND2, ["A", "B"]) == [{"A": 1, "B": 1}]
+
+
+def test_every_steering_vector_is_swept():
+    plan = sizing.plan("ecrl_ao21_1", sizing.rule_table.load())
+    assert [str(copy) for copy in plan.copies] == [
+        "A1 with A2 = 1, B1 = 0", "A2 with A1 = 1, B1 = 0", "B1 with A1 = 0, A2 = 0",
+        "B1 with A1 = 0, A2 = 1", "B1 with A1 = 1, A2 = 0"]
+    roles = sizing.roles(plan)
+    assert [role.branch for role in roles["flip up"]] == [0] * 5
+    assert [role.branch for role in roles["flip down"]] == [1] * 5
+    assert len(roles["drive"]) == 5 and all(role.hold for role in roles["drive"])
+    assert len(roles["rest"]) == 4
+
+
+def test_a_role_sets_the_copy_by_alter():
+    plan = sizing.plan("ecrl_and2_1", sizing.rule_table.load())
+    swept_b = sizing.roles(plan)["flip up"][1]
+    commands = sizing.alters(plan, swept_b, 1.8)
+    assert "alter ec0_b gain = 0.5" in commands and "alter ec0_b_n gain = -0.5" in commands
+    assert "alter vc0_a dc = 0.9" in commands and "alter vc0_a_n dc = -0.9" in commands
+    assert commands[-1] == "alter rc0_hold resistance = 1e+15"
+    with pytest.raises(sizing.SizingError, match="no value"):
+        sizing.alters(plan, sizing.Role(("A",), ()), 1.8)
+
+
+def test_the_session_deck_holds_one_copy():
+    plan = sizing.plan("ecrl_ao21_1", sizing.rule_table.load())
+    text = sizing.deck(plan, spice.corner(sizing.TYPICAL), sizing.Stimulus(5e-9, 1.8, sizing.toggling()))
+    assert [line.split()[0] for line in text.splitlines() if line.startswith("x")] == ["xc0"]
+    assert ".if" not in text
+    assert ".nodeset v(c0_x)={branch*vdd} v(c0_x_n)={(1-branch)*vdd}" in text
 
 
 def test_a_pair_that_never_steers_fails():
@@ -272,6 +303,146 @@ def test_energy_agrees_with_the_energy_bench(tmp_path):
     found, complaints = energy.run(sizing.TYPICAL, tmp_path, "ecrl_buf_1", netlist=SCHEMATIC)
     assert complaints == []
     assert chosen("energy", sizing.TYPICAL) == pytest.approx(found["ecrl_buf_1_energy_fj"], rel=0.02)
+
+
+# readings of stored sweeps of ecrl_and2_1, pair B with A = 1, at the least widths
+
+def stored(way, kind):
+    return CASES / f"sizing_and2_1_{way}_b_0_{kind}.dat"
+
+
+def branch(way):
+    rising = way == "up"
+    coarse = sizing.curves(stored(way, "coarse"), ["c0"], rising, sizing.COARSE)["c0"]
+    fine = sizing.curves(stored(way, "fine"), ["c0"], rising, sizing.FINE)["c0"]
+    return sizing.joined(coarse, fine, *sizing.window(sizing.flip_of(coarse), 1.8))
+
+
+def test_study_of_a_pair_under_one_vector():
+    copy = sizing.Copy("B", 0, (("A", 1),))
+    row = sizing.copy_figures(copy, branch("up"), branch("down"))
+    assert row["vector"] == "A = 1"
+    assert row["flip_up_v"] == pytest.approx(0.5050, abs=2e-4)
+    assert row["flip_down_v"] == pytest.approx(-0.4329, abs=2e-4)
+    assert row["hysteresis_v"] == pytest.approx(row["flip_up_v"] - row["flip_down_v"])
+    assert row["gain_step_mv"] == pytest.approx(2.0) and row["gain"] > 100
+    assert 0 < row["unity_up_v"] < row["flip_up_v"]
+
+
+def test_joined_branch_keeps_the_fine_points_round_the_jump():
+    up = branch("up")
+    steps = [after - before for before, after in zip(up.vd, up.vd[1:])]
+    assert all(step > 0 for step in steps)
+    assert max(steps) == pytest.approx(sizing.COARSE, abs=1e-6)
+    near = [step for value, step in zip(up.vd, steps) if abs(value - 0.505) < 0.03]
+    assert near and max(near) <= sizing.FINE + 1e-9
+
+
+@pytest.mark.parametrize("steps", [((1.0, 0.002), (30.0, 0.02)), ((30.0, 0.02), (1.0, 0.002))])
+def test_peak_gain_takes_the_steeper_branch_in_either_order(steps):
+    branches = [dc.Branch([0.0, step], [0.0, slope * step], [0.0, 0.0], True) for slope, step in steps]
+    assert sizing.gain(*branches) == (pytest.approx(30.0), pytest.approx(0.02))
+
+
+def test_missing_or_garbled_sweep_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.curves(tmp_path / "absent.dat", ["c0"], True, sizing.FINE)
+    lines = stored("up", "fine").read_text().splitlines()
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(lines[:10] + [" 4.9e-01 nan"] + lines[11:]) + "\n")
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.curves(garbled, ["c0"], True, sizing.FINE)
+    with pytest.raises(sizing.SizingError, match="no column vo_c1"):
+        sizing.curves(stored("up", "fine"), ["c1"], True, sizing.FINE)
+
+
+def test_sweep_in_the_wrong_sense_or_step_fails():
+    with pytest.raises(sizing.SizingError, match="steadily down"):
+        sizing.curves(stored("up", "fine"), ["c0"], False, sizing.FINE)
+    with pytest.raises(sizing.SizingError, match="more than 2 mV"):
+        sizing.curves(stored("up", "coarse"), ["c0"], True, sizing.FINE)
+
+
+def test_sweep_without_a_jump_fails():
+    coarse = sizing.curves(stored("up", "coarse"), ["c0"], True, sizing.COARSE)["c0"]
+    cut = dc.Branch(coarse.vd[:40], coarse.vo[:40], coarse.ipc[:40], True)
+    with pytest.raises(sizing.SizingError, match="never crosses"):
+        sizing.flip_of(cut)
+
+
+# the worst flip over the steering vectors, on stand-in sessions with no ngspice behind them (design review R35)
+
+class Steered(sizing.Session):
+    """a session whose flip points come from a rule, and whose drive, swing and energy always pass"""
+
+    def __init__(self, name, rule):
+        self.plan = sizing.plan(name, sizing.rule_table.load())
+        self.corners = {corner: spice.corner(corner) for corner in (sizing.TYPICAL, sizing.SLOW)}
+        self.candidates, self.recorded, self.asked = [], set(), []
+        self.rule = rule
+
+    def flips(self, way, widths):
+        found = self.rule(self.plan, way, widths)
+        self.asked.append((way, tuple(str(copy) for copy in found)))
+        return found
+
+    def drive_current(self, corner, widths):
+        return 60e-6
+
+    def swing(self, widths):
+        return {"X": 1.5, "X_N": 1.5}
+
+    def energy(self, widths):
+        return sum(value.total for value in widths.values()) * 1e-15
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worse_of_two_steering_vectors_is_kept(order):
+    def rule(plan, way, widths):
+        values = {"B1 with A1 = 0, A2 = 0": -0.59, "B1 with A1 = 1, A2 = 0": -0.61}
+        found = {copy: values.get(str(copy), -0.45) for copy in plan.copies}
+        return dict(list(found.items())[::order])
+
+    session = Steered("ecrl_ao21_1", rule)
+    least = {network: sizes.Fingers(1, 0.42) for network in sizes.NETWORKS}
+    assert not session.flip_ok("pull_x", least)
+    judged = session.candidates[-1]
+    assert (judged.test, judged.figure, judged.where) == ("flip down", -0.61, "B1 with A1 = 1, A2 = 0")
+
+
+def test_a_missing_steering_vector_fails():
+    session = Steered("ecrl_ao21_1", lambda plan, way, widths: {copy: 0.4 for copy in plan.copies[:-1]})
+    least = {network: sizes.Fingers(1, 0.42) for network in sizes.NETWORKS}
+    with pytest.raises(sizing.SizingError, match="no flip point for B1 with A1 = 1, A2 = 0"):
+        session.flip_ok("pull_x_n", least)
+
+
+def test_a_cell_of_two_pairs_is_sized_by_its_worse_pair():
+    """pair B flips later than A on the way up, so X_N's network is sized by B; both flip alike down"""
+    def rule(plan, way, widths):
+        network = "pull_x_n" if way == "up" else "pull_x"
+        scale = widths["latch"].total / widths[network].total
+        base = {"A": 0.55, "B": 0.65} if way == "up" else {"A": -0.5, "B": -0.5}
+        return {copy: base[copy.pair] * scale for copy in plan.copies}
+
+    session = Steered("ecrl_and2_1", rule)
+    widths, references = sizing.size(session)
+    sizing.confirm(session, widths, references)
+    assert widths == {"latch": sizes.Fingers(1, 0.42), "pull_x_n": sizes.Fingers(1, 0.46),
+                      "pull_x": sizes.Fingers(1, 0.42)}
+    assert ("up", ("A with B = 1", "B with A = 1")) in session.asked
+    assert ("down", ("A with B = 1", "B with A = 1")) in session.asked
+    flips = [item for item in session.candidates if item.test == "flip up"]
+    assert {item.where for item in flips} == {"B with A = 1"}
+
+
+def test_ao21_sweeps_b1_under_every_vector_that_steers_it():
+    """the case of design review R35, read from the result that the sizing stage wrote"""
+    result = sizing.load(sizing.FOLDER / "ecrl_ao21_1.json")
+    rows = {(row["pair"], row["vector"]): row for row in result["sweeps"]}
+    assert {vector for pair, vector in rows if pair == "B1"} == {"A1 = 0, A2 = 0", "A1 = 0, A2 = 1", "A1 = 1, A2 = 0"}
+    assert rows[("B1", "A1 = 1, A2 = 0")]["flip_down_v"] < rows[("B1", "A1 = 0, A2 = 0")]["flip_down_v"] - 0.01
+    assert result["study"]["ecrl_ao21_1_flip_down_v"] == min(row["flip_down_v"] for row in rows.values())
 
 
 # the search order on a stand-in session whose figures follow known rules (design review R30)
