@@ -293,8 +293,8 @@ The sizing study of step 3 changed the plan in its details (the Sizing manual), 
        The sizing stage would overrun its budget with the gates
      - The sessions that the reviewer timed took 35.8 s (ecrl_buf_1), 71.2 s (ecrl_buf_2), 76.2 s (ecrl_buf_4), 37.0 s (ecrl_and2_1) and 90.7 s (ecrl_ao21_1), the last three without the DC study. One full 2 mV study sweep of the ao21_1 session circuit cost 50.6 core-s, because every copy of the cell sits in one circuit, so its six study sweeps come to about 304 core-s, and by the reviewer's estimate five sessions come to about 660 of the 720 core-s.
      - Serious
-     - Not fixed yet. The study for cells with more than one input pair is not written, and the session stops on such a cell. With the gates of step 4, the study sweeps at 20 mV with 2 mV windows around each jump, and each analysis gets a circuit of only the copies it reads. The budget is the row release:budget:sizing of signoff/pending.
-     - reports/sizing.md gives each session's time. The ao21_1 session is timed in step 4.
+     - The study reads the flip sweeps, at 20 mV with 2 mV within 40 mV of each jump. Each process holds one copy of the cell, set up for each analysis by alter, so no analysis solves a copy that it does not read. Copies are not placed side by side, because a failed gmin step falls back to source stepping for the whole circuit, and one copy of ecrl_and2_1 then followed the other's jump. The sessions of commit 48c900f took 17.2 s (ecrl_buf_1), 24.1 s (ecrl_buf_2), 21.3 s (ecrl_and2_1) and 24.9 s (ecrl_ao21_1), 14 to 19 s of each in loading the models, and the four in a row took 94.6 s of processor time against the 720 core-seconds of the stage.
+     - reports/sizing.md gives each session's time and loading time. tests/test_sizing.py: test_the_session_deck_holds_one_copy.
    * - **R34**
 
        The sizing netlist is optimistic for swing and energy
@@ -307,8 +307,8 @@ The sizing study of step 3 changed the plan in its details (the Sizing manual), 
        The flip study steers the other pairs with one vector only
      - For ecrl_ao21_1 at 0.42 um the B1 pair is swept with A1 = A2 = 0. With A1 = 1 and A2 = 0 the flip-down point moves from -0.4888 V to -0.5048 V.
      - Minor
-     - Not built yet. Cells with several pairs come in step 4, where the study sweeps every vector under which X follows the pair and keeps the worst.
-     - Step 4.
+     - Each pair is swept under every vector of the other pairs under which X follows it, and the worst flip point is kept. The study reports every pair under every vector. For ecrl_ao21_1 at 0.42 um, B1 flips down at -0.4890 V with A1 = A2 = 0 and at -0.5050 V with A1 = 1, A2 = 0, and an independent 2 mV sweep gives -0.4888 V and -0.5048 V.
+     - tests/test_sizing.py: test_the_worse_of_two_steering_vectors_is_kept in both orders, test_a_missing_steering_vector_fails and test_a_cell_of_two_pairs_is_sized_by_its_worse_pair on stand-in sessions, and test_ao21_sweeps_b1_under_every_vector_that_steers_it on the sizing result.
    * - **R36**
 
        The working range does not measure the gates
