@@ -19,7 +19,7 @@ A cell is a row of li1 columns on the 0.48 um site pitch. The nfets stand in one
    * - left strips
      - nfet strips, the last one ending on X where the order allows.
    * - latch block
-     - Three columns for a latch of one finger a side (X, PC, X_N) and seven for two fingers a side (X pin, PC, X, PC, X_N, PC, X_N pin). No nfet stands under the block.
+     - Three columns for a latch of one finger a side (X, PC, X_N) and seven for two fingers a side (X pin, PC, X, PC, X_N, PC, X_N pin). No nfet stands under the block, except that a strip ending on X or starting on X_N may put that end under the X or X_N pin column of a two-finger block, where the pin's li1 starts above the input contacts. The group of gates beside such an end takes the low level.
    * - right strips
      - nfet strips, the first one starting on X_N where the order allows.
 

@@ -317,6 +317,7 @@ class Plan:
 
 
 BLOCK = {1: (3, 0, 2), 2: (7, 2, 4)}
+TUCKS = {1: [(False, False)], 2: list(itertools.product((False, True), repeat=2))}
 
 
 def plan(cell, edges, latch):
@@ -352,13 +353,14 @@ def orders(cell, edges, latch, limit=20000):
                             (left if side == "left" else right).append(strip)
                         for x_strip in oriented(decomposition, x_trail, true, last=True):
                             for n_strip in oriented(decomposition, n_trail, complement, last=False):
-                                tried += 1
-                                if tried > limit:
-                                    return
-                                candidate = place(cell, latch, left + x_strip, n_strip + right,
-                                                  block, out_offset, out_n_offset)
-                                if candidate:
-                                    yield candidate
+                                for tuck in TUCKS[latch.count]:
+                                    tried += 1
+                                    if tried > limit:
+                                        return
+                                    candidate = place(cell, latch, left + x_strip, n_strip + right,
+                                                      block, out_offset, out_n_offset, tuck)
+                                    if candidate:
+                                        yield candidate
 
 
 def oriented(decomposition, index, net, last):
@@ -383,11 +385,16 @@ def joinable(groups, levels):
     return True
 
 
-def place(cell, latch, left, right, block, out_offset, out_n_offset):
-    """columns of one order, or None where its nets or inputs cannot be joined"""
+def place(cell, latch, left, right, block, out_offset, out_n_offset, tuck=(False, False)):
+    """columns of one order, or None where its nets or inputs cannot be joined; a tucked side
+    puts its X or X_N strip end under the pin column of a two-finger block"""
     true, complement = cell.outputs
     columns = []
     strips = []
+    if tuck[0] and not (left and left[-1].nets[-1] == true):
+        return None
+    if tuck[1] and not (right and right[0].nets[0] == complement):
+        return None
 
     def lay(group):
         for number, strip in enumerate(group):
@@ -400,8 +407,8 @@ def place(cell, latch, left, right, block, out_offset, out_n_offset):
     if left or latch.count == 1:
         columns.append(None)
     lay(left)
-    first_block = len(columns)
-    columns.extend(("block", offset) for offset in range(block))
+    first_block = len(columns) - 1 if tuck[0] else len(columns)
+    columns.extend(("block", offset) for offset in range(tuck[0], block - tuck[1]))
     lay(right)
     if right or latch.count == 1:
         columns.append(None)
@@ -419,9 +426,15 @@ def place(cell, latch, left, right, block, out_offset, out_n_offset):
                 end += 1
             found.append((strip.edges[index].rail, first + index, first + end))
             index = end + 1
+        # a tucked end stands beside the block's pin column, so its group must be low
+        low = []
+        if tuck[0] and strip is left[-1]:
+            low.append(len(found) - 1)
+        if tuck[1] and right and strip is right[0]:
+            low.append(0)
         for shift in (0, 1):
             levels = [(number + shift) % 2 for number in range(len(found))]
-            if joinable(found, levels):
+            if joinable(found, levels) and not any(levels[number] for number in low):
                 break
         else:
             return None

@@ -305,3 +305,11 @@ def test_missing_or_garbled_widths_fail(table, widths):
 def test_unknown_cell_fails(table):
     with pytest.raises(KeyError, match="no cell"):
         layout.build("ecrl_nokit_1", table)
+
+
+def test_two_finger_block_takes_the_output_strip_ends_under_its_pin_columns(table):
+    found = order(table, catalogue.cell("ecrl_buf_2"), sizes.of("ecrl_buf_2"))
+    assert found.columns[found.first_block] == ("net", "X")
+    assert found.columns[found.first_block + 6] == ("net", "X_N")
+    beside = [group for group in found.groups if group[2] + 1 == found.first_block or group[1] == found.first_block + 6]
+    assert beside and all(group[3] == 0 for group in beside)
