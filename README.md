@@ -8,25 +8,29 @@ An ECRL gate is a pair of cross-coupled pfet_01v8 devices whose sources are the 
 
 | cell | function | inputs | outputs | sites |
 |---|---|---|---|---|
-| ecrl_buf_1 | X = A | A A_N | X X_N | 5 |
-| ecrl_buf_2 | X = A, drive 2 | A A_N | X X_N | 7 |
+| ecrl_buf_1 | X = A | A A_N | X X_N | 9 |
+| ecrl_buf_2 | X = A, drive 2 | A A_N | X X_N | 11 |
+| ecrl_and2_1 | X = A & B | A A_N B B_N | X X_N | 11 |
+| ecrl_ao21_1 | X = (A1 & A2) \| B1 | A1 A1_N A2 A2_N B1 B1_N | X X_N | 12 |
 | ecrl_tap | n-well to VPWR, substrate to VGND | | | 1 |
 
 Every logic cell also has PC, VGND, VNB, VPB and VPWR. The SPICE port order is the inputs, PC, VGND, VNB, VPB, VPWR, then the outputs, and every view uses it. The tap's schematic names only VGND and VPWR.
 
 | pin | direction | drawn on | use |
 |---|---|---|---|
-| A, A_N and the other input rails | input | li1 | dual-rail data, valid while PC rises |
-| PC | input | li1 | power clock, routed as a signal with a wider rule |
-| X, X_N | output | li1 | dual-rail result, one rail following PC up |
+| A, A_N and the other input rails | input | li1 bar on row 3 or 5 | dual-rail data, valid while PC rises |
+| PC | input | li1 on rows 6 and 7 | power clock, routed as a signal with a wider rule |
+| X, X_N | output | li1 on rows 6 and 7 | dual-rail result, one rail following PC up |
 | VGND | inout | li1 and met1 rail at y = 0 | nfet sources |
 | VPWR | inout | li1 and met1 rail at the top edge | well bias through the tap, no device current in a logic cell |
 | VNB | inout | pwell | nfet bodies, tied to VGND by the tap |
 | VPB | inout | nwell | pfet bodies, tied to VPWR by the tap |
 
-Both buffers are characterised at tt_025C_1v80 and ss_100C_1v60 into lib/ecrl__CORNER.lib, and their Verilog models in verilog/ carry delays and timing limits from the tt library. PC is the clock of every logic cell. Its quarter must lie in the working range, 0.5 to 20 ns today, and each output may drive at most 5 fF times the drive. The definitions behind the tables are in doc/characterisation.rst, and the figures of the cells at both corners are in doc/datasheet.rst.
+Every logic cell is characterised at tt_025C_1v80 and ss_100C_1v60 into lib/ecrl__CORNER.lib, and its Verilog model in verilog/ carries delays and timing limits from the tt library. PC is the clock of every logic cell. Its quarter must lie in the working range, 0.5 to 20 ns today, and each output may drive at most 5 fF times the drive. The definitions behind the tables are in doc/characterisation.rst, and the figures of the cells at both corners are in doc/datasheet.rst.
 
-Every width comes from the sizing study (doc/sizing.rst), which sizes each cell and drive by ngspice and never by ratio. cells/sizes.toml holds its result, each device as a count of equal fingers and a finger width, and reports/sizing.md is the report of the run that wrote it. The remaining cells of the first release (the buffer at drive 4, and2 at drives 1 and 2, ao21, xor2, mux2, the tie and two fills) are listed in signoff/pending until they are built.
+Every logic cell is drawn by one layout template from its catalogue networks and its sizes (doc/layout.rst). The nfets stand in strips ordered along Euler trails of the pull-down networks, beside a latch block that holds the cross-coupled pfets, and the width in sites follows from the count of columns. Local wiring is li1, with a met1 jumper only where li1 cannot cross, which ecrl_ao21_1 alone needs today. The cells are about twice as wide as the kit's cells of the same function (design review R42), and doc/datasheet.rst gives each area beside the kit cell's.
+
+Every width comes from the sizing study (doc/sizing.rst), which sizes each cell and drive by ngspice and never by ratio. cells/sizes.toml holds its result, each device as a count of equal fingers and a finger width, and reports/sizing.md is the report of the run that wrote it. The remaining cells of the first release (the buffer at drive 4, and2 at drive 2, xor2, mux2, the tie and two fills) are listed in signoff/pending until they are built.
 
 ## Row and rules
 
@@ -99,6 +103,7 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 | the gate of one cross-coupled pfet cut from its output node | tests/faults/pfet_gate_cut.patch | lvs of ecrl_buf_1 |
 | W written as 1u under scale=1u in the schematic writer | tests/faults/width_in_metres.patch | the model-bin check of the netlist step, `make build/xschem/ecrl_buf_1.spice` |
 | an nfet of ecrl_buf_1 at 0.41 um in cells/sizes.toml | tests/faults/bin_edge.patch | the model-bin check of the netlist step, `make build/xschem/ecrl_buf_1.spice` |
+| A1 and B1 swapped in the networks of ecrl_ao21_1, never in its function | tests/faults/ao21_swap.patch | logic of ecrl_ao21_1 |
 
 ## Run times
 
