@@ -487,15 +487,17 @@ def place(cell, latch, left, right, block, out_offset, out_n_offset, tuck=(False
                 break
             chosen[net] = (way, (terminals[net][0], terminals[net][-1]))
         else:
-            cost = (sum(way == "jumper" for way in ways), sum(way == "upper" for way in ways))
+            spans = [high - low for way, (low, high) in chosen.values() if way == "jumper"]
+            cost = (len(spans), sum(spans), sum(way == "upper" for way in ways))
             if best is None or cost < best[0]:
                 best = (cost, chosen)
     if best is None:
         return None
 
-    # met1 jumpers take the router's tracks, so they count before the width
-    jumpers, uppers = best[0]
-    cost = (jumpers, len(columns), uppers, repr([strip.nets for _, strip in strips]))
+    # met1 jumpers take the router's tracks and load their nets, so their count and length
+    # come before the width
+    jumpers, length, uppers = best[0]
+    cost = (jumpers, length, len(columns), uppers, repr([strip.nets for _, strip in strips]))
     return Plan(cell, latch, columns, strips, first_block, x_out, x_out_n, best[1], groups, cost)
 
 
