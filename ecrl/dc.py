@@ -5,13 +5,18 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ecrl import ROOT, catalogue, spice
+from ecrl import ROOT, catalogue, liberty, spice
 
 DECK = ROOT / "benches" / "dc.sp"
 EXTRACTED = ROOT / "build" / "extracted"
 
-# coarsest sweep step that the peak gain bound is quoted with, and how near each rail a sweep must end
+# a sweep runs rail to rail at the coarse step, then at the fine step within the window either side of
+# its crossing; a sweep with no fine file must run at the fine step throughout
 STEP = 0.002
+COARSE = 0.02
+WINDOW = 0.04
+
+# how near each rail a sweep must end
 REACH = 0.001
 
 
@@ -25,6 +30,7 @@ class Branch:
     vo: list
     ipc: list
     rising: bool
+    window: tuple = None
 
 
 def table(path, names):
@@ -57,21 +63,49 @@ def table(path, names):
     return {name: [row[header.index(name)] for row in rows] for name in names}
 
 
-def branch(path, rising, vdd):
-    columns = table(path, ("vd", "vo", "ipc"))
-    vd = columns["vd"]
+def steady(path, vd, rising, limit):
+    """the sweep's steps all run one way and none is coarser than the limit"""
     way = "up" if rising else "down"
     steps = [after - before for before, after in zip(vd, vd[1:])]
     if not steps or any(step == 0 or (step > 0) != rising for step in steps):
         raise StudyError(f"{path}: vd does not run steadily {way}")
     coarsest = max(abs(step) for step in steps)
-    if coarsest > STEP * (1 + 1e-6):
-        raise StudyError(f"{path}: the sweep steps {coarsest * 1e3:.4g} mV, coarser than {STEP * 1e3:g} mV")
+    if coarsest > limit * (1 + 1e-6):
+        raise StudyError(f"{path}: the sweep steps {coarsest * 1e3:.4g} mV, coarser than {limit * 1e3:g} mV")
+
+
+def fine_of(path):
+    path = Path(path)
+    return path.with_name(f"{path.stem}_fine{path.suffix}")
+
+
+def branch(path, rising, vdd):
+    """one direction of a sweep, its fine window merged in where the deck wrote one"""
+    columns = table(path, ("vd", "vo", "ipc"))
+    vd = columns["vd"]
+    fine = fine_of(path)
+    steady(path, vd, rising, COARSE if fine.exists() else STEP)
 
     start, end = (-vdd, vdd) if rising else (vdd, -vdd)
     if abs(vd[0] - start) > REACH or abs(vd[-1] - end) > REACH:
         raise StudyError(f"{path}: the sweep runs from {vd[0]:.4g} to {vd[-1]:.4g} V, not from {start:g} to {end:g} V")
-    return Branch(vd, columns["vo"], columns["ipc"], rising)
+    if not fine.exists():
+        return Branch(vd, columns["vo"], columns["ipc"], rising)
+
+    close = table(fine, ("vd", "vo", "ipc"))
+    steady(fine, close["vd"], rising, STEP)
+    low, high = sorted((close["vd"][0], close["vd"][-1]))
+    if high - low < 2 * WINDOW * (1 - 1e-6):
+        raise StudyError(f"{fine}: the fine sweep spans {(high - low) * 1e3:.4g} mV, less than twice the "
+                         f"{WINDOW * 1e3:g} mV window")
+    if low < -vdd - REACH or high > vdd + REACH:
+        raise StudyError(f"{fine}: the fine sweep runs from {low:.4g} to {high:.4g} V, past a rail")
+    outside = [k for k, value in enumerate(vd) if not low - REACH / 10 <= value <= high + REACH / 10]
+    rows = [(vd[k], columns["vo"][k], columns["ipc"][k]) for k in outside]
+    rows += zip(close["vd"], close["vo"], close["ipc"])
+    rows.sort(key=lambda row: row[0], reverse=not rising)
+    merged = list(zip(*rows))
+    return Branch(list(merged[0]), list(merged[1]), list(merged[2]), rising, (low, high))
 
 
 def crossing(curve):
@@ -124,6 +158,31 @@ def pairs(name):
     return [port.lower() for port in cell.inputs if not port.endswith("_N")]
 
 
+def steering(name):
+    """for each pair, the values of the other pairs under which X follows it, as strings of digits in
+    port order; a buffer's one pair has the empty string alone"""
+    inputs = pairs(name)
+    function = catalogue.cell(name).function
+    found = {}
+    for pair in inputs:
+        others = [other for other in inputs if other != pair]
+        labels = []
+        for number in range(2 ** len(others)):
+            bits = [number >> place & 1 for place in reversed(range(len(others)))]
+            values = {other.upper(): bit for other, bit in zip(others, bits)}
+            try:
+                low = liberty.evaluate(function, values | {pair.upper(): 0})
+                high = liberty.evaluate(function, values | {pair.upper(): 1})
+            except liberty.LibertyError as error:
+                raise StudyError(f"{name}: {error}") from None
+            if high and not low:
+                labels.append("".join(map(str, bits)))
+        if not labels:
+            raise StudyError(f"{name}: no vector of the other pairs lets X follow pair {pair.upper()}")
+        found[pair] = labels
+    return found
+
+
 def rest(folder, name, inputs, vdd):
     """currents from PC, in A, of every valid input vector at the rails"""
     files = sorted(Path(folder).glob(f"{name}_rest*.dat"))
@@ -148,41 +207,67 @@ def rest(folder, name, inputs, vdd):
     return seen
 
 
-def study(folder, name, vdd, inputs=None):
-    """the figures of one cell, as {name: value} in the units their names end with"""
+def stem(name, pair, label=""):
+    return f"{name}_{pair}_{label}" if label else f"{name}_{pair}"
+
+
+def inside(curve, k):
+    """whether the crossing's step lies in the fine window, where the sweep has one"""
+    if curve.window is None:
+        return True
+    low, high = curve.window
+    return all(low - REACH / 10 <= curve.vd[index] <= high + REACH / 10 for index in (k, k + 1))
+
+
+def study(folder, name, vdd, inputs=None, labels=None):
+    """the figures of one cell, as {name: value} in the units their names end with
+
+    inputs are the pairs, and labels the other pairs' values of each pair's sweeps, from the
+    catalogue unless given
+    """
     folder = Path(folder)
     inputs = inputs if inputs is not None else pairs(name)
+    if labels is None:
+        labels = steering(name) if name in catalogue.CELLS and len(inputs) > 1 else {pair: [""] for pair in inputs}
     figures, flips = {}, []
 
-    def sweeps(pair):
-        up = branch(folder / f"{name}_{pair}_up.dat", True, vdd)
-        down = branch(folder / f"{name}_{pair}_down.dat", False, vdd)
+    def sweeps(base):
+        up = branch(folder / f"{base}_up.dat", True, vdd)
+        down = branch(folder / f"{base}_down.dat", False, vdd)
         return up, down
 
     for pair in inputs:
-        up, down = sweeps(pair)
-        try:
-            (k_up, flip_up), (k_down, flip_down) = crossing(up), crossing(down)
-            unity_up, unity_down = unity(up, k_up), unity(down, k_down)
-        except StudyError as error:
-            raise StudyError(f"{name}, pair {pair.upper()}: {error}") from None
-        gain = max(slope for curve in (up, down) for _, slope in slopes(curve))
-        step = max(abs(b - a) for curve in (up, down) for a, b in zip(curve.vd, curve.vd[1:]))
-        stem = f"{name}_{pair}"
-        figures |= {
-            f"{stem}_flip_up_v": flip_up,
-            f"{stem}_flip_down_v": flip_down,
-            f"{stem}_offset_v": (flip_up + flip_down) / 2,
-            f"{stem}_hysteresis_v": flip_up - flip_down,
-            f"{stem}_unity_up_v": unity_up,
-            f"{stem}_unity_down_v": unity_down,
-            f"{stem}_gain": gain,
-            f"{stem}_gain_step_mv": step * 1e3,
-        }
-        flips += [abs(flip_up), abs(flip_down)]
+        for label in labels[pair]:
+            base = stem(name, pair, label)
+            up, down = sweeps(base)
+            try:
+                (k_up, flip_up), (k_down, flip_down) = crossing(up), crossing(down)
+                for curve, k in ((up, k_up), (down, k_down)):
+                    if not inside(curve, k):
+                        raise StudyError(f"vo crosses zero at {curve.vd[k]:.4g} V on the way "
+                                         f"{'up' if curve.rising else 'down'}, outside the fine window")
+                unity_up, unity_down = unity(up, k_up), unity(down, k_down)
+            except StudyError as error:
+                raise StudyError(f"{name}, sweep {base[len(name) + 1:]}: {error}") from None
+
+            # the peak slope lies in the jump, and is quoted with the step it was read over
+            steps = [(slope, abs(b - a)) for curve in (up, down)
+                     for (_, slope), a, b in zip(slopes(curve), curve.vd, curve.vd[1:])]
+            gain, step = max(steps)
+            figures |= {
+                f"{base}_flip_up_v": flip_up,
+                f"{base}_flip_down_v": flip_down,
+                f"{base}_offset_v": (flip_up + flip_down) / 2,
+                f"{base}_hysteresis_v": flip_up - flip_down,
+                f"{base}_unity_up_v": unity_up,
+                f"{base}_unity_down_v": unity_down,
+                f"{base}_gain": gain,
+                f"{base}_gain_step_mv": step * 1e3,
+            }
+            flips += [abs(flip_up), abs(flip_down)]
 
     # with one pair its own sweep holds every input at vdd/2 where vd is zero
-    up, down = sweeps(inputs[0] if len(inputs) == 1 else "all")
+    up, down = sweeps(stem(name, inputs[0]) if len(inputs) == 1 else stem(name, "all"))
     crowbars = [at_zero(up.vd, up.ipc), at_zero(down.vd, down.ipc)]
     currents = rest(folder, name, inputs, vdd)
 

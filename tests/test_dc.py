@@ -220,8 +220,124 @@ def test_two_pairs_take_the_larger_flip_and_the_joint_crowbar(tmp_path, flips, l
     assert figures["cell_rest_na"] == pytest.approx(0.04)
 
 
+# a gate's sweeps as the deck writes them: rail to rail at 20 mV, then 2 mV within 40 mV of the crossing
+def coarse_and_fine(folder, stem, flip, rising, crowbar=17e-6, window=dc.WINDOW, centre=None):
+    sweep(folder, stem, flip, rising, crowbar, vd=points(-VDD, VDD, 181))
+    centre = flip if centre is None else centre
+    near = round(centre / 0.002) * 0.002
+    close = points(near - window, near + window, round(2 * window / 0.002) + 1)
+    sweep(folder, stem, flip, rising, crowbar, vd=close)
+    way = "up" if rising else "down"
+    (folder / f"{stem}_{way}.dat").rename(folder / f"{stem}_{way}_fine.dat")
+    sweep(folder, stem, flip, rising, crowbar, vd=points(-VDD, VDD, 181))
+
+
+GATES = {
+    "ecrl_and2_1": {"a_1": (0.521, -0.411), "b_1": (0.481, -0.411)},
+    "ecrl_ao21_1": {"a1_10": (0.571, -0.571), "a2_10": (0.481, -0.571), "b1_00": (0.411, -0.461),
+                    "b1_01": (0.411, -0.471), "b1_10": (0.411, -0.461)},
+}
+
+
+def gate(folder, name, flips=None, currents=None):
+    flips = flips or GATES[name]
+    for label, (up, down) in flips.items():
+        coarse_and_fine(folder, f"{name}_{label}", up, True)
+        coarse_and_fine(folder, f"{name}_{label}", down, False)
+    coarse_and_fine(folder, f"{name}_all", 0.3, True, 6e-6)
+    coarse_and_fine(folder, f"{name}_all", -0.3, False, 31e-6)
+    inputs = dc.pairs(name)
+    vectors = [format(number, f"0{len(inputs)}b") for number in range(2 ** len(inputs))]
+    currents = currents or {vector: (10 + number) * 1e-12 for number, vector in enumerate(vectors)}
+    if len(inputs) == 2:
+        rest(folder, name, currents, inputs)
+    else:
+        for bit in "01":
+            rest(folder, name, {vector: value for vector, value in currents.items() if vector[2] == bit},
+                 inputs, f"_{bit}")
+    return folder
+
+
+def test_gates_are_swept_under_every_vector_that_leaves_x_to_the_pair():
+    assert dc.steering("ecrl_buf_1") == {"a": [""]}
+    assert dc.steering("ecrl_and2_1") == {"a": ["1"], "b": ["1"]}
+    assert dc.steering("ecrl_ao21_1") == {"a1": ["10"], "a2": ["10"], "b1": ["00", "01", "10"]}
+
+
+def test_gate_figures_from_coarse_and_fine_sweeps(tmp_path):
+    figures = dc.study(gate(tmp_path, "ecrl_and2_1"), "ecrl_and2_1", VDD)
+    assert figures["ecrl_and2_1_flip_v"] == pytest.approx(0.521, abs=1e-9)
+    assert figures["ecrl_and2_1_a_1_flip_up_v"] == pytest.approx(0.521, abs=1e-9)
+    assert figures["ecrl_and2_1_b_1_flip_down_v"] == pytest.approx(-0.411, abs=1e-9)
+    assert figures["ecrl_and2_1_a_1_gain_step_mv"] == pytest.approx(2)
+    assert figures["ecrl_and2_1_crowbar_ua"] == pytest.approx(31)
+    assert figures["ecrl_and2_1_crowbar_up_ua"] == pytest.approx(6)
+    assert figures["ecrl_and2_1_rest_na"] == pytest.approx(0.013)
+
+
+# the larger flip point of the B1 sweeps, whichever vector of A1 and A2 gives it
+@pytest.mark.parametrize("worst", ["b1_00", "b1_01", "b1_10"])
+def test_gate_takes_the_worst_vector_of_a_pair(tmp_path, worst):
+    flips = dict(GATES["ecrl_ao21_1"])
+    flips[worst] = (0.411, -0.611)
+    figures = dc.study(gate(tmp_path, "ecrl_ao21_1", flips), "ecrl_ao21_1", VDD)
+    assert figures["ecrl_ao21_1_flip_v"] == pytest.approx(0.611, abs=1e-9)
+    assert figures[f"ecrl_ao21_1_{worst}_flip_down_v"] == pytest.approx(-0.611, abs=1e-9)
+
+
+@pytest.mark.parametrize("worst", ["000", "111", "101"])
+def test_gate_takes_the_worst_rest_vector_across_its_files(tmp_path, worst):
+    currents = {format(number, "03b"): 10e-12 for number in range(8)}
+    currents[worst] = 44e-12
+    figures = dc.study(gate(tmp_path, "ecrl_ao21_1", currents=currents), "ecrl_ao21_1", VDD)
+    assert figures["ecrl_ao21_1_rest_na"] == pytest.approx(0.044)
+
+
+def test_gate_without_one_vector_of_a_pair_fails(tmp_path):
+    gate(tmp_path, "ecrl_ao21_1")
+    (tmp_path / "ecrl_ao21_1_b1_01_down.dat").unlink()
+    with pytest.raises(dc.StudyError, match="ecrl_ao21_1_b1_01_down.dat"):
+        dc.study(tmp_path, "ecrl_ao21_1", VDD)
+
+
+def test_coarse_sweep_without_its_fine_file_fails(tmp_path):
+    gate(tmp_path, "ecrl_and2_1")
+    (tmp_path / "ecrl_and2_1_b_1_up_fine.dat").unlink()
+    with pytest.raises(dc.StudyError, match="coarser than 2 mV"):
+        dc.study(tmp_path, "ecrl_and2_1", VDD)
+
+
+def test_coarse_step_at_the_limit_passes_and_just_coarser_fails(tmp_path):
+    gate(tmp_path, "ecrl_and2_1")
+    sweep(tmp_path, "ecrl_and2_1_a_1", 0.521, True, vd=points(-VDD, VDD, 181))
+    dc.study(tmp_path, "ecrl_and2_1", VDD)
+    sweep(tmp_path, "ecrl_and2_1_a_1", 0.521, True, vd=points(-VDD, VDD, 180))
+    with pytest.raises(dc.StudyError, match="coarser than 20 mV"):
+        dc.study(tmp_path, "ecrl_and2_1", VDD)
+
+
+def test_fine_window_just_short_of_twice_40_mv_fails(tmp_path):
+    gate(tmp_path, "ecrl_and2_1")
+    coarse_and_fine(tmp_path, "ecrl_and2_1_a_1", 0.521, True, window=0.04)
+    dc.study(tmp_path, "ecrl_and2_1", VDD)
+    coarse_and_fine(tmp_path, "ecrl_and2_1_a_1", 0.521, True, window=0.038)
+    with pytest.raises(dc.StudyError, match="less than twice"):
+        dc.study(tmp_path, "ecrl_and2_1", VDD)
+
+
+# a fine window placed beside the jump leaves the crossing on a 20 mV step
+@pytest.mark.parametrize("centre", [0.45, 0.59])
+def test_crossing_outside_the_fine_window_fails(tmp_path, centre):
+    gate(tmp_path, "ecrl_and2_1")
+    coarse_and_fine(tmp_path, "ecrl_and2_1_a_1", 0.521, True, centre=centre)
+    with pytest.raises(dc.StudyError, match="outside the fine window"):
+        dc.study(tmp_path, "ecrl_and2_1", VDD)
+
+
 def test_post_prints_figures_from_the_signoff_folder(tmp_path, monkeypatch, capsys):
     buffer(tmp_path)
+    gate(tmp_path, "ecrl_and2_1")
+    gate(tmp_path, "ecrl_ao21_1")
     sweep(tmp_path, "ecrl_buf_2_a", 0.611, True)
     sweep(tmp_path, "ecrl_buf_2_a", -0.608, False)
     rest(tmp_path, "ecrl_buf_2", {"1": 29e-12, "0": 28e-12})
@@ -233,6 +349,8 @@ def test_post_prints_figures_from_the_signoff_folder(tmp_path, monkeypatch, caps
     assert printed["ecrl_buf_1_rest_na"] == pytest.approx(0.014)
     assert printed["ecrl_buf_2_flip_v"] == pytest.approx(0.611, abs=1e-6)
     assert printed["ecrl_buf_2_rest_na"] == pytest.approx(0.029)
+    assert printed["ecrl_and2_1_flip_v"] == pytest.approx(0.521, abs=1e-6)
+    assert printed["ecrl_ao21_1_b1_01_flip_down_v"] == pytest.approx(-0.471, abs=1e-6)
 
 
 def test_post_without_one_cell_of_the_catalogue_fails(tmp_path, monkeypatch, capsys):
@@ -277,7 +395,7 @@ def test_run_at_an_unknown_corner_fails(tmp_path, capsys):
     assert "no corner ff_000C_1v95" in capsys.readouterr().err
 
 
-# second opinions on the extracted ecrl_buf_1 at tt, three ngspice runs two at a time
+# second opinions on the extracted ecrl_buf_1, ecrl_and2_1 and ecrl_ao21_1 at tt, three ngspice runs two at a time
 
 RUNS = ROOT / "build" / "dc" / "pytest"
 BENCHES = ROOT / "benches"
@@ -291,7 +409,7 @@ def opinions():
         return dc.run(corner.name, RUNS / "dc")
 
     def second(name, expect):
-        text = dc.deck(corner, ["ecrl_buf_1"], BENCHES / f"{name}.sp")
+        text = dc.deck(corner, ["ecrl_buf_1", "ecrl_and2_1", "ecrl_ao21_1"], BENCHES / f"{name}.sp")
         return spice.run(text, RUNS / name, expect=expect).figures
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -299,26 +417,30 @@ def opinions():
         ramp = pool.submit(second, "dc_ramp", ["ramp_flip_up_v", "ramp_flip_down_v"])
         nodeset = pool.submit(second, "dc_nodeset", ["crowbar_low_ua", "crowbar_high_ua", "rest_one_low_na"])
         results = study.result(), ramp.result(), nodeset.result()
-    branches = [dc.branch(RUNS / "dc" / f"ecrl_buf_1_a_{way}.dat", way == "up", corner.vdd) for way in ("up", "down")]
+    branches = {stem: [dc.branch(RUNS / "dc" / f"{stem}_{way}.dat", way == "up", corner.vdd) for way in ("up", "down")]
+                for stem in ("ecrl_buf_1_a", "ecrl_and2_1_all")}
     return *results, branches
 
 
 def test_flip_points_agree_with_a_slow_ramp(opinions):
-    # the latch regenerates with a delay, so the ramp (3.6 V/us) crosses about 13 mV after the dc flip point at tt
+    # the latch regenerates with a delay, so the ramp (0.9 V/us) crosses 5 to 15 mV after the dc flip point at tt,
+    # the most on the top device of ecrl_and2_1's series pair
     # a factor of 2 moves the flip point by over 200 mV and a swapped sense by twice the flip point,
     # so a window from one sweep step early to 25 mV late catches both
     study, ramp, _, _ = opinions
-    late_up = ramp["ramp_flip_up_v"] - study["ecrl_buf_1_a_flip_up_v"]
-    late_down = study["ecrl_buf_1_a_flip_down_v"] - ramp["ramp_flip_down_v"]
-    assert -0.002 <= late_up <= 0.025
-    assert -0.002 <= late_down <= 0.025
+    for prefix, stem in (("", "ecrl_buf_1_a"), ("and2_1_", "ecrl_and2_1_a_1"), ("ao21_1_", "ecrl_ao21_1_b1_10")):
+        late_up = ramp[f"{prefix}ramp_flip_up_v"] - study[f"{stem}_flip_up_v"]
+        late_down = study[f"{stem}_flip_down_v"] - ramp[f"{prefix}ramp_flip_down_v"]
+        assert -0.002 <= late_up <= 0.025, (stem, late_up)
+        assert -0.002 <= late_down <= 0.025, (stem, late_down)
 
 
 def test_currents_agree_with_operating_points_from_each_side(opinions):
     # the sweep and the operating point solve the same circuit at the same inputs, so they agree to
     # ngspice's tolerances, and 1% still catches a factor of 2 or a sign
     # the output at vd = 0 shows that each sweep holds the branch it started on
-    study, _, nodeset, (upward, downward) = opinions
+    study, _, nodeset, branches = opinions
+    upward, downward = branches["ecrl_buf_1_a"]
     assert nodeset["vo_low_v"] < 0 < nodeset["vo_high_v"]
     assert dc.at_zero(upward.vd, upward.vo) == pytest.approx(nodeset["vo_low_v"], rel=0.01)
     assert dc.at_zero(downward.vd, downward.vo) == pytest.approx(nodeset["vo_high_v"], rel=0.01)
@@ -326,3 +448,17 @@ def test_currents_agree_with_operating_points_from_each_side(opinions):
     assert study["ecrl_buf_1_crowbar_down_ua"] == pytest.approx(nodeset["crowbar_high_ua"], rel=0.01)
     worst = max(nodeset[f"rest_{vector}_{side}_na"] for vector in ("one", "zero") for side in ("low", "high"))
     assert study["ecrl_buf_1_rest_na"] == pytest.approx(worst, rel=0.01)
+
+
+def test_gate_currents_agree_with_operating_points_from_each_side(opinions):
+    # the study's crowbar of ecrl_and2_1 comes from its sweep of both pairs together
+    study, _, nodeset, branches = opinions
+    upward, downward = branches["ecrl_and2_1_all"]
+    assert nodeset["and2_1_vo_low_v"] < 0 < nodeset["and2_1_vo_high_v"]
+    assert dc.at_zero(upward.vd, upward.vo) == pytest.approx(nodeset["and2_1_vo_low_v"], rel=0.01)
+    assert dc.at_zero(downward.vd, downward.vo) == pytest.approx(nodeset["and2_1_vo_high_v"], rel=0.01)
+    assert study["ecrl_and2_1_crowbar_up_ua"] == pytest.approx(nodeset["and2_1_crowbar_low_ua"], rel=0.01)
+    assert study["ecrl_and2_1_crowbar_down_ua"] == pytest.approx(nodeset["and2_1_crowbar_high_ua"], rel=0.01)
+    worst = max(nodeset[f"and2_1_rest_{vector}_{side}_na"] for vector in ("00", "01", "10", "11")
+                for side in ("low", "high"))
+    assert study["ecrl_and2_1_rest_na"] == pytest.approx(worst, rel=0.01)
