@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ecrl import ROOT, catalogue, spice
+from ecrl import ROOT, catalogue, dc, spice
 
 DECK = ROOT / "benches" / "energy.sp"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -16,7 +16,8 @@ COLUMNS = ("time", "v(pc)", "i(vpc)", "v(x)", "v(x_n)")
 # toggling cycles that must precede the measured ones, since the residual of the previous cycle moves the result
 WARMUP = 2
 
-# design review R19: the reader against ngspice's own ten-cycle integral
+# design review R19: the reader against ngspice's own ten-cycle integral. A gate's rise and fall
+# cycles differ by up to a fifth, so the mean of the two, as over the ten, is compared
 TEN_CYCLE_TOLERANCE = 0.05
 
 # PC energy plus what the inputs deliver, against the devices' dissipation over the same cycle
@@ -229,14 +230,46 @@ def aligned(wave, cycles, window_end):
 def judge(cell, cycles, ten_cycle):
     """the reader's figures with the ten-cycle comparison, and the complaints"""
     found = figures(cell, cycles)
-    error = deviation(found[f"{cell}_energy_fj"], ten_cycle)
+    mean = (found[f"{cell}_energy_first_fj"] + found[f"{cell}_energy_second_fj"]) / 2
+    error = deviation(mean, ten_cycle)
     found[f"{cell}_energy_ten_error_pct"] = error * 100
     complaints = []
     if error > TEN_CYCLE_TOLERANCE:
-        complaints.append(f"{cell}: the reader gives {found[f'{cell}_energy_fj']:.4f} fJ, ngspice's ten-cycle "
+        complaints.append(f"{cell}: the reader's two cycles give {mean:.4f} fJ on average, ngspice's ten-cycle "
                           f"integral {ten_cycle:.4f} fJ, {error * 100:.2f}% apart (at most "
                           f"{TEN_CYCLE_TOLERANCE * 100:g}%)")
     return found, complaints
+
+
+def copies(cell):
+    """the deck's copies of a cell: the cell itself for one pair, else one for each pair and vector of
+    the others under which X follows it, named as the dc study names its sweeps"""
+    try:
+        labels = dc.steering(cell)
+    except dc.StudyError as error:
+        raise EnergyError(str(error)) from None
+    if len(labels) == 1:
+        return [cell]
+    return [dc.stem(cell, pair, label) for pair, each in labels.items() for label in each]
+
+
+def gather(found, stems):
+    """each gate's figure, the worst of its copies, which must all be there once any one is"""
+    for cell, entry in catalogue.CELLS.items():
+        if not entry.is_logic:
+            continue
+        expected = copies(cell)
+        if expected == [cell]:
+            continue
+        present = [stem for stem in expected if stem in stems]
+        if not present:
+            continue
+        if len(present) != len(expected):
+            missing = [stem for stem in expected if stem not in stems]
+            raise EnergyError(f"{cell}: no waveform of {', '.join(missing)}")
+        found[f"{cell}_energy_fj"] = max(found[f"{stem}_energy_fj"] for stem in expected)
+        found[f"{cell}_energy_ten_fj"] = max(found[f"{stem}_energy_ten_fj"] for stem in expected)
+    return found
 
 
 def evaluate(folder, log):
@@ -255,9 +288,10 @@ def evaluate(folder, log):
         aligned(wave, cycles, window_end)
         more, said = judge(cell, cycles, ten_cycle)
         found.update(more)
+        found[f"{cell}_energy_ten_fj"] = ten_cycle
         complaints += said
         measured[cell] = cycles
-    return found, complaints, measured
+    return gather(found, measured), complaints, measured
 
 
 def subcircuit(text, cell):

@@ -139,6 +139,54 @@ def test_ten_cycle_comparison_just_inside_and_outside_five_percent(tmp_path, ten
     assert energy.main(["post", "--folder", str(run)]) == (0 if agrees else 1)
 
 
+# unequal cycles of 3.6 and 7.2 fJ: ten cycles average 5.4 fJ, and the larger cycle is the figure
+@pytest.mark.parametrize("name", ["rising", "falling"])
+@pytest.mark.parametrize("ten_cycle, agrees", [(5.4, True), (5.4 / 1.049, True), (5.4 / 1.051, False), (7.2, False)])
+def test_ten_cycles_are_compared_with_the_mean_of_unequal_cycles(tmp_path, name, ten_cycle, agrees):
+    end = energy.measure(case(name))[1].stop * 1e9
+    run = folder(tmp_path, name, f"ecrl_buf_1_energy_ten_fj = {ten_cycle!r}\necrl_buf_1_window_end_ns = {end!r}\n")
+    found, complaints, _ = energy.evaluate(run, run / "run.log")
+    assert found["ecrl_buf_1_energy_fj"] == pytest.approx(7.2)
+    assert (complaints == []) is agrees
+
+
+# a gate's copies as the deck names them, each the steady case at its own energy
+def gate(tmp_path, energies):
+    log = []
+    for copy, value in energies.items():
+        shutil.copy(CASES / "energy_steady.txt", tmp_path / f"{copy}.energy.txt")
+        log += [f"{copy}_energy_ten_fj = {value!r}", f"{copy}_window_end_ns = 24.5"]
+    (tmp_path / "run.log").write_text("\n".join(log) + "\n")
+    return tmp_path
+
+
+def test_gate_copies_follow_the_dc_study():
+    assert energy.copies("ecrl_buf_1") == ["ecrl_buf_1"]
+    assert energy.copies("ecrl_and2_1") == ["ecrl_and2_1_a_1", "ecrl_and2_1_b_1"]
+    assert energy.copies("ecrl_ao21_1") == ["ecrl_ao21_1_a1_10", "ecrl_ao21_1_a2_10", "ecrl_ao21_1_b1_00",
+                                            "ecrl_ao21_1_b1_01", "ecrl_ao21_1_b1_10"]
+
+
+@pytest.mark.parametrize("worst", ["ecrl_and2_1_a_1", "ecrl_and2_1_b_1"])
+def test_gate_takes_its_worst_copy_in_either_order(tmp_path, worst):
+    found, complaints, _ = energy.evaluate(gate(tmp_path, {"ecrl_and2_1_a_1": 3.6, "ecrl_and2_1_b_1": 3.6}),
+                                           tmp_path / "run.log")
+    assert found["ecrl_and2_1_energy_fj"] == pytest.approx(3.6)
+    path = tmp_path / f"{worst}.energy.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + [line.replace("-1.0e-06", "-1.1e-06") for line in lines[1:]]) + "\n")
+    found, _, _ = energy.evaluate(tmp_path, tmp_path / "run.log")
+    assert found["ecrl_and2_1_energy_fj"] == pytest.approx(3.96)
+    assert found[f"{worst}_energy_fj"] == pytest.approx(3.96)
+
+
+def test_gate_missing_one_copy_fails(tmp_path):
+    gate(tmp_path, {"ecrl_ao21_1_a1_10": 3.6, "ecrl_ao21_1_a2_10": 3.6, "ecrl_ao21_1_b1_00": 3.6,
+                    "ecrl_ao21_1_b1_10": 3.6})
+    with pytest.raises(energy.EnergyError, match="ecrl_ao21_1: no waveform of ecrl_ao21_1_b1_01"):
+        energy.evaluate(tmp_path, tmp_path / "run.log")
+
+
 @pytest.mark.parametrize("log, message", [
     (None, "cannot read"),
     ("Error: measure  pc_ten_cycles  integ(TRIG) : out of interval\n", "ngspice reported"),
@@ -180,7 +228,7 @@ def test_dissipation_lines_name_every_transistor_and_inner_node():
 @pytest.mark.parametrize("deck, netlist, message", [
     (AND2.replace(" B_N", ""), "energy_and2.spice", "joins 10 nets to the 11 ports"),
     (AND2.replace("ecrl_and2_1", "ecrl_or2_1"), "energy_and2.spice", "instantiates no ecrl_and2_1"),
-    (AND2, "energy_stand_in.spice", "no subcircuit ecrl_and2_1"),
+    (AND2, "working_range_buffer.spice", "no subcircuit ecrl_and2_1"),
 ])
 def test_dissipation_lines_refuse_a_mismatch(deck, netlist, message):
     with pytest.raises(energy.EnergyError, match=message):
@@ -251,7 +299,8 @@ def test_a_halved_reader_fails_the_ten_cycle_comparison(stand_in_run, tmp_path):
 
     found, complaints, _ = halved.evaluate(out, out / "ngspice.log")
     assert found["ecrl_buf_1_energy_fj"] == pytest.approx(135, rel=2e-3)
-    assert len(complaints) == 2 and all("apart" in complaint for complaint in complaints)
+    # every copy of every cell in the deck
+    assert len(complaints) == 9 and all("apart" in complaint for complaint in complaints)
 
 
 def test_deck_with_an_error_fails(tmp_path):
