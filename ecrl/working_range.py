@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ecrl import ROOT, catalogue, spice
+from ecrl import ROOT, catalogue, dc, spice
 from ecrl.levels import LevelError, stated
 
 CONFIG = ROOT / "signoff" / "ecrl.toml"
@@ -26,7 +26,7 @@ QUARTERS = (0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 3, 5, 7, 10, 14, 20)
 CYCLES = 6
 MEASURED = range(2, CYCLES)
 
-# value of A in each cycle, repeating
+# value of the driven pair in each cycle, repeating
 PATTERNS = {"toggle": (1, 0), "one": (1,), "zero": (0,)}
 
 
@@ -102,16 +102,50 @@ def netlists(cells, folder=EXTRACTED):
     return found
 
 
+@dataclass(frozen=True)
+class Copy:
+    """one copy of the cell in the deck: a pair driven with a pattern, the other pairs held"""
+    key: str
+    pair: str
+    held: dict
+    values: tuple
+
+
 def fits(cell):
-    """the bench drives one input pair and reads X = A, so any other cell is refused by name"""
+    """the bench drives pairs of rails A and A_N and reads X and X_N, so any other cell is refused by name"""
     try:
         entry = catalogue.cell(cell)
     except KeyError as error:
         raise StudyError(error.args[0]) from None
-    wanted = ("A", "A_N") + catalogue.SUPPLIES + RAILS
-    if entry.pins != wanted or entry.function != "A":
-        raise StudyError(f"{cell} has ports {' '.join(entry.pins)} and X = {entry.function}; the residual "
-                         f"bench drives {' '.join(wanted)} with X = A only")
+    true_rails = [name for name in entry.inputs if not name.endswith("_N")]
+    paired = tuple(rail for name in true_rails for rail in (name, f"{name}_N"))
+    wanted = paired + catalogue.SUPPLIES + RAILS
+    if not true_rails or entry.pins != wanted:
+        raise StudyError(f"{cell} has ports {' '.join(entry.pins)}; the residual bench drives pairs of input "
+                         f"rails, each true rail before its _N, and reads {' '.join(RAILS)}")
+
+
+def copies(cell):
+    """every pair toggled under every vector of the other pairs that leaves X to it, and each pair
+    repeating 1 and 0 under the first such vector; a buffer's copies are named by pattern alone"""
+    fits(cell)
+    try:
+        steering = dc.steering(cell)
+    except dc.StudyError as error:
+        raise StudyError(str(error)) from None
+    found = []
+    for pair, labels in steering.items():
+        others = [other for other in steering if other != pair]
+        for number, label in enumerate(labels):
+            for pattern, values in PATTERNS.items():
+                if pattern != "toggle" and number:
+                    continue
+                key = pattern if len(steering) == 1 else f"{pattern}_{pair}_{label}"
+                found.append(Copy(key, pair, dict(zip(others, map(int, label))), values))
+    return found
+
+
+BUFFER = [Copy(pattern, "a", {}, values) for pattern, values in PATTERNS.items()]
 
 
 def drive(cell):
@@ -125,33 +159,41 @@ def name(figure, index, pattern, cycle):
     return f"{figure}_{index}_{pattern}_{cycle}"
 
 
-def expected(quarters):
-    return [name(figure, index, pattern, cycle)
+def expected(quarters, found=BUFFER):
+    return [name(figure, index, copy.key, cycle)
             for index in range(len(quarters))
-            for pattern in PATTERNS
+            for copy in found
             for cycle in MEASURED
             for figure in ("residual", "swing")]
 
 
-def sources(pattern, values):
-    """input rails driven as the stage one quarter earlier drives them"""
+def sources(rail, values):
+    """the source of one input rail that carries 1 in the cycles where values holds it, as the stage
+    one quarter earlier drives it"""
     length = len(values)
-    lines = []
-    for rail, value in (("a", 1), ("an", 0)):
-        cycles = [cycle for cycle, bit in enumerate(values) if bit == value]
-        node = f"{rail}_{pattern}"
-        if len(cycles) > 1:
-            raise StudyError(f"pattern {pattern} repeats a value, which one pulse cannot drive")
-        if not cycles:
-            lines.append(f"V{node} {node} 0 0")
-            continue
-        lines.append(f"V{node} {node} 0 PULSE(0 {{vdd}} {{{4 * cycles[0]}*q}} {{q}} {{q}} {{q}} "
-                     f"{{{4 * length}*q}})")
-    return lines
+    cycles = [cycle for cycle, bit in enumerate(values) if bit]
+    if len(cycles) > 1:
+        raise StudyError(f"rail {rail} carries 1 in {len(cycles)} cycles of its pattern, which one pulse cannot drive")
+    if not cycles:
+        return f"V{rail} {rail} 0 0"
+    return f"V{rail} {rail} 0 PULSE(0 {{vdd}} {{{4 * cycles[0]}*q}} {{q}} {{q}} {{q}} {{{4 * length}*q}})"
+
+
+def rails(copy, inputs):
+    """node of each input rail of a copy, and its source; a buffer's nodes are a_KEY and an_KEY"""
+    nodes, lines = [], []
+    for pair in inputs:
+        values = copy.values if pair == copy.pair else (copy.held[pair],)
+        for suffix, inverted in (("", False), ("n", True)):
+            node = f"{pair}{suffix}_{copy.key}"
+            nodes.append(node)
+            lines.append(sources(node, tuple(int(bit != inverted) for bit in values)))
+    return nodes, lines
 
 
 def deck(corner, quarters, netlist, cell):
-    fits(cell)
+    found = copies(cell)
+    inputs = dc.pairs(cell)
     load = catalogue.LOAD_PER_DRIVE * drive(cell)
     lines = [f"* residual and swing of {cell} against the PC quarter, {corner.name}",
              spice.header(corner, [netlist]).rstrip("\n"),
@@ -160,13 +202,13 @@ def deck(corner, quarters, netlist, cell):
              "VPWR vpwr 0 {vdd}",
              "VPC pc 0 PULSE(0 {vdd} {q} {q} {q} {q} {4*q})"]
 
-    for pattern, values in PATTERNS.items():
+    for copy in found:
+        nodes, driven = rails(copy, inputs)
         lines.append("")
-        lines.extend(sources(pattern, values))
-        lines.append(f"X{pattern} a_{pattern} an_{pattern} pc 0 0 vpwr vpwr "
-                     f"x_{pattern} xn_{pattern} {cell}")
-        lines.append(f"CX{pattern} x_{pattern} 0 {load:g}")
-        lines.append(f"CXN{pattern} xn_{pattern} 0 {load:g}")
+        lines.extend(driven)
+        lines.append(f"X{copy.key} {' '.join(nodes)} pc 0 0 vpwr vpwr x_{copy.key} xn_{copy.key} {cell}")
+        lines.append(f"CX{copy.key} x_{copy.key} 0 {load:g}")
+        lines.append(f"CXN{copy.key} xn_{copy.key} 0 {load:g}")
 
     lines += ["", ".control"]
     for index, quarter in enumerate(quarters):
@@ -177,30 +219,30 @@ def deck(corner, quarters, netlist, cell):
                   f"tran {q / 100:.6g} {CYCLES * period + q:.6g} 0 {q / 100:.6g}"]
 
         # the rail carrying each cycle's value, at mid-hold and then through the next wait
-        for pattern, values in PATTERNS.items():
+        for copy in found:
             for cycle in MEASURED:
-                high = "x" if values[cycle % len(values)] else "xn"
-                rail = f"{high}_{pattern}"
+                high = "x" if copy.values[cycle % len(copy.values)] else "xn"
+                rail = f"{high}_{copy.key}"
                 middle = cycle * period + 2.5 * q
                 wait = (cycle + 1) * period
-                lines.append(f"meas tran {name('swing', index, pattern, cycle)} "
+                lines.append(f"meas tran {name('swing', index, copy.key, cycle)} "
                              f"find v({rail}) at={middle:.6g}")
-                lines.append(f"meas tran {name('residual', index, pattern, cycle)} "
+                lines.append(f"meas tran {name('residual', index, copy.key, cycle)} "
                              f"max v({rail}) from={wait:.6g} to={wait + q:.6g}")
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def reduce(figures, quarters):
-    """per quarter, the highest residual and the lowest swing over patterns and cycles"""
+def reduce(figures, quarters, found=BUFFER):
+    """per quarter, the highest residual and the lowest swing over copies and cycles"""
     residual, swing = [], []
     for index in range(len(quarters)):
         worst = {"residual": [], "swing": []}
-        for pattern in PATTERNS:
+        for copy in found:
             for cycle in MEASURED:
                 for figure in worst:
-                    key = name(figure, index, pattern, cycle)
+                    key = name(figure, index, copy.key, cycle)
                     if key not in figures:
                         raise StudyError(f"no figure {key}")
                     worst[figure].append(figures[key])
@@ -212,9 +254,10 @@ def reduce(figures, quarters):
 def sweep(cell, corner, quarters, netlist, folder=FOLDER, config=CONFIG):
     """one cell at one corner, in its own run folder"""
     stated = levels(corner.vdd, cell, config)
+    found = copies(cell)
     result = spice.run(deck(corner, quarters, netlist, cell), Path(folder) / cell / corner.name,
-                       expect=expected(quarters))
-    residual, swing = reduce(result.figures, quarters)
+                       expect=expected(quarters, found))
+    residual, swing = reduce(result.figures, quarters, found)
     return Sweep(cell, corner.name, stated, tuple(quarters), residual, swing)
 
 
@@ -387,10 +430,10 @@ def table(tables):
     return "\n".join(lines)
 
 
-def simulate(cells, corners, paths, folder):
+def simulate(cells, corners, paths, folder, config=CONFIG):
     """every cell at every corner, at most PROCESSES runs at a time"""
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        jobs = [pool.submit(sweep, cell, corner, QUARTERS, paths[cell], folder)
+        jobs = [pool.submit(sweep, cell, corner, QUARTERS, paths[cell], folder, config)
                 for cell in cells for corner in corners]
         try:
             return [job.result() for job in jobs]
@@ -406,6 +449,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--extracted", type=Path, default=EXTRACTED,
                         help="folder of the extracted netlists, CELL.spice for every logic cell")
+    parser.add_argument("--config", type=Path, default=CONFIG, help="the configuration that states each cell's levels")
     arguments = parser.parse_args(argv)
     command = shlex.join(["python3", "-m", "ecrl.working_range"] +
                          (sys.argv[1:] if argv is None else list(argv)))
@@ -416,7 +460,7 @@ def main(argv=None):
             fits(cell)
         paths = netlists(cells, arguments.extracted)
         corners = list(spice.corners().values())
-        sweeps = simulate(cells, corners, paths, arguments.folder)
+        sweeps = simulate(cells, corners, paths, arguments.folder, arguments.config)
         tables = worst(sweeps)
         print(table(tables))
         shortest, longest = pick(tables)

@@ -11,6 +11,7 @@ from ecrl.working_range import Levels, StudyError, Sweep
 CASES = Path(__file__).resolve().parent / "cases"
 LEVELS = CASES / "working_range_levels.toml"
 OUTPUT = CASES / "working_range_output.txt"
+CONFIG = CASES / "working_range_config.toml"
 TT = spice.corner("tt_025C_1v80")
 SS = spice.corner("ss_100C_1v60")
 
@@ -264,8 +265,26 @@ def test_deck_loads_each_drive():
     assert "Xtoggle a_toggle an_toggle pc 0 0 vpwr vpwr x_toggle xn_toggle ecrl_buf_2\n" in deck
 
 
+def test_gate_is_toggled_on_every_pair_under_every_vector_that_leaves_x_to_it():
+    keys = [copy.key for copy in working_range.copies("ecrl_ao21_1")]
+    assert keys == ["toggle_a1_10", "one_a1_10", "zero_a1_10", "toggle_a2_10", "one_a2_10", "zero_a2_10",
+                    "toggle_b1_00", "one_b1_00", "zero_b1_00", "toggle_b1_01", "toggle_b1_10"]
+    assert [copy.key for copy in working_range.copies(BUF_1)] == ["toggle", "one", "zero"]
+
+
+def test_gate_deck_holds_each_other_pair_at_its_value():
+    deck = working_range.deck(TT, (1,), CASES / "working_range_buffer.spice", "ecrl_and2_1")
+    assert ("Xtoggle_b_1 a_toggle_b_1 an_toggle_b_1 b_toggle_b_1 bn_toggle_b_1 pc 0 0 vpwr vpwr "
+            "x_toggle_b_1 xn_toggle_b_1 ecrl_and2_1\n") in deck
+    assert "Va_toggle_b_1 a_toggle_b_1 0 PULSE(0 {vdd} {0*q} {q} {q} {q} {4*q})\n" in deck
+    assert "Van_toggle_b_1 an_toggle_b_1 0 0\n" in deck
+    assert "Vbn_toggle_b_1 bn_toggle_b_1 0 PULSE(0 {vdd} {4*q} {q} {q} {q} {8*q})\n" in deck
+    assert "meas tran residual_0_zero_b_1_3 max v(xn_zero_b_1) from=1.6e-08 to=1.7e-08\n" in deck
+    assert "meas tran swing_0_toggle_a_1_2 find v(x_toggle_a_1) at=1.05e-08\n" in deck
+
+
 def other_cell(monkeypatch):
-    cell = catalogue.Cell(name="ecrl_and2_1", kind="logic", sites=7, inputs=("A", "A_N", "B", "B_N"),
+    cell = catalogue.Cell(name="ecrl_and2_9", kind="logic", sites=7, inputs=("A", "B"),
                           outputs=("X", "X_N"), function="A & B")
     monkeypatch.setitem(catalogue.CELLS, cell.name, cell)
     return cell.name
@@ -273,7 +292,7 @@ def other_cell(monkeypatch):
 
 def test_cell_the_bench_cannot_drive_is_refused_by_name(monkeypatch):
     name = other_cell(monkeypatch)
-    with pytest.raises(StudyError, match="ecrl_and2_1 has ports A A_N B B_N"):
+    with pytest.raises(StudyError, match="ecrl_and2_9 has ports A B PC"):
         working_range.deck(TT, (1,), CASES / "working_range_buffer.spice", name)
     with pytest.raises(StudyError, match="no cell nothing"):
         working_range.fits("nothing")
@@ -352,7 +371,7 @@ def test_missing_result_file_fails(tmp_path):
 
 # the study
 
-def extracted(folder, cells=(BUF_1, BUF_2)):
+def extracted(folder, cells=tuple(working_range.logic_cells())):
     folder.mkdir(exist_ok=True)
     for cell in cells:
         (folder / f"{cell}.spice").write_text((CASES / "working_range_buffer.spice").read_text())
@@ -360,13 +379,14 @@ def extracted(folder, cells=(BUF_1, BUF_2)):
 
 
 def test_study_writes_the_range(tmp_path, monkeypatch, capsys):
-    def sweep(cell, corner, quarters, netlist, folder):
+    def sweep(cell, corner, quarters, netlist, folder, config):
         residual = (0.95,) + GOOD[1:] if cell == BUF_2 and corner.name == SS.name else GOOD
-        return made_up(corner.name, QUARTERS, residual, FULL, working_range.levels(corner.vdd, cell), cell)
+        return made_up(corner.name, QUARTERS, residual, FULL, working_range.levels(corner.vdd, cell, config), cell)
 
     monkeypatch.setattr(working_range, "sweep", sweep)
     out = tmp_path / "range.toml"
-    assert working_range.main(["--out", str(out), "--extracted", str(extracted(tmp_path / "cells"))]) == 0
+    assert working_range.main(["--out", str(out), "--extracted", str(extracted(tmp_path / "cells")),
+                                 "--config", str(CONFIG)]) == 0
     assert working_range.load(out) == (0.5, 20.0)
     said = capsys.readouterr().out
     assert "0.5 to 20 ns quarters for ecrl_buf_1, ecrl_buf_2" in said
@@ -377,7 +397,7 @@ def test_study_runs_every_cell_and_corner_two_at_a_time(tmp_path, monkeypatch):
     lock = threading.Lock()
     running, most, seen = [0], [0], []
 
-    def sweep(cell, corner, quarters, netlist, folder):
+    def sweep(cell, corner, quarters, netlist, folder, config):
         with lock:
             running[0] += 1
             most[0] = max(most[0], running[0])
@@ -385,23 +405,25 @@ def test_study_runs_every_cell_and_corner_two_at_a_time(tmp_path, monkeypatch):
         time.sleep(0.05)
         with lock:
             running[0] -= 1
-        return made_up(corner.name, QUARTERS, GOOD, FULL, working_range.levels(corner.vdd, cell), cell)
+        return made_up(corner.name, QUARTERS, GOOD, FULL, working_range.levels(corner.vdd, cell, config), cell)
 
     monkeypatch.setattr(working_range, "sweep", sweep)
     out = tmp_path / "range.toml"
-    assert working_range.main(["--out", str(out), "--extracted", str(extracted(tmp_path / "cells"))]) == 0
+    assert working_range.main(["--out", str(out), "--extracted", str(extracted(tmp_path / "cells")),
+                                 "--config", str(CONFIG)]) == 0
     assert most[0] == 2
-    assert sorted(seen) == sorted((cell, corner, f"{cell}.spice") for cell in (BUF_1, BUF_2)
+    assert sorted(seen) == sorted((cell, corner, f"{cell}.spice") for cell in working_range.logic_cells()
                                   for corner in (TT.name, SS.name))
 
 
 def test_study_with_no_passing_quarter_fails(tmp_path, monkeypatch):
-    def sweep(cell, corner, quarters, netlist, folder):
+    def sweep(cell, corner, quarters, netlist, folder, config):
         return made_up(corner.name, QUARTERS, (0.95,) * 7, FULL, cell=cell)
 
     monkeypatch.setattr(working_range, "sweep", sweep)
     out = tmp_path / "range.toml"
-    assert working_range.main(["--out", str(out), "--extracted", str(extracted(tmp_path / "cells"))]) == 1
+    assert working_range.main(["--out", str(out), "--extracted", str(extracted(tmp_path / "cells")),
+                                 "--config", str(CONFIG)]) == 1
     assert not out.exists()
 
 
@@ -421,8 +443,9 @@ def test_missing_netlist_of_one_cell_fails_before_any_run(tmp_path, monkeypatch,
 def test_study_refuses_a_cell_the_bench_cannot_drive(tmp_path, monkeypatch, capsys):
     other_cell(monkeypatch)
     out = tmp_path / "range.toml"
-    assert working_range.main(["--out", str(out), "--extracted", str(extracted(tmp_path / "cells"))]) == 1
-    assert "ecrl_and2_1 has ports" in capsys.readouterr().err
+    assert working_range.main(["--out", str(out), "--extracted", str(extracted(tmp_path / "cells")),
+                                 "--config", str(CONFIG)]) == 1
+    assert "ecrl_and2_9 has ports" in capsys.readouterr().err
 
 
 # short simulations
