@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from ecrl import catalogue, characterise, spice
+from ecrl import catalogue, characterise, liberty, spice
 from ecrl.levels import LevelError, stated
 
 ROOT = spice.ROOT
@@ -17,6 +17,9 @@ EXTRACTED = ROOT / "build" / "extracted"
 MODELS = ROOT / "build" / "verilog"
 
 QUARTERS_PS = (5000, 1000)
+
+# X in each cycle; each cycle takes the next input vector that gives its value, so every valid
+# vector of a cell with three pairs or fewer is driven
 SEQUENCE = (0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0)
 
 # sample points in quarters after the start of a cycle's evaluate quarter
@@ -80,22 +83,48 @@ def bit(volts, level):
     return "-"
 
 
-def waveforms(sequence):
-    """PC and both input rails as corners in whole quarters and levels of 0 or 1 (times vdd)"""
+def true_rails(cell):
+    return [name for name in cell.inputs if not name.endswith("_N")]
+
+
+def vectors(cell, sequence):
+    """an input vector for each cycle, the true rails' values, giving X as the sequence asks"""
+    names = true_rails(cell)
+    found = {0: [], 1: []}
+    for number in range(2 ** len(names)):
+        vector = tuple(number >> place & 1 for place in reversed(range(len(names))))
+        try:
+            value = liberty.evaluate(cell.function, dict(zip(names, vector)))
+        except liberty.LibertyError as error:
+            raise FourPhaseError(f"{cell.name}: {error}") from None
+        found[int(value)].append(vector)
+    chosen, used = [], {0: 0, 1: 0}
+    for value in sequence:
+        if not found[value]:
+            raise FourPhaseError(f"{cell.name}: no input vector gives X = {value}")
+        chosen.append(found[value][used[value] % len(found[value])])
+        used[value] += 1
+    return chosen
+
+
+def waveforms(cell, sequence):
+    """PC and every input rail as corners in whole quarters and levels of 0 or 1 (times vdd)"""
+    names = true_rails(cell)
     pc = [(0, 0)]
-    true_rail = [(0, 0)]
-    complement = [(0, 0)]
-    for index, value in enumerate(sequence):
+    inputs = {name: [(0, 0)] for name in cell.inputs}
+    for index, vector in enumerate(vectors(cell, sequence)):
         start = 1 + 4 * index
         pc += [(start, 0), (start + 1, 1), (start + 2, 1), (start + 3, 0)]
 
         # the previous stage evaluates in our wait quarter and recovers in our hold quarter
-        rail = true_rail if value else complement
-        rail += [(start - 1, 0), (start, 1), (start + 1, 1), (start + 2, 0)]
+        for name, bit in zip(names, vector):
+            rail = inputs[name if bit else f"{name}_N"]
+            rail += [(start - 1, 0), (start, 1), (start + 1, 1), (start + 2, 0)]
     stop = 1 + 4 * len(sequence)
-    for corners in (pc, true_rail, complement):
+    shapes = {"PC": pc} | inputs
+    for corners in shapes.values():
         corners.append((stop, 0))
-    return {"PC": tidy(pc), "true": tidy(true_rail), "complement": tidy(complement)}, stop
+    return {name: tidy(corners) for name, corners in shapes.items()}, stop
 
 
 def tidy(corners):
@@ -149,18 +178,16 @@ def figure(sample, rail):
 
 
 def deck(cell, corner, netlist, quarters_ps=QUARTERS_PS, sequence=SEQUENCE):
-    true_name, complement_name = cell.inputs
-    shapes, stop = waveforms(sequence)
+    shapes, stop = waveforms(cell, sequence)
     nodes = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
     pins = " ".join(nodes.get(pin, pin.lower()) for pin in cell.pins)
 
     lines = [DECK_FIRST_LINE, spice.header(corner, [netlist]).rstrip("\n"),
              f".param quarter={quarters_ps[0]}p", "",
              "vpwr vpwr 0 {vdd}",
-             f"vpc pc 0 {pwl(shapes['PC'])}",
-             f"v{true_name.lower()} {true_name.lower()} 0 {pwl(shapes['true'])}",
-             f"v{complement_name.lower()} {complement_name.lower()} 0 {pwl(shapes['complement'])}",
-             f"xdut {pins} {cell.name}"]
+             f"vpc pc 0 {pwl(shapes['PC'])}"]
+    lines += [f"v{name.lower()} {name.lower()} 0 {pwl(shapes[name])}" for name in cell.inputs]
+    lines.append(f"xdut {pins} {cell.name}")
     load = catalogue.LOAD_PER_DRIVE * catalogue.drive(cell.name)
     for rail in cell.outputs:
         lines.append(f"cload_{rail.lower()} {rail.lower()} 0 {load:g}")
@@ -182,9 +209,8 @@ def deck(cell, corner, netlist, quarters_ps=QUARTERS_PS, sequence=SEQUENCE):
 
 
 def bench(cell, quarters_ps=QUARTERS_PS, sequence=SEQUENCE):
-    true_name, complement_name = cell.inputs
-    shapes, stop = waveforms(sequence)
-    signals = {"PC": "PC", "true": true_name, "complement": complement_name}
+    shapes, stop = waveforms(cell, sequence)
+    signals = {name: name for name in shapes}
     ports = cell.inputs + ("PC",) + cell.outputs
     rails = ", ".join(cell.outputs)
 
@@ -376,17 +402,18 @@ def model_of(cell):
 
 
 def logic_cell(name):
-    """a logic cell of the catalogue that this bench can drive: one input pair, X following it"""
+    """a logic cell of the catalogue that this bench can drive: pairs of input rails, each true rail
+    before its complement, and a function of the true rails"""
     try:
         cell = catalogue.cell(name)
     except KeyError as error:
         raise FourPhaseError(error.args[0]) from None
     if not cell.is_logic:
         raise FourPhaseError(f"{name} is not a logic cell")
-    if len(cell.inputs) != 2 or cell.inputs[1] != f"{cell.inputs[0]}_N":
-        raise FourPhaseError(f"{name} is not a cell of one input pair")
-    if cell.function.strip() != cell.inputs[0]:
-        raise FourPhaseError(f"{name} gives X = {cell.function}, and the bench reads X = {cell.inputs[0]}")
+    paired = tuple(rail for true in true_rails(cell) for rail in (true, f"{true}_N"))
+    if not paired or cell.inputs != paired:
+        raise FourPhaseError(f"{name} has inputs {' '.join(cell.inputs)}, not pairs of rails")
+    vectors(cell, (0, 1))
     return cell
 
 

@@ -18,22 +18,44 @@ if {![string is double -strict $load] || $load <= 0} {
 }
 file mkdir $env(POWER_DIR)
 
-# one cell with its pins as top ports
-set netlist [file join $env(POWER_DIR) ${cell}_top.v]
-set out [open $netlist w]
-puts $out "// written by flow/power.tcl"
-puts $out "module top (A, A_N, PC, X, X_N);"
-puts $out "  input A, A_N, PC;"
-puts $out "  output X, X_N;"
-puts $out "  $cell cell (.A(A), .A_N(A_N), .PC(PC), .X(X), .X_N(X_N));"
-puts $out "endmodule"
-close $out
-
 read_liberty $env(LIBERTY)
-if {[llength [get_lib_cells -quiet */$cell]] != 1} {
+set cells [get_lib_cells -quiet */$cell]
+if {[llength $cells] != 1} {
   puts stderr "power: $env(LIBERTY) holds no single $cell"
   exit 1
 }
+
+# one cell with its input and output pins as top ports, leaving out a statetable's internal nodes,
+# which have no direction
+set inputs {}
+set outputs {}
+foreach pin [get_lib_pins -of_objects [lindex $cells 0]] {
+  set name [get_property $pin name]
+  switch [get_property $pin direction] {
+    input { lappend inputs $name }
+    output { lappend outputs $name }
+  }
+}
+foreach name {PC X X_N} {
+  if {[lsearch -exact [concat $inputs $outputs] $name] < 0} {
+    puts stderr "power: $cell has no pin $name"
+    exit 1
+  }
+}
+set netlist [file join $env(POWER_DIR) ${cell}_top.v]
+set out [open $netlist w]
+puts $out "// written by flow/power.tcl"
+puts $out "module top ([join [concat $inputs $outputs] {, }]);"
+puts $out "  input [join $inputs {, }];"
+puts $out "  output [join $outputs {, }];"
+set connections {}
+foreach name [concat $inputs $outputs] {
+  lappend connections ".$name\($name\)"
+}
+puts $out "  $cell cell ([join $connections {, }]);"
+puts $out "endmodule"
+close $out
+
 read_verilog $netlist
 link_design top
 

@@ -3,11 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from ecrl import catalogue, fourphase, levels, spice, verilog
+from ecrl import catalogue, fourphase, levels, liberty, spice, verilog
 
 CASES = Path(__file__).resolve().parent / "cases"
 RANGE = ["--range", str(CASES / "characterise_range.toml")]
 BUFFER = catalogue.cell("ecrl_buf_1")
+AND2 = catalogue.cell("ecrl_and2_1")
 LEVELS = {"X": (0.9, 1.62), "X_N": (0.9, 1.62)}
 
 
@@ -193,11 +194,28 @@ def test_sequence_covers_every_transition_twice():
 
 
 def test_inputs_lead_pc_by_a_quarter():
-    shapes, stop = fourphase.waveforms((1,))
+    shapes, stop = fourphase.waveforms(BUFFER, (1,))
     assert stop == 5
     assert shapes["PC"] == [(0, 0), (1, 0), (2, 1), (3, 1), (4, 0), (5, 0)]
-    assert shapes["true"] == [(0, 0), (1, 1), (2, 1), (3, 0), (5, 0)]
-    assert shapes["complement"] == [(0, 0), (5, 0)]
+    assert shapes["A"] == [(0, 0), (1, 1), (2, 1), (3, 0), (5, 0)]
+    assert shapes["A_N"] == [(0, 0), (5, 0)]
+
+
+def test_gate_rails_carry_each_cycles_vector():
+    shapes, _ = fourphase.waveforms(AND2, (0, 1))
+    assert fourphase.vectors(AND2, (0, 1)) == [(0, 0), (1, 1)]
+    assert shapes["A"] == shapes["B"] == [(0, 0), (4, 0), (5, 1), (6, 1), (7, 0), (9, 0)]
+    assert shapes["A_N"] == shapes["B_N"] == [(0, 0), (1, 1), (2, 1), (3, 0), (9, 0)]
+
+
+@pytest.mark.parametrize("name, ones, zeros", [("ecrl_buf_1", 1, 1), ("ecrl_and2_1", 1, 3), ("ecrl_ao21_1", 5, 3)])
+def test_sequence_drives_every_valid_vector_with_the_value_it_asks(name, ones, zeros):
+    cell = catalogue.cell(name)
+    chosen = fourphase.vectors(cell, fourphase.SEQUENCE)
+    assert len(set(chosen)) == ones + zeros == 2 ** len(fourphase.true_rails(cell))
+    names = fourphase.true_rails(cell)
+    assert [int(liberty.evaluate(cell.function, dict(zip(names, vector)))) for vector in chosen] \
+        == list(fourphase.SEQUENCE)
 
 
 def test_rail_at_half_vdd_digitises_to_zero():
@@ -298,11 +316,11 @@ def test_unknown_corner_fails_the_bench(tmp_path, capsys):
 
 @pytest.mark.parametrize("name, message", [("ecrl_nothing_1", "no cell ecrl_nothing_1"),
                                            ("ecrl_tap", "not a logic cell"),
-                                           ("ecrl_and2_1", "not a cell of one input pair"),
-                                           ("ecrl_pass_1", "X = B")])
+                                           ("ecrl_and2_9", "has inputs A B_N B A_N, not pairs of rails"),
+                                           ("ecrl_pass_1", "'B_N' in 'B_N' is not a true rail")])
 def test_cell_the_bench_cannot_drive_fails(tmp_path, monkeypatch, capsys, name, message):
-    monkeypatch.setitem(catalogue.CELLS, "ecrl_and2_1", catalogue.Cell(
-        name="ecrl_and2_1", kind="logic", sites=7, inputs=("A", "A_N", "B", "B_N"), outputs=("X", "X_N"),
+    monkeypatch.setitem(catalogue.CELLS, "ecrl_and2_9", catalogue.Cell(
+        name="ecrl_and2_9", kind="logic", sites=7, inputs=("A", "B_N", "B", "A_N"), outputs=("X", "X_N"),
         function="A & B"))
     monkeypatch.setitem(catalogue.CELLS, "ecrl_pass_1", catalogue.Cell(
         name="ecrl_pass_1", kind="logic", sites=5, inputs=("B", "B_N"), outputs=("X", "X_N"), function="B_N"))
@@ -367,3 +385,27 @@ def test_short_run_at_tt_holds_after_a_one(short_run):
                    "at 1.51 V at the end of the evaluate quarter, under the lowest 1 of 1.62 V")
 def test_short_run_at_tt_agrees_with_1_ns_quarters(short_run):
     assert problems(quarter(short_run, 1000)) == []
+
+
+# design review R2 on ecrl_and2_1: with PC high, null inputs and a previous result of 1, X stays 1
+@pytest.fixture(scope="module")
+def and2_run(tmp_path_factory):
+    need("ngspice")
+    need("iverilog")
+    netlist = fourphase.netlist_of(AND2.name)
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist at {netlist}")
+    folder = tmp_path_factory.mktemp("fourphase_and2")
+    model = folder / "ecrl_and2_1.v"
+    model.write_text(verilog.model(AND2))
+    _, _, _, rows, _ = fourphase.bench_corner(AND2.name, "tt_025C_1v80", folder / "run", model=model,
+                                              config=CASES / "working_range_config.toml",
+                                              quarters_ps=(5000,), sequence=(0, 1, 1, 0))
+    return rows
+
+
+def test_review_r2_and2_holds_a_one_through_null_inputs(and2_run):
+    held = fourphase.held_after_one(and2_run, "X")
+    assert [row.sample.cycle for row in held] == [2, 2, 3, 3]
+    assert all(row.transistors == "1" and row.model == "1" for row in held), held
+    assert problems(and2_run) == []

@@ -18,6 +18,9 @@ CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 CELLS = [name for name, each in catalogue.CELLS.items() if each.is_logic]
 OUTPUTS = ("X", "X_N")
 
+# the library holds the buffers alone until the characterisation handles several pairs
+UNCHARACTERISED = ("ecrl_and2_1", "ecrl_ao21_1")
+
 # At the table's own quarters the characterised table lies within 0.7% of the energy bench at
 # 3.16 ns and 0.9 to 3.6% under it at 20 ns, for both cells at both corners (benches/energy.sp run
 # at those quarters on the library of commit d8595b1). The 5 ns point lies a ninth of the way along
@@ -328,6 +331,25 @@ def test_missing_or_garbled_load_fails_in_sta(tmp_path, load, says):
         opensta(CASES / "power_table.lib", tmp_path, "table_cell", load)
 
 
+def test_top_module_takes_the_cells_own_pins(tmp_path):
+    # the case library states no supply voltage, so OpenSTA adds no switching power, and at 1 fF the
+    # internal energy alone is positive
+    reported, figures, activities = opensta(CASES / "power_table.lib", tmp_path, "table_cell", 0.001)
+    assert (tmp_path / "table_cell_top.v").read_text().splitlines()[1:4] == [
+        "module top (PC, X, X_N);", "  input PC;", "  output X, X_N;"]
+    assert set(activities) == {"PC", "X", "X_N"}
+
+
+def test_cell_without_an_output_rail_fails_in_sta(tmp_path):
+    text = case("power_table.lib")
+    start = text.index("cell (table_cell)")
+    assert text.count("pin (X_N)", start) == 1
+    changed = tmp_path / "changed.lib"
+    changed.write_text(text[:start] + text[start:].replace("pin (X_N)", "pin (Y_N)"))
+    with pytest.raises(PowerError, match="table_cell has no pin X_N"):
+        opensta(changed, tmp_path / "run", "table_cell", 0.001)
+
+
 def test_load_is_five_femtofarads_a_unit_of_drive():
     assert [load_pf(cell) for cell in ("ecrl_buf_1", "ecrl_buf_2")] == pytest.approx([0.005, 0.01])
 
@@ -478,7 +500,14 @@ def bench():
     return found
 
 
-@pytest.mark.parametrize("cell", CELLS)
+def listed(cells):
+    """the cells, those the library does not hold yet as listed misses"""
+    miss = pytest.mark.xfail(strict=True, reason="listed miss: the characterisation handles one input pair so "
+                             "far, so the library holds no energy table of this gate")
+    return [pytest.param(cell, marks=miss) if cell in UNCHARACTERISED else cell for cell in cells]
+
+
+@pytest.mark.parametrize("cell", listed(CELLS))
 @pytest.mark.parametrize("corner", CORNERS)
 def test_report_power_agrees_with_the_simulated_energy(corner, cell, bench):
     liberty = ROOT / "build" / "lib" / f"ecrl__{corner}.lib"
@@ -496,7 +525,7 @@ def test_report_power_agrees_with_the_simulated_energy(corner, cell, bench):
     compare(reported, simulated(*bench[corner], cell), excess)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", listed(CELLS))
 @pytest.mark.parametrize("corner", CORNERS)
 def test_halved_internal_power_fails_the_comparison(corner, cell, bench):
     text = halved((ROOT / "build" / "lib" / f"ecrl__{corner}.lib").read_text())

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ecrl import ROOT, catalogue, spice
+from ecrl import ROOT, catalogue, dc, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = "tt_025C_1v80"
@@ -17,7 +17,9 @@ RUNS = ROOT / "build" / "second"
 # the output arcs cover every logic cell; the setup and hold runs cover the first
 CELLS = tuple(name for name, each in catalogue.CELLS.items() if each.is_logic)
 CELL = "ecrl_buf_1"
-PORTS = ("A", "A_N", "PC", "VGND", "VNB", "VPB", "VPWR", "X", "X_N")
+
+# the library holds the buffers alone until the characterisation handles several pairs
+UNCHARACTERISED = ("ecrl_and2_1", "ecrl_ao21_1")
 
 # the characterisation's rules, restated from its definitions. a setup copy's delay may exceed by
 # 10% the larger of its own history's nominal delay and the library's cell_rise of X at the quarter
@@ -447,6 +449,8 @@ def netlist(cell):
 
 
 def ports(netlist, cell=CELL):
+    """the netlist's subcircuit of the cell has the catalogue's ports in order"""
+    wanted = catalogue.cell(cell).pins
     try:
         text = Path(netlist).read_text()
     except OSError as error:
@@ -454,10 +458,17 @@ def ports(netlist, cell=CELL):
     for line in text.splitlines():
         fields = line.split()
         if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            if tuple(fields[2:]) != PORTS:
-                raise SecondOpinionError(f"{netlist}: ports {' '.join(fields[2:])}, not {' '.join(PORTS)}")
+            if tuple(fields[2:]) != wanted:
+                raise SecondOpinionError(f"{netlist}: ports {' '.join(fields[2:])}, not {' '.join(wanted)}")
             return
     raise SecondOpinionError(f"{netlist} holds no subcircuit {cell}")
+
+
+def driven(cell):
+    """the pair a copy drives, its first, and the other pairs' values, the first under which X follows it"""
+    steering = dc.steering(cell)
+    pair, *others = steering
+    return pair, dict(zip(others, map(int, steering[pair][0])))
 
 
 def rail(cycles, measured):
@@ -483,10 +494,22 @@ def histories(copies, cell, prefix):
     for history, (carries, complements, measured) in HISTORIES.items():
         if history not in used:
             continue
+        # each other pair's held rail carries its value in every cycle, as the driven pair's edges do
+        pair, held = driven(cell)
+        every = tuple(range(measured + 1))
+        nodes, sources = [], []
+        for name in dc.pairs(cell):
+            if name == pair:
+                nodes += ["a", "a_n"]
+                continue
+            nodes += [f"{name}_held", f"{name}_n_held"]
+            sources += [f"v{name}_held {name}_held 0 {rail(every if held[name] else (), measured)}",
+                        f"v{name}_n_held {name}_n_held 0 {rail(() if held[name] else every, measured)}"]
         lines += [f".subckt {prefix}_{history} a a_n pc x x_n vpwr arrive=0 leave=0 load=0",
                   f"va a 0 {rail(carries, measured)}",
                   f"van a_n 0 {rail(complements, measured)}",
-                  f"xcell a a_n pc 0 0 vpwr vpwr x x_n {cell}",
+                  *sources,
+                  f"xcell {' '.join(nodes)} pc 0 0 vpwr vpwr x x_n {cell}",
                   "cx x 0 {load}",
                   "cxn x_n 0 {load}",
                   ".ends", ""]
@@ -1259,6 +1282,19 @@ def test_arcs_deck_runs_each_cell_at_its_own_load():
     assert text.count("tran 2.5e-12 ") == 1
 
 
+def test_arcs_deck_drives_a_gates_first_pair_and_holds_the_others():
+    text = arcs_deck(case_plan(), ".param vdd=1.8", ("ecrl_and2_1", "ecrl_ao21_1"))
+    and2 = text[text.index(".subckt ecrl_and2_1_toggled "):]
+    and2 = and2[:and2.index(".ends")]
+    assert "xcell a a_n b_held b_n_held pc 0 0 vpwr vpwr x x_n ecrl_and2_1\n" in and2
+    assert "vb_n_held b_n_held 0 0\n" in and2
+    ao21 = text[text.index(".subckt ecrl_ao21_1_repeated "):]
+    ao21 = ao21[:ao21.index(".ends")]
+    assert "xcell a a_n a2_held a2_n_held b1_held b1_n_held pc 0 0 vpwr vpwr x x_n ecrl_ao21_1\n" in ao21
+    assert "va2_n_held a2_n_held 0 0\n" in ao21 and "vb1_held b1_held 0 0\n" in ao21
+    assert driven("ecrl_ao21_1") == ("a1", {"a2": 1, "b1": 0})
+
+
 def test_deck_names_every_copy_and_search():
     text = deck(case_plan(), ".param vdd=1.8")
     for copy in COPIES:
@@ -1290,6 +1326,15 @@ def test_netlist_with_other_ports_fails(tmp_path):
         ports(path)
     with pytest.raises(SecondOpinionError, match="cannot read"):
         ports(tmp_path / "none.spice")
+
+
+def test_gate_netlist_needs_the_gates_own_ports(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt ecrl_and2_1 A A_N B B_N PC VGND VNB VPB VPWR X X_N\n.ends\n")
+    ports(path, "ecrl_and2_1")
+    path.write_text(".subckt ecrl_and2_1 A A_N PC VGND VNB VPB VPWR X X_N\n.ends\n")
+    with pytest.raises(SecondOpinionError, match="not A A_N B B_N PC"):
+        ports(path, "ecrl_and2_1")
 
 
 # short runs on a stand-in cell with no kit models
@@ -1334,10 +1379,13 @@ def test_stand_in_with_an_error_or_failed_measurement_fails(tmp_path, change, me
 
 # the stand-in rails of ecrl_buf_1 follow PC up and their input down, each a straight ramp one
 # quarter long, so they cross 50% with PC, both slews are 0.3 quarters and the fall comes a whole
-# quarter before PC's. those of ecrl_buf_2 rise as the square of PC, crossing 50% at 0.7071 of the
+# quarter before PC's. the gates' rails do the same through their driven pair, since each held rail
+# has the driven rail's edges. those of ecrl_buf_2 rise as the square of PC, crossing 50% at 0.7071 of the
 # ramp and rising from 60% to 90% between 0.7746 and 0.9487 of it
 STAND_IN_ARCS = {
     "ecrl_buf_1": {"cell_rise": 0.0, "rise_transition": 0.15e-9, "cell_fall": -0.5e-9, "fall_transition": 0.15e-9},
+    "ecrl_and2_1": {"cell_rise": 0.0, "rise_transition": 0.15e-9, "cell_fall": -0.5e-9, "fall_transition": 0.15e-9},
+    "ecrl_ao21_1": {"cell_rise": 0.0, "rise_transition": 0.15e-9, "cell_fall": -0.5e-9, "fall_transition": 0.15e-9},
     "ecrl_buf_2": {"cell_rise": (math.sqrt(0.5) - 0.5) * 0.5e-9,
                    "rise_transition": (math.sqrt(0.9) - math.sqrt(0.6)) * 0.5e-9,
                    "cell_fall": -0.5e-9, "fall_transition": 0.15e-9},
@@ -1394,11 +1442,12 @@ def run_margin():
 
 
 def run_arcs(corner):
-    """the output arcs of every logic cell at one corner, in one deck"""
+    """the output arcs of every logic cell at one corner, in one deck, on the quarter of the cells
+    that the library holds"""
     liberties = {cell: Liberty(library(corner), cell) for cell in CELLS}
     for cell in CELLS:
         ports(netlist(cell), cell)
-    bench = shared_plan(liberties)
+    bench = shared_plan({cell: each for cell, each in liberties.items() if each.library.all("cell", cell)})
     header = corner_header(liberties[CELLS[0]], corner, CELLS)
     figures = simulate_arcs(bench, header, RUNS / "arcs" / corner, CELLS)
     return liberties, bench, figures
@@ -1539,7 +1588,14 @@ def arcs(request, launched):
     return launched[request.param].result()
 
 
-@pytest.mark.parametrize("cell", CELLS)
+def listed(cells):
+    """the cells, those the library does not hold yet as listed misses"""
+    miss = pytest.mark.xfail(strict=True, reason="listed miss: the characterisation handles one input pair so "
+                             "far, so the library holds no table of this gate")
+    return [pytest.param(cell, marks=miss) if cell in UNCHARACTERISED else cell for cell in cells]
+
+
+@pytest.mark.parametrize("cell", listed(CELLS))
 @pytest.mark.parametrize("pin, name", [("X", "cell_rise"), ("X", "rise_transition"), ("X_N", "rise_transition"),
                                        ("X", "cell_fall"), ("X", "fall_transition")])
 def test_arc_agrees_with_liberty(arcs, cell, pin, name):
