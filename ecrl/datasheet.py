@@ -2,12 +2,13 @@ import argparse
 import csv
 import json
 import os
+import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from ecrl import ROOT, catalogue, dc, energy, liberty, rules, sizes, spice, tap
+from ecrl import ROOT, catalogue, characterise, dc, energy, liberty, rules, sizes, spice, tap
 
 FIRST_LINE = ".. written by ecrl/datasheet.py (make datasheet) from the runs named in it"
 TAP = "ecrl_tap"
@@ -17,6 +18,10 @@ TAP = "ecrl_tap"
 BALANCED = "ecrl_buf_1"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 BUILD = ROOT / "build"
+
+# the high-speed standard cells of the kit, whose platform library states their areas
+HIGH_SPEED = Path("platforms") / "sky130hs" / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"
+HIGH_SPEED_CELLS = {"A": "buf", "A & B": "and2", "(A1 & A2) | B1": "a21o"}
 
 
 class DatasheetError(RuntimeError):
@@ -98,10 +103,59 @@ def energy_run(corner, folder, cells):
     composed = energy.compose(deck, spice.header(spice.corner(corner), netlists), saves, control)
     found, complaints = energy.bench(composed, folder, BALANCED, devices=True)
     for cell in cells:
-        if f"{cell}_energy_fj" not in found:
-            raise DatasheetError(f"the energy deck at {corner} gives no waveform of {cell}")
-        found[f"{cell}_energy_ten_fj"] = energy.logged(Path(folder) / "ngspice.log", cell)[0]
+        for copy in energy.copies(cell):
+            if f"{copy}_energy_fj" not in found or f"{copy}_energy_ten_fj" not in found:
+                raise DatasheetError(f"the energy deck at {corner} gives no waveform of {copy}")
     return found, complaints
+
+
+def high_speed_area(text, name, path):
+    """a cell's area as the platform library states it"""
+    head = re.search(rf'\bcell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*{{', text)
+    if not head:
+        raise DatasheetError(f"{path} holds no cell {name}")
+    following = re.compile(r"\bcell\s*\(").search(text, head.end())
+    body = text[head.end():following.start() if following else len(text)]
+    found = re.search(r"\barea\s*:\s*([0-9.eE+-]+)\s*;", body)
+    if not found:
+        raise DatasheetError(f"{path}: cell {name} states no area")
+    return float(found.group(1))
+
+
+def high_speed(cells):
+    """the high-speed cell of each logic cell's function and drive, and its area in um2"""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise DatasheetError("FLOW_HOME is not set, so the sky130hs platform cannot be found")
+    path = Path(home) / HIGH_SPEED
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for cell in cells:
+        entry = catalogue.cell(cell)
+        if entry.function not in HIGH_SPEED_CELLS:
+            raise DatasheetError(f"{cell}: no high-speed cell is named for X = {entry.function}")
+        name = f"sky130_fd_sc_hs__{HIGH_SPEED_CELLS[entry.function]}_{catalogue.drive(cell)}"
+        found[cell] = (name, high_speed_area(text, name, path))
+    return found, path
+
+
+def characterised(cell):
+    """whether the characterisation takes the cell; it handles one input pair so far"""
+    try:
+        characterise.pair(catalogue.cell(cell))
+    except characterise.CharacteriseError:
+        return False
+    return True
+
+
+def sweep_label(cell, pair, label):
+    """a dc sweep or energy copy in words: the pair and the other pairs' values"""
+    others = [other for other in dc.pairs(cell) if other != pair]
+    held = ", ".join(f"{other.upper()} = {bit}" for other, bit in zip(others, label))
+    return pair.upper() + (f" ({held})" if held else "")
 
 
 def tap_run(corner, folder):
@@ -226,8 +280,11 @@ def build(out):
     commit = revision()
     cells = logic_cells()
     corners = {name: spice.corner(name) for name in CORNERS}
+    timed = [cell for cell in cells if characterised(cell)]
+    untimed = [cell for cell in cells if cell not in timed]
     results = {(cell, name): load_json(BUILD / "lib" / "cells" / f"{cell}__{name}.json")
-               for cell in cells for name in CORNERS}
+               for cell in timed for name in CORNERS}
+    areas, high_speed_path = high_speed(cells)
     span = working_range(BUILD / "working_range" / "working_range.toml", cells)
     dcs, energies, taps = {}, {}, {}
     for name, corner in corners.items():
@@ -257,18 +314,22 @@ def build(out):
         entry = catalogue.cell(cell)
         devices = sizes.of(cell)
         load = catalogue.LOAD_PER_DRIVE * catalogue.drive(cell) * 1e15
+        other, other_area = areas[cell]
         rows.append([cell, f"X = {entry.function}", f"{catalogue.drive(cell)}", f"{load:g}", str(devices["latch"]),
-                     f"{devices['pull_x_n']}, {devices['pull_x']}", f"{entry.sites}", f"{liberty.area(entry):.4f}"])
+                     f"{devices['pull_x_n']}, {devices['pull_x']}", f"{entry.sites}", f"{liberty.area(entry):.4f}",
+                     other, f"{other_area:.4f}"])
     tap_cell = catalogue.cell(TAP)
-    rows.append([TAP, "well ties", "-", "-", "-", "-", f"{tap_cell.sites}", f"{liberty.area(tap_cell):.4f}"])
+    rows.append([TAP, "well ties", "-", "-", "-", "-", f"{tap_cell.sites}", f"{liberty.area(tap_cell):.4f}", "-", "-"])
     text += grid(["cell", "function", "drive", "load (fF)", "latch pfets", "pull-downs (X_N, X)", "sites",
-                  "area (um2)"], rows)
+                  "area (um2)", "high-speed cell", "its area (um2)"], rows)
     text += ["",
              f"A site is {table.site_width:g} um by {table.row_height:g} um (rules/ecrl_sky130.toml), and the "
              "area is the sites times the",
              "site, as the Liberty files and the LEF abstracts state it. The widths are those of cells/sizes.toml,",
              "each device as equal fingers with L = 0.15 um. The load is max_capacitance, the load for which",
-             "the working range holds."]
+             "the working range holds. Beside each cell stands the high-speed standard cell of the kit with",
+             "the same function and drive, single-rail and static, with its area as its library states it",
+             "(run hs)."]
 
     text += section("Runs")
     text += grid(["run", "command", "what it measures"], [
@@ -278,6 +339,7 @@ def build(out):
         ["energy", "benches/energy.sp and ecrl/energy.py", "energy per cycle, every logic cell in one run"],
         ["tap", "benches/tap.sp and ecrl/tap.py", "leakage and ties of ecrl_tap"],
         ["fourphase", "python3 -m ecrl.fourphase", "transistors against the Verilog model, per cell and corner"],
+        ["hs", f"$FLOW_HOME/{HIGH_SPEED}", "areas of the high-speed cells, as the platform library states them"],
     ])
     text += ["", f"All were run by `make datasheet` on commit {commit}."]
 
@@ -289,55 +351,72 @@ def build(out):
 
     # dc study
     text += section("DC study")
-    text += ["PC is held at vdd and vd = v(A) - v(A_N) is swept both ways at a common mode of vdd/2",
-             "(run dc). The gain is a lower bound, since the curve jumps within one sweep step.", ""]
+    text += ["PC is held at vdd and the differential input of one pair, vd = v(A) - v(A_N) for pair A, is",
+             "swept both ways at a common mode of vdd/2 (run dc). The other pairs of a gate sit at every",
+             "vector under which X follows the swept pair, and the worst is taken. Each sweep steps 20 mV",
+             "from rail to rail and 2 mV within 40 mV of its jump, so the gain is a lower bound quoted with",
+             "the 2 mV step. Rest current is the worst valid vector at the rails, and crowbar current the",
+             "worse branch with every input at vdd/2.", ""]
+    rows = []
     for cell in cells:
-        keys = [("flip point, larger (V)", f"{cell}_flip_v", "{:.4f}"),
-                ("flip point, sweeping up (V)", f"{cell}_a_flip_up_v", "{:.4f}"),
-                ("flip point, sweeping down (V)", f"{cell}_a_flip_down_v", "{:.4f}"),
-                ("offset (V)", f"{cell}_a_offset_v", "{:.4f}"),
-                ("hysteresis (V)", f"{cell}_a_hysteresis_v", "{:.4f}"),
-                ("slope 1, upper side (V)", f"{cell}_a_unity_up_v", "{:.4f}"),
-                ("slope 1, lower side (V)", f"{cell}_a_unity_down_v", "{:.4f}"),
-                ("peak gain, at least", f"{cell}_a_gain", "{:.0f}"),
-                ("sweep step (mV)", f"{cell}_a_gain_step_mv", "{:g}"),
-                ("rest current, worst vector (nA)", f"{cell}_rest_na", "{:.4f}"),
-                ("crowbar current, worse branch (uA)", f"{cell}_crowbar_ua", "{:.2f}")]
-        text += [f"**{cell}**:", ""]
-        text += grid(["figure", *CORNERS], [[label] + [form.format(dcs[name][key]) for name in CORNERS]
-                                              for label, key, form in keys])
-        text += [""]
+        rows.append([cell] + [form.format(dcs[name][f"{cell}_{key}"]) for name in CORNERS
+                              for key, form in (("flip_v", "{:.4f}"), ("rest_na", "{:.4f}"), ("crowbar_ua", "{:.2f}"))])
+    text += grid(["cell", "tt flip (V)", "tt rest (nA)", "tt crowbar (uA)", "ss flip (V)", "ss rest (nA)",
+                  "ss crowbar (uA)"], rows)
+    text += ["", "Each sweep, with its flip points both ways, the points where the slope is 1, and the peak",
+             "gain, at tt and then ss:", ""]
+    rows = []
+    for cell in cells:
+        for pair, labels in dc.steering(cell).items():
+            for label in labels:
+                stem = dc.stem(cell, pair, label)
+                line = [cell, sweep_label(cell, pair, label)]
+                for name in CORNERS:
+                    found = dcs[name]
+                    line += [f"{found[stem + '_flip_up_v']:.4f}", f"{found[stem + '_flip_down_v']:.4f}",
+                             f"{found[stem + '_unity_up_v']:.3f}", f"{found[stem + '_unity_down_v']:.3f}",
+                             f"{found[stem + '_gain']:.0f}"]
+                rows.append(line)
+    text += grid(["cell", "pair (others)", "tt up (V)", "tt down (V)", "tt slope 1 up (V)", "tt slope 1 down (V)",
+                  "tt gain", "ss up (V)", "ss down (V)", "ss slope 1 up (V)", "ss slope 1 down (V)", "ss gain"], rows)
+    text += [""]
 
     # energy
     text += section("Energy")
     text += ["Energy drawn from PC per cycle with the data toggling every cycle, 5 ns quarters and "
              f"{catalogue.LOAD_PER_DRIVE * 1e15:g} fF",
-             "times the drive on each rail (run energy). The bench takes the larger of two cycles and "
-             "checks it against",
-             "ngspice's own integral over ten cycles. The deck integrates the power of "
-             f"{BALANCED}'s inputs only, so",
-             f"the balance against the sum of the devices' dissipation is shown for {BALANCED} alone.", ""]
+             "times the drive on each rail (run energy). A gate toggles each pair in turn under every vector",
+             "of the other pairs that leaves X to it, and its figure is the worst copy. Each copy's figure is",
+             "the larger of two consecutive cycles, whose mean is checked against ngspice's own integral",
+             f"over ten cycles. The deck integrates the power of {BALANCED}'s inputs only, so the balance",
+             f"against the sum of the devices' dissipation is shown for {BALANCED} alone.", ""]
+    rows = []
     for cell in cells:
-        keys = [("energy per cycle (fJ)", f"{cell}_energy_fj", "{:.2f}"),
-                ("first and second cycle (fJ)", None, None),
-                ("ten-cycle integral over ten (fJ)", f"{cell}_energy_ten_fj", "{:.2f}")]
-        if cell == BALANCED:
-            keys.append(("devices' dissipation, first cycle (fJ)", f"{cell}_dissipation_first_fj", "{:.2f}"))
-        keys.append(("residual after recovery (V)", f"{cell}_residual_first_v", "{:.3f}"))
-        rows = []
-        for label, key, form in keys:
-            if key is None:
-                rows.append([label] + [f"{energies[n][f'{cell}_energy_first_fj']:.2f}, "
-                                       f"{energies[n][f'{cell}_energy_second_fj']:.2f}" for n in CORNERS])
-            else:
-                rows.append([label] + [form.format(energies[name][key]) for name in CORNERS])
-        text += [f"**{cell}**:", ""]
-        text += grid(["figure", *CORNERS], rows)
-        text += [""]
+        for copy in energy.copies(cell):
+            label = "A" if copy == cell else sweep_label(cell, *copy[len(cell) + 1:].split("_"))
+            line = [cell, label]
+            for name in CORNERS:
+                found = energies[name]
+                line += [f"{found[copy + '_energy_fj']:.2f}",
+                         f"{found[copy + '_energy_first_fj']:.2f}, {found[copy + '_energy_second_fj']:.2f}",
+                         f"{found[copy + '_energy_ten_fj']:.2f}",
+                         f"{max(found[copy + '_residual_first_v'], found[copy + '_residual_second_v']):.3f}"]
+            rows.append(line)
+    text += grid(["cell", "toggled (others)", "tt (fJ)", "tt cycles (fJ)", "tt ten (fJ)", "tt residual (V)",
+                  "ss (fJ)", "ss cycles (fJ)", "ss ten (fJ)", "ss residual (V)"], rows)
+    text += ["", "Each cell's figure, the worst copy:", ""]
+    text += grid(["cell", *[f"{name} (fJ)" for name in CORNERS]],
+                 [[cell] + [f"{energies[name][cell + '_energy_fj']:.2f}" for name in CORNERS] for cell in cells])
+    text += ["", f"The devices of {BALANCED} dissipate "
+             + " and ".join(f"{energies[name][BALANCED + '_dissipation_first_fj']:.2f} fJ at {name}" for name in CORNERS)
+             + " in the first measured cycle.", ""]
 
     # timing
     share = {key: round(value * 100) for key, value in liberty.THRESHOLDS.items()}
     text += section("Timing")
+    if untimed:
+        text += [f"{listed(untimed)} {'has' if len(untimed) == 1 else 'have'} no timing tables yet, since the "
+                 "characterisation handles one input pair so far.", ""]
     text += [
         "The library files lib/ecrl__CORNER.lib hold these tables (run characterisation). PC and every",
         "input edge were straight ramps one quarter long, and the PC transition is "
@@ -347,7 +426,7 @@ def build(out):
         "rail stops at its residual. Every edge follows three cycles of data, and the worse of toggled",
         "and repeated data is taken. Each table gives X, and the heading gives the largest difference",
         "of the X_N delays from X's.", ""]
-    for cell in cells:
+    for cell in timed:
         entry = catalogue.cell(cell)
         for name in CORNERS:
             result = results[(cell, name)]
@@ -366,7 +445,7 @@ def build(out):
         text += ["Setup and hold of each input against the 50% point of the PC rise, in ns. A negative setup",
                  "lets the input arrive after that point. The step is the search's last bracket, and where every",
                  "staggered copy of a search passed, the far end of the search bounds the limit from above and",
-                 "the table says bound.", ""] if cell == cells[0] else []
+                 "the table says bound.", ""] if cell == timed[0] else []
         for name in CORNERS:
             result = results[(cell, name)]
             rows = []
@@ -394,7 +473,7 @@ def build(out):
              "the load, so it includes the crowbar current of each evaluation. A PC driver supplies more:",
              "the charge below is what PC gives over its rise and the hold quarter on toggling data, with",
              "the load, in fC.", ""]
-    for cell in cells:
+    for cell in timed:
         first = results[(cell, CORNERS[0])]
         rows = []
         for position, quarter in enumerate(first["quarters"]):
@@ -408,7 +487,8 @@ def build(out):
     # four phases
     text += section("Four-phase operation")
     text += ["Each extracted cell and its Verilog model run the same data through all four quarters, with",
-             "null inputs in the hold quarter, at the longest and the shortest quarter of the working range",
+             "every valid input vector and null inputs in the hold quarter, at the longest and the shortest",
+             "quarter of the working range",
              "(run fourphase). The end of the evaluate quarter is printed but not judged, since the",
              "specification asks for a valid level by the middle of the hold quarter.", ""]
     rows = []

@@ -340,6 +340,52 @@ def test_datasheet_takes_a_report_of_every_logic_cell(tmp_path):
         datasheet.working_range(path, [BUF_1, BUF_2, "ecrl_and2_1"])
 
 
+# buf_1 states no area, and the next cell's must not be taken for it
+HIGH_SPEED = """library (hs) {
+    cell ("sky130_fd_sc_hs__buf_1") {
+    }
+    cell ("sky130_fd_sc_hs__a21o_1") {
+        area : 11.188800000;
+    }
+    cell ("sky130_fd_sc_hs__and2_1") {
+        leakage_power () { value : 0.1; }
+        area : 7.9920000000;
+    }
+}
+"""
+
+
+def platform(tmp_path, monkeypatch, text=HIGH_SPEED):
+    path = tmp_path / datasheet.HIGH_SPEED
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+
+
+def test_datasheet_reads_the_high_speed_cell_of_each_function(tmp_path, monkeypatch):
+    platform(tmp_path, monkeypatch)
+    found, _ = datasheet.high_speed(["ecrl_ao21_1", "ecrl_and2_1"])
+    assert found == {"ecrl_ao21_1": ("sky130_fd_sc_hs__a21o_1", 11.1888),
+                     "ecrl_and2_1": ("sky130_fd_sc_hs__and2_1", 7.992)}
+
+
+@pytest.mark.parametrize("cell, message", [("ecrl_buf_1", "sky130_fd_sc_hs__buf_1 states no area"),
+                                           ("ecrl_buf_2", "holds no cell sky130_fd_sc_hs__buf_2")])
+def test_datasheet_refuses_a_high_speed_cell_without_its_area(tmp_path, monkeypatch, cell, message):
+    platform(tmp_path, monkeypatch)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.high_speed([cell])
+
+
+def test_datasheet_needs_the_platform(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(datasheet.DatasheetError, match="FLOW_HOME is not set"):
+        datasheet.high_speed(["ecrl_buf_1"])
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.high_speed(["ecrl_buf_1"])
+
+
 def test_datasheet_refuses_a_report_of_one_cell():
     with pytest.raises(datasheet.DatasheetError, match="covers None"):
         datasheet.working_range(CASES / "characterise_range.toml", [BUF_1, BUF_2])
