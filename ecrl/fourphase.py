@@ -444,6 +444,7 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, help="build/extracted/CELL.spice unless given")
     parser.add_argument("--model", type=Path, help="build/verilog/CELL.v unless given")
     parser.add_argument("--range", type=Path, default=RANGE)
+    parser.add_argument("--config", type=Path, default=CONFIG, help="the configuration that states each cell's levels")
     arguments = parser.parse_args(argv)
 
     try:
@@ -453,7 +454,7 @@ def main(argv=None):
         shortest, longest = characterise.working_range(arguments.range)
         quarters_ps = (round(longest / 1e-12), round(shortest / 1e-12))
         cell, corner, level, rows, seconds = bench_corner(arguments.cell, arguments.corner, arguments.out,
-                                                          arguments.netlist, arguments.model,
+                                                          arguments.netlist, arguments.model, arguments.config,
                                                           quarters_ps=quarters_ps)
     except (FourPhaseError, characterise.CharacteriseError, spice.SimulationError, KeyError,
             OSError) as error:
