@@ -11,7 +11,7 @@ DECK = ROOT / "benches" / "dc.sp"
 EXTRACTED = ROOT / "build" / "extracted"
 
 # a sweep runs rail to rail at the coarse step, then at the fine step within the window either side of
-# its crossing; a sweep with no fine file must run at the fine step throughout
+# its crossing, and a sweep with no fine file must run at the fine step throughout
 STEP = 0.002
 COARSE = 0.02
 WINDOW = 0.04

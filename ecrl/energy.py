@@ -16,8 +16,9 @@ COLUMNS = ("time", "v(pc)", "i(vpc)", "v(x)", "v(x_n)")
 # toggling cycles that must precede the measured ones, since the residual of the previous cycle moves the result
 WARMUP = 2
 
-# design review R19: the reader against ngspice's own ten-cycle integral. A gate's rise and fall
-# cycles differ by up to a fifth, so the mean of the two, as over the ten, is compared
+# design review R19: the reader against ngspice's own ten-cycle integral
+# a gate's rise and fall cycles differ by up to a fifth, so the ten cycles are compared with the mean
+# of the two measured ones
 TEN_CYCLE_TOLERANCE = 0.05
 
 # PC energy plus what the inputs deliver, against the devices' dissipation over the same cycle

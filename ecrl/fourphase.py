@@ -18,8 +18,8 @@ MODELS = ROOT / "build" / "verilog"
 
 QUARTERS_PS = (5000, 1000)
 
-# X in each cycle; each cycle takes the next input vector that gives its value, so every valid
-# vector of a cell with three pairs or fewer is driven
+# X in each cycle, where each cycle takes the next input vector that gives its value, so that every
+# valid vector of a cell with three pairs or fewer is driven
 SEQUENCE = (0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0)
 
 # sample points in quarters after the start of a cycle's evaluate quarter
