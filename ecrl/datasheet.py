@@ -488,9 +488,8 @@ def build(out):
     text += section("Four-phase operation")
     text += ["Each extracted cell and its Verilog model run the same data through all four quarters, with",
              "every valid input vector and null inputs in the hold quarter, at the longest and the shortest",
-             "quarter of the working range",
-             "(run fourphase). The end of the evaluate quarter is printed but not judged, since the",
-             "specification asks for a valid level by the middle of the hold quarter.", ""]
+             "quarter of the working range (run fourphase). The end of the evaluate quarter is printed but",
+             "not judged, since the specification asks for a valid level by the middle of the hold quarter.", ""]
     rows = []
     for cell in cells:
         for name in CORNERS:
