@@ -45,7 +45,7 @@ Findings
      - Consider ecrl_and2_1 at depth k. During its hold quarter the previous stage recovers, so every input rail is null, and stage k+1 reads X in that quarter. The transistors and the Verilog hold X high, but the Liberty function ``A&B&PC`` gives 0. Signoff's logic check never sees this case, because the legal pairs exclude null inputs.
      - Serious
      - The Verilog model holds its value while PC is high and the inputs are null. A four-phase bench of the project's own compares every extracted logic cell with its Verilog model through all four quarters at both corners. A latch or statetable form of Liberty, judged with signoff vectors, is tried and adopted if signoff and OpenSTA accept it. Otherwise the function form stays and the difference is documented.
-     - Covered for ecrl_buf_1 and ecrl_buf_2. ``make fourphase`` runs ecrl/fourphase.py for every logic cell at both corners and at the shortest and longest quarter of the working range, and X stays 1 in the transistors and the Verilog at every hold reading after a 1. The Liberty now uses the statetable form, and signoff's logic check passes it with four-quarter vectors, where the function form failed at the hold step (doc/liberty_forms.rst). The end of the evaluate quarter is printed but not judged, and tests/test_fourphase.py keeps the 1 ns case there as a listed miss. The case on ecrl_and2_1 comes in step 4.
+     - Covered for every logic cell. ``make fourphase`` runs ecrl/fourphase.py for every logic cell at both corners and at the shortest and longest quarter of the working range, and X stays 1 in the transistors and the Verilog at every hold reading after a 1. The Liberty now uses the statetable form, and signoff's logic check passes it with four-quarter vectors, where the function form failed at the hold step (doc/liberty_forms.rst). The end of the evaluate quarter is printed but not judged, and tests/test_fourphase.py keeps the 1 ns case there as a listed miss. tests/test_fourphase.py: test_review_r2_and2_holds_a_one_through_null_inputs runs the case on the extracted ecrl_and2_1 at tt, where X stays 1 in the transistors and the Verilog. Both gates pass the four-phase bench at both corners with every valid input vector.
    * - **R3**
 
        The router writes no per-pin access report
@@ -308,14 +308,14 @@ The sizing study of step 3 changed the plan in its details (the Sizing manual), 
      - For ecrl_ao21_1 at 0.42 um the B1 pair is swept with A1 = A2 = 0. With A1 = 1 and A2 = 0 the flip-down point moves from -0.4888 V to -0.5048 V.
      - Minor
      - Each pair is swept under every vector of the other pairs under which X follows it, and the worst flip point is kept. The study reports every pair under every vector. For ecrl_ao21_1 at 0.42 um, B1 flips down at -0.4890 V with A1 = A2 = 0 and at -0.5050 V with A1 = 1, A2 = 0, and an independent 2 mV sweep gives -0.4888 V and -0.5048 V.
-     - tests/test_sizing.py: test_the_worse_of_two_steering_vectors_is_kept in both orders, test_a_missing_steering_vector_fails and test_a_cell_of_two_pairs_is_sized_by_its_worse_pair on stand-in sessions, and test_ao21_sweeps_b1_under_every_vector_that_steers_it on the sizing result.
+     - tests/test_sizing.py: test_the_worse_of_two_steering_vectors_is_kept in both orders, test_a_missing_steering_vector_fails and test_a_cell_of_two_pairs_is_sized_by_its_worse_pair on stand-in sessions, and test_ao21_sweeps_b1_under_every_vector_that_steers_it on the sizing result. The dc bench of signoff does the same, in tests/test_dc.py: test_gates_are_swept_under_every_vector_that_leaves_x_to_the_pair and test_gate_takes_the_worst_vector_of_a_pair.
    * - **R36**
 
        The working range does not measure the gates
      - The working-range study refuses a cell whose function is not X = A. On its sizing netlist ecrl_and2_1 recovers to 0.9004 V at tt and 0.5 ns, just over the 0.9 V low level.
      - Minor
-     - Not built yet. The study takes every drawn logic cell, and ecrl_and2_1 is drawn in step 4.
-     - Step 4.
+     - The study drives every logic cell, each pair toggled under every vector of the other pairs that leaves X to it.
+     - On the extracted cells the shortest quarter moves from 0.5 to 0.7 ns (reports/working_range.toml). At 0.5 ns ecrl_ao21_1 recovers to 0.914 V at tt and 0.953 V at ss, and ecrl_and2_1 reaches 1.355 V at ss against 1.44 V. tests/test_working_range.py runs the gates' decks.
    * - **R37**
 
        The architecture describes the DC branches by sweep direction

@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ecrl import ROOT, catalogue, characterise, dc, energy, liberty, rules, sizes, spice, tap
+from ecrl import ROOT, catalogue, characterise, dc, energy, layout, liberty, rules, sizes, spice, tap
 
 FIRST_LINE = ".. written by ecrl/datasheet.py (make datasheet) from the runs named in it"
 TAP = "ecrl_tap"
@@ -316,7 +316,7 @@ def build(out):
         load = catalogue.LOAD_PER_DRIVE * catalogue.drive(cell) * 1e15
         other, other_area = areas[cell]
         rows.append([cell, f"X = {entry.function}", f"{catalogue.drive(cell)}", f"{load:g}", str(devices["latch"]),
-                     f"{devices['pull_x_n']}, {devices['pull_x']}", f"{entry.sites}", f"{liberty.area(entry):.4f}",
+                     f"{devices['pull_x_n']}, {devices['pull_x']}", f"{layout.sites(entry.name)}", f"{liberty.area(entry):.4f}",
                      other, f"{other_area:.4f}"])
     tap_cell = catalogue.cell(TAP)
     rows.append([TAP, "well ties", "-", "-", "-", "-", f"{tap_cell.sites}", f"{liberty.area(tap_cell):.4f}", "-", "-"])
