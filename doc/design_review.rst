@@ -144,14 +144,14 @@ Findings
      - The first layout writer places ecrl_buf_1 from coordinates written for it and refuses any other network, so ecrl_and2_1 and every drive 2 cell raise LayoutError.
      - Serious
      - One template for every logic cell, built from the networks, with Euler-path order, shared diffusion and equal fingers.
-     - Covered in part. ecrl_buf_2 is drawn by an extension of the buffer template with two pfet fingers a side, and passes drc, lvs, lef, abutment and original. The template built from the networks comes with ecrl_and2_1 in step 4.
+     - Covered. ecrl/layout.py draws ecrl_buf_1, ecrl_buf_2, ecrl_and2_1 and ecrl_ao21_1 with one template from their networks and sizes (the Layout manual), and the buffer-only writer is gone. All four pass signoff's drc, lvs, lef, abutment and original checks in CI. tests/test_layout.py: test_and2_has_several_euler_paths_and_draws_one_without_a_break, test_network_with_four_odd_nets_breaks_the_diffusion_once, test_device_of_three_fingers_is_one_gate_group_with_one_contact and test_network_the_template_cannot_draw_fails_clearly. The networks of those tests that the catalogue does not hold were also drawn and run through Magic's full DRC on commit dcd6892, with no error but the tap distance rules of a tapless cell.
    * - **R17**
 
        Sizing picks widths that the template cannot draw
      - Pfets from 0.64 to 0.83 um cannot be drawn as one finger or as two of at least 0.42 um, and two fingers do not carry the current of one device of their total width.
      - Serious
      - Candidates are drawable widths only, each simulated as its fingers, and the layout writer stops with a named error on a width it cannot split.
-     - Covered for the buffers. The sizing study's candidates are drawable widths, simulated as their fingers in parallel, and ecrl_buf_2 came out at two pfet fingers of 0.43 um a side (reports/sizing.md). The sizes table, the schematic and the layout carry the finger count and width. tests/test_layout.py refuses 2 x 0.41 um and a single pfet finger of 0.64 um by cell, device and width. The comparison of the extracted ecrl_buf_2 with the sizing report comes in step 4.
+     - Covered. The sizing study's candidates are drawable widths, simulated as their fingers in parallel, and ecrl_buf_2 came out at two pfet fingers of 0.43 um a side (reports/sizing.md). The sizes table, the schematic and the layout carry the finger count and width. tests/test_layout.py refuses 2 x 0.41 um, a pfet finger of 0.64 um and a pfet of 0.82 um by cell, device and width (test_width_it_cannot_draw_is_refused_by_name). The extracted gates' flip points agreed with the sizing study within 0.4 mV for every pair and vector on commit 48c900f, a comparison made once by hand and not a test.
    * - **R18**
 
        The block's timing check has an empty slew check and no second opinion on setup
