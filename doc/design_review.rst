@@ -151,7 +151,7 @@ Findings
      - Pfets from 0.64 to 0.83 um cannot be drawn as one finger or as two of at least 0.42 um, and two fingers do not carry the current of one device of their total width.
      - Serious
      - Candidates are drawable widths only, each simulated as its fingers, and the layout writer stops with a named error on a width it cannot split.
-     - Covered. The sizing study's candidates are drawable widths, simulated as their fingers in parallel, and ecrl_buf_2 came out at two pfet fingers of 0.43 um a side (reports/sizing.md). The sizes table, the schematic and the layout carry the finger count and width. tests/test_layout.py refuses 2 x 0.41 um, a pfet finger of 0.64 um and a pfet of 0.82 um by cell, device and width (test_width_it_cannot_draw_is_refused_by_name). The extracted gates' flip points agreed with the sizing study within 0.4 mV for every pair and vector on commit 48c900f, a comparison made once by hand and not a test.
+     - Covered. The sizing study's candidates are drawable widths, simulated as their fingers in parallel, and ecrl_buf_2 came out at two pfet fingers of 0.43 um a side (reports/sizing.md). The sizes table, the schematic and the layout carry the finger count and width. tests/test_layout.py refuses 2 x 0.41 um, a pfet finger of 0.64 um and a pfet of 0.82 um by cell, device and width (test_width_it_cannot_draw_is_refused_by_name). The extracted gates' flip points agreed with the sizing study within 0.4 mV for every pair and vector on commit 48c900f, a comparison run once outside the tests.
    * - **R18**
 
        The block's timing check has an empty slew check and no second opinion on setup
