@@ -36,9 +36,29 @@ A recovering rail stops at its residual, so the fall thresholds lie above the st
 Sessions
 --------
 
-There is one ngspice process for each cell and corner, with one thread. It loads the models once and is fed commands through a pipe. The netlist holds every copy of the cell that the session needs, and each pass alters the breakpoints of the sources and runs one transient. A run is four passes at each of the three quarters of the index.
+There is one ngspice process for each cell and corner, with one thread. It loads the models once and is fed commands through a pipe. The netlist holds every copy of the cell that the session needs, and each pass alters the breakpoints of the sources and runs one transient. A run is four passes at each of the three quarters of the index. The first pass of a quarter measures the arcs, energy and capacitance and starts every constraint search, and the three later passes alter only the rails that the searches move.
 
-The measured cycle is the fourth. The three cycles before it carry data, so every measured edge follows at least two cycles of toggling data. Each figure is measured twice, once after the opposite value (toggled) and once after the same value (repeated), and the worse is kept.
+The measured cycle is the fourth. The three cycles before it carry data, so every measured edge follows at least two cycles of toggling data. Each figure is measured twice, once after a vector that raises the other output (toggled) and once after the same vector (repeated), and the worse is kept. Where a vector has no flipped twin that raises the other output, the toggled history uses the first vector that does, counting down from all ones.
+
+Input vectors
+-------------
+
+A cell with several input pairs is driven with every valid vector, one value on each pair. Which output rises on a vector follows from the pull-down networks, never from the catalogue's expression. X rises where the network of X_N conducts, and X_N rises where the network of X conducts. A vector on which both networks or neither conduct stops the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - X rises on
+     - X_N rises on
+   * - ecrl_and2_1
+     - A = B = 1, through the series stack
+     - the other three vectors, through one parallel device or both
+   * - ecrl_ao21_1
+     - B1 = 1, or A1 = A2 = 1 with B1 = 0
+     - the other three vectors
+
+Every valid vector is simulated for each output edge, after both histories, at every point of the index, and the slowest is kept. The arcs carry no ``when``, so each table holds the slowest vector's delay and slew. For ecrl_and2_1 a single conducting device of the parallel network is expected to give the slowest rise of X_N, and the result file names the vector that gave each rise delay so that this can be read off rather than assumed.
 
 Output arcs
 -----------
@@ -64,6 +84,30 @@ Setup and hold
 
 Setup and hold of each input rail are measured against the 50% point of the PC rise, for both senses of the input, at each quarter of the index and at the largest load. The constraint tables have one index, the PC transition, because the input's own edge is the output of a stage on the same quarter.
 
+The other pairs stay at one value through every cycle of a search, and each value under which the searched pair decides the output is searched. The Liberty value is the largest over these side values and both histories.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - input pair
+     - side values searched
+   * - ecrl_and2_1
+     - A
+     - B = 1
+   * - ecrl_and2_1
+     - B
+     - A = 1
+   * - ecrl_ao21_1
+     - A1
+     - A2 = 1, B1 = 0
+   * - ecrl_ao21_1
+     - A2
+     - A1 = 1, B1 = 0
+   * - ecrl_ao21_1
+     - B1
+     - A1 A2 = 10, 01 and 00
+
 .. list-table::
    :header-rows: 1
 
@@ -83,16 +127,16 @@ Setup and hold of each input rail are measured against the 50% point of the PC r
      - the rail rises early to carry the next value while the other rail's result is held
      - the same
 
-A setup is the latest passing arrival, and a hold the earliest, each taken at the edge's own threshold crossing. The search drives five copies of the cell per search with staggered edges in one transient, narrows the range to the last passing and first failing copy, and repeats three times. The reported value is the last passing copy, and the step is the final bracket. Where every copy passes, the far end of the range bounds the constraint from above, and the datasheet says so.
+A setup is the latest passing arrival, and a hold the earliest, each taken at the edge's own threshold crossing. The search drives four copies of the cell per search with staggered edges in one transient. The first pass spans the whole range, ends included, and each later pass places its four copies strictly inside the bracket between the last passing and first failing copy, so the bracket shrinks by three and then by five in each of three later passes. The reported value is the last passing copy, and the step is the final bracket. Where every copy passes, the far end of the range bounds the constraint from above, and the datasheet says so. Searches whose nominal stimulus agrees up to the end of the hold quarter share one reference copy.
 
 Energy, capacitance and leakage
 -------------------------------
 
-internal_power of X and X_N, related to PC, holds in rise_power the energy drawn from PC per cycle on toggling data, the worse of two cycles, less the load's C times vdd squared, which a timing tool adds for the rail that rises and falls. It may be negative at large loads. fall_power is zero.
+internal_power of X and X_N, related to PC, holds in rise_power the energy drawn from PC per cycle on toggling data, the largest over the valid vectors, less the load's C times vdd squared, which a timing tool adds for the rail that rises and falls. It may be negative at large loads. fall_power is zero.
 
-The capacitance of an input rail is the charge its source delivers over its rise, over vdd. The capacitance of PC is the charge PC delivers over its rise on toggling data, over vdd, less the load, at the lightest load of the index. It includes the crowbar current of each evaluation.
+The capacitance of an input rail is the charge its source delivers over its rise, over vdd, the largest over the vectors on which that rail carries. The capacitance of PC is the charge PC delivers over its rise on toggling data, over vdd, less the load, the largest over the vectors. Both are taken at the lightest load of the index. It includes the crowbar current of each evaluation.
 
-Leakage is the power drawn from PC and VPWR at an operating point in each static state: PC high with each valid input, and PC low with null inputs. cell_leakage_power is their mean.
+Leakage is the power drawn from PC and VPWR at an operating point in each static state, PC high with each valid vector and PC low with null inputs. A cell with n input pairs therefore has 2^n + 1 states, and cell_leakage_power is their mean.
 
 Checks against sign-off
 -----------------------

@@ -15,8 +15,9 @@ RANGE = Path("reports/working_range.toml")
 # loads of the index, as shares of max_capacitance
 LOAD_SHARES = (0.1, 0.4, 1.0)
 
-# each search drives this many staggered copies per transient, for this many transients
-COPIES = 5
+# each search drives this many staggered copies per transient, for this many transients; the first
+# pass spans the search range, and later passes try points strictly inside the last bracket
+COPIES = 4
 PASSES = 4
 
 # the measured cycle; the cycles before it toggle
@@ -26,14 +27,13 @@ CYCLE = 3
 DELAY_GROWTH = 1.10
 DISTURBANCE = 0.10
 
-# time step and the stop of the delay transients, in quarters
+# time step and the stop of every transient, in quarters
 STEPS_PER_QUARTER = 100
 LONGEST = 0.05
-STOP = 2 + 4 * (CYCLE + 2) + 0.5
 SAVED = 2 + 4 * CYCLE - 1.5
 
-# later passes stop once the next cycle's rail, moved as early as a hold search moves it, has risen
-SEARCHED = 2 + 4 * (CYCLE + 1) + 0.5
+# transients stop once the next cycle's rail, moved as early as a hold search moves it, has risen
+STOP = 2 + 4 * (CYCLE + 1) + 0.5
 
 
 class CharacteriseError(RuntimeError):
@@ -76,21 +76,96 @@ def loads(cell):
     return [share * catalogue.LOAD_PER_DRIVE * drive(cell) for share in LOAD_SHARES]
 
 
-def pair(cell):
-    """the one input pair of the cell, as (true rail, complement rail)"""
-    true_rails = [name for name in cell.inputs if not name.endswith("_N")]
-    if len(true_rails) != 1 or f"{true_rails[0]}_N" not in cell.inputs:
-        raise CharacteriseError(f"{cell.name}: the characterisation handles one input pair so far")
-    return true_rails[0], f"{true_rails[0]}_N"
+# input vectors, and what the networks do with them
+
+def pairs(cell):
+    """the input pairs of the cell, as (true rail, complement rail), in port order"""
+    found = [(name, f"{name}_N") for name in cell.inputs if not name.endswith("_N")]
+    if not found or sorted(rail for pair in found for rail in pair) != sorted(cell.inputs):
+        raise CharacteriseError(f"{cell.name}: every input must belong to a pair of a true and a complement rail")
+    return found
 
 
-def raised(cell, rail):
-    """the output that rises when this input rail carries the value"""
-    if rail in catalogue.rails(cell.pull_x_n):
-        return "X"
-    if rail in catalogue.rails(cell.pull_x):
-        return "X_N"
-    raise CharacteriseError(f"{cell.name}: {rail} drives neither network")
+def vectors(cell):
+    """every valid input vector, as the value of each true rail, from all ones down"""
+    names = [true_rail for true_rail, _ in pairs(cell)]
+    count = len(names)
+    return [{name: number >> (count - 1 - place) & 1 for place, name in enumerate(names)}
+            for number in range(2 ** count - 1, -1, -1)]
+
+
+def label(vector):
+    return " ".join(f"{name}={value}" for name, value in vector.items())
+
+
+def levels(cell, vector):
+    """the level of every input rail for one valid vector"""
+    found = {}
+    for true_rail, complement in pairs(cell):
+        if vector.get(true_rail) not in (0, 1):
+            raise CharacteriseError(f"{cell.name}: the vector {label(vector)} gives {true_rail} no value")
+        found[true_rail] = vector[true_rail]
+        found[complement] = 1 - vector[true_rail]
+    return found
+
+
+def conducts(network, rails):
+    """whether a pull-down network conducts with its gates at the given levels"""
+    if isinstance(network, str):
+        if network not in rails:
+            raise CharacteriseError(f"{network} drives a network but is not an input rail")
+        return bool(rails[network])
+    kind, *parts = network
+    if kind == "series":
+        return all(conducts(part, rails) for part in parts)
+    if kind == "parallel":
+        return any(conducts(part, rails) for part in parts)
+    raise CharacteriseError(f"a network joins its parts in '{kind}', neither series nor parallel")
+
+
+def rising(cell, vector):
+    """the output that rises with PC on this vector: X where the network of X_N pulls it down"""
+    rails = levels(cell, vector)
+    down_x_n = conducts(cell.pull_x_n, rails)
+    down_x = conducts(cell.pull_x, rails)
+    if down_x_n == down_x:
+        raise CharacteriseError(f"{cell.name}: {'both networks conduct' if down_x else 'neither network conducts'} "
+                                f"on {label(vector)}")
+    return "X" if down_x_n else "X_N"
+
+
+def controlling(cell, true_rail):
+    """values of the other pairs under which this pair decides the output"""
+    found = []
+    for vector in vectors(cell):
+        if vector[true_rail] != 1:
+            continue
+        side = {name: value for name, value in vector.items() if name != true_rail}
+        if rising(cell, vector) != rising(cell, dict(vector, **{true_rail: 0})):
+            found.append(side)
+    if not found:
+        raise CharacteriseError(f"{cell.name}: {true_rail} decides the output under no values of the other pairs")
+    return found
+
+
+def opposite(cell, vector):
+    """a vector that raises the other output: every pair flipped where that serves, else the
+    first such vector from all ones down"""
+    up = rising(cell, vector)
+    flipped = {name: 1 - value for name, value in vector.items()}
+    if rising(cell, flipped) != up:
+        return flipped
+    return next(other for other in vectors(cell) if rising(cell, other) != up)
+
+
+def history(cell, vector, before):
+    """vectors of cycles 0 to CYCLE: this one at CYCLE, the given one before it, toggling earlier"""
+    sequence = [None] * (CYCLE + 1)
+    sequence[CYCLE] = vector
+    sequence[CYCLE - 1] = before
+    for cycle in range(CYCLE - 2, -1, -1):
+        sequence[cycle] = opposite(cell, sequence[cycle + 1])
+    return sequence
 
 
 # stimulus, in quarters: PC rise n starts at 2 + 4n; the carrying rail of cycle n
@@ -109,9 +184,14 @@ def nominal(cycle):
     return Pulse(rise=pc_start(cycle) - 1, fall=pc_start(cycle) + 1)
 
 
-def pulses(sequence, rail_value):
-    """the pulses of the rail that carries rail_value, one per cycle that holds it"""
-    return {cycle: nominal(cycle) for cycle, value in enumerate(sequence) if value == rail_value}
+def rail_pulses(cell, sequence):
+    """the pulses of every input rail, one in each cycle in which that rail carries"""
+    found = {rail: {} for pair in pairs(cell) for rail in pair}
+    for cycle, vector in enumerate(sequence):
+        for rail, level in levels(cell, vector).items():
+            if level:
+                found[rail][cycle] = nominal(cycle)
+    return found
 
 
 def breakpoints(rail_pulses):
@@ -122,6 +202,8 @@ def breakpoints(rail_pulses):
         if corners[0][0] < points[-1][0] or pulse.fall < pulse.rise + 1:
             raise CharacteriseError(f"pulses overlap in cycle {cycle}")
         points += corners
+    if len(points) == 1:
+        points.append((1.0, 0))
     return points
 
 
@@ -136,10 +218,29 @@ def toggling(value, before):
 
 
 @dataclass
+class Copy:
+    """one copy of the delay transient: a history of vectors ending at CYCLE, at one load"""
+    name: str
+    sequence: list
+    load: int
+    history: str
+
+
+def delay_copies(cell, count):
+    """every valid vector at CYCLE, after the other output (toggled) and after itself (repeated), at each load"""
+    copies = []
+    for index in range(count):
+        for number, vector in enumerate(vectors(cell)):
+            for kind, before in (("toggled", opposite(cell, vector)), ("repeated", vector)):
+                copies.append(Copy(f"d{number}{kind[0]}{index}", history(cell, vector, before), index, kind))
+    return copies
+
+
+@dataclass
 class Search:
     """one constraint search: the edge it moves, and how far, in quarters from the nominal edge;
     offset_zero is the constraint of the nominal edge, from which a setup falls by the offset and
-    a hold moves with it"""
+    a hold moves with it; side holds the other pairs at values under which this one decides"""
     name: str
     pin: str
     kind: str
@@ -152,40 +253,49 @@ class Search:
     offset_zero: float
     low: float
     high: float
+    pair: tuple = ("A", "A_N")
+    side: dict = None
+
+    def vectors(self):
+        return [dict(self.side or {}, **{self.pair[0]: value}) for value in self.sequence]
 
     def rails(self, delta, cell):
-        true_rail, complement = pair(cell)
-        rail_pulses = {true_rail: pulses(self.sequence, 1), complement: pulses(self.sequence, 0)}
-        pulse = rail_pulses[self.moved][self.cycle]
+        found = rail_pulses(cell, self.vectors())
+        pulse = found[self.moved][self.cycle]
         if self.edge == "whole":
-            rail_pulses[self.moved][self.cycle] = Pulse(pulse.rise + delta, pulse.fall + delta)
+            found[self.moved][self.cycle] = Pulse(pulse.rise + delta, pulse.fall + delta)
         elif self.edge == "fall":
-            rail_pulses[self.moved][self.cycle] = Pulse(pulse.rise, pulse.fall + delta)
+            found[self.moved][self.cycle] = Pulse(pulse.rise, pulse.fall + delta)
         else:
-            rail_pulses[self.moved][self.cycle] = Pulse(pulse.rise + delta, pulse.fall)
-        return rail_pulses
+            found[self.moved][self.cycle] = Pulse(pulse.rise + delta, pulse.fall)
+        return found
 
 
 def searches(cell):
-    """setup and hold of each input rail, both senses, each history where it is free"""
-    true_rail, complement = pair(cell)
+    """setup and hold of each input rail, both senses, each history where it is free, under every
+    value of the other pairs that lets the rail decide"""
     found = []
-    for pin in (true_rail, complement):
-        value = 1 if pin == true_rail else 0
-        for history, before in (("toggled", 1 - value), ("repeated", value)):
-            # pin rises late to carry this cycle's value
-            found.append(Search(f"{pin}.setup.rise.{history}", pin, "setup", "rise", history,
-                                toggling(value, before), pin, CYCLE, "whole", 1.0, 0.0, 1.5))
-            # pin goes null early after carrying this cycle's value
-            found.append(Search(f"{pin}.hold.fall.{history}", pin, "hold", "fall", history,
-                                toggling(value, before), pin, CYCLE, "fall", 0.75, -0.95, 0.0))
-            # pin rises early to carry the next value while the other rail's result is held
-            sequence = toggling(1 - value, 1 - before) + [value]
-            found.append(Search(f"{pin}.hold.rise.{history}", pin, "hold", "rise", history,
-                                sequence, pin, CYCLE + 1, "rise", 3.0, -3.0, 0.0))
-        # pin, which carried the last value, goes null late while the other rail rises
-        found.append(Search(f"{pin}.setup.fall.toggled", pin, "setup", "fall", "toggled",
-                            toggling(1 - value, value), pin, CYCLE - 1, "fall", 3.25, 1.75, 3.75))
+    for pair in pairs(cell):
+        true_rail, complement = pair
+        for side in controlling(cell, true_rail):
+            suffix = "".join(f".{name}={value}" for name, value in side.items())
+            for pin in pair:
+                value = 1 if pin == true_rail else 0
+
+                def add(kind, sense, history, sequence, cycle, edge, offset_zero, low, high):
+                    found.append(Search(f"{pin}.{kind}.{sense}.{history}{suffix}", pin, kind, sense, history,
+                                        sequence, pin, cycle, edge, offset_zero, low, high, pair, dict(side)))
+
+                for history, before in (("toggled", 1 - value), ("repeated", value)):
+                    # pin rises late to carry this cycle's value
+                    add("setup", "rise", history, toggling(value, before), CYCLE, "whole", 1.0, 0.0, 1.5)
+                    # pin goes null early after carrying this cycle's value
+                    add("hold", "fall", history, toggling(value, before), CYCLE, "fall", 0.75, -0.95, 0.0)
+                    # pin rises early to carry the next value while the other rail's result is held
+                    add("hold", "rise", history, toggling(1 - value, 1 - before) + [value], CYCLE + 1, "rise",
+                        3.0, -3.0, 0.0)
+                # pin, which carried the last value, goes null late while the other rail rises
+                add("setup", "fall", "toggled", toggling(1 - value, value), CYCLE - 1, "fall", 3.25, 1.75, 3.75)
     return found
 
 
@@ -195,6 +305,16 @@ def deltas(search, low, high):
     return [low + index * step for index in range(COPIES)]
 
 
+def interior(low, high):
+    """evenly spaced offsets strictly inside a bracket, whose ends are already judged"""
+    step = (high - low) / (COPIES + 1)
+    return [low + index * step for index in range(1, COPIES + 1)]
+
+
+def node(rail, name):
+    return f"{rail.lower()}_{name}"
+
+
 class Bench:
     """the netlist of one session; every source is numeric, and each pass alters them"""
 
@@ -202,91 +322,122 @@ class Bench:
         self.cell = cell
         self.corner = corner
         self.netlist = netlist
-        self.true_rail, self.complement = pair(cell)
+        self.rails = [rail for pair in pairs(cell) for rail in pair]
         self.loads = loads(cell)
+        self.copies = delay_copies(cell, len(self.loads))
         self.searches = searches(cell)
+
+        # searches whose nominal stimulus agrees up to the judged window share one reference copy
+        self.references = {}
+        known = {}
         for number, search in enumerate(self.searches):
             search.number = number
+            nominal_vectors = search.vectors()[:CYCLE + 1]
+            key = tuple(tuple(sorted(vector.items())) for vector in nominal_vectors)
+            if key not in known:
+                known[key] = f"n{len(known)}"
+                self.references[known[key]] = nominal_vectors
+            search.reference = known[key]
 
     def instance(self, name, pc, load):
-        nets = {self.true_rail: f"t_{name}", self.complement: f"c_{name}", "PC": pc,
-                "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr",
-                "X": f"x_{name}", "X_N": f"xn_{name}"}
+        nets = {rail: node(rail, name) for rail in self.rails}
+        nets.update({"PC": pc, "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr",
+                     "X": f"x_{name}", "X_N": f"xn_{name}"})
         ports = " ".join(nets[pin] for pin in self.cell.pins)
         return [f"xc_{name} {ports} {self.cell.name}",
                 f"cx_{name} x_{name} 0 {load:g}",
                 f"cxn_{name} xn_{name} 0 {load:g}"]
 
-    def delay_copies(self):
-        """toggling data, and data that repeats once, at each load"""
-        copies = []
-        for index in range(len(self.loads)):
-            copies.append((f"t{index}", [0, 1, 0, 1, 0, 1], index))
-            copies.append((f"r{index}", [1, 0, 1, 1, 0], index))
-            copies.append((f"s{index}", [0, 1, 0, 0, 1], index))
-        return copies
-
     def leakage_states(self):
-        """input rails and PC of each state whose leakage the library states"""
-        return [("l0", {self.true_rail: 1, self.complement: 0, "PC": 1}),
-                ("l1", {self.true_rail: 0, self.complement: 1, "PC": 1}),
-                ("l2", {self.true_rail: 0, self.complement: 0, "PC": 0})]
+        """input rails and PC of each state whose leakage the library states: PC high with every
+        valid vector, and PC low with null inputs"""
+        states = []
+        for number, vector in enumerate(vectors(self.cell)):
+            states.append((f"l{number}", dict(levels(self.cell, vector), PC=1)))
+        states.append((f"l{len(states)}", dict({rail: 0 for rail in self.rails}, PC=0)))
+        return states
 
-    def rails_of(self, sequence):
-        return {self.true_rail: pulses(sequence, 1), self.complement: pulses(sequence, 0)}
+    def waves(self, quarter, offsets, moved_only=False):
+        """every time-varying source and its breakpoints in seconds, for one quarter and pass; a
+        later pass of the same quarter changes only the moved rails"""
+        vdd = self.corner.vdd
+        found = {}
 
-    def waves(self, quarter, offsets):
-        """every time-varying source and its breakpoints in seconds, for one quarter and pass"""
-        found = {"vpc": scaled(self.pc_points(), quarter, self.corner.vdd)}
-        for name, sequence, _ in self.delay_copies():
-            rails = self.rails_of(sequence)
-            found[f"vpc_{name}"] = found["vpc"]
-            found[f"vt_{name}"] = scaled(breakpoints(rails[self.true_rail]), quarter, self.corner.vdd)
-            found[f"vc_{name}"] = scaled(breakpoints(rails[self.complement]), quarter, self.corner.vdd)
+        def add(name, rails):
+            for rail, points in rails.items():
+                found[f"v{node(rail, name)}"] = scaled(breakpoints(points), quarter, vdd)
+
+        if not moved_only:
+            found["vpc"] = scaled(self.pc_points(), quarter, vdd)
+            for copy in self.copies:
+                found[f"vpc_{copy.name}"] = found["vpc"]
+                add(copy.name, rail_pulses(self.cell, copy.sequence))
+            for name, sequence in self.references.items():
+                add(name, rail_pulses(self.cell, sequence))
         for search in self.searches:
-            for copy, delta in enumerate(offsets[search.name] + [0.0]):
+            for copy, delta in enumerate(offsets[search.name]):
                 rails = search.rails(delta, self.cell)
-                name = f"k{search.number}_{copy}"
-                found[f"vt_{name}"] = scaled(breakpoints(rails[self.true_rail]), quarter, self.corner.vdd)
-                found[f"vc_{name}"] = scaled(breakpoints(rails[self.complement]), quarter, self.corner.vdd)
+                if moved_only:
+                    rails = {search.moved: rails[search.moved]}
+                add(f"k{search.number}_{copy}", rails)
         return found
 
     def deck(self, quarter, offsets):
         vdd = self.corner.vdd
-        waves = self.waves(quarter, offsets)
+        # KLU factors the matrix of several hundred copies in a third of Sparse 1.3's time, with
+        # the same time points and iterations
         lines = [f"* {self.cell.name} characterisation at {self.corner.name}",
                  spice.header(self.corner, [self.netlist]).rstrip(),
+                 ".options klu",
                  f"vpwr vpwr 0 {vdd:g}"]
-        for source, points in waves.items():
-            node = source[1:]
-            lines.append(f"{source} {node} 0 pwl({' '.join(f'{value:.6g}' for value in points)})")
-        for name, _, load in self.delay_copies():
-            lines += self.instance(name, f"pc_{name}", self.loads[load])
+        for source, points in self.waves(quarter, offsets).items():
+            lines.append(f"{source} {source[1:]} 0 pwl({' '.join(f'{value:.6g}' for value in points)})")
+        for copy in self.copies:
+            lines += self.instance(copy.name, f"pc_{copy.name}", self.loads[copy.load])
+        for name in self.references:
+            lines += self.instance(name, "pc", self.loads[-1])
         for search in self.searches:
-            for copy in range(COPIES + 1):
+            for copy in range(COPIES):
                 lines += self.instance(f"k{search.number}_{copy}", "pc", self.loads[-1])
         for name, state in self.leakage_states():
-            for rail, label in ((self.true_rail, "t"), (self.complement, "c")):
-                lines.append(f"v{label}_{name} {label}_{name} 0 {state[rail] * vdd:g}")
+            nets = {rail: node(rail, name) for rail in self.rails}
+            nets.update({"PC": f"pc_{name}", "VGND": "0", "VNB": "0", "VPB": f"vpwr_{name}",
+                         "VPWR": f"vpwr_{name}", "X": f"x_{name}", "X_N": f"xn_{name}"})
+            for rail in self.rails:
+                lines.append(f"v{nets[rail]} {nets[rail]} 0 {state[rail] * vdd:g}")
             lines.append(f"vpc_{name} pc_{name} 0 {state['PC'] * vdd:g}")
             lines.append(f"vpwr_{name} vpwr_{name} 0 {vdd:g}")
-            nets = {self.true_rail: f"t_{name}", self.complement: f"c_{name}", "PC": f"pc_{name}",
-                    "VGND": "0", "VNB": "0", "VPB": f"vpwr_{name}", "VPWR": f"vpwr_{name}",
-                    "X": f"x_{name}", "X_N": f"xn_{name}"}
             lines.append(f"xc_{name} {' '.join(nets[pin] for pin in self.cell.pins)} {self.cell.name}")
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
-    def alterations(self, quarter, offsets):
+    def alterations(self, quarter, offsets, moved_only=False):
         return [f"alter @{source}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]"
-                for source, points in self.waves(quarter, offsets).items()]
+                for source, points in self.waves(quarter, offsets, moved_only).items()]
 
     def pc_points(self):
         points = [(0.0, 0)]
-        for cycle in range(CYCLE + 3):
+        for cycle in range(CYCLE + 2):
             start = pc_start(cycle)
             points += [(start, 0), (start + 1, 1), (start + 2, 1), (start + 3, 0)]
         return points
+
+    def saved(self, first):
+        """vectors each pass writes: the searches' and their references', and on the first pass
+        of a quarter those of the delay copies, with rail currents at the lightest load"""
+        names = ["v(pc)"]
+        if first:
+            for copy in self.copies:
+                names += [f"v(x_{copy.name})", f"v(xn_{copy.name})", f"v(pc_{copy.name})", f"i(vpc_{copy.name})"]
+                if copy.load == 0:
+                    names += [f"i(v{node(rail, copy.name)})" for rail in self.rails]
+        for name in self.references:
+            names += [f"v(x_{name})", f"v(xn_{name})"]
+        for search in self.searches:
+            for copy in range(COPIES):
+                number = f"k{search.number}_{copy}"
+                names += [f"v(x_{number})", f"v(xn_{number})", f"v({node(search.moved, number)})"]
+        return names
 
 
 def scaled(points, quarter, vdd):
@@ -355,20 +506,17 @@ def judge(trace, search, copy, reference, quarter, vdd, cell):
     window = (start, start + 2 * quarter)
     pc_rise = pc_crossing(trace, THRESHOLDS["input_rise"] * vdd, True, CYCLE, quarter)
     number = f"k{search.number}_{copy}"
-    label = "t" if search.moved == pair(cell)[0] else "c"
-    rail = f"v({label}_{number})"
+    rail = f"v({node(search.moved, number)})"
 
     # constraint from the moved edge's own threshold crossing
-    rising = search.edge in ("whole", "rise")
-    level = THRESHOLDS["input_rise" if rising else "input_fall"] * vdd
-    moment = trace.crossing(rail, level, rising, trace.time[0], trace.time[-1])
+    rising_edge = search.edge in ("whole", "rise")
+    level = THRESHOLDS["input_rise" if rising_edge else "input_fall"] * vdd
+    moment = trace.crossing(rail, level, rising_edge, trace.time[0], trace.time[-1])
     if moment is None:
         raise CharacteriseError(f"{search.name}: the moved edge of copy {copy} is not in the window")
     value = pc_rise - moment if search.kind == "setup" else moment - pc_rise
 
-    carrier = search.sequence[CYCLE]
-    true_rail, complement = pair(cell)
-    up = raised(cell, true_rail if carrier == 1 else complement)
+    up = rising(cell, search.vectors()[CYCLE])
     wrong = "X_N" if up == "X" else "X"
     net = {"X": "x", "X_N": "xn"}
     if search.kind == "setup":
@@ -380,7 +528,7 @@ def judge(trace, search, copy, reference, quarter, vdd, cell):
         wrong_net = f"v({net[wrong]}_{number})"
         rise = trace.extreme(wrong_net, *window) - trace.at(wrong_net, window[0])
         return delay <= DELAY_GROWTH * reference and rise <= DISTURBANCE * vdd, value
-    base = f"k{search.number}_{COPIES}"
+    base = search.reference
     worst = max(trace.deviation(f"v({net[output]}_{number})", f"v({net[output]}_{base})", *window)
                 for output in ("X", "X_N"))
     return worst <= DISTURBANCE * vdd, value
@@ -410,6 +558,17 @@ def bracket(results):
     return (delta, value), None
 
 
+def worst_constraints(bench, found):
+    """the largest value of each pin, kind and sense over histories and side values, with its step"""
+    constraints = {}
+    for search in bench.searches:
+        key = f"{search.pin}.{search.kind}.{search.sense}"
+        value, step = found[search.name]
+        if key not in constraints or value > constraints[key][0]:
+            constraints[key] = (value, step)
+    return constraints
+
+
 def characterise(cell, corner, netlist, folder, shortest, longest):
     bench = Bench(cell, corner, netlist)
     index = quarters(shortest, longest)
@@ -417,7 +576,7 @@ def characterise(cell, corner, netlist, folder, shortest, longest):
     session = spice.Session(bench.deck(index[0], first), folder)
     result = {"cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
               "quarters": index, "loads": bench.loads, "arcs": {}, "power": {},
-              "constraints": {}, "steps": {}}
+              "constraints": {}, "steps": {}, "slowest": {}}
     started = time.time()
     try:
         result["leakage"] = leakage(session, bench)
@@ -427,6 +586,7 @@ def characterise(cell, corner, netlist, folder, shortest, longest):
                 for kind, row in tables.items():
                     result["arcs"].setdefault(output, {}).setdefault(kind, []).append(row)
                 result["power"].setdefault(output, []).append(measured["power"])
+                result["slowest"].setdefault(output, []).append(measured["slowest"][output])
             result.setdefault("charge", []).append(measured["charge"])
             for key, (value, step) in measured["constraints"].items():
                 result["constraints"].setdefault(key, []).append(value)
@@ -459,29 +619,21 @@ def leakage(session, bench):
 
 def run_quarter(session, bench, quarter, folder, position):
     vdd = bench.corner.vdd
-    delay_names = ["v(pc)"]
-    for name, _, _ in bench.delay_copies():
-        delay_names += [f"v(x_{name})", f"v(xn_{name})", f"v(pc_{name})", f"i(vpc_{name})",
-                        f"v(t_{name})", f"v(c_{name})", f"i(vt_{name})", f"i(vc_{name})"]
-    search_names = []
-    for search in bench.searches:
-        for copy in range(COPIES + 1):
-            number = f"k{search.number}_{copy}"
-            search_names += [f"v(x_{number})", f"v(xn_{number})", f"v(t_{number})", f"v(c_{number})"]
-
     ranges = {search.name: (search.low, search.high) for search in bench.searches}
     seen = {search.name: [] for search in bench.searches}
     found = {}
     measured = None
     for attempt in range(PASSES):
-        offsets = {name: deltas(None, low, high) for name, (low, high) in ranges.items()}
-        stop = STOP if attempt == 0 else SEARCHED
+        offsets = {}
+        for search in bench.searches:
+            low, high = ranges[search.name]
+            offsets[search.name] = deltas(search, low, high) if attempt == 0 else interior(low, high)
         step = quarter / STEPS_PER_QUARTER
         table = folder / f"q{position}_pass{attempt}.txt"
-        saved = search_names + (delay_names if attempt == 0 else ["v(pc)"])
-        session.send(*bench.alterations(quarter, offsets),
-                     f"tran {step:.4g} {stop * quarter:.6g} {SAVED * quarter:.6g} {LONGEST * quarter:.4g}",
-                     "set wr_singlescale", "set wr_vecnames", f"wrdata {table.name} {' '.join(saved)}")
+        session.send(*bench.alterations(quarter, offsets, moved_only=attempt > 0),
+                     f"tran {step:.4g} {STOP * quarter:.6g} {SAVED * quarter:.6g} {LONGEST * quarter:.4g}",
+                     "set wr_singlescale", "set wr_vecnames",
+                     f"wrdata {table.name} {' '.join(bench.saved(attempt == 0))}")
         trace = waveform.read(table)
         table.unlink()
 
@@ -510,22 +662,15 @@ def run_quarter(session, bench, quarter, folder, position):
             ranges[search.name] = (good, bad)
             found[search.name] = (good_value, abs(bad_value - good_value))
 
-    constraints = {}
-    for search in bench.searches:
-        key = f"{search.pin}.{search.kind}.{search.sense}"
-        value, step = found[search.name]
-        if key not in constraints or value > constraints[key][0]:
-            constraints[key] = (value, step)
-    measured["constraints"] = constraints
+    measured["constraints"] = worst_constraints(bench, found)
     return measured
 
 
 def stated_delay(measured, search, bench):
     """the rise delay that the library states at this quarter and the searches' load, which is
-    the worse history's; a repeated value rises early from its residual, and 10% of its own
-    delay would reject arrivals that the library's timing allows"""
-    carrier = search.sequence[CYCLE]
-    up = raised(bench.cell, bench.true_rail if carrier == 1 else bench.complement)
+    the worse history's and the slowest vector's; a repeated value rises early from its residual,
+    and 10% of its own delay would reject arrivals that the library's timing allows"""
+    up = rising(bench.cell, search.vectors()[CYCLE])
     return measured["arcs"][up]["cell_rise"][-1]
 
 
@@ -535,10 +680,8 @@ def push_out_base(own, stated):
 
 
 def reference_delay(trace, search, bench, quarter, vdd):
-    number = f"k{search.number}_{COPIES}"
-    carrier = search.sequence[CYCLE]
-    up = raised(bench.cell, bench.true_rail if carrier == 1 else bench.complement)
-    net = f"v({'x' if up == 'X' else 'xn'}_{number})"
+    up = rising(bench.cell, search.vectors()[CYCLE])
+    net = f"v({'x' if up == 'X' else 'xn'}_{search.reference})"
     start = pc_start(CYCLE) * quarter
     pc_rise = pc_crossing(trace, THRESHOLDS["input_rise"] * vdd, True, CYCLE, quarter)
     arrival = trace.crossing(net, THRESHOLDS["output_rise"] * vdd, True, start, start + 2 * quarter)
@@ -548,40 +691,45 @@ def reference_delay(trace, search, bench, quarter, vdd):
 
 
 def measure_delays(trace, bench, quarter, vdd):
-    """worst of toggled and repeated data for every arc, energy of toggling data, pin capacitance"""
+    """slowest vector and worse history for every arc, energy of toggling data, pin capacitance"""
+    cell = bench.cell
     arcs = {output: {kind: [None] * len(bench.loads) for kind in
                      ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
             for output in ("X", "X_N")}
+    slowest = {output: [None] * len(bench.loads) for output in arcs}
     power = [None] * len(bench.loads)
     delivered = [None] * len(bench.loads)
-    up_true = raised(bench.cell, bench.true_rail)
-    up_complement = raised(bench.cell, bench.complement)
+    start = pc_start(CYCLE) * quarter
     for index, load in enumerate(bench.loads):
-        # cycles where each output rises: toggled in t, repeated in r and s
-        cases = {up_true: [(f"t{index}", 3), (f"r{index}", 3)],
-                 up_complement: [(f"t{index}", 4), (f"s{index}", 3)]}
-        for output, runs in cases.items():
-            figures = [edges(trace, output, name, cycle, quarter, vdd, None) for name, cycle in runs]
+        group = [copy for copy in bench.copies if copy.load == index]
+        for output in arcs:
+            runs = [copy for copy in group if rising(cell, copy.sequence[CYCLE]) == output]
+            if not runs:
+                raise CharacteriseError(f"{cell.name}: no valid vector raises {output}")
+            figures = [(edges(trace, output, copy.name, CYCLE, quarter, vdd, None), copy) for copy in runs]
             for kind in arcs[output]:
-                arcs[output][kind][index] = max(figure[kind] for figure in figures)
-        drawn = max(energy(trace, f"t{index}", cycle, quarter) for cycle in (3, 4))
-        power[index] = drawn - load * vdd * vdd
+                arcs[output][kind][index] = max(figure[kind] for figure, _ in figures)
+            _, worst = max(figures, key=lambda item: item[0]["cell_rise"])
+            slowest[output][index] = label(worst.sequence[CYCLE])
 
-        # charge PC gives over its rise and the hold quarter, load included, for the datasheet
-        start = pc_start(3) * quarter
-        delivered[index] = -trace.integral(f"i(vpc_t{index})", start, start + 2 * quarter)
+        # energy and PC charge over rise and hold, load included, of the worst toggling vector
+        toggled = [copy for copy in group if copy.history == "toggled"]
+        power[index] = max(energy(trace, copy.name, CYCLE, quarter) for copy in toggled) - load * vdd * vdd
+        delivered[index] = max(-trace.integral(f"i(vpc_{copy.name})", start, start + 2 * quarter)
+                               for copy in toggled)
 
-    # pin capacitance at the lightest load: charge over swing of each rail's rise, and of PC's
-    name = "t0"
+    # pin capacitance at the lightest load, the largest over vectors: charge over swing of each
+    # rail's rise, and of PC's rise on toggling data
+    lightest = [copy for copy in bench.copies if copy.load == 0]
     capacitance = {}
-    for rail, label, cycle in ((bench.true_rail, "t", 3), (bench.complement, "c", 4)):
-        start = (pc_start(cycle) - 1) * quarter
-        charge = -trace.integral(f"i(v{label}_{name})", start, start + quarter)
-        capacitance[rail] = charge / vdd
-    start = pc_start(3) * quarter
-    charge = -trace.integral(f"i(vpc_{name})", start, start + quarter)
-    capacitance["PC"] = charge / vdd - bench.loads[0]
-    return {"arcs": arcs, "power": power, "charge": delivered, "capacitance": capacitance}
+    for rail in bench.rails:
+        charges = [-trace.integral(f"i(v{node(rail, copy.name)})", start - quarter, start)
+                   for copy in lightest if levels(cell, copy.sequence[CYCLE])[rail]]
+        capacitance[rail] = max(charges) / vdd
+    charges = [-trace.integral(f"i(vpc_{copy.name})", start, start + quarter)
+               for copy in lightest if copy.history == "toggled"]
+    capacitance["PC"] = max(charges) / vdd - bench.loads[0]
+    return {"arcs": arcs, "power": power, "charge": delivered, "capacitance": capacitance, "slowest": slowest}
 
 
 def main(argv=None):

@@ -1,3 +1,5 @@
+import json
+import math
 from pathlib import Path
 
 import pytest
@@ -12,8 +14,8 @@ CORNER = spice.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 VDD = CORNER.vdd
 Q = 1e-9
 
-# the stop that run_quarter gives every pass after the first, in quarters
-LATER_STOP = chars.SEARCHED
+AND2 = catalogue.cell("ecrl_and2_1")
+AO21 = catalogue.cell("ecrl_ao21_1")
 
 
 def made_up(name, inputs, pull_x_n, pull_x, function="A"):
@@ -21,8 +23,10 @@ def made_up(name, inputs, pull_x_n, pull_x, function="A"):
                           function=function, pull_x_n=pull_x_n, pull_x=pull_x)
 
 
-def search(name, number=0):
-    found = next(entry for entry in chars.searches(BUFFER) if entry.name == name)
+def search(name, number=0, cell=BUFFER):
+    """one search of a bench, renumbered, keeping the reference copy the bench gave it"""
+    bench = chars.Bench(cell, CORNER, Path("unused.spice"))
+    found = next(entry for entry in bench.searches if entry.name == name)
     found.number = number
     return found
 
@@ -98,13 +102,22 @@ def input_current(cycle, amount):
 # stimulus
 
 def test_pulses_of_each_rail():
-    assert chars.pulses([0, 1, 0, 1], 1) == {1: Pulse(5, 7), 3: Pulse(13, 15)}
-    assert chars.pulses([0, 1, 0, 1], 0) == {0: Pulse(1, 3), 2: Pulse(9, 11)}
+    found = chars.rail_pulses(BUFFER, [{"A": 0}, {"A": 1}, {"A": 0}, {"A": 1}])
+    assert found == {"A": {1: Pulse(5, 7), 3: Pulse(13, 15)}, "A_N": {0: Pulse(1, 3), 2: Pulse(9, 11)}}
+
+
+def test_pulses_of_two_pairs():
+    found = chars.rail_pulses(AND2, [{"A": 1, "B": 0}, {"A": 1, "B": 1}])
+    assert found == {"A": {0: Pulse(1, 3), 1: Pulse(5, 7)}, "A_N": {}, "B": {1: Pulse(5, 7)}, "B_N": {0: Pulse(1, 3)}}
 
 
 def test_breakpoints_of_a_repeated_value():
-    assert chars.breakpoints(chars.pulses([0, 1, 1], 1)) == [
+    assert chars.breakpoints(chars.rail_pulses(BUFFER, [{"A": 0}, {"A": 1}, {"A": 1}])["A"]) == [
         (0.0, 0), (5, 0), (6, 1), (7, 1), (8, 0), (9, 0), (10, 1), (11, 1), (12, 0)]
+
+
+def test_rail_that_never_carries_stays_at_zero():
+    assert chars.breakpoints({}) == [(0.0, 0), (1.0, 0)]
 
 
 def test_pulse_may_start_where_the_last_one_ends_and_not_before():
@@ -145,15 +158,16 @@ def test_search_moves_one_edge_of_one_pulse(edge, moved):
 def test_searches_of_the_buffer():
     names = [entry.name for entry in chars.searches(BUFFER)]
     assert len(names) == len(set(names)) == 14
+    assert "A.setup.rise.toggled" in names
     for pin in ("A", "A_N"):
         for kind in ("setup.rise", "hold.fall", "hold.rise"):
             assert f"{pin}.{kind}.toggled" in names and f"{pin}.{kind}.repeated" in names
         assert f"{pin}.setup.fall.toggled" in names
 
 
-def moved_crossing(entry, delta):
+def moved_crossing(entry, delta, cell=BUFFER):
     """the moved rail's first threshold crossing after the saved start, in quarters"""
-    rails = entry.rails(delta, BUFFER)
+    rails = entry.rails(delta, cell)
     points = [(time, level * VDD) for time, level in chars.breakpoints(rails[entry.moved])]
     trace = sampled({"v(rail)": points}, stop=chars.STOP + 4)
     rising = entry.edge in ("whole", "rise")
@@ -163,20 +177,16 @@ def moved_crossing(entry, delta):
     return moment / Q
 
 
-@pytest.mark.parametrize("entry", chars.searches(BUFFER), ids=lambda entry: entry.name)
-def test_every_copy_of_the_first_pass_shows_its_moved_edge(entry):
+@pytest.mark.parametrize("entry", chars.searches(BUFFER) + chars.searches(AND2)[7:14],
+                         ids=lambda entry: entry.name)
+def test_every_copy_shows_its_moved_edge_inside_the_saved_window(entry):
+    cell = BUFFER if entry.pair == ("A", "A_N") and not entry.side else AND2
     pc_rise = chars.pc_start(chars.CYCLE) + 0.5
-    for delta in chars.deltas(entry, entry.low, entry.high):
-        moment = moved_crossing(entry, delta)
+    for delta in chars.deltas(entry, entry.low, entry.high) + chars.interior(entry.low, entry.high):
+        moment = moved_crossing(entry, delta, cell)
         assert chars.SAVED <= moment <= chars.STOP
         value = pc_rise - moment if entry.kind == "setup" else moment - pc_rise
         assert value == pytest.approx(entry.offset_zero + (delta if entry.kind == "hold" else -delta))
-
-
-@pytest.mark.parametrize("entry", chars.searches(BUFFER), ids=lambda entry: entry.name)
-def test_every_copy_a_later_pass_may_try_shows_its_moved_edge(entry):
-    for delta in chars.deltas(entry, entry.low, entry.high):
-        assert chars.SAVED <= moved_crossing(entry, delta) <= LATER_STOP
 
 
 def test_history_names_what_the_measured_cycle_follows():
@@ -191,6 +201,12 @@ def test_deltas_run_from_one_end_to_the_other():
     assert chars.deltas(None, 0.0, 1.4) == pytest.approx([index * step for index in range(chars.COPIES)])
     assert chars.deltas(None, -0.7, 0.0)[::chars.COPIES - 1] == pytest.approx([-0.7, 0.0])
     assert chars.deltas(None, 0.5, 0.5) == [0.5] * chars.COPIES
+
+
+def test_later_passes_try_only_the_inside_of_the_bracket():
+    step = 1.0 / (chars.COPIES + 1)
+    assert chars.interior(0.0, 1.0) == pytest.approx([index * step for index in range(1, chars.COPIES + 1)])
+    assert chars.interior(-0.6, -0.6) == [-0.6] * chars.COPIES
 
 
 # search bookkeeping
@@ -256,25 +272,119 @@ def test_loads_follow_the_drive():
         chars.loads(catalogue.cell("ecrl_tap"))
 
 
-def test_pair_and_raised_output_of_the_buffer():
-    assert chars.pair(BUFFER) == ("A", "A_N")
-    assert chars.raised(BUFFER, "A") == "X"
-    assert chars.raised(BUFFER, "A_N") == "X_N"
+def test_pairs_and_rising_output_of_the_buffer():
+    assert chars.pairs(BUFFER) == [("A", "A_N")]
+    assert chars.vectors(BUFFER) == [{"A": 1}, {"A": 0}]
+    assert chars.rising(BUFFER, {"A": 1}) == "X"
+    assert chars.rising(BUFFER, {"A": 0}) == "X_N"
 
 
-def test_raised_output_follows_the_networks():
+def test_rising_output_follows_the_networks_and_not_the_expression():
     swapped = made_up("ecrl_inv_1", ("A", "A_N"), "A_N", "A")
-    assert chars.raised(swapped, "A") == "X_N"
-    assert chars.raised(swapped, "A_N") == "X"
-    with pytest.raises(CharacteriseError, match="B drives neither network"):
-        chars.raised(swapped, "B")
+    assert chars.rising(swapped, {"A": 1}) == "X_N"
+    assert chars.rising(swapped, {"A": 0}) == "X"
 
 
-@pytest.mark.parametrize("inputs", [("A", "A_N", "B", "B_N"), ("A", "B_N")])
-def test_cell_without_exactly_one_pair_fails(inputs):
-    cell = made_up("ecrl_and2_1", inputs, ("series", "A", "B"), ("parallel", "A_N", "B_N"))
-    with pytest.raises(CharacteriseError, match="one input pair"):
-        chars.pair(cell)
+def test_and2_raises_x_only_through_its_series_stack():
+    assert chars.pairs(AND2) == [("A", "A_N"), ("B", "B_N")]
+    found = {chars.label(vector): chars.rising(AND2, vector) for vector in chars.vectors(AND2)}
+    assert found == {"A=1 B=1": "X", "A=1 B=0": "X_N", "A=0 B=1": "X_N", "A=0 B=0": "X_N"}
+
+
+def test_ao21_raises_x_on_five_vectors():
+    found = [chars.label(vector) for vector in chars.vectors(AO21) if chars.rising(AO21, vector) == "X"]
+    assert found == ["A1=1 A2=1 B1=1", "A1=1 A2=1 B1=0", "A1=1 A2=0 B1=1", "A1=0 A2=1 B1=1", "A1=0 A2=0 B1=1"]
+
+
+@pytest.mark.parametrize("pull_x_n, pull_x, message", [
+    ("A", "A", "both networks conduct on A=1"),
+    ("A_N", "A_N", "neither network conducts on A=1"),
+    ("B", "A_N", "B drives a network but is not an input rail"),
+    (("mesh", "A"), "A_N", "neither series nor parallel"),
+])
+def test_networks_that_do_not_decide_fail(pull_x_n, pull_x, message):
+    with pytest.raises(CharacteriseError, match=message):
+        chars.rising(made_up("ecrl_bad_1", ("A", "A_N"), pull_x_n, pull_x), {"A": 1})
+
+
+@pytest.mark.parametrize("inputs", [("A", "B_N"), ("A", "A_N", "B"), ()])
+def test_inputs_that_are_not_whole_pairs_fail(inputs):
+    with pytest.raises(CharacteriseError, match="pair of a true and a complement rail"):
+        chars.pairs(made_up("ecrl_bad_1", inputs, "A", "A_N"))
+
+
+def test_side_values_under_which_each_pair_decides():
+    assert chars.controlling(AND2, "A") == [{"B": 1}]
+    assert chars.controlling(AND2, "B") == [{"A": 1}]
+    assert chars.controlling(AO21, "A1") == [{"A2": 1, "B1": 0}]
+    assert chars.controlling(AO21, "A2") == [{"A1": 1, "B1": 0}]
+    assert chars.controlling(AO21, "B1") == [{"A1": 1, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 0, "A2": 0}]
+
+
+def test_pair_that_never_decides_fails():
+    ignored = made_up("ecrl_bad_1", ("A", "A_N", "B", "B_N"), "A", "A_N")
+    with pytest.raises(CharacteriseError, match="B decides the output under no values"):
+        chars.controlling(ignored, "B")
+
+
+def test_searches_of_the_gates_cover_every_rail_and_side_value():
+    names = [entry.name for entry in chars.searches(AND2)]
+    assert len(names) == len(set(names)) == 28
+    assert "B_N.hold.rise.repeated.A=1" in names
+    names = [entry.name for entry in chars.searches(AO21)]
+    assert len(names) == len(set(names)) == 70
+    assert {name for name in names if name.startswith("B1_N.setup.fall")} == {
+        "B1_N.setup.fall.toggled.A1=1.A2=0", "B1_N.setup.fall.toggled.A1=0.A2=1",
+        "B1_N.setup.fall.toggled.A1=0.A2=0"}
+
+
+def test_search_holds_its_side_pairs_in_every_cycle():
+    entry = search("B1.setup.rise.toggled.A1=0.A2=1", cell=AO21)
+    rails = entry.rails(0.5, AO21)
+    assert rails["A2"] == {cycle: chars.nominal(cycle) for cycle in range(chars.CYCLE + 1)}
+    assert rails["A1"] == {} and rails["A2_N"] == {}
+    assert rails["B1"][chars.CYCLE] == Pulse(13.5, 15.5)
+    assert [chars.rising(AO21, vector) for vector in entry.vectors()] == ["X_N", "X", "X_N", "X"]
+
+
+def test_histories_of_the_delay_copies():
+    copies = chars.delay_copies(AND2, 3)
+    assert len(copies) == 4 * 2 * 3
+    for copy in copies:
+        measured = copy.sequence[chars.CYCLE]
+        before = copy.sequence[chars.CYCLE - 1]
+        if copy.history == "toggled":
+            assert chars.rising(AND2, before) != chars.rising(AND2, measured), copy.name
+        else:
+            assert before == measured, copy.name
+        for earlier, later in zip(copy.sequence[:chars.CYCLE - 1], copy.sequence[1:chars.CYCLE]):
+            assert chars.rising(AND2, earlier) != chars.rising(AND2, later), copy.name
+    assert {chars.label(copy.sequence[chars.CYCLE]) for copy in copies if copy.load == 2} == {
+        "A=1 B=1", "A=1 B=0", "A=0 B=1", "A=0 B=0"}
+
+
+def test_opposite_flips_every_pair_where_that_serves():
+    assert chars.opposite(AND2, {"A": 1, "B": 1}) == {"A": 0, "B": 0}
+    assert chars.opposite(AND2, {"A": 0, "B": 1}) == {"A": 1, "B": 1}
+
+
+def test_searches_share_a_reference_where_the_nominal_stimulus_agrees():
+    bench = chars.Bench(AND2, CORNER, Path("unused.spice"))
+    assert len(bench.references) == 8
+    by_name = {entry.name: entry for entry in bench.searches}
+    assert by_name["A.setup.rise.toggled.B=1"].reference == by_name["A.hold.fall.toggled.B=1"].reference
+    assert by_name["A_N.setup.rise.toggled.B=1"].reference == by_name["A.setup.fall.toggled.B=1"].reference
+    assert by_name["A.setup.rise.toggled.B=1"].reference != by_name["B.setup.rise.toggled.A=1"].reference
+    for entry in bench.searches:
+        assert bench.references[entry.reference] == entry.vectors()[:chars.CYCLE + 1], entry.name
+
+
+def test_leakage_states_of_the_and2():
+    bench = chars.Bench(AND2, CORNER, Path("unused.spice"))
+    states = dict(bench.leakage_states())
+    assert list(states) == ["l0", "l1", "l2", "l3", "l4"]
+    assert states["l1"] == {"A": 1, "A_N": 0, "B": 0, "B_N": 1, "PC": 1}
+    assert states["l4"] == {"A": 0, "A_N": 0, "B": 0, "B_N": 0, "PC": 0}
 
 
 # hand calculation of delay and slew: PC rises over 14 to 15 quarters and falls over 16 to 17,
@@ -326,44 +436,43 @@ def test_edges_without_a_pc_edge_fail():
 # quarter and gets 4 uA back until the middle of the wait quarter, so it takes (10 - 4) uA * vdd * Q
 
 def test_energy_by_hand():
-    trace = sampled({"v(pc_t0)": pc(), "i(vpc_t0)": pc_current({3: (10e-6, 4e-6), 4: (8e-6, 4e-6)})})
+    trace = sampled({"v(pc_t0)": pc(), "i(vpc_t0)": pc_current({3: (10e-6, 4e-6), 4: (8e-6, 4e-6)})}, stop=22.5)
     assert chars.energy(trace, "t0", 3, Q) == pytest.approx(6e-6 * VDD * Q)
     assert chars.energy(trace, "t0", 4, Q) == pytest.approx(4e-6 * VDD * Q)
 
 
 def test_energy_past_the_data_fails():
-    trace = sampled({"v(pc_t0)": pc(), "i(vpc_t0)": pc_current({3: (10e-6, 4e-6)})}, stop=21.99)
+    trace = sampled({"v(pc_t0)": pc(), "i(vpc_t0)": pc_current({3: (10e-6, 4e-6)})}, stop=17.99)
     with pytest.raises(waveform.WaveformError, match="lies outside"):
-        chars.energy(trace, "t0", 4, Q)
+        chars.energy(trace, "t0", 3, Q)
 
 
 # the worst of two histories and the larger energy of two cycles, each way round
 
-def delay_trace(shapes, drawn):
-    """the waveforms that measure_delays reads; shapes override an output's edge by copy and rail"""
-    bench = chars.Bench(BUFFER, CORNER, CASES / "characterise_stand_in.spice")
+def delay_trace(shapes=None, drawn=None, charges=None, cell=BUFFER):
+    """the waveforms that measure_delays reads: each copy's rising output in the measured cycle, by
+    default the usual edge, its PC current and, at the lightest load, the current of each carrying rail"""
+    bench = chars.Bench(cell, CORNER, CASES / "characterise_stand_in.spice")
     waves = {"v(pc)": pc()}
-    measured = {"t": (("x", 3), ("xn", 4)), "r": (("x", 3),), "s": (("xn", 3),)}
-    for index in range(len(bench.loads)):
-        for copy, rails in measured.items():
-            for rail, cycle in rails:
-                shape = dict(ARC, **shapes.get((f"{copy}{index}", rail), {}))
-                waves[f"v({rail}_{copy}{index})"] = output((cycle, *shape.values()))
-        waves[f"v(pc_t{index})"] = pc()
-        waves[f"i(vpc_t{index})"] = pc_current(drawn[index])
-    waves["i(vt_t0)"] = input_current(3, 1.8e-6)
-    waves["i(vc_t0)"] = input_current(4, 0.9e-6)
+    for copy in bench.copies:
+        vector = copy.sequence[chars.CYCLE]
+        rail = "x" if chars.rising(cell, vector) == "X" else "xn"
+        shape = dict(ARC, **(shapes or {}).get(copy.name, {}))
+        waves[f"v({rail}_{copy.name})"] = output((chars.CYCLE, *shape.values()))
+        waves[f"v(pc_{copy.name})"] = pc()
+        waves[f"i(vpc_{copy.name})"] = pc_current({chars.CYCLE: (drawn or {}).get(copy.name, (10e-6, 4e-6))})
+        if copy.load == 0:
+            for name, level in chars.levels(cell, vector).items():
+                amount = (charges or {}).get((name, copy.name), 0.9e-6) if level else 0.0
+                waves[f"i(v{chars.node(name, copy.name)})"] = input_current(chars.CYCLE, amount)
     return bench, sampled(waves)
 
 
-STEADY = {3: (10e-6, 4e-6), 4: (10e-6, 4e-6)}
-
-
 def test_arcs_take_the_worse_history_each_way_round():
-    shapes = {("t0", "x"): dict(delay=0.5, width=0.8), ("r0", "x"): dict(width=1.2),
-              ("t1", "x"): dict(fall_width=1.4), ("r1", "x"): dict(delay=0.3, fall=0.3),
-              ("t2", "xn"): dict(delay=0.5), ("s2", "xn"): dict(fall=0.2, width=1.1)}
-    bench, trace = delay_trace(shapes, [STEADY] * 3)
+    shapes = {"d0t0": dict(delay=0.5, width=0.8), "d0r0": dict(width=1.2),
+              "d0t1": dict(fall_width=1.4), "d0r1": dict(delay=0.3, fall=0.3),
+              "d1t2": dict(delay=0.5), "d1r2": dict(fall=0.2, width=1.1)}
+    bench, trace = delay_trace(shapes)
     arcs = chars.measure_delays(trace, bench, Q, VDD)["arcs"]
     rows = {kind: [value / Q for value in values] for kind, values in arcs["X"].items()}
     assert rows["cell_rise"] == pytest.approx([0.4, 0.3, 0.2])
@@ -376,36 +485,61 @@ def test_arcs_take_the_worse_history_each_way_round():
     assert rows["cell_fall"] == pytest.approx([0.1, 0.1, 0.2])
 
 
-def test_power_takes_the_larger_cycle_each_way_round_less_the_load():
-    drawn = [{3: (10e-6, 4e-6), 4: (8e-6, 4e-6)}, {3: (8e-6, 4e-6), 4: (10e-6, 4e-6)}, STEADY]
-    bench, trace = delay_trace({}, drawn)
+def test_arcs_take_the_slowest_vector_each_way_round():
+    # X_N of the and2 rises on A=1 B=0 (d1), A=0 B=1 (d2) and A=0 B=0 (d3)
+    shapes = {"d1t0": dict(delay=0.5), "d2t0": dict(delay=0.3),
+              "d1r1": dict(delay=0.3), "d2r1": dict(delay=0.6, fall_width=1.2),
+              "d3t2": dict(delay=0.4)}
+    bench, trace = delay_trace(shapes, cell=AND2)
+    measured = chars.measure_delays(trace, bench, Q, VDD)
+    assert [value / Q for value in measured["arcs"]["X_N"]["cell_rise"]] == pytest.approx([0.5, 0.6, 0.4])
+    assert [value / Q for value in measured["arcs"]["X_N"]["fall_transition"]] == pytest.approx([0.3, 0.36, 0.3])
+    assert measured["slowest"] == {"X": ["A=1 B=1"] * 3, "X_N": ["A=1 B=0", "A=0 B=1", "A=0 B=0"]}
+
+
+def test_power_takes_the_larger_toggled_vector_each_way_round_less_the_load():
+    # repeated data draws more here, and stays out of the energy of toggling data
+    drawn = {"d0t0": (10e-6, 4e-6), "d1t0": (8e-6, 4e-6), "d0t1": (8e-6, 4e-6), "d1t1": (10e-6, 4e-6)}
+    drawn.update({f"d{number}r{index}": (20e-6, 4e-6) for number in (0, 1) for index in range(3)})
+    bench, trace = delay_trace(drawn=drawn)
     power = chars.measure_delays(trace, bench, Q, VDD)["power"]
     loads = chars.loads(BUFFER)
     assert power == pytest.approx([6e-6 * VDD * Q - load * VDD * VDD for load in loads])
 
 
-def test_pin_capacitance_by_hand():
-    bench, trace = delay_trace({}, [STEADY] * 3)
+def test_pin_capacitance_by_hand_is_the_larger_vector_each_way_round():
+    charges = {("A", "d0t0"): 1.8e-6, ("A", "d0r0"): 0.9e-6, ("A_N", "d1t0"): 0.45e-6, ("A_N", "d1r0"): 0.9e-6}
+    drawn = {"d0t0": (8e-6, 4e-6), "d1t0": (10e-6, 4e-6), "d0r0": (20e-6, 4e-6)}
+    bench, trace = delay_trace(drawn=drawn, charges=charges)
     capacitance = chars.measure_delays(trace, bench, Q, VDD)["capacitance"]
     assert capacitance == pytest.approx({"A": 1e-15, "A_N": 0.5e-15, "PC": 10e-6 * Q / VDD - 0.5e-15})
 
 
+def test_pin_capacitance_of_every_rail_of_the_gates():
+    bench, trace = delay_trace(cell=AO21, charges={("B1_N", "d3t0"): 1.8e-6})
+    capacitance = chars.measure_delays(trace, bench, Q, VDD)["capacitance"]
+    assert set(capacitance) == {"A1", "A1_N", "A2", "A2_N", "B1", "B1_N", "PC"}
+    assert capacitance["B1_N"] == pytest.approx(1e-15)
+    assert capacitance["A2"] == pytest.approx(0.5e-15)
+
+
 # setup and hold judgement of one staggered copy
 
-def setup_trace(delay, bump, rail="t", moved=0.0, rises=True):
-    """copy 0 of search 0: the moved rail shifted by moved quarters, X rising delay quarters after
-    PC's 50% point and X_N bumped from its 0.6 V residual"""
+def setup_trace(entry, delay, bump, moved=0.0, rises=True):
+    """copy 0 of a search numbered 0: the moved rail shifted by moved quarters, the rising output
+    delay quarters after PC's 50% point and the other bumped from its 0.6 V residual"""
     rail_points = [(12.5, 0.0), (13 + moved, 0.0), (14 + moved, VDD), (15 + moved, VDD), (16 + moved, 0.0)]
     up = output((3, delay, 1.0, 0.1, 1.0)) if rises else [(0.0, 0.0)]
     wrong = [(0.0, 0.6), (14.0, 0.6), (14.5, 0.6 + bump), (15.0, 0.6)]
-    return sampled({"v(pc)": pc(), f"v({rail}_k0_0)": rail_points, "v(x_k0_0)": up, "v(xn_k0_0)": wrong,
-                    f"v(x_k0_{chars.COPIES})": up, f"v(xn_k0_{chars.COPIES})": [(0.0, 0.6)]})
+    return sampled({"v(pc)": pc(), f"v({chars.node(entry.moved, 'k0_0')})": rail_points,
+                    "v(x_k0_0)": up, "v(xn_k0_0)": wrong,
+                    f"v(x_{entry.reference})": up, f"v(xn_{entry.reference})": [(0.0, 0.6)]})
 
 
 @pytest.mark.parametrize("delay, passes", [(0.549, True), (0.551, False)])
 def test_setup_push_out_just_inside_and_past_ten_percent(delay, passes):
     entry = search("A.setup.rise.toggled")
-    passed, value = chars.judge(setup_trace(delay, 0.0), entry, 0, 0.5 * Q, Q, VDD, BUFFER)
+    passed, value = chars.judge(setup_trace(entry, delay, 0.0), entry, 0, 0.5 * Q, Q, VDD, BUFFER)
     assert passed is passes
     assert value == pytest.approx(1.0 * Q)
 
@@ -413,7 +547,7 @@ def test_setup_push_out_just_inside_and_past_ten_percent(delay, passes):
 @pytest.mark.parametrize("bump, passes", [(0.179, True), (0.181, False)])
 def test_setup_wrong_rail_just_inside_and_past_ten_percent_of_vdd(bump, passes):
     entry = search("A.setup.rise.toggled")
-    passed, value = chars.judge(setup_trace(0.2, bump, moved=0.4), entry, 0, 0.5 * Q, Q, VDD, BUFFER)
+    passed, value = chars.judge(setup_trace(entry, 0.2, bump, moved=0.4), entry, 0, 0.5 * Q, Q, VDD, BUFFER)
     assert passed is passes
     assert value == pytest.approx(0.6 * Q)
 
@@ -421,32 +555,42 @@ def test_setup_wrong_rail_just_inside_and_past_ten_percent_of_vdd(bump, passes):
 def test_setup_of_the_complement_reads_its_own_rail():
     # A_N carries the value, so X_N must rise and X is the wrong rail
     entry = search("A_N.setup.rise.toggled")
-    trace = setup_trace(0.2, 0.0, rail="c")
+    trace = setup_trace(entry, 0.2, 0.0)
     trace.columns["v(x_k0_0)"], trace.columns["v(xn_k0_0)"] = trace.columns["v(xn_k0_0)"], trace.columns["v(x_k0_0)"]
     assert chars.judge(trace, entry, 0, 0.5 * Q, Q, VDD, BUFFER) == (True, pytest.approx(1.0 * Q))
 
 
+def test_setup_of_a_gate_judges_the_output_its_side_values_let_rise():
+    # with A = 1, B_N carrying raises X_N of the and2, so X is the wrong rail
+    entry = search("B_N.setup.rise.toggled.A=1", cell=AND2)
+    trace = setup_trace(entry, 0.2, 0.0)
+    trace.columns["v(x_k0_0)"], trace.columns["v(xn_k0_0)"] = trace.columns["v(xn_k0_0)"], trace.columns["v(x_k0_0)"]
+    assert chars.judge(trace, entry, 0, 0.5 * Q, Q, VDD, AND2) == (True, pytest.approx(1.0 * Q))
+    trace = setup_trace(entry, 0.2, 0.0)
+    assert chars.judge(trace, entry, 0, 0.5 * Q, Q, VDD, AND2)[0] is False
+
+
 def test_setup_copy_whose_output_never_rises_fails():
     entry = search("A.setup.rise.toggled")
-    assert chars.judge(setup_trace(0.2, 0.0, rises=False), entry, 0, 0.5 * Q, Q, VDD, BUFFER)[0] is False
+    assert chars.judge(setup_trace(entry, 0.2, 0.0, rises=False), entry, 0, 0.5 * Q, Q, VDD, BUFFER)[0] is False
 
 
 def test_copy_without_its_moved_edge_fails():
     entry = search("A.setup.rise.toggled")
-    trace = setup_trace(0.2, 0.0)
-    trace.columns["v(t_k0_0)"] = [0.0] * len(trace.time)
+    trace = setup_trace(entry, 0.2, 0.0)
+    trace.columns["v(a_k0_0)"] = [0.0] * len(trace.time)
     with pytest.raises(CharacteriseError, match="moved edge of copy 0"):
         chars.judge(trace, entry, 0, 0.5 * Q, Q, VDD, BUFFER)
 
 
-def hold_trace(dip, bump, moved=-0.2):
-    """copy 0 of search 1 against its reference copy: X dips and X_N bumps during the hold quarter"""
+def hold_trace(entry, dip, bump, moved=-0.2):
+    """copy 0 of a search numbered 1 against its reference copy: X dips and X_N bumps during the hold quarter"""
     rail = [(12.5, 0.0), (13, 0.0), (14, VDD), (15 + moved, VDD), (16 + moved, 0.0)]
     held = output((3, *ARC.values()))
     dipped = [(time, level - (dip if time == 15.5 else 0.0)) for time, level in held + [(15.5, VDD)]]
     residual = [(0.0, 0.6), (15.0, 0.6), (15.5, 0.6 + bump), (16.0, 0.6)]
-    return sampled({"v(pc)": pc(), "v(t_k1_0)": rail, "v(x_k1_0)": sorted(dipped), "v(xn_k1_0)": residual,
-                    f"v(x_k1_{chars.COPIES})": held, f"v(xn_k1_{chars.COPIES})": [(0.0, 0.6)]})
+    return sampled({"v(pc)": pc(), "v(a_k1_0)": rail, "v(x_k1_0)": sorted(dipped), "v(xn_k1_0)": residual,
+                    f"v(x_{entry.reference})": held, f"v(xn_{entry.reference})": [(0.0, 0.6)]})
 
 
 @pytest.mark.parametrize("dip, bump, passes", [
@@ -455,9 +599,23 @@ def hold_trace(dip, bump, moved=-0.2):
 ])
 def test_hold_takes_the_worse_output_just_inside_and_past_ten_percent_of_vdd(dip, bump, passes):
     entry = search("A.hold.fall.toggled", number=1)
-    passed, value = chars.judge(hold_trace(dip, bump), entry, 0, None, Q, VDD, BUFFER)
+    passed, value = chars.judge(hold_trace(entry, dip, bump), entry, 0, None, Q, VDD, BUFFER)
     assert passed is passes
     assert value == pytest.approx(0.55 * Q)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraint_is_the_largest_over_side_values_and_histories_either_way_round(order):
+    bench = chars.Bench(AO21, CORNER, Path("unused.spice"))
+    found = {entry.name: (-1e-9, 1e-12) for entry in bench.searches}
+    changed = [("B1.setup.rise.toggled.A1=1.A2=0", 0.2e-9, 2e-12), ("B1.setup.rise.repeated.A1=0.A2=0", 0.3e-9, 3e-12),
+               ("B1.setup.rise.toggled.A1=0.A2=1", 0.25e-9, None)][::order]
+    for name, value, step in changed:
+        found[name] = (value, step)
+    constraints = chars.worst_constraints(bench, found)
+    assert constraints["B1.setup.rise"] == (0.3e-9, 3e-12)
+    assert constraints["A1.hold.fall"] == (-1e-9, 1e-12)
+    assert len(constraints) == 3 * 2 * 4
 
 
 # the bench on a resistor stand-in for the buffer, with empty model sections
@@ -487,7 +645,7 @@ def test_altered_stand_in_shows_the_stimulus_and_its_energy(stand_in):
     session.send(*bench.alterations(Q, offsets),
                  f"tran {Q / 20:.4g} {chars.STOP * Q:.6g} {chars.SAVED * Q:.6g}",
                  "set wr_singlescale", "set wr_vecnames",
-                 f"wrdata {table.name} v(pc) v(t_k0_0) v(t_k0_{chars.COPIES - 1}) v(pc_t0) i(vpc_t0)")
+                 f"wrdata {table.name} v(pc) v(a_k0_0) v(a_k0_{chars.COPIES - 1}) v(pc_d0t0) i(vpc_d0t0)")
     trace = waveform.read(table)
     first = bench.searches[0]
     assert first.name == "A.setup.rise.toggled" and offsets[first.name][-1] == 1.5
@@ -495,11 +653,11 @@ def test_altered_stand_in_shows_the_stimulus_and_its_energy(stand_in):
     def rise(name):
         return trace.crossing(name, VDD / 2, True, trace.time[0], trace.time[-1]) / Q
 
-    last = f"v(t_k0_{chars.COPIES - 1})"
-    assert (rise("v(pc)"), rise("v(t_k0_0)"), rise(last)) == pytest.approx((14.5, 13.5, 15.0))
+    last = f"v(a_k0_{chars.COPIES - 1})"
+    assert (rise("v(pc)"), rise("v(a_k0_0)"), rise(last)) == pytest.approx((14.5, 13.5, 15.0))
 
     # 100 kOhm to ground on PC: a third of vdd^2 Q / R on each ramp and a whole one while high
-    assert chars.energy(trace, "t0", 3, Q) == pytest.approx(5 / 3 * VDD * VDD * Q / 100e3, rel=1e-3)
+    assert chars.energy(trace, "d0t0", 3, Q) == pytest.approx(5 / 3 * VDD * VDD * Q / 100e3, rel=1e-3)
 
 
 def test_bench_alters_only_sources_of_its_deck(monkeypatch):
@@ -537,3 +695,27 @@ def test_drive_is_the_number_the_name_ends_in(name, found):
 def test_name_without_a_drive_fails(name):
     with pytest.raises(ValueError, match="no drive"):
         catalogue.drive(name)
+
+
+# design review R1: the and2 at ss and the shortest quarter of the working range, from the
+# characterisation that make builds
+
+def built(cell, corner):
+    path = ROOT / "build" / "lib" / "cells" / f"{cell}__{corner}.json"
+    try:
+        return json.loads(path.read_text())
+    except OSError:
+        pytest.fail(f"no characterisation of {cell} at {corner}: make {path.relative_to(ROOT)} first")
+
+
+def test_and2_at_ss_and_the_shortest_quarter_has_finite_fall_arcs_and_setup():
+    result = built("ecrl_and2_1", "ss_100C_1v60")
+    shortest, _ = chars.working_range(ROOT / "reports" / "working_range.toml")
+    assert result["quarters"][0] == pytest.approx(shortest)
+    for output in ("X", "X_N"):
+        for kind in ("cell_fall", "fall_transition"):
+            row = result["arcs"][output][kind][0]
+            assert len(row) == 3 and all(math.isfinite(value) and value > 0 for value in row), (output, kind, row)
+    setups = {key: values[0] for key, values in result["constraints"].items() if ".setup." in key}
+    assert sorted(setups) == sorted(f"{rail}.setup.{sense}" for rail in AND2.inputs for sense in ("rise", "fall"))
+    assert all(math.isfinite(value) for value in setups.values()), setups

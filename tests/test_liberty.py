@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ecrl import catalogue, liberty, spice
+from ecrl import catalogue, characterise, liberty, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 RESULT = CASES / "liberty_buf_tt.json"
@@ -350,3 +350,84 @@ def test_written_library_cut_anywhere_fails():
 def test_absent_library_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="cannot read"):
         liberty.load(tmp_path / "absent.lib")
+
+
+# the gates, from their catalogue entries
+
+AND2 = catalogue.cell("ecrl_and2_1")
+AO21 = catalogue.cell("ecrl_ao21_1")
+
+
+def test_and2_statetable_by_hand():
+    assert rows(AND2) == [(["L", "-", "-", "-", "-"], ["N", "N"]),
+                          (["H", "L", "H", "L", "H"], ["L", "H"]),
+                          (["H", "L", "H", "H", "L"], ["L", "H"]),
+                          (["H", "H", "L", "L", "H"], ["L", "H"]),
+                          (["H", "H", "L", "H", "L"], ["H", "L"]),
+                          (["H", "L", "L", "L", "L"], ["N", "N"])]
+
+
+def test_ao21_statetable_by_hand():
+    # X is high for A1 A2 B1 = 001, 011, 101, 110 and 111
+    high = {"001", "011", "101", "110", "111"}
+    found = rows(AO21)
+    assert len(found) == 10
+    for levels, held in found[1:-1]:
+        bits = "".join("1" if level == "H" else "0" for level in levels[1::2])
+        assert levels[2::2] == ["L" if level == "H" else "H" for level in levels[1::2]]
+        assert held == (["H", "L"] if bits in high else ["L", "H"]), bits
+    assert sorted("".join("1" if level == "H" else "0" for level in levels[1::2])
+                  for levels, _ in found[1:-1]) == sorted(f"{number:03b}" for number in range(8))
+
+
+def gate_result(tmp_path, cell):
+    """the buffer's made-up result given to a gate: each rail the figures of A or A_N, and
+    leakage in every state the characterisation measures"""
+    result = json.loads(RESULT.read_text())
+    result["cell"] = cell.name
+    constraints = {}
+    for rail in cell.inputs:
+        source = "A_N" if rail.endswith("_N") else "A"
+        for key, values in result["constraints"].items():
+            if key.startswith(f"{source}."):
+                constraints[f"{rail}.{key.split('.', 1)[1]}"] = values
+    result["constraints"] = constraints
+    result["capacitance"] = dict({rail: (number + 1) * 1e-16 for number, rail in enumerate(cell.inputs)},
+                                 PC=4e-15)
+    bench = characterise.Bench(cell, spice.corner(TYPICAL), Path("unused.spice"))
+    result["leakage"] = {name: {"state": state, "power": (number + 1) * 1e-11}
+                         for number, (name, state) in enumerate(bench.leakage_states())}
+    path = tmp_path / f"{cell.name}.json"
+    path.write_text(json.dumps(result))
+    return path
+
+
+@pytest.mark.parametrize("gate", [AND2, AO21], ids=lambda cell: cell.name)
+def test_gate_in_a_library_with_the_buffer(tmp_path, gate):
+    library = liberty.parse(liberty.write([RESULT, gate_result(tmp_path, gate)], TYPICAL))
+    group = library.one("cell", gate.name)
+    assert float(group.attributes["area"]) == pytest.approx(gate.sites * 0.48 * 3.33)
+    assert [pin.arguments[0] for pin in group.find("pin")] == ["PC", *gate.inputs, "X", "X_N"]
+    for rail in gate.inputs:
+        pin = group.one("pin", rail)
+        assert {entry.attributes["timing_type"] for entry in pin.find("timing")} == {"setup_rising", "hold_rising"}
+    assert group.one("pin", "X").attributes["function"] == "IQ&PC"
+    assert group.one("pin", "X_N").attributes["function"] == "IQN&PC"
+    assert group.one("statetable").arguments == [f"PC {' '.join(gate.inputs)}", "IQ IQN"]
+
+    # PC high with each valid vector, and PC low with null inputs
+    count = 2 ** (len(gate.inputs) // 2) + 1
+    states = [entry.attributes["when"] for entry in group.find("leakage_power")]
+    assert len(states) == len(set(states)) == count
+    assert states[-1] == "&".join(f"!{name}" for name in gate.inputs + ("PC",))
+    assert states[0] == "&".join([name if not name.endswith("_N") else f"!{name}" for name in gate.inputs] + ["PC"])
+    assert float(group.attributes["cell_leakage_power"]) == pytest.approx((count + 1) / 2 * 0.01)
+
+
+def test_gate_without_the_constraints_of_one_rail_fails(tmp_path):
+    path = gate_result(tmp_path, AND2)
+    result = json.loads(path.read_text())
+    del result["constraints"]["B_N.hold.fall"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(liberty.LibertyError, match="ecrl_and2_1: no hold of B_N"):
+        liberty.write([path], TYPICAL)
