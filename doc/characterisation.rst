@@ -65,6 +65,8 @@ Output arcs
 
 X and X_N rise at the PC rise and fall at the PC fall, so each output has a rising_edge arc with cell_rise and rise_transition and a falling_edge arc with cell_fall and fall_transition, both related to PC. The tables are indexed by the PC transition and by the load on the output, 0.1, 0.4 and 1.0 times max_capacitance.
 
+At ss the residual of a repeated value can stay above the 50% delay point (0.8 V) until PC overtakes it. Such a rail is valid before PC rises, so its delay is taken as the start of the evaluate quarter, which lies below every measured delay and leaves the table to the toggled history. A setup copy whose output is held in this way arrives at the start of its window.
+
 The outputs are described by a statetable over PC and the input rails, whose internal nodes IQ and IQN follow the function while PC is high and the inputs are valid, and keep their value otherwise. X is IQ&PC and X_N is IQN&PC. This form states the hold quarter, which a function of the inputs cannot, and a PC rise over null inputs repeats the last value, as a rail's residual does.
 
 .. list-table::

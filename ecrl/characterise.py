@@ -447,6 +447,21 @@ def scaled(points, quarter, vdd):
     return flat
 
 
+def held_above(trace, net, level, start, end):
+    """whether a rail stays at or above level from start to end; at ss the residual of a repeated
+    value can sit above the 50% point, and such a rail is valid before PC rises, so its rise is
+    bounded by the start of the evaluate quarter and never sets the worst delay"""
+    return trace.at(net, start) >= level and trace.extreme(net, start, end, highest=False) >= level
+
+
+def rise_arrival(trace, net, level, start, end):
+    """the first rising crossing of level in the window, or its start for a rail held above it"""
+    moment = trace.crossing(net, level, True, start, end)
+    if moment is None and held_above(trace, net, level, start, end):
+        return start
+    return moment
+
+
 def pc_crossing(trace, level, rising, cycle, quarter):
     start = pc_start(cycle) * quarter
     end = min(start + 3.5 * quarter, trace.time[-1])
@@ -474,6 +489,8 @@ def edges(trace, output, name, cycle, quarter, vdd, pc):
     def last(level, begin, end):
         """the last rising crossing before end: a rail that starts near the threshold from its
         residual may dip below it and cross again, and the final crossing is the edge"""
+        if held_above(trace, net, level * vdd, begin, end):
+            return begin
         moment = cross(level, True, begin, end)
         while True:
             later = trace.crossing(net, level * vdd, True, moment + 1e-15, end) if moment < end else None
@@ -521,7 +538,7 @@ def judge(trace, search, copy, reference, quarter, vdd, cell):
     net = {"X": "x", "X_N": "xn"}
     if search.kind == "setup":
         out = f"v({net[up]}_{number})"
-        arrival = trace.crossing(out, THRESHOLDS["output_rise"] * vdd, True, *window)
+        arrival = rise_arrival(trace, out, THRESHOLDS["output_rise"] * vdd, *window)
         if arrival is None:
             return False, value
         delay = arrival - pc_rise
@@ -684,7 +701,7 @@ def reference_delay(trace, search, bench, quarter, vdd):
     net = f"v({'x' if up == 'X' else 'xn'}_{search.reference})"
     start = pc_start(CYCLE) * quarter
     pc_rise = pc_crossing(trace, THRESHOLDS["input_rise"] * vdd, True, CYCLE, quarter)
-    arrival = trace.crossing(net, THRESHOLDS["output_rise"] * vdd, True, start, start + 2 * quarter)
+    arrival = rise_arrival(trace, net, THRESHOLDS["output_rise"] * vdd, start, start + 2 * quarter)
     if arrival is None:
         raise CharacteriseError(f"{search.name}: the reference copy never rises")
     return arrival - pc_rise

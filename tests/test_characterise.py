@@ -419,6 +419,37 @@ def test_residual_just_under_the_lower_slew_point_measures_and_just_over_fails(s
             chars.edges(trace, "X", "t0", 3, Q, VDD, None)
 
 
+@pytest.mark.parametrize("share, delay", [(0.501, -0.5), (0.499, 14.3 + 0.001 / 0.501 - 14.5)])
+def test_rise_from_a_residual_just_over_the_delay_point_is_bounded_by_the_quarter_start(share, delay):
+    # the rail waits at its residual and follows PC from 14.3 to 15.3 quarters; just over 50% of vdd
+    # it never crosses, and the start of the evaluate quarter bounds its delay
+    rail = [(0.0, share * VDD), (14.3, share * VDD), (15.3, VDD), (16.1, VDD), (17.1, 0.6 * VDD)]
+    trace = sampled({"v(pc)": pc(), "v(x_t0)": rail})
+    found = chars.edges(trace, "X", "t0", 3, Q, VDD, None)
+    assert found["cell_rise"] == pytest.approx(delay * Q, abs=1e-3 * Q)
+    assert found["rise_transition"] == pytest.approx(0.3 / (1 - share) * Q, rel=1e-3)
+
+
+def test_rail_that_dips_below_the_delay_point_from_its_residual_is_read_at_its_last_crossing():
+    rail = [(0.0, 0.55 * VDD), (14.0, 0.55 * VDD), (14.2, 0.45 * VDD), (14.3, 0.45 * VDD), (15.3, VDD),
+            (16.1, VDD), (17.1, 0.6 * VDD)]
+    trace = sampled({"v(pc)": pc(), "v(x_t0)": rail})
+    expected = 14.3 + 0.05 / 0.55 - 14.5
+    assert chars.edges(trace, "X", "t0", 3, Q, VDD, None)["cell_rise"] == pytest.approx(expected * Q)
+
+
+@pytest.mark.parametrize("share, arrival", [(0.501, 14.0), (0.499, None)])
+def test_arrival_of_a_rail_held_just_over_the_threshold_is_the_window_start(share, arrival):
+    trace = sampled({"v(x_k0_0)": [(0.0, share * VDD), (20.0, share * VDD)]})
+    found = chars.rise_arrival(trace, "v(x_k0_0)", 0.5 * VDD, 14 * Q, 16 * Q)
+    assert (found / Q if found is not None else None) == (pytest.approx(arrival) if arrival else None)
+
+
+def test_rail_held_above_that_falls_away_has_no_arrival():
+    trace = sampled({"v(x_k0_0)": [(0.0, 0.6 * VDD), (15.0, 0.6 * VDD), (15.5, 0.3 * VDD)]})
+    assert chars.rise_arrival(trace, "v(x_k0_0)", 0.5 * VDD, 14 * Q, 16 * Q) is None
+
+
 def test_rail_peaking_just_under_the_upper_slew_point_fails():
     trace = edge_trace()
     trace.columns["v(x_t0)"] = [min(value, 0.899 * VDD) for value in trace.columns["v(x_t0)"]]
