@@ -700,6 +700,29 @@ def test_bench_alters_only_sources_of_its_deck(monkeypatch):
     assert altered and set(altered) <= sources
 
 
+def test_later_passes_alter_only_the_moved_rails_of_the_search_copies(monkeypatch):
+    monkeypatch.setattr(spice, "models", lambda: CASES / "characterise_models.lib")
+    bench = chars.Bench(AND2, CORNER, CASES / "characterise_stand_in.spice")
+    offsets = {entry.name: chars.interior(entry.low, entry.high) for entry in bench.searches}
+    sources = {line.split()[0] for line in bench.deck(Q, offsets).splitlines() if line.startswith("v")}
+    altered = [line.split()[1][1:].split("[")[0] for line in bench.alterations(Q, offsets, moved_only=True)]
+    assert len(altered) == len(set(altered)) == len(bench.searches) * chars.COPIES
+    assert set(altered) <= sources
+    assert "va_k0_0" in altered and "vb_k0_0" not in altered and "vpc" not in altered
+
+
+def test_every_saved_vector_belongs_to_the_deck(monkeypatch):
+    monkeypatch.setattr(spice, "models", lambda: CASES / "characterise_models.lib")
+    bench = chars.Bench(AO21, CORNER, CASES / "characterise_stand_in.spice")
+    offsets = {entry.name: chars.deltas(entry, entry.low, entry.high) for entry in bench.searches}
+    deck = bench.deck(Q, offsets).lower()
+    for name in bench.saved(True):
+        # a current is named by its source, which opens a line; a voltage by its node
+        inner = name[2:-1]
+        assert (f"\n{inner} " if name.startswith("i(") else f" {inner} ") in deck, name
+    assert len(bench.saved(False)) < len(bench.saved(True))
+
+
 # push-out base of setup searches
 def test_setup_searches_are_judged_against_the_library_delay():
     bench = chars.Bench(BUFFER, CORNER, Path("unused.spice"))
