@@ -357,29 +357,49 @@ class Bench:
         states.append((f"l{len(states)}", dict({rail: 0 for rail in self.rails}, PC=0)))
         return states
 
-    def waves(self, quarter, offsets, moved_only=False):
-        """every time-varying source and its breakpoints in seconds, for one quarter and pass; a
-        later pass of the same quarter changes only the moved rails"""
+    def waves(self, quarter):
+        """every piecewise linear source and its breakpoints in seconds, for one quarter; the rail a
+        search moves holds its nominal pulses here, and the moved pulse comes from moved_pulse"""
         vdd = self.corner.vdd
-        found = {}
+        found = {"vpc": scaled(self.pc_points(), quarter, vdd)}
 
         def add(name, rails):
             for rail, points in rails.items():
                 found[f"v{node(rail, name)}"] = scaled(breakpoints(points), quarter, vdd)
 
-        if not moved_only:
-            found["vpc"] = scaled(self.pc_points(), quarter, vdd)
-            for copy in self.copies:
-                found[f"vpc_{copy.name}"] = found["vpc"]
-                add(copy.name, rail_pulses(self.cell, copy.sequence))
-            for name, sequence in self.references.items():
-                add(name, rail_pulses(self.cell, sequence))
+        for copy in self.copies:
+            found[f"vpc_{copy.name}"] = found["vpc"]
+            add(copy.name, rail_pulses(self.cell, copy.sequence))
+        for name, sequence in self.references.items():
+            add(name, rail_pulses(self.cell, sequence))
+        for search in self.searches:
+            rails = rail_pulses(self.cell, search.vectors())
+            base = {cycle: pulse for cycle, pulse in rails[search.moved].items() if cycle != search.cycle}
+            for copy in range(COPIES):
+                name = f"k{search.number}_{copy}"
+                add(name, {rail: points for rail, points in rails.items() if rail != search.moved})
+                found[f"v{node(search.moved, name)}_base"] = scaled(breakpoints(base), quarter, vdd)
+        return found
+
+    def moved_pulse(self, search, name):
+        """the moved pulse as a behavioural source on top of the nominal ones, shifted by its offset
+        node in quarters and scaled by the quarter node, so that a pass alters two numbers"""
+        rail = node(search.moved, name)
+        pulse = nominal(search.cycle)
+        rise = 1 if search.edge in ("whole", "rise") else 0
+        fall = 1 if search.edge in ("whole", "fall") else 0
+        moment = "time / v(quarter)"
+        offset = f"v(d_{name})"
+        return (f"b{rail} {rail} {rail}_base v = {self.corner.vdd:g} * max(0, min(1, min("
+                f"{moment} - {pulse.rise:g} - {rise} * {offset}, {pulse.fall + 1:g} - {moment} + {fall} * {offset})))")
+
+    def offsets(self, offsets):
+        """the offset source of every search copy, in quarters, each checked against its neighbours"""
+        found = {}
         for search in self.searches:
             for copy, delta in enumerate(offsets[search.name]):
-                rails = search.rails(delta, self.cell)
-                if moved_only:
-                    rails = {search.moved: rails[search.moved]}
-                add(f"k{search.number}_{copy}", rails)
+                breakpoints(search.rails(delta, self.cell)[search.moved])
+                found[f"vd_k{search.number}_{copy}"] = delta
         return found
 
     def deck(self, quarter, offsets):
@@ -389,9 +409,19 @@ class Bench:
         lines = [f"* {self.cell.name} characterisation at {self.corner.name}",
                  spice.header(self.corner, [self.netlist]).rstrip(),
                  ".options klu",
-                 f"vpwr vpwr 0 {vdd:g}"]
-        for source, points in self.waves(quarter, offsets).items():
+                 f"vpwr vpwr 0 {vdd:g}",
+                 f"vquarter quarter 0 {quarter:g}"]
+        for source, points in self.waves(quarter).items():
             lines.append(f"{source} {source[1:]} 0 pwl({' '.join(f'{value:.6g}' for value in points)})")
+
+        # the moved pulses set no breakpoints: staggered edges of hundreds of copies a few
+        # picoseconds apart would each force a run of tiny steps on the whole netlist
+        for source, delta in self.offsets(offsets).items():
+            lines.append(f"{source} {source[1:]} 0 {delta:.9g}")
+        for search in self.searches:
+            for copy in range(COPIES):
+                lines.append(self.moved_pulse(search, f"k{search.number}_{copy}"))
+
         for copy in self.copies:
             lines += self.instance(copy.name, f"pc_{copy.name}", self.loads[copy.load])
         for name in self.references:
@@ -411,9 +441,15 @@ class Bench:
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
-    def alterations(self, quarter, offsets, moved_only=False):
-        return [f"alter @{source}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]"
-                for source, points in self.waves(quarter, offsets, moved_only).items()]
+    def alterations(self, quarter, offsets, first=True):
+        """the first pass of a quarter rescales every source; later passes move only the offsets"""
+        lines = []
+        if first:
+            lines += [f"alter @{source}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]"
+                      for source, points in self.waves(quarter).items()]
+            lines.append(f"alter @vquarter[dc] = {quarter:.9g}")
+        lines += [f"alter @{source}[dc] = {delta:.9g}" for source, delta in self.offsets(offsets).items()]
+        return lines
 
     def pc_points(self):
         points = [(0.0, 0)]
@@ -647,7 +683,7 @@ def run_quarter(session, bench, quarter, folder, position):
             offsets[search.name] = deltas(search, low, high) if attempt == 0 else interior(low, high)
         step = quarter / STEPS_PER_QUARTER
         table = folder / f"q{position}_pass{attempt}.txt"
-        session.send(*bench.alterations(quarter, offsets, moved_only=attempt > 0),
+        session.send(*bench.alterations(quarter, offsets, first=attempt == 0),
                      f"tran {step:.4g} {STOP * quarter:.6g} {SAVED * quarter:.6g} {LONGEST * quarter:.4g}",
                      "set wr_singlescale", "set wr_vecnames",
                      f"wrdata {table.name} {' '.join(bench.saved(attempt == 0))}")

@@ -705,10 +705,34 @@ def test_later_passes_alter_only_the_moved_rails_of_the_search_copies(monkeypatc
     bench = chars.Bench(AND2, CORNER, CASES / "characterise_stand_in.spice")
     offsets = {entry.name: chars.interior(entry.low, entry.high) for entry in bench.searches}
     sources = {line.split()[0] for line in bench.deck(Q, offsets).splitlines() if line.startswith("v")}
-    altered = [line.split()[1][1:].split("[")[0] for line in bench.alterations(Q, offsets, moved_only=True)]
+    altered = [line.split()[1][1:].split("[")[0] for line in bench.alterations(Q, offsets, first=False)]
     assert len(altered) == len(set(altered)) == len(bench.searches) * chars.COPIES
     assert set(altered) <= sources
-    assert "va_k0_0" in altered and "vb_k0_0" not in altered and "vpc" not in altered
+    assert "vd_k0_0" in altered and "va_k0_0_base" not in altered and "vpc" not in altered
+
+
+def test_offset_that_runs_a_pulse_into_its_neighbour_fails():
+    bench = chars.Bench(BUFFER, CORNER, Path("unused.spice"))
+    offsets = {entry.name: chars.deltas(entry, entry.low, entry.high) for entry in bench.searches}
+    bench.offsets(offsets)
+    # A carried the value two cycles earlier, and that pulse ends at 12 quarters
+    offsets["A.hold.rise.toggled"] = [0.0, 0.0, 0.0, -5.0]
+    bench.offsets(offsets)
+    offsets["A.hold.rise.toggled"] = [0.0, 0.0, 0.0, -5.01]
+    with pytest.raises(CharacteriseError, match="overlap in cycle"):
+        bench.offsets(offsets)
+
+
+def test_moved_pulse_shifts_only_the_edges_its_search_moves():
+    bench = chars.Bench(BUFFER, CORNER, Path("unused.spice"))
+    by_name = {entry.name: entry for entry in bench.searches}
+    line = bench.moved_pulse(by_name["A.hold.fall.toggled"], "k1_0")
+    assert line == ("ba_k1_0 a_k1_0 a_k1_0_base v = 1.8 * max(0, min(1, min(time / v(quarter) - 13 - 0 * v(d_k1_0), "
+                    "16 - time / v(quarter) + 1 * v(d_k1_0))))")
+    assert "- 1 * v(d_k0_0), 16 - time / v(quarter) + 1 * v(d_k0_0)" in bench.moved_pulse(
+        by_name["A.setup.rise.toggled"], "k0_0")
+    assert "- 17 - 1 * v(d_k2_0), 20 - time / v(quarter) + 0 * v(d_k2_0)" in bench.moved_pulse(
+        by_name["A.hold.rise.toggled"], "k2_0")
 
 
 def test_every_saved_vector_belongs_to_the_deck(monkeypatch):
