@@ -36,7 +36,7 @@ A recovering rail stops at its residual, so the fall thresholds lie above the st
 Sessions
 --------
 
-There is one ngspice process for each cell and corner, with one thread. It loads the models once and is fed commands through a pipe. The netlist holds every copy of the cell that the session needs, and each pass alters the breakpoints of the sources and runs one transient. A run is four passes at each of the three quarters of the index. The first pass of a quarter measures the arcs, energy and capacitance and starts every constraint search, and the three later passes alter only the offsets of the edges that the searches move.
+There is one ngspice process for each cell and corner, with one thread. It loads the models once and is fed commands through a pipe. The netlist holds every copy of the cell that the session needs, and each pass alters the sources and runs one transient. A run is four passes at each of the three quarters of the index. The first pass of a quarter measures the arcs, energy and capacitance and starts every constraint search, and the three later passes alter only the offsets of the edges that the searches move.
 
 Each moved pulse is the same straight ramp, drawn by a behavioural source from the quarter and the copy's offset. A piecewise linear source would give the simulator a breakpoint at each staggered corner, and several hundred corners a few picoseconds apart force a run of short steps on the whole netlist, which doubled the time points of a later pass of ecrl_and2_1.
 
