@@ -105,11 +105,13 @@ def test_and2_has_several_euler_paths_and_draws_one_without_a_break(table):
     assert [strip.nets for _, strip in found.strips] == [("VGND", "X", "VGND"), ("X_N", "X_N_1", "VGND")]
 
 
-def test_ao21_shares_every_diffusion_in_one_strip(table):
+def test_ao21_breaks_only_on_vgnd(table):
     found = order(table, catalogue.cell("ecrl_ao21_1"), sizes.of("ecrl_ao21_1"))
-    ((_, strip),) = found.strips
-    assert len(strip.nets) == len(strip.edges) + 1 == 7
-    assert strip.nets.count("X_1") == 2
+    for _, strip in found.strips:
+        assert len(strip.nets) == len(strip.edges) + 1
+    ends = [end for _, strip in found.strips for end in (strip.nets[0], strip.nets[-1])]
+    assert set(ends) <= {"VGND", "X_1"}
+    assert sum(len(strip.edges) for _, strip in found.strips) == 6
 
 
 def test_network_with_four_odd_nets_breaks_the_diffusion_once(table, monkeypatch):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ecrl import catalogue, characterise, liberty, spice
+from ecrl import catalogue, characterise, layout, liberty, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 RESULT = CASES / "liberty_buf_tt.json"
@@ -70,7 +70,7 @@ def test_index_is_the_ramp_slew_and_the_loads_in_pf(library):
 
 
 def test_cell_area_and_leakage(cell):
-    assert float(cell.attributes["area"]) == pytest.approx(5 * 0.48 * 3.33)
+    assert float(cell.attributes["area"]) == pytest.approx(layout.sites("ecrl_buf_1") * 0.48 * 3.33)
     assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(0.02)
     states = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.find("leakage_power")}
     assert states == pytest.approx({"A&!A_N&PC": 0.03, "!A&A_N&PC": 0.02, "!A&!A_N&!PC": 0.01})
@@ -406,7 +406,7 @@ def gate_result(tmp_path, cell):
 def test_gate_in_a_library_with_the_buffer(tmp_path, gate):
     library = liberty.parse(liberty.write([RESULT, gate_result(tmp_path, gate)], TYPICAL))
     group = library.one("cell", gate.name)
-    assert float(group.attributes["area"]) == pytest.approx(gate.sites * 0.48 * 3.33)
+    assert float(group.attributes["area"]) == pytest.approx(layout.sites(gate.name) * 0.48 * 3.33)
     assert [pin.arguments[0] for pin in group.find("pin")] == ["PC", *gate.inputs, "X", "X_N"]
     for rail in gate.inputs:
         pin = group.one("pin", rail)

@@ -19,7 +19,6 @@ CELLS = [name for name, each in catalogue.CELLS.items() if each.is_logic]
 OUTPUTS = ("X", "X_N")
 
 # the library holds the buffers alone until the characterisation handles several pairs
-UNCHARACTERISED = ("ecrl_and2_1", "ecrl_ao21_1")
 
 # At the table's own quarters the characterised table lies within 0.7% of the energy bench at
 # 3.16 ns and 0.9 to 3.6% under it at 20 ns, for both cells at both corners (benches/energy.sp run
@@ -500,14 +499,7 @@ def bench():
     return found
 
 
-def listed(cells):
-    """the cells, those the library does not hold yet as listed misses"""
-    miss = pytest.mark.xfail(strict=True, reason="listed miss: the characterisation handles one input pair so "
-                             "far, so the library holds no energy table of this gate")
-    return [pytest.param(cell, marks=miss) if cell in UNCHARACTERISED else cell for cell in cells]
-
-
-@pytest.mark.parametrize("cell", listed(CELLS))
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_report_power_agrees_with_the_simulated_energy(corner, cell, bench):
     liberty = ROOT / "build" / "lib" / f"ecrl__{corner}.lib"
@@ -525,7 +517,7 @@ def test_report_power_agrees_with_the_simulated_energy(corner, cell, bench):
     compare(reported, simulated(*bench[corner], cell), excess)
 
 
-@pytest.mark.parametrize("cell", listed(CELLS))
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_halved_internal_power_fails_the_comparison(corner, cell, bench):
     text = halved((ROOT / "build" / "lib" / f"ecrl__{corner}.lib").read_text())
