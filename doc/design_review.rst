@@ -186,7 +186,7 @@ Findings
        The characterisation does not fit its budget
      - Every search's copies share one transient, and the staggered edges of all copies set the common time step, so a transient's cost grows faster than its copy count (the reviewer timed 69 s of CPU for 128 copies against 0.56 s for 8). A buffer session took about 170 core-seconds, and cells with two or three input pairs would take far longer, against 75 a session on average.
      - Serious
-     - Five copies per search over four passes in place of eight over three, which brought a buffer session from 171 to 180 s of one core to 99 to 154 s at a like search step. The budget stays a release row of signoff/pending until a timed session of ecrl_ao21_1 shows where the line must lie.
+     - Not met. Four copies a search, with later passes only inside the bracket, shared reference copies, the KLU solver and moved edges drawn by behavioural sources without breakpoints brought a ecrl_buf_1 session to 74 s. In the CI run of commit af2bcfd on eight cores the sessions took 74 and 74 s (ecrl_buf_1), 106 and 102 s (ecrl_buf_2), 321 and 287 s (ecrl_and2_1) and 1580 and 1505 s (ecrl_ao21_1), 4464 core-seconds in all against 1800. The constraint searches hold 80% of the copies of ecrl_ao21_1, and its three B1 searches 60% of its searches. The budget stays a release row of signoff/pending.
      - CI's characterisation stage prints core-seconds (README, section Run times). release:budget:characterisation in signoff/pending.
    * - **R23**
 
