@@ -13,11 +13,11 @@ module ecrl_buf_2 (A, A_N, PC, X, X_N);
   assign X = PC & state;
   assign X_N = PC & ~state;
   specify
-    (PC => X) = (0.5729, 0.03889);
-    (PC => X_N) = (0.5691, 0.03816);
-    $setuphold(posedge PC, posedge A, 0.179, 4.518);
-    $setuphold(posedge PC, negedge A, 0.3456, -0.2333);
-    $setuphold(posedge PC, posedge A_N, 0.179, 4.518);
-    $setuphold(posedge PC, negedge A_N, 0.3456, -0.2333);
+    (PC => X) = (0.6295, 0.03978);
+    (PC => X_N) = (0.6269, 0.039);
+    $setuphold(posedge PC, posedge A, 0.1795, 5.356);
+    $setuphold(posedge PC, negedge A, 0.4837, -0.369);
+    $setuphold(posedge PC, posedge A_N, 0.1945, 5.356);
+    $setuphold(posedge PC, negedge A_N, 0.4837, -0.369);
   endspecify
 endmodule
