@@ -38,7 +38,7 @@ Findings
      - A recovering rail stops at its residual. For the buffer at tt the residual is 0.63 V with 5 ns quarters, 0.73 V with 1 ns and 0.90 V with 0.2 ns. For the and2 it reaches 1.08 V at 0.2 ns, and at ss it lies between 0.57 and 0.88 V. The 20% slew point (0.36 V at tt) is never reached, and at 0.2 ns quarters the 50% point is passed only after PC has fallen, so no fall table point can be measured. The and2 at 5 ns quarters gives a setup near -0.35 ns from a power-up start but -2.7 ns after toggling cycles, because the wrong rail starts its rise at its residual of 0.587 V. At 1 ns quarters at ss the right rail ends the rise at 1.225 V, so no arrival meets a rule of 90% by the end of the rise.
      - Serious
      - A working range of PC quarters is defined, in which the residual stays under the stated low level and the rising rail reaches 90% of vdd by the middle of the hold quarter at both corners. A residual bench finds it, the datasheet states it and the Liberty index stays inside it. The fall thresholds lie above the worst residual. Every edge is measured after two toggling cycles, and the worse previous value is taken. Setup is set by a 10% delay push-out and by a wrong-rail rise of at most 10% of vdd above its start.
-     - Covered for ecrl_buf_1 and ecrl_buf_2. The study ``python3 -m ecrl.working_range`` sets the working range (0.5 to 20 ns quarters at both corners), reports/working_range.toml holds it and the Liberty index lies at its ends and middle. The fall thresholds are 75% for delays and 60 to 90% for slews, and every fall table point measures at both corners, including ss at the 0.5 ns quarter, where signoff's arcs check passes cell_fall. tests/test_second_opinion.py keeps the power-up setup case and shows that the steady-state setup is not smaller (13.7 ps against -109.7 ps at tt and 0.5 ns quarters, under the setup rule of R21). signoff's arcs check differs from the rise tables because it starts from settled inputs, which is a 'tool:' row of signoff/pending. ecrl_and2_1 is added in step 4.
+     - Covered for ecrl_buf_1 and ecrl_buf_2. The study ``python3 -m ecrl.working_range`` sets the working range (0.5 to 20 ns quarters at both corners), reports/working_range.toml holds it and the Liberty index lies at its ends and middle. The fall thresholds are 75% for delays and 60 to 90% for slews, and every fall table point measures at both corners, including ss at the 0.5 ns quarter, where signoff's arcs check passes cell_fall. tests/test_second_opinion.py keeps the power-up setup case and shows that the steady-state setup is not smaller (13.7 ps against -109.7 ps at tt and 0.5 ns quarters, under the setup rule of R21). signoff's arcs check differs from the rise tables because it starts from settled inputs, which is a 'tool:' row of signoff/pending. With the gates the working range starts at 0.7 ns. In the CI run of commit af2bcfd, ecrl_and2_1 as extracted gives finite cell_fall, fall_transition and setup at ss and 0.7 ns quarters, and tests/test_characterise.py: test_and2_at_ss_and_the_shortest_quarter_has_finite_fall_arcs_and_setup checks them. signoff's arcs check passes its X_N fall delay and slew and its X fall slew there, and finds its X fall delay 8.9% over its own at 1.122 ns and 0.5 fF, a 'tool:' row of the same difference of stimulus. signoff does not simulate the constraints of cells that carry vectors, and the setup second opinion of tests/test_second_opinion.py runs on ecrl_buf_1 only.
    * - **R2**
 
        The Liberty function loses the output during the hold quarter
@@ -73,7 +73,7 @@ Findings
      - If the Liberty function and the Verilog were derived from the pull-down networks, a swap of A1 and B1 in the catalogue would change the transistors, the Liberty and the Verilog together. At A1 = 1, A2 = 0, B1 = 0 all three give 1 and logic passes. Only the rebuilt check fails, which catches the fault for the wrong reason.
      - Serious
      - Each cell's function is a separate expression in the catalogue, and the Liberty and the Verilog are derived from it. The fault patches the networks only. The generator does not check the networks against the expression, since that is signoff's logic check.
-     - Covered in part. The catalogue in ecrl/catalogue.py keeps each cell's function expression apart from its pull-down networks. The swap fault itself is not built yet and comes with ecrl_ao21_1 in step 4. ``signoff run --only logic`` on a patched copy must then fail at that vector at both corners, and the faults check must show the entry caught by logic.
+     - Covered. The catalogue in ecrl/catalogue.py keeps each cell's function expression apart from its pull-down networks, and tests/faults/ao21_swap.patch swaps A1 and B1 in the networks of ecrl_ao21_1 only. In the CI run of commit af2bcfd signoff's faults check shows the entry caught by logic of ecrl_ao21_1, first at the step with A1 = 1, A2 = 0 and B1 = 0, where X rises to 1.8 V and the model says 0.
    * - **R7**
 
        The bin check cannot see the W=1u fault, and a width just below a bin edge rarely leaves the bins
@@ -186,7 +186,7 @@ Findings
        The characterisation does not fit its budget
      - Every search's copies share one transient, and the staggered edges of all copies set the common time step, so a transient's cost grows faster than its copy count (the reviewer timed 69 s of CPU for 128 copies against 0.56 s for 8). A buffer session took about 170 core-seconds, and cells with two or three input pairs would take far longer, against 75 a session on average.
      - Serious
-     - Not met. Four copies a search, with later passes only inside the bracket, shared reference copies, the KLU solver and moved edges drawn by behavioural sources without breakpoints brought a ecrl_buf_1 session to 74 s. In the CI run of commit af2bcfd on eight cores the sessions took 74 and 74 s (ecrl_buf_1), 106 and 102 s (ecrl_buf_2), 321 and 287 s (ecrl_and2_1) and 1580 and 1505 s (ecrl_ao21_1), 4464 core-seconds in all against 1800. The constraint searches hold 80% of the copies of ecrl_ao21_1, and its three B1 searches 60% of its searches. The budget stays a release row of signoff/pending.
+     - Not met. Four copies a search, with later passes only inside the bracket, shared reference copies, the KLU solver and moved edges drawn by behavioural sources without breakpoints brought an ecrl_buf_1 session to 74 s. In the CI run of commit af2bcfd on eight cores the sessions took 74 and 74 s (ecrl_buf_1), 106 and 102 s (ecrl_buf_2), 321 and 287 s (ecrl_and2_1) and 1580 and 1505 s (ecrl_ao21_1), 4464 core-seconds in all against 1800. The constraint searches hold 80% of the copies of ecrl_ao21_1, and its three B1 searches 60% of its searches. The budget stays a release row of signoff/pending.
      - CI's characterisation stage prints core-seconds (README, section Run times). release:budget:characterisation in signoff/pending.
    * - **R23**
 
@@ -369,7 +369,7 @@ The layout template of step 4 changed the plan in its details (the Layout manual
    * - **R42**
 
        The cells are about twice as wide as the kit's
-     - No nfet stands under the latch block and each cell has a margin column on both sides. ecrl_buf_1 takes 9 sites against 4 for sky130_fd_sc_hs__buf_1, ecrl_and2_1 11 against 5 and ecrl_ao21_1 12 against 7 for sky130_fd_sc_hs__a21o_1.
+     - No nfet stands under the latch block and each cell has a margin column on both sides. The reviewer found ecrl_buf_1 at 8 sites against 4 for sky130_fd_sc_hs__buf_1, ecrl_and2_1 at 10 against 5 and ecrl_ao21_1 at 12 against 7 for sky130_fd_sc_hs__a21o_1. After the fix of R39 and the shorter jumper of ecrl_ao21_1 they take 9, 11 and 13 sites, with the extra width in wiring that loads the outputs (the row ecrl:spec:ao21_1_energy of signoff/pending).
      - Minor
      - Not fixed. The template trades density for one floorplan that every network of the catalogue can use. A floorplan with nfets under the latch must first move the cross-under and the X_N strap clear of the input contacts.
      - doc/datasheet.rst gives every cell's area beside the kit cell of its function.

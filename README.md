@@ -11,7 +11,7 @@ An ECRL gate is a pair of cross-coupled pfet_01v8 devices whose sources are the 
 | ecrl_buf_1 | X = A | A A_N | X X_N | 9 |
 | ecrl_buf_2 | X = A, drive 2 | A A_N | X X_N | 11 |
 | ecrl_and2_1 | X = A & B | A A_N B B_N | X X_N | 11 |
-| ecrl_ao21_1 | X = (A1 & A2) \| B1 | A1 A1_N A2 A2_N B1 B1_N | X X_N | 12 |
+| ecrl_ao21_1 | X = (A1 & A2) \| B1 | A1 A1_N A2 A2_N B1 B1_N | X X_N | 13 |
 | ecrl_tap | n-well to VPWR, substrate to VGND | | | 1 |
 
 Every logic cell also has PC, VGND, VNB, VPB and VPWR. The SPICE port order is the inputs, PC, VGND, VNB, VPB, VPWR, then the outputs, and every view uses it. The tap's schematic names only VGND and VPWR.
