@@ -142,15 +142,6 @@ def high_speed(cells):
     return found, path
 
 
-def characterised(cell):
-    """whether the characterisation takes the cell; it handles one input pair so far"""
-    try:
-        characterise.pair(catalogue.cell(cell))
-    except characterise.CharacteriseError:
-        return False
-    return True
-
-
 def sweep_label(cell, pair, label):
     """a dc sweep or energy copy in words: the pair and the other pairs' values"""
     others = [other for other in dc.pairs(cell) if other != pair]
@@ -280,10 +271,8 @@ def build(out):
     commit = revision()
     cells = logic_cells()
     corners = {name: spice.corner(name) for name in CORNERS}
-    timed = [cell for cell in cells if characterised(cell)]
-    untimed = [cell for cell in cells if cell not in timed]
     results = {(cell, name): load_json(BUILD / "lib" / "cells" / f"{cell}__{name}.json")
-               for cell in timed for name in CORNERS}
+               for cell in cells for name in CORNERS}
     areas, high_speed_path = high_speed(cells)
     span = working_range(BUILD / "working_range" / "working_range.toml", cells)
     dcs, energies, taps = {}, {}, {}
@@ -414,9 +403,6 @@ def build(out):
     # timing
     share = {key: round(value * 100) for key, value in liberty.THRESHOLDS.items()}
     text += section("Timing")
-    if untimed:
-        text += [f"{listed(untimed)} {'has' if len(untimed) == 1 else 'have'} no timing tables yet, since the "
-                 "characterisation handles one input pair so far.", ""]
     text += [
         "The library files lib/ecrl__CORNER.lib hold these tables (run characterisation). PC and every",
         "input edge were straight ramps one quarter long, and the PC transition is "
@@ -426,7 +412,7 @@ def build(out):
         "rail stops at its residual. Every edge follows three cycles of data, and the worse of toggled",
         "and repeated data is taken. Each table gives X, and the heading gives the largest difference",
         "of the X_N delays from X's.", ""]
-    for cell in timed:
+    for cell in cells:
         entry = catalogue.cell(cell)
         for name in CORNERS:
             result = results[(cell, name)]
@@ -445,7 +431,7 @@ def build(out):
         text += ["Setup and hold of each input against the 50% point of the PC rise, in ns. A negative setup",
                  "lets the input arrive after that point. The step is the search's last bracket, and where every",
                  "staggered copy of a search passed, the far end of the search bounds the limit from above and",
-                 "the table says bound.", ""] if cell == timed[0] else []
+                 "the table says bound.", ""] if cell == cells[0] else []
         for name in CORNERS:
             result = results[(cell, name)]
             rows = []
@@ -473,7 +459,7 @@ def build(out):
              "the load, so it includes the crowbar current of each evaluation. A PC driver supplies more:",
              "the charge below is what PC gives over its rise and the hold quarter on toggling data, with",
              "the load, in fC.", ""]
-    for cell in timed:
+    for cell in cells:
         first = results[(cell, CORNERS[0])]
         rows = []
         for position, quarter in enumerate(first["quarters"]):
