@@ -18,7 +18,7 @@ The last column of the findings table names the test or run that covers each fin
 6. Energy against PC ramp.
 7. The remaining cells and the full block.
 
-Steps 1 to 3 are built. ecrl_buf_1, ecrl_buf_2 and ecrl_tap are generated through the xschem schematic, the Magic layout, GDS and LEF, both buffers are sized by the sizing study and characterised at both corners into Liberty and Verilog models, and the cells are judged in CI by the sign-off command ``signoff run signoff/ecrl.toml``.
+Steps 1 to 4 are built. ecrl_buf_1, ecrl_buf_2, ecrl_and2_1, ecrl_ao21_1 and ecrl_tap are generated through the xschem schematic, the Magic layout, GDS and LEF, every logic cell is drawn by one layout template, sized by the sizing study and characterised at both corners into Liberty and Verilog models, and the cells are judged in CI by the sign-off command ``signoff run signoff/ecrl.toml``.
 
 Findings
 --------

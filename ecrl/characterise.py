@@ -633,6 +633,10 @@ def characterise(cell, corner, netlist, folder, shortest, longest):
     started = time.time()
     try:
         result["leakage"] = leakage(session, bench)
+
+        # only the written vectors are kept, since ngspice otherwise holds every node of every
+        # copy for each transient, which doubled the time of a transient of ecrl_ao21_1
+        session.send("save " + " ".join(bench.saved(True)))
         for position, quarter in enumerate(index):
             measured = run_quarter(session, bench, quarter, Path(folder), position)
             for output, tables in measured["arcs"].items():
@@ -686,7 +690,7 @@ def run_quarter(session, bench, quarter, folder, position):
         session.send(*bench.alterations(quarter, offsets, first=attempt == 0),
                      f"tran {step:.4g} {STOP * quarter:.6g} {SAVED * quarter:.6g} {LONGEST * quarter:.4g}",
                      "set wr_singlescale", "set wr_vecnames",
-                     f"wrdata {table.name} {' '.join(bench.saved(attempt == 0))}")
+                     f"wrdata {table.name} {' '.join(bench.saved(attempt == 0))}", "destroy all")
         trace = waveform.read(table)
         table.unlink()
 
