@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ecrl import ROOT, catalogue, characterise, dc, energy, layout, liberty, rules, sizes, spice, tap
+from ecrl import ROOT, catalogue, dc, energy, layout, liberty, rules, sizes, spice, tap
 
 FIRST_LINE = ".. written by ecrl/datasheet.py (make datasheet) from the runs named in it"
 TAP = "ecrl_tap"
