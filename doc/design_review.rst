@@ -186,7 +186,7 @@ Findings
        The characterisation does not fit its budget
      - Every search's copies share one transient, and the staggered edges of all copies set the common time step, so a transient's cost grows faster than its copy count (the reviewer timed 69 s of CPU for 128 copies against 0.56 s for 8). A buffer session took about 170 core-seconds, and cells with two or three input pairs would take far longer, against 75 a session on average.
      - Serious
-     - Not met. Four copies a search, with later passes only inside the bracket, shared reference copies, the KLU solver and moved edges drawn by behavioural sources without breakpoints brought an ecrl_buf_1 session to 74 s. In the CI run of commit af2bcfd on eight cores the sessions took 74 and 74 s (ecrl_buf_1), 106 and 102 s (ecrl_buf_2), 321 and 287 s (ecrl_and2_1) and 1580 and 1505 s (ecrl_ao21_1), 4464 core-seconds in all against 1800. The constraint searches hold 80% of the copies of ecrl_ao21_1, and its three B1 searches 60% of its searches. The budget stays a release row of signoff/pending.
+     - Not met. Four copies a search, with later passes only inside the bracket, shared reference copies, the KLU solver and moved edges drawn by behavioural sources without breakpoints brought an ecrl_buf_1 session to 74 s. Saving only the written vectors cut the sessions by 6 to 18% more. In the CI run of commit 5eb8583 on eight cores the sessions took 71 and 74 s (ecrl_buf_1), 99 and 105 s (ecrl_buf_2), 225 and 253 s (ecrl_and2_1) and 1250 and 1312 s (ecrl_ao21_1), 3389 core-seconds against 1800 for the whole stage of 24 sessions. The constraint searches hold 80% of the copies of ecrl_ao21_1, and its three B1 searches 60% of its searches. The budget stays a release row of signoff/pending.
      - CI's characterisation stage prints core-seconds (README, section Run times). release:budget:characterisation in signoff/pending.
    * - **R23**
 

@@ -107,22 +107,24 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 
 ## Run times
 
-These times were taken in fresh clones with an empty HOME on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed in the run of commit a614c29 on eight cores. The whole `signoff run` includes the three planted faults.
+These times were taken in fresh clones with an empty HOME on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed in the run of commit 5eb8583 on eight cores. The whole `signoff run` includes the four planted faults.
 
 | stage | wall time | core-seconds | ngspice processes |
 |---|---|---|---|
-| install | 12 s | | 0 |
+| install | 13 s | | 0 |
 | calibration | 11 s | 11 | 1 |
-| sizing (two sessions) | 103 s | 103 | 4 |
-| views (schematics, netlists, layouts, GDS, LEF, extraction) | 19 s | 19 | 0 |
-| characterisation (working range and four sessions) | 297 s | 874 | 8 |
-| four-phase bench | 13 s | 45 | 4 |
-| project tests | 238 s | 299 | 18 |
-| `signoff run signoff/ecrl.toml`, whole | 45 s | 117 | 26 |
+| sizing (four sessions) | 53 s | 103 | 8 |
+| views (schematics, netlists, layouts, GDS, LEF, extraction) | 29 s | 33 | 0 |
+| characterisation (working range and eight sessions) | 1470 s | 3772 | 16 |
+| four-phase bench | 13 s | 83 | 8 |
+| project tests | 269 s | 326 | 18 |
+| `signoff run signoff/ecrl.toml`, whole | 73 s | 273 | 50 |
 
 | run | cores | wall time | CPU time |
 |---|---|---|---|
-| `bash .ci/run` on commit a614c29 | 8 | 740 s | 1481 s |
-| `taskset -c 0,1 bash .ci/run` on commit 45d48e3 | 2 | 975 s | 1459 s |
+| `bash .ci/run` on commit 5eb8583 | 8 | 1933 s | 4615 s |
+| `taskset -c 0,1 bash .ci/run` on commit 45d48e3, before the gates | 2 | 975 s | 1459 s |
 
-The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. In the run of commit a614c29 the sessions of ecrl_buf_1 took 156 and 159 s and those of ecrl_buf_2 237 and 239 s of one core, so the budget is a release row of signoff/pending (design review R22). The sizing budget of 12 core-minutes for the first release's sessions is met by the two buffers (29 and 73 s) but not yet shown for the gates, which is a release row too (design review R33).
+The run on two cores has not been repeated with the gates. The CPU time of the run on commit 5eb8583 alone comes to 38 minutes of two cores.
+
+The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. In the run of commit 5eb8583 the sessions took 71 and 74 s (ecrl_buf_1), 99 and 105 s (ecrl_buf_2), 225 and 253 s (ecrl_and2_1) and 1250 and 1312 s (ecrl_ao21_1) of one core, 3389 core-seconds for eight sessions, so the budget is a release row of signoff/pending (design review R22). The sizing budget of 12 core-minutes is met, since the four sessions took 103 core-seconds in all (design review R33).
