@@ -1,45 +1,50 @@
 .. written by ecrl/datasheet.py (make datasheet) from the runs named in it
 
-Datasheet of ecrl_buf_1, ecrl_buf_2 and ecrl_tap
-================================================
+Datasheet of ecrl_buf_1, ecrl_buf_2, ecrl_and2_1, ecrl_ao21_1 and ecrl_tap
+==========================================================================
 
-The logic cells are ecrl_buf_1 and ecrl_buf_2. Each is a dual-rail gate built from a pair of
+The logic cells are ecrl_buf_1, ecrl_buf_2, ecrl_and2_1 and ecrl_ao21_1. Each is a dual-rail gate built from a pair of
 cross-coupled pfet_01v8 devices fed from PC and an nfet pull-down network on each output rail.
 ecrl_tap ties the n-well to VPWR and the substrate to VGND and has no logic. Every figure below
-comes from the extracted netlists (signoff extract) of commit 75148cf, with the combined
+comes from the extracted netlists (signoff extract) of commit 5eb8583, with the combined
 sky130A models, in the run named beside it.
 
 Cells
 -----
 
-==========  =========  =====  =========  ===========  ===================  =====  ==========
-cell        function   drive  load (fF)  latch pfets  pull-downs (X_N, X)  sites  area (um2)
-==========  =========  =====  =========  ===========  ===================  =====  ==========
-ecrl_buf_1  X = A      1      5          0.42 um      0.42 um, 0.42 um     5      7.9920
-ecrl_buf_2  X = A      2      10         2 x 0.43 um  0.51 um, 0.51 um     7      11.1888
-ecrl_tap    well ties  -      -          -            -                    1      1.5984
-==========  =========  =====  =========  ===========  ===================  =====  ==========
+===========  ==================  =====  =========  ===========  ===================  =====  ==========  =======================  ==============
+cell         function            drive  load (fF)  latch pfets  pull-downs (X_N, X)  sites  area (um2)  high-speed cell          its area (um2)
+===========  ==================  =====  =========  ===========  ===================  =====  ==========  =======================  ==============
+ecrl_buf_1   X = A               1      5          0.42 um      0.42 um, 0.42 um     9      14.3856     sky130_fd_sc_hs__buf_1   6.3936
+ecrl_buf_2   X = A               2      10         2 x 0.43 um  0.51 um, 0.51 um     11     17.5824     sky130_fd_sc_hs__buf_2   7.9920
+ecrl_and2_1  X = A & B           1      5          0.42 um      0.42 um, 0.42 um     11     17.5824     sky130_fd_sc_hs__and2_1  7.9920
+ecrl_ao21_1  X = (A1 & A2) | B1  1      5          0.42 um      0.42 um, 0.42 um     13     20.7792     sky130_fd_sc_hs__a21o_1  11.1888
+ecrl_tap     well ties           -      -          -            -                    1      1.5984      -                        -
+===========  ==================  =====  =========  ===========  ===================  =====  ==========  =======================  ==============
 
 A site is 0.48 um by 3.33 um (rules/ecrl_sky130.toml), and the area is the sites times the
 site, as the Liberty files and the LEF abstracts state it. The widths are those of cells/sizes.toml,
 each device as equal fingers with L = 0.15 um. The load is max_capacitance, the load for which
-the working range holds.
+the working range holds. Beside each cell stands the high-speed standard cell of the kit with
+the same function and drive, single-rail and static, with its area as its library states it
+(run hs).
 
 Runs
 ----
 
-================  ====================================  ==========================================================
-run               command                               what it measures
-================  ====================================  ==========================================================
-range             python3 -m ecrl.working_range         residual and swing against the PC quarter
-characterisation  python3 -m ecrl.characterise          Liberty tables, one session per cell and corner
-dc                python3 -m ecrl.dc run                benches/dc.sp, the DC study
-energy            benches/energy.sp and ecrl/energy.py  energy per cycle, every logic cell in one run
-tap               benches/tap.sp and ecrl/tap.py        leakage and ties of ecrl_tap
-fourphase         python3 -m ecrl.fourphase             transistors against the Verilog model, per cell and corner
-================  ====================================  ==========================================================
+================  ===================================================================  ==================================================================
+run               command                                                              what it measures
+================  ===================================================================  ==================================================================
+range             python3 -m ecrl.working_range                                        residual and swing against the PC quarter
+characterisation  python3 -m ecrl.characterise                                         Liberty tables, one session per cell and corner
+dc                python3 -m ecrl.dc run                                               benches/dc.sp, the DC study
+energy            benches/energy.sp and ecrl/energy.py                                 energy per cycle, every logic cell in one run
+tap               benches/tap.sp and ecrl/tap.py                                       leakage and ties of ecrl_tap
+fourphase         python3 -m ecrl.fourphase                                            transistors against the Verilog model, per cell and corner
+hs                $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib  areas of the high-speed cells, as the platform library states them
+================  ===================================================================  ==================================================================
 
-All were run by `make datasheet` on commit 75148cf.
+All were run by `make datasheet` on commit 5eb8583.
 
 Conditions
 ----------
@@ -56,128 +61,134 @@ Working range of PC
 
 The residual is the highest level of a recovered rail in the wait quarter, and the swing is
 the lowest level of the rising rail at the middle of the hold quarter, each the worse of
-toggling and repeating data, with 5 fF times the drive on each rail. The study runs ecrl_buf_1 and ecrl_buf_2
+toggling and repeating data, with 5 fF times the drive on each rail. The study runs ecrl_buf_1, ecrl_buf_2, ecrl_and2_1 and ecrl_ao21_1
 at both corners and takes the worst cell at each quarter (run range). The stated low level is
 0.9 V at both corners, and the swing must reach 1.62 V at tt and 1.44 V at ss.
 
-**The working range is 0.5 ns to 20 ns quarters.**
+**The working range is 0.7 ns to 20 ns quarters.**
 
 ============  ===============  ============  ===============  ============  =====
 quarter (ns)  tt residual (V)  tt swing (V)  ss residual (V)  ss swing (V)  range
 ============  ===============  ============  ===============  ============  =====
-0.2           1.119            1.182         1.099            0.755         out
-0.3           1.003            1.549         1.020            1.087         out
-0.5           0.888            1.772         0.885            1.465         in
-0.7           0.836            1.797         0.819            1.573         in
-1             0.793            1.800         0.768            1.597         in
-1.5           0.755            1.800         0.723            1.600         in
-2             0.732            1.800         0.696            1.600         in
-3             0.703            1.800         0.663            1.600         in
-5             0.671            1.800         0.626            1.600         in
-7             0.652            1.800         0.603            1.600         in
-10            0.632            1.800         0.581            1.600         in
-14            0.615            1.800         0.560            1.600         in
-20            0.596            1.800         0.538            1.600         in
+0.2           1.196            0.960         1.100            0.404         out
+0.3           1.041            1.420         1.125            0.789         out
+0.5           0.901            1.743         0.931            1.355         out
+0.7           0.857            1.786         0.836            1.543         in
+1             0.841            1.794         0.776            1.589         in
+1.5           0.824            1.796         0.732            1.595         in
+2             0.811            1.797         0.718            1.596         in
+3             0.793            1.798         0.703            1.598         in
+5             0.771            1.799         0.682            1.599         in
+7             0.757            1.799         0.667            1.599         in
+10            0.742            1.799         0.650            1.599         in
+14            0.728            1.800         0.634            1.600         in
+20            0.712            1.800         0.617            1.600         in
 ============  ===============  ============  ===============  ============  =====
 
 Each cell at the ends of the range and at the studied quarters just outside them:
 
-==========  ============  ===============  ============  ===============  ============  =====
-cell        quarter (ns)  tt residual (V)  tt swing (V)  ss residual (V)  ss swing (V)  range
-==========  ============  ===============  ============  ===============  ============  =====
-ecrl_buf_1  0.3           1.003            1.549         1.018            1.087         out
-ecrl_buf_1  0.5           0.888            1.772         0.885            1.465         in
-ecrl_buf_1  20            0.596            1.800         0.538            1.600         in
-ecrl_buf_2  0.3           0.990            1.586         1.020            1.134         out
-ecrl_buf_2  0.5           0.873            1.780         0.872            1.493         in
-ecrl_buf_2  20            0.587            1.800         0.528            1.600         in
-==========  ============  ===============  ============  ===============  ============  =====
+===========  ============  ===============  ============  ===============  ============  =====
+cell         quarter (ns)  tt residual (V)  tt swing (V)  ss residual (V)  ss swing (V)  range
+===========  ============  ===============  ============  ===============  ============  =====
+ecrl_buf_1   0.5           0.892            1.770         0.890            1.460         in
+ecrl_buf_1   0.7           0.840            1.797         0.823            1.571         in
+ecrl_buf_1   20            0.597            1.800         0.539            1.600         in
+ecrl_buf_2   0.5           0.876            1.779         0.876            1.489         in
+ecrl_buf_2   0.7           0.826            1.798         0.807            1.581         in
+ecrl_buf_2   20            0.589            1.800         0.529            1.600         in
+ecrl_and2_1  0.5           0.896            1.751         0.927            1.355         out
+ecrl_and2_1  0.7           0.844            1.794         0.826            1.546         in
+ecrl_and2_1  20            0.649            1.800         0.562            1.600         in
+ecrl_ao21_1  0.5           0.901            1.743         0.931            1.355         out
+ecrl_ao21_1  0.7           0.857            1.786         0.836            1.543         in
+ecrl_ao21_1  20            0.712            1.800         0.617            1.600         in
+===========  ============  ===============  ============  ===============  ============  =====
 
-At 0.3 ns, next to the shortest end, ecrl_buf_1 at tt_025C_1v80, ecrl_buf_1 at ss_100C_1v60, ecrl_buf_2 at tt_025C_1v80 and ecrl_buf_2 at ss_100C_1v60 fail.
+At 0.5 ns, next to the shortest end, ecrl_and2_1 at ss_100C_1v60, ecrl_ao21_1 at tt_025C_1v80 and ecrl_ao21_1 at ss_100C_1v60 fail.
 The longest end is the longest quarter studied.
 The worst figures at each end of the range come from these cells:
 
-============  ============  ============  ==========  =========  =====================
-quarter (ns)  corner        residual (V)  set by      swing (V)  set by
-============  ============  ============  ==========  =========  =====================
-0.5           tt_025C_1v80  0.888         ecrl_buf_1  1.772      ecrl_buf_1
-0.5           ss_100C_1v60  0.885         ecrl_buf_1  1.465      ecrl_buf_1
-20            tt_025C_1v80  0.596         ecrl_buf_1  1.800      ecrl_buf_1
-20            ss_100C_1v60  0.538         ecrl_buf_1  1.600      ecrl_buf_1 ecrl_buf_2
-============  ============  ============  ==========  =========  =====================
+============  ============  ============  ===========  =========  ===========
+quarter (ns)  corner        residual (V)  set by       swing (V)  set by
+============  ============  ============  ===========  =========  ===========
+0.7           tt_025C_1v80  0.857         ecrl_ao21_1  1.786      ecrl_ao21_1
+0.7           ss_100C_1v60  0.836         ecrl_ao21_1  1.543      ecrl_ao21_1
+20            tt_025C_1v80  0.712         ecrl_ao21_1  1.800      ecrl_ao21_1
+20            ss_100C_1v60  0.617         ecrl_ao21_1  1.600      ecrl_ao21_1
+============  ============  ============  ===========  =========  ===========
 
 DC study
 --------
 
-PC is held at vdd and vd = v(A) - v(A_N) is swept both ways at a common mode of vdd/2
-(run dc). The gain is a lower bound, since the curve jumps within one sweep step.
+PC is held at vdd and the differential input of one pair, vd = v(A) - v(A_N) for pair A, is
+swept both ways at a common mode of vdd/2 (run dc). The other pairs of a gate sit at every
+vector under which X follows the swept pair, and the worst is taken. Each sweep steps 20 mV
+from rail to rail and 2 mV within 40 mV of its jump, so the gain is a lower bound quoted with
+the 2 mV step. Rest current is the worst valid vector at the rails, and crowbar current the
+worse branch with every input at vdd/2.
 
-**ecrl_buf_1**:
+===========  ===========  ============  ===============  ===========  ============  ===============
+cell         tt flip (V)  tt rest (nA)  tt crowbar (uA)  ss flip (V)  ss rest (nA)  ss crowbar (uA)
+===========  ===========  ============  ===============  ===========  ============  ===============
+ecrl_buf_1   0.4329       0.0133        17.42            0.4537       0.1220        4.16
+ecrl_buf_2   0.5995       0.0295        21.69            0.5499       0.2898        6.07
+ecrl_and2_1  0.5872       0.0160        32.64            0.5418       0.1253        8.13
+ecrl_ao21_1  0.5872       0.0192        22.80            0.5418       0.1289        5.30
+===========  ===========  ============  ===============  ===========  ============  ===============
 
-==================================  ============  ============
-figure                              tt_025C_1v80  ss_100C_1v60
-==================================  ============  ============
-flip point, larger (V)              0.4328        0.4549
-flip point, sweeping up (V)         0.4328        0.4549
-flip point, sweeping down (V)       -0.4328       -0.4549
-offset (V)                          -0.0000       0.0000
-hysteresis (V)                      0.8656        0.9097
-slope 1, upper side (V)             0.2818        0.3936
-slope 1, lower side (V)             -0.2818       -0.3936
-peak gain, at least                 1483          1403
-sweep step (mV)                     2             2
-rest current, worst vector (nA)     0.0133        0.1220
-crowbar current, worse branch (uA)  17.42         4.16
-==================================  ============  ============
+Each sweep, with its flip points both ways, the points where the slope is 1, and the peak
+gain, at tt and then ss:
 
-**ecrl_buf_2**:
-
-==================================  ============  ============
-figure                              tt_025C_1v80  ss_100C_1v60
-==================================  ============  ============
-flip point, larger (V)              0.5988        0.5509
-flip point, sweeping up (V)         0.5988        0.5509
-flip point, sweeping down (V)       -0.5988       -0.5509
-offset (V)                          0.0000        0.0000
-hysteresis (V)                      1.1977        1.1018
-slope 1, upper side (V)             0.5561        0.5114
-slope 1, lower side (V)             -0.5561       -0.5114
-peak gain, at least                 1560          1431
-sweep step (mV)                     2             2
-rest current, worst vector (nA)     0.0295        0.2898
-crowbar current, worse branch (uA)  21.69         6.07
-==================================  ============  ============
+===========  ===================  =========  ===========  =================  ===================  =======  =========  ===========  =================  ===================  =======
+cell         pair (others)        tt up (V)  tt down (V)  tt slope 1 up (V)  tt slope 1 down (V)  tt gain  ss up (V)  ss down (V)  ss slope 1 up (V)  ss slope 1 down (V)  ss gain
+===========  ===================  =========  ===========  =================  ===================  =======  =========  ===========  =================  ===================  =======
+ecrl_buf_1   A                    0.4329     -0.4329      0.281              -0.281               1482     0.4537     -0.4537      0.393              -0.393               1410
+ecrl_buf_2   A                    0.5995     -0.5995      0.556              -0.556               1556     0.5499     -0.5499      0.511              -0.511               1439
+ecrl_and2_1  A (B = 1)            0.5872     -0.4329      0.540              -0.281               1536     0.5418     -0.4537      0.507              -0.393               1444
+ecrl_and2_1  B (A = 1)            0.5050     -0.4329      0.395              -0.281               1510     0.5119     -0.4537      0.464              -0.393               1434
+ecrl_ao21_1  A1 (A2 = 1, B1 = 0)  0.5872     -0.5872      0.540              -0.540               1535     0.5418     -0.5418      0.506              -0.506               1443
+ecrl_ao21_1  A2 (A1 = 1, B1 = 0)  0.5050     -0.5872      0.395              -0.540               1536     0.5119     -0.5418      0.464              -0.507               1444
+ecrl_ao21_1  B1 (A1 = 0, A2 = 0)  0.4329     -0.4890      0.281              -0.361               1507     0.4537     -0.5038      0.393              -0.453               1433
+ecrl_ao21_1  B1 (A1 = 0, A2 = 1)  0.4329     -0.5050      0.281              -0.395               1510     0.4537     -0.5119      0.393              -0.464               1434
+ecrl_ao21_1  B1 (A1 = 1, A2 = 0)  0.4329     -0.5050      0.281              -0.395               1510     0.4537     -0.5119      0.393              -0.464               1434
+===========  ===================  =========  ===========  =================  ===================  =======  =========  ===========  =================  ===================  =======
 
 Energy
 ------
 
 Energy drawn from PC per cycle with the data toggling every cycle, 5 ns quarters and 5 fF
-times the drive on each rail (run energy). The bench takes the larger of two cycles and checks it against
-ngspice's own integral over ten cycles. The deck integrates the power of ecrl_buf_1's inputs only, so
-the balance against the sum of the devices' dissipation is shown for ecrl_buf_1 alone.
+times the drive on each rail (run energy). A gate toggles each pair in turn under every vector
+of the other pairs that leaves X to it, and its figure is the worst copy. Each copy's figure is
+the larger of two consecutive cycles, whose mean is checked against ngspice's own integral
+over ten cycles. The deck integrates the power of ecrl_buf_1's inputs only, so the balance
+against the sum of the devices' dissipation is shown for ecrl_buf_1 alone.
 
-**ecrl_buf_1**:
+===========  ===================  =======  ==============  ===========  ===============  =======  ==============  ===========  ===============
+cell         toggled (others)     tt (fJ)  tt cycles (fJ)  tt ten (fJ)  tt residual (V)  ss (fJ)  ss cycles (fJ)  ss ten (fJ)  ss residual (V)
+===========  ===================  =======  ==============  ===========  ===============  =======  ==============  ===========  ===============
+ecrl_buf_1   A                    11.14    11.14, 11.00    11.07        0.673            9.84     9.84, 9.68      9.76         0.627
+ecrl_buf_2   A                    20.16    20.16, 20.14    20.15        0.664            17.63    17.63, 17.55    17.59        0.617
+ecrl_and2_1  A (B = 1)            11.68    11.68, 11.38    11.53        0.679            10.44    10.44, 10.02    10.23        0.633
+ecrl_and2_1  B (A = 1)            11.89    11.89, 9.98     10.94        0.675            10.63    10.63, 9.31     9.97         0.629
+ecrl_ao21_1  A1 (A2 = 1, B1 = 0)  12.12    12.12, 12.03    12.08        0.675            10.85    10.85, 10.72    10.78        0.629
+ecrl_ao21_1  A2 (A1 = 1, B1 = 0)  12.55    12.55, 10.49    11.52        0.672            11.23    11.23, 9.86     10.55        0.628
+ecrl_ao21_1  B1 (A1 = 0, A2 = 0)  11.63    11.02, 11.63    11.32        0.675            10.35    10.35, 10.31    10.33        0.631
+ecrl_ao21_1  B1 (A1 = 0, A2 = 1)  11.92    11.43, 11.92    11.68        0.675            10.65    10.65, 10.60    10.63        0.630
+ecrl_ao21_1  B1 (A1 = 1, A2 = 0)  11.39    11.39, 10.75    11.07        0.666            10.62    10.62, 10.12    10.37        0.621
+===========  ===================  =======  ==============  ===========  ===============  =======  ==============  ===========  ===============
 
-======================================  ============  ============
-figure                                  tt_025C_1v80  ss_100C_1v60
-======================================  ============  ============
-energy per cycle (fJ)                   10.95         9.68
-first and second cycle (fJ)             10.95, 10.84  9.68, 9.54
-ten-cycle integral over ten (fJ)        10.89         9.61
-devices' dissipation, first cycle (fJ)  11.04         9.76
-residual after recovery (V)             0.669         0.625
-======================================  ============  ============
+Each cell's figure, the worst copy:
 
-**ecrl_buf_2**:
+===========  =================  =================
+cell         tt_025C_1v80 (fJ)  ss_100C_1v60 (fJ)
+===========  =================  =================
+ecrl_buf_1   11.14              9.84
+ecrl_buf_2   20.16              17.63
+ecrl_and2_1  11.89              10.63
+ecrl_ao21_1  12.55              11.23
+===========  =================  =================
 
-================================  ============  ============
-figure                            tt_025C_1v80  ss_100C_1v60
-================================  ============  ============
-energy per cycle (fJ)             19.91         17.42
-first and second cycle (fJ)       19.91, 19.89  17.42, 17.34
-ten-cycle integral over ten (fJ)  19.90         17.38
-residual after recovery (V)       0.661         0.615
-================================  ============  ============
+The devices of ecrl_buf_1 dissipate 11.22 fJ at tt_025C_1v80 and 9.91 fJ at ss_100C_1v60 in the first measured cycle.
 
 Timing
 ------
@@ -189,36 +200,36 @@ rail stops at its residual. Every edge follows three cycles of data, and the wor
 and repeated data is taken. Each table gives X, and the heading gives the largest difference
 of the X_N delays from X's.
 
-**ecrl_buf_1, tt_025C_1v80**, X (X_N delays within 22.6%), delays and slews in ns:
+**ecrl_buf_1, tt_025C_1v80**, X (X_N delays within 5.9%), delays and slews in ns:
 
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.5           0.5        0.178       0.095      0.023       0.159      8.45
-0.5           2          0.211       0.100      0.043       0.176      12.31
-0.5           5          0.257       0.129      0.079       0.224      21.55
-3.16          0.5        0.501       0.845      0.024       0.958      7.47
-3.16          2          0.604       0.786      0.045       0.977      8.89
-3.16          5          0.747       0.736      0.087       1.019      12.10
-20            0.5        0.984       6.001      0.024       6.011      7.76
-20            2          1.515       5.934      0.046       6.031      9.47
-20            5          2.085       5.801      0.089       6.079      8.57
+0.7           0.5        0.218       0.140      0.024       0.220      8.28
+0.7           2          0.258       0.140      0.044       0.237      11.46
+0.7           5          0.314       0.157      0.083       0.281      19.67
+3.74          0.5        0.555       1.013      0.025       1.133      7.59
+3.74          2          0.665       0.954      0.046       1.152      8.91
+3.74          5          0.825       0.895      0.088       1.196      11.71
+20            0.5        1.266       5.975      0.025       6.012      7.87
+20            2          1.493       5.911      0.047       6.032      9.60
+20            5          2.119       5.795      0.091       6.082      8.72
 ============  =========  ==========  =========  ==========  =========  ==============
 
-**ecrl_buf_1, ss_100C_1v60**, X (X_N delays within 5.8%), delays and slews in ns:
+**ecrl_buf_1, ss_100C_1v60**, X (X_N delays within 5.7%), delays and slews in ns:
 
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.5           0.5        0.220       0.091      0.032       0.166      7.96
-0.5           2          0.254       0.107      0.059       0.195      11.22
-0.5           5          0.312       0.161      0.111       0.289      18.64
-3.16          0.5        0.639       0.763      0.034       0.966      5.93
-3.16          2          0.754       0.713      0.065       0.997      7.27
-3.16          5          0.916       0.665      0.125       1.067      10.91
-20            0.5        1.545       5.933      0.035       6.020      4.41
-20            2          2.145       5.789      0.066       6.055      5.93
-20            5          2.645       5.543      0.131       6.138      7.15
+0.7           0.5        0.271       0.128      0.034       0.227      7.63
+0.7           2          0.313       0.138      0.062       0.256      10.52
+0.7           5          0.375       0.180      0.115       0.336      17.86
+3.74          0.5        0.710       0.929      0.036       1.142      5.94
+3.74          2          0.837       0.869      0.067       1.173      7.15
+3.74          5          1.019       0.808      0.128       1.245      10.55
+20            0.5        1.549       5.898      0.036       6.021      4.65
+20            2          2.164       5.781      0.068       6.057      6.03
+20            5          2.681       5.569      0.133       6.142      7.20
 ============  =========  ==========  =========  ==========  =========  ==============
 
 Setup and hold of each input against the 50% point of the PC rise, in ns. A negative setup
@@ -228,32 +239,32 @@ the table says bound.
 
 **ecrl_buf_1, tt_025C_1v80**, setup and hold:
 
-==================  ===============  ================  =================
-input, limit, edge  0.5 ns           3.16 ns           20 ns
-==================  ===============  ================  =================
-A hold fall         0.136 (1.9 ps)   -0.362 (11.7 ps)  -4.000 (bound)
-A hold rise         0.703 (5.9 ps)   4.666 (37.0 ps)   30.000 (234.0 ps)
-A setup fall        -0.082 (3.9 ps)  0.395 (24.7 ps)   5.781 (156.0 ps)
-A setup rise        0.014 (2.9 ps)   -0.006 (18.5 ps)  -0.156 (117.0 ps)
-A_N hold fall       0.132 (1.8 ps)   -0.362 (11.7 ps)  -4.000 (bound)
-A_N hold rise       0.703 (5.9 ps)   4.666 (37.0 ps)   30.000 (234.0 ps)
-A_N setup fall      -0.082 (3.9 ps)  0.395 (24.7 ps)   5.781 (156.0 ps)
-A_N setup rise      0.014 (2.9 ps)   -0.006 (18.5 ps)  -0.039 (117.0 ps)
-==================  ===============  ================  =================
+==================  ===============  ===============  =================
+input, limit, edge  0.7 ns           3.74 ns          20 ns
+==================  ===============  ===============  =================
+A hold fall         0.124 (1.8 ps)   -0.492 (9.5 ps)  -4.000 (bound)
+A hold rise         1.002 (5.6 ps)   5.535 (29.9 ps)  29.920 (160.0 ps)
+A setup fall        -0.077 (3.7 ps)  0.544 (19.9 ps)  5.787 (106.7 ps)
+A setup rise        0.006 (2.8 ps)   0.000 (15.0 ps)  -0.400 (80.0 ps)
+A_N hold fall       0.119 (1.8 ps)   -0.492 (9.5 ps)  -4.000 (bound)
+A_N hold rise       0.997 (5.6 ps)   5.535 (29.9 ps)  29.920 (160.0 ps)
+A_N setup fall      -0.077 (3.7 ps)  0.544 (19.9 ps)  5.787 (106.7 ps)
+A_N setup rise      0.008 (2.8 ps)   0.015 (15.0 ps)  -0.240 (80.0 ps)
+==================  ===============  ===============  =================
 
 **ecrl_buf_1, ss_100C_1v60**, setup and hold:
 
 ==================  ===============  ===============  =================
-input, limit, edge  0.5 ns           3.16 ns          20 ns
+input, limit, edge  0.7 ns           3.74 ns          20 ns
 ==================  ===============  ===============  =================
-A hold fall         0.227 (1.9 ps)   0.060 (11.8 ps)  -4.000 (bound)
-A hold rise         0.656 (5.9 ps)   4.444 (37.0 ps)  28.359 (234.0 ps)
-A setup fall        -0.148 (3.9 ps)  0.000 (24.7 ps)  4.531 (156.0 ps)
-A setup rise        0.063 (2.9 ps)   0.161 (18.5 ps)  0.898 (117.0 ps)
-A_N hold fall       0.223 (1.9 ps)   0.060 (11.8 ps)  -4.000 (bound)
-A_N hold rise       0.656 (5.9 ps)   4.407 (37.0 ps)  28.359 (234.0 ps)
-A_N setup fall      -0.148 (3.9 ps)  0.000 (24.7 ps)  4.531 (156.0 ps)
-A_N setup rise      0.066 (2.9 ps)   0.161 (18.5 ps)  0.898 (117.0 ps)
+A hold fall         0.259 (1.8 ps)   -0.009 (9.5 ps)  -4.000 (bound)
+A hold rise         0.935 (5.6 ps)   5.236 (29.9 ps)  28.480 (160.0 ps)
+A setup fall        -0.178 (3.7 ps)  0.085 (19.9 ps)  4.507 (106.7 ps)
+A setup rise        0.064 (2.8 ps)   0.194 (15.0 ps)  0.960 (80.0 ps)
+A_N hold fall       0.255 (1.8 ps)   -0.018 (9.5 ps)  -4.000 (bound)
+A_N hold rise       0.935 (5.6 ps)   5.236 (29.9 ps)  28.480 (160.0 ps)
+A_N setup fall      -0.178 (3.7 ps)  0.085 (19.9 ps)  4.400 (106.7 ps)
+A_N setup rise      0.067 (2.8 ps)   0.209 (15.0 ps)  1.040 (80.0 ps)
 ==================  ===============  ===============  =================
 
 **ecrl_buf_1**, pins and leakage:
@@ -261,88 +272,300 @@ A_N setup rise      0.066 (2.9 ps)   0.161 (18.5 ps)  0.898 (117.0 ps)
 =========================  ============  ============
 figure                     tt_025C_1v80  ss_100C_1v60
 =========================  ============  ============
-A capacitance (fF)         0.925         0.907
-A_N capacitance (fF)       0.927         0.909
-PC capacitance (fF)        4.630         4.398
+A capacitance (fF)         0.829         0.810
+A_N capacitance (fF)       0.841         0.822
+PC capacitance (fF)        4.966         4.937
 leakage, A&!A_N&PC (pW)    29.26         200.27
 leakage, !A&A_N&PC (pW)    29.26         200.27
 leakage, !A&!A_N&!PC (pW)  9.83          12.84
 =========================  ============  ============
 
-**ecrl_buf_2, tt_025C_1v80**, X (X_N delays within 35.8%), delays and slews in ns:
+**ecrl_buf_2, tt_025C_1v80**, X (X_N delays within 4.2%), delays and slews in ns:
 
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.5           1          0.166       0.098      0.018       0.156      13.53
-0.5           4          0.206       0.099      0.037       0.172      22.10
-0.5           10         0.254       0.123      0.074       0.217      39.90
-3.16          1          0.432       0.872      0.018       0.955      11.65
-3.16          4          0.573       0.803      0.039       0.972      16.45
-3.16          10         0.722       0.748      0.080       1.014      22.07
-20            1          0.732       5.964      0.018       6.007      11.54
-20            4          1.366       5.961      0.039       6.026      17.92
-20            10         1.909       5.843      0.082       6.074      15.59
+0.7           1          0.203       0.146      0.018       0.217      13.34
+0.7           4          0.250       0.140      0.038       0.233      20.47
+0.7           10         0.308       0.153      0.076       0.274      36.16
+3.74          1          0.477       1.054      0.019       1.129      11.88
+3.74          4          0.630       0.972      0.040       1.147      16.52
+3.74          10         0.796       0.910      0.081       1.190      21.19
+20            1          1.079       6.004      0.019       6.008      11.37
+20            4          1.416       5.937      0.041       6.027      18.04
+20            10         2.015       5.819      0.084       6.076      15.77
 ============  =========  ==========  =========  ==========  =========  ==============
 
-**ecrl_buf_2, ss_100C_1v60**, X (X_N delays within 11.6%), delays and slews in ns:
+**ecrl_buf_2, ss_100C_1v60**, X (X_N delays within 3.3%), delays and slews in ns:
 
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.5           1          0.209       0.091      0.025       0.161      12.97
-0.5           4          0.249       0.102      0.052       0.188      20.00
-0.5           10         0.305       0.151      0.104       0.279      33.98
-3.16          1          0.565       0.797      0.026       0.960      8.92
-3.16          4          0.717       0.736      0.056       0.990      12.97
-3.16          10         0.885       0.677      0.115       1.058      19.69
-20            1          1.178       6.042      0.026       6.013      6.06
-20            4          1.855       5.862      0.057       6.046      10.61
-20            10         2.531       5.600      0.120       6.126      12.74
+0.7           1          0.254       0.131      0.026       0.222      12.32
+0.7           4          0.304       0.136      0.054       0.248      18.60
+0.7           10         0.368       0.170      0.106       0.323      32.72
+3.74          1          0.625       0.964      0.027       1.135      8.89
+3.74          4          0.794       0.898      0.057       1.165      12.77
+3.74          10         0.981       0.822      0.117       1.235      18.92
+20            1          1.356       5.950      0.028       6.014      6.33
+20            4          1.991       5.827      0.059       6.048      10.74
+20            10         2.482       5.637      0.121       6.128      12.82
 ============  =========  ==========  =========  ==========  =========  ==============
 
 **ecrl_buf_2, tt_025C_1v80**, setup and hold:
 
-==================  ===============  ================  =================
-input, limit, edge  0.5 ns           3.16 ns           20 ns
-==================  ===============  ================  =================
-A hold fall         0.163 (1.9 ps)   -0.233 (11.7 ps)  -4.000 (bound)
-A hold rise         0.680 (5.9 ps)   4.518 (37.0 ps)   29.063 (235.0 ps)
-A setup fall        -0.102 (3.9 ps)  0.346 (24.7 ps)   5.469 (156.7 ps)
-A setup rise        0.061 (2.9 ps)   0.179 (18.5 ps)   0.430 (117.5 ps)
-A_N hold fall       0.162 (1.8 ps)   -0.233 (11.7 ps)  -4.000 (bound)
-A_N hold rise       0.680 (5.9 ps)   4.518 (37.0 ps)   29.063 (235.0 ps)
-A_N setup fall      -0.102 (3.9 ps)  0.346 (24.7 ps)   5.781 (156.0 ps)
-A_N setup rise      0.061 (2.9 ps)   0.179 (18.5 ps)   0.312 (117.5 ps)
-==================  ===============  ================  =================
+==================  ===============  ===============  =================
+input, limit, edge  0.7 ns           3.74 ns          20 ns
+==================  ===============  ===============  =================
+A hold fall         0.154 (1.8 ps)   -0.369 (9.5 ps)  -4.000 (bound)
+A hold rise         0.963 (5.6 ps)   5.356 (29.9 ps)  28.960 (160.0 ps)
+A setup fall        -0.100 (3.7 ps)  0.484 (19.9 ps)  5.787 (106.7 ps)
+A setup rise        0.064 (2.8 ps)   0.180 (15.0 ps)  0.400 (80.0 ps)
+A_N hold fall       0.153 (1.8 ps)   -0.369 (9.5 ps)  -4.000 (bound)
+A_N hold rise       0.963 (5.6 ps)   5.356 (29.9 ps)  28.960 (160.0 ps)
+A_N setup fall      -0.100 (3.7 ps)  0.484 (19.9 ps)  5.787 (106.7 ps)
+A_N setup rise      0.067 (2.8 ps)   0.194 (15.0 ps)  0.480 (80.0 ps)
+==================  ===============  ===============  =================
 
 **ecrl_buf_2, ss_100C_1v60**, setup and hold:
 
-==================  ===============  ================  =================
-input, limit, edge  0.5 ns           3.16 ns           20 ns
-==================  ===============  ================  =================
-A hold fall         0.245 (1.9 ps)   0.130 (11.7 ps)   0.750 (4750.0 ps)
-A hold rise         0.633 (5.9 ps)   4.296 (37.0 ps)   27.656 (234.0 ps)
-A setup fall        -0.156 (3.9 ps)  -0.025 (24.7 ps)  4.531 (156.0 ps)
-A setup rise        0.116 (2.9 ps)   0.290 (18.5 ps)   1.367 (117.0 ps)
-A_N hold fall       0.243 (1.8 ps)   0.130 (11.7 ps)   0.750 (4750.0 ps)
-A_N hold rise       0.633 (5.9 ps)   4.296 (37.0 ps)   27.656 (234.0 ps)
-A_N setup fall      -0.156 (3.9 ps)  -0.025 (24.7 ps)  4.531 (156.0 ps)
-A_N setup rise      0.116 (2.9 ps)   0.309 (18.5 ps)   1.367 (117.0 ps)
-==================  ===============  ================  =================
+==================  ===============  ===============  =================
+input, limit, edge  0.7 ns           3.74 ns          20 ns
+==================  ===============  ===============  =================
+A hold fall         0.284 (1.8 ps)   0.057 (9.5 ps)   -4.000 (bound)
+A hold rise         0.902 (5.6 ps)   5.086 (29.9 ps)  27.520 (160.0 ps)
+A setup fall        -0.193 (3.7 ps)  0.085 (19.9 ps)  4.720 (106.7 ps)
+A setup rise        0.120 (2.8 ps)   0.344 (15.0 ps)  1.440 (80.0 ps)
+A_N hold fall       0.280 (1.8 ps)   0.057 (9.5 ps)   -4.000 (bound)
+A_N hold rise       0.902 (5.6 ps)   5.086 (29.9 ps)  27.520 (160.0 ps)
+A_N setup fall      -0.193 (3.7 ps)  0.085 (19.9 ps)  4.720 (106.7 ps)
+A_N setup rise      0.123 (2.8 ps)   0.344 (15.0 ps)  1.440 (80.0 ps)
+==================  ===============  ===============  =================
 
 **ecrl_buf_2**, pins and leakage:
 
 =========================  ============  ============
 figure                     tt_025C_1v80  ss_100C_1v60
 =========================  ============  ============
-A capacitance (fF)         1.110         1.090
-A_N capacitance (fF)       1.112         1.092
-PC capacitance (fF)        8.251         8.259
+A capacitance (fF)         0.924         0.904
+A_N capacitance (fF)       0.926         0.905
+PC capacitance (fF)        8.760         8.952
 leakage, A&!A_N&PC (pW)    63.76         471.52
 leakage, !A&A_N&PC (pW)    63.76         471.52
 leakage, !A&!A_N&!PC (pW)  18.21         23.78
 =========================  ============  ============
+
+**ecrl_and2_1, tt_025C_1v80**, X (X_N delays within 12.0%), delays and slews in ns:
+
+============  =========  ==========  =========  ==========  =========  ==============
+quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
+============  =========  ==========  =========  ==========  =========  ==============
+0.7           0.5        0.249       0.133      0.026       0.220      11.04
+0.7           2          0.285       0.136      0.046       0.237      14.51
+0.7           5          0.337       0.157      0.084       0.278      22.86
+3.74          0.5        0.605       0.986      0.027       1.134      9.19
+3.74          2          0.722       0.940      0.048       1.152      10.57
+3.74          5          0.863       0.883      0.091       1.195      13.22
+20            0.5        1.338       5.965      0.028       6.012      8.81
+20            2          1.638       5.895      0.050       6.033      10.28
+20            5          2.174       5.782      0.093       6.083      9.66
+============  =========  ==========  =========  ==========  =========  ==============
+
+**ecrl_and2_1, ss_100C_1v60**, X (X_N delays within 15.7%), delays and slews in ns:
+
+============  =========  ==========  =========  ==========  =========  ==============
+quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
+============  =========  ==========  =========  ==========  =========  ==============
+0.7           0.5        0.321       0.123      0.037       0.228      11.14
+0.7           2          0.355       0.136      0.064       0.255      13.81
+0.7           5          0.419       0.185      0.119       0.342      21.10
+3.74          0.5        0.786       0.905      0.039       1.143      7.63
+3.74          2          0.909       0.847      0.069       1.173      8.77
+3.74          5          1.073       0.796      0.130       1.243      12.05
+20            0.5        1.811       5.867      0.040       6.023      5.62
+20            2          2.254       5.754      0.072       6.058      6.86
+20            5          2.793       5.521      0.136       6.142      7.97
+============  =========  ==========  =========  ==========  =========  ==============
+
+**ecrl_and2_1, tt_025C_1v80**, setup and hold:
+
+==================  ===============  ================  =================
+input, limit, edge  0.7 ns           3.74 ns           20 ns
+==================  ===============  ================  =================
+A hold fall         0.174 (1.8 ps)   -0.426 (9.5 ps)   -4.000 (bound)
+A hold rise         0.538 (5.6 ps)   3.052 (29.9 ps)   16.320 (160.0 ps)
+A setup fall        -0.104 (3.7 ps)  0.484 (19.9 ps)   5.573 (106.7 ps)
+A setup rise        0.073 (2.8 ps)   0.060 (15.0 ps)   -0.240 (80.0 ps)
+A_N hold fall       0.124 (1.8 ps)   -0.473 (9.5 ps)   -4.000 (bound)
+A_N hold rise       0.997 (5.6 ps)   5.535 (29.9 ps)   29.920 (160.0 ps)
+A_N setup fall      -0.096 (3.7 ps)  0.484 (19.9 ps)   5.573 (106.7 ps)
+A_N setup rise      0.008 (2.8 ps)   0.000 (15.0 ps)   -0.240 (80.0 ps)
+B hold fall         0.142 (1.8 ps)   -0.435 (9.5 ps)   -4.000 (bound)
+B hold rise         0.515 (5.6 ps)   3.022 (29.9 ps)   16.160 (160.0 ps)
+B setup fall        -0.063 (3.7 ps)  0.603 (19.9 ps)   6.000 (106.7 ps)
+B setup rise        0.031 (2.8 ps)   0.030 (15.0 ps)   -0.240 (80.0 ps)
+B_N hold fall       0.106 (1.8 ps)   -0.691 (9.5 ps)   -4.000 (bound)
+B_N hold rise       0.997 (5.6 ps)   5.535 (29.9 ps)   29.920 (160.0 ps)
+B_N setup fall      -0.096 (3.7 ps)  0.484 (19.9 ps)   5.573 (106.7 ps)
+B_N setup rise      0.000 (2.8 ps)   -0.075 (15.0 ps)  -0.800 (80.0 ps)
+==================  ===============  ================  =================
+
+**ecrl_and2_1, ss_100C_1v60**, setup and hold:
+
+==================  ===============  ================  =================
+input, limit, edge  0.7 ns           3.74 ns           20 ns
+==================  ===============  ================  =================
+A hold fall         0.326 (1.8 ps)   0.067 (9.5 ps)    -3.899 (50.7 ps)
+A hold rise         0.420 (5.6 ps)   2.394 (29.9 ps)   12.960 (160.0 ps)
+A setup fall        -0.208 (3.7 ps)  -0.015 (19.9 ps)  4.080 (106.7 ps)
+A setup rise        0.132 (2.8 ps)   0.269 (15.0 ps)   0.960 (80.0 ps)
+A_N hold fall       0.254 (1.8 ps)   0.010 (9.5 ps)    -3.949 (50.7 ps)
+A_N hold rise       0.930 (5.6 ps)   5.236 (29.9 ps)   28.320 (160.0 ps)
+A_N setup fall      -0.201 (3.7 ps)  0.005 (19.9 ps)   4.080 (106.7 ps)
+A_N setup rise      0.067 (2.8 ps)   0.194 (15.0 ps)   0.880 (80.0 ps)
+B hold fall         0.293 (1.8 ps)   0.057 (9.5 ps)    -3.848 (50.7 ps)
+B hold rise         0.392 (5.6 ps)   2.394 (29.9 ps)   12.960 (160.0 ps)
+B setup fall        -0.163 (3.7 ps)  0.125 (19.9 ps)   4.613 (106.7 ps)
+B setup rise        0.123 (2.8 ps)   0.239 (15.0 ps)   0.960 (80.0 ps)
+B_N hold fall       0.243 (1.8 ps)   -0.180 (9.5 ps)   -4.000 (bound)
+B_N hold rise       0.930 (5.6 ps)   5.236 (29.9 ps)   28.320 (160.0 ps)
+B_N setup fall      -0.197 (3.7 ps)  0.005 (19.9 ps)   4.080 (106.7 ps)
+B_N setup rise      0.064 (2.8 ps)   0.120 (15.0 ps)   0.400 (80.0 ps)
+==================  ===============  ================  =================
+
+**ecrl_and2_1**, pins and leakage:
+
+=================================  ============  ============
+figure                             tt_025C_1v80  ss_100C_1v60
+=================================  ============  ============
+A capacitance (fF)                 0.793         0.784
+A_N capacitance (fF)               0.847         0.828
+B capacitance (fF)                 0.857         0.834
+B_N capacitance (fF)               0.946         0.929
+PC capacitance (fF)                6.015         5.905
+leakage, A&!A_N&B&!B_N&PC (pW)     32.55         202.71
+leakage, A&!A_N&!B&B_N&PC (pW)     34.17         205.44
+leakage, !A&A_N&B&!B_N&PC (pW)     29.26         200.27
+leakage, !A&A_N&!B&B_N&PC (pW)     29.24         200.26
+leakage, !A&!A_N&!B&!B_N&!PC (pW)  10.64         12.97
+=================================  ============  ============
+
+**ecrl_ao21_1, tt_025C_1v80**, X (X_N delays within 9.7%), delays and slews in ns:
+
+============  =========  ==========  =========  ==========  =========  ==============
+quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
+============  =========  ==========  =========  ==========  =========  ==============
+0.7           0.5        0.251       0.158      0.028       0.223      11.25
+0.7           2          0.286       0.155      0.048       0.240      15.16
+0.7           5          0.338       0.169      0.086       0.285      23.26
+3.74          0.5        0.637       1.008      0.029       1.136      9.39
+3.74          2          0.735       0.963      0.050       1.155      11.39
+3.74          5          0.878       0.903      0.092       1.199      13.59
+20            0.5        1.464       5.964      0.029       6.015      10.52
+20            2          1.838       5.897      0.051       6.036      11.38
+20            5          2.235       5.782      0.095       6.086      10.30
+============  =========  ==========  =========  ==========  =========  ==============
+
+**ecrl_ao21_1, ss_100C_1v60**, X (X_N delays within 9.3%), delays and slews in ns:
+
+============  =========  ==========  =========  ==========  =========  ==============
+quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
+============  =========  ==========  =========  ==========  =========  ==============
+0.7           0.5        0.323       0.152      0.039       0.232      11.25
+0.7           2          0.355       0.155      0.067       0.262      14.45
+0.7           5          0.413       0.195      0.120       0.348      21.31
+3.74          0.5        0.805       0.951      0.041       1.147      7.72
+3.74          2          0.917       0.895      0.072       1.179      9.36
+3.74          5          1.080       0.831      0.133       1.250      12.35
+20            0.5        2.106       5.868      0.042       6.028      5.80
+20            2          2.348       5.757      0.074       6.064      7.50
+20            5          2.911       5.524      0.139       6.148      8.44
+============  =========  ==========  =========  ==========  =========  ==============
+
+**ecrl_ao21_1, tt_025C_1v80**, setup and hold:
+
+==================  ===============  ================  =================
+input, limit, edge  0.7 ns           3.74 ns           20 ns
+==================  ===============  ================  =================
+A1 hold fall        0.183 (1.8 ps)   -0.397 (9.5 ps)   -4.000 (bound)
+A1 hold rise        0.538 (5.6 ps)   3.052 (29.9 ps)   16.320 (160.0 ps)
+A1 setup fall       -0.126 (3.7 ps)  0.444 (19.9 ps)   5.467 (106.7 ps)
+A1 setup rise       0.053 (2.8 ps)   0.045 (15.0 ps)   -0.320 (80.0 ps)
+A1_N hold fall      0.177 (1.8 ps)   -0.397 (9.5 ps)   -4.000 (bound)
+A1_N hold rise      0.543 (5.6 ps)   3.052 (29.9 ps)   16.320 (160.0 ps)
+A1_N setup fall     -0.122 (3.7 ps)  0.404 (19.9 ps)   5.147 (106.7 ps)
+A1_N setup rise     0.050 (2.8 ps)   0.075 (15.0 ps)   -0.160 (80.0 ps)
+A2 hold fall        0.154 (1.8 ps)   -0.397 (9.5 ps)   -4.000 (bound)
+A2 hold rise        0.515 (5.6 ps)   3.022 (29.9 ps)   16.160 (160.0 ps)
+A2 setup fall       -0.089 (3.7 ps)  0.563 (19.9 ps)   5.893 (106.7 ps)
+A2 setup rise       0.045 (2.8 ps)   0.030 (15.0 ps)   -0.400 (80.0 ps)
+A2_N hold fall      0.153 (1.8 ps)   -0.653 (9.5 ps)   -4.000 (bound)
+A2_N hold rise      0.543 (5.6 ps)   3.052 (29.9 ps)   16.320 (160.0 ps)
+A2_N setup fall     -0.119 (3.7 ps)  0.404 (19.9 ps)   5.147 (106.7 ps)
+A2_N setup rise     0.034 (2.8 ps)   -0.030 (15.0 ps)  -0.720 (80.0 ps)
+B1 hold fall        0.133 (1.8 ps)   -0.634 (9.5 ps)   -4.000 (bound)
+B1 hold rise        0.997 (5.6 ps)   5.535 (29.9 ps)   29.920 (160.0 ps)
+B1 setup fall       -0.070 (3.7 ps)  0.563 (19.9 ps)   5.893 (106.7 ps)
+B1 setup rise       -0.017 (2.8 ps)  -0.105 (15.0 ps)  -0.880 (80.0 ps)
+B1_N hold fall      0.135 (1.8 ps)   -0.435 (9.5 ps)   -4.000 (bound)
+B1_N hold rise      0.538 (5.6 ps)   3.172 (29.9 ps)   17.120 (160.0 ps)
+B1_N setup fall     -0.077 (3.7 ps)  0.583 (19.9 ps)   6.000 (106.7 ps)
+B1_N setup rise     0.034 (2.8 ps)   0.045 (15.0 ps)   -0.160 (80.0 ps)
+==================  ===============  ================  =================
+
+**ecrl_ao21_1, ss_100C_1v60**, setup and hold:
+
+==================  ===============  ================  =================
+input, limit, edge  0.7 ns           3.74 ns           20 ns
+==================  ===============  ================  =================
+A1 hold fall        0.326 (1.8 ps)   0.105 (9.5 ps)    -3.797 (50.7 ps)
+A1 hold rise        0.426 (5.6 ps)   2.394 (29.9 ps)   12.960 (160.0 ps)
+A1 setup fall       -0.242 (3.7 ps)  -0.075 (19.9 ps)  3.973 (106.7 ps)
+A1 setup rise       0.151 (2.8 ps)   0.299 (15.0 ps)   0.720 (80.0 ps)
+A1_N hold fall      0.321 (1.8 ps)   0.105 (9.5 ps)    -3.797 (50.7 ps)
+A1_N hold rise      0.431 (5.6 ps)   2.394 (29.9 ps)   12.960 (160.0 ps)
+A1_N setup fall     -0.223 (3.7 ps)  -0.075 (19.9 ps)  3.547 (106.7 ps)
+A1_N setup rise     0.132 (2.8 ps)   0.299 (15.0 ps)   1.040 (80.0 ps)
+A2 hold fall        0.298 (1.8 ps)   0.114 (9.5 ps)    -3.747 (50.7 ps)
+A2 hold rise        0.392 (5.6 ps)   2.364 (29.9 ps)   12.960 (160.0 ps)
+A2 setup fall       -0.201 (3.7 ps)  0.065 (19.9 ps)   4.400 (106.7 ps)
+A2 setup rise       0.151 (2.8 ps)   0.269 (15.0 ps)   0.720 (80.0 ps)
+A2_N hold fall      0.298 (1.8 ps)   -0.094 (9.5 ps)   -4.000 (bound)
+A2_N hold rise      0.426 (5.6 ps)   2.394 (29.9 ps)   12.960 (160.0 ps)
+A2_N setup fall     -0.219 (3.7 ps)  -0.075 (19.9 ps)  3.547 (106.7 ps)
+A2_N setup rise     0.115 (2.8 ps)   0.194 (15.0 ps)   0.480 (80.0 ps)
+B1 hold fall        0.268 (1.8 ps)   -0.094 (9.5 ps)   -4.000 (bound)
+B1 hold rise        0.930 (5.6 ps)   5.236 (29.9 ps)   28.480 (160.0 ps)
+B1 setup fall       -0.171 (3.7 ps)  0.085 (19.9 ps)   4.400 (106.7 ps)
+B1 setup rise       0.028 (2.8 ps)   0.105 (15.0 ps)   0.240 (80.0 ps)
+B1_N hold fall      0.284 (1.8 ps)   0.048 (9.5 ps)    -3.848 (50.7 ps)
+B1_N hold rise      0.414 (5.6 ps)   2.543 (29.9 ps)   14.080 (160.0 ps)
+B1_N setup fall     -0.193 (3.7 ps)  0.125 (19.9 ps)   4.293 (106.7 ps)
+B1_N setup rise     0.129 (2.8 ps)   0.269 (15.0 ps)   1.040 (80.0 ps)
+==================  ===============  ================  =================
+
+**ecrl_ao21_1**, pins and leakage:
+
+===============================================  ============  ============
+figure                                           tt_025C_1v80  ss_100C_1v60
+===============================================  ============  ============
+A1 capacitance (fF)                              0.901         0.877
+A1_N capacitance (fF)                            0.914         0.884
+A2 capacitance (fF)                              0.829         0.799
+A2_N capacitance (fF)                            0.947         0.920
+B1 capacitance (fF)                              0.897         0.879
+B1_N capacitance (fF)                            0.841         0.808
+PC capacitance (fF)                              6.093         5.913
+leakage, A1&!A1_N&A2&!A2_N&B1&!B1_N&PC (pW)      32.51         202.67
+leakage, A1&!A1_N&A2&!A2_N&!B1&B1_N&PC (pW)      32.55         202.71
+leakage, A1&!A1_N&!A2&A2_N&B1&!B1_N&PC (pW)      39.81         211.21
+leakage, A1&!A1_N&!A2&A2_N&!B1&B1_N&PC (pW)      37.46         207.85
+leakage, !A1&A1_N&A2&!A2_N&B1&!B1_N&PC (pW)      39.81         211.21
+leakage, !A1&A1_N&A2&!A2_N&!B1&B1_N&PC (pW)      32.55         202.73
+leakage, !A1&A1_N&!A2&A2_N&B1&!B1_N&PC (pW)      39.92         211.31
+leakage, !A1&A1_N&!A2&A2_N&!B1&B1_N&PC (pW)      32.53         202.69
+leakage, !A1&!A1_N&!A2&!A2_N&!B1&!B1_N&!PC (pW)  10.83         13.06
+===============================================  ============  ============
 
 The PC capacitance is the charge PC gives over its rise on toggling data, over vdd, less
 the load, so it includes the crowbar current of each evaluation. A PC driver supplies more:
@@ -354,15 +577,15 @@ the load, in fC.
 ============  =========  ============  ============
 quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
 ============  =========  ============  ============
-0.5           0.5        9.62          8.92
-0.5           2          12.34         11.26
-0.5           5          18.44         16.41
-3.16          0.5        11.35         9.58
-3.16          2          13.33         11.33
-3.16          5          17.26         15.50
-20            0.5        13.56         9.26
-20            2          15.87         12.00
-20            5          17.15         15.17
+0.7           0.5        10.07         9.17
+0.7           2          12.51         11.36
+0.7           5          18.29         16.74
+3.74          0.5        11.75         9.81
+3.74          2          13.60         11.50
+3.74          5          17.35         15.59
+20            0.5        13.77         9.63
+20            2          16.79         12.25
+20            5          17.42         15.27
 ============  =========  ============  ============
 
 **ecrl_buf_2**, PC charge:
@@ -370,61 +593,125 @@ quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
 ============  =========  ============  ============
 quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
 ============  =========  ============  ============
-0.5           1          17.09         16.01
-0.5           4          23.56         21.34
-0.5           10         35.53         31.27
-3.16          1          19.33         16.10
-3.16          4          25.80         21.55
-3.16          10         33.12         29.64
-20            1          21.88         14.62
-20            4          31.13         22.67
-20            10         32.70         28.84
+0.7           1          17.87         16.39
+0.7           4          23.83         21.46
+0.7           10         35.13         32.04
+3.74          1          20.04         16.43
+3.74          4          26.38         21.81
+3.74          10         33.17         29.71
+20            1          21.87         15.12
+20            4          32.63         23.21
+20            10         33.15         29.03
+============  =========  ============  ============
+
+**ecrl_and2_1**, PC charge:
+
+============  =========  ============  ============
+quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
+============  =========  ============  ============
+0.7           0.5        12.09         11.70
+0.7           2          14.61         13.66
+0.7           5          20.30         18.88
+3.74          0.5        13.46         11.69
+3.74          2          15.40         13.21
+3.74          5          18.83         17.04
+20            0.5        15.05         11.12
+20            2          17.86         13.56
+20            5          18.70         16.37
+============  =========  ============  ============
+
+**ecrl_ao21_1**, PC charge:
+
+============  =========  ============  ============
+quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
+============  =========  ============  ============
+0.7           0.5        12.23         11.76
+0.7           2          15.06         14.11
+0.7           5          20.57         18.99
+3.74          0.5        13.72         11.77
+3.74          2          16.16         13.76
+3.74          5          19.40         17.50
+20            0.5        17.53         11.47
+20            2          19.38         14.54
+20            5          19.57         17.05
 ============  =========  ============  ============
 
 Four-phase operation
 --------------------
 
 Each extracted cell and its Verilog model run the same data through all four quarters, with
-null inputs in the hold quarter, at the longest and the shortest quarter of the working range
-(run fourphase). The end of the evaluate quarter is printed but not judged, since the
-specification asks for a valid level by the middle of the hold quarter.
+every valid input vector and null inputs in the hold quarter, at the longest and the shortest
+quarter of the working range (run fourphase). The end of the evaluate quarter is printed but
+not judged, since the specification asks for a valid level by the middle of the hold quarter.
 
-==========  ============  ============  ============  ===================
-cell        corner        quarter (ns)  point         readings that agree
-==========  ============  ============  ============  ===================
-ecrl_buf_1  tt_025C_1v80  20            evaluate end  22 of 22
-ecrl_buf_1  tt_025C_1v80  20            hold end      22 of 22
-ecrl_buf_1  tt_025C_1v80  20            hold mid      22 of 22
-ecrl_buf_1  tt_025C_1v80  20            wait mid      22 of 22
-ecrl_buf_1  tt_025C_1v80  0.5           evaluate end  11 of 22
-ecrl_buf_1  tt_025C_1v80  0.5           hold end      22 of 22
-ecrl_buf_1  tt_025C_1v80  0.5           hold mid      22 of 22
-ecrl_buf_1  tt_025C_1v80  0.5           wait mid      22 of 22
-ecrl_buf_1  ss_100C_1v60  20            evaluate end  22 of 22
-ecrl_buf_1  ss_100C_1v60  20            hold end      22 of 22
-ecrl_buf_1  ss_100C_1v60  20            hold mid      22 of 22
-ecrl_buf_1  ss_100C_1v60  20            wait mid      22 of 22
-ecrl_buf_1  ss_100C_1v60  0.5           evaluate end  11 of 22
-ecrl_buf_1  ss_100C_1v60  0.5           hold end      22 of 22
-ecrl_buf_1  ss_100C_1v60  0.5           hold mid      22 of 22
-ecrl_buf_1  ss_100C_1v60  0.5           wait mid      22 of 22
-ecrl_buf_2  tt_025C_1v80  20            evaluate end  22 of 22
-ecrl_buf_2  tt_025C_1v80  20            hold end      22 of 22
-ecrl_buf_2  tt_025C_1v80  20            hold mid      22 of 22
-ecrl_buf_2  tt_025C_1v80  20            wait mid      22 of 22
-ecrl_buf_2  tt_025C_1v80  0.5           evaluate end  11 of 22
-ecrl_buf_2  tt_025C_1v80  0.5           hold end      22 of 22
-ecrl_buf_2  tt_025C_1v80  0.5           hold mid      22 of 22
-ecrl_buf_2  tt_025C_1v80  0.5           wait mid      22 of 22
-ecrl_buf_2  ss_100C_1v60  20            evaluate end  22 of 22
-ecrl_buf_2  ss_100C_1v60  20            hold end      22 of 22
-ecrl_buf_2  ss_100C_1v60  20            hold mid      22 of 22
-ecrl_buf_2  ss_100C_1v60  20            wait mid      22 of 22
-ecrl_buf_2  ss_100C_1v60  0.5           evaluate end  11 of 22
-ecrl_buf_2  ss_100C_1v60  0.5           hold end      22 of 22
-ecrl_buf_2  ss_100C_1v60  0.5           hold mid      22 of 22
-ecrl_buf_2  ss_100C_1v60  0.5           wait mid      22 of 22
-==========  ============  ============  ============  ===================
+===========  ============  ============  ============  ===================
+cell         corner        quarter (ns)  point         readings that agree
+===========  ============  ============  ============  ===================
+ecrl_buf_1   tt_025C_1v80  20            evaluate end  22 of 22
+ecrl_buf_1   tt_025C_1v80  20            hold end      22 of 22
+ecrl_buf_1   tt_025C_1v80  20            hold mid      22 of 22
+ecrl_buf_1   tt_025C_1v80  20            wait mid      22 of 22
+ecrl_buf_1   tt_025C_1v80  0.7           evaluate end  11 of 22
+ecrl_buf_1   tt_025C_1v80  0.7           hold end      22 of 22
+ecrl_buf_1   tt_025C_1v80  0.7           hold mid      22 of 22
+ecrl_buf_1   tt_025C_1v80  0.7           wait mid      22 of 22
+ecrl_buf_1   ss_100C_1v60  20            evaluate end  22 of 22
+ecrl_buf_1   ss_100C_1v60  20            hold end      22 of 22
+ecrl_buf_1   ss_100C_1v60  20            hold mid      22 of 22
+ecrl_buf_1   ss_100C_1v60  20            wait mid      22 of 22
+ecrl_buf_1   ss_100C_1v60  0.7           evaluate end  11 of 22
+ecrl_buf_1   ss_100C_1v60  0.7           hold end      22 of 22
+ecrl_buf_1   ss_100C_1v60  0.7           hold mid      22 of 22
+ecrl_buf_1   ss_100C_1v60  0.7           wait mid      22 of 22
+ecrl_buf_2   tt_025C_1v80  20            evaluate end  22 of 22
+ecrl_buf_2   tt_025C_1v80  20            hold end      22 of 22
+ecrl_buf_2   tt_025C_1v80  20            hold mid      22 of 22
+ecrl_buf_2   tt_025C_1v80  20            wait mid      22 of 22
+ecrl_buf_2   tt_025C_1v80  0.7           evaluate end  11 of 22
+ecrl_buf_2   tt_025C_1v80  0.7           hold end      22 of 22
+ecrl_buf_2   tt_025C_1v80  0.7           hold mid      22 of 22
+ecrl_buf_2   tt_025C_1v80  0.7           wait mid      22 of 22
+ecrl_buf_2   ss_100C_1v60  20            evaluate end  22 of 22
+ecrl_buf_2   ss_100C_1v60  20            hold end      22 of 22
+ecrl_buf_2   ss_100C_1v60  20            hold mid      22 of 22
+ecrl_buf_2   ss_100C_1v60  20            wait mid      22 of 22
+ecrl_buf_2   ss_100C_1v60  0.7           evaluate end  11 of 22
+ecrl_buf_2   ss_100C_1v60  0.7           hold end      22 of 22
+ecrl_buf_2   ss_100C_1v60  0.7           hold mid      22 of 22
+ecrl_buf_2   ss_100C_1v60  0.7           wait mid      22 of 22
+ecrl_and2_1  tt_025C_1v80  20            evaluate end  22 of 22
+ecrl_and2_1  tt_025C_1v80  20            hold end      22 of 22
+ecrl_and2_1  tt_025C_1v80  20            hold mid      22 of 22
+ecrl_and2_1  tt_025C_1v80  20            wait mid      22 of 22
+ecrl_and2_1  tt_025C_1v80  0.7           evaluate end  11 of 22
+ecrl_and2_1  tt_025C_1v80  0.7           hold end      22 of 22
+ecrl_and2_1  tt_025C_1v80  0.7           hold mid      22 of 22
+ecrl_and2_1  tt_025C_1v80  0.7           wait mid      22 of 22
+ecrl_and2_1  ss_100C_1v60  20            evaluate end  22 of 22
+ecrl_and2_1  ss_100C_1v60  20            hold end      22 of 22
+ecrl_and2_1  ss_100C_1v60  20            hold mid      22 of 22
+ecrl_and2_1  ss_100C_1v60  20            wait mid      22 of 22
+ecrl_and2_1  ss_100C_1v60  0.7           evaluate end  11 of 22
+ecrl_and2_1  ss_100C_1v60  0.7           hold end      22 of 22
+ecrl_and2_1  ss_100C_1v60  0.7           hold mid      22 of 22
+ecrl_and2_1  ss_100C_1v60  0.7           wait mid      22 of 22
+ecrl_ao21_1  tt_025C_1v80  20            evaluate end  22 of 22
+ecrl_ao21_1  tt_025C_1v80  20            hold end      22 of 22
+ecrl_ao21_1  tt_025C_1v80  20            hold mid      22 of 22
+ecrl_ao21_1  tt_025C_1v80  20            wait mid      22 of 22
+ecrl_ao21_1  tt_025C_1v80  0.7           evaluate end  11 of 22
+ecrl_ao21_1  tt_025C_1v80  0.7           hold end      22 of 22
+ecrl_ao21_1  tt_025C_1v80  0.7           hold mid      22 of 22
+ecrl_ao21_1  tt_025C_1v80  0.7           wait mid      22 of 22
+ecrl_ao21_1  ss_100C_1v60  20            evaluate end  22 of 22
+ecrl_ao21_1  ss_100C_1v60  20            hold end      22 of 22
+ecrl_ao21_1  ss_100C_1v60  20            hold mid      22 of 22
+ecrl_ao21_1  ss_100C_1v60  20            wait mid      22 of 22
+ecrl_ao21_1  ss_100C_1v60  0.7           evaluate end  11 of 22
+ecrl_ao21_1  ss_100C_1v60  0.7           hold end      22 of 22
+ecrl_ao21_1  ss_100C_1v60  0.7           hold mid      22 of 22
+ecrl_ao21_1  ss_100C_1v60  0.7           wait mid      22 of 22
+===========  ============  ============  ============  ===================
 
 ecrl_tap
 --------
