@@ -198,11 +198,6 @@ class Strip:
         return Strip(self.nets[::-1], self.edges[::-1])
 
 
-def band_of(rules, device):
-    lower = rules["diffusion"]["lower" if device == "nfet" else "upper"]
-    return round(lower[1] - lower[0], 6)
-
-
 def checked_fingers(cell, widths, rules):
     """every network as fingers the template can draw, refused by cell, device and width"""
     least = rules["devices"]["min_width"]
@@ -213,13 +208,17 @@ def checked_fingers(cell, widths, rules):
     for key in size_table.NETWORKS:
         device = widths[key]
         kind = "pfet" if key == "latch" else "nfet"
-        band = band_of(rules, kind)
-        if device.width < least - 1e-9:
-            raise LayoutError(f"{cell.name}: {key} {kind} of {device}: a finger under {least} um")
-        if device.width > band + 1e-9:
-            raise LayoutError(f"{cell.name}: {key} {kind} of {device}: a finger over the "
-                              f"{band} um {kind} band, and no count of fingers from {least} um "
-                              f"to the band makes {device.total} um")
+        band = rules.band(kind)
+        if least - 1e-9 <= device.width <= band + 1e-9:
+            continue
+        edge = f"a finger under {least} um" if device.width < least else f"a finger over the {band} um {kind} band"
+        counts = [count for count in range(1, int(device.total / least + 1e-9) + 1)
+                  if least - 1e-9 <= device.total / count <= band + 1e-9]
+        if counts:
+            raise LayoutError(f"{cell.name}: {key} {kind} of {device}: {edge}; {device.total} um "
+                              f"can be drawn as {counts[0]} fingers")
+        raise LayoutError(f"{cell.name}: {key} {kind} of {device}: {edge}, and no count of fingers "
+                          f"from {least} um to the band makes {device.total} um")
     if widths["latch"].count not in (1, 2):
         raise LayoutError(f"{cell.name}: latch of {widths['latch']}: the latch block draws "
                           f"one or two fingers a pfet")

@@ -48,6 +48,11 @@ class Rules:
         count = round((width - li1["x_offset"]) / li1["x_pitch"] + 0.5)
         return [round(li1["x_offset"] + i * li1["x_pitch"], 4) for i in range(count)]
 
+    def band(self, device):
+        """height of the diffusion band of the nfets or the pfets"""
+        low, high = self.table["diffusion"]["lower" if device == "nfet" else "upper"]
+        return round(high - low, 6)
+
     def rows(self):
         """met1 track y positions inside the row"""
         met1 = self.track("met1")

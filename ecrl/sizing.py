@@ -179,14 +179,13 @@ def plan(name, table, reference=None):
     if drive > 1 and reference is None:
         raise SizingError(f"{name} needs the sizes of its drive 1 cell")
     devices = table["devices"]
-    lower, upper = table["diffusion"]["lower"], table["diffusion"]["upper"]
     pairs = [rail for rail in cell.inputs if not rail.endswith("_N")]
     missing = [rail for rail in pairs if f"{rail}_N" not in cell.inputs]
     if missing:
         raise SizingError(f"{name}: input {', '.join(missing)} has no complement rail")
     return Plan(cell=cell, drive=drive, pull_down=devices["pull_down"][0], latch_model=devices["latch"],
                 length=devices["length"],
-                bands={"latch": round(upper[1] - upper[0], 6), "pull": round(lower[1] - lower[0], 6)},
+                bands={"latch": table.band("pfet"), "pull": table.band("nfet")},
                 low=devices["min_width"], high=devices["max_width"], pairs=pairs,
                 steering={pair: steering(cell, pair) for pair in pairs},
                 vectors=true_vectors(cell, pairs), reference=reference)

@@ -213,6 +213,13 @@ def test_width_it_cannot_draw_is_refused_by_name(table, name, key, fingers, widt
         drawn(table, name, **{key: sizes.Fingers(fingers, width)})
 
 
+@pytest.mark.parametrize("width, words", [(0.9, "0.9 um can be drawn as 2 fingers"),
+                                          (0.82, "no count of fingers from 0.42 um to the band makes 0.82 um")])
+def test_refusal_says_whether_another_count_of_fingers_draws_the_width(table, width, words):
+    with pytest.raises(layout.LayoutError, match=words):
+        drawn(table, "ecrl_buf_1", latch=sizes.Fingers(1, width))
+
+
 @pytest.mark.parametrize("name, fingers", [("ecrl_buf_1", 1), ("ecrl_buf_2", 2)])
 def test_widths_at_each_limit_are_drawn(table, name, fingers):
     for latch in (0.42, 0.63):

@@ -76,3 +76,9 @@ def test_nwell_edge_must_lie_between_the_diffusions(table):
     table["nwell"]["bottom"] = table["diffusion"]["upper"][0]
     with pytest.raises(rules.RuleError, match="nwell"):
         rules.check(table)
+
+
+def test_bands_are_the_diffusion_heights():
+    table = rules.load()
+    assert table.band("nfet") == pytest.approx(0.81)
+    assert table.band("pfet") == pytest.approx(0.63)
