@@ -435,30 +435,20 @@ def test_flip_points_agree_with_a_slow_ramp(opinions):
         assert -0.002 <= late_down <= 0.025, (stem, late_down)
 
 
-def test_currents_agree_with_operating_points_from_each_side(opinions):
+# the study's crowbar of a gate comes from its sweep of every pair together
+@pytest.mark.parametrize("cell, sweep, prefix, vectors", [
+    ("ecrl_buf_1", "ecrl_buf_1_a", "", ("one", "zero")),
+    ("ecrl_and2_1", "ecrl_and2_1_all", "and2_1_", ("00", "01", "10", "11"))])
+def test_currents_agree_with_operating_points_from_each_side(opinions, cell, sweep, prefix, vectors):
     # the sweep and the operating point solve the same circuit at the same inputs, so they agree to
     # ngspice's tolerances, and 1% still catches a factor of 2 or a sign
     # the output at vd = 0 shows that each sweep holds the branch it started on
     study, _, nodeset, branches = opinions
-    upward, downward = branches["ecrl_buf_1_a"]
-    assert nodeset["vo_low_v"] < 0 < nodeset["vo_high_v"]
-    assert dc.at_zero(upward.vd, upward.vo) == pytest.approx(nodeset["vo_low_v"], rel=0.01)
-    assert dc.at_zero(downward.vd, downward.vo) == pytest.approx(nodeset["vo_high_v"], rel=0.01)
-    assert study["ecrl_buf_1_crowbar_up_ua"] == pytest.approx(nodeset["crowbar_low_ua"], rel=0.01)
-    assert study["ecrl_buf_1_crowbar_down_ua"] == pytest.approx(nodeset["crowbar_high_ua"], rel=0.01)
-    worst = max(nodeset[f"rest_{vector}_{side}_na"] for vector in ("one", "zero") for side in ("low", "high"))
-    assert study["ecrl_buf_1_rest_na"] == pytest.approx(worst, rel=0.01)
-
-
-def test_gate_currents_agree_with_operating_points_from_each_side(opinions):
-    # the study's crowbar of ecrl_and2_1 comes from its sweep of both pairs together
-    study, _, nodeset, branches = opinions
-    upward, downward = branches["ecrl_and2_1_all"]
-    assert nodeset["and2_1_vo_low_v"] < 0 < nodeset["and2_1_vo_high_v"]
-    assert dc.at_zero(upward.vd, upward.vo) == pytest.approx(nodeset["and2_1_vo_low_v"], rel=0.01)
-    assert dc.at_zero(downward.vd, downward.vo) == pytest.approx(nodeset["and2_1_vo_high_v"], rel=0.01)
-    assert study["ecrl_and2_1_crowbar_up_ua"] == pytest.approx(nodeset["and2_1_crowbar_low_ua"], rel=0.01)
-    assert study["ecrl_and2_1_crowbar_down_ua"] == pytest.approx(nodeset["and2_1_crowbar_high_ua"], rel=0.01)
-    worst = max(nodeset[f"and2_1_rest_{vector}_{side}_na"] for vector in ("00", "01", "10", "11")
-                for side in ("low", "high"))
-    assert study["ecrl_and2_1_rest_na"] == pytest.approx(worst, rel=0.01)
+    upward, downward = branches[sweep]
+    assert nodeset[f"{prefix}vo_low_v"] < 0 < nodeset[f"{prefix}vo_high_v"]
+    assert dc.at_zero(upward.vd, upward.vo) == pytest.approx(nodeset[f"{prefix}vo_low_v"], rel=0.01)
+    assert dc.at_zero(downward.vd, downward.vo) == pytest.approx(nodeset[f"{prefix}vo_high_v"], rel=0.01)
+    assert study[f"{cell}_crowbar_up_ua"] == pytest.approx(nodeset[f"{prefix}crowbar_low_ua"], rel=0.01)
+    assert study[f"{cell}_crowbar_down_ua"] == pytest.approx(nodeset[f"{prefix}crowbar_high_ua"], rel=0.01)
+    worst = max(nodeset[f"{prefix}rest_{vector}_{side}_na"] for vector in vectors for side in ("low", "high"))
+    assert study[f"{cell}_rest_na"] == pytest.approx(worst, rel=0.01)

@@ -350,19 +350,24 @@ def test_deck_steps_the_quarter_in_one_process(tmp_path, monkeypatch):
     assert "meas tran q1000_c02_hold_end_x_n find v(x_n) at=7000p" in lines
 
 
-@pytest.fixture(scope="module")
-def short_run(tmp_path_factory):
+def extracted_run(tmp_path_factory, cell, quarters_ps, **options):
+    """the bench on the extracted cell at tt against its model, written afresh from the catalogue"""
     need("ngspice")
     need("iverilog")
-    netlist = fourphase.netlist_of(BUFFER.name)
+    netlist = fourphase.netlist_of(cell.name)
     if not netlist.is_file():
         pytest.fail(f"no extracted netlist at {netlist}, made by make extracted")
-    folder = tmp_path_factory.mktemp("fourphase")
-    model = folder / "ecrl_buf_1.v"
-    model.write_text(verilog.model(BUFFER))
-    _, _, _, rows, _ = fourphase.bench_corner(BUFFER.name, "tt_025C_1v80", folder / "run", model=model,
-                                              quarters_ps=(5000, 1000), sequence=(0, 1, 1, 0))
+    folder = tmp_path_factory.mktemp(f"fourphase_{cell.name}")
+    model = folder / f"{cell.name}.v"
+    model.write_text(verilog.model(cell))
+    _, _, _, rows, _ = fourphase.bench_corner(cell.name, "tt_025C_1v80", folder / "run", model=model,
+                                              quarters_ps=quarters_ps, sequence=(0, 1, 1, 0), **options)
     return rows
+
+
+@pytest.fixture(scope="module")
+def short_run(tmp_path_factory):
+    return extracted_run(tmp_path_factory, BUFFER, (5000, 1000))
 
 
 def quarter(rows, quarter_ps):
@@ -390,18 +395,7 @@ def test_short_run_at_tt_agrees_with_1_ns_quarters(short_run):
 # design review R2 on ecrl_and2_1: with PC high, null inputs and a previous result of 1, X stays 1
 @pytest.fixture(scope="module")
 def and2_run(tmp_path_factory):
-    need("ngspice")
-    need("iverilog")
-    netlist = fourphase.netlist_of(AND2.name)
-    if not netlist.is_file():
-        pytest.fail(f"no extracted netlist at {netlist}")
-    folder = tmp_path_factory.mktemp("fourphase_and2")
-    model = folder / "ecrl_and2_1.v"
-    model.write_text(verilog.model(AND2))
-    _, _, _, rows, _ = fourphase.bench_corner(AND2.name, "tt_025C_1v80", folder / "run", model=model,
-                                              config=CASES / "working_range_config.toml",
-                                              quarters_ps=(5000,), sequence=(0, 1, 1, 0))
-    return rows
+    return extracted_run(tmp_path_factory, AND2, (5000,), config=CASES / "working_range_config.toml")
 
 
 def test_review_r2_and2_holds_a_one_through_null_inputs(and2_run):
