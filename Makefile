@@ -31,7 +31,7 @@ RUN = commit $(shell git rev-parse --short HEAD 2>/dev/null)
 # the drive 1 cell of the same function, which a wider drive is sized against
 first_drive = $(patsubst %_$(lastword $(subst _, ,$(1))),%_1,$(1))
 
-.PHONY: calibration library sizes extracted characterisation fourphase $(FOURPHASE) datasheet views test pytest signoff clean
+.PHONY: calibration library sizes extracted characterisation fourphase block block-report $(FOURPHASE) datasheet views test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -122,6 +122,41 @@ $(FOURPHASE): fourphase-%: $$(BUILD)/extracted/$$(call fourphase_cell,$$*).spice
 
 fourphase: $(FOURPHASE)
 
+# the block of central cells, placed and routed at the stated utilisation with a fixed thread count
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK = $(BUILD)/block
+TOP = ecrl_adder4
+UTILISATION = 50
+THREADS = 2
+TECH_LEF = $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
+BLOCK_LEFS = $(CELLS:%=$(BUILD)/lef/%.lef)
+BLOCK_RUN = $(BLOCK)/figures.tsv $(BLOCK)/wire_length.txt $(BLOCK)/route_drc.rpt $(BLOCK)/$(TOP).odb $(BLOCK)/$(TOP).def
+
+$(BLOCK)/rules.tcl: ecrl/rules.py rules/ecrl_sky130.toml
+	$(PYTHON) -m ecrl.rules --tcl $@
+
+$(BLOCK_RUN) &: $(BLOCK)/$(TOP).v $(BLOCK)/rules.tcl flow/block.tcl flow/wells.tcl flow/pdn.tcl $(BLOCK_LEFS) \
+		$(BUILD)/lef/ecrl_site.lef lib/ecrl__$(TYPICAL).lib
+	BLOCK_DIR=$(BLOCK) NETLIST=$(BLOCK)/$(TOP).v TOP=$(TOP) CELL_LEFS="$(BLOCK_LEFS)" \
+		SITE_LEF=$(BUILD)/lef/ecrl_site.lef LIBERTY=lib/ecrl__$(TYPICAL).lib SETTINGS=$(BLOCK)/rules.tcl \
+		UTILISATION=$(UTILISATION) FLOW_HOME=$(FLOW_HOME) \
+		openroad -threads $(THREADS) -exit -no_init flow/block.tcl > $(BLOCK)/flow.log 2>&1 \
+		|| { tail -40 $(BLOCK)/flow.log; exit 1; }
+
+$(BLOCK)/$(TOP).gds: $(BLOCK)/$(TOP).def flow/stream.py $(STREAMS) $(BLOCK_LEFS) $(BUILD)/lef/ecrl_site.lef \
+		$(VENV)/bin/pytest
+	$(VENV)/bin/python flow/stream.py --def $< --top $(TOP) --out $@ --gds $(STREAMS) \
+		--lef $(TECH_LEF) $(BUILD)/lef/ecrl_site.lef $(BLOCK_LEFS)
+
+$(BLOCK)/block.md: $(BLOCK_RUN) ecrl/block_report.py
+	$(PYTHON) -m ecrl.block_report --block $(BLOCK) --top $(TOP) --run "$(RUN)" --out $@
+
+block: $(BLOCK)/$(TOP).gds $(BLOCK)/block.md
+
+# adopts the report of the block run on this commit
+block-report: $(BLOCK)/block.md
+	cp $< reports/block.md
+
 # the datasheet quotes the runs above and the dc, energy and tap benches on this commit
 datasheet: $(LIBERTY) $(RANGE) $(EXTRACTED) $(LAYOUTS) fourphase
 	$(PYTHON) -m ecrl.datasheet --out doc/datasheet.rst
@@ -154,6 +189,7 @@ test: $(VENV)/bin/pytest
 	$(PYTHON) -m ecrl.stage views -- $(MAKE) --no-print-directory $(NETLISTS) $(STREAMS) $(ABSTRACTS) $(EXTRACTED)
 	$(PYTHON) -m ecrl.stage characterisation -- $(MAKE) --no-print-directory -j $(JOBS) $(RANGE) $(LIBERTY) $(MODELS)
 	$(PYTHON) -m ecrl.stage fourphase -- $(MAKE) --no-print-directory -j $(JOBS) fourphase
+	$(PYTHON) -m ecrl.stage block -- $(MAKE) --no-print-directory block
 	$(PYTHON) -m ecrl.stage tests -- $(VENV)/bin/python -m pytest -q tests
 	$(PYTHON) -m ecrl.stage signoff -- signoff run signoff/ecrl.toml
 

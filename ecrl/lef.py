@@ -7,6 +7,9 @@ from ecrl import rules as rule_table
 FIRST_LINE = "# written by the hoist-charge generator, ecrl/lef.py"
 
 
+OBSOLETE = "NOWIREEXTENSIONATPIN ON ;"
+
+
 class LefError(ValueError):
     pass
 
@@ -35,7 +38,10 @@ def stamp(path):
         raise LefError(f"cannot read {path}: {error}") from error
     if not text.startswith("VERSION"):
         raise LefError(f"{path} does not start as magic's lef write output")
-    path.write_text(f"{FIRST_LINE} through magic's lef write, from mag/{path.stem}.mag\n{text}")
+
+    # LEF 5.6 made this statement obsolete, and OpenROAD warns on every cell that carries it
+    lines = [line for line in text.splitlines(keepends=True) if line.strip() != OBSOLETE]
+    path.write_text(f"{FIRST_LINE} through magic's lef write, from mag/{path.stem}.mag\n{''.join(lines)}")
 
 
 def main(argv=None):

@@ -49,6 +49,12 @@ def table(rules):
         ("devices", f"{' or '.join(devices['pull_down'])} pull-downs, {devices['latch']} latch, "
                     f"L = {devices['length']} um, W from {devices['min_width']} to "
                     f"{devices['max_width']} um", devices["basis"]),
+        ("taps", f"ecrl_tap placed by OpenROAD's tapcell at a distance of {rules['tap']['distance']} um, so that "
+                 f"no point of a row lies farther than that from a tap in the same row, and in every gap",
+         rules["tap"]["basis"]),
+        ("PC rule", "PC0 to PC3 " + ", ".join(f"{width} um on {layer}"
+                                              for layer, width in rules["pc_rule"]["width"].items()),
+         rules["pc_rule"]["basis"]),
     ]
     lines = [BEGIN, "", "| entry | value | set by |", "|---|---|---|"]
     lines += [f"| {entry} | {value} | {basis} |" for entry, value, basis in rows]

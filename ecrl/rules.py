@@ -1,3 +1,5 @@
+import argparse
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +17,12 @@ REQUIRED = {
     "diffusion": ["lower", "upper", "side_clearance", "basis"],
     "pin_grid": ["columns", "rows", "crossings", "basis"],
     "devices": ["pull_down", "latch", "length", "min_width", "max_width", "basis"],
+    "tap": ["distance", "basis"],
+    "pc_rule": ["width", "basis"],
 }
+
+# met1 width of the PC rule, design review R13
+PC_MET1 = (0.15, 0.20)
 
 TRACK_KEYS = ["x_pitch", "x_offset", "y_pitch", "y_offset"]
 
@@ -117,7 +124,36 @@ def check(table):
     devices = table["devices"]
     if not 0 < devices["min_width"] < devices["max_width"]:
         raise RuleError("devices.min_width must be positive and under max_width")
+
+    if not _number(table["tap"]["distance"], "tap.distance") > 0:
+        raise RuleError("tap.distance must be positive")
+    widths = table["pc_rule"]["width"]
+    if not isinstance(widths, dict) or "met1" not in widths:
+        raise RuleError("pc_rule.width must give a width for met1 at least")
+    for layer, width in widths.items():
+        if layer not in table["tracks"]:
+            raise RuleError(f"pc_rule.width names {layer}, which has no tracks")
+        _number(width, f"pc_rule.width.{layer}")
+    if not PC_MET1[0] <= widths["met1"] <= PC_MET1[1]:
+        raise RuleError(f"pc_rule.width.met1 is {widths['met1']} um, outside {PC_MET1[0]} to {PC_MET1[1]} um")
     return table
+
+
+def tcl(rules):
+    """the flow's settings from the rule table, as Tcl for OpenROAD"""
+    lines = ["# written by ecrl/rules.py from rules/ecrl_sky130.toml",
+             f"set site {rules['site']['name']}",
+             f"set tap_distance {rules['tap']['distance']}",
+             f"set rail_width {rules['rails']['met1_width']}"]
+    widths = " ".join(f"{layer} {width}" for layer, width in rules["pc_rule"]["width"].items())
+    lines.append(f"set pc_widths {{{widths}}}")
+    lines.append("proc make_ecrl_tracks {} {")
+    for layer in ("li1", "met1", "met2", "met3", "met4", "met5"):
+        entry = rules.track(layer)
+        lines.append(f"  make_tracks {layer} -x_offset {entry['x_offset']} -x_pitch {entry['x_pitch']}"
+                     f" -y_offset {entry['y_offset']} -y_pitch {entry['y_pitch']}")
+    lines += ["}", ""]
+    return "\n".join(lines)
 
 
 def load(path=RULES):
@@ -131,3 +167,16 @@ def load(path=RULES):
     except tomllib.TOMLDecodeError as error:
         raise RuleError(f"{path}: {error}") from error
     return Rules(check(table))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ecrl.rules")
+    parser.add_argument("--tcl", type=Path, required=True, help="the flow's settings, written as Tcl")
+    arguments = parser.parse_args(argv)
+    arguments.tcl.parent.mkdir(parents=True, exist_ok=True)
+    arguments.tcl.write_text(tcl(load()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -30,3 +30,11 @@ def test_stamp_twice_fails(tmp_path):
 def test_stamp_on_missing_file_fails(tmp_path):
     with pytest.raises(lef.LefError, match="cannot read"):
         lef.stamp(tmp_path / "absent.lef")
+
+
+def test_stamp_drops_the_obsolete_statement(tmp_path):
+    path = tmp_path / "ecrl_buf_1.lef"
+    path.write_text("VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;\nEND LIBRARY\n")
+    lef.stamp(path)
+    lines = path.read_text().splitlines()
+    assert lines[1:] == ["VERSION 5.7 ;", "  DIVIDERCHAR \"/\" ;", "END LIBRARY"]

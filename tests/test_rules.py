@@ -82,3 +82,36 @@ def test_bands_are_the_diffusion_heights():
     table = rules.load()
     assert table.band("nfet") == pytest.approx(0.81)
     assert table.band("pfet") == pytest.approx(0.63)
+
+
+@pytest.mark.parametrize("width, passes", [(0.149, False), (0.15, True), (0.20, True), (0.201, False)])
+def test_pc_rule_met1_width_bounds(table, width, passes):
+    changed = copy.deepcopy(table)
+    changed["pc_rule"]["width"]["met1"] = width
+    if passes:
+        rules.check(changed)
+    else:
+        with pytest.raises(rules.RuleError, match="pc_rule.width.met1"):
+            rules.check(changed)
+
+
+def test_pc_rule_of_unknown_layer_fails(table):
+    changed = copy.deepcopy(table)
+    changed["pc_rule"]["width"]["met9"] = 0.5
+    with pytest.raises(rules.RuleError, match="met9"):
+        rules.check(changed)
+
+
+def test_tap_distance_must_be_positive(table):
+    changed = copy.deepcopy(table)
+    changed["tap"]["distance"] = 0
+    with pytest.raises(rules.RuleError, match="tap.distance"):
+        rules.check(changed)
+
+
+def test_flow_settings_come_from_the_table():
+    text = rules.tcl(rules.load())
+    assert text.splitlines()[0].startswith("# written by ecrl/rules.py")
+    assert "set tap_distance 14.0" in text
+    assert "set pc_widths {met1 0.17 met2 0.28 met3 0.4 met4 0.4}" in text
+    assert "make_tracks met1 -x_offset 0.185 -x_pitch 0.37 -y_offset 0.185 -y_pitch 0.37" in text

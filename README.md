@@ -49,6 +49,8 @@ The rule table, rules/ecrl_sky130.toml, is the one place for every geometric rul
 | diffusion | nfets and the substrate tie within y = 0.315 to 1.125 um, pfets and the well tie within y = 2.385 to 3.015 um, 0.135 um from the cell side | The implant bands less the nsd.5a and psd.5a enclosure (0.125), and half of difftap.3 (0.27) from the cell side. |
 | pin grid | signal and PC pins on li1, each covering 2 or more crossings of li1 x tracks with met1 y tracks | Two on-grid access points for each pin, as the Request for an ECRL cell library asks. |
 | devices | sky130_fd_pr__nfet_01v8 or sky130_fd_pr__nfet_01v8_lvt pull-downs, sky130_fd_pr__pfet_01v8 latch, L = 0.15 um, W from 0.42 to 3.0 um | difftap.2 sets the least gate width. The nfet_01v8 and pfet_01v8 model bins join without gaps from 0.42 um upwards at L = 0.15 um. |
+| taps | ecrl_tap placed by OpenROAD's tapcell at a distance of 14.0 um, so that no point of a row lies farther than that from a tap in the same row, and in every gap | The kit's tap rule keeps every row cell within 15 um of a tap of its own well. OpenROAD's tapcell at a distance of 14 um, as in the sky130hs platform's tapcell.tcl, puts taps twice that apart in each row, offset by the distance between neighbouring rows, and the filler adds a tap in every gap. |
+| PC rule | PC0 to PC3 0.17 um on met1, 0.28 um on met2, 0.4 um on met3, 0.4 um on met4 | PC0 to PC3 route under a non-default rule. On met1 the width stays between 0.15 and 0.20 um, because a wider wire takes the via pads on the neighbouring 0.37 um tracks and with them the pins' access points (design review R13). Above met1 the wire is wider than the technology's least width, for the current of a whole phase. |
 
 <!-- end of rule table -->
 
