@@ -1,0 +1,10 @@
+// two operands buffered on PC0 and anded on PC1, the smallest netlist the stage check passes
+module block_good (A, A_N, B, B_N, PC0, PC1, PC2, PC3, X, X_N);
+  input A, A_N, B, B_N, PC0, PC1, PC2, PC3;
+  output X, X_N;
+  wire a, a_n, b, b_n;
+
+  ecrl_buf_1 u_a (.A(A), .A_N(A_N), .PC(PC0), .X(a), .X_N(a_n));
+  ecrl_buf_1 u_b (.A(B), .A_N(B_N), .PC(PC0), .X(b), .X_N(b_n));
+  ecrl_and2_1 u_and (.A(a), .A_N(a_n), .B(b), .B_N(b_n), .PC(PC1), .X(X), .X_N(X_N));
+endmodule
