@@ -122,6 +122,15 @@ $(FOURPHASE): fourphase-%: $$(BUILD)/extracted/$$(call fourphase_cell,$$*).spice
 
 fourphase: $(FOURPHASE)
 
+# the adder block's netlist, written only when its stages, cells and loads pass
+$(BUILD)/block/ecrl_adder4.v: ecrl/block.py ecrl/catalogue.py ecrl/liberty.py signoff/ecrl.toml lib/ecrl__tt_025C_1v80.lib
+	$(PYTHON) -m ecrl.block --out $@
+
+# all 512 additions of the adder through the cells' models on four phases
+.PHONY: block-sim
+block-sim: $(BUILD)/block/ecrl_adder4.v $(MODELS) ecrl/block_sim.py
+	$(PYTHON) -m ecrl.block_sim --netlist $(BUILD)/block/ecrl_adder4.v --models $(BUILD)/verilog --out $(BUILD)/block/sim
+
 # the datasheet quotes the runs above and the dc, energy and tap benches on this commit
 datasheet: $(LIBERTY) $(RANGE) $(EXTRACTED) $(LAYOUTS) fourphase
 	$(PYTHON) -m ecrl.datasheet --out doc/datasheet.rst
@@ -154,7 +163,7 @@ test: $(VENV)/bin/pytest
 	$(PYTHON) -m ecrl.stage views -- $(MAKE) --no-print-directory $(NETLISTS) $(STREAMS) $(ABSTRACTS) $(EXTRACTED)
 	$(PYTHON) -m ecrl.stage characterisation -- $(MAKE) --no-print-directory -j $(JOBS) $(RANGE) $(LIBERTY) $(MODELS)
 	$(PYTHON) -m ecrl.stage fourphase -- $(MAKE) --no-print-directory -j $(JOBS) fourphase
-	$(PYTHON) -m ecrl.stage tests -- $(VENV)/bin/python -m pytest -q tests
+	$(PYTHON) -m ecrl.stage tests -- sh -c '$(MAKE) --no-print-directory block-sim && $(VENV)/bin/python -m pytest -q tests'
 	$(PYTHON) -m ecrl.stage signoff -- signoff run signoff/ecrl.toml
 
 clean:

@@ -137,7 +137,7 @@ Findings
      - The working range holds for 5 fF times the drive. A select rail of the carry-select adder feeds about six gates, near 10 fF with wire, and a drive 1 cell on it misses the swing and the residual at the shortest quarter while routing, DRC, LVS and a path-only OpenSTA run all pass.
      - Serious
      - max_capacitance of 5 fF times the drive on X and X_N, drives picked from the fanout, and the project's OpenSTA run on the routed block fails on any capacitance, slew or setup violation.
-     - Covered in part. The Liberty states max_capacitance on X and X_N of 0.005 pF for ecrl_buf_1 and 0.01 pF for ecrl_buf_2. The block's OpenSTA run comes in step 5.
+     - Covered in part. The Liberty states max_capacitance on X and X_N of 0.005 pF for ecrl_buf_1 and 0.01 pF for ecrl_buf_2. The block generator, ecrl/block.py, refuses an adder netlist in which any output rail's gate-load estimate, the sinks' pin capacitance from the typical Liberty and 1.0 fF of wire for each sink, exceeds its cell's max_capacitance, and tests/test_block.py holds a case just under and just past the limit and a hand count of one rail. The block's OpenSTA run comes in step 5.
    * - **R16**
 
        The layout generator draws only one cell
@@ -172,7 +172,7 @@ Findings
      - With 0.84 um select nfets the mux select rail carries about 8.4 fF, so ecrl_buf_4 is never chosen, and signoff's routed check needs every row cell in the block.
      - Minor
      - The block generator uses every row cell at least once by rule and still checks every net against max_capacitance.
-     - Not built yet. Step 5 and step 7 cover it.
+     - Covered for the central cells. No load of the adder needs ecrl_buf_2, so the block generator puts it by rule on the buffer with the greatest load, and tests/test_block.py compares the netlist's cells with the library's list. Step 7 covers the remaining cells.
 
    * - **R21**
 

@@ -61,7 +61,7 @@ make library
 make test
 ```
 
-`make library` writes every view under build/ from the committed sizes table, including the characterisation, which takes two to four minutes of one core for each cell and corner. `make test` first prints the inverter calibration table, then runs the sizing study, builds the library, runs the four-phase bench, installs pytest into .venv, runs the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
+`make library` writes every view under build/ from the committed sizes table, including the characterisation, which takes two to four minutes of one core for each cell and corner. `make test` first prints the inverter calibration table, then runs the sizing study, builds the library, runs the four-phase bench, installs pytest into .venv, runs the adder block's Icarus bench and the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
 
 | target | writes |
 |---|---|
@@ -80,6 +80,8 @@ make test
 | build/lib/ecrl__CORNER.lib | the library of one corner (ecrl/liberty.py) |
 | build/verilog/CELL.v | behavioural model with delays and limits from the tt library (ecrl/verilog.py) |
 | `make fourphase` | each logic cell, extracted, against its Verilog model through four quarters at each corner, one target fourphase-CELL-CORNER each (ecrl/fourphase.py) |
+| build/block/ecrl_adder4.v | the structural netlist of the pipelined 4-bit adder block, written only when its stage, cell and load checks pass (ecrl/block.py) |
+| `make block-sim` | all 512 additions of the adder block through the cells' Verilog models on four PC phases in Icarus (ecrl/block_sim.py) |
 | `make datasheet` | doc/datasheet.rst, from the runs above and the dc, energy and tap benches (ecrl/datasheet.py) |
 
 `make views` copies the built views over the committed ones in xschem/, mag/, lef/, lib/, verilog/ and reports/. Each committed view says in its first line that the generator wrote it, and sign-off compares each with its rebuilt twin, cells/sizes.toml included.
@@ -104,6 +106,7 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 | W written as 1u under scale=1u in the schematic writer | tests/faults/width_in_metres.patch | the model-bin check of the netlist step, `make build/xschem/ecrl_buf_1.spice` |
 | an nfet of ecrl_buf_1 at 0.41 um in cells/sizes.toml | tests/faults/bin_edge.patch | the model-bin check of the netlist step, `make build/xschem/ecrl_buf_1.spice` |
 | A1 and B1 swapped in the networks of ecrl_ao21_1, never in its function | tests/faults/ao21_swap.patch | logic of ecrl_ao21_1 |
+| A2 and B1 exchanged on the adder block's carry2 gate in the block generator | tests/faults/wrong_carry.patch | the Icarus bench of the block, `make block-sim` |
 
 ## Run times
 
