@@ -132,6 +132,15 @@ TECH_LEF = $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
 BLOCK_LEFS = $(CELLS:%=$(BUILD)/lef/%.lef)
 BLOCK_RUN = $(BLOCK)/figures.tsv $(BLOCK)/wire_length.txt $(BLOCK)/route_drc.rpt $(BLOCK)/$(TOP).odb $(BLOCK)/$(TOP).def
 
+# the adder block's netlist, written only when its stages, cells and loads pass
+$(BLOCK)/$(TOP).v: ecrl/block.py ecrl/catalogue.py ecrl/liberty.py signoff/ecrl.toml lib/ecrl__tt_025C_1v80.lib
+	$(PYTHON) -m ecrl.block --out $@
+
+# all 512 additions of the adder through the cells' models on four phases
+.PHONY: block-sim
+block-sim: $(BLOCK)/$(TOP).v $(MODELS) ecrl/block_sim.py
+	$(PYTHON) -m ecrl.block_sim --netlist $(BLOCK)/$(TOP).v --models $(BUILD)/verilog --out $(BLOCK)/sim
+
 $(BLOCK)/rules.tcl: ecrl/rules.py rules/ecrl_sky130.toml
 	$(PYTHON) -m ecrl.rules --tcl $@
 
@@ -190,7 +199,7 @@ test: $(VENV)/bin/pytest
 	$(PYTHON) -m ecrl.stage characterisation -- $(MAKE) --no-print-directory -j $(JOBS) $(RANGE) $(LIBERTY) $(MODELS)
 	$(PYTHON) -m ecrl.stage fourphase -- $(MAKE) --no-print-directory -j $(JOBS) fourphase
 	$(PYTHON) -m ecrl.stage block -- $(MAKE) --no-print-directory block
-	$(PYTHON) -m ecrl.stage tests -- $(VENV)/bin/python -m pytest -q tests
+	$(PYTHON) -m ecrl.stage tests -- sh -c '$(MAKE) --no-print-directory block-sim && $(VENV)/bin/python -m pytest -q tests'
 	$(PYTHON) -m ecrl.stage signoff -- signoff run signoff/ecrl.toml
 
 clean:
