@@ -6,7 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROLES = ("netlist", "tap", "fill")
-SETTINGS = ("utilisation_stated", "core_width_um", "core_height_um", "rows", "site_width_um", "row_height_um",
+SETTINGS = ("utilisation_stated", "core_width_um", "core_height_um", "rows", "die_width_um", "die_height_um",
+            "site_width_um", "row_height_um",
             "threads", "cores", "wall_s")
 WIRE_ROW = re.compile(r"^(li1|met[1-5])\s+([0-9.]+)um\s+[0-9.]+%$")
 VIOLATION = "violation type:"
@@ -144,6 +145,7 @@ def report(figures, wire, violations, run, top):
              f"| core | {settings['core_width_um']:.2f} x {settings['core_height_um']:.2f} um, "
              f"{int(settings['rows'])} rows |",
              f"| core area | {figures.core_area:.1f} um2 |",
+             f"| die | {settings['die_width_um']:.2f} x {settings['die_height_um']:.2f} um |",
              f"| wire length | {sum(wire.values()):.1f} um |",
              f"| detailed-route violations | {violations} |",
              f"| flow wall time | {settings['wall_s']:.1f} s |",

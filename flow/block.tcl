@@ -55,8 +55,9 @@ set core_height [expr {$rows * $row_height}]
 # the margin leaves room for the block's pins and the straps' ends
 set margin_x [expr {10 * $site_width}]
 set margin_y [expr {2 * $row_height}]
-initialize_floorplan -site $site \
-  -die_area [list 0 0 [expr {$core_width + 2 * $margin_x}] [expr {$core_height + 2 * $margin_y}]] \
+set die_width [expr {$core_width + 2 * $margin_x}]
+set die_height [expr {$core_height + 2 * $margin_y}]
+initialize_floorplan -site $site -die_area [list 0 0 $die_width $die_height] \
   -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
 make_ecrl_tracks
 
@@ -108,6 +109,8 @@ puts $figures "utilisation_stated\t$utilisation"
 puts $figures "core_width_um\t$core_width"
 puts $figures "core_height_um\t$core_height"
 puts $figures "rows\t$rows"
+puts $figures "die_width_um\t$die_width"
+puts $figures "die_height_um\t$die_height"
 puts $figures "site_width_um\t$site_width"
 puts $figures "row_height_um\t$row_height"
 foreach instance [$block getInsts] {
