@@ -199,7 +199,7 @@ test: $(VENV)/bin/pytest
 	$(PYTHON) -m ecrl.stage characterisation -- $(MAKE) --no-print-directory -j $(JOBS) $(RANGE) $(LIBERTY) $(MODELS)
 	$(PYTHON) -m ecrl.stage fourphase -- $(MAKE) --no-print-directory -j $(JOBS) fourphase
 	$(PYTHON) -m ecrl.stage block -- $(MAKE) --no-print-directory block
-	$(PYTHON) -m ecrl.stage tests -- sh -c '$(MAKE) --no-print-directory block-sim && $(VENV)/bin/python -m pytest -q tests'
+	$(PYTHON) -m ecrl.stage tests -- $(MAKE) --no-print-directory block-sim pytest
 	$(PYTHON) -m ecrl.stage signoff -- signoff run signoff/ecrl.toml
 
 clean:

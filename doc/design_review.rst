@@ -18,7 +18,7 @@ The last column of the findings table names the test or run that covers each fin
 6. Energy against PC ramp.
 7. The remaining cells and the full block.
 
-Steps 1 to 4 are built. ecrl_buf_1, ecrl_buf_2, ecrl_and2_1, ecrl_ao21_1 and ecrl_tap are generated through the xschem schematic, the Magic layout, GDS and LEF, every logic cell is drawn by one layout template, sized by the sizing study and characterised at both corners into Liberty and Verilog models, and the cells are judged in CI by the sign-off command ``signoff run signoff/ecrl.toml``.
+Steps 1 to 4 are built, and so is the first half of step 5, the block of central cells placed, routed and judged by signoff's routed check. The second half of step 5 adds the pin-access report, the block's timing and the utilisation study. ecrl_buf_1, ecrl_buf_2, ecrl_and2_1, ecrl_ao21_1 and ecrl_tap are generated through the xschem schematic, the Magic layout, GDS and LEF, every logic cell is drawn by one layout template, sized by the sizing study and characterised at both corners into Liberty and Verilog models, and the cells are judged in CI by the sign-off command ``signoff run signoff/ecrl.toml``.
 
 Findings
 --------
@@ -52,7 +52,7 @@ Findings
      - OpenROAD's pin_access and detailed_route log only totals, and they name a pin only when it has no access point at all (DRT-0073). Input A of ecrl_buf_1, drawn as a li1 pad covering one met1 track, gets one on-grid access point, and a script reading the log passes it.
      - Serious
      - After pin_access, flow/access_points.py (run by ``openroad -python``) writes every access point of every signal pin, with its low and high types, to a report. ecrl/pin_access.py requires two distinct points whose types are both on-grid.
-     - Not built yet. Step 5 covers it with cases for a one-track pad, which must be listed and fail, a two-track pad, which must pass, and a missing or garbled report, which must fail. The count must agree with a hand count from the LEF shape and the tracks.
+     - Not built yet. The second half of step 5 covers it with cases for a one-track pad, which must be listed and fail, a two-track pad, which must pass, and a missing or garbled report, which must fail. The count must agree with a hand count from the LEF shape and the tracks. The row block:pin_access of signoff/pending holds it open.
    * - **R4**
 
        The central block cannot be clean without fill
@@ -115,14 +115,14 @@ Findings
      - With a one-site filler every free site is covered, so cell area over core area is 1.00 at every step. That is twice OpenROAD's figure at 50%.
      - Minor
      - The figure sums the netlist's cells only, leaves out the fills and reports the tap share on its own line.
-     - Not built yet. Step 5 covers it with a case holding one logic cell, one tap and fills over a known core area.
+     - Covered in part. The block report (reports/block.md) counts the netlist's cells only and gives the taps placed at the tap distance and the taps placed as filler on lines of their own. tests/test_block_report.py: test_utilisation_counts_the_netlist_cells_only holds one ecrl_buf_1, one tap and ten fills in a core of 20 sites and one row, and requires 45%, 5% and 50%, the figures of a hand count. The utilisation study comes with the second half of step 5 (the row block:utilisation of signoff/pending).
    * - **R13**
 
        A wide PC rule on met1 takes neighbouring access points
      - The met1 tracks are 0.37 um apart, with 0.14 um spacing and a 0.23 um mcon pad (0.26 um for the met1 to met2 via). A 0.28 um PC wire leaves 0.115 um to a pad on the next track, so three of the seven usable tracks lose their vias along it.
      - Minor
      - The PC rule keeps its met1 width between 0.15 and 0.20 um and widens on met2 and above. The busiest phase peaks near 0.57 mA even at 0.2 ns quarters, which is under the 0.85 mA limit of a 0.14 um wire.
-     - Not built yet. Step 5 covers it. The central block must route with this rule with no detailed-route violation and no pin under two on-grid access points.
+     - Covered in part. The rule table gives the PC rule (0.17 um on met1, 0.28 um on met2, 0.40 um on met3 and met4), and tests/test_rules.py: test_pc_rule_met1_width_bounds refuses a met1 width of 0.149 or 0.201 um and takes 0.15 and 0.20 um. CI's block stage routes ecrl_adder4 with this rule on PC0 to PC3 with zero detailed-route violations (reports/block.md). The check that no pin has fewer than two on-grid access points comes with the second half of step 5.
 
    * - **R14**
 
@@ -137,7 +137,7 @@ Findings
      - The working range holds for 5 fF times the drive. A select rail of the carry-select adder feeds about six gates, near 10 fF with wire, and a drive 1 cell on it misses the swing and the residual at the shortest quarter while routing, DRC, LVS and a path-only OpenSTA run all pass.
      - Serious
      - max_capacitance of 5 fF times the drive on X and X_N, drives picked from the fanout, and the project's OpenSTA run on the routed block fails on any capacitance, slew or setup violation.
-     - Covered in part. The Liberty states max_capacitance on X and X_N of 0.005 pF for ecrl_buf_1 and 0.01 pF for ecrl_buf_2. The block generator, ecrl/block.py, refuses an adder netlist in which any output rail's gate-load estimate, the sinks' pin capacitance from the typical Liberty and 1.0 fF of wire for each sink, exceeds its cell's max_capacitance, and tests/test_block.py holds a case just under and just past the limit and a hand count of one rail. The block's OpenSTA run comes in step 5.
+     - Covered in part. The Liberty states max_capacitance on X and X_N of 0.005 pF for ecrl_buf_1 and 0.01 pF for ecrl_buf_2. The block generator, ecrl/block.py, refuses an adder netlist in which any output rail's gate-load estimate, the sinks' pin capacitance from the typical Liberty and 1.0 fF of wire for each sink, exceeds its cell's max_capacitance, and tests/test_block.py holds a case just under and just past the limit and a hand count of one rail. The block's OpenSTA run comes with the second half of step 5 (the row block:timing of signoff/pending).
    * - **R16**
 
        The layout generator draws only one cell
@@ -158,7 +158,7 @@ Findings
      - With no max_transition in the Liberty, 50 fF loads and a 1 ns PC edge give no slew violator, and ideal PC clocks give a delay and slew of 13 ps.
      - Serious
      - max_transition on X and X_N, the check at both ends of the working range with the PC ramp as clock transition, and a failure on any PC pin with zero slew.
-     - Covered in part. The Liberty of ecrl_buf_1 states max_transition on X and X_N at the slew that 5 fF gives at the longest quarter, and on PC at the PC transition of that quarter. The block check comes in step 5.
+     - Covered in part. The Liberty of ecrl_buf_1 states max_transition on X and X_N at the slew that 5 fF gives at the longest quarter, and on PC at the PC transition of that quarter. The block check comes with the second half of step 5 (the row block:timing of signoff/pending).
    * - **R19**
 
        A halved energy integral passes every planned check
@@ -251,7 +251,7 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - The working range holds at 5 fF times the drive. At twice that load and the shortest quarter of 0.5 ns, the extracted ecrl_buf_1 leaves a residual of 1.047 V at tt and 1.043 V at ss, over the 0.9 V low level, and its rising rail reaches only 1.083 V by mid-hold at ss, under the 1.44 V high level. At 5 fF the same study gives 0.889 V, 0.885 V and 1.465 V.
      - Serious
      - max_capacitance on X and X_N is 5 fF times the drive in both libraries. The block's OpenSTA run with routed parasitics must fail on any max-capacitance violation, which comes with the block.
-     - tests/test_loads.py runs the working-range study on ecrl_buf_1 at the shortest quarter with the Liberty's max_capacitance, which must pass, and with twice it, which must fail. The block's load check is the row block:loads of signoff/pending until step 5.
+     - tests/test_loads.py runs the working-range study on ecrl_buf_1 at the shortest quarter with the Liberty's max_capacitance, which must pass, and with twice it, which must fail. The block's load check with routed parasitics is the row block:timing of signoff/pending until the second half of step 5.
 
 Review of the sizing study
 --------------------------
@@ -364,8 +364,8 @@ The layout template of step 4 changed the plan in its details (the Layout manual
        OpenROAD drops the well pins
      - Magic's LEF puts nwell and pwell shapes in VPB and VNB of every logic cell and in VGND and VPWR of ecrl_tap. The sky130hs technology LEF defines neither layer, so OpenROAD reports "undefined layer" and holds no shape for those pins, and none for the tap's supplies.
      - Serious
-     - Not fixed yet. The block of step 5 reads the cell LEFs in OpenROAD, and the wells are handled there in the cells' LEF or a small technology supplement.
-     - Step 5.
+     - Fixed. flow/wells.tcl adds nwell and pwell as masterslice layers to the loaded sky130hs technology before any cell LEF is read, and global connections put VPB on VPWR and VNB on VGND.
+     - tests/test_flow.py: test_lefs_read_without_warnings reads the technology LEF, the well layers, the site and every cell LEF with no warning, and test_without_the_well_layers_the_cells_warn shows the undefined-layer warnings without them. signoff's routed check passes LVS of the block in CI.
    * - **R42**
 
        The cells are about twice as wide as the kit's

@@ -219,3 +219,13 @@ def test_netlist_failing_the_stage_check_is_not_simulated(tmp_path, capsys):
     assert status == 1
     assert "u_and pin PC" in capsys.readouterr().out
     assert not (tmp_path / "bench.v").exists()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the cells' models have no delay and the bench samples on the "
+                   "neighbouring phases' PC edges, so a bench that reads the outputs one stage early still passes")
+def test_bench_reading_one_stage_early_fails(netlist, tmp_path, monkeypatch):
+    need("iverilog")
+    written = block_sim.bench
+    monkeypatch.setattr(block_sim, "bench", lambda last, sets, quarter_ps: written(last - 1, sets, quarter_ps))
+    _, found = block_sim.simulate(netlist, MODELS, tmp_path)
+    assert block_sim.judge(found)

@@ -26,7 +26,7 @@ Every logic cell also has PC, VGND, VNB, VPB and VPWR. The SPICE port order is t
 | VNB | inout | pwell | nfet bodies, tied to VGND by the tap |
 | VPB | inout | nwell | pfet bodies, tied to VPWR by the tap |
 
-Every logic cell is characterised at tt_025C_1v80 and ss_100C_1v60 into lib/ecrl__CORNER.lib, and its Verilog model in verilog/ carries delays and timing limits from the tt library. PC is the clock of every logic cell. Its quarter must lie in the working range, 0.5 to 20 ns today, and each output may drive at most 5 fF times the drive. The definitions behind the tables are in doc/characterisation.rst, and the figures of the cells at both corners are in doc/datasheet.rst.
+Every logic cell is characterised at tt_025C_1v80 and ss_100C_1v60 into lib/ecrl__CORNER.lib, and its Verilog model in verilog/ carries delays and timing limits from the tt library. PC is the clock of every logic cell. Its quarter must lie in the working range, 0.7 to 20 ns today (reports/working_range.toml), and each output may drive at most 5 fF times the drive. The definitions behind the tables are in doc/characterisation.rst, and the figures of the cells at both corners are in doc/datasheet.rst.
 
 Every logic cell is drawn by one layout template from its catalogue networks and its sizes (doc/layout.rst). The nfets stand in strips ordered along Euler trails of the pull-down networks, beside a latch block that holds the cross-coupled pfets, and the width in sites follows from the count of columns. Local wiring is li1, with a met1 jumper only where li1 cannot cross, which ecrl_ao21_1 alone needs today. The cells are about twice as wide as the kit's cells of the same function (design review R42), and doc/datasheet.rst gives each area beside the kit cell's.
 
@@ -56,14 +56,14 @@ The rule table, rules/ecrl_sky130.toml, is the one place for every geometric rul
 
 ## Building
 
-The machine needs Python 3.11 or newer, Magic, Netgen, xschem, ngspice, Icarus Verilog, OpenSTA (`sta`), GNU make and the sky130A process kit under `$PDK_ROOT`. Sign-off needs the `signoff` command (version 1.6c was used). On a fresh machine, one command builds the library and one passes the tests:
+The machine needs Python 3.11 or newer, Magic, Netgen, xschem, ngspice, Icarus Verilog, OpenSTA (`sta`), OpenROAD with the sky130hs platform of OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and the sky130A process kit under `$PDK_ROOT`. The klayout Python package, which streams the block, is installed into .venv with pytest. Sign-off needs the `signoff` command (version 1.6c was used). On a fresh machine, one command builds the library and one passes the tests:
 
 ```
 make library
 make test
 ```
 
-`make library` writes every view under build/ from the committed sizes table, including the characterisation, which takes two to four minutes of one core for each cell and corner. `make test` first prints the inverter calibration table, then runs the sizing study, builds the library, runs the four-phase bench, installs pytest into .venv, runs the adder block's Icarus bench and the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
+`make library` writes every view under build/ from the committed sizes table, including the characterisation, which takes two to four minutes of one core for each cell and corner. `make test` first prints the inverter calibration table, then runs the sizing study, builds the library, runs the four-phase bench, installs pytest into .venv, places and routes the adder block, runs its Icarus bench and the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
 
 | target | writes |
 |---|---|
@@ -84,11 +84,30 @@ make test
 | `make fourphase` | each logic cell, extracted, against its Verilog model through four quarters at each corner, one target fourphase-CELL-CORNER each (ecrl/fourphase.py) |
 | build/block/ecrl_adder4.v | the structural netlist of the pipelined 4-bit adder block, written only when its stage, cell and load checks pass (ecrl/block.py) |
 | `make block-sim` | all 512 additions of the adder block through the cells' Verilog models on four PC phases in Icarus (ecrl/block_sim.py) |
+| `make block` | the routed adder block in build/block/: the OpenROAD database and DEF (flow/block.tcl), the GDS (flow/stream.py) and the block report (ecrl/block_report.py) |
+| `make block-report` | copies the block report of this commit to reports/block.md |
 | `make datasheet` | doc/datasheet.rst, from the runs above and the dc, energy and tap benches (ecrl/datasheet.py) |
 
 `make views` copies the built views over the committed ones in xschem/, mag/, lef/, lib/, verilog/ and reports/. Each committed view says in its first line that the generator wrote it, and sign-off compares each with its rebuilt twin, cells/sizes.toml included.
 
 The model-bin check, `python3 -m ecrl.bins [--process SECTION] FILE...`, reads the bins of every kit fet from the kit's combined models and applies their scale of 1u to each instance's W and L. The netlist step runs it on every netlist that xschem writes, the extraction step on every extracted netlist, and the ngspice runner on every deck, every netlist that the deck includes and every width that a sizing session sets. A device that no bin holds stops the step with its name, model, width and the nearest bin edge (doc/sizing.rst, section Model bins).
+
+## Block
+
+The block of central cells is ecrl_adder4, a dual-rail 4-bit ripple-carry adder on four PC phases, in which every gate is a pipeline stage. ecrl/block.py writes its structural Verilog from the central cells alone. P = A ^ B is ecrl_and2_1 of A_N and B followed by ecrl_ao21_1 with A1 = A, A2 = B_N and B1 the and2 output, G = A & B is ecrl_and2_1, each carry is ecrl_ao21_1 of P, the incoming carry and G, and each sum is P ^ C in the same two cells. A gate at depth k runs on PC(k mod 4). Buffers delay each signal to the stage that uses it, so that every sum bit and CO leave from the last of eight stages, on PC3.
+
+| port | direction | use |
+|---|---|---|
+| A[3:0], A_N[3:0], B[3:0], B_N[3:0], CI, CI_N | input | operands, dual rail, valid in PC0's evaluate quarter and null in its hold quarter |
+| S[3:0], S_N[3:0], CO, CO_N | output | sum, dual rail, valid in PC3's hold quarter |
+| PC0, PC1, PC2, PC3 | input | power clocks, each a quarter period after the one before |
+| VPWR, VGND | supply | rails, pins on the met4 straps |
+
+The generator reads its netlist back and writes nothing when a check fails. A gate's input pair must come from the stage before it, each PC pin must be on its stage's phase, all outputs must leave from one stage, every logic cell of the library must appear at least once (design review R20), and no output rail may carry more than its cell's max_capacitance by the gate-load estimate (design review R15). The estimate adds the sinks' pin capacitances from the typical Liberty and 1.0 fF of wire for each sink. No load needs ecrl_buf_2, so the generator puts it by rule on the most loaded buffer. `make block-sim` runs all 512 combinations of A, B and CI through the cells' Verilog models in Icarus, one operand set a PC cycle with null inputs in the hold quarter as in a pipeline, and compares every S and CO with A + B + CI.
+
+flow/block.tcl places and routes the block in OpenROAD. It reads the sky130hs technology LEF where it lies, the site LEF and the cells' LEFs. That technology LEF defines no well layers, so flow/wells.tcl first adds nwell and pwell as masterslice layers to the loaded technology. The cells' VNB and VPB pins then keep their well shapes and every LEF reads without a warning. Global connections put VPB on VPWR and VNB on VGND, as the tap joins them in the layout. The flow sizes the core for the stated utilisation (50%) from the netlist's cells, inserts ecrl_tap with tapcell at the distance of the rule table, builds met1 rails with met4 straps, places the cells and fills every gap with the one-site ecrl_tap (design review R4). PC0 to PC3 are ordinary signal nets under the PC rule of the rule table, never buffered and never given a clock tree. Routing uses met1 to met4, two threads and fixed seeds. flow/stream.py streams the routed DEF with the cells' own GDS into build/block/ecrl_adder4.gds in KLayout, and signoff's routed check judges the block's DRC in Magic and KLayout and its LVS. The router also prints ten DRT-0349 warnings, one for each LEF58_ENCLOSURE rule of the technology LEF that it skips.
+
+BLOCK_FIGURES
 
 ## Sign-off
 
@@ -98,7 +117,7 @@ The benches that signoff runs are benches/dc.sp (flip point, rest current and th
 
 signoff's arcs check simulates each PC edge after one earlier cycle with fast edges and inputs settled long before PC rises, and it takes a cell's energy from its supplies, while an ECRL cell draws all of it from PC. The rise arcs, one fall slew and the energy therefore differ from the library, which follows quarter-long edges after several cycles of data as the specification asks. These items are rows of signoff/pending whose reason starts with 'tool:', and the project's second opinions in tests/test_second_opinion.py and tests/test_power.py stand in for them.
 
-Two items are not judged for ecrl_tap. The original check compares only cells that hold devices, so the tap is not compared with the kit's cells. The lvs check leaves the tap's ties to the wells to the routed block, where every transistor's body is compared, and that comes with the block of central cells.
+Two items are not judged for ecrl_tap. The original check compares only cells that hold devices, so the tap is not compared with the kit's cells. The lvs check of a cell leaves the tap's ties to the wells to the routed block, whose LVS compares every transistor's body.
 
 The planted faults are patches in tests/faults/. Each starts by saying that it is a deliberate test bug, and sign-off's faults check applies it to a copy of the project and requires the named check to fail.
 
