@@ -59,7 +59,7 @@ Findings
      - At 50 to 85% utilisation the placer leaves gaps of one site or more. A gap of 0.48 or 0.96 um between n-well bands breaks the 1.27 um n-well spacing rule. A wider gap leaves a well island with no tap, so LVS sees a floating VPB. The fill cells are not central cells and are drawn last.
      - Serious
      - ecrl_tap is one site wide and fills every gap of the central block. ecrl_fill_1 and ecrl_fill_2 replace it as filler once they are drawn.
-     - Not built yet. ecrl_tap is generated at that width in step 1, but the block check comes in step 5. The central block at the committed utilisation must then show no n-well spacing error in Magic or KLayout and a single VPB net in LVS.
+     - Covered. CI's block stage routes ecrl_adder4 at 50% utilisation and fills every gap with ecrl_tap, 720 filler taps beside 25 at the tap distance in the CI run of commit 7af607f (reports/block.md). signoff's routed check of that run found no violation in Magic's full rules or in KLayout's deck and matched all 370 devices in LVS, every pfet body on the one net of VPWR and every nfet body on VGND.
    * - **R5**
 
        xschem's batch netlist of a top schematic has no .subckt
@@ -94,7 +94,7 @@ Findings
      - The stage budgets added up to 55 of the 60 minutes on 8 cores before installs, extraction and tests, and a utilisation ladder in CI added 20 to 25 minutes. On 2 cores characterisation alone took 60 minutes (120 core-minutes), and the total came to about 115 minutes.
      - Serious
      - Budgets are stated in core-minutes, with the two-core machine as the binding case. Each cell and corner gets one ngspice process. The utilisation ladder is a study with a committed report, and CI routes the committed step alone. CI prints each stage's wall time and ngspice process count.
-     - Covered in part. CI prints each stage's wall time, core-seconds and ngspice process count, and the README's section Run times records .ci/run on eight cores and under ``taskset -c 0,1``. The run of the whole flow on a fresh clone under ``taskset -c 0,1``, with every stage within its budget, can only be judged once the flow is complete in step 7.
+     - Covered in part. CI prints each stage's wall time, core-seconds and ngspice process count, and the README's section Run times records .ci/run on commit 7af607f under ``taskset -c 0,1``, with the block routed, in 2772 s and 79 core-minutes, within the hour of the two-core machine. The characterisation stage is over its own budget (R22). The run of the whole flow with every cell, every stage within its budget, can only be judged once the flow is complete in step 7.
    * - **R10**
 
        Setup and hold searches run thousands of ngspice processes
@@ -122,7 +122,7 @@ Findings
      - The met1 tracks are 0.37 um apart, with 0.14 um spacing and a 0.23 um mcon pad (0.26 um for the met1 to met2 via). A 0.28 um PC wire leaves 0.115 um to a pad on the next track, so three of the seven usable tracks lose their vias along it.
      - Minor
      - The PC rule keeps its met1 width between 0.15 and 0.20 um and widens on met2 and above. The busiest phase peaks near 0.57 mA even at 0.2 ns quarters, which is under the 0.85 mA limit of a 0.14 um wire.
-     - Covered in part. The rule table gives the PC rule (0.17 um on met1, 0.28 um on met2, 0.40 um on met3 and met4), and tests/test_rules.py: test_pc_rule_met1_width_bounds refuses a met1 width of 0.149 or 0.201 um and takes 0.15 and 0.20 um. CI's block stage routes ecrl_adder4 with this rule on PC0 to PC3 with zero detailed-route violations (reports/block.md). The check that no pin has fewer than two on-grid access points comes with the second half of step 5.
+     - Covered in part. The rule table gives the PC rule (0.17 um on met1, 0.28 um on met2, 0.40 um on met3 and met4), and tests/test_rules.py: test_pc_rule_met1_width_bounds refuses a met1 width of 0.149 or 0.201 um and takes 0.15 and 0.20 um. CI's block stage routes ecrl_adder4 with this rule on PC0 to PC3 with zero detailed-route violations, in the CI run of commit 7af607f (reports/block.md). The check that no pin has fewer than two on-grid access points comes with the second half of step 5.
 
    * - **R14**
 
@@ -172,7 +172,7 @@ Findings
      - With 0.84 um select nfets the mux select rail carries about 8.4 fF, so ecrl_buf_4 is never chosen, and signoff's routed check needs every row cell in the block.
      - Minor
      - The block generator uses every row cell at least once by rule and still checks every net against max_capacitance.
-     - Covered for the central cells. No load of the adder needs ecrl_buf_2, so the block generator puts it by rule on the buffer with the greatest load, and tests/test_block.py compares the netlist's cells with the library's list. Step 7 covers the remaining cells.
+     - Covered for the central cells. No load of the adder needs ecrl_buf_2, so the block generator puts it by rule on the buffer with the greatest load. tests/test_block.py: test_netlist_cells_are_the_librarys_logic_cells compares the netlist's cells with the library's list, and test_netlist_without_a_library_cell_is_refused refuses a copy without one. In the CI run of commit 7af607f signoff's routed check found every row cell of the library in the routed block as now drawn. Step 7 covers the remaining cells.
 
    * - **R21**
 

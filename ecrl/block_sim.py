@@ -226,7 +226,7 @@ def main(argv=None):
         print(f"and {len(misses) - SHOWN} more")
     wrong = sum(1 for miss in misses if miss.problem == "wrong sum")
     print(f"verdict: {'FAIL' if misses else 'pass'}, {len(found['hold']) - len({miss.number for miss in misses})} "
-          f"of {len(found['hold'])} additions right, {wrong} wrong sums, {len(misses) - wrong} other misses")
+          f"of {len(found['hold'])} additions right, {wrong} wrong, {len(misses) - wrong} other misses")
     return 1 if misses else 0
 
 

@@ -107,7 +107,18 @@ The generator reads its netlist back and writes nothing when a check fails. A ga
 
 flow/block.tcl places and routes the block in OpenROAD. It reads the sky130hs technology LEF where it lies, the site LEF and the cells' LEFs. That technology LEF defines no well layers, so flow/wells.tcl first adds nwell and pwell as masterslice layers to the loaded technology. The cells' VNB and VPB pins then keep their well shapes and every LEF reads without a warning. Global connections put VPB on VPWR and VNB on VGND, as the tap joins them in the layout. The flow sizes the core for the stated utilisation (50%) from the netlist's cells, inserts ecrl_tap with tapcell at the distance of the rule table, builds met1 rails with met4 straps, places the cells and fills every gap with the one-site ecrl_tap (design review R4). PC0 to PC3 are ordinary signal nets under the PC rule of the rule table, never buffered and never given a clock tree. Routing uses met1 to met4, two threads and fixed seeds. flow/stream.py streams the routed DEF with the cells' own GDS into build/block/ecrl_adder4.gds in KLayout, and signoff's routed check judges the block's DRC in Magic and KLayout and its LVS. The router also prints ten DRT-0349 warnings, one for each LEF58_ENCLOSURE rule of the technology LEF that it skips.
 
-BLOCK_FIGURES
+reports/block.md is the block report of the CI run of commit 7af607f on two cores, from which these figures come.
+
+| figure | value |
+|---|---|
+| netlist cells | 74: 49 ecrl_buf_1, 1 ecrl_buf_2, 12 ecrl_and2_1 and 12 ecrl_ao21_1 |
+| taps | 25 at the tap distance and 720 as filler |
+| utilisation | 49.8% for the netlist's cells, with 1.7% in taps at the tap distance and 48.5% in filler |
+| core | 47.52 x 49.95 um in 15 rows |
+| die | 57.12 x 63.27 um |
+| wire length | 2366.3 um on met1 to met3 |
+| detailed-route violations | 0 |
+| flow wall time | 18.2 s on two threads |
 
 ## Sign-off
 
@@ -131,24 +142,25 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 
 ## Run times
 
-These times were taken in fresh clones with an empty HOME on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed in the run of commit 5eb8583 on eight cores. The whole `signoff run` includes the four planted faults.
+These times were taken in fresh clones with an empty HOME on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed in the run of commit 7af607f under `taskset -c 0,1`, the two-core machine that sets the budgets. The whole `signoff run` includes the five planted faults.
 
 | stage | wall time | core-seconds | ngspice processes |
 |---|---|---|---|
-| install | 13 s | | 0 |
-| calibration | 11 s | 11 | 1 |
-| sizing (four sessions) | 53 s | 103 | 8 |
-| views (schematics, netlists, layouts, GDS, LEF, extraction) | 29 s | 33 | 0 |
-| characterisation (working range and eight sessions) | 1470 s | 3772 | 16 |
-| four-phase bench | 13 s | 83 | 8 |
-| project tests | 269 s | 326 | 18 |
-| `signoff run signoff/ecrl.toml`, whole | 73 s | 273 | 50 |
+| install | 14 s | | 0 |
+| calibration | 10 s | 10 | 1 |
+| sizing (four sessions) | 43 s | 83 | 8 |
+| views (schematics, netlists, layouts, GDS, LEF, extraction) | 29 s | 28 | 0 |
+| characterisation (working range and eight sessions) | 2153 s | 3824 | 16 |
+| four-phase bench | 39 s | 76 | 8 |
+| block (netlist, placement and routing, stream, report) | 20 s | 21 | 0 |
+| Icarus bench of the block and project tests | 306 s | 377 | 18 |
+| `signoff run signoff/ecrl.toml`, whole | 157 s | 290 | 50 |
 
 | run | cores | wall time | CPU time |
 |---|---|---|---|
-| `bash .ci/run` on commit 5eb8583 | 8 | 1933 s | 4615 s |
-| `taskset -c 0,1 bash .ci/run` on commit 45d48e3, before the gates | 2 | 975 s | 1459 s |
+| `taskset -c 0,1 bash .ci/run` on commit 7af607f | 2 | 2772 s | 4723 s |
+| `taskset -c 2-7 bash .ci/run` on commit 7af607f | 6 | 2106 s | 4806 s |
 
-The run on two cores has not been repeated with the gates. The CPU time of the run on commit 5eb8583 alone comes to 38 minutes of two cores.
+Both runs failed only at signoff's faults check, where the fault wrong_carry named a text that the Icarus bench also printed on a pass. A later commit changed that text and the bench's pass line, and on the build of the six-core run the faults check then passed all five faults in 21 s. On two cores the run takes 46 minutes, within the hour that the architecture's budget gives, and 79 of its 120 core-minutes.
 
-The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. In the run of commit 5eb8583 the sessions took 71 and 74 s (ecrl_buf_1), 99 and 105 s (ecrl_buf_2), 225 and 253 s (ecrl_and2_1) and 1250 and 1312 s (ecrl_ao21_1) of one core, 3389 core-seconds for eight sessions, so the budget is a release row of signoff/pending (design review R22). The sizing budget of 12 core-minutes is met, since the four sessions took 103 core-seconds in all (design review R33).
+The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. In the run of commit 5eb8583 the sessions took 71 and 74 s (ecrl_buf_1), 99 and 105 s (ecrl_buf_2), 225 and 253 s (ecrl_and2_1) and 1250 and 1312 s (ecrl_ao21_1) of one core, 3389 core-seconds for eight sessions, so the budget is a release row of signoff/pending (design review R22). The sizing budget of 12 core-minutes is met, since the four sessions took 83 core-seconds in all (design review R33).
