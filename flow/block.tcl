@@ -1,5 +1,5 @@
 # run from the project's root by make block, with openroad -threads fixed by the Makefile
-foreach name {BLOCK_DIR NETLIST TOP CELL_LEFS SITE_LEF LIBERTY SETTINGS UTILISATION} {
+foreach name {FLOW_HOME BLOCK_DIR NETLIST TOP CELL_LEFS SITE_LEF LIBERTY SETTINGS UTILISATION} {
   if {![info exists env($name)] || $env($name) eq ""} {
     puts stderr "block: $name is not set"
     exit 1
@@ -74,7 +74,7 @@ detailed_placement
 filler_placement -prefix FILL_ ecrl_tap
 check_placement
 
-# PC0 to PC3 are signal nets under their own rule; nothing buffers them or builds a tree
+# PC0 to PC3 route as signal nets under the PC rule, never buffered and never given a tree
 set widths {}
 foreach layer [[ord::get_db_tech] getLayers] {
   if {[$layer getType] == "ROUTING"} {
@@ -94,8 +94,7 @@ foreach phase {PC0 PC1 PC2 PC3} {
 # routing
 set_routing_layers -signal met1-met4
 global_route
-detailed_route -output_drc $block_dir/route_drc.rpt \
-  -or_seed 1 -verbose 1
+detailed_route -output_drc $block_dir/route_drc.rpt -or_seed 1 -verbose 1
 write_db $block_dir/$env(TOP).odb
 write_def $block_dir/$env(TOP).def
 sta::with_output_to_variable wire_length { report_wire_length -detailed_route -summary }
