@@ -46,3 +46,33 @@ def test_stream_without_its_def_fails(tmp_path):
                              "--out", str(tmp_path / "out.gds")], capture_output=True, text=True, timeout=120)
     assert result.returncode == 1
     assert "no file" in result.stderr
+
+
+def stream(tmp_path, streams, top="mini"):
+    lefs = [TECH_LEF, ROOT / "lef" / "ecrl_site.lef", ROOT / "lef" / "ecrl_buf_1.lef", ROOT / "lef" / "ecrl_tap.lef"]
+    for path in streams:
+        assert path.is_file(), f"{path} is not built"
+    return subprocess.run([sys.executable, str(ROOT / "flow" / "stream.py"),
+                           "--def", str(ROOT / "tests" / "cases" / "block_stream_two_cells.def"), "--top", top,
+                           "--lef", *map(str, lefs), "--gds", *map(str, streams),
+                           "--out", str(tmp_path / "out.gds")], capture_output=True, text=True, timeout=120)
+
+
+def test_stream_takes_every_cell_from_its_own_stream(tmp_path):
+    built = ROOT / "build" / "gds"
+    result = stream(tmp_path, [built / "ecrl_tap.gds", built / "ecrl_buf_1.gds"])
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "out.gds").stat().st_size > 0
+
+
+def test_stream_without_a_cells_stream_fails(tmp_path):
+    result = stream(tmp_path, [ROOT / "build" / "gds" / "ecrl_tap.gds"])
+    assert result.returncode == 1
+    assert "no stream for ecrl_buf_1" in result.stderr
+
+
+def test_stream_of_a_top_the_def_lacks_fails(tmp_path):
+    built = ROOT / "build" / "gds"
+    result = stream(tmp_path, [built / "ecrl_tap.gds", built / "ecrl_buf_1.gds"], top="other")
+    assert result.returncode == 1
+    assert "holds no cell other" in result.stderr
