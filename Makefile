@@ -129,8 +129,10 @@ TOP = ecrl_adder4
 UTILISATION = 50
 THREADS = 2
 TECH_LEF = $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
+TIMING_LIBERTY = $(CORNERS:%=lib/ecrl__%.lib)
 BLOCK_LEFS = $(CELLS:%=$(BUILD)/lef/%.lef)
-BLOCK_RUN = $(BLOCK)/figures.tsv $(BLOCK)/wire_length.txt $(BLOCK)/route_drc.rpt $(BLOCK)/$(TOP).odb $(BLOCK)/$(TOP).def
+BLOCK_RUN = $(BLOCK)/figures.tsv $(BLOCK)/wire_length.txt $(BLOCK)/route_drc.rpt $(BLOCK)/$(TOP).odb $(BLOCK)/$(TOP).def \
+	$(BLOCK)/$(TOP).spef $(BLOCK)/$(TOP).routed.v
 
 # the adder block's netlist, written only when its stages, cells and loads pass
 $(BLOCK)/$(TOP).v: ecrl/block.py ecrl/catalogue.py ecrl/liberty.py signoff/ecrl.toml lib/ecrl__tt_025C_1v80.lib
@@ -157,7 +159,15 @@ $(BLOCK)/$(TOP).gds: $(BLOCK)/$(TOP).def flow/stream.py $(STREAMS) $(BLOCK_LEFS)
 	$(VENV)/bin/python flow/stream.py --def $< --top $(TOP) --out $@ --gds $(STREAMS) \
 		--lef $(TECH_LEF) $(BUILD)/lef/ecrl_site.lef $(BLOCK_LEFS)
 
-$(BLOCK)/block.md: $(BLOCK_RUN) ecrl/block_report.py
+# setup, loads, slews and PC slews at both corners and both ends of the working range
+$(BLOCK)/timing_counts.tsv: $(BLOCK_RUN) flow/sta.tcl ecrl/timing.py ecrl/liberty.py $(TIMING_LIBERTY) \
+		reports/working_range.toml signoff/ecrl.toml
+	$(PYTHON) -m ecrl.timing --block $(BLOCK) --top $(TOP)
+
+.PHONY: block-timing
+block-timing: $(BLOCK)/timing_counts.tsv
+
+$(BLOCK)/block.md: $(BLOCK_RUN) $(BLOCK)/timing_counts.tsv ecrl/block_report.py
 	$(PYTHON) -m ecrl.block_report --block $(BLOCK) --top $(TOP) --run "$(RUN)" --out $@
 
 block: $(BLOCK)/$(TOP).gds $(BLOCK)/block.md

@@ -5,6 +5,8 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from ecrl import timing
+
 ROLES = ("netlist", "tap", "fill")
 SETTINGS = ("utilisation_stated", "core_width_um", "core_height_um", "rows", "die_width_um", "die_height_um",
             "site_width_um", "row_height_um",
@@ -129,7 +131,7 @@ def percent(value):
     return f"{100 * value:.1f}%"
 
 
-def report(figures, wire, violations, run, top):
+def report(figures, wire, violations, counts, run, top):
     settings = figures.settings
     lines = [f"Written by the block report (python3 -m ecrl.block_report) from the block run of {run}.", "",
              "# Block report", "",
@@ -158,6 +160,15 @@ def report(figures, wire, violations, run, top):
             lines.append(f"| {master} | {role} | {count} |")
     lines += ["", "## Wire by layer", "", "| layer | length |", "|---|---|"]
     lines += [f"| {layer} | {length:.1f} um |" for layer, length in wire.items()]
+    lines += ["", "## Timing", "",
+              "OpenSTA times the routed block with the parasitics that OpenROAD extracts (flow/sta.tcl), at both "
+              "corners and at the shortest and the longest quarter of the working range. The table counts the "
+              "violations of each kind.", "",
+              "| corner | quarter | setup | max capacitance | max transition | zero PC slew |",
+              "|---|---|---|---|---|---|"]
+    for (corner, quarter), tally in counts.items():
+        lines.append(f"| {corner} | {quarter:g} ns | " + " | ".join(str(tally[kind]) for kind in timing.COUNTED)
+                     + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -172,11 +183,12 @@ def main(argv=None):
         figures = read_figures(arguments.block / "figures.tsv")
         wire = read_wire_length(arguments.block / "wire_length.txt")
         violations = count_violations(arguments.block / "route_drc.rpt")
-    except BlockReportError as error:
+        counts = timing.read_counts(arguments.block / "timing_counts.tsv")
+    except (BlockReportError, timing.TimingError) as error:
         print(f"block report: {error}", file=sys.stderr)
         return 1
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    arguments.out.write_text(report(figures, wire, violations, arguments.run, arguments.top))
+    arguments.out.write_text(report(figures, wire, violations, counts, arguments.run, arguments.top))
     print(f"utilisation {percent(figures.share('netlist'))}, {violations} detailed-route violations")
 
     # the block must route clean (design review R13)

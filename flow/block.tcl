@@ -97,6 +97,12 @@ global_route
 detailed_route -output_drc $block_dir/route_drc.rpt -or_seed 1 -verbose 1
 write_db $block_dir/$env(TOP).odb
 write_def $block_dir/$env(TOP).def
+
+# parasitics for the block's timing run, with the netlist as routed less its taps and fills
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $env(FLOW_HOME)/platforms/sky130hs/rcx_patterns.rules
+write_spef $block_dir/$env(TOP).spef
+write_verilog -remove_cells {ecrl_tap} $block_dir/$env(TOP).routed.v
 sta::with_output_to_variable wire_length { report_wire_length -detailed_route -summary }
 set report [open $block_dir/wire_length.txt w]
 puts -nonewline $report $wire_length

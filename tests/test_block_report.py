@@ -22,13 +22,15 @@ def test_utilisation_counts_the_netlist_cells_only():
 def test_report_lines(tmp_path):
     figures = block_report.read_figures(SMALL)
     wire = block_report.read_wire_length(CASES / "block_wire_length.txt")
-    text = block_report.report(figures, wire, 0, "commit abc1234", "ecrl_adder4")
+    counts = {("tt_025C_1v80", 0.7): {"setup": 0, "max_capacitance": 1, "max_transition": 0, "pc_slew": 0}}
+    text = block_report.report(figures, wire, 0, counts, "commit abc1234", "ecrl_adder4")
     assert text.splitlines()[0].startswith("Written by the block report")
     assert "commit abc1234" in text.splitlines()[0]
     assert "| utilisation of the netlist's cells | 45.0% |" in text
     assert "| taps at the tap distance | 5.0% |" in text
     assert "| taps as filler | 50.0% |" in text
     assert "| wire length | 3016.8 um |" in text
+    assert "| tt_025C_1v80 | 0.7 ns | 0 | 1 | 0 | 0 |" in text
 
 
 def test_wire_length_sums_the_layers():
@@ -90,6 +92,7 @@ def test_command_fails_on_violations(tmp_path):
     shutil.copy(SMALL, tmp_path / "figures.tsv")
     shutil.copy(CASES / "block_wire_length.txt", tmp_path / "wire_length.txt")
     shutil.copy(CASES / "block_route_two.rpt", tmp_path / "route_drc.rpt")
+    shutil.copy(CASES / "block_timing_counts.tsv", tmp_path / "timing_counts.tsv")
     out = tmp_path / "block.md"
     assert block_report.main(["--block", str(tmp_path), "--top", "ecrl_adder4", "--run", "commit abc1234",
                               "--out", str(out)]) == 1
@@ -97,3 +100,6 @@ def test_command_fails_on_violations(tmp_path):
     (tmp_path / "route_drc.rpt").write_text("")
     assert block_report.main(["--block", str(tmp_path), "--top", "ecrl_adder4", "--run", "commit abc1234",
                               "--out", str(out)]) == 0
+    (tmp_path / "timing_counts.tsv").unlink()
+    assert block_report.main(["--block", str(tmp_path), "--top", "ecrl_adder4", "--run", "commit abc1234",
+                              "--out", str(out)]) == 1
