@@ -16,10 +16,10 @@ BITS = 4
 PHASES = 4
 CLOCKS = tuple(f"PC{phase}" for phase in range(PHASES))
 
-# wire on each sink of a rail, rounded up from the estimate in section Block of ECRL cell library
-# for SKY130, where a select rail feeding about six gates comes near 10 fF with wire (about 0.8 fF
-# of wire a sink)
-WIRE_PER_SINK = 1.0e-15
+# wire on each sink of a rail, twice the mean wire a sink of the routed block at 50 to 70% (1.0 to
+# 1.3 fF in the extracted SPEF of the utilisation study on commit b04ff85), since the longer nets
+# reach twice the mean
+WIRE_PER_SINK = 2.0e-15
 
 FEMTO = 1e-15
 UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
@@ -366,7 +366,11 @@ def outputs(bits=BITS):
 
 
 def logic(bits=BITS):
-    """every gate of the addition at its depth, before the buffers that align them"""
+    """every gate of the addition at its depth, before the buffers that align them
+
+    Each logic gate drives one sink, and where a signal has more readers a buffer sized for the
+    load fans it out, so a carry reaches the next carry gate two stages on. A drive-1 gate with two
+    sinks came within 0.3 fF of its max_capacitance, or over it, in the routed block."""
     gates = []
     for bit in range(bits):
         a, b = f"a{bit}", f"b{bit}"
@@ -377,13 +381,12 @@ def logic(bits=BITS):
         gates.append(Gate(propagate_half, AND2, 0, (("A", a, True), ("B", b, False))))
         gates.append(Gate(generate, AND2, 0, (("A", a, False), ("B", b, False))))
         gates.append(Gate(propagate, AO21, 1, (("A1", a, False), ("A2", b, True), ("B1", propagate_half, False))))
-        gates.append(Gate(f"carry{bit + 1}", AO21, 2 + bit,
+        gates.append(Gate(f"carry{bit + 1}", AO21, 3 + 2 * bit,
                           (("A1", propagate, False), ("A2", carry, False), ("B1", generate, False))))
 
-        # a carry's own rails feed the next carry and one buffer, so the sum starts a stage later
-        # on the copies
-        gates.append(Gate(sum_half, AND2, 3 + bit, (("A", propagate, True), ("B", carry, False))))
-        gates.append(Gate(f"sum{bit}", AO21, 4 + bit,
+        # the sum of a bit starts on the copies of its carry, a stage after the next carry's gate
+        gates.append(Gate(sum_half, AND2, 3 + 2 * bit, (("A", propagate, True), ("B", carry, False))))
+        gates.append(Gate(f"sum{bit}", AO21, 4 + 2 * bit,
                           (("A1", propagate, False), ("A2", carry, True), ("B1", sum_half, False))))
     return gates
 

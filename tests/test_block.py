@@ -33,12 +33,12 @@ def edited(tmp_path, old, new, name="good"):
     return block.read(path)
 
 
-def liberty_with(tmp_path, old, new):
-    """a copy of the typical library with its first match of old replaced"""
+def liberty_with(tmp_path, old, new, count=1):
+    """a copy of the typical library with its first count matches of old replaced"""
     source = block.LIBERTY.read_text()
     assert old in source
     path = tmp_path / "edited.lib"
-    path.write_text(source.replace(old, new, 1))
+    path.write_text(source.replace(old, new, count))
     return path
 
 
@@ -73,19 +73,35 @@ def test_gates_sit_where_the_schedule_puts_them(checked):
     depth = checked[2].depth
     assert depth["u_propagate_half0_d0"] == 0
     assert depth["u_propagate0_d1"] == 1
-    assert [depth[f"u_carry{bit + 1}_d{2 + bit}"] for bit in range(4)] == [2, 3, 4, 5]
-    assert checked[2].last == 7
+    assert [depth[f"u_carry{bit + 1}_d{3 + 2 * bit}"] for bit in range(4)] == [3, 5, 7, 9]
+    assert [depth[f"u_sum{bit}_d{4 + 2 * bit}"] for bit in range(4)] == [4, 6, 8, 10]
+    assert checked[2].last == 10
 
 
-def test_carry_of_bit_0_feeds_the_next_carry_and_one_buffer(checked):
+def test_every_logic_gate_drives_one_sink(checked):
     netlist = checked[0]
-    readers = [(instance.name, pin) for instance in netlist.instances
-               for pin in catalogue.cell(instance.cell).inputs if instance.pins[pin] == "propagate0_d1"]
-    assert sorted(readers) == [("u_carry1_d2", "A1"), ("u_propagate0_d2", "A")]
+    outputs = set(netlist.bits("output"))
+    for gate in netlist.instances:
+        if catalogue.cell(gate.cell).function == "A":
+            continue
+        for pin in ("X", "X_N"):
+            readers = [instance.cell for instance in netlist.instances
+                       for other in catalogue.cell(instance.cell).inputs if instance.pins[other] == gate.pins[pin]]
+            sinks = len(readers) + (gate.pins[pin] in outputs)
+            assert sinks == 1, gate.name
 
 
-def test_buffer_2_is_used_by_rule_where_no_load_needs_it(checked):
+def test_buffer_2_is_used_where_the_load_needs_it(checked):
     netlist, counts, _, rails = checked
+    assert counts["ecrl_buf_2"] == 8
+    for instance in netlist.instances:
+        if instance.cell == "ecrl_buf_2":
+            assert max(load.farads for load in rails if load.instance == instance.name) > 5 * FEMTO
+
+
+def test_buffer_2_is_used_by_rule_where_no_load_needs_it(monkeypatch):
+    monkeypatch.setattr(block, "WIRE_PER_SINK", 0.5 * FEMTO)
+    netlist, counts, _, rails = block.check(block.generate())
     assert counts["ecrl_buf_2"] == 1
     assert all(load.farads <= 5 * FEMTO for load in rails)
     chosen = next(instance for instance in netlist.instances if instance.cell == "ecrl_buf_2")
@@ -93,10 +109,10 @@ def test_buffer_2_is_used_by_rule_where_no_load_needs_it(checked):
     assert max(load.farads for load in rails if load.instance == chosen.name) == greatest
 
 
-def test_library_without_buffer_2_gives_no_buffer_2():
+def test_library_without_buffer_2_cannot_fan_out():
     config = CASES / "block_library_no_buf_2.toml"
-    netlist, counts, _, _ = block.check(block.generate(config), config)
-    assert "ecrl_buf_2" not in counts
+    with pytest.raises(block.BlockError, match="no buffer of the library holds the load of u_carry3_d8"):
+        block.generate(config)
 
 
 def test_every_rail_holds_its_load(checked):
@@ -106,18 +122,17 @@ def test_every_rail_holds_its_load(checked):
 
 
 def test_hand_count_of_one_rail():
-    # carry1_d2 feeds A2 of ecrl_ao21_1 u_carry2_d3 (0.000829061 pF in the typical library) and A of
-    # ecrl_buf_1 u_carry1_d3 (0.000828885 pF), each with 1.0 fF of wire; its X_N rail feeds A2_N
-    # (0.000946829 pF) and A_N (0.000840557 pF)
-    hand = {"X": 0.829061 + 0.828885 + 2 * 1.0, "X_N": 0.946829 + 0.840557 + 2 * 1.0}
+    # carry0_d2 feeds A2 of ecrl_ao21_1 u_carry1_d3 (0.000829061 pF in the typical library), B of
+    # ecrl_and2_1 u_sum_half0_d3 (0.000857446 pF) and A of ecrl_buf_1 u_carry0_d3 (0.000828885 pF),
+    # each with 2.0 fF of wire
+    hand = 0.829061 + 0.857446 + 0.828885 + 3 * 2.0
     netlist = block.parse(block.generate())
     rails = block.estimate(netlist, block.pins(LOGIC))
-    found = {load.pin: load for load in rails if load.instance == "u_carry1_d2"}
-    assert found["X"].net == "carry1_d2"
-    assert found["X"].sinks == 2
-    for pin, figure in hand.items():
-        assert found[pin].farads / FEMTO == pytest.approx(figure, abs=1e-6)
-    assert hand["X_N"] == pytest.approx(3.787386)
+    found = {load.pin: load for load in rails if load.instance == "u_carry0_d2"}
+    assert found["X"].net == "carry0_d2"
+    assert found["X"].sinks == 3
+    assert found["X"].farads / FEMTO == pytest.approx(hand, abs=1e-6)
+    assert hand == pytest.approx(8.515392)
 
 
 def test_output_rail_counts_one_sink_of_wire_alone(checked):
@@ -129,9 +144,9 @@ def test_output_rail_counts_one_sink_of_wire_alone(checked):
 
 def test_summary_is_short_and_names_the_depth(checked):
     lines = block.summary(*checked)
-    assert lines[0].startswith("ecrl_adder4: 74 cells, depths 0 to 7")
-    assert any(line.startswith("ecrl_buf_2") and line.split()[1] == "1" for line in lines)
-    assert len(lines) < 100
+    assert lines[0].startswith("ecrl_adder4: 95 cells, depths 0 to 10")
+    assert any(line.startswith("ecrl_buf_2") and line.split()[1] == "8" for line in lines)
+    assert len(lines) < 110
 
 
 def test_command_writes_the_checked_netlist(tmp_path, text):
@@ -142,9 +157,9 @@ def test_command_writes_the_checked_netlist(tmp_path, text):
 
 def test_command_checks_a_copy(tmp_path, text, capsys):
     copy = tmp_path / "copy.v"
-    copy.write_text(text.replace(".PC(PC2), .X(carry1_d2)", ".PC(PC1), .X(carry1_d2)"))
+    copy.write_text(text.replace(".PC(PC3), .X(carry1_d3)", ".PC(PC2), .X(carry1_d3)"))
     assert block.main(["--check", str(copy)]) == 1
-    assert "u_carry1_d2 pin PC" in capsys.readouterr().err
+    assert "u_carry1_d3 pin PC" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("options", [
@@ -303,8 +318,8 @@ def test_bad_library_list_fails(tmp_path, content, message):
 
 # the load check
 
-# u_two's X feeds two ecrl_buf_1 A pins of 0.000828885 pF in the typical library, with 1.0 fF of wire each
-TWO = 2 * (0.828885 + 1.0)
+# u_two's X feeds two ecrl_buf_1 A pins of 0.000828885 pF in the typical library, with 2.0 fF of wire each
+TWO = 2 * (0.828885 + 2.0)
 
 
 def two_sinks():
@@ -315,7 +330,10 @@ def two_sinks():
 
 
 def test_load_just_under_the_limit_passes(tmp_path):
-    path = liberty_with(tmp_path, "max_capacitance : 0.005;", f"max_capacitance : {(TWO + 0.001) / 1000:.9f};")
+    # the first two limits of the library are ecrl_buf_1's X and X_N, and X_N's four sinks of 2 fF
+    # wire each stay within 10 fF
+    path = liberty_with(tmp_path, "max_capacitance : 0.005;\n", "max_capacitance : 0.010;\n", 2)
+    path.write_text(path.read_text().replace("max_capacitance : 0.010;", f"max_capacitance : {(TWO + 0.001) / 1000:.9f};", 1))
     found = block.loads(two_sinks(), block.pins(LOGIC, path))
     two = next(item for item in found if item.instance == "u_two" and item.pin == "X")
     assert two.farads / FEMTO == pytest.approx(TWO)
@@ -323,8 +341,9 @@ def test_load_just_under_the_limit_passes(tmp_path):
 
 
 def test_load_just_past_the_limit_fails(tmp_path):
-    path = liberty_with(tmp_path, "max_capacitance : 0.005;", f"max_capacitance : {(TWO - 0.001) / 1000:.9f};")
-    with pytest.raises(block.LoadError, match="two of u_two pin X carries 3.658 fF"):
+    path = liberty_with(tmp_path, "max_capacitance : 0.005;\n", "max_capacitance : 0.010;\n", 2)
+    path.write_text(path.read_text().replace("max_capacitance : 0.010;", f"max_capacitance : {(TWO - 0.001) / 1000:.9f};", 1))
+    with pytest.raises(block.LoadError, match="two of u_two pin X carries 5.658 fF"):
         block.loads(two_sinks(), block.pins(LOGIC, path))
 
 
@@ -339,7 +358,7 @@ def test_worst_overloaded_rail_is_named_in_either_order(tmp_path, reverse):
     netlist = case("loads")
     if reverse:
         netlist.instances.reverse()
-    with pytest.raises(block.LoadError, match="^three of u_three pin X .* and 2 other rails are over too"):
+    with pytest.raises(block.LoadError, match="^three of u_three pin X .* and 3 other rails are over too"):
         block.loads(netlist, block.pins(LOGIC, path))
 
 

@@ -15,8 +15,8 @@ FAULT = Path(__file__).resolve().parent / "faults" / "wrong_carry.patch"
 MODELS = ROOT / "verilog"
 
 # the carry of bit 1 with A2 and B1 exchanged
-RIGHT_CARRY = ".A2(carry1_d2), .A2_N(carry1_d2_n), .B1(generate1_d2), .B1_N(generate1_d2_n)"
-WRONG_CARRY = ".A2(generate1_d2), .A2_N(generate1_d2_n), .B1(carry1_d2), .B1_N(carry1_d2_n)"
+RIGHT_CARRY = ".A2(carry1_d4), .A2_N(carry1_d4_n), .B1(generate1_d4), .B1_N(generate1_d4_n)"
+WRONG_CARRY = ".A2(generate1_d4), .A2_N(generate1_d4_n), .B1(carry1_d4), .B1_N(carry1_d4_n)"
 
 
 def need(tool):
@@ -50,7 +50,7 @@ def test_bench_passes_on_the_generated_netlist(netlist, tmp_path, capsys):
     out = capsys.readouterr().out
     assert status == 0, out
     assert "verdict: pass, 512 of 512 additions right" in out
-    assert "outputs from depth 7 on PC3" in out
+    assert "outputs from depth 10 on PC2" in out
     assert (tmp_path / "bench.v").read_text().splitlines()[0] == block_sim.BENCH_FIRST_LINE
 
 
