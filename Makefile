@@ -160,6 +160,11 @@ $(BLOCK)/$(TOP).gds: $(BLOCK)/$(TOP).def flow/stream.py $(STREAMS) $(BLOCK_LEFS)
 $(BLOCK)/block.md: $(BLOCK_RUN) ecrl/block_report.py
 	$(PYTHON) -m ecrl.block_report --block $(BLOCK) --top $(TOP) --run "$(RUN)" --out $@
 
+# every access point of every signal pin, from the routed block's database
+$(BLOCK)/access_points.tsv: $(BLOCK)/$(TOP).odb flow/access_points.py
+	BLOCK_DIR=$(BLOCK) TOP=$(TOP) openroad -python -exit flow/access_points.py > $(BLOCK)/access_points.log 2>&1 \
+		|| { tail -40 $(BLOCK)/access_points.log; exit 1; }
+
 block: $(BLOCK)/$(TOP).gds $(BLOCK)/block.md
 
 # adopts the report of the block run on this commit
