@@ -31,7 +31,7 @@ RUN = commit $(shell git rev-parse --short HEAD 2>/dev/null)
 # the drive 1 cell of the same function, which a wider drive is sized against
 first_drive = $(patsubst %_$(lastword $(subst _, ,$(1))),%_1,$(1))
 
-.PHONY: calibration library sizes extracted characterisation fourphase block block-report $(FOURPHASE) datasheet views test pytest signoff clean
+.PHONY: calibration library sizes extracted characterisation fourphase block block-access block-report $(FOURPHASE) datasheet views test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -165,7 +165,11 @@ $(BLOCK)/access_points.tsv: $(BLOCK)/$(TOP).odb flow/access_points.py
 	BLOCK_DIR=$(BLOCK) TOP=$(TOP) openroad -python -exit flow/access_points.py > $(BLOCK)/access_points.log 2>&1 \
 		|| { tail -40 $(BLOCK)/access_points.log; exit 1; }
 
-block: $(BLOCK)/$(TOP).gds $(BLOCK)/block.md
+# two distinct on-grid access points for every signal pin (design review R3)
+block-access: $(BLOCK)/access_points.tsv ecrl/pin_access.py rules/ecrl_sky130.toml
+	$(PYTHON) -m ecrl.pin_access --report $<
+
+block: $(BLOCK)/$(TOP).gds $(BLOCK)/block.md block-access
 
 # adopts the report of the block run on this commit
 block-report: $(BLOCK)/block.md
