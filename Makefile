@@ -166,6 +166,44 @@ block: $(BLOCK)/$(TOP).gds $(BLOCK)/block.md
 block-report: $(BLOCK)/block.md
 	cp $< reports/block.md
 
+# utilisation study, each step in its own run folder
+STUDY = $(BUILD)/utilisation
+STEPS = 50 60 70 80 85
+STEP_LIMIT = 1200
+BLOCK_INPUTS = $(BLOCK)/$(TOP).v $(BLOCK)/rules.tcl flow/block.tcl flow/wells.tcl flow/pdn.tcl $(BLOCK_LEFS) \
+	$(BUILD)/lef/ecrl_site.lef lib/ecrl__$(TYPICAL).lib
+BLOCK_ENV = NETLIST=$(BLOCK)/$(TOP).v TOP=$(TOP) CELL_LEFS="$(BLOCK_LEFS)" SITE_LEF=$(BUILD)/lef/ecrl_site.lef \
+	LIBERTY=lib/ecrl__$(TYPICAL).lib SETTINGS=$(BLOCK)/rules.tcl FLOW_HOME=$(FLOW_HOME)
+
+# a failed flow is a result of the study, so the recipe keeps the exit code and goes on; the status file
+# comes last, and a folder without one is an unfinished step
+$(STUDY)/%/status.tsv: $(BLOCK_INPUTS)
+	rm -rf $(@D) && mkdir -p $(@D)
+	start=$$(date +%s%3N); status=0; \
+	BLOCK_DIR=$(@D) UTILISATION=$* $(BLOCK_ENV) timeout $(STEP_LIMIT) \
+		openroad -threads $(THREADS) -exit -no_init flow/block.tcl > $(@D)/flow.log 2>&1 || status=$$?; \
+	printf 'exit\t%s\nwall_ms\t%s\nlimit_s\t%s\nthreads\t%s\ncores\t%s\n' $$status \
+		$$(( $$(date +%s%3N) - start )) $(STEP_LIMIT) $(THREADS) $$(nproc) > $@.part && mv $@.part $@
+
+$(STUDY)/utilisation.md: $(STEPS:%=$(STUDY)/%/status.tsv) ecrl/utilisation.py ecrl/block_report.py
+	$(PYTHON) -m ecrl.utilisation report --study $(STUDY) --steps $(STEPS) --run "$(RUN)" --out $@
+
+.PHONY: utilisation block-repeat
+utilisation: $(STUDY)/utilisation.md
+	cp $< reports/utilisation.md
+
+# the committed step routed a second time, which must give the block run's result again
+REPEAT = $(BLOCK)/repeat
+
+$(REPEAT)/figures.tsv: $(BLOCK_INPUTS) $(BLOCK)/figures.tsv
+	rm -rf $(REPEAT) && mkdir -p $(REPEAT)
+	BLOCK_DIR=$(REPEAT) UTILISATION=$(UTILISATION) $(BLOCK_ENV) \
+		openroad -threads $(THREADS) -exit -no_init flow/block.tcl > $(REPEAT)/flow.log 2>&1 \
+		|| { tail -40 $(REPEAT)/flow.log; exit 1; }
+
+block-repeat: $(REPEAT)/figures.tsv ecrl/repeat.py
+	$(PYTHON) -m ecrl.repeat --first $(BLOCK) --second $(REPEAT) --top $(TOP)
+
 # the datasheet quotes the runs above and the dc, energy and tap benches on this commit
 datasheet: $(LIBERTY) $(RANGE) $(EXTRACTED) $(LAYOUTS) fourphase
 	$(PYTHON) -m ecrl.datasheet --out doc/datasheet.rst
@@ -199,6 +237,7 @@ test: $(VENV)/bin/pytest
 	$(PYTHON) -m ecrl.stage characterisation -- $(MAKE) --no-print-directory -j $(JOBS) $(RANGE) $(LIBERTY) $(MODELS)
 	$(PYTHON) -m ecrl.stage fourphase -- $(MAKE) --no-print-directory -j $(JOBS) fourphase
 	$(PYTHON) -m ecrl.stage block -- $(MAKE) --no-print-directory block
+	$(PYTHON) -m ecrl.stage block-repeat -- $(MAKE) --no-print-directory block-repeat
 	$(PYTHON) -m ecrl.stage tests -- $(MAKE) --no-print-directory block-sim pytest
 	$(PYTHON) -m ecrl.stage signoff -- signoff run signoff/ecrl.toml
 
