@@ -126,7 +126,7 @@ fourphase: $(FOURPHASE)
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK = $(BUILD)/block
 TOP = ecrl_adder4
-UTILISATION = 50
+UTILISATION = 70
 THREADS = 2
 TECH_LEF = $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
 BLOCK_LEFS = $(CELLS:%=$(BUILD)/lef/%.lef)
@@ -175,8 +175,8 @@ BLOCK_INPUTS = $(BLOCK)/$(TOP).v $(BLOCK)/rules.tcl flow/block.tcl flow/wells.tc
 BLOCK_ENV = NETLIST=$(BLOCK)/$(TOP).v TOP=$(TOP) CELL_LEFS="$(BLOCK_LEFS)" SITE_LEF=$(BUILD)/lef/ecrl_site.lef \
 	LIBERTY=lib/ecrl__$(TYPICAL).lib SETTINGS=$(BLOCK)/rules.tcl FLOW_HOME=$(FLOW_HOME)
 
-# a failed flow is a result of the study, so the recipe keeps the exit code and goes on; the status file
-# comes last, and a folder without one is an unfinished step
+# a failed flow is a result of the study, so the recipe keeps its exit code and goes on, and it writes
+# the status file last so that a folder without one reads as an unfinished step
 $(STUDY)/%/status.tsv: $(BLOCK_INPUTS)
 	rm -rf $(@D) && mkdir -p $(@D)
 	start=$$(date +%s%3N); status=0; \

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -169,3 +170,19 @@ def test_first_error_line(tmp_path, log, line):
     path.write_text("\n".join(log) + "\n")
     assert utilisation.first_error(path) == line
 
+
+def test_makefile_routes_the_highest_clean_step_of_the_report():
+    report = (ROOT / "reports" / "utilisation.md").read_text()
+    makefile = (ROOT / "Makefile").read_text()
+    chosen = re.findall(r"^The highest step that routes clean is ([0-9]+)%\.$", report, re.MULTILINE)
+    assert len(chosen) == 1, "reports/utilisation.md names no single highest clean step"
+    committed = re.findall(r"^UTILISATION = ([0-9]+)$", makefile, re.MULTILINE)
+    assert committed == chosen
+
+
+def test_report_holds_a_row_for_every_step_of_the_makefile():
+    report = (ROOT / "reports" / "utilisation.md").read_text()
+    makefile = (ROOT / "Makefile").read_text()
+    steps = re.search(r"^STEPS = ([0-9 ]+)$", makefile, re.MULTILINE).group(1).split()
+    rows = re.findall(r"^\| ([0-9]+)% \|", report, re.MULTILINE)
+    assert rows == steps
