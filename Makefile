@@ -131,6 +131,10 @@ THREADS = 2
 TECH_LEF = $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
 TIMING_LIBERTY = $(CORNERS:%=lib/ecrl__%.lib)
 BLOCK_LEFS = $(CELLS:%=$(BUILD)/lef/%.lef)
+BLOCK_INPUTS = $(BLOCK)/$(TOP).v $(BLOCK)/rules.tcl flow/block.tcl flow/wells.tcl flow/pdn.tcl $(BLOCK_LEFS) \
+	$(BUILD)/lef/ecrl_site.lef lib/ecrl__$(TYPICAL).lib
+BLOCK_ENV = NETLIST=$(BLOCK)/$(TOP).v TOP=$(TOP) CELL_LEFS="$(BLOCK_LEFS)" SITE_LEF=$(BUILD)/lef/ecrl_site.lef \
+	LIBERTY=lib/ecrl__$(TYPICAL).lib SETTINGS=$(BLOCK)/rules.tcl FLOW_HOME=$(FLOW_HOME)
 BLOCK_RUN = $(BLOCK)/figures.tsv $(BLOCK)/wire_length.txt $(BLOCK)/route_drc.rpt $(BLOCK)/$(TOP).odb $(BLOCK)/$(TOP).def \
 	$(BLOCK)/$(TOP).spef $(BLOCK)/$(TOP).routed.v
 
@@ -146,11 +150,8 @@ block-sim: $(BLOCK)/$(TOP).v $(MODELS) ecrl/block_sim.py
 $(BLOCK)/rules.tcl: ecrl/rules.py rules/ecrl_sky130.toml
 	$(PYTHON) -m ecrl.rules --tcl $@
 
-$(BLOCK_RUN) &: $(BLOCK)/$(TOP).v $(BLOCK)/rules.tcl flow/block.tcl flow/wells.tcl flow/pdn.tcl $(BLOCK_LEFS) \
-		$(BUILD)/lef/ecrl_site.lef lib/ecrl__$(TYPICAL).lib
-	BLOCK_DIR=$(BLOCK) NETLIST=$(BLOCK)/$(TOP).v TOP=$(TOP) CELL_LEFS="$(BLOCK_LEFS)" \
-		SITE_LEF=$(BUILD)/lef/ecrl_site.lef LIBERTY=lib/ecrl__$(TYPICAL).lib SETTINGS=$(BLOCK)/rules.tcl \
-		UTILISATION=$(UTILISATION) FLOW_HOME=$(FLOW_HOME) \
+$(BLOCK_RUN) &: $(BLOCK_INPUTS)
+	BLOCK_DIR=$(BLOCK) UTILISATION=$(UTILISATION) $(BLOCK_ENV) \
 		openroad -threads $(THREADS) -exit -no_init flow/block.tcl > $(BLOCK)/flow.log 2>&1 \
 		|| { tail -40 $(BLOCK)/flow.log; exit 1; }
 
@@ -167,7 +168,7 @@ $(BLOCK)/timing_counts.tsv: $(BLOCK_RUN) flow/sta.tcl ecrl/timing.py ecrl/libert
 .PHONY: block-timing
 block-timing: $(BLOCK)/timing_counts.tsv
 
-$(BLOCK)/block.md: $(BLOCK_RUN) $(BLOCK)/timing_counts.tsv ecrl/block_report.py
+$(BLOCK)/block.md: $(BLOCK_RUN) $(BLOCK)/timing_counts.tsv $(BLOCK)/access_points.tsv ecrl/block_report.py
 	$(PYTHON) -m ecrl.block_report --block $(BLOCK) --top $(TOP) --run "$(RUN)" --out $@
 
 # every access point of every signal pin, from the routed block's database
@@ -189,22 +190,25 @@ block-report: $(BLOCK)/block.md
 STUDY = $(BUILD)/utilisation
 STEPS = 50 60 70 80 85
 STEP_LIMIT = 1200
-BLOCK_INPUTS = $(BLOCK)/$(TOP).v $(BLOCK)/rules.tcl flow/block.tcl flow/wells.tcl flow/pdn.tcl $(BLOCK_LEFS) \
-	$(BUILD)/lef/ecrl_site.lef lib/ecrl__$(TYPICAL).lib
-BLOCK_ENV = NETLIST=$(BLOCK)/$(TOP).v TOP=$(TOP) CELL_LEFS="$(BLOCK_LEFS)" SITE_LEF=$(BUILD)/lef/ecrl_site.lef \
-	LIBERTY=lib/ecrl__$(TYPICAL).lib SETTINGS=$(BLOCK)/rules.tcl FLOW_HOME=$(FLOW_HOME)
 
 # a failed flow is a result of the study, so the recipe keeps its exit code and goes on, and it writes
-# the status file last so that a folder without one reads as an unfinished step
-$(STUDY)/%/status.tsv: $(BLOCK_INPUTS)
+# the status file last so that a folder without one reads as an unfinished step; the access points and
+# the timing of a routed step are read by the report, whose readers fail where either did not run
+$(STUDY)/%/status.tsv: $(BLOCK_INPUTS) flow/access_points.py flow/sta.tcl ecrl/timing.py $(TIMING_LIBERTY)
 	rm -rf $(@D) && mkdir -p $(@D)
 	start=$$(date +%s%3N); status=0; \
 	BLOCK_DIR=$(@D) UTILISATION=$* $(BLOCK_ENV) timeout $(STEP_LIMIT) \
 		openroad -threads $(THREADS) -exit -no_init flow/block.tcl > $(@D)/flow.log 2>&1 || status=$$?; \
+	wall=$$(( $$(date +%s%3N) - start )); \
+	if [ $$status -eq 0 ]; then \
+		BLOCK_DIR=$(@D) TOP=$(TOP) openroad -python -exit flow/access_points.py > $(@D)/access_points.log 2>&1; \
+		$(PYTHON) -m ecrl.timing --block $(@D) --top $(TOP) > $(@D)/timing.log 2>&1; \
+	fi; \
 	printf 'exit\t%s\nwall_ms\t%s\nlimit_s\t%s\nthreads\t%s\ncores\t%s\n' $$status \
-		$$(( $$(date +%s%3N) - start )) $(STEP_LIMIT) $(THREADS) $$(nproc) > $@.part && mv $@.part $@
+		$$wall $(STEP_LIMIT) $(THREADS) $$(nproc) > $@.part && mv $@.part $@
 
-$(STUDY)/utilisation.md: $(STEPS:%=$(STUDY)/%/status.tsv) ecrl/utilisation.py ecrl/block_report.py
+$(STUDY)/utilisation.md: $(STEPS:%=$(STUDY)/%/status.tsv) ecrl/utilisation.py ecrl/block_report.py \
+		ecrl/pin_access.py ecrl/timing.py
 	$(PYTHON) -m ecrl.utilisation report --study $(STUDY) --steps $(STEPS) --run "$(RUN)" --out $@
 
 .PHONY: utilisation block-repeat

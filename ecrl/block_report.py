@@ -5,7 +5,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from ecrl import timing
+from ecrl import pin_access, timing
 
 ROLES = ("netlist", "tap", "fill")
 SETTINGS = ("utilisation_stated", "core_width_um", "core_height_um", "rows", "die_width_um", "die_height_um",
@@ -131,7 +131,7 @@ def percent(value):
     return f"{100 * value:.1f}%"
 
 
-def report(figures, wire, violations, counts, run, top):
+def report(figures, wire, violations, access, counts, run, top):
     settings = figures.settings
     lines = [f"Written by the block report (python3 -m ecrl.block_report) from the block run of {run}.", "",
              "# Block report", "",
@@ -150,6 +150,7 @@ def report(figures, wire, violations, counts, run, top):
              f"| die | {settings['die_width_um']:.2f} x {settings['die_height_um']:.2f} um |",
              f"| wire length | {sum(wire.values()):.1f} um |",
              f"| detailed-route violations | {violations} |",
+             f"| signal pins short of two on-grid access points | {access[1]} of {access[0]} |",
              f"| flow wall time | {settings['wall_s']:.1f} s |",
              f"| threads of the flow | {int(settings['threads'])} |",
              f"| cores of the machine | {int(settings['cores'])} |", "",
@@ -184,11 +185,13 @@ def main(argv=None):
         wire = read_wire_length(arguments.block / "wire_length.txt")
         violations = count_violations(arguments.block / "route_drc.rpt")
         counts = timing.read_counts(arguments.block / "timing_counts.tsv")
-    except (BlockReportError, timing.TimingError) as error:
+        rows = pin_access.read_report(arguments.block / "access_points.tsv")
+        access = (len(pin_access.on_grid_counts(rows)), len(pin_access.misses(rows, pin_access.required_points())))
+    except (BlockReportError, timing.TimingError, pin_access.PinAccessError) as error:
         print(f"block report: {error}", file=sys.stderr)
         return 1
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    arguments.out.write_text(report(figures, wire, violations, counts, arguments.run, arguments.top))
+    arguments.out.write_text(report(figures, wire, violations, access, counts, arguments.run, arguments.top))
     print(f"utilisation {percent(figures.share('netlist'))}, {violations} detailed-route violations")
 
     # the block must route clean (design review R13)

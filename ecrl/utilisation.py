@@ -4,19 +4,33 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ecrl import block_report
+from ecrl import block_report, pin_access, timing
 from ecrl.block_report import BlockReportError, percent
 
 STATUS = ("exit", "wall_ms", "limit_s", "threads", "cores")
 TIMED_OUT = 124
 ERROR_LINE = re.compile(r"^(\[ERROR [A-Z]+-[0-9]+\]|Error: |block: |Signal [0-9]+ received)")
 
+def access_misses(path):
+    """signal pins with fewer distinct on-grid access points than the rule table asks"""
+    return len(pin_access.misses(pin_access.read_report(path), pin_access.required_points()))
+
+
+def timing_totals(path):
+    """each kind of timing violation summed over the corners and the quarters"""
+    counts = timing.read_counts(path)
+    return {kind: sum(tally[kind] for tally in counts.values()) for kind in timing.COUNTED}
+
+
 # what a step that the flow finished reads from its run folder, each with the reader of its file
 READINGS = {
     "figures": ("figures.tsv", block_report.read_figures),
     "wire": ("wire_length.txt", block_report.read_wire_length),
     "violations": ("route_drc.rpt", block_report.count_violations),
+    "access": ("access_points.tsv", access_misses),
+    "timing": ("timing_counts.tsv", timing_totals),
 }
+READ_ERRORS = (BlockReportError, pin_access.PinAccessError, timing.TimingError)
 
 
 class UtilisationError(ValueError):
@@ -35,8 +49,25 @@ class Step:
         return self.message is not None
 
     @property
+    def problems(self):
+        """what keeps a finished step from being clean, in words"""
+        if self.failed:
+            return [self.message]
+        found = []
+        totals = self.readings["timing"]
+        counted = [(self.readings["violations"], "detailed-route violation", "detailed-route violations"),
+                   (self.readings["access"], "pin short of access points", "pins short of access points"),
+                   (totals["setup"], "setup violation", "setup violations"),
+                   (totals["max_capacitance"] + totals["max_transition"], "load violation", "load violations"),
+                   (totals["pc_slew"], "PC pin with zero slew", "PC pins with zero slew")]
+        for count, one, more in counted:
+            if count:
+                found.append(f"{count} {one if count == 1 else more}")
+        return found
+
+    @property
     def clean(self):
-        return not self.failed and self.readings["violations"] == 0
+        return not self.problems
 
 
 def _core(readings):
@@ -50,6 +81,10 @@ COLUMNS = (
     ("taps at the tap distance", lambda readings: percent(readings["figures"].share("tap"))),
     ("core", _core),
     ("detailed-route violations", lambda readings: str(readings["violations"])),
+    ("pin-access misses", lambda readings: str(readings["access"])),
+    ("setup violations", lambda readings: str(readings["timing"]["setup"])),
+    ("load violations", lambda readings: str(readings["timing"]["max_capacitance"]
+                                             + readings["timing"]["max_transition"])),
     ("wire length", lambda readings: f"{sum(readings['wire'].values()):.1f} um"),
 )
 
@@ -110,7 +145,7 @@ def read_step(folder, stated):
     for name, (file, reader) in READINGS.items():
         try:
             readings[name] = reader(folder / file)
-        except BlockReportError as error:
+        except READ_ERRORS as error:
             raise UtilisationError(f"{folder}: {error}") from error
     settings = readings["figures"].settings
     if settings["utilisation_stated"] != stated:
@@ -139,12 +174,7 @@ def highest_clean(steps):
 
 
 def result(step):
-    if step.failed:
-        return step.message
-    violations = step.readings["violations"]
-    if violations == 0:
-        return "routes clean"
-    return f"{violations} detailed-route violation{'s' if violations > 1 else ''}"
+    return ", ".join(step.problems) if step.problems else "clean"
 
 
 def row(step):
@@ -166,17 +196,21 @@ def report(steps, run, top):
              "# Utilisation study", "",
              f"{top} is placed and routed by flow/block.tcl at each stated utilisation, every step in a run of its "
              "own. The utilisation is the area of the netlist's cells over the core area. Taps placed at the tap "
-             "distance have their own column, and taps placed as filler are left out. When the flow stops, the row "
-             "gives the tool's first error line and the wall time up to it.", "",
+             "distance have their own column, and taps placed as filler are left out. A step is clean when detailed "
+             "routing leaves no violation, every signal pin has two distinct on-grid access points and OpenSTA finds "
+             "no setup, max-capacitance, max-transition or PC slew violation at either corner and either end of the "
+             "working range (flow/sta.tcl). Load violations count max-capacitance and max-transition violations "
+             "together over both corners and both quarters. When the flow stops, the row gives the tool's first error "
+             "line and the wall time up to it.", "",
              "## Steps", "",
              "| " + " | ".join(heading) + " |",
              "|" + "---|" * len(heading)]
     lines += [row(step) for step in steps]
     lines.append("")
     if chosen is None:
-        lines.append("No step routes clean.")
+        lines.append("No step is clean.")
     else:
-        lines.append(f"The highest step that routes clean is {chosen.stated}%.")
+        lines.append(f"The highest clean step is {chosen.stated}%.")
     return "\n".join(lines) + "\n"
 
 
@@ -203,9 +237,9 @@ def main(argv=None):
 
     chosen = highest_clean(steps)
     if chosen is None:
-        print("utilisation study: no step routes clean", file=sys.stderr)
+        print("utilisation study: no step is clean", file=sys.stderr)
         return 1
-    print(f"highest step that routes clean: {chosen.stated}%")
+    print(f"highest clean step: {chosen.stated}%")
     return 0
 
 

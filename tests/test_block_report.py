@@ -23,7 +23,7 @@ def test_report_lines(tmp_path):
     figures = block_report.read_figures(SMALL)
     wire = block_report.read_wire_length(CASES / "block_wire_length.txt")
     counts = {("tt_025C_1v80", 0.7): {"setup": 0, "max_capacitance": 1, "max_transition": 0, "pc_slew": 0}}
-    text = block_report.report(figures, wire, 0, counts, "commit abc1234", "ecrl_adder4")
+    text = block_report.report(figures, wire, 0, (442, 1), counts, "commit abc1234", "ecrl_adder4")
     assert text.splitlines()[0].startswith("Written by the block report")
     assert "commit abc1234" in text.splitlines()[0]
     assert "| utilisation of the netlist's cells | 45.0% |" in text
@@ -31,6 +31,7 @@ def test_report_lines(tmp_path):
     assert "| taps as filler | 50.0% |" in text
     assert "| wire length | 3016.8 um |" in text
     assert "| tt_025C_1v80 | 0.7 ns | 0 | 1 | 0 | 0 |" in text
+    assert "| signal pins short of two on-grid access points | 1 of 442 |" in text
 
 
 def test_wire_length_sums_the_layers():
@@ -93,6 +94,7 @@ def test_command_fails_on_violations(tmp_path):
     shutil.copy(CASES / "block_wire_length.txt", tmp_path / "wire_length.txt")
     shutil.copy(CASES / "block_route_two.rpt", tmp_path / "route_drc.rpt")
     shutil.copy(CASES / "block_timing_counts.tsv", tmp_path / "timing_counts.tsv")
+    shutil.copy(CASES / "pin_access_two_points.tsv", tmp_path / "access_points.tsv")
     out = tmp_path / "block.md"
     assert block_report.main(["--block", str(tmp_path), "--top", "ecrl_adder4", "--run", "commit abc1234",
                               "--out", str(out)]) == 1

@@ -15,7 +15,7 @@ def lay_step(study, stated, kind):
     """one run folder of the study from the cases, as the Makefile's recipe leaves it"""
     folder = study / str(stated)
     folder.mkdir(parents=True)
-    if kind in ("clean", "violations"):
+    if kind in ("clean", "violations", "access", "load"):
         shutil.copy(CASES / "utilisation_status_finished.tsv", folder / "status.tsv")
         shutil.copy(CASES / "utilisation_flow_routed.txt", folder / "flow.log")
         figures = (CASES / "block_figures_small.tsv").read_text()
@@ -24,6 +24,13 @@ def lay_step(study, stated, kind):
         # one violation, the least that is not clean
         violations = (CASES / "block_route_two.rpt").read_text().splitlines(keepends=True)[:3]
         (folder / "route_drc.rpt").write_text("".join(violations) if kind == "violations" else "")
+        access = "pin_access_one_point.tsv" if kind == "access" else "pin_access_two_points.tsv"
+        shutil.copy(CASES / access, folder / "access_points.tsv")
+        counts = (CASES / "block_timing_counts.tsv").read_text()
+        if kind == "load":
+            # one max-capacitance violation at one corner and quarter, the least that is not clean
+            counts = counts.replace("tt_025C_1v80\t0.7\t0\t0\t0\t0", "tt_025C_1v80\t0.7\t0\t1\t0\t0")
+        (folder / "timing_counts.tsv").write_text(counts)
     elif kind == "failed":
         shutil.copy(CASES / "utilisation_status_failed.tsv", folder / "status.tsv")
         shutil.copy(CASES / "utilisation_flow_placement.txt", folder / "flow.log")
@@ -54,7 +61,7 @@ def test_clean_step_reads_the_block_figures(tmp_path):
     row = utilisation.row(step)
 
     # block_figures_small.tsv by hand: 9 of 20 sites for the netlist, 1 tap, fills left out
-    assert row == "| 50% | 45.0% | 5.0% | 9.60 x 3.33 um, 1 rows | 0 | 3016.8 um | 12.5 s | routes clean |"
+    assert row == "| 50% | 45.0% | 5.0% | 9.60 x 3.33 um, 1 rows | 0 | 0 | 0 | 0 | 3016.8 um | 12.5 s | clean |"
 
 
 def test_failed_step_is_reported_with_its_message(tmp_path):
@@ -62,8 +69,8 @@ def test_failed_step_is_reported_with_its_message(tmp_path):
     out = tmp_path / "utilisation.md"
     assert run(study, [50, 60], out) == 0
     text = out.read_text()
-    assert f"| 60% |  |  |  |  |  | 0.4 s to the failure | {PLACEMENT_ERROR} |" in text
-    assert "The highest step that routes clean is 50%." in text
+    assert f"| 60% |  |  |  |  |  |  |  |  | 0.4 s to the failure | {PLACEMENT_ERROR} |" in text
+    assert "The highest clean step is 50%." in text
 
 
 def test_timed_out_step_is_reported_with_the_limit(tmp_path):
@@ -81,7 +88,32 @@ def test_step_with_violations_is_not_clean(tmp_path):
     assert utilisation.highest_clean(steps).stated == 50
 
 
+def test_a_pin_short_of_access_points_is_not_clean(tmp_path):
+    study = lay_study(tmp_path, {50: "clean", 60: "access"})
+    steps = utilisation.read_study(study, [50, 60])
+    assert utilisation.result(steps[1]) == "1 pin short of access points"
+    assert utilisation.highest_clean(steps).stated == 50
+
+
+def test_a_load_violation_is_not_clean(tmp_path):
+    study = lay_study(tmp_path, {50: "load", 60: "clean"})
+    steps = utilisation.read_study(study, [60, 50])
+    assert utilisation.result(steps[1]) == "1 load violation"
+    assert "| 1 | 3016.8 um |" in utilisation.row(steps[1])
+    assert utilisation.highest_clean(steps).stated == 60
+
+
+@pytest.mark.parametrize("missing", ["access_points.tsv", "timing_counts.tsv"])
+def test_a_finished_step_without_its_checks_fails(tmp_path, missing):
+    study = lay_study(tmp_path, {50: "clean"})
+    (study / "50" / missing).unlink()
+    with pytest.raises(utilisation.UtilisationError, match="cannot read"):
+        utilisation.read_step(study / "50", 50)
+
+
 @pytest.mark.parametrize("kinds, highest", [
+    ({50: "clean", 60: "load", 70: "clean"}, 70),
+    ({50: "clean", 60: "clean", 70: "access"}, 60),
     ({50: "clean", 60: "failed", 70: "clean"}, 70),
     ({50: "clean", 60: "clean", 70: "failed"}, 60),
     ({50: "failed", 60: "clean", 70: "violations"}, 60),
@@ -98,7 +130,7 @@ def test_no_clean_step_fails(tmp_path):
     study = lay_study(tmp_path, {50: "violations", 60: "failed"})
     out = tmp_path / "utilisation.md"
     assert run(study, [50, 60], out) == 1
-    assert "No step routes clean." in out.read_text()
+    assert "No step is clean." in out.read_text()
 
 
 def test_report_names_its_run_and_says_it_is_generated(tmp_path):
@@ -174,7 +206,7 @@ def test_first_error_line(tmp_path, log, line):
 def test_makefile_routes_the_highest_clean_step_of_the_report():
     report = (ROOT / "reports" / "utilisation.md").read_text()
     makefile = (ROOT / "Makefile").read_text()
-    chosen = re.findall(r"^The highest step that routes clean is ([0-9]+)%\.$", report, re.MULTILINE)
+    chosen = re.findall(r"^The highest clean step is ([0-9]+)%\.$", report, re.MULTILINE)
     assert len(chosen) == 1, "reports/utilisation.md names no single highest clean step"
     committed = re.findall(r"^UTILISATION = ([0-9]+)$", makefile, re.MULTILINE)
     assert committed == chosen
