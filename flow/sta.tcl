@@ -47,9 +47,29 @@ foreach pin [get_pins */X*] {
   lappend drivers [get_full_name [get_nets -of_objects $pin]]
 }
 
-# operands come from drive-2 stages on PC3, and each output feeds one drive-1 input captured on PC0
+# operands come from drive-2 stages on PC3, and each output feeds one drive-1 input of the stage
+# after the last, one phase on
 set operand_driver ecrl_buf_2
 set output_load [get_property [get_lib_pins */ecrl_buf_1/A] capacitance]
+set output_names {}
+foreach port [all_outputs] {
+  lappend output_names [get_full_name $port]
+}
+set last_phases {}
+foreach pin [get_pins */X*] {
+  if {[lsearch -exact $output_names [get_full_name [get_nets -of_objects $pin]]] >= 0} {
+    set instance [string range [get_full_name $pin] 0 [expr {[string last / [get_full_name $pin]] - 1}]]
+    set phase [get_full_name [get_nets -of_objects [get_pins $instance/PC]]]
+    if {[lsearch -exact $last_phases $phase] < 0} {
+      lappend last_phases $phase
+    }
+  }
+}
+if {[llength $last_phases] != 1 || [lsearch -exact $phases [lindex $last_phases 0]] < 0} {
+  puts stderr "sta: the outputs leave on [llength $last_phases] phases ($last_phases), not on one PC"
+  exit 1
+}
+set capture_phase [lindex $phases [expr {([lsearch -exact $phases [lindex $last_phases 0]] + 1) % 4}]]
 
 set net_report $block_dir/net_check_$corner.txt
 set rows [open $block_dir/timing_$corner.tsv w]
@@ -76,7 +96,7 @@ foreach quarter $env(QUARTERS) {
     -input_transition_rise $transition -input_transition_fall $transition $data_inputs
   set_input_delay 0 -clock PC3 $data_inputs
   set_load $output_load [all_outputs]
-  set_output_delay 0 -clock PC0 [all_outputs]
+  set_output_delay 0 -clock $capture_phase [all_outputs]
 
   # setup at every data pin
   foreach pin $endpoints {

@@ -213,3 +213,16 @@ def test_working_range_is_read(tmp_path):
     path.write_text("[range]\nshortest_ns = 20.0\nlongest_ns = 0.7\n")
     with pytest.raises(timing.TimingError, match="working range"):
         timing.quarters(path)
+
+
+def test_every_path_of_the_built_block_is_captured_one_phase_after_its_launch():
+    # operands launch on PC3 and the outputs are captured on the phase after the last stage's
+    report = ROOT / "build" / "block" / "paths_tt_025C_1v80_0.7.rpt"
+    if not report.is_file():
+        pytest.fail(f"{report} is not built; make block writes it")
+    paths = timing.read_paths(report)
+    assert any(path.end.startswith("S[") for path in paths)
+    for path in paths:
+        (launch, launch_edge, _), (capture, capture_edge, _) = path.clocks()
+        assert (launch_edge, capture_edge) == ("rise", "rise")
+        assert int(capture[2:]) == (int(launch[2:]) + 1) % timing.PHASES, (path.start, path.end)

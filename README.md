@@ -63,7 +63,7 @@ make library
 make test
 ```
 
-`make library` writes every view under build/ from the committed sizes table, including the characterisation, which takes two to four minutes of one core for each cell and corner. `make test` first prints the inverter calibration table, then runs the sizing study, builds the library, runs the four-phase bench, installs pytest into .venv, places and routes the adder block, runs its Icarus bench and the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
+`make library` writes every view under build/ from the committed sizes table, including the characterisation, which takes two to four minutes of one core for each cell and corner. `make test` first prints the inverter calibration table, then runs the sizing study, builds the library, runs the four-phase bench, installs pytest into .venv, places and routes the adder block and checks its pin access and timing, routes it a second time to show that the run repeats, runs its Icarus bench and the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
 
 | target | writes |
 |---|---|
@@ -84,7 +84,11 @@ make test
 | `make fourphase` | each logic cell, extracted, against its Verilog model through four quarters at each corner, one target fourphase-CELL-CORNER each (ecrl/fourphase.py) |
 | build/block/ecrl_adder4.v | the structural netlist of the pipelined 4-bit adder block, written only when its stage, cell and load checks pass (ecrl/block.py) |
 | `make block-sim` | all 512 additions of the adder block through the cells' Verilog models on four PC phases in Icarus (ecrl/block_sim.py) |
-| `make block` | the routed adder block in build/block/: the OpenROAD database and DEF (flow/block.tcl), the GDS (flow/stream.py) and the block report (ecrl/block_report.py) |
+| `make block` | the routed adder block in build/block/: the OpenROAD database, DEF and SPEF (flow/block.tcl), the GDS (flow/stream.py), the access points (flow/access_points.py) with their check, the timing and the block report (ecrl/block_report.py) |
+| `make block-access` | the check of two on-grid access points for every signal pin (ecrl/pin_access.py) |
+| `make block-timing` | OpenSTA on the routed block at both corners and both quarters, with the second opinions (flow/sta.tcl, ecrl/timing.py) |
+| `make block-repeat` | the committed step routed a second time and compared with the first (ecrl/repeat.py) |
+| `make utilisation` | the utilisation study, copied to reports/utilisation.md (ecrl/utilisation.py) |
 | `make block-report` | copies the block report of this commit to reports/block.md |
 | `make datasheet` | doc/datasheet.rst, from the runs above and the dc, energy and tap benches (ecrl/datasheet.py) |
 
@@ -94,31 +98,57 @@ The model-bin check, `python3 -m ecrl.bins [--process SECTION] FILE...`, reads t
 
 ## Block
 
-The block of central cells is ecrl_adder4, a dual-rail 4-bit ripple-carry adder on four PC phases, in which every gate is a pipeline stage. ecrl/block.py writes its structural Verilog from the central cells alone. P = A ^ B is ecrl_and2_1 of A_N and B followed by ecrl_ao21_1 with A1 = A, A2 = B_N and B1 the and2 output, G = A & B is ecrl_and2_1, each carry is ecrl_ao21_1 of P, the incoming carry and G, and each sum is P ^ C in the same two cells. A gate at depth k runs on PC(k mod 4). Buffers delay each signal to the stage that uses it, so that every sum bit and CO leave from the last of eight stages, on PC3.
+The block of central cells is ecrl_adder4, a dual-rail 4-bit ripple-carry adder on four PC phases, in which every gate is a pipeline stage. ecrl/block.py writes its structural Verilog from the central cells alone. P = A ^ B is ecrl_and2_1 of A_N and B followed by ecrl_ao21_1 with A1 = A, A2 = B_N and B1 the and2 output, G = A & B is ecrl_and2_1, each carry is ecrl_ao21_1 of P, the incoming carry and G, and each sum is P ^ C in the same two cells. A gate at depth k runs on PC(k mod 4). Each logic gate drives one sink, and where a signal has more readers a buffer sized for the load fans it out, so a carry reaches the next carry gate two stages on. Buffers also delay each signal to the stage that uses it, so that every sum bit and CO leave from the last of eleven stages, on PC2.
 
 | port | direction | use |
 |---|---|---|
-| A[3:0], A_N[3:0], B[3:0], B_N[3:0], CI, CI_N | input | operands, dual rail, valid in PC0's evaluate quarter and null in its hold quarter |
-| S[3:0], S_N[3:0], CO, CO_N | output | sum, dual rail, valid in PC3's hold quarter |
+| A[3:0], A_N[3:0], B[3:0], B_N[3:0], CI, CI_N | input | operands, dual rail, valid in PC0's evaluate quarter and null in its hold quarter, each driven by ecrl_buf_2 or stronger |
+| S[3:0], S_N[3:0], CO, CO_N | output | sum, dual rail, valid in PC2's hold quarter |
 | PC0, PC1, PC2, PC3 | input | power clocks, each a quarter period after the one before |
 | VPWR, VGND | supply | rails, pins on the met4 straps |
 
-The generator reads its netlist back and writes nothing when a check fails. A gate's input pair must come from the stage before it, each PC pin must be on its stage's phase, all outputs must leave from one stage, every logic cell of the library must appear at least once (design review R20), and no output rail may carry more than its cell's max_capacitance by the gate-load estimate (design review R15). The estimate adds the sinks' pin capacitances from the typical Liberty and 1.0 fF of wire for each sink. No load needs ecrl_buf_2, so the generator puts it by rule on the most loaded buffer. `make block-sim` runs all 512 combinations of A, B and CI through the cells' Verilog models in Icarus, one operand set a PC cycle with null inputs in the hold quarter as in a pipeline, and compares every S and CO with A + B + CI.
+Each operand feeds three gates across the block, and with its wire to the block's edge it carries up to 7.2 fF in the routed block, over the 5 fF that a drive-1 cell holds. The operands therefore need a drive-2 driver.
 
-flow/block.tcl places and routes the block in OpenROAD. It reads the sky130hs technology LEF where it lies, the site LEF and the cells' LEFs. That technology LEF defines no well layers, so flow/wells.tcl first adds nwell and pwell as masterslice layers to the loaded technology. The cells' VNB and VPB pins then keep their well shapes and every LEF reads without a warning. Global connections put VPB on VPWR and VNB on VGND, as the tap joins them in the layout. The flow sizes the core for the stated utilisation (50%) from the netlist's cells, inserts ecrl_tap with tapcell at the distance of the rule table, builds met1 rails with met4 straps, places the cells and fills every gap with the one-site ecrl_tap (design review R4). PC0 to PC3 are ordinary signal nets under the PC rule of the rule table, never buffered and never given a clock tree. Routing uses met1 to met4, two threads and fixed seeds. flow/stream.py streams the routed DEF with the cells' own GDS into build/block/ecrl_adder4.gds in KLayout, and signoff's routed check judges the block's DRC in Magic and KLayout and its LVS. The router also prints ten DRT-0349 warnings, one for each LEF58_ENCLOSURE rule of the technology LEF that it skips.
+The generator reads its netlist back and writes nothing when a check fails. A gate's input pair must come from the stage before it, each PC pin must be on its stage's phase, all outputs must leave from one stage, every logic cell of the library must appear at least once (design review R20), and no output rail may carry more than its cell's max_capacitance by the gate-load estimate (design review R15). The estimate adds the sinks' pin capacitances from the typical Liberty and 2.0 fF of wire for each sink, about twice the mean wire a sink of the routed block. Every buffer with more than one sink is then ecrl_buf_2. `make block-sim` runs all 512 combinations of A, B and CI through the cells' Verilog models in Icarus, one operand set a PC cycle with null inputs in the hold quarter as in a pipeline, and compares every S and CO with A + B + CI.
 
-reports/block.md is the block report of the CI run of commit 7af607f on two cores, from which these figures come.
+flow/block.tcl places and routes the block in OpenROAD. It reads the sky130hs technology LEF where it lies, the site LEF and the cells' LEFs. That technology LEF defines no well layers, so flow/wells.tcl first adds nwell and pwell as masterslice layers to the loaded technology. The cells' VNB and VPB pins then keep their well shapes and every LEF reads without a warning. Global connections put VPB on VPWR and VNB on VGND, as the tap joins them in the layout. The flow sizes the core for the stated utilisation (70%) from the netlist's cells, inserts ecrl_tap with tapcell at the distance of the rule table, builds met1 rails with met4 straps, places the cells and fills every gap with the one-site ecrl_tap (design review R4). PC0 to PC3 are ordinary signal nets under the PC rule of the rule table, never buffered and never given a clock tree. Routing uses met1 to met4, two threads and fixed seeds. OpenROAD then extracts the parasitics with the platform's OpenRCX rules and writes them as SPEF. flow/stream.py streams the routed DEF with the cells' own GDS into build/block/ecrl_adder4.gds in KLayout, and signoff's routed check judges the block's DRC in Magic and KLayout and its LVS. The router also prints ten DRT-0349 warnings, one for each LEF58_ENCLOSURE rule of the technology LEF that it skips.
+
+### Pin access
+
+flow/access_points.py, run by `openroad -python`, writes every access point of every signal pin of every placed instance to build/block/access_points.tsv, with its layer, its position and whether it lies on a crossing of a li1 track with a met1 track. The router's log names a pin only when it has no access point at all, so the report comes from the database. The scripting bindings of OpenROAD 26Q2 do not show a point's low and high types, so a point is on-grid by its position. `make block-access` (ecrl/pin_access.py) requires two distinct on-grid access points for every signal pin, the count of the rule table, and lists each pin that misses (design review R3).
+
+### Timing
+
+flow/sta.tcl runs OpenSTA on the routed netlist with the extracted parasitics, once for each corner of the committed Liberty, at the shortest (0.7 ns) and the longest (20 ns) quarter of the working range in reports/working_range.toml. The four PC clocks are a quarter period apart. Each crosses its rise threshold in the middle of its evaluate quarter and its fall threshold a quarter into its recover quarter, and its transition is the PC ramp's slew, 0.3 times the quarter. Every stage-to-stage path therefore runs from one PC rise to the next phase's setup. The operands come from ecrl_buf_2 on PC3, and each output carries one ecrl_buf_1 input captured on PC0. `make block-timing` (ecrl/timing.py) runs the two corners and fails on any setup, max-capacitance or max-transition violation, on an operand over its driver's max_capacitance and on any PC pin with zero slew, and the block report gives the count of each kind (design review R15, R18).
+
+OpenSTA 26Q2 left a net over its max_capacitance out of both its violator list and its violation count, while its report for that net alone showed the violation. The script therefore checks the capacitance and the slew of every net on its own. The same per-net report leaves out the operand ports, so the reader holds each operand's load against its driving cell.
+
+Two second opinions run in the same step, at tt and the shortest quarter. The worst rising stage-to-stage path's slack is worked out again from the Liberty tables, as the quarter less the launching cell's rise delay at the PC slew and the load that OpenSTA reports, less the setup at the PC slew. It must agree within 5 ps. The load of that path's net, as the sinks' pin capacitances from the Liberty and the wire from the SPEF, must agree with OpenSTA's figure within 1%. The faults zero_pc_slew, reversed_phases and late_capture each fail the first.
+
+### Utilisation study
+
+`make utilisation` places and routes the block at 50, 60, 70, 80 and 85%, each step in its own run folder under build/utilisation with two threads, and writes reports/utilisation.md. It gives each step's detailed-route violations, pin-access misses, setup and load violations and wire length. A step whose placement or routing fails is reported with the tool's first error line. The utilisation counts the netlist's cells only, with the taps at the tap distance in their own column and the fills left out (design review R12). A step is clean when all three checks pass, and the Makefile routes the highest clean step.
+
+In the study run of commit 1c7163e the block is clean at 50 and 70%. At 60% there are twelve load violations, all on the two rails of one buffer in the delay chain of generate3, u_generate3_d2, whose X_N carries 5.8 fF against 5 fF. They are counted at each corner and quarter, and at the longest quarter each rail's slew is over its max_transition too. At 80 and 85% detailed placement fails (DPL-0036). The block is therefore routed at 70%. The least margin there is 0.065 fF, on the X_N rail of u_generate3_d1 at 4.935 fF against 5 fF.
+
+`make block-repeat` routes the committed step a second time in build/block/repeat and requires the same detailed-route violations, the same wire length of every layer and the same DEF. CI runs it after the block. Runs on one thread and on two threads gave equal databases at 50, 60 and 70% on commit b13ecb1.
+
+### Figures
+
+reports/block.md is the block report of the block run of commit fab8e4f, from which these figures come.
 
 | figure | value |
 |---|---|
-| netlist cells | 74: 49 ecrl_buf_1, 1 ecrl_buf_2, 12 ecrl_and2_1 and 12 ecrl_ao21_1 |
-| taps | 25 at the tap distance and 720 as filler |
-| utilisation | 49.8% for the netlist's cells, with 1.7% in taps at the tap distance and 48.5% in filler |
-| core | 47.52 x 49.95 um in 15 rows |
-| die | 57.12 x 63.27 um |
-| wire length | 2366.3 um on met1 to met3 |
+| netlist cells | 95: 63 ecrl_buf_1, 8 ecrl_buf_2, 12 ecrl_and2_1 and 12 ecrl_ao21_1 |
+| taps | 24 at the tap distance and 391 as filler |
+| utilisation | 69.4% for the netlist's cells, with 1.8% in taps at the tap distance and 28.8% in filler |
+| core | 46.56 x 46.62 um in 14 rows |
+| die | 56.16 x 59.94 um |
+| wire length | 2591.6 um on met1 to met3 |
 | detailed-route violations | 0 |
-| flow wall time | 18.2 s on two threads |
+| signal pins short of two on-grid access points | 0 of 547 |
+| timing violations at both corners and both quarters | 0 |
+| flow wall time | 21.8 s on two threads |
 
 ## Sign-off
 
@@ -139,6 +169,9 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 | an nfet of ecrl_buf_1 at 0.41 um in cells/sizes.toml | tests/faults/bin_edge.patch | the model-bin check of the netlist step, `make build/xschem/ecrl_buf_1.spice` |
 | A1 and B1 swapped in the networks of ecrl_ao21_1, never in its function | tests/faults/ao21_swap.patch | logic of ecrl_ao21_1 |
 | A2 and B1 exchanged on the adder block's carry2 gate in the block generator | tests/faults/wrong_carry.patch | the Icarus bench of the block, `make block-sim` |
+| the PC clocks of the block's timing run given a zero transition | tests/faults/zero_pc_slew.patch | the slack second opinion, `make block-timing` |
+| the PC clocks of the block's timing run in reversed order | tests/faults/reversed_phases.patch | the slack second opinion, `make block-timing` |
+| every path of the block's timing run captured one period late | tests/faults/late_capture.patch | the slack second opinion, `make block-timing` |
 
 ## Run times
 

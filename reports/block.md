@@ -1,4 +1,4 @@
-Written by the block report (python3 -m ecrl.block_report) from the block run of commit 7af607f.
+Written by the block report (python3 -m ecrl.block_report) from the block run of commit fab8e4f.
 
 # Block report
 
@@ -8,18 +8,19 @@ ecrl_adder4 is the dual-rail 4-bit adder of the architecture's section Block, pl
 
 | figure | value |
 |---|---|
-| stated utilisation | 50% |
-| utilisation of the netlist's cells | 49.8% |
-| taps at the tap distance | 1.7% |
-| taps as filler | 48.5% |
-| core | 47.52 x 49.95 um, 15 rows |
-| core area | 2373.6 um2 |
-| die | 57.12 x 63.27 um |
-| wire length | 2366.3 um |
+| stated utilisation | 70% |
+| utilisation of the netlist's cells | 69.4% |
+| taps at the tap distance | 1.8% |
+| taps as filler | 28.8% |
+| core | 46.56 x 46.62 um, 14 rows |
+| core area | 2170.6 um2 |
+| die | 56.16 x 59.94 um |
+| wire length | 2591.6 um |
 | detailed-route violations | 0 |
-| flow wall time | 18.2 s |
+| signal pins short of two on-grid access points | 0 of 547 |
+| flow wall time | 21.8 s |
 | threads of the flow | 2 |
-| cores of the machine | 2 |
+| cores of the machine | 8 |
 
 ## Cells
 
@@ -27,15 +28,26 @@ ecrl_adder4 is the dual-rail 4-bit adder of the architecture's section Block, pl
 |---|---|---|
 | ecrl_and2_1 | netlist | 12 |
 | ecrl_ao21_1 | netlist | 12 |
-| ecrl_buf_1 | netlist | 49 |
-| ecrl_buf_2 | netlist | 1 |
-| ecrl_tap | tap | 25 |
-| ecrl_tap | fill | 720 |
+| ecrl_buf_1 | netlist | 63 |
+| ecrl_buf_2 | netlist | 8 |
+| ecrl_tap | tap | 24 |
+| ecrl_tap | fill | 391 |
 
 ## Wire by layer
 
 | layer | length |
 |---|---|
-| met1 | 1112.7 um |
-| met2 | 1168.4 um |
-| met3 | 85.2 um |
+| met1 | 1262.8 um |
+| met2 | 1190.0 um |
+| met3 | 138.8 um |
+
+## Timing
+
+OpenSTA times the routed block with the parasitics that OpenROAD extracts (flow/sta.tcl), at both corners and at the shortest and the longest quarter of the working range. The table counts the violations of each kind.
+
+| corner | quarter | setup | max capacitance | max transition | zero PC slew |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.7 ns | 0 | 0 | 0 | 0 |
+| tt_025C_1v80 | 20 ns | 0 | 0 | 0 | 0 |
+| ss_100C_1v60 | 0.7 ns | 0 | 0 | 0 | 0 |
+| ss_100C_1v60 | 20 ns | 0 | 0 | 0 | 0 |
