@@ -52,7 +52,7 @@ Findings
      - OpenROAD's pin_access and detailed_route log only totals, and they name a pin only when it has no access point at all (DRT-0073). Input A of ecrl_buf_1, drawn as a li1 pad covering one met1 track, gets one on-grid access point, and a script reading the log passes it.
      - Serious
      - After pin_access, flow/access_points.py (run by ``openroad -python``) writes every access point of every signal pin, with its low and high types, to a report. ecrl/pin_access.py requires two distinct points whose types are both on-grid.
-     - Covered, with on-grid judged by position because the point types are opaque in OpenROAD 26Q2. CI's block stage runs ``make block-access`` on the routed block, and in the block run of commit fab8e4f all 547 signal pins have two or more on-grid points. tests/test_pin_access.py places and routes three ecrl_buf_1 with flow/block.tcl, with pin A drawn as a li1 pad covering one met1 track (listed with one point, fails) and covering two (passes), and holds the reader to missing, empty and garbled reports. test_hand_count_of_one_pin_in_the_built_block counts the crossings inside X_N of u_a0_d0 from its LEF shape and the tracks. R46 is a weakness of the report that is not fixed.
+     - Covered, with on-grid judged by position because the point types are opaque in OpenROAD 26Q2. CI's block stage runs ``make block-access`` on the routed block, and in the block run of commit 5ae9c76 all 547 signal pins have two or more on-grid points. tests/test_pin_access.py places and routes three ecrl_buf_1 with flow/block.tcl, with pin A drawn as a li1 pad covering one met1 track (listed with one point, fails) and covering two (passes), and holds the reader to missing, empty and garbled reports. test_hand_count_of_one_pin_in_the_built_block counts the crossings inside X_N of u_a0_d0 from its LEF shape and the tracks. R46 is a weakness of the report that is not fixed.
    * - **R4**
 
        The central block cannot be clean without fill
@@ -115,14 +115,14 @@ Findings
      - With a one-site filler every free site is covered, so cell area over core area is 1.00 at every step. That is twice OpenROAD's figure at 50%.
      - Minor
      - The figure sums the netlist's cells only, leaves out the fills and reports the tap share on its own line.
-     - Covered. The block report (reports/block.md) and the utilisation study (reports/utilisation.md, from the study run of commit 1c7163e) count the netlist's cells only and give the taps placed at the tap distance on their own, and the block report gives the filler on a line of its own. tests/test_block_report.py: test_utilisation_counts_the_netlist_cells_only holds one ecrl_buf_1, one tap and ten fills in a core of 20 sites and one row, and requires 45%, 5% and 50%, the figures of a hand count. tests/test_utilisation.py: test_clean_step_reads_the_block_figures reads the same case as a step of the study.
+     - Covered. The block report (reports/block.md) and the utilisation study (reports/utilisation.md, from the study run of commit 5ae9c76) count the netlist's cells only and give the taps placed at the tap distance on their own, and the block report gives the filler on a line of its own. tests/test_block_report.py: test_utilisation_counts_the_netlist_cells_only holds one ecrl_buf_1, one tap and ten fills in a core of 20 sites and one row, and requires 45%, 5% and 50%, the figures of a hand count. tests/test_utilisation.py: test_clean_step_reads_the_block_figures reads the same case as a step of the study.
    * - **R13**
 
        A wide PC rule on met1 takes neighbouring access points
      - The met1 tracks are 0.37 um apart, with 0.14 um spacing and a 0.23 um mcon pad (0.26 um for the met1 to met2 via). A 0.28 um PC wire leaves 0.115 um to a pad on the next track, so three of the seven usable tracks lose their vias along it.
      - Minor
      - The PC rule keeps its met1 width between 0.15 and 0.20 um and widens on met2 and above. The busiest phase peaks near 0.57 mA even at 0.2 ns quarters, which is under the 0.85 mA limit of a 0.14 um wire.
-     - Covered in part. The rule table gives the PC rule (0.17 um on met1, 0.28 um on met2, 0.40 um on met3 and met4), and tests/test_rules.py: test_pc_rule_met1_width_bounds refuses a met1 width of 0.149 or 0.201 um and takes 0.15 and 0.20 um. CI's block stage routes ecrl_adder4 with this rule on PC0 to PC3 with zero detailed-route violations, and in the block run of commit fab8e4f at 70% no signal pin has fewer than two on-grid access points (reports/block.md).
+     - Covered in part. The rule table gives the PC rule (0.17 um on met1, 0.28 um on met2, 0.40 um on met3 and met4), and tests/test_rules.py: test_pc_rule_met1_width_bounds refuses a met1 width of 0.149 or 0.201 um and takes 0.15 and 0.20 um. CI's block stage routes ecrl_adder4 with this rule on PC0 to PC3 with zero detailed-route violations, and in the block run of commit 5ae9c76 at 70% no signal pin has fewer than two on-grid access points (reports/block.md).
 
    * - **R14**
 
@@ -137,7 +137,7 @@ Findings
      - The working range holds for 5 fF times the drive. A select rail of the carry-select adder feeds about six gates, near 10 fF with wire, and a drive 1 cell on it misses the swing and the residual at the shortest quarter while routing, DRC, LVS and a path-only OpenSTA run all pass.
      - Serious
      - max_capacitance of 5 fF times the drive on X and X_N, drives picked from the fanout, and the project's OpenSTA run on the routed block fails on any capacitance, slew or setup violation.
-     - Covered. The Liberty states max_capacitance on X and X_N of 0.005 pF for ecrl_buf_1 and 0.01 pF for ecrl_buf_2. The block generator, ecrl/block.py, refuses an adder netlist in which any output rail's gate-load estimate, the sinks' pin capacitance from the typical Liberty and 2.0 fF of wire for each sink, exceeds its cell's max_capacitance, and tests/test_block.py holds a case just under and just past the limit and a hand count of one rail. CI's block stage runs ``make block-timing``, OpenSTA on the routed block with the extracted parasitics at both corners and both ends of the working range, which fails on any max-capacitance violation, and the block run of commit fab8e4f has none. The same step holds the load of one net, the sinks' pin capacitance from the Liberty and the wire from the SPEF, against OpenSTA's figure within 1% (2.859 fF for carry1_d3 at tt, 0.924 fF of gates and 1.935 fF of wire), and tests/test_timing.py: test_net_load_agrees_with_a_hand_count does the same by hand for carry2_d3 of the block of commit b04ff85. R43 is the load violation that the first run found.
+     - Covered. The Liberty states max_capacitance on X and X_N of 0.005 pF for ecrl_buf_1 and 0.01 pF for ecrl_buf_2. The block generator, ecrl/block.py, refuses an adder netlist in which any output rail's gate-load estimate, the sinks' pin capacitance from the typical Liberty and 2.0 fF of wire for each sink, exceeds its cell's max_capacitance, and tests/test_block.py holds a case just under and just past the limit and a hand count of one rail. CI's block stage runs ``make block-timing``, OpenSTA on the routed block with the extracted parasitics at both corners and both ends of the working range, which fails on any max-capacitance violation, and the block run of commit 5ae9c76 has none. The same step holds the load of one net, the sinks' pin capacitance from the Liberty and the wire from the SPEF, against OpenSTA's figure within 1% (2.859 fF for carry1_d3 at tt, 0.924 fF of gates and 1.935 fF of wire), and tests/test_timing.py: test_net_load_agrees_with_a_hand_count does the same by hand for carry2_d3 of the block of commit b04ff85. R43 is the load violation that the first run found.
    * - **R16**
 
        The layout generator draws only one cell
@@ -158,7 +158,7 @@ Findings
      - With no max_transition in the Liberty, 50 fF loads and a 1 ns PC edge give no slew violator, and ideal PC clocks give a delay and slew of 13 ps.
      - Serious
      - max_transition on X and X_N, the check at both ends of the working range with the PC ramp as clock transition, and a failure on any PC pin with zero slew.
-     - Covered. The Liberty states max_transition on X and X_N at the slew that 5 fF gives at the longest quarter, and on PC at the PC transition of that quarter. ``make block-timing`` sets the PC ramp's slew as the clock transition at the shortest and the longest quarter, reads the slew at every launching PC pin from the path report and fails on a zero one. It works out the worst rising stage-to-stage slack again from the Liberty tables and requires agreement within 5 ps (0.3345 ns against 0.3346 ns in the block run of commit fab8e4f). The faults zero_pc_slew, reversed_phases and late_capture of signoff/ecrl.toml each fail that comparison, by 107 ps, 1.4 ns and 2.8 ns on the block of commit b04ff85. tests/test_timing.py: test_slack_from_the_liberty_agrees_with_a_hand_count and test_a_zero_pc_slew_counts.
+     - Covered. The Liberty states max_transition on X and X_N at the slew that 5 fF gives at the longest quarter, and on PC at the PC transition of that quarter. ``make block-timing`` sets the PC ramp's slew as the clock transition at the shortest and the longest quarter, reads the slew at every launching PC pin from the path report and fails on a zero one. It works out the worst rising stage-to-stage slack again from the Liberty tables and requires agreement within 5 ps (0.3345 ns against 0.3346 ns in the block run of commit 5ae9c76). The faults zero_pc_slew, reversed_phases and late_capture of signoff/ecrl.toml each fail that comparison, by 107 ps, 1.4 ns and 2.8 ns on the block of commit b04ff85. tests/test_timing.py: test_slack_from_the_liberty_agrees_with_a_hand_count and test_a_zero_pc_slew_counts.
    * - **R19**
 
        A halved energy integral passes every planned check
@@ -394,7 +394,7 @@ The block's OpenSTA run, the access-point report and the utilisation study of st
      - In the block of commit b04ff85 routed at 50%, four ecrl_ao21_1 carry and propagate gates and eleven ecrl_buf_1 each fed two gates. With extracted parasitics the X_N rail of u_carry1_d2 carried 5.17 fF against 5 fF, and two-sink rails ranged from 4.6 to 5.2 fF, while the gate-load estimate with 1.0 fF of wire a sink gave 3.8 fF. The mean wire a sink was 1.0 to 1.3 fF at 50 to 70%, but single nets reached 3 fF and more. At 60 and 70% ten and twelve rails were over.
      - Serious
      - Each logic gate drives one sink, and where a signal has more readers a buffer sized for the load fans it out, so a carry reaches the next carry gate two stages on and the adder takes eleven stages and 95 cells. The estimate's wire is 2.0 fF a sink, which makes every buffer of two or three sinks ecrl_buf_2.
-     - tests/test_block.py: test_every_logic_gate_drives_one_sink and test_buffer_2_is_used_where_the_load_needs_it. ``make block-timing`` in CI, with no load violation in the block run of commit fab8e4f.
+     - tests/test_block.py: test_every_logic_gate_drives_one_sink and test_buffer_2_is_used_where_the_load_needs_it. ``make block-timing`` in CI, with no load violation in the block run of commit 5ae9c76.
    * - **R44**
 
        OpenSTA's violation count leaves out a net over its limit
@@ -408,7 +408,7 @@ The block's OpenSTA run, the access-point report and the utilisation study of st
      - The per-net report gives no check for a net driven by a port, so an operand over its driving cell's max_capacitance passes. With ecrl_buf_1 as the driver, five operands of the block of commit b04ff85 were over, the worst A_N[3] at 8.67 fF.
      - Minor
      - The operands are specified as driven by ecrl_buf_2 or stronger, since each feeds three gates across the block. flow/sta.tcl writes each operand's load, and the reader holds it against the driving cell's max_capacitance from the Liberty.
-     - tests/test_timing.py: test_an_operand_load_is_held_to_its_driving_cell. In the block run of commit fab8e4f the largest operand load is 7.2 fF against 10 fF.
+     - tests/test_timing.py: test_an_operand_load_is_held_to_its_driving_cell. In the block run of commit 5ae9c76 the largest operand load is 7.2 fF against 10 fF.
    * - **R46**
 
        Access points of a master pin are gathered over every orientation
@@ -419,7 +419,7 @@ The block's OpenSTA run, the access-point report and the utilisation study of st
    * - **R47**
 
        The committed utilisation passes with almost no margin
-     - The study of commit 1c7163e is clean at 50 and 70% but not at 60%, where the X_N rail of the buffer u_generate3_d2 carries 5.8 fF. At 70% the least margin is 0.065 fF, on the X_N rail of u_generate3_d1 at 4.935 fF, and the max_transition slack of that rail at the longest quarter is 1 ps.
+     - The study of commit 5ae9c76 is clean at 50 and 70% but not at 60%, where the X_N rail of the buffer u_generate3_d2 carries 5.8 fF. At 70% the least margin is 0.065 fF, on the X_N rail of u_generate3_d1 at 4.935 fF, and the max_transition slack of that rail at the longest quarter is 1 ps.
      - Minor
      - Not fixed. Placement and routing repeat exactly at fixed seeds and thread counts, so the committed step gives the same result in every run, and the study runs again whenever the netlist or the cells change. Wire on a single-sink rail is what the estimate cannot bound.
      - ``make block-repeat`` in CI. reports/utilisation.md.

@@ -129,13 +129,13 @@ Two second opinions run in the same step, at tt and the shortest quarter. The wo
 
 `make utilisation` places and routes the block at 50, 60, 70, 80 and 85%, each step in its own run folder under build/utilisation with two threads, and writes reports/utilisation.md. It gives each step's detailed-route violations, pin-access misses, setup and load violations and wire length. A step whose placement or routing fails is reported with the tool's first error line. The utilisation counts the netlist's cells only, with the taps at the tap distance in their own column and the fills left out (design review R12). A step is clean when all three checks pass, and the Makefile routes the highest clean step.
 
-In the study run of commit 1c7163e the block is clean at 50 and 70%. At 60% there are twelve load violations, all on the two rails of one buffer in the delay chain of generate3, u_generate3_d2, whose X_N carries 5.8 fF against 5 fF. They are counted at each corner and quarter, and at the longest quarter each rail's slew is over its max_transition too. At 80 and 85% detailed placement fails (DPL-0036). The block is therefore routed at 70%. The least margin there is 0.065 fF, on the X_N rail of u_generate3_d1 at 4.935 fF against 5 fF.
+In the study run of commit 5ae9c76 the block is clean at 50 and 70%. At 60% there are twelve load violations, all on the two rails of one buffer in the delay chain of generate3, u_generate3_d2, whose X_N carries 5.8 fF against 5 fF. They are counted at each corner and quarter, and at the longest quarter each rail's slew is over its max_transition too. At 80 and 85% detailed placement fails (DPL-0036). The block is therefore routed at 70%. The least margin there is 0.065 fF, on the X_N rail of u_generate3_d1 at 4.935 fF against 5 fF.
 
 `make block-repeat` routes the committed step a second time in build/block/repeat and requires the same detailed-route violations, the same wire length of every layer and the same DEF. CI runs it after the block. Runs on one thread and on two threads gave equal databases at 50, 60 and 70% on commit b13ecb1.
 
 ### Figures
 
-reports/block.md is the block report of the block run of commit fab8e4f, from which these figures come.
+reports/block.md is the block report of commit 5ae9c76, from which these figures come.
 
 | figure | value |
 |---|---|

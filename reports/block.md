@@ -1,4 +1,4 @@
-Written by the block report (python3 -m ecrl.block_report) from the block run of commit fab8e4f.
+Written by the block report (python3 -m ecrl.block_report) from the block run of commit 5ae9c76.
 
 # Block report
 

@@ -1,4 +1,4 @@
-Written by the utilisation study (python3 -m ecrl.utilisation) from the study run of commit 1c7163e, 8 cores, 2 threads a step.
+Written by the utilisation study (python3 -m ecrl.utilisation) from the study run of commit 5ae9c76, 8 cores, 2 threads a step.
 
 # Utilisation study
 
@@ -8,10 +8,10 @@ ecrl_adder4 is placed and routed by flow/block.tcl at each stated utilisation, e
 
 | stated utilisation | utilisation of the netlist's cells | taps at the tap distance | core | detailed-route violations | pin-access misses | setup violations | load violations | wire length | flow wall time | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 50% | 49.9% | 1.9% | 56.64 x 53.28 um, 16 rows | 0 | 0 | 0 | 0 | 2749.5 um | 24.4 s | clean |
-| 60% | 59.9% | 1.6% | 50.40 x 49.95 um, 15 rows | 0 | 0 | 0 | 12 | 2807.3 um | 29.3 s | 12 load violations |
-| 70% | 69.4% | 1.8% | 46.56 x 46.62 um, 14 rows | 0 | 0 | 0 | 0 | 2591.6 um | 23.0 s | clean |
-| 80% |  |  |  |  |  |  |  |  | 1.8 s to the failure | [ERROR DPL-0036] Detailed placement failed. |
-| 85% |  |  |  |  |  |  |  |  | 1.4 s to the failure | [ERROR DPL-0036] Detailed placement failed. |
+| 50% | 49.9% | 1.9% | 56.64 x 53.28 um, 16 rows | 0 | 0 | 0 | 0 | 2749.5 um | 21.8 s | clean |
+| 60% | 59.9% | 1.6% | 50.40 x 49.95 um, 15 rows | 0 | 0 | 0 | 12 | 2807.3 um | 25.1 s | 12 load violations |
+| 70% | 69.4% | 1.8% | 46.56 x 46.62 um, 14 rows | 0 | 0 | 0 | 0 | 2591.6 um | 19.8 s | clean |
+| 80% |  |  |  |  |  |  |  |  | 0.5 s to the failure | [ERROR DPL-0036] Detailed placement failed. |
+| 85% |  |  |  |  |  |  |  |  | 0.6 s to the failure | [ERROR DPL-0036] Detailed placement failed. |
 
 The highest clean step is 70%.
