@@ -331,7 +331,8 @@ def read_spef_load(path, net, library):
     except OSError as error:
         raise TimingError(f"cannot read {path}: {error.strerror}") from None
     unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(FF|PF)\s*$", text, re.MULTILINE)
-    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text.split("*PORTS")[0], re.MULTILINE))
+    section = re.search(r"^\*NAME_MAP\s*$(.*?)^\*(?:PORTS|D_NET)", text, re.MULTILINE | re.DOTALL)
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", section.group(1), re.MULTILINE)) if section else {}
     if unit is None or not names:
         raise TimingError(f"{path.name} is not a SPEF with a name map and a capacitance unit")
     scale = float(unit.group(1)) * (1e-3 if unit.group(2) == "FF" else 1.0)

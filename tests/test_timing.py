@@ -108,6 +108,29 @@ def test_a_zero_pc_slew_counts(tmp_path, typical):
     assert found[0.7]["pc_slew"] == 1
 
 
+@pytest.mark.parametrize("zero_first", [True, False])
+def test_the_least_pc_slew_of_an_instance_is_kept_in_either_order(tmp_path, typical, zero_first):
+    first = PATHS.read_text().split("\n\n\n")[0]
+    zero = first.replace("0.210000    0.000000    2.450000 ^ u_carry2_d3/PC",
+                         "0.000000    0.000000    2.450000 ^ u_carry2_d3/PC")
+    path = tmp_path / "paths.rpt"
+    path.write_text("\n\n\n".join([zero, first] if zero_first else [first, zero]) + "\n")
+    found = timing.counts(rows(DRIVERS[0]), {0.7: timing.read_paths(path)}, typical)
+    assert found[0.7]["pc_slew"] == 1
+
+
+def test_a_spef_without_its_name_map_fails(tmp_path, typical):
+    path = tmp_path / "net.spef"
+    path.write_text(SPEF.read_text().replace("*NAME_MAP", "*NAMES"))
+    with pytest.raises(timing.TimingError, match="not a SPEF"):
+        timing.read_spef_load(path, "carry2_d3", typical)
+
+
+def test_a_missing_spef_fails(tmp_path, typical):
+    with pytest.raises(timing.TimingError, match="cannot read"):
+        timing.read_spef_load(tmp_path / "absent.spef", "carry2_d3", typical)
+
+
 def test_paths_are_read():
     found = timing.read_paths(PATHS)
     assert [(path.start, path.end) for path in found] == [("u_carry2_d3", "u_carry3_d4"), ("u_sum2_d7", "S[2]"),
