@@ -175,25 +175,26 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 
 ## Run times
 
-These times were taken in fresh clones with an empty HOME on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed in the run of commit 7af607f under `taskset -c 0,1`, the two-core machine that sets the budgets. The whole `signoff run` includes the five planted faults.
+These times were taken in fresh clones with an empty HOME on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed in the run of commit 4ac85af under `taskset -c 0,1`, the two-core machine that sets the budgets. The whole `signoff run` includes the eight planted faults.
 
 | stage | wall time | core-seconds | ngspice processes |
 |---|---|---|---|
-| install | 14 s | | 0 |
-| calibration | 10 s | 10 | 1 |
-| sizing (four sessions) | 43 s | 83 | 8 |
-| views (schematics, netlists, layouts, GDS, LEF, extraction) | 29 s | 28 | 0 |
-| characterisation (working range and eight sessions) | 2153 s | 3824 | 16 |
-| four-phase bench | 39 s | 76 | 8 |
-| block (netlist, placement and routing, stream, report) | 20 s | 21 | 0 |
-| Icarus bench of the block and project tests | 306 s | 377 | 18 |
-| `signoff run signoff/ecrl.toml`, whole | 157 s | 290 | 50 |
+| install | 11 s | | 0 |
+| calibration | 7 s | 7 | 1 |
+| sizing (four sessions) | 30 s | 56 | 8 |
+| views (schematics, netlists, layouts, GDS, LEF, extraction) | 18 s | 18 | 0 |
+| characterisation (working range and eight sessions) | 1907 s | 3309 | 16 |
+| four-phase bench | 45 s | 87 | 8 |
+| block (netlist, placement and routing, extraction, stream, pin access, timing, report) | 27 s | 28 | 0 |
+| block-repeat (the committed step routed again and compared) | 21 s | 23 | 0 |
+| Icarus bench of the block and project tests | 307 s | 390 | 18 |
+| `signoff run signoff/ecrl.toml`, whole | 127 s | 243 | 50 |
 
 | run | cores | wall time | CPU time |
 |---|---|---|---|
-| `taskset -c 0,1 bash .ci/run` on commit 7af607f | 2 | 2772 s | 4723 s |
-| `taskset -c 2-7 bash .ci/run` on commit 7af607f | 6 | 2106 s | 4806 s |
+| `taskset -c 0,1 bash .ci/run` on commit 4ac85af | 2 | 2502 s | 4174 s |
+| `taskset -c 2-7 bash .ci/run` on commit 4ac85af | 6 | 1839 s | 4254 s |
 
-Both runs failed only at signoff's faults check, where the fault wrong_carry named a text that the Icarus bench also printed on a pass. A later commit changed that text and the bench's pass line, and on the build of the six-core run the faults check then passed all five faults in 21 s. On two cores the run takes 46 minutes, within the hour that the architecture's budget gives, and 79 of its 120 core-minutes.
+Both runs passed, with SIGNOFF OPEN as the last line of signoff. On two cores the run takes 42 minutes, within the hour that the architecture's budget gives, and 70 of its 120 core-minutes. The block's two stages take 51 core-seconds together, against the 8 core-minutes that the budget gives one block run.
 
 The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. In the run of commit 5eb8583 the sessions took 71 and 74 s (ecrl_buf_1), 99 and 105 s (ecrl_buf_2), 225 and 253 s (ecrl_and2_1) and 1250 and 1312 s (ecrl_ao21_1) of one core, 3389 core-seconds for eight sessions, so the budget is a release row of signoff/pending (design review R22). The sizing budget of 12 core-minutes is met, since the four sessions took 83 core-seconds in all (design review R33).
