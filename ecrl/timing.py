@@ -323,8 +323,9 @@ def stage_path(paths):
     return min(chosen, key=lambda path: (path.slack(), path.start, path.end))
 
 
-def read_spef_load(path, net, library):
-    """gate loads from the Liberty and wire from the SPEF total of one net, in pF"""
+def read_spef_load(path, driver, library):
+    """the net that an instance pin drives, with its gate loads from the Liberty and its wire from
+    the SPEF total, in pF"""
     path = Path(path)
     try:
         text = path.read_text()
@@ -336,20 +337,26 @@ def read_spef_load(path, net, library):
     if unit is None or not names:
         raise TimingError(f"{path.name} is not a SPEF with a name map and a capacitance unit")
     scale = float(unit.group(1)) * (1e-3 if unit.group(2) == "FF" else 1.0)
-    keys = [key for key, name in names.items() if name == net]
+    instance, port = driver.rsplit("/", 1)
+    keys = [key for key, name in names.items() if name == instance]
     if len(keys) != 1:
-        raise TimingError(f"{path.name} maps {len(keys)} names to net {net}")
-    block = re.search(rf"^\*D_NET\s+{re.escape(keys[0])}\s+(\S+)\s*\n(.*?)^\*END", text, re.MULTILINE | re.DOTALL)
-    if block is None:
-        raise TimingError(f"{path.name} has no D_NET for {net}")
-    wire = float(block.group(1)) * scale
+        raise TimingError(f"{path.name} maps {len(keys)} names to instance {instance}")
+
+    # the one net whose connections hold the pin as an output
+    found = [match for match in re.finditer(r"^\*D_NET\s+(\S+)\s+(\S+)\s*\n(.*?)^\*END", text,
+                                            re.MULTILINE | re.DOTALL)
+             if re.search(rf"^\*I\s+{re.escape(keys[0])}:{re.escape(port)}\s+O\s", match.group(3), re.MULTILINE)]
+    if len(found) != 1:
+        raise TimingError(f"{path.name} has {len(found)} nets driven by {driver}")
+    net = names.get(found[0].group(1), found[0].group(1))
+    wire = float(found[0].group(2)) * scale
     gates = 0.0
-    for pin, cell in re.findall(r"^\*I\s+\*\d+:(\S+)\s+I\s+.*\*D\s+(\S+)\s*$", block.group(2), re.MULTILINE):
+    for pin, cell in re.findall(r"^\*I\s+\*\d+:(\S+)\s+I\s+.*\*D\s+(\S+)\s*$", found[0].group(3), re.MULTILINE):
         try:
             gates += float(cell_group(library, cell).one("pin", pin).attributes["capacitance"])
         except (KeyError, ValueError, liberty.LibertyError):
             raise TimingError(f"{cell}/{pin} has no capacitance in the Liberty") from None
-    return gates, wire
+    return net, gates, wire
 
 
 def corners(config=CONFIG):
@@ -419,31 +426,13 @@ def check(block, library_dir, chosen_corners, chosen_quarters, top=TOP):
                     and row.pin == pin]
         if len(net_rows) != 1:
             raise TimingError(f"no load row for {pin}")
-        net = net_name(block, top, pin)
-        gates, wire = read_spef_load(Path(block) / f"{top}.spef", net, library)
+        net, gates, wire = read_spef_load(Path(block) / f"{top}.spef", pin, library)
         load = f"{net} at {corner}: OpenSTA {net_rows[0].value * 1e3:.3f} fF, gates {gates * 1e3:.3f} fF and wire " \
                f"{wire * 1e3:.3f} fF from the Liberty and the SPEF"
         lines.append(f"load {load}")
         if abs(gates + wire - net_rows[0].value) > LOAD_TOLERANCE * net_rows[0].value:
             failures.append(f"second opinion: load differs, {load}")
     return results, lines, failures
-
-
-def net_name(block, top, pin):
-    """the net on an instance's output pin, from the routed netlist"""
-    instance, port = pin.split("/")
-    path = Path(block) / f"{top}.routed.v"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TimingError(f"cannot read {path}: {error.strerror}") from None
-    match = re.search(rf"\s{re.escape(instance)}\s*\((.*?)\);", text, re.DOTALL)
-    if match is None:
-        raise TimingError(f"{path.name} has no instance {instance}")
-    found = re.search(rf"\.{re.escape(port)}\(\s*(\S+?)\s*\)", match.group(1))
-    if found is None:
-        raise TimingError(f"{path.name}: {instance} has no pin {port}")
-    return found.group(1).lstrip("\\")
 
 
 def write_counts(results, path):

@@ -123,12 +123,12 @@ def test_a_spef_without_its_name_map_fails(tmp_path, typical):
     path = tmp_path / "net.spef"
     path.write_text(SPEF.read_text().replace("*NAME_MAP", "*NAMES"))
     with pytest.raises(timing.TimingError, match="not a SPEF"):
-        timing.read_spef_load(path, "carry2_d3", typical)
+        timing.read_spef_load(path, "u_carry2_d3/X", typical)
 
 
 def test_a_missing_spef_fails(tmp_path, typical):
     with pytest.raises(timing.TimingError, match="cannot read"):
-        timing.read_spef_load(tmp_path / "absent.spef", "carry2_d3", typical)
+        timing.read_spef_load(tmp_path / "absent.spef", "u_carry2_d3/X", typical)
 
 
 def test_paths_are_read():
@@ -186,7 +186,8 @@ def test_slack_from_the_liberty_agrees_with_a_hand_count(typical):
 
 
 def test_net_load_agrees_with_a_hand_count(typical):
-    gates, wire = timing.read_spef_load(SPEF, "carry2_d3", typical)
+    net, gates, wire = timing.read_spef_load(SPEF, "u_carry2_d3/X", typical)
+    assert net == "carry2_d3"
 
     # carry2_d3 feeds ecrl_buf_1 A (0.828885 fF) and ecrl_ao21_1 A2 (0.829061 fF) at tt, and the SPEF
     # gives 3.13173 fF of wire; OpenSTA reported 4.790 fF for the net in the same run
@@ -195,9 +196,14 @@ def test_net_load_agrees_with_a_hand_count(typical):
     assert gates + wire == pytest.approx(0.004790, abs=1e-6)
 
 
-def test_a_net_missing_from_the_spef_fails(typical):
-    with pytest.raises(timing.TimingError, match="maps 0 names to net lost"):
-        timing.read_spef_load(SPEF, "lost", typical)
+def test_an_instance_missing_from_the_spef_fails(typical):
+    with pytest.raises(timing.TimingError, match="maps 0 names to instance u_lost"):
+        timing.read_spef_load(SPEF, "u_lost/X", typical)
+
+
+def test_a_pin_that_drives_no_net_of_the_spef_fails(typical):
+    with pytest.raises(timing.TimingError, match="0 nets driven by u_carry2_d3/X_N"):
+        timing.read_spef_load(SPEF, "u_carry2_d3/X_N", typical)
 
 
 def test_missing_opensta_fails(tmp_path, monkeypatch):
