@@ -106,6 +106,26 @@ $(BUILD)/lib/ecrl__%.lib: $$(foreach cell,$$(LOGIC),$(BUILD)/lib/cells/$$(cell)_
 
 characterisation: $(LIBERTY)
 
+# the sessions of ecrl_ao21_1 take about half of the stage's core time, so they start first and
+# the other sessions share the cores after them
+FIRST_SESSIONS = $(filter $(BUILD)/lib/cells/ecrl_ao21_1__%,$(RESULTS))
+
+# time-step study: every session again at half of each largest step, against the library's own
+STEP_STUDY = $(BUILD)/time_step
+SESSIONS = $(foreach corner,$(CORNERS),$(LOGIC:%=%__$(corner)))
+
+$(STEP_STUDY)/%.json: $(RANGE) $(CHARACTERISER) $$(BUILD)/extracted/$$(word 1,$$(subst __, ,$$*)).spice
+	$(PYTHON) -m ecrl.characterise $(word 1,$(subst __, ,$*)) $(word 2,$(subst __, ,$*)) --step-scale 0.5 \
+		--netlist $(BUILD)/extracted/$(word 1,$(subst __, ,$*)).spice --range $(RANGE) --out $@
+
+$(STEP_STUDY)/time_step.md: $(RESULTS) $(SESSIONS:%=$(STEP_STUDY)/%.json) ecrl/step_study.py
+	$(PYTHON) -m ecrl.step_study --step $(BUILD)/lib/cells --halved $(STEP_STUDY) --names $(SESSIONS) \
+		--run "$(RUN)" --out $@
+
+.PHONY: time-step
+time-step: $(STEP_STUDY)/time_step.md
+	cp $< reports/time_step.md
+
 # behavioural models, with delays and limits from the typical library
 $(BUILD)/verilog/%.v: ecrl/verilog.py $(GENERATOR) $(BUILD)/lib/ecrl__$(TYPICAL).lib
 	$(PYTHON) -m ecrl.verilog --out $(BUILD)/verilog --liberty $(BUILD)/lib/ecrl__$(TYPICAL).lib $*
@@ -257,7 +277,8 @@ test: $(VENV)/bin/pytest
 	$(PYTHON) -m ecrl.stage calibration -- $(MAKE) --no-print-directory calibration
 	$(PYTHON) -m ecrl.stage sizing -- $(MAKE) --no-print-directory -j $(JOBS) $(BUILD)/sizes.toml $(SIZING_REPORT)
 	$(PYTHON) -m ecrl.stage views -- $(MAKE) --no-print-directory $(NETLISTS) $(STREAMS) $(ABSTRACTS) $(EXTRACTED)
-	$(PYTHON) -m ecrl.stage characterisation -- $(MAKE) --no-print-directory -j $(JOBS) $(RANGE) $(LIBERTY) $(MODELS)
+	$(PYTHON) -m ecrl.stage characterisation -- $(MAKE) --no-print-directory -j $(JOBS) $(RANGE) $(FIRST_SESSIONS) \
+		$(LIBERTY) $(MODELS)
 	$(PYTHON) -m ecrl.stage fourphase -- $(MAKE) --no-print-directory -j $(JOBS) fourphase
 	$(PYTHON) -m ecrl.stage block -- $(MAKE) --no-print-directory block
 	$(PYTHON) -m ecrl.stage block-repeat -- $(MAKE) --no-print-directory block-repeat

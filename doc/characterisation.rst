@@ -36,7 +36,24 @@ A recovering rail stops at its residual, so the fall thresholds lie above the st
 Sessions
 --------
 
-There is one ngspice process for each cell and corner, with one thread. It loads the models once and is fed commands through a pipe. The netlist holds every copy of the cell that the session needs, and each pass alters the sources and runs one transient. A run is four passes at each of the three quarters of the index. The first pass of a quarter measures the arcs, energy and capacitance and starts every constraint search, and the three later passes alter only the offsets of the edges that the searches move.
+A session characterises one cell at one corner. It runs two ngspice processes in turn, each with one thread, which load the models once and are fed commands through a pipe. The first holds the delay copies and the leakage states. It runs one transient at each quarter of the index, which measures the arcs, the energy and the capacitance. The second holds the copies of the constraint searches and runs four passes at each quarter. The first pass of a quarter starts every search, and the three later passes alter only the offsets of the edges that the searches move.
+
+Every transient is bounded by a largest time step, a share of the quarter that is bounded again in picoseconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transient
+     - largest step
+     - at 0.7, 3.74 and 20 ns quarters
+   * - delay copies
+     - 0.05 quarter, at most 25 ps
+     - 25, 25 and 25 ps
+   * - searches
+     - 0.025 quarter, at most 250 ps
+     - 17.5, 93.5 and 250 ps
+
+The rise delay and the energy follow the latch's jump, which lasts about as long at every quarter, so the delay copies need a step bounded in time. A search compares copies within one transient, so it settles at a longer step. ``make time-step`` characterises every cell again at half of both steps. Each delay, slew, energy, charge and capacitance must then move by under 1% of its value, and each setup and hold by under 1% of its quarter. reports/time_step.md gives the largest move of each table.
 
 Each moved pulse is the same straight ramp, drawn by a behavioural source from the quarter and the copy's offset. A piecewise linear source would give the simulator a breakpoint at each staggered corner, and several hundred corners a few picoseconds apart force a run of short steps on the whole netlist, which doubled the time points of a later pass of ecrl_and2_1.
 
@@ -145,7 +162,7 @@ Leakage is the power drawn from PC and VPWR at an operating point in each static
 Checks against sign-off
 -----------------------
 
-signoff's liberty and logic checks pass these files. Its arcs check re-simulates the PC arcs from inputs held since power-up and takes energy from the supplies only, so the rise arcs, the PC capacitance and the energy at ss differ from its figures. Those items are 'tool:' rows of signoff/pending, and the project's own second opinions stand in for them.
+signoff's liberty and logic checks pass these files. Its arcs check simulates each PC edge after one earlier cycle with fast edges and inputs settled long before PC rises, and takes energy from the supplies only. The rise delays and slews of every cell, the fall delays of ecrl_and2_1 at ss and of ecrl_ao21_1, the PC capacitance of ecrl_and2_1 at tt and the energy of the buffers and of ecrl_and2_1 at ss therefore differ from its figures. Those items are 'tool:' rows of signoff/pending, each with the figures of the check, and the project's own second opinions stand in for them. At the longest quarter the check looks at one bend of each rise table, and passes all but the X rise delays of ecrl_buf_1 and ecrl_and2_1 at ss, which lie 13% and 16% over its figures.
 
 .. list-table::
    :header-rows: 1
@@ -160,5 +177,7 @@ signoff's liberty and logic checks pass these files. Its arcs check re-simulates
      - tests/test_second_opinion.py: the Liberty value at tt and the shortest quarter, found again there by plain bisection, and the Liberty value and 30% short of it at the grid point whose setup is the largest share of its quarter (ss and 0.5 ns today); the power-up case starts with its outputs held at 0 V
    * - energy
      - tests/test_power.py, OpenSTA's report_power for each logic cell at 5 fF times the drive against the energy bench
+   * - rise delay of X and X_N, and energy, at the longest quarter
+     - tests/test_time_step.py, the delay copies of ecrl_buf_1 at tt and the lightest load, run again at a tenth of the largest step
    * - four-phase behaviour
      - ecrl/fourphase.py, the extracted cell against its Verilog model

@@ -423,6 +423,13 @@ The block's OpenSTA run, the access-point report and the utilisation study of st
      - Minor
      - Not fixed. Placement and routing repeat exactly at fixed seeds and thread counts, so the committed step gives the same result in every run, and the study runs again whenever the netlist or the cells change. Wire on a single-sink rail is what the estimate cannot bound.
      - ``make block-repeat`` in CI. reports/utilisation.md.
+   * - **R48**
+
+       Unconverged time step at long quarters
+     - At 20 ns quarters ecrl_buf_1's X rise delay read 1.266 ns against 0.977 ns at a tenth of the step.
+     - Serious
+     - Delay copies step at most 25 ps, searches 250 ps.
+     - tests/test_time_step.py. reports/time_step.md.
 
 Items noted but not shown to fail
 ---------------------------------

@@ -27,9 +27,13 @@ CYCLE = 3
 DELAY_GROWTH = 1.10
 DISTURBANCE = 0.10
 
-# time step and the stop of every transient, in quarters
+# print step in quarters, and the largest time step of each transient as a share of the quarter
+# bounded in seconds. the rise delay and the energy follow the latch's jump, which lasts about as
+# long at every quarter, so the delay copies take a short bound; a search compares copies within one
+# transient, whose errors largely cancel, and settles at a longer step (reports/time_step.md)
 STEPS_PER_QUARTER = 100
-LONGEST = 0.05
+ARC_STEP = (0.05, 25e-12)
+SEARCH_STEP = (0.025, 250e-12)
 SAVED = 2 + 4 * CYCLE - 1.5
 
 # transients stop once the next cycle's rail, moved as early as a hold search moves it, has risen
@@ -315,8 +319,20 @@ def node(rail, name):
     return f"{rail.lower()}_{name}"
 
 
+def largest_step(quarter, rule, scale=1.0):
+    """the largest time step of a transient; the time-step study runs every transient at half of it"""
+    share, bound = rule
+    return scale * min(share * quarter, bound)
+
+
+def transient(quarter, rule, scale):
+    return (f"tran {quarter / STEPS_PER_QUARTER:.4g} {STOP * quarter:.6g} {SAVED * quarter:.6g} "
+            f"{largest_step(quarter, rule, scale):.4g}")
+
+
 class Bench:
-    """the netlist of one session; every source is numeric, and each pass alters them"""
+    """the netlists of one session, the delay copies in one and the searches in the other; every
+    source is numeric, and each pass alters them"""
 
     def __init__(self, cell, corner, netlist):
         self.cell = cell
@@ -357,27 +373,29 @@ class Bench:
         states.append((f"l{len(states)}", dict({rail: 0 for rail in self.rails}, PC=0)))
         return states
 
-    def waves(self, quarter):
-        """every piecewise linear source and its breakpoints in seconds, for one quarter; the rail a
-        search moves holds its nominal pulses here, and the moved pulse comes from moved_pulse"""
+    def arc_waves(self, quarter):
+        """every piecewise linear source of the delay copies and its breakpoints in seconds"""
         vdd = self.corner.vdd
         found = {"vpc": scaled(self.pc_points(), quarter, vdd)}
-
-        def add(name, rails):
-            for rail, points in rails.items():
-                found[f"v{node(rail, name)}"] = scaled(breakpoints(points), quarter, vdd)
-
         for copy in self.copies:
             found[f"vpc_{copy.name}"] = found["vpc"]
-            add(copy.name, rail_pulses(self.cell, copy.sequence))
+            found.update(rail_sources(copy.name, rail_pulses(self.cell, copy.sequence), quarter, vdd))
+        return found
+
+    def search_waves(self, quarter):
+        """every piecewise linear source of the searches; the rail a search moves holds its nominal
+        pulses here, and the moved pulse comes from moved_pulse"""
+        vdd = self.corner.vdd
+        found = {"vpc": scaled(self.pc_points(), quarter, vdd)}
         for name, sequence in self.references.items():
-            add(name, rail_pulses(self.cell, sequence))
+            found.update(rail_sources(name, rail_pulses(self.cell, sequence), quarter, vdd))
         for search in self.searches:
             rails = rail_pulses(self.cell, search.vectors())
             base = {cycle: pulse for cycle, pulse in rails[search.moved].items() if cycle != search.cycle}
             for copy in range(COPIES):
                 name = f"k{search.number}_{copy}"
-                add(name, {rail: points for rail, points in rails.items() if rail != search.moved})
+                found.update(rail_sources(name, {rail: points for rail, points in rails.items()
+                                                 if rail != search.moved}, quarter, vdd))
                 found[f"v{node(search.moved, name)}_base"] = scaled(breakpoints(base), quarter, vdd)
         return found
 
@@ -402,33 +420,25 @@ class Bench:
                 found[f"vd_k{search.number}_{copy}"] = delta
         return found
 
-    def deck(self, quarter, offsets):
-        vdd = self.corner.vdd
+    def header(self, quarter, waves):
         # KLU factors the matrix of several hundred copies in a third of Sparse 1.3's time, with
         # the same time points and iterations
+        vdd = self.corner.vdd
         lines = [f"* {self.cell.name} characterisation at {self.corner.name}",
                  spice.header(self.corner, [self.netlist]).rstrip(),
                  ".options klu",
                  f"vpwr vpwr 0 {vdd:g}",
                  f"vquarter quarter 0 {quarter:g}"]
-        for source, points in self.waves(quarter).items():
+        for source, points in waves.items():
             lines.append(f"{source} {source[1:]} 0 pwl({' '.join(f'{value:.6g}' for value in points)})")
+        return lines
 
-        # the moved pulses set no breakpoints: staggered edges of hundreds of copies a few
-        # picoseconds apart would each force a run of tiny steps on the whole netlist
-        for source, delta in self.offsets(offsets).items():
-            lines.append(f"{source} {source[1:]} 0 {delta:.9g}")
-        for search in self.searches:
-            for copy in range(COPIES):
-                lines.append(self.moved_pulse(search, f"k{search.number}_{copy}"))
-
+    def arc_deck(self, quarter):
+        """the delay copies and the static states of the leakage"""
+        vdd = self.corner.vdd
+        lines = self.header(quarter, self.arc_waves(quarter))
         for copy in self.copies:
             lines += self.instance(copy.name, f"pc_{copy.name}", self.loads[copy.load])
-        for name in self.references:
-            lines += self.instance(name, "pc", self.loads[-1])
-        for search in self.searches:
-            for copy in range(COPIES):
-                lines += self.instance(f"k{search.number}_{copy}", "pc", self.loads[-1])
         for name, state in self.leakage_states():
             nets = {rail: node(rail, name) for rail in self.rails}
             nets.update({"PC": f"pc_{name}", "VGND": "0", "VNB": "0", "VPB": f"vpwr_{name}",
@@ -441,13 +451,33 @@ class Bench:
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
-    def alterations(self, quarter, offsets, first=True):
+    def search_deck(self, quarter, offsets):
+        """the reference copies and the staggered copies of every search"""
+        lines = self.header(quarter, self.search_waves(quarter))
+
+        # the moved pulses set no breakpoints: staggered edges of hundreds of copies a few
+        # picoseconds apart would each force a run of tiny steps on the whole netlist
+        for source, delta in self.offsets(offsets).items():
+            lines.append(f"{source} {source[1:]} 0 {delta:.9g}")
+        for search in self.searches:
+            for copy in range(COPIES):
+                lines.append(self.moved_pulse(search, f"k{search.number}_{copy}"))
+
+        for name in self.references:
+            lines += self.instance(name, "pc", self.loads[-1])
+        for search in self.searches:
+            for copy in range(COPIES):
+                lines += self.instance(f"k{search.number}_{copy}", "pc", self.loads[-1])
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def arc_alterations(self, quarter):
+        """every source of the delay copies rescaled to one quarter"""
+        return rescaled(self.arc_waves(quarter), quarter)
+
+    def search_alterations(self, quarter, offsets, first=True):
         """the first pass of a quarter rescales every source; later passes move only the offsets"""
-        lines = []
-        if first:
-            lines += [f"alter @{source}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]"
-                      for source, points in self.waves(quarter).items()]
-            lines.append(f"alter @vquarter[dc] = {quarter:.9g}")
+        lines = rescaled(self.search_waves(quarter), quarter) if first else []
         lines += [f"alter @{source}[dc] = {delta:.9g}" for source, delta in self.offsets(offsets).items()]
         return lines
 
@@ -458,15 +488,18 @@ class Bench:
             points += [(start, 0), (start + 1, 1), (start + 2, 1), (start + 3, 0)]
         return points
 
-    def saved(self, first):
-        """vectors each pass writes: the searches' and their references', and on the first pass
-        of a quarter those of the delay copies, with rail currents at the lightest load"""
+    def arc_saved(self):
+        """vectors of the delay copies, with rail currents at the lightest load"""
         names = ["v(pc)"]
-        if first:
-            for copy in self.copies:
-                names += [f"v(x_{copy.name})", f"v(xn_{copy.name})", f"v(pc_{copy.name})", f"i(vpc_{copy.name})"]
-                if copy.load == 0:
-                    names += [f"i(v{node(rail, copy.name)})" for rail in self.rails]
+        for copy in self.copies:
+            names += [f"v(x_{copy.name})", f"v(xn_{copy.name})", f"v(pc_{copy.name})", f"i(vpc_{copy.name})"]
+            if copy.load == 0:
+                names += [f"i(v{node(rail, copy.name)})" for rail in self.rails]
+        return names
+
+    def search_saved(self):
+        """vectors of the searches and their references"""
+        names = ["v(pc)"]
         for name in self.references:
             names += [f"v(x_{name})", f"v(xn_{name})"]
         for search in self.searches:
@@ -474,6 +507,17 @@ class Bench:
                 number = f"k{search.number}_{copy}"
                 names += [f"v(x_{number})", f"v(xn_{number})", f"v({node(search.moved, number)})"]
         return names
+
+
+def rail_sources(name, pulses, quarter, vdd):
+    return {f"v{node(rail, name)}": scaled(breakpoints(points), quarter, vdd) for rail, points in pulses.items()}
+
+
+def rescaled(waves, quarter):
+    lines = [f"alter @{source}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]"
+             for source, points in waves.items()]
+    lines.append(f"alter @vquarter[dc] = {quarter:.9g}")
+    return lines
 
 
 def scaled(points, quarter, vdd):
@@ -622,23 +666,32 @@ def worst_constraints(bench, found):
     return constraints
 
 
-def characterise(cell, corner, netlist, folder, shortest, longest):
+def characterise(cell, corner, netlist, folder, shortest, longest, scale=1.0):
     bench = Bench(cell, corner, netlist)
     index = quarters(shortest, longest)
     first = {search.name: deltas(search, search.low, search.high) for search in bench.searches}
-    session = spice.Session(bench.deck(index[0], first), folder)
+    folder = Path(folder)
     result = {"cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
               "quarters": index, "loads": bench.loads, "arcs": {}, "power": {},
-              "constraints": {}, "steps": {}, "slowest": {}}
+              "constraints": {}, "steps": {}, "slowest": {},
+              "largest_step": {"arcs": [largest_step(quarter, ARC_STEP, scale) for quarter in index],
+                               "searches": [largest_step(quarter, SEARCH_STEP, scale) for quarter in index]}}
     started = time.time()
+    arc_session = spice.Session(bench.arc_deck(index[0]), folder / "arcs")
     try:
-        result["leakage"] = leakage(session, bench)
+        search_session = spice.Session(bench.search_deck(index[0], first), folder / "searches")
+    except spice.SimulationError:
+        arc_session.close(quiet=True)
+        raise
+    try:
+        result["leakage"] = leakage(arc_session, bench)
 
         # only the written vectors are kept, since ngspice otherwise holds every node of every
         # copy for each transient, which doubled the time of a transient of ecrl_ao21_1
-        session.send("save " + " ".join(bench.saved(True)))
+        arc_session.send("save " + " ".join(bench.arc_saved()))
+        search_session.send("save " + " ".join(bench.search_saved()))
         for position, quarter in enumerate(index):
-            measured = run_quarter(session, bench, quarter, Path(folder), position)
+            measured = run_quarter(arc_session, search_session, bench, quarter, position, scale)
             for output, tables in measured["arcs"].items():
                 for kind, row in tables.items():
                     result["arcs"].setdefault(output, {}).setdefault(kind, []).append(row)
@@ -651,7 +704,8 @@ def characterise(cell, corner, netlist, folder, shortest, longest):
             if position == 0:
                 result["capacitance"] = measured["capacitance"]
     finally:
-        session.close()
+        search_session.close()
+        arc_session.close()
     result["seconds"] = time.time() - started
     return result
 
@@ -674,28 +728,36 @@ def leakage(session, bench):
     return found
 
 
-def run_quarter(session, bench, quarter, folder, position):
+def run_arcs(session, bench, quarter, position, scale):
+    """one transient of the delay copies: arcs, energy and pin capacitance"""
+    table = session.folder / f"q{position}_arcs.txt"
+    session.send(*bench.arc_alterations(quarter), transient(quarter, ARC_STEP, scale),
+                 "set wr_singlescale", "set wr_vecnames",
+                 f"wrdata {table.name} {' '.join(bench.arc_saved())}", "destroy all")
+    trace = waveform.read(table)
+    table.unlink()
+    return measure_delays(trace, bench, quarter, bench.corner.vdd)
+
+
+def run_quarter(arc_session, search_session, bench, quarter, position, scale=1.0):
     vdd = bench.corner.vdd
+    measured = run_arcs(arc_session, bench, quarter, position, scale)
     ranges = {search.name: (search.low, search.high) for search in bench.searches}
     seen = {search.name: [] for search in bench.searches}
     found = {}
-    measured = None
     for attempt in range(PASSES):
         offsets = {}
         for search in bench.searches:
             low, high = ranges[search.name]
             offsets[search.name] = deltas(search, low, high) if attempt == 0 else interior(low, high)
-        step = quarter / STEPS_PER_QUARTER
-        table = folder / f"q{position}_pass{attempt}.txt"
-        session.send(*bench.alterations(quarter, offsets, first=attempt == 0),
-                     f"tran {step:.4g} {STOP * quarter:.6g} {SAVED * quarter:.6g} {LONGEST * quarter:.4g}",
-                     "set wr_singlescale", "set wr_vecnames",
-                     f"wrdata {table.name} {' '.join(bench.saved(attempt == 0))}", "destroy all")
+        table = search_session.folder / f"q{position}_pass{attempt}.txt"
+        search_session.send(*bench.search_alterations(quarter, offsets, first=attempt == 0),
+                              transient(quarter, SEARCH_STEP, scale),
+                              "set wr_singlescale", "set wr_vecnames",
+                              f"wrdata {table.name} {' '.join(bench.search_saved())}", "destroy all")
         trace = waveform.read(table)
         table.unlink()
 
-        if attempt == 0:
-            measured = measure_delays(trace, bench, quarter, vdd)
         for search in bench.searches:
             reference = None
             if search.kind == "setup":
@@ -796,13 +858,17 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, required=True)
     parser.add_argument("--range", type=Path, default=RANGE)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--step-scale", type=float, default=1.0,
+                        help="a factor on every largest time step, 0.5 in the step study")
     arguments = parser.parse_args(argv)
+    if not 0 < arguments.step_scale <= 1:
+        parser.error("--step-scale lies in (0, 1]")
     try:
         cell = catalogue.cell(arguments.cell)
         corner = spice.corner(arguments.corner)
         shortest, longest = working_range(arguments.range)
         folder = arguments.out.parent / f"{arguments.cell}__{arguments.corner}"
-        result = characterise(cell, corner, arguments.netlist, folder, shortest, longest)
+        result = characterise(cell, corner, arguments.netlist, folder, shortest, longest, arguments.step_scale)
     except (KeyError, CharacteriseError, spice.SimulationError, waveform.WaveformError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -86,52 +86,52 @@ library (ecrl__ss_100C_1v60) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 0.00493656;
+      capacitance : 0.00495342;
       max_transition : 6;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.000809777;
+      capacitance : 0.000810204;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0644, 0.19448, 0.96"); }
-        fall_constraint (constraint) { values ("-0.178267, 0.0847733, 4.50667"); }
+        rise_constraint (constraint) { values ("0.0644, 0.19448, 0.88"); }
+        fall_constraint (constraint) { values ("-0.178267, 0.0648267, 4.18667"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9352, 5.236, 28.48"); }
-        fall_constraint (constraint) { values ("0.259, -0.008976, -4"); }
+        fall_constraint (constraint) { values ("0.260773, 0.00997333, -3.848"); }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.000822461;
+      capacitance : 0.000822894;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0672, 0.20944, 1.04"); }
-        fall_constraint (constraint) { values ("-0.178267, 0.0847733, 4.4"); }
+        rise_constraint (constraint) { values ("0.0672, 0.19448, 0.88"); }
+        fall_constraint (constraint) { values ("-0.178267, 0.0648267, 4.18667"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9352, 5.236, 28.48"); }
-        fall_constraint (constraint) { values ("0.255453, -0.0184507, -4"); }
+        fall_constraint (constraint) { values ("0.255453, 0.000498665, -3.848"); }
       }
     }
     pin (X) {
       direction : output;
       function : "IQ&PC";
       max_capacitance : 0.005;
-      max_transition : 6.14247;
+      max_transition : 6.13977;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -139,15 +139,15 @@ library (ecrl__ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.271249, 0.31255, 0.375387", \
-            "0.709962, 0.836935, 1.01876", \
-            "1.5494, 2.16351, 2.68141" );
+            "0.271219, 0.312963, 0.375682", \
+            "0.695758, 0.836261, 1.01931", \
+            "1.47184, 1.99448, 2.60933" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.128138, 0.137658, 0.180011", \
-            "0.928749, 0.868823, 0.807628", \
-            "5.89832, 5.78119, 5.56872" );
+            "0.127945, 0.137045, 0.178226", \
+            "0.944185, 0.876773, 0.809225", \
+            "5.91633, 5.83722, 5.60296" );
         }
       }
       timing () {
@@ -155,24 +155,24 @@ library (ecrl__ss_100C_1v60) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.0341926, 0.0623246, 0.115172", \
-            "0.0356189, 0.0665136, 0.127837", \
-            "0.0364303, 0.0684836, 0.133094" );
+            "0.0341406, 0.0621698, 0.114952", \
+            "0.0355462, 0.0663903, 0.127432", \
+            "0.036239, 0.0680897, 0.132387" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.227485, 0.25593, 0.336486", \
-            "1.14187, 1.17332, 1.24517", \
-            "6.02137, 6.05741, 6.14247" );
+            "0.227563, 0.25594, 0.336303", \
+            "1.14174, 1.17312, 1.24352", \
+            "6.02116, 6.05639, 6.13977" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00635178, 0.00539578, 0.00505907", \
-            "0.00466253, 0.00203038, -0.00225239", \
-            "0.00337419, 0.000909736, -0.00559857" );
+            "0.00637482, 0.00541259, 0.00507134", \
+            "0.00480486, 0.00214628, -0.00216884", \
+            "0.00360199, 0.00115703, -0.00546279" );
         }
         fall_power (energy_1) {
           values ( \
@@ -186,7 +186,7 @@ library (ecrl__ss_100C_1v60) {
       direction : output;
       function : "IQN&PC";
       max_capacitance : 0.005;
-      max_transition : 6.14035;
+      max_transition : 6.13763;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -194,15 +194,15 @@ library (ecrl__ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.264524, 0.309186, 0.372137", \
-            "0.684439, 0.827646, 1.01159", \
-            "1.47668, 2.13915, 2.65315" );
+            "0.264596, 0.30942, 0.37242", \
+            "0.674505, 0.826661, 1.01221", \
+            "1.40177, 1.96016, 2.58713" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.131322, 0.13839, 0.178129", \
-            "0.941478, 0.879735, 0.812118", \
-            "5.9136, 5.79462, 5.59116" );
+            "0.131007, 0.137858, 0.17667", \
+            "0.959227, 0.886458, 0.813891", \
+            "5.92235, 5.84793, 5.61711" );
         }
       }
       timing () {
@@ -210,24 +210,24 @@ library (ecrl__ss_100C_1v60) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.0322306, 0.0600551, 0.112738", \
-            "0.0335985, 0.064085, 0.125038", \
-            "0.034388, 0.066005, 0.130215" );
+            "0.0321863, 0.0599365, 0.112447", \
+            "0.033524, 0.0639553, 0.124661", \
+            "0.034195, 0.065609, 0.12951" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.227069, 0.254557, 0.333049", \
-            "1.1416, 1.17229, 1.2433", \
-            "6.02109, 6.05639, 6.14035" );
+            "0.227128, 0.254612, 0.333112", \
+            "1.14144, 1.17214, 1.24157", \
+            "6.02087, 6.05536, 6.13763" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00635178, 0.00539578, 0.00505907", \
-            "0.00466253, 0.00203038, -0.00225239", \
-            "0.00337419, 0.000909736, -0.00559857" );
+            "0.00637482, 0.00541259, 0.00507134", \
+            "0.00480486, 0.00214628, -0.00216884", \
+            "0.00360199, 0.00115703, -0.00546279" );
         }
         fall_power (energy_1) {
           values ( \
@@ -266,52 +266,52 @@ library (ecrl__ss_100C_1v60) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 0.00895224;
+      capacitance : 0.00898623;
       max_transition : 6;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.000903511;
+      capacitance : 0.000903978;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.1204, 0.34408, 1.44"); }
-        fall_constraint (constraint) { values ("-0.1932, 0.0847733, 4.72"); }
+        rise_constraint (constraint) { values ("0.1204, 0.34408, 1.28"); }
+        fall_constraint (constraint) { values ("-0.1932, 0.0648267, 4.4"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9016, 5.0864, 27.52"); }
-        fall_constraint (constraint) { values ("0.283827, 0.0573467, -4"); }
+        fall_constraint (constraint) { values ("0.283827, 0.076296, -3.848"); }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.000905387;
+      capacitance : 0.000905855;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.1232, 0.34408, 1.44"); }
-        fall_constraint (constraint) { values ("-0.1932, 0.0847733, 4.72"); }
+        rise_constraint (constraint) { values ("0.1232, 0.34408, 1.28"); }
+        fall_constraint (constraint) { values ("-0.1932, 0.0648267, 4.4"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9016, 5.0864, 27.52"); }
-        fall_constraint (constraint) { values ("0.28028, 0.0573467, -4"); }
+        fall_constraint (constraint) { values ("0.282053, 0.076296, -3.79733"); }
       }
     }
     pin (X) {
       direction : output;
       function : "IQ&PC";
       max_capacitance : 0.01;
-      max_transition : 6.1281;
+      max_transition : 6.12763;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -319,15 +319,15 @@ library (ecrl__ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay_2) {
           values ( \
-            "0.254251, 0.304068, 0.368441", \
-            "0.624575, 0.793642, 0.981281", \
-            "1.35631, 1.99124, 2.48163" );
+            "0.254652, 0.30421, 0.368735", \
+            "0.616908, 0.789131, 0.981531", \
+            "1.16934, 1.79749, 2.45421" );
         }
         rise_transition (delay_2) {
           values ( \
-            "0.130758, 0.135561, 0.17016", \
-            "0.96439, 0.898038, 0.8223", \
-            "5.95041, 5.82683, 5.63693" );
+            "0.130718, 0.135254, 0.170649", \
+            "0.986752, 0.90364, 0.825223", \
+            "5.93737, 5.87414, 5.66628" );
         }
       }
       timing () {
@@ -335,24 +335,24 @@ library (ecrl__ss_100C_1v60) {
         timing_type : falling_edge;
         cell_fall (delay_2) {
           values ( \
-            "0.0259867, 0.0537653, 0.106293", \
-            "0.0268408, 0.0569701, 0.117067", \
-            "0.0282249, 0.0592753, 0.121091" );
+            "0.0259755, 0.0537584, 0.106057", \
+            "0.0268144, 0.0569387, 0.116596", \
+            "0.0272216, 0.0581674, 0.120751" );
         }
         fall_transition (delay_2) {
           values ( \
-            "0.221771, 0.248257, 0.323449", \
-            "1.13524, 1.16537, 1.235", \
-            "6.01414, 6.04775, 6.1281" );
+            "0.221772, 0.248089, 0.323017", \
+            "1.1352, 1.16498, 1.23363", \
+            "6.01396, 6.04681, 6.12763" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_2) {
           values ( \
-            "0.00975812, 0.00835642, 0.0071244", \
-            "0.00632714, 0.00252505, -0.00667701", \
-            "0.00377358, 0.00049727, -0.0127821" );
+            "0.00981163, 0.00839539, 0.00715288", \
+            "0.00657011, 0.00277458, -0.0065149", \
+            "0.00407667, 0.000994882, -0.0125249" );
         }
         fall_power (energy_2) {
           values ( \
@@ -366,7 +366,7 @@ library (ecrl__ss_100C_1v60) {
       direction : output;
       function : "IQN&PC";
       max_capacitance : 0.01;
-      max_transition : 6.12778;
+      max_transition : 6.12727;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -374,15 +374,15 @@ library (ecrl__ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay_2) {
           values ( \
-            "0.248818, 0.302659, 0.3669", \
-            "0.613608, 0.790326, 0.978393", \
-            "1.33348, 1.97445, 2.47349" );
+            "0.249175, 0.302764, 0.367173", \
+            "0.602718, 0.785188, 0.978475", \
+            "1.12635, 1.78067, 2.44431" );
         }
         rise_transition (delay_2) {
           values ( \
-            "0.133578, 0.136818, 0.170104", \
-            "0.973427, 0.904223, 0.825986", \
-            "5.95577, 5.83461, 5.64371" );
+            "0.133669, 0.136585, 0.170523", \
+            "0.995453, 0.910315, 0.828983", \
+            "5.94021, 5.87836, 5.67406" );
         }
       }
       timing () {
@@ -390,24 +390,24 @@ library (ecrl__ss_100C_1v60) {
         timing_type : falling_edge;
         cell_fall (delay_2) {
           values ( \
-            "0.0251275, 0.0527392, 0.105196", \
-            "0.0259705, 0.0559004, 0.115843", \
-            "0.0273278, 0.0582041, 0.119847" );
+            "0.0251186, 0.0527504, 0.104967", \
+            "0.0259408, 0.0558652, 0.115376", \
+            "0.0263395, 0.0570771, 0.119492" );
         }
         fall_transition (delay_2) {
           values ( \
-            "0.221821, 0.248055, 0.322723", \
-            "1.13536, 1.1653, 1.23469", \
-            "6.01422, 6.0477, 6.12778" );
+            "0.221806, 0.247893, 0.322236", \
+            "1.13531, 1.16492, 1.23327", \
+            "6.01407, 6.04677, 6.12727" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_2) {
           values ( \
-            "0.00975812, 0.00835642, 0.0071244", \
-            "0.00632714, 0.00252505, -0.00667701", \
-            "0.00377358, 0.00049727, -0.0127821" );
+            "0.00981163, 0.00839539, 0.00715288", \
+            "0.00657011, 0.00277458, -0.0065149", \
+            "0.00407667, 0.000994882, -0.0125249" );
         }
         fall_power (energy_2) {
           values ( \
@@ -456,68 +456,68 @@ library (ecrl__ss_100C_1v60) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 0.00590505;
+      capacitance : 0.00592623;
       max_transition : 6;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.000784374;
+      capacitance : 0.000784877;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.1316, 0.26928, 0.96"); }
-        fall_constraint (constraint) { values ("-0.208133, -0.01496, 4.08"); }
+        rise_constraint (constraint) { values ("0.1344, 0.28424, 0.96"); }
+        fall_constraint (constraint) { values ("-0.208133, -0.01496, 3.86667"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.42, 2.3936, 12.96"); }
-        fall_constraint (constraint) { values ("0.326387, 0.0668213, -3.89867"); }
+        rise_constraint (constraint) { values ("0.42, 2.42352, 12.96"); }
+        fall_constraint (constraint) { values ("0.32816, 0.0952453, -3.74667"); }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.000827893;
+      capacitance : 0.000828344;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0672, 0.19448, 0.88"); }
-        fall_constraint (constraint) { values ("-0.200667, 0.00498665, 4.08"); }
+        rise_constraint (constraint) { values ("0.0672, 0.17952, 0.8"); }
+        fall_constraint (constraint) { values ("-0.196933, 0.00498665, 4.08"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9296, 5.236, 28.32"); }
-        fall_constraint (constraint) { values ("0.25368, 0.00997333, -3.94933"); }
+        fall_constraint (constraint) { values ("0.25368, 0.0289227, -3.79733"); }
       }
     }
     pin (B) {
       direction : input;
-      capacitance : 0.000834038;
+      capacitance : 0.000834515;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.1232, 0.23936, 0.96"); }
-        fall_constraint (constraint) { values ("-0.163333, 0.124667, 4.61333"); }
+        rise_constraint (constraint) { values ("0.126, 0.25432, 1.04"); }
+        fall_constraint (constraint) { values ("-0.163333, 0.124667, 4.50667"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.392, 2.3936, 12.96"); }
-        fall_constraint (constraint) { values ("0.292693, 0.0573467, -3.848"); }
+        fall_constraint (constraint) { values ("0.292693, 0.0952453, -3.696"); }
       }
     }
     pin (B_N) {
       direction : input;
-      capacitance : 0.000928666;
+      capacitance : 0.000929197;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -530,14 +530,14 @@ library (ecrl__ss_100C_1v60) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9296, 5.236, 28.32"); }
-        fall_constraint (constraint) { values ("0.24304, -0.17952, -4"); }
+        fall_constraint (constraint) { values ("0.24304, -0.151096, -4"); }
       }
     }
     pin (X) {
       direction : output;
       function : "IQ&PC";
       max_capacitance : 0.005;
-      max_transition : 6.14209;
+      max_transition : 6.13951;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -545,15 +545,15 @@ library (ecrl__ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.321469, 0.354601, 0.418816", \
-            "0.786155, 0.90942, 1.0727", \
-            "1.81096, 2.25421, 2.7926" );
+            "0.322385, 0.355152, 0.419238", \
+            "0.778975, 0.903103, 1.07158", \
+            "1.64296, 2.12253, 2.7001" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.122601, 0.135642, 0.18466", \
-            "0.904817, 0.847158, 0.79569", \
-            "5.86709, 5.75363, 5.52114" );
+            "0.1227, 0.135482, 0.183349", \
+            "0.915409, 0.856343, 0.797014", \
+            "5.90359, 5.81269, 5.57202" );
         }
       }
       timing () {
@@ -561,24 +561,24 @@ library (ecrl__ss_100C_1v60) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.0366792, 0.0642375, 0.118956", \
-            "0.0388427, 0.0694144, 0.130164", \
-            "0.0400506, 0.0720221, 0.136365" );
+            "0.03662, 0.0641038, 0.118882", \
+            "0.0387678, 0.0693032, 0.129761", \
+            "0.0398423, 0.0716306, 0.135664" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.227619, 0.254842, 0.342062", \
-            "1.14267, 1.17318, 1.24274", \
-            "6.02282, 6.05844, 6.14209" );
+            "0.227713, 0.25491, 0.341799", \
+            "1.14255, 1.17296, 1.24127", \
+            "6.02258, 6.05743, 6.13951" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00985966, 0.0086931, 0.00829524", \
-            "0.0063542, 0.00365311, -0.000746648", \
-            "0.00434038, 0.00173865, -0.00483145" );
+            "0.00991187, 0.00874119, 0.00830982", \
+            "0.00657353, 0.00382886, -0.00062121", \
+            "0.00465913, 0.00203331, -0.00465279" );
         }
         fall_power (energy_1) {
           values ( \
@@ -592,7 +592,7 @@ library (ecrl__ss_100C_1v60) {
       direction : output;
       function : "IQN&PC";
       max_capacitance : 0.005;
-      max_transition : 6.14408;
+      max_transition : 6.14125;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -600,15 +600,15 @@ library (ecrl__ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.270975, 0.312868, 0.373647", \
-            "0.728079, 0.846651, 1.02698", \
-            "1.76428, 2.18997, 2.73249" );
+            "0.27108, 0.31332, 0.373839", \
+            "0.717858, 0.845916, 1.02778", \
+            "1.62054, 2.06761, 2.65592" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.147762, 0.147618, 0.182954", \
-            "0.969935, 0.903467, 0.827963", \
-            "5.91779, 5.80029, 5.59899" );
+            "0.147229, 0.147339, 0.181718", \
+            "0.981372, 0.907087, 0.828429", \
+            "5.92256, 5.84999, 5.62182" );
         }
       }
       timing () {
@@ -616,24 +616,24 @@ library (ecrl__ss_100C_1v60) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.0334407, 0.0610254, 0.113466", \
-            "0.0349153, 0.0651722, 0.125876", \
-            "0.0357303, 0.0671339, 0.131091" );
+            "0.0333832, 0.0608841, 0.113189", \
+            "0.034828, 0.0650372, 0.125483", \
+            "0.0355021, 0.0667059, 0.130362" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.229664, 0.25759, 0.336945", \
-            "1.14476, 1.17577, 1.24646", \
-            "6.02451, 6.06034, 6.14408" );
+            "0.229748, 0.257559, 0.336791", \
+            "1.14457, 1.17553, 1.24467", \
+            "6.02422, 6.05917, 6.14125" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00985966, 0.0086931, 0.00829524", \
-            "0.0063542, 0.00365311, -0.000746648", \
-            "0.00434038, 0.00173865, -0.00483145" );
+            "0.00991187, 0.00874119, 0.00830982", \
+            "0.00657353, 0.00382886, -0.00062121", \
+            "0.00465913, 0.00203331, -0.00465279" );
         }
         fall_power (energy_1) {
           values ( \
@@ -702,124 +702,124 @@ library (ecrl__ss_100C_1v60) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 0.00591298;
+      capacitance : 0.00593273;
       max_transition : 6;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.000877005;
+      capacitance : 0.000877546;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.1512, 0.2992, 0.72"); }
-        fall_constraint (constraint) { values ("-0.241733, -0.0748, 3.97333"); }
+        rise_constraint (constraint) { values ("0.1512, 0.2992, 0.8"); }
+        fall_constraint (constraint) { values ("-0.241733, -0.0748, 3.86667"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.4256, 2.3936, 12.96"); }
-        fall_constraint (constraint) { values ("0.326387, 0.10472, -3.79733"); }
+        rise_constraint (constraint) { values ("0.4256, 2.42352, 12.96"); }
+        fall_constraint (constraint) { values ("0.326387, 0.133144, -3.64533"); }
       }
     }
     pin (A1_N) {
       direction : input;
-      capacitance : 0.000884403;
+      capacitance : 0.000884812;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.1316, 0.2992, 1.04"); }
+        rise_constraint (constraint) { values ("0.1316, 0.31416, 1.04"); }
         fall_constraint (constraint) { values ("-0.223067, -0.0748, 3.54667"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.4312, 2.3936, 12.96"); }
-        fall_constraint (constraint) { values ("0.321067, 0.10472, -3.79733"); }
+        rise_constraint (constraint) { values ("0.4312, 2.42352, 12.96"); }
+        fall_constraint (constraint) { values ("0.321067, 0.133144, -3.64533"); }
       }
     }
     pin (A2) {
       direction : input;
-      capacitance : 0.000799131;
+      capacitance : 0.000799539;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.1512, 0.26928, 0.72"); }
+        rise_constraint (constraint) { values ("0.154, 0.28424, 0.8"); }
         fall_constraint (constraint) { values ("-0.200667, 0.0648267, 4.4"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.392, 2.36368, 12.96"); }
-        fall_constraint (constraint) { values ("0.298013, 0.114195, -3.74667"); }
+        rise_constraint (constraint) { values ("0.392, 2.3936, 12.96"); }
+        fall_constraint (constraint) { values ("0.298013, 0.142619, -3.59467"); }
       }
     }
     pin (A2_N) {
       direction : input;
-      capacitance : 0.000920298;
+      capacitance : 0.00092056;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.1148, 0.19448, 0.48"); }
+        rise_constraint (constraint) { values ("0.1176, 0.20944, 0.56"); }
         fall_constraint (constraint) { values ("-0.219333, -0.0748, 3.54667"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.4256, 2.3936, 12.96"); }
-        fall_constraint (constraint) { values ("0.298013, -0.094248, -4"); }
+        rise_constraint (constraint) { values ("0.4256, 2.42352, 12.96"); }
+        fall_constraint (constraint) { values ("0.299787, -0.0847733, -4"); }
       }
     }
     pin (B1) {
       direction : input;
-      capacitance : 0.000879018;
+      capacitance : 0.000879519;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.028, 0.10472, 0.24"); }
-        fall_constraint (constraint) { values ("-0.1708, 0.0847733, 4.4"); }
+        rise_constraint (constraint) { values ("0.028, 0.10472, 0.32"); }
+        fall_constraint (constraint) { values ("-0.1708, 0.10472, 4.4"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9296, 5.236, 28.48"); }
-        fall_constraint (constraint) { values ("0.267867, -0.094248, -4"); }
+        fall_constraint (constraint) { values ("0.267867, -0.065824, -4"); }
       }
     }
     pin (B1_N) {
       direction : input;
-      capacitance : 0.000808491;
+      capacitance : 0.000808782;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (constraint) { values ("0.1288, 0.26928, 1.04"); }
-        fall_constraint (constraint) { values ("-0.1932, 0.124667, 4.29333"); }
+        fall_constraint (constraint) { values ("-0.1932, 0.124667, 4.50667"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.4144, 2.5432, 14.08"); }
-        fall_constraint (constraint) { values ("0.283827, 0.047872, -3.848"); }
+        rise_constraint (constraint) { values ("0.4144, 2.57312, 14.08"); }
+        fall_constraint (constraint) { values ("0.283827, 0.0857707, -3.696"); }
       }
     }
     pin (X) {
       direction : output;
       function : "IQ&PC";
       max_capacitance : 0.005;
-      max_transition : 6.14841;
+      max_transition : 6.14569;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -827,15 +827,15 @@ library (ecrl__ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.322644, 0.3554, 0.41348", \
-            "0.804959, 0.91743, 1.07988", \
-            "2.10634, 2.34778, 2.91132" );
+            "0.323493, 0.35589, 0.413768", \
+            "0.807798, 0.914691, 1.07972", \
+            "1.94096, 2.2957, 2.81999" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.152048, 0.155304, 0.194852", \
-            "0.950963, 0.894676, 0.830928", \
-            "5.86784, 5.75674, 5.52377" );
+            "0.151459, 0.154842, 0.194182", \
+            "0.957298, 0.897858, 0.829505", \
+            "5.90261, 5.81321, 5.57311" );
         }
       }
       timing () {
@@ -843,24 +843,24 @@ library (ecrl__ss_100C_1v60) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.039488, 0.0670344, 0.120494", \
-            "0.0413517, 0.0718932, 0.132841", \
-            "0.0424981, 0.0742199, 0.138509" );
+            "0.039415, 0.0668828, 0.120457", \
+            "0.0412638, 0.071777, 0.132393", \
+            "0.0422602, 0.0737885, 0.13778" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.232321, 0.261715, 0.347874", \
-            "1.14732, 1.17897, 1.24963", \
-            "6.02765, 6.06409, 6.14841" );
+            "0.232439, 0.26158, 0.34785", \
+            "1.14715, 1.17857, 1.24818", \
+            "6.02732, 6.06291, 6.14569" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00996648, 0.00933421, 0.00851026", \
-            "0.006444, 0.00423975, -0.000447455", \
-            "0.0045156, 0.00237624, -0.00436437" );
+            "0.0100163, 0.00938447, 0.00852387", \
+            "0.00666346, 0.0044377, -0.000311223", \
+            "0.00480039, 0.00266751, -0.00417812" );
         }
         fall_power (energy_1) {
           values ( \
@@ -874,7 +874,7 @@ library (ecrl__ss_100C_1v60) {
       direction : output;
       function : "IQN&PC";
       max_capacitance : 0.005;
-      max_transition : 6.14599;
+      max_transition : 6.14324;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -882,15 +882,15 @@ library (ecrl__ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.316947, 0.358408, 0.419965", \
-            "0.772516, 0.912426, 1.07444", \
-            "1.91139, 2.24541, 2.79433" );
+            "0.317936, 0.358991, 0.42038", \
+            "0.761842, 0.905682, 1.07319", \
+            "1.73655, 2.1434, 2.71109" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.139041, 0.144159, 0.186363", \
-            "0.941776, 0.879206, 0.813918", \
-            "5.88559, 5.77232, 5.54932" );
+            "0.138593, 0.143281, 0.184937", \
+            "0.951773, 0.884597, 0.814154", \
+            "5.90989, 5.82733, 5.59" );
         }
       }
       timing () {
@@ -898,24 +898,24 @@ library (ecrl__ss_100C_1v60) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.0367759, 0.0639138, 0.118762", \
-            "0.0390264, 0.0690022, 0.12917", \
-            "0.0402448, 0.0716027, 0.135312" );
+            "0.0367032, 0.0637703, 0.118685", \
+            "0.0389367, 0.0688796, 0.128759", \
+            "0.0400057, 0.0711753, 0.13459" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.23075, 0.258183, 0.347963", \
-            "1.14684, 1.17732, 1.24602", \
-            "6.02741, 6.06323, 6.14599" );
+            "0.230872, 0.258163, 0.347924", \
+            "1.14666, 1.17699, 1.24442", \
+            "6.02707, 6.06203, 6.14324" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00996648, 0.00933421, 0.00851026", \
-            "0.006444, 0.00423975, -0.000447455", \
-            "0.0045156, 0.00237624, -0.00436437" );
+            "0.0100163, 0.00938447, 0.00852387", \
+            "0.00666346, 0.0044377, -0.000311223", \
+            "0.00480039, 0.00266751, -0.00417812" );
         }
         fall_power (energy_1) {
           values ( \

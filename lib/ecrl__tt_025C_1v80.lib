@@ -86,52 +86,52 @@ library (ecrl__tt_025C_1v80) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 0.00496589;
+      capacitance : 0.00498468;
       max_transition : 6;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.000828885;
+      capacitance : 0.00082931;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0056, 0, -0.4"); }
-        fall_constraint (constraint) { values ("-0.0774667, 0.543547, 5.78667"); }
+        rise_constraint (constraint) { values ("0.0056, -0.01496, 0"); }
+        fall_constraint (constraint) { values ("-0.0774667, 0.5236, 6"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("1.0024, 5.5352, 29.92"); }
-        fall_constraint (constraint) { values ("0.124227, -0.492184, -4"); }
+        fall_constraint (constraint) { values ("0.124227, -0.482709, -4"); }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.000840557;
+      capacitance : 0.000840989;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0084, 0.01496, -0.24"); }
-        fall_constraint (constraint) { values ("-0.0774667, 0.543547, 5.78667"); }
+        rise_constraint (constraint) { values ("0.0084, 0, 0"); }
+        fall_constraint (constraint) { values ("-0.0774667, 0.5236, 6"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9968, 5.5352, 29.92"); }
-        fall_constraint (constraint) { values ("0.118907, -0.492184, -4"); }
+        fall_constraint (constraint) { values ("0.118907, -0.482709, -4"); }
       }
     }
     pin (X) {
       direction : output;
       function : "IQ&PC";
       max_capacitance : 0.005;
-      max_transition : 6.08238;
+      max_transition : 6.08057;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -139,15 +139,15 @@ library (ecrl__tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.218165, 0.258216, 0.314159", \
-            "0.555269, 0.665413, 0.824871", \
-            "1.26621, 1.49349, 2.11855" );
+            "0.218374, 0.258341, 0.314503", \
+            "0.530424, 0.660027, 0.823459", \
+            "0.977096, 1.4237, 1.95288" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.139548, 0.13989, 0.157005", \
-            "1.01259, 0.954485, 0.894767", \
-            "5.97453, 5.91092, 5.79511" );
+            "0.140092, 0.139734, 0.156215", \
+            "1.031, 0.969942, 0.899802", \
+            "5.95437, 5.92157, 5.83698" );
         }
       }
       timing () {
@@ -155,24 +155,24 @@ library (ecrl__tt_025C_1v80) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.0239942, 0.0442843, 0.082694", \
-            "0.024583, 0.0460161, 0.0884642", \
-            "0.0249344, 0.0468618, 0.090919" );
+            "0.0239882, 0.044235, 0.082584", \
+            "0.0245364, 0.0459074, 0.0884016", \
+            "0.0248274, 0.0466049, 0.0904467" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.219832, 0.236973, 0.280637", \
-            "1.13301, 1.15187, 1.19563", \
-            "6.01154, 6.03228, 6.08238" );
+            "0.219833, 0.236879, 0.28048", \
+            "1.13291, 1.15166, 1.19442", \
+            "6.01147, 6.03179, 6.08057" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00666459, 0.00498297, 0.00347472", \
-            "0.00597179, 0.00242555, -0.00449317", \
-            "0.00625344, 0.00311586, -0.0074764" );
+            "0.00670314, 0.00500856, 0.00349461", \
+            "0.00623794, 0.00264343, -0.00435775", \
+            "0.00689132, 0.00373565, -0.00717002" );
         }
         fall_power (energy_1) {
           values ( \
@@ -186,7 +186,7 @@ library (ecrl__tt_025C_1v80) {
       direction : output;
       function : "IQN&PC";
       max_capacitance : 0.005;
-      max_transition : 6.08121;
+      max_transition : 6.0794;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -194,15 +194,15 @@ library (ecrl__tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.211957, 0.255239, 0.311838", \
-            "0.534837, 0.654464, 0.819037", \
-            "1.22829, 1.4771, 2.10385" );
+            "0.211542, 0.255383, 0.312164", \
+            "0.511225, 0.65169, 0.817257", \
+            "0.9187, 1.39512, 1.93384" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.143595, 0.141457, 0.156726", \
-            "1.0287, 0.962055, 0.899881", \
-            "5.97776, 5.91901, 5.80162" );
+            "0.144022, 0.141271, 0.15569", \
+            "1.04124, 0.977992, 0.90441", \
+            "5.95756, 5.92495, 5.84251" );
         }
       }
       timing () {
@@ -210,24 +210,24 @@ library (ecrl__tt_025C_1v80) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.0225667, 0.0426497, 0.0809758", \
-            "0.0231439, 0.0443142, 0.0865542", \
-            "0.0234871, 0.0451441, 0.0889599" );
+            "0.0225647, 0.0425885, 0.0808592", \
+            "0.0230959, 0.0442045, 0.0864805", \
+            "0.0233801, 0.0448871, 0.0884884" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.219669, 0.236264, 0.278963", \
-            "1.13289, 1.15136, 1.19451", \
-            "6.01143, 6.03174, 6.08121" );
+            "0.219665, 0.236177, 0.279042", \
+            "1.13278, 1.15113, 1.19334", \
+            "6.01135, 6.03126, 6.0794" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00666459, 0.00498297, 0.00347472", \
-            "0.00597179, 0.00242555, -0.00449317", \
-            "0.00625344, 0.00311586, -0.0074764" );
+            "0.00670314, 0.00500856, 0.00349461", \
+            "0.00623794, 0.00264343, -0.00435775", \
+            "0.00689132, 0.00373565, -0.00717002" );
         }
         fall_power (energy_1) {
           values ( \
@@ -266,52 +266,52 @@ library (ecrl__tt_025C_1v80) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 0.0087596;
+      capacitance : 0.00880097;
       max_transition : 6;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.000924372;
+      capacitance : 0.000924852;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0644, 0.17952, 0.4"); }
-        fall_constraint (constraint) { values ("-0.0998667, 0.483707, 5.78667"); }
+        rise_constraint (constraint) { values ("0.0644, 0.17952, 0.64"); }
+        fall_constraint (constraint) { values ("-0.1036, 0.46376, 5.89333"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9632, 5.35568, 28.96"); }
-        fall_constraint (constraint) { values ("0.154373, -0.369013, -4"); }
+        fall_constraint (constraint) { values ("0.156147, -0.340589, -4"); }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.00092619;
+      capacitance : 0.000926673;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0672, 0.19448, 0.48"); }
-        fall_constraint (constraint) { values ("-0.0998667, 0.483707, 5.78667"); }
+        rise_constraint (constraint) { values ("0.0672, 0.19448, 0.64"); }
+        fall_constraint (constraint) { values ("-0.1036, 0.46376, 5.89333"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9632, 5.35568, 28.96"); }
-        fall_constraint (constraint) { values ("0.1526, -0.369013, -4"); }
+        fall_constraint (constraint) { values ("0.154373, -0.340589, -4"); }
       }
     }
     pin (X) {
       direction : output;
       function : "IQ&PC";
       max_capacitance : 0.01;
-      max_transition : 6.076;
+      max_transition : 6.0744;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -319,15 +319,15 @@ library (ecrl__tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay_2) {
           values ( \
-            "0.203223, 0.250053, 0.308398", \
-            "0.4767, 0.629541, 0.796178", \
-            "1.07912, 1.41591, 2.01544" );
+            "0.202585, 0.250289, 0.308667", \
+            "0.468466, 0.623127, 0.792786", \
+            "0.756587, 1.27952, 1.83744" );
         }
         rise_transition (delay_2) {
           values ( \
-            "0.145935, 0.140382, 0.15329", \
-            "1.05424, 0.9723, 0.910152", \
-            "6.00401, 5.93728, 5.81854" );
+            "0.146106, 0.140198, 0.15286", \
+            "1.05983, 0.990633, 0.913734", \
+            "5.96476, 5.9333, 5.8579" );
         }
       }
       timing () {
@@ -335,24 +335,24 @@ library (ecrl__tt_025C_1v80) {
         timing_type : falling_edge;
         cell_fall (delay_2) {
           values ( \
-            "0.0184104, 0.0384506, 0.0764743", \
-            "0.0187922, 0.0397762, 0.0813806", \
-            "0.0193911, 0.041048, 0.0838193" );
+            "0.0184175, 0.0383671, 0.0763438", \
+            "0.0187568, 0.0396962, 0.0813426", \
+            "0.0189251, 0.0401965, 0.0830691" );
         }
         fall_transition (delay_2) {
           values ( \
-            "0.216676, 0.232529, 0.273971", \
-            "1.1294, 1.14734, 1.19046", \
-            "6.00767, 6.02725, 6.076" );
+            "0.216694, 0.232647, 0.274229", \
+            "1.12933, 1.1472, 1.18928", \
+            "6.00762, 6.02673, 6.0744" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_2) {
           values ( \
-            "0.0100953, 0.00750662, 0.00375567", \
-            "0.00864222, 0.00355612, -0.0112089", \
-            "0.00812904, 0.0050765, -0.0166255" );
+            "0.0101712, 0.00757139, 0.00379833", \
+            "0.00917487, 0.00402429, -0.0109362", \
+            "0.00925214, 0.00633839, -0.0160444" );
         }
         fall_power (energy_2) {
           values ( \
@@ -366,7 +366,7 @@ library (ecrl__tt_025C_1v80) {
       direction : output;
       function : "IQN&PC";
       max_capacitance : 0.01;
-      max_transition : 6.07584;
+      max_transition : 6.07421;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -374,15 +374,15 @@ library (ecrl__tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay_2) {
           values ( \
-            "0.198249, 0.248898, 0.307332", \
-            "0.462772, 0.626912, 0.793814", \
-            "1.03394, 1.40978, 2.00778" );
+            "0.198002, 0.249124, 0.307555", \
+            "0.456568, 0.61967, 0.790147", \
+            "0.721926, 1.26615, 1.82903" );
         }
         rise_transition (delay_2) {
           values ( \
-            "0.148512, 0.141959, 0.153671", \
-            "1.05847, 0.978008, 0.91337", \
-            "6.01424, 5.94148, 5.82233" );
+            "0.148817, 0.141771, 0.15327", \
+            "1.06503, 0.99587, 0.917153", \
+            "5.96635, 5.93495, 5.86049" );
         }
       }
       timing () {
@@ -390,24 +390,24 @@ library (ecrl__tt_025C_1v80) {
         timing_type : falling_edge;
         cell_fall (delay_2) {
           values ( \
-            "0.0177695, 0.0376991, 0.0756799", \
-            "0.0181524, 0.0390046, 0.0805166", \
-            "0.0187317, 0.0402682, 0.0829456" );
+            "0.0177782, 0.0376091, 0.0755455", \
+            "0.0181139, 0.0389233, 0.080473", \
+            "0.0182797, 0.0394178, 0.0821852" );
         }
         fall_transition (delay_2) {
           values ( \
-            "0.216734, 0.232405, 0.273643", \
-            "1.12948, 1.14733, 1.19027", \
-            "6.00774, 6.02723, 6.07584" );
+            "0.216749, 0.232553, 0.273858", \
+            "1.1294, 1.14718, 1.18909", \
+            "6.0077, 6.02672, 6.07421" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_2) {
           values ( \
-            "0.0100953, 0.00750662, 0.00375567", \
-            "0.00864222, 0.00355612, -0.0112089", \
-            "0.00812904, 0.0050765, -0.0166255" );
+            "0.0101712, 0.00757139, 0.00379833", \
+            "0.00917487, 0.00402429, -0.0109362", \
+            "0.00925214, 0.00633839, -0.0160444" );
         }
         fall_power (energy_2) {
           values ( \
@@ -456,88 +456,88 @@ library (ecrl__tt_025C_1v80) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 0.0060154;
+      capacitance : 0.00604123;
       max_transition : 6;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.000792821;
+      capacitance : 0.000793326;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0728, 0.05984, -0.24"); }
-        fall_constraint (constraint) { values ("-0.1036, 0.483707, 5.57333"); }
+        rise_constraint (constraint) { values ("0.0728, 0.05984, 0.08"); }
+        fall_constraint (constraint) { values ("-0.107333, 0.46376, 5.78667"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.5376, 3.05184, 16.32"); }
-        fall_constraint (constraint) { values ("0.17388, -0.425861, -4"); }
+        rise_constraint (constraint) { values ("0.5432, 3.05184, 16.32"); }
+        fall_constraint (constraint) { values ("0.17388, -0.406912, -4"); }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.000847019;
+      capacitance : 0.000847469;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0084, 0, -0.24"); }
-        fall_constraint (constraint) { values ("-0.0961333, 0.483707, 5.57333"); }
+        rise_constraint (constraint) { values ("0.0084, -0.01496, -0.08"); }
+        fall_constraint (constraint) { values ("-0.0961333, 0.483707, 5.89333"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9968, 5.5352, 29.92"); }
-        fall_constraint (constraint) { values ("0.124227, -0.473235, -4"); }
+        fall_constraint (constraint) { values ("0.124227, -0.46376, -4"); }
       }
     }
     pin (B) {
       direction : input;
-      capacitance : 0.000857446;
+      capacitance : 0.000857921;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0308, 0.02992, -0.24"); }
-        fall_constraint (constraint) { values ("-0.0625333, 0.603387, 6"); }
+        rise_constraint (constraint) { values ("0.0308, 0.02992, 0.08"); }
+        fall_constraint (constraint) { values ("-0.0662667, 0.58344, 6.21333"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.5152, 3.02192, 16.16"); }
-        fall_constraint (constraint) { values ("0.14196, -0.435336, -4"); }
+        rise_constraint (constraint) { values ("0.5152, 3.02192, 16.32"); }
+        fall_constraint (constraint) { values ("0.143733, -0.416387, -4"); }
       }
     }
     pin (B_N) {
       direction : input;
-      capacitance : 0.000945844;
+      capacitance : 0.000946367;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0, -0.0748, -0.8"); }
-        fall_constraint (constraint) { values ("-0.0961333, 0.483707, 5.57333"); }
+        rise_constraint (constraint) { values ("0, -0.08976, -0.56"); }
+        fall_constraint (constraint) { values ("-0.0961333, 0.483707, 5.89333"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9968, 5.5352, 29.92"); }
-        fall_constraint (constraint) { values ("0.106493, -0.691152, -4"); }
+        fall_constraint (constraint) { values ("0.106493, -0.662728, -4"); }
       }
     }
     pin (X) {
       direction : output;
       function : "IQ&PC";
       max_capacitance : 0.005;
-      max_transition : 6.08262;
+      max_transition : 6.08084;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -545,15 +545,15 @@ library (ecrl__tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.249138, 0.285118, 0.337311", \
-            "0.605474, 0.72198, 0.86272", \
-            "1.33793, 1.63769, 2.17382" );
+            "0.249472, 0.285607, 0.337661", \
+            "0.590063, 0.709476, 0.859662", \
+            "1.10861, 1.52668, 2.023" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.13305, 0.136082, 0.156563", \
-            "0.985699, 0.940323, 0.88341", \
-            "5.9651, 5.89504, 5.78182" );
+            "0.133238, 0.136245, 0.156588", \
+            "1.00952, 0.953476, 0.889155", \
+            "5.94829, 5.91492, 5.82524" );
         }
       }
       timing () {
@@ -561,24 +561,24 @@ library (ecrl__tt_025C_1v80) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.0261195, 0.0460398, 0.0838608", \
-            "0.0270408, 0.0483512, 0.0905242", \
-            "0.0275849, 0.0495038, 0.0934573" );
+            "0.0261077, 0.0460041, 0.0837616", \
+            "0.0269916, 0.0482455, 0.0904762", \
+            "0.02746, 0.0492391, 0.0929803" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.220035, 0.236557, 0.278469", \
-            "1.13359, 1.15205, 1.19479", \
-            "6.01243, 6.03309, 6.08262" );
+            "0.220042, 0.23646, 0.278392", \
+            "1.1335, 1.15186, 1.19365", \
+            "6.01234, 6.03259, 6.08084" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00941691, 0.00803015, 0.00665847", \
-            "0.00756615, 0.00409072, -0.0029834", \
-            "0.00718783, 0.00380236, -0.00654226" );
+            "0.00947458, 0.00807499, 0.00670396", \
+            "0.00789594, 0.00440268, -0.00278801", \
+            "0.00787385, 0.0045835, -0.00615356" );
         }
         fall_power (energy_1) {
           values ( \
@@ -592,7 +592,7 @@ library (ecrl__tt_025C_1v80) {
       direction : output;
       function : "IQN&PC";
       max_capacitance : 0.005;
-      max_transition : 6.08333;
+      max_transition : 6.08141;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -600,15 +600,15 @@ library (ecrl__tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.220555, 0.258402, 0.315065", \
-            "0.572132, 0.674255, 0.830603", \
-            "1.31932, 1.57257, 2.13231" );
+            "0.221016, 0.258641, 0.315674", \
+            "0.558381, 0.668493, 0.830132", \
+            "1.12335, 1.48685, 1.99244" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.157831, 0.151077, 0.161692", \
-            "1.03891, 0.976948, 0.909373", \
-            "5.97682, 5.92133, 5.80386" );
+            "0.157584, 0.150655, 0.160771", \
+            "1.04686, 0.987205, 0.912599", \
+            "5.95765, 5.92508, 5.84344" );
         }
       }
       timing () {
@@ -616,24 +616,24 @@ library (ecrl__tt_025C_1v80) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.0232952, 0.0432145, 0.0813831", \
-            "0.0239169, 0.0449386, 0.0870129", \
-            "0.024274, 0.045789, 0.08945" );
+            "0.0232905, 0.0431548, 0.081267", \
+            "0.0238604, 0.0448219, 0.0869408", \
+            "0.024142, 0.0455044, 0.0889551" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.221232, 0.237961, 0.280858", \
-            "1.13469, 1.15332, 1.19636", \
-            "6.01332, 6.03393, 6.08333" );
+            "0.221193, 0.237858, 0.280776", \
+            "1.13455, 1.15307, 1.19511", \
+            "6.0132, 6.03335, 6.08141" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00941691, 0.00803015, 0.00665847", \
-            "0.00756615, 0.00409072, -0.0029834", \
-            "0.00718783, 0.00380236, -0.00654226" );
+            "0.00947458, 0.00807499, 0.00670396", \
+            "0.00789594, 0.00440268, -0.00278801", \
+            "0.00787385, 0.0045835, -0.00615356" );
         }
         fall_power (energy_1) {
           values ( \
@@ -702,124 +702,124 @@ library (ecrl__tt_025C_1v80) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 0.00609273;
+      capacitance : 0.00611745;
       max_transition : 6;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.000901082;
+      capacitance : 0.000901458;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0532, 0.04488, -0.32"); }
-        fall_constraint (constraint) { values ("-0.126, 0.443813, 5.46667"); }
+        rise_constraint (constraint) { values ("0.0532, 0.04488, -0.08"); }
+        fall_constraint (constraint) { values ("-0.126, 0.423867, 5.68"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.5376, 3.05184, 16.32"); }
-        fall_constraint (constraint) { values ("0.182747, -0.397437, -4"); }
+        fall_constraint (constraint) { values ("0.182747, -0.378488, -4"); }
       }
     }
     pin (A1_N) {
       direction : input;
-      capacitance : 0.000913949;
+      capacitance : 0.000914217;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0504, 0.0748, -0.16"); }
-        fall_constraint (constraint) { values ("-0.122267, 0.40392, 5.14667"); }
+        rise_constraint (constraint) { values ("0.0504, 0.08976, 0.16"); }
+        fall_constraint (constraint) { values ("-0.122267, 0.40392, 5.36"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.5432, 3.05184, 16.32"); }
-        fall_constraint (constraint) { values ("0.177427, -0.397437, -4"); }
+        fall_constraint (constraint) { values ("0.1792, -0.378488, -4"); }
       }
     }
     pin (A2) {
       direction : input;
-      capacitance : 0.000829061;
+      capacitance : 0.000829428;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0448, 0.02992, -0.4"); }
-        fall_constraint (constraint) { values ("-0.0886667, 0.563493, 5.89333"); }
+        rise_constraint (constraint) { values ("0.0448, 0.02992, -0.16"); }
+        fall_constraint (constraint) { values ("-0.0886667, 0.543547, 6.21333"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.5152, 3.02192, 16.16"); }
-        fall_constraint (constraint) { values ("0.154373, -0.397437, -4"); }
+        rise_constraint (constraint) { values ("0.5152, 3.02192, 16.32"); }
+        fall_constraint (constraint) { values ("0.154373, -0.378488, -4"); }
       }
     }
     pin (A2_N) {
       direction : input;
-      capacitance : 0.000946829;
+      capacitance : 0.000947108;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0336, -0.02992, -0.72"); }
-        fall_constraint (constraint) { values ("-0.118533, 0.40392, 5.14667"); }
+        rise_constraint (constraint) { values ("0.0336, -0.01496, -0.48"); }
+        fall_constraint (constraint) { values ("-0.118533, 0.40392, 5.36"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.5432, 3.05184, 16.32"); }
-        fall_constraint (constraint) { values ("0.1526, -0.653253, -4"); }
+        fall_constraint (constraint) { values ("0.154373, -0.624829, -4"); }
       }
     }
     pin (B1) {
       direction : input;
-      capacitance : 0.000896712;
+      capacitance : 0.000897214;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("-0.0168, -0.10472, -0.88"); }
-        fall_constraint (constraint) { values ("-0.07, 0.563493, 5.89333"); }
+        rise_constraint (constraint) { values ("-0.0168, -0.10472, -0.64"); }
+        fall_constraint (constraint) { values ("-0.07, 0.563493, 6.10667"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.9968, 5.5352, 29.92"); }
-        fall_constraint (constraint) { values ("0.133093, -0.634304, -4"); }
+        fall_constraint (constraint) { values ("0.134867, -0.60588, -4"); }
       }
     }
     pin (B1_N) {
       direction : input;
-      capacitance : 0.000841025;
+      capacitance : 0.000841341;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("0.0336, 0.04488, -0.16"); }
-        fall_constraint (constraint) { values ("-0.0774667, 0.58344, 6"); }
+        rise_constraint (constraint) { values ("0.0336, 0.04488, 0.08"); }
+        fall_constraint (constraint) { values ("-0.0774667, 0.603387, 6.32"); }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.5376, 3.17152, 17.12"); }
-        fall_constraint (constraint) { values ("0.134867, -0.435336, -4"); }
+        rise_constraint (constraint) { values ("0.5432, 3.20144, 17.28"); }
+        fall_constraint (constraint) { values ("0.13664, -0.416387, -4"); }
       }
     }
     pin (X) {
       direction : output;
       function : "IQ&PC";
       max_capacitance : 0.005;
-      max_transition : 6.08597;
+      max_transition : 6.0841;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -827,15 +827,15 @@ library (ecrl__tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.250794, 0.285938, 0.338451", \
-            "0.636573, 0.735115, 0.878197", \
-            "1.46353, 1.83772, 2.23509" );
+            "0.251148, 0.286445, 0.338778", \
+            "0.634862, 0.728882, 0.875429", \
+            "1.38188, 1.67864, 2.13122" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.157584, 0.155366, 0.168553", \
-            "1.00777, 0.963479, 0.903261", \
-            "5.9641, 5.89653, 5.78233" );
+            "0.157379, 0.154849, 0.168338", \
+            "1.01896, 0.969969, 0.906207", \
+            "5.94765, 5.91437, 5.8248" );
         }
       }
       timing () {
@@ -843,24 +843,24 @@ library (ecrl__tt_025C_1v80) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.0277696, 0.0477327, 0.0855906", \
-            "0.028529, 0.0497716, 0.091968", \
-            "0.0290596, 0.050788, 0.0946499" );
+            "0.0277512, 0.0477006, 0.085491", \
+            "0.0284711, 0.0496557, 0.0919257", \
+            "0.0289242, 0.0505137, 0.0941654" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.222666, 0.240302, 0.2847", \
-            "1.13619, 1.15515, 1.19859", \
-            "6.0151, 6.03613, 6.08597" );
+            "0.222688, 0.240172, 0.284281", \
+            "1.13606, 1.15496, 1.1973", \
+            "6.01498, 6.03557, 6.0841" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00962705, 0.00868008, 0.00706111", \
-            "0.00776926, 0.00491328, -0.00261436", \
-            "0.00890339, 0.00489648, -0.00589791" );
+            "0.00968214, 0.00872828, 0.00710787", \
+            "0.00810663, 0.00526148, -0.00240926", \
+            "0.00961795, 0.00579649, -0.00549558" );
         }
         fall_power (energy_1) {
           values ( \
@@ -874,7 +874,7 @@ library (ecrl__tt_025C_1v80) {
       direction : output;
       function : "IQN&PC";
       max_capacitance : 0.005;
-      max_transition : 6.08471;
+      max_transition : 6.08284;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -882,15 +882,15 @@ library (ecrl__tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay_1) {
           values ( \
-            "0.243751, 0.286874, 0.338418", \
-            "0.593109, 0.722552, 0.862434", \
-            "1.35965, 1.65921, 2.1685" );
+            "0.243919, 0.287454, 0.338766", \
+            "0.583299, 0.70943, 0.85931", \
+            "1.202, 1.54823, 2.03669" );
         }
         rise_transition (delay_1) {
           values ( \
-            "0.148901, 0.146119, 0.160667", \
-            "1.01384, 0.960656, 0.89678", \
-            "5.97019, 5.90591, 5.78997" );
+            "0.149006, 0.145777, 0.16023", \
+            "1.026, 0.970749, 0.900826", \
+            "5.95128, 5.91824, 5.83174" );
         }
       }
       timing () {
@@ -898,24 +898,24 @@ library (ecrl__tt_025C_1v80) {
         timing_type : falling_edge;
         cell_fall (delay_1) {
           values ( \
-            "0.0259301, 0.045488, 0.0830792", \
-            "0.0268989, 0.0478115, 0.0896132", \
-            "0.0274378, 0.048947, 0.0925054" );
+            "0.0259163, 0.0454476, 0.0829765", \
+            "0.0268398, 0.0476962, 0.08956", \
+            "0.0273007, 0.0486686, 0.0920253" );
         }
         fall_transition (delay_1) {
           values ( \
-            "0.222008, 0.238329, 0.279934", \
-            "1.136, 1.15439, 1.19664", \
-            "6.01498, 6.0357, 6.08471" );
+            "0.221984, 0.238221, 0.279814", \
+            "1.13586, 1.15418, 1.19541", \
+            "6.01485, 6.03512, 6.08284" );
         }
       }
       internal_power () {
         related_pin : "PC";
         rise_power (energy_1) {
           values ( \
-            "0.00962705, 0.00868008, 0.00706111", \
-            "0.00776926, 0.00491328, -0.00261436", \
-            "0.00890339, 0.00489648, -0.00589791" );
+            "0.00968214, 0.00872828, 0.00710787", \
+            "0.00810663, 0.00526148, -0.00240926", \
+            "0.00961795, 0.00579649, -0.00549558" );
         }
         fall_power (energy_1) {
           values ( \

@@ -656,59 +656,85 @@ def stand_in(monkeypatch):
     monkeypatch.setattr(spice, "models", lambda: CASES / "characterise_models.lib")
     bench = chars.Bench(BUFFER, CORNER, CASES / "characterise_stand_in.spice")
     offsets = {entry.name: chars.deltas(entry, entry.low, entry.high) for entry in bench.searches}
-    session = spice.Session(bench.deck(2 * Q, offsets), ROOT / "build" / "chartests" / "bench")
-    yield bench, offsets, session
-    session.close()
+    folder = ROOT / "build" / "chartests" / "bench"
+    arcs = spice.Session(bench.arc_deck(2 * Q), folder / "arcs")
+    searches = spice.Session(bench.search_deck(2 * Q, offsets), folder / "searches")
+    yield bench, offsets, arcs, searches
+    searches.close()
+    arcs.close()
 
 
 def test_leakage_of_the_stand_in_by_hand(stand_in):
     # PC at vdd feeds two 200 kOhm paths, and VPWR feeds 1 MOhm in every state
-    bench, _, session = stand_in
-    found = chars.leakage(session, bench)
+    bench, _, arcs, _ = stand_in
+    found = chars.leakage(arcs, bench)
     assert {name: state["power"] for name, state in found.items()} == pytest.approx(
         {"l0": VDD * VDD / 100e3 + VDD * VDD / 1e6, "l1": VDD * VDD / 100e3 + VDD * VDD / 1e6,
          "l2": VDD * VDD / 1e6})
 
 
+def rise(trace, name):
+    return trace.crossing(name, VDD / 2, True, trace.time[0], trace.time[-1]) / Q
+
+
 def test_altered_stand_in_shows_the_stimulus_and_its_energy(stand_in):
-    bench, offsets, session = stand_in
-    table = session.folder / "stand_in.txt"
-    session.send(*bench.alterations(Q, offsets),
-                 f"tran {Q / 20:.4g} {chars.STOP * Q:.6g} {chars.SAVED * Q:.6g}",
-                 "set wr_singlescale", "set wr_vecnames",
-                 f"wrdata {table.name} v(pc) v(a_k0_0) v(a_k0_{chars.COPIES - 1}) v(pc_d0t0) i(vpc_d0t0)")
+    bench, offsets, arcs, searches = stand_in
+    table = searches.folder / "stand_in.txt"
+    searches.send(*bench.search_alterations(Q, offsets),
+                  f"tran {Q / 20:.4g} {chars.STOP * Q:.6g} {chars.SAVED * Q:.6g}",
+                  "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata {table.name} v(pc) v(a_k0_0) v(a_k0_{chars.COPIES - 1})")
     trace = waveform.read(table)
     first = bench.searches[0]
     assert first.name == "A.setup.rise.toggled" and offsets[first.name][-1] == 1.5
-
-    def rise(name):
-        return trace.crossing(name, VDD / 2, True, trace.time[0], trace.time[-1]) / Q
-
     last = f"v(a_k0_{chars.COPIES - 1})"
-    assert (rise("v(pc)"), rise("v(a_k0_0)"), rise(last)) == pytest.approx((14.5, 13.5, 15.0))
+    assert (rise(trace, "v(pc)"), rise(trace, "v(a_k0_0)"), rise(trace, last)) == pytest.approx((14.5, 13.5, 15.0))
 
     # 100 kOhm to ground on PC: a third of vdd^2 Q / R on each ramp and a whole one while high
+    table = arcs.folder / "stand_in.txt"
+    arcs.send(*bench.arc_alterations(Q), f"tran {Q / 20:.4g} {chars.STOP * Q:.6g} {chars.SAVED * Q:.6g}",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {table.name} v(pc) v(pc_d0t0) i(vpc_d0t0)")
+    trace = waveform.read(table)
+    assert rise(trace, "v(pc)") == pytest.approx(14.5)
     assert chars.energy(trace, "d0t0", 3, Q) == pytest.approx(5 / 3 * VDD * VDD * Q / 100e3, rel=1e-3)
 
 
-def test_bench_alters_only_sources_of_its_deck(monkeypatch):
+def sources(deck):
+    return {line.split()[0] for line in deck.splitlines() if line.startswith("v")}
+
+
+def altered(lines):
+    return [line.split()[1][1:].split("[")[0] for line in lines]
+
+
+def test_bench_alters_only_sources_of_its_decks(monkeypatch):
     monkeypatch.setattr(spice, "models", lambda: CASES / "characterise_models.lib")
     bench = chars.Bench(BUFFER, CORNER, CASES / "characterise_stand_in.spice")
     offsets = {entry.name: chars.deltas(entry, entry.low, entry.high) for entry in bench.searches}
-    sources = {line.split()[0] for line in bench.deck(Q, offsets).splitlines() if line.startswith("v")}
-    altered = [line.split()[1][1:].split("[")[0] for line in bench.alterations(Q, offsets)]
-    assert altered and set(altered) <= sources
+    searched = altered(bench.search_alterations(Q, offsets))
+    assert searched and set(searched) <= sources(bench.search_deck(Q, offsets))
+    measured = altered(bench.arc_alterations(Q))
+    assert measured and set(measured) <= sources(bench.arc_deck(Q))
+
+
+def test_delay_copies_and_searches_stand_in_separate_decks(monkeypatch):
+    monkeypatch.setattr(spice, "models", lambda: CASES / "characterise_models.lib")
+    bench = chars.Bench(AND2, CORNER, CASES / "characterise_stand_in.spice")
+    offsets = {entry.name: chars.deltas(entry, entry.low, entry.high) for entry in bench.searches}
+    arcs, searched = bench.arc_deck(Q), bench.search_deck(Q, offsets)
+    assert "xc_d0t0 " in arcs and "xc_d0t0 " not in searched
+    assert "xc_k0_0 " in searched and "xc_k0_0 " not in arcs
+    assert "xc_l0 " in arcs and "xc_n0 " in searched
 
 
 def test_later_passes_alter_only_the_moved_rails_of_the_search_copies(monkeypatch):
     monkeypatch.setattr(spice, "models", lambda: CASES / "characterise_models.lib")
     bench = chars.Bench(AND2, CORNER, CASES / "characterise_stand_in.spice")
     offsets = {entry.name: chars.interior(entry.low, entry.high) for entry in bench.searches}
-    sources = {line.split()[0] for line in bench.deck(Q, offsets).splitlines() if line.startswith("v")}
-    altered = [line.split()[1][1:].split("[")[0] for line in bench.alterations(Q, offsets, first=False)]
-    assert len(altered) == len(set(altered)) == len(bench.searches) * chars.COPIES
-    assert set(altered) <= sources
-    assert "vd_k0_0" in altered and "va_k0_0_base" not in altered and "vpc" not in altered
+    moved = altered(bench.search_alterations(Q, offsets, first=False))
+    assert len(moved) == len(set(moved)) == len(bench.searches) * chars.COPIES
+    assert set(moved) <= sources(bench.search_deck(Q, offsets))
+    assert "vd_k0_0" in moved and "va_k0_0_base" not in moved and "vpc" not in moved
 
 
 def test_offset_that_runs_a_pulse_into_its_neighbour_fails():
@@ -735,16 +761,41 @@ def test_moved_pulse_shifts_only_the_edges_its_search_moves():
         by_name["A.hold.rise.toggled"], "k2_0")
 
 
-def test_every_saved_vector_belongs_to_the_deck(monkeypatch):
+def in_deck(name, deck):
+    # a current is named by its source, which opens a line; a voltage by its node
+    inner = name[2:-1]
+    return (f"\n{inner} " if name.startswith("i(") else f" {inner} ") in deck
+
+
+def test_every_saved_vector_belongs_to_its_deck(monkeypatch):
     monkeypatch.setattr(spice, "models", lambda: CASES / "characterise_models.lib")
     bench = chars.Bench(AO21, CORNER, CASES / "characterise_stand_in.spice")
     offsets = {entry.name: chars.deltas(entry, entry.low, entry.high) for entry in bench.searches}
-    deck = bench.deck(Q, offsets).lower()
-    for name in bench.saved(True):
-        # a current is named by its source, which opens a line; a voltage by its node
-        inner = name[2:-1]
-        assert (f"\n{inner} " if name.startswith("i(") else f" {inner} ") in deck, name
-    assert len(bench.saved(False)) < len(bench.saved(True))
+    arcs, searched = bench.arc_deck(Q).lower(), bench.search_deck(Q, offsets).lower()
+    assert all(in_deck(name, arcs) for name in bench.arc_saved())
+    assert all(in_deck(name, searched) for name in bench.search_saved())
+    assert not any(in_deck(name, searched) for name in bench.arc_saved() if name != "v(pc)")
+
+
+# largest time step of each transient
+
+@pytest.mark.parametrize("quarter, arcs, searches", [(0.4e-9, 20e-12, 10e-12), (0.7e-9, 25e-12, 17.5e-12),
+                                                      (3.74e-9, 25e-12, 93.5e-12), (20e-9, 25e-12, 250e-12)])
+def test_largest_step_is_the_smaller_of_its_share_and_its_bound(quarter, arcs, searches):
+    assert chars.largest_step(quarter, chars.ARC_STEP) == pytest.approx(arcs)
+    assert chars.largest_step(quarter, chars.SEARCH_STEP) == pytest.approx(searches)
+
+
+def test_halved_step_halves_both_transients():
+    assert chars.largest_step(20e-9, chars.ARC_STEP, 0.5) == pytest.approx(12.5e-12)
+    assert chars.transient(20e-9, chars.SEARCH_STEP, 0.5).split()[-1] == "1.25e-10"
+
+
+@pytest.mark.parametrize("scale", ["0", "-0.5", "1.5", "half"])
+def test_step_scale_outside_its_range_fails(scale, capsys):
+    with pytest.raises(SystemExit):
+        chars.main(["ecrl_buf_1", "tt_025C_1v80", "--netlist", "unused.spice", "--out", "unused.json",
+                    "--step-scale", scale])
 
 
 # push-out base of setup searches

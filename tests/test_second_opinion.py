@@ -24,9 +24,8 @@ CELL = "ecrl_buf_1"
 # vector after toggled or repeated data; where that choice moves a slew past 5% the case is listed
 SLOWER_VECTOR = "listed miss: the library keeps the slowest valid vector and history, and the deck's one vector is faster"
 MISSES = {
-    ("ss_100C_1v60", "ecrl_and2_1", "X_N", "rise_transition"): SLOWER_VECTOR + " (140.2 ps against 147.6 ps)",
-    ("tt_025C_1v80", "ecrl_ao21_1", "X", "rise_transition"): SLOWER_VECTOR + " (138.5 ps against 155.4 ps)",
-    ("ss_100C_1v60", "ecrl_ao21_1", "X", "rise_transition"): SLOWER_VECTOR + " (137.7 ps against 155.3 ps)",
+    ("tt_025C_1v80", "ecrl_ao21_1", "X", "rise_transition"): SLOWER_VECTOR + " (138.5 ps against 154.8 ps)",
+    ("ss_100C_1v60", "ecrl_ao21_1", "X", "rise_transition"): SLOWER_VECTOR + " (137.7 ps against 154.8 ps)",
 }
 
 # the characterisation's rules, restated from its definitions. a setup copy's delay may exceed by
@@ -1530,9 +1529,7 @@ def test_setup_30_percent_later_fails_with_repeated_data(margin):
     assert not verdict.passes, verdict
 
 
-@pytest.mark.parametrize("run", ["second", pytest.param("margin", marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: at ss and this bench's finer time step the hold limit lies a fraction "
-    "of a picosecond after the Liberty value, and the rails move just over 10% of vdd"))], indirect=True)
+@pytest.mark.parametrize("run", ["second", "margin"], indirect=True)
 def test_hold_at_the_liberty_value_passes(run):
     bench, figures = run
     verdict = hold_verdict(figures, bench, "hl")

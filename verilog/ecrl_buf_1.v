@@ -13,11 +13,11 @@ module ecrl_buf_1 (A, A_N, PC, X, X_N);
   assign X = PC & state;
   assign X_N = PC & ~state;
   specify
-    (PC => X) = (0.6654, 0.04602);
-    (PC => X_N) = (0.6545, 0.04431);
-    $setuphold(posedge PC, posedge A, 0, 5.535);
-    $setuphold(posedge PC, negedge A, 0.5435, -0.4922);
-    $setuphold(posedge PC, posedge A_N, 0.01496, 5.535);
-    $setuphold(posedge PC, negedge A_N, 0.5435, -0.4922);
+    (PC => X) = (0.66, 0.04591);
+    (PC => X_N) = (0.6517, 0.0442);
+    $setuphold(posedge PC, posedge A, -0.01496, 5.535);
+    $setuphold(posedge PC, negedge A, 0.5236, -0.4827);
+    $setuphold(posedge PC, posedge A_N, 0, 5.535);
+    $setuphold(posedge PC, negedge A_N, 0.5236, -0.4827);
   endspecify
 endmodule

@@ -13,11 +13,11 @@ module ecrl_buf_2 (A, A_N, PC, X, X_N);
   assign X = PC & state;
   assign X_N = PC & ~state;
   specify
-    (PC => X) = (0.6295, 0.03978);
-    (PC => X_N) = (0.6269, 0.039);
+    (PC => X) = (0.6231, 0.0397);
+    (PC => X_N) = (0.6197, 0.03892);
     $setuphold(posedge PC, posedge A, 0.1795, 5.356);
-    $setuphold(posedge PC, negedge A, 0.4837, -0.369);
+    $setuphold(posedge PC, negedge A, 0.4638, -0.3406);
     $setuphold(posedge PC, posedge A_N, 0.1945, 5.356);
-    $setuphold(posedge PC, negedge A_N, 0.4837, -0.369);
+    $setuphold(posedge PC, negedge A_N, 0.4638, -0.3406);
   endspecify
 endmodule

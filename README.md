@@ -80,6 +80,7 @@ make test
 | build/working_range/working_range.toml | the working range of PC quarters over every logic cell (ecrl/working_range.py) |
 | build/lib/cells/CELL__CORNER.json | one characterisation session's tables (ecrl/characterise.py) |
 | build/lib/ecrl__CORNER.lib | the library of one corner (ecrl/liberty.py) |
+| `make time-step` | every session again at half of each largest time step, compared with the library's own and copied to reports/time_step.md (ecrl/step_study.py) |
 | build/verilog/CELL.v | behavioural model with delays and limits from the tt library (ecrl/verilog.py) |
 | `make fourphase` | each logic cell, extracted, against its Verilog model through four quarters at each corner, one target fourphase-CELL-CORNER each (ecrl/fourphase.py) |
 | build/block/ecrl_adder4.v | the structural netlist of the pipelined 4-bit adder block, written only when its stage, cell and load checks pass (ecrl/block.py) |
@@ -156,7 +157,7 @@ The project is signed off by the `signoff` command, configured in signoff/ecrl.t
 
 The benches that signoff runs are benches/dc.sp (flip point, rest current and the rest of the DC study), benches/energy.sp (energy per cycle from PC) and benches/tap.sp (the tap's leakage and ties), each with a Python reader that prints the figures. The tap's rows on its own figures are in signoff/ecrl.toml. Its tie resistances come from the layout's contacts and li1 and the kit's resistance figures, because the extracted tap has no well or substrate node.
 
-signoff's arcs check simulates each PC edge after one earlier cycle with fast edges and inputs settled long before PC rises, and it takes a cell's energy from its supplies, while an ECRL cell draws all of it from PC. The rise arcs, one fall slew and the energy therefore differ from the library, which follows quarter-long edges after several cycles of data as the specification asks. These items are rows of signoff/pending whose reason starts with 'tool:', and the project's second opinions in tests/test_second_opinion.py and tests/test_power.py stand in for them.
+signoff's arcs check simulates each PC edge after one earlier cycle with fast edges and inputs settled long before PC rises, and it takes a cell's energy from its supplies, while an ECRL cell draws all of it from PC. The rise delays and slews, the fall delays of the gates at some points, the PC capacitance of ecrl_and2_1 and the energy therefore differ from the library, which follows quarter-long edges after several cycles of data as the specification asks. These items are rows of signoff/pending whose reason starts with 'tool:' and gives the figures of the check, and the project's second opinions in tests/test_second_opinion.py, tests/test_time_step.py and tests/test_power.py stand in for them.
 
 Two items are not judged for ecrl_tap. The original check compares only cells that hold devices, so the tap is not compared with the kit's cells. The lvs check of a cell leaves the tap's ties to the wells to the routed block, whose LVS compares every transistor's body.
 
