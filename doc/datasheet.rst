@@ -6,7 +6,7 @@ Datasheet of ecrl_buf_1, ecrl_buf_2, ecrl_and2_1, ecrl_ao21_1 and ecrl_tap
 The logic cells are ecrl_buf_1, ecrl_buf_2, ecrl_and2_1 and ecrl_ao21_1. Each is a dual-rail gate built from a pair of
 cross-coupled pfet_01v8 devices fed from PC and an nfet pull-down network on each output rail.
 ecrl_tap ties the n-well to VPWR and the substrate to VGND and has no logic. Every figure below
-comes from the extracted netlists (signoff extract) of commit 5eb8583, with the combined
+comes from the extracted netlists (signoff extract) of commit 40acbb3, with the combined
 sky130A models, in the run named beside it.
 
 Cells
@@ -44,7 +44,7 @@ fourphase         python3 -m ecrl.fourphase                                     
 hs                $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib  areas of the high-speed cells, as the platform library states them
 ================  ===================================================================  ==================================================================
 
-All were run by `make datasheet` on commit 5eb8583.
+All were run by `make datasheet` on commit 40acbb3.
 
 Conditions
 ----------
@@ -200,20 +200,20 @@ rail stops at its residual. Every edge follows three cycles of data, and the wor
 and repeated data is taken. Each table gives X, and the heading gives the largest difference
 of the X_N delays from X's.
 
-**ecrl_buf_1, tt_025C_1v80**, X (X_N delays within 5.9%), delays and slews in ns:
+**ecrl_buf_1, tt_025C_1v80**, X (X_N delays within 6.0%), delays and slews in ns:
 
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.7           0.5        0.218       0.140      0.024       0.220      8.28
-0.7           2          0.258       0.140      0.044       0.237      11.46
-0.7           5          0.314       0.157      0.083       0.281      19.67
-3.74          0.5        0.555       1.013      0.025       1.133      7.59
-3.74          2          0.665       0.954      0.046       1.152      8.91
-3.74          5          0.825       0.895      0.088       1.196      11.71
-20            0.5        1.266       5.975      0.025       6.012      7.87
-20            2          1.493       5.911      0.047       6.032      9.60
-20            5          2.119       5.795      0.091       6.082      8.72
+0.7           0.5        0.218       0.140      0.024       0.220      8.32
+0.7           2          0.258       0.140      0.044       0.237      11.49
+0.7           5          0.315       0.156      0.083       0.280      19.69
+3.74          0.5        0.530       1.031      0.025       1.133      7.86
+3.74          2          0.660       0.970      0.046       1.152      9.12
+3.74          5          0.823       0.900      0.088       1.194      11.84
+20            0.5        0.977       5.954      0.025       6.011      8.51
+20            2          1.424       5.922      0.047       6.032      10.22
+20            5          1.953       5.837      0.090       6.081      9.03
 ============  =========  ==========  =========  ==========  =========  ==============
 
 **ecrl_buf_1, ss_100C_1v60**, X (X_N delays within 5.7%), delays and slews in ns:
@@ -221,15 +221,15 @@ quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.7           0.5        0.271       0.128      0.034       0.227      7.63
-0.7           2          0.313       0.138      0.062       0.256      10.52
-0.7           5          0.375       0.180      0.115       0.336      17.86
-3.74          0.5        0.710       0.929      0.036       1.142      5.94
-3.74          2          0.837       0.869      0.067       1.173      7.15
-3.74          5          1.019       0.808      0.128       1.245      10.55
-20            0.5        1.549       5.898      0.036       6.021      4.65
-20            2          2.164       5.781      0.068       6.057      6.03
-20            5          2.681       5.569      0.133       6.142      7.20
+0.7           0.5        0.271       0.128      0.034       0.228      7.65
+0.7           2          0.313       0.137      0.062       0.256      10.53
+0.7           5          0.376       0.178      0.115       0.336      17.87
+3.74          0.5        0.696       0.944      0.036       1.142      6.08
+3.74          2          0.836       0.877      0.066       1.173      7.27
+3.74          5          1.019       0.809      0.127       1.244      10.63
+20            0.5        1.472       5.916      0.036       6.021      4.88
+20            2          1.994       5.837      0.068       6.056      6.28
+20            5          2.609       5.603      0.132       6.140      7.34
 ============  =========  ==========  =========  ==========  =========  ==============
 
 Setup and hold of each input against the 50% point of the PC rise, in ns. A negative setup
@@ -239,32 +239,32 @@ the table says bound.
 
 **ecrl_buf_1, tt_025C_1v80**, setup and hold:
 
-==================  ===============  ===============  =================
-input, limit, edge  0.7 ns           3.74 ns          20 ns
-==================  ===============  ===============  =================
-A hold fall         0.124 (1.8 ps)   -0.492 (9.5 ps)  -4.000 (bound)
-A hold rise         1.002 (5.6 ps)   5.535 (29.9 ps)  29.920 (160.0 ps)
-A setup fall        -0.077 (3.7 ps)  0.544 (19.9 ps)  5.787 (106.7 ps)
-A setup rise        0.006 (2.8 ps)   0.000 (15.0 ps)  -0.400 (80.0 ps)
-A_N hold fall       0.119 (1.8 ps)   -0.492 (9.5 ps)  -4.000 (bound)
-A_N hold rise       0.997 (5.6 ps)   5.535 (29.9 ps)  29.920 (160.0 ps)
-A_N setup fall      -0.077 (3.7 ps)  0.544 (19.9 ps)  5.787 (106.7 ps)
-A_N setup rise      0.008 (2.8 ps)   0.015 (15.0 ps)  -0.240 (80.0 ps)
-==================  ===============  ===============  =================
+==================  ===============  ================  =================
+input, limit, edge  0.7 ns           3.74 ns           20 ns
+==================  ===============  ================  =================
+A hold fall         0.124 (1.8 ps)   -0.483 (9.5 ps)   -4.000 (bound)
+A hold rise         1.002 (5.6 ps)   5.535 (29.9 ps)   29.920 (160.0 ps)
+A setup fall        -0.077 (3.7 ps)  0.524 (19.9 ps)   6.000 (106.7 ps)
+A setup rise        0.006 (2.8 ps)   -0.015 (15.0 ps)  0.000 (80.0 ps)
+A_N hold fall       0.119 (1.8 ps)   -0.483 (9.5 ps)   -4.000 (bound)
+A_N hold rise       0.997 (5.6 ps)   5.535 (29.9 ps)   29.920 (160.0 ps)
+A_N setup fall      -0.077 (3.7 ps)  0.524 (19.9 ps)   6.000 (106.7 ps)
+A_N setup rise      0.008 (2.8 ps)   0.000 (15.0 ps)   0.000 (80.0 ps)
+==================  ===============  ================  =================
 
 **ecrl_buf_1, ss_100C_1v60**, setup and hold:
 
 ==================  ===============  ===============  =================
 input, limit, edge  0.7 ns           3.74 ns          20 ns
 ==================  ===============  ===============  =================
-A hold fall         0.259 (1.8 ps)   -0.009 (9.5 ps)  -4.000 (bound)
+A hold fall         0.261 (1.8 ps)   0.010 (9.5 ps)   -3.848 (50.7 ps)
 A hold rise         0.935 (5.6 ps)   5.236 (29.9 ps)  28.480 (160.0 ps)
-A setup fall        -0.178 (3.7 ps)  0.085 (19.9 ps)  4.507 (106.7 ps)
-A setup rise        0.064 (2.8 ps)   0.194 (15.0 ps)  0.960 (80.0 ps)
-A_N hold fall       0.255 (1.8 ps)   -0.018 (9.5 ps)  -4.000 (bound)
+A setup fall        -0.178 (3.7 ps)  0.065 (19.9 ps)  4.187 (106.7 ps)
+A setup rise        0.064 (2.8 ps)   0.194 (15.0 ps)  0.880 (80.0 ps)
+A_N hold fall       0.255 (1.8 ps)   0.000 (9.5 ps)   -3.848 (50.7 ps)
 A_N hold rise       0.935 (5.6 ps)   5.236 (29.9 ps)  28.480 (160.0 ps)
-A_N setup fall      -0.178 (3.7 ps)  0.085 (19.9 ps)  4.400 (106.7 ps)
-A_N setup rise      0.067 (2.8 ps)   0.209 (15.0 ps)  1.040 (80.0 ps)
+A_N setup fall      -0.178 (3.7 ps)  0.065 (19.9 ps)  4.187 (106.7 ps)
+A_N setup rise      0.067 (2.8 ps)   0.194 (15.0 ps)  0.880 (80.0 ps)
 ==================  ===============  ===============  =================
 
 **ecrl_buf_1**, pins and leakage:
@@ -273,43 +273,43 @@ A_N setup rise      0.067 (2.8 ps)   0.209 (15.0 ps)  1.040 (80.0 ps)
 figure                     tt_025C_1v80  ss_100C_1v60
 =========================  ============  ============
 A capacitance (fF)         0.829         0.810
-A_N capacitance (fF)       0.841         0.822
-PC capacitance (fF)        4.966         4.937
+A_N capacitance (fF)       0.841         0.823
+PC capacitance (fF)        4.985         4.953
 leakage, A&!A_N&PC (pW)    29.26         200.27
 leakage, !A&A_N&PC (pW)    29.26         200.27
 leakage, !A&!A_N&!PC (pW)  9.83          12.84
 =========================  ============  ============
 
-**ecrl_buf_2, tt_025C_1v80**, X (X_N delays within 4.2%), delays and slews in ns:
+**ecrl_buf_2, tt_025C_1v80**, X (X_N delays within 4.6%), delays and slews in ns:
 
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.7           1          0.203       0.146      0.018       0.217      13.34
-0.7           4          0.250       0.140      0.038       0.233      20.47
-0.7           10         0.308       0.153      0.076       0.274      36.16
-3.74          1          0.477       1.054      0.019       1.129      11.88
-3.74          4          0.630       0.972      0.040       1.147      16.52
-3.74          10         0.796       0.910      0.081       1.190      21.19
-20            1          1.079       6.004      0.019       6.008      11.37
-20            4          1.416       5.937      0.041       6.027      18.04
-20            10         2.015       5.819      0.084       6.076      15.77
+0.7           1          0.203       0.146      0.018       0.217      13.41
+0.7           4          0.250       0.140      0.038       0.233      20.53
+0.7           10         0.309       0.153      0.076       0.274      36.20
+3.74          1          0.468       1.060      0.019       1.129      12.41
+3.74          4          0.623       0.991      0.040       1.147      16.98
+3.74          10         0.793       0.914      0.081       1.189      21.46
+20            1          0.757       5.965      0.019       6.008      12.49
+20            4          1.280       5.933      0.040       6.027      19.30
+20            10         1.837       5.858      0.083       6.074      16.36
 ============  =========  ==========  =========  ==========  =========  ==============
 
-**ecrl_buf_2, ss_100C_1v60**, X (X_N delays within 3.3%), delays and slews in ns:
+**ecrl_buf_2, ss_100C_1v60**, X (X_N delays within 3.7%), delays and slews in ns:
 
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.7           1          0.254       0.131      0.026       0.222      12.32
-0.7           4          0.304       0.136      0.054       0.248      18.60
-0.7           10         0.368       0.170      0.106       0.323      32.72
-3.74          1          0.625       0.964      0.027       1.135      8.89
-3.74          4          0.794       0.898      0.057       1.165      12.77
-3.74          10         0.981       0.822      0.117       1.235      18.92
-20            1          1.356       5.950      0.028       6.014      6.33
-20            4          1.991       5.827      0.059       6.048      10.74
-20            10         2.482       5.637      0.121       6.128      12.82
+0.7           1          0.255       0.131      0.026       0.222      12.37
+0.7           4          0.304       0.135      0.054       0.248      18.64
+0.7           10         0.369       0.171      0.106       0.323      32.75
+3.74          1          0.617       0.987      0.027       1.135      9.13
+3.74          4          0.789       0.904      0.057       1.165      13.01
+3.74          10         0.982       0.825      0.117       1.234      19.09
+20            1          1.169       5.937      0.027       6.014      6.64
+20            4          1.797       5.874      0.058       6.047      11.23
+20            10         2.454       5.666      0.121       6.128      13.08
 ============  =========  ==========  =========  ==========  =========  ==============
 
 **ecrl_buf_2, tt_025C_1v80**, setup and hold:
@@ -317,14 +317,14 @@ quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy
 ==================  ===============  ===============  =================
 input, limit, edge  0.7 ns           3.74 ns          20 ns
 ==================  ===============  ===============  =================
-A hold fall         0.154 (1.8 ps)   -0.369 (9.5 ps)  -4.000 (bound)
+A hold fall         0.156 (1.8 ps)   -0.341 (9.5 ps)  -4.000 (bound)
 A hold rise         0.963 (5.6 ps)   5.356 (29.9 ps)  28.960 (160.0 ps)
-A setup fall        -0.100 (3.7 ps)  0.484 (19.9 ps)  5.787 (106.7 ps)
-A setup rise        0.064 (2.8 ps)   0.180 (15.0 ps)  0.400 (80.0 ps)
-A_N hold fall       0.153 (1.8 ps)   -0.369 (9.5 ps)  -4.000 (bound)
+A setup fall        -0.104 (3.7 ps)  0.464 (19.9 ps)  5.893 (106.7 ps)
+A setup rise        0.064 (2.8 ps)   0.180 (15.0 ps)  0.640 (80.0 ps)
+A_N hold fall       0.154 (1.8 ps)   -0.341 (9.5 ps)  -4.000 (bound)
 A_N hold rise       0.963 (5.6 ps)   5.356 (29.9 ps)  28.960 (160.0 ps)
-A_N setup fall      -0.100 (3.7 ps)  0.484 (19.9 ps)  5.787 (106.7 ps)
-A_N setup rise      0.067 (2.8 ps)   0.194 (15.0 ps)  0.480 (80.0 ps)
+A_N setup fall      -0.104 (3.7 ps)  0.464 (19.9 ps)  5.893 (106.7 ps)
+A_N setup rise      0.067 (2.8 ps)   0.194 (15.0 ps)  0.640 (80.0 ps)
 ==================  ===============  ===============  =================
 
 **ecrl_buf_2, ss_100C_1v60**, setup and hold:
@@ -332,14 +332,14 @@ A_N setup rise      0.067 (2.8 ps)   0.194 (15.0 ps)  0.480 (80.0 ps)
 ==================  ===============  ===============  =================
 input, limit, edge  0.7 ns           3.74 ns          20 ns
 ==================  ===============  ===============  =================
-A hold fall         0.284 (1.8 ps)   0.057 (9.5 ps)   -4.000 (bound)
+A hold fall         0.284 (1.8 ps)   0.076 (9.5 ps)   -3.848 (50.7 ps)
 A hold rise         0.902 (5.6 ps)   5.086 (29.9 ps)  27.520 (160.0 ps)
-A setup fall        -0.193 (3.7 ps)  0.085 (19.9 ps)  4.720 (106.7 ps)
-A setup rise        0.120 (2.8 ps)   0.344 (15.0 ps)  1.440 (80.0 ps)
-A_N hold fall       0.280 (1.8 ps)   0.057 (9.5 ps)   -4.000 (bound)
+A setup fall        -0.193 (3.7 ps)  0.065 (19.9 ps)  4.400 (106.7 ps)
+A setup rise        0.120 (2.8 ps)   0.344 (15.0 ps)  1.280 (80.0 ps)
+A_N hold fall       0.282 (1.8 ps)   0.076 (9.5 ps)   -3.797 (50.7 ps)
 A_N hold rise       0.902 (5.6 ps)   5.086 (29.9 ps)  27.520 (160.0 ps)
-A_N setup fall      -0.193 (3.7 ps)  0.085 (19.9 ps)  4.720 (106.7 ps)
-A_N setup rise      0.123 (2.8 ps)   0.344 (15.0 ps)  1.440 (80.0 ps)
+A_N setup fall      -0.193 (3.7 ps)  0.065 (19.9 ps)  4.400 (106.7 ps)
+A_N setup rise      0.123 (2.8 ps)   0.344 (15.0 ps)  1.280 (80.0 ps)
 ==================  ===============  ===============  =================
 
 **ecrl_buf_2**, pins and leakage:
@@ -347,44 +347,44 @@ A_N setup rise      0.123 (2.8 ps)   0.344 (15.0 ps)  1.440 (80.0 ps)
 =========================  ============  ============
 figure                     tt_025C_1v80  ss_100C_1v60
 =========================  ============  ============
-A capacitance (fF)         0.924         0.904
-A_N capacitance (fF)       0.926         0.905
-PC capacitance (fF)        8.760         8.952
+A capacitance (fF)         0.925         0.904
+A_N capacitance (fF)       0.927         0.906
+PC capacitance (fF)        8.801         8.986
 leakage, A&!A_N&PC (pW)    63.76         471.52
 leakage, !A&A_N&PC (pW)    63.76         471.52
 leakage, !A&!A_N&!PC (pW)  18.21         23.78
 =========================  ============  ============
 
-**ecrl_and2_1, tt_025C_1v80**, X (X_N delays within 12.0%), delays and slews in ns:
+**ecrl_and2_1, tt_025C_1v80**, X (X_N delays within 12.1%), delays and slews in ns:
 
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.7           0.5        0.249       0.133      0.026       0.220      11.04
-0.7           2          0.285       0.136      0.046       0.237      14.51
-0.7           5          0.337       0.157      0.084       0.278      22.86
-3.74          0.5        0.605       0.986      0.027       1.134      9.19
-3.74          2          0.722       0.940      0.048       1.152      10.57
-3.74          5          0.863       0.883      0.091       1.195      13.22
-20            0.5        1.338       5.965      0.028       6.012      8.81
-20            2          1.638       5.895      0.050       6.033      10.28
-20            5          2.174       5.782      0.093       6.083      9.66
+0.7           0.5        0.249       0.133      0.026       0.220      11.09
+0.7           2          0.286       0.136      0.046       0.236      14.55
+0.7           5          0.338       0.157      0.084       0.278      22.90
+3.74          0.5        0.590       1.010      0.027       1.133      9.52
+3.74          2          0.709       0.953      0.048       1.152      10.88
+3.74          5          0.860       0.889      0.090       1.194      13.41
+20            0.5        1.109       5.948      0.027       6.012      9.49
+20            2          1.527       5.915      0.049       6.033      11.06
+20            5          2.023       5.825      0.093       6.081      10.05
 ============  =========  ==========  =========  ==========  =========  ==============
 
-**ecrl_and2_1, ss_100C_1v60**, X (X_N delays within 15.7%), delays and slews in ns:
+**ecrl_and2_1, ss_100C_1v60**, X (X_N delays within 15.9%), delays and slews in ns:
 
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.7           0.5        0.321       0.123      0.037       0.228      11.14
-0.7           2          0.355       0.136      0.064       0.255      13.81
-0.7           5          0.419       0.185      0.119       0.342      21.10
-3.74          0.5        0.786       0.905      0.039       1.143      7.63
-3.74          2          0.909       0.847      0.069       1.173      8.77
-3.74          5          1.073       0.796      0.130       1.243      12.05
-20            0.5        1.811       5.867      0.040       6.023      5.62
-20            2          2.254       5.754      0.072       6.058      6.86
-20            5          2.793       5.521      0.136       6.142      7.97
+0.7           0.5        0.322       0.123      0.037       0.228      11.19
+0.7           2          0.355       0.135      0.064       0.255      13.86
+0.7           5          0.419       0.183      0.119       0.342      21.11
+3.74          0.5        0.779       0.915      0.039       1.143      7.85
+3.74          2          0.903       0.856      0.069       1.173      8.95
+3.74          5          1.072       0.797      0.130       1.241      12.18
+20            0.5        1.643       5.904      0.040       6.023      5.94
+20            2          2.123       5.813      0.072       6.057      7.15
+20            5          2.700       5.572      0.136       6.140      8.15
 ============  =========  ==========  =========  ==========  =========  ==============
 
 **ecrl_and2_1, tt_025C_1v80**, setup and hold:
@@ -392,22 +392,22 @@ quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy
 ==================  ===============  ================  =================
 input, limit, edge  0.7 ns           3.74 ns           20 ns
 ==================  ===============  ================  =================
-A hold fall         0.174 (1.8 ps)   -0.426 (9.5 ps)   -4.000 (bound)
-A hold rise         0.538 (5.6 ps)   3.052 (29.9 ps)   16.320 (160.0 ps)
-A setup fall        -0.104 (3.7 ps)  0.484 (19.9 ps)   5.573 (106.7 ps)
-A setup rise        0.073 (2.8 ps)   0.060 (15.0 ps)   -0.240 (80.0 ps)
-A_N hold fall       0.124 (1.8 ps)   -0.473 (9.5 ps)   -4.000 (bound)
+A hold fall         0.174 (1.8 ps)   -0.407 (9.5 ps)   -4.000 (bound)
+A hold rise         0.543 (5.6 ps)   3.052 (29.9 ps)   16.320 (160.0 ps)
+A setup fall        -0.107 (3.7 ps)  0.464 (19.9 ps)   5.787 (106.7 ps)
+A setup rise        0.073 (2.8 ps)   0.060 (15.0 ps)   0.080 (80.0 ps)
+A_N hold fall       0.124 (1.8 ps)   -0.464 (9.5 ps)   -4.000 (bound)
 A_N hold rise       0.997 (5.6 ps)   5.535 (29.9 ps)   29.920 (160.0 ps)
-A_N setup fall      -0.096 (3.7 ps)  0.484 (19.9 ps)   5.573 (106.7 ps)
-A_N setup rise      0.008 (2.8 ps)   0.000 (15.0 ps)   -0.240 (80.0 ps)
-B hold fall         0.142 (1.8 ps)   -0.435 (9.5 ps)   -4.000 (bound)
-B hold rise         0.515 (5.6 ps)   3.022 (29.9 ps)   16.160 (160.0 ps)
-B setup fall        -0.063 (3.7 ps)  0.603 (19.9 ps)   6.000 (106.7 ps)
-B setup rise        0.031 (2.8 ps)   0.030 (15.0 ps)   -0.240 (80.0 ps)
-B_N hold fall       0.106 (1.8 ps)   -0.691 (9.5 ps)   -4.000 (bound)
+A_N setup fall      -0.096 (3.7 ps)  0.484 (19.9 ps)   5.893 (106.7 ps)
+A_N setup rise      0.008 (2.8 ps)   -0.015 (15.0 ps)  -0.080 (80.0 ps)
+B hold fall         0.144 (1.8 ps)   -0.416 (9.5 ps)   -4.000 (bound)
+B hold rise         0.515 (5.6 ps)   3.022 (29.9 ps)   16.320 (160.0 ps)
+B setup fall        -0.066 (3.7 ps)  0.583 (19.9 ps)   6.213 (106.7 ps)
+B setup rise        0.031 (2.8 ps)   0.030 (15.0 ps)   0.080 (80.0 ps)
+B_N hold fall       0.106 (1.8 ps)   -0.663 (9.5 ps)   -4.000 (bound)
 B_N hold rise       0.997 (5.6 ps)   5.535 (29.9 ps)   29.920 (160.0 ps)
-B_N setup fall      -0.096 (3.7 ps)  0.484 (19.9 ps)   5.573 (106.7 ps)
-B_N setup rise      0.000 (2.8 ps)   -0.075 (15.0 ps)  -0.800 (80.0 ps)
+B_N setup fall      -0.096 (3.7 ps)  0.484 (19.9 ps)   5.893 (106.7 ps)
+B_N setup rise      0.000 (2.8 ps)   -0.090 (15.0 ps)  -0.560 (80.0 ps)
 ==================  ===============  ================  =================
 
 **ecrl_and2_1, ss_100C_1v60**, setup and hold:
@@ -415,19 +415,19 @@ B_N setup rise      0.000 (2.8 ps)   -0.075 (15.0 ps)  -0.800 (80.0 ps)
 ==================  ===============  ================  =================
 input, limit, edge  0.7 ns           3.74 ns           20 ns
 ==================  ===============  ================  =================
-A hold fall         0.326 (1.8 ps)   0.067 (9.5 ps)    -3.899 (50.7 ps)
-A hold rise         0.420 (5.6 ps)   2.394 (29.9 ps)   12.960 (160.0 ps)
-A setup fall        -0.208 (3.7 ps)  -0.015 (19.9 ps)  4.080 (106.7 ps)
-A setup rise        0.132 (2.8 ps)   0.269 (15.0 ps)   0.960 (80.0 ps)
-A_N hold fall       0.254 (1.8 ps)   0.010 (9.5 ps)    -3.949 (50.7 ps)
+A hold fall         0.328 (1.8 ps)   0.095 (9.5 ps)    -3.747 (50.7 ps)
+A hold rise         0.420 (5.6 ps)   2.424 (29.9 ps)   12.960 (160.0 ps)
+A setup fall        -0.208 (3.7 ps)  -0.015 (19.9 ps)  3.867 (106.7 ps)
+A setup rise        0.134 (2.8 ps)   0.284 (15.0 ps)   0.960 (80.0 ps)
+A_N hold fall       0.254 (1.8 ps)   0.029 (9.5 ps)    -3.797 (50.7 ps)
 A_N hold rise       0.930 (5.6 ps)   5.236 (29.9 ps)   28.320 (160.0 ps)
-A_N setup fall      -0.201 (3.7 ps)  0.005 (19.9 ps)   4.080 (106.7 ps)
-A_N setup rise      0.067 (2.8 ps)   0.194 (15.0 ps)   0.880 (80.0 ps)
-B hold fall         0.293 (1.8 ps)   0.057 (9.5 ps)    -3.848 (50.7 ps)
+A_N setup fall      -0.197 (3.7 ps)  0.005 (19.9 ps)   4.080 (106.7 ps)
+A_N setup rise      0.067 (2.8 ps)   0.180 (15.0 ps)   0.800 (80.0 ps)
+B hold fall         0.293 (1.8 ps)   0.095 (9.5 ps)    -3.696 (50.7 ps)
 B hold rise         0.392 (5.6 ps)   2.394 (29.9 ps)   12.960 (160.0 ps)
-B setup fall        -0.163 (3.7 ps)  0.125 (19.9 ps)   4.613 (106.7 ps)
-B setup rise        0.123 (2.8 ps)   0.239 (15.0 ps)   0.960 (80.0 ps)
-B_N hold fall       0.243 (1.8 ps)   -0.180 (9.5 ps)   -4.000 (bound)
+B setup fall        -0.163 (3.7 ps)  0.125 (19.9 ps)   4.507 (106.7 ps)
+B setup rise        0.126 (2.8 ps)   0.254 (15.0 ps)   1.040 (80.0 ps)
+B_N hold fall       0.243 (1.8 ps)   -0.151 (9.5 ps)   -4.000 (bound)
 B_N hold rise       0.930 (5.6 ps)   5.236 (29.9 ps)   28.320 (160.0 ps)
 B_N setup fall      -0.197 (3.7 ps)  0.005 (19.9 ps)   4.080 (106.7 ps)
 B_N setup rise      0.064 (2.8 ps)   0.120 (15.0 ps)   0.400 (80.0 ps)
@@ -438,11 +438,11 @@ B_N setup rise      0.064 (2.8 ps)   0.120 (15.0 ps)   0.400 (80.0 ps)
 =================================  ============  ============
 figure                             tt_025C_1v80  ss_100C_1v60
 =================================  ============  ============
-A capacitance (fF)                 0.793         0.784
+A capacitance (fF)                 0.793         0.785
 A_N capacitance (fF)               0.847         0.828
-B capacitance (fF)                 0.857         0.834
+B capacitance (fF)                 0.858         0.835
 B_N capacitance (fF)               0.946         0.929
-PC capacitance (fF)                6.015         5.905
+PC capacitance (fF)                6.041         5.926
 leakage, A&!A_N&B&!B_N&PC (pW)     32.55         202.71
 leakage, A&!A_N&!B&B_N&PC (pW)     34.17         205.44
 leakage, !A&A_N&B&!B_N&PC (pW)     29.26         200.27
@@ -450,36 +450,36 @@ leakage, !A&A_N&!B&B_N&PC (pW)     29.24         200.26
 leakage, !A&!A_N&!B&!B_N&!PC (pW)  10.64         12.97
 =================================  ============  ============
 
-**ecrl_ao21_1, tt_025C_1v80**, X (X_N delays within 9.7%), delays and slews in ns:
+**ecrl_ao21_1, tt_025C_1v80**, X (X_N delays within 13.0%), delays and slews in ns:
 
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.7           0.5        0.251       0.158      0.028       0.223      11.25
-0.7           2          0.286       0.155      0.048       0.240      15.16
-0.7           5          0.338       0.169      0.086       0.285      23.26
-3.74          0.5        0.637       1.008      0.029       1.136      9.39
-3.74          2          0.735       0.963      0.050       1.155      11.39
-3.74          5          0.878       0.903      0.092       1.199      13.59
-20            0.5        1.464       5.964      0.029       6.015      10.52
-20            2          1.838       5.897      0.051       6.036      11.38
-20            5          2.235       5.782      0.095       6.086      10.30
+0.7           0.5        0.251       0.157      0.028       0.223      11.30
+0.7           2          0.286       0.155      0.048       0.240      15.21
+0.7           5          0.339       0.168      0.085       0.284      23.31
+3.74          0.5        0.635       1.019      0.028       1.136      9.73
+3.74          2          0.729       0.970      0.050       1.155      11.74
+3.74          5          0.875       0.906      0.092       1.197      13.79
+20            0.5        1.382       5.948      0.029       6.015      11.24
+20            2          1.679       5.914      0.051       6.036      12.28
+20            5          2.131       5.825      0.094       6.084      10.70
 ============  =========  ==========  =========  ==========  =========  ==============
 
-**ecrl_ao21_1, ss_100C_1v60**, X (X_N delays within 9.3%), delays and slews in ns:
+**ecrl_ao21_1, ss_100C_1v60**, X (X_N delays within 10.5%), delays and slews in ns:
 
 ============  =========  ==========  =========  ==========  =========  ==============
 quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy (fJ)
 ============  =========  ==========  =========  ==========  =========  ==============
-0.7           0.5        0.323       0.152      0.039       0.232      11.25
-0.7           2          0.355       0.155      0.067       0.262      14.45
-0.7           5          0.413       0.195      0.120       0.348      21.31
-3.74          0.5        0.805       0.951      0.041       1.147      7.72
-3.74          2          0.917       0.895      0.072       1.179      9.36
-3.74          5          1.080       0.831      0.133       1.250      12.35
-20            0.5        2.106       5.868      0.042       6.028      5.80
-20            2          2.348       5.757      0.074       6.064      7.50
-20            5          2.911       5.524      0.139       6.148      8.44
+0.7           0.5        0.323       0.151      0.039       0.232      11.30
+0.7           2          0.356       0.155      0.067       0.262      14.50
+0.7           5          0.414       0.194      0.120       0.348      21.32
+3.74          0.5        0.808       0.957      0.041       1.147      7.94
+3.74          2          0.915       0.898      0.072       1.179      9.56
+3.74          5          1.080       0.830      0.132       1.248      12.49
+20            0.5        1.941       5.903      0.042       6.027      6.08
+20            2          2.296       5.813      0.074       6.063      7.79
+20            5          2.820       5.573      0.138       6.146      8.62
 ============  =========  ==========  =========  ==========  =========  ==============
 
 **ecrl_ao21_1, tt_025C_1v80**, setup and hold:
@@ -487,30 +487,30 @@ quarter (ns)  load (fF)  rise delay  rise slew  fall delay  fall slew  PC energy
 ==================  ===============  ================  =================
 input, limit, edge  0.7 ns           3.74 ns           20 ns
 ==================  ===============  ================  =================
-A1 hold fall        0.183 (1.8 ps)   -0.397 (9.5 ps)   -4.000 (bound)
+A1 hold fall        0.183 (1.8 ps)   -0.378 (9.5 ps)   -4.000 (bound)
 A1 hold rise        0.538 (5.6 ps)   3.052 (29.9 ps)   16.320 (160.0 ps)
-A1 setup fall       -0.126 (3.7 ps)  0.444 (19.9 ps)   5.467 (106.7 ps)
-A1 setup rise       0.053 (2.8 ps)   0.045 (15.0 ps)   -0.320 (80.0 ps)
-A1_N hold fall      0.177 (1.8 ps)   -0.397 (9.5 ps)   -4.000 (bound)
+A1 setup fall       -0.126 (3.7 ps)  0.424 (19.9 ps)   5.680 (106.7 ps)
+A1 setup rise       0.053 (2.8 ps)   0.045 (15.0 ps)   -0.080 (80.0 ps)
+A1_N hold fall      0.179 (1.8 ps)   -0.378 (9.5 ps)   -4.000 (bound)
 A1_N hold rise      0.543 (5.6 ps)   3.052 (29.9 ps)   16.320 (160.0 ps)
-A1_N setup fall     -0.122 (3.7 ps)  0.404 (19.9 ps)   5.147 (106.7 ps)
-A1_N setup rise     0.050 (2.8 ps)   0.075 (15.0 ps)   -0.160 (80.0 ps)
-A2 hold fall        0.154 (1.8 ps)   -0.397 (9.5 ps)   -4.000 (bound)
-A2 hold rise        0.515 (5.6 ps)   3.022 (29.9 ps)   16.160 (160.0 ps)
-A2 setup fall       -0.089 (3.7 ps)  0.563 (19.9 ps)   5.893 (106.7 ps)
-A2 setup rise       0.045 (2.8 ps)   0.030 (15.0 ps)   -0.400 (80.0 ps)
-A2_N hold fall      0.153 (1.8 ps)   -0.653 (9.5 ps)   -4.000 (bound)
+A1_N setup fall     -0.122 (3.7 ps)  0.404 (19.9 ps)   5.360 (106.7 ps)
+A1_N setup rise     0.050 (2.8 ps)   0.090 (15.0 ps)   0.160 (80.0 ps)
+A2 hold fall        0.154 (1.8 ps)   -0.378 (9.5 ps)   -4.000 (bound)
+A2 hold rise        0.515 (5.6 ps)   3.022 (29.9 ps)   16.320 (160.0 ps)
+A2 setup fall       -0.089 (3.7 ps)  0.544 (19.9 ps)   6.213 (106.7 ps)
+A2 setup rise       0.045 (2.8 ps)   0.030 (15.0 ps)   -0.160 (80.0 ps)
+A2_N hold fall      0.154 (1.8 ps)   -0.625 (9.5 ps)   -4.000 (bound)
 A2_N hold rise      0.543 (5.6 ps)   3.052 (29.9 ps)   16.320 (160.0 ps)
-A2_N setup fall     -0.119 (3.7 ps)  0.404 (19.9 ps)   5.147 (106.7 ps)
-A2_N setup rise     0.034 (2.8 ps)   -0.030 (15.0 ps)  -0.720 (80.0 ps)
-B1 hold fall        0.133 (1.8 ps)   -0.634 (9.5 ps)   -4.000 (bound)
+A2_N setup fall     -0.119 (3.7 ps)  0.404 (19.9 ps)   5.360 (106.7 ps)
+A2_N setup rise     0.034 (2.8 ps)   -0.015 (15.0 ps)  -0.480 (80.0 ps)
+B1 hold fall        0.135 (1.8 ps)   -0.606 (9.5 ps)   -4.000 (bound)
 B1 hold rise        0.997 (5.6 ps)   5.535 (29.9 ps)   29.920 (160.0 ps)
-B1 setup fall       -0.070 (3.7 ps)  0.563 (19.9 ps)   5.893 (106.7 ps)
-B1 setup rise       -0.017 (2.8 ps)  -0.105 (15.0 ps)  -0.880 (80.0 ps)
-B1_N hold fall      0.135 (1.8 ps)   -0.435 (9.5 ps)   -4.000 (bound)
-B1_N hold rise      0.538 (5.6 ps)   3.172 (29.9 ps)   17.120 (160.0 ps)
-B1_N setup fall     -0.077 (3.7 ps)  0.583 (19.9 ps)   6.000 (106.7 ps)
-B1_N setup rise     0.034 (2.8 ps)   0.045 (15.0 ps)   -0.160 (80.0 ps)
+B1 setup fall       -0.070 (3.7 ps)  0.563 (19.9 ps)   6.107 (106.7 ps)
+B1 setup rise       -0.017 (2.8 ps)  -0.105 (15.0 ps)  -0.640 (80.0 ps)
+B1_N hold fall      0.137 (1.8 ps)   -0.416 (9.5 ps)   -4.000 (bound)
+B1_N hold rise      0.543 (5.6 ps)   3.201 (29.9 ps)   17.280 (160.0 ps)
+B1_N setup fall     -0.077 (3.7 ps)  0.603 (19.9 ps)   6.320 (106.7 ps)
+B1_N setup rise     0.034 (2.8 ps)   0.045 (15.0 ps)   0.080 (80.0 ps)
 ==================  ===============  ================  =================
 
 **ecrl_ao21_1, ss_100C_1v60**, setup and hold:
@@ -518,29 +518,29 @@ B1_N setup rise     0.034 (2.8 ps)   0.045 (15.0 ps)   -0.160 (80.0 ps)
 ==================  ===============  ================  =================
 input, limit, edge  0.7 ns           3.74 ns           20 ns
 ==================  ===============  ================  =================
-A1 hold fall        0.326 (1.8 ps)   0.105 (9.5 ps)    -3.797 (50.7 ps)
-A1 hold rise        0.426 (5.6 ps)   2.394 (29.9 ps)   12.960 (160.0 ps)
-A1 setup fall       -0.242 (3.7 ps)  -0.075 (19.9 ps)  3.973 (106.7 ps)
-A1 setup rise       0.151 (2.8 ps)   0.299 (15.0 ps)   0.720 (80.0 ps)
-A1_N hold fall      0.321 (1.8 ps)   0.105 (9.5 ps)    -3.797 (50.7 ps)
-A1_N hold rise      0.431 (5.6 ps)   2.394 (29.9 ps)   12.960 (160.0 ps)
+A1 hold fall        0.326 (1.8 ps)   0.133 (9.5 ps)    -3.645 (50.7 ps)
+A1 hold rise        0.426 (5.6 ps)   2.424 (29.9 ps)   12.960 (160.0 ps)
+A1 setup fall       -0.242 (3.7 ps)  -0.075 (19.9 ps)  3.867 (106.7 ps)
+A1 setup rise       0.151 (2.8 ps)   0.299 (15.0 ps)   0.800 (80.0 ps)
+A1_N hold fall      0.321 (1.8 ps)   0.133 (9.5 ps)    -3.645 (50.7 ps)
+A1_N hold rise      0.431 (5.6 ps)   2.424 (29.9 ps)   12.960 (160.0 ps)
 A1_N setup fall     -0.223 (3.7 ps)  -0.075 (19.9 ps)  3.547 (106.7 ps)
-A1_N setup rise     0.132 (2.8 ps)   0.299 (15.0 ps)   1.040 (80.0 ps)
-A2 hold fall        0.298 (1.8 ps)   0.114 (9.5 ps)    -3.747 (50.7 ps)
-A2 hold rise        0.392 (5.6 ps)   2.364 (29.9 ps)   12.960 (160.0 ps)
+A1_N setup rise     0.132 (2.8 ps)   0.314 (15.0 ps)   1.040 (80.0 ps)
+A2 hold fall        0.298 (1.8 ps)   0.143 (9.5 ps)    -3.595 (50.7 ps)
+A2 hold rise        0.392 (5.6 ps)   2.394 (29.9 ps)   12.960 (160.0 ps)
 A2 setup fall       -0.201 (3.7 ps)  0.065 (19.9 ps)   4.400 (106.7 ps)
-A2 setup rise       0.151 (2.8 ps)   0.269 (15.0 ps)   0.720 (80.0 ps)
-A2_N hold fall      0.298 (1.8 ps)   -0.094 (9.5 ps)   -4.000 (bound)
-A2_N hold rise      0.426 (5.6 ps)   2.394 (29.9 ps)   12.960 (160.0 ps)
+A2 setup rise       0.154 (2.8 ps)   0.284 (15.0 ps)   0.800 (80.0 ps)
+A2_N hold fall      0.300 (1.8 ps)   -0.085 (9.5 ps)   -4.000 (bound)
+A2_N hold rise      0.426 (5.6 ps)   2.424 (29.9 ps)   12.960 (160.0 ps)
 A2_N setup fall     -0.219 (3.7 ps)  -0.075 (19.9 ps)  3.547 (106.7 ps)
-A2_N setup rise     0.115 (2.8 ps)   0.194 (15.0 ps)   0.480 (80.0 ps)
-B1 hold fall        0.268 (1.8 ps)   -0.094 (9.5 ps)   -4.000 (bound)
+A2_N setup rise     0.118 (2.8 ps)   0.209 (15.0 ps)   0.560 (80.0 ps)
+B1 hold fall        0.268 (1.8 ps)   -0.066 (9.5 ps)   -4.000 (bound)
 B1 hold rise        0.930 (5.6 ps)   5.236 (29.9 ps)   28.480 (160.0 ps)
-B1 setup fall       -0.171 (3.7 ps)  0.085 (19.9 ps)   4.400 (106.7 ps)
-B1 setup rise       0.028 (2.8 ps)   0.105 (15.0 ps)   0.240 (80.0 ps)
-B1_N hold fall      0.284 (1.8 ps)   0.048 (9.5 ps)    -3.848 (50.7 ps)
-B1_N hold rise      0.414 (5.6 ps)   2.543 (29.9 ps)   14.080 (160.0 ps)
-B1_N setup fall     -0.193 (3.7 ps)  0.125 (19.9 ps)   4.293 (106.7 ps)
+B1 setup fall       -0.171 (3.7 ps)  0.105 (19.9 ps)   4.400 (106.7 ps)
+B1 setup rise       0.028 (2.8 ps)   0.105 (15.0 ps)   0.320 (80.0 ps)
+B1_N hold fall      0.284 (1.8 ps)   0.086 (9.5 ps)    -3.696 (50.7 ps)
+B1_N hold rise      0.414 (5.6 ps)   2.573 (29.9 ps)   14.080 (160.0 ps)
+B1_N setup fall     -0.193 (3.7 ps)  0.125 (19.9 ps)   4.507 (106.7 ps)
 B1_N setup rise     0.129 (2.8 ps)   0.269 (15.0 ps)   1.040 (80.0 ps)
 ==================  ===============  ================  =================
 
@@ -549,13 +549,13 @@ B1_N setup rise     0.129 (2.8 ps)   0.269 (15.0 ps)   1.040 (80.0 ps)
 ===============================================  ============  ============
 figure                                           tt_025C_1v80  ss_100C_1v60
 ===============================================  ============  ============
-A1 capacitance (fF)                              0.901         0.877
-A1_N capacitance (fF)                            0.914         0.884
-A2 capacitance (fF)                              0.829         0.799
-A2_N capacitance (fF)                            0.947         0.920
-B1 capacitance (fF)                              0.897         0.879
-B1_N capacitance (fF)                            0.841         0.808
-PC capacitance (fF)                              6.093         5.913
+A1 capacitance (fF)                              0.901         0.878
+A1_N capacitance (fF)                            0.914         0.885
+A2 capacitance (fF)                              0.829         0.800
+A2_N capacitance (fF)                            0.947         0.921
+B1 capacitance (fF)                              0.897         0.880
+B1_N capacitance (fF)                            0.841         0.809
+PC capacitance (fF)                              6.117         5.933
 leakage, A1&!A1_N&A2&!A2_N&B1&!B1_N&PC (pW)      32.51         202.67
 leakage, A1&!A1_N&A2&!A2_N&!B1&B1_N&PC (pW)      32.55         202.71
 leakage, A1&!A1_N&!A2&A2_N&B1&!B1_N&PC (pW)      39.81         211.21
@@ -577,15 +577,15 @@ the load, in fC.
 ============  =========  ============  ============
 quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
 ============  =========  ============  ============
-0.7           0.5        10.07         9.17
-0.7           2          12.51         11.36
-0.7           5          18.29         16.74
-3.74          0.5        11.75         9.81
-3.74          2          13.60         11.50
-3.74          5          17.35         15.59
-20            0.5        13.77         9.63
-20            2          16.79         12.25
-20            5          17.42         15.27
+0.7           0.5        10.10         9.20
+0.7           2          12.54         11.37
+0.7           5          18.31         16.76
+3.74          0.5        12.05         9.98
+3.74          2          13.83         11.63
+3.74          5          17.50         15.68
+20            0.5        14.59         9.97
+20            2          17.56         12.60
+20            5          17.83         15.47
 ============  =========  ============  ============
 
 **ecrl_buf_2**, PC charge:
@@ -593,15 +593,15 @@ quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
 ============  =========  ============  ============
 quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
 ============  =========  ============  ============
-0.7           1          17.87         16.39
-0.7           4          23.83         21.46
-0.7           10         35.13         32.04
-3.74          1          20.04         16.43
-3.74          4          26.38         21.81
-3.74          10         33.17         29.71
-20            1          21.87         15.12
-20            4          32.63         23.21
-20            10         33.15         29.03
+0.7           1          17.94         16.45
+0.7           4          23.89         21.50
+0.7           10         35.17         32.08
+3.74          1          20.63         16.73
+3.74          4          26.89         22.10
+3.74          10         33.46         29.90
+20            1          23.34         15.60
+20            4          34.22         23.92
+20            10         33.90         29.39
 ============  =========  ============  ============
 
 **ecrl_and2_1**, PC charge:
@@ -609,15 +609,15 @@ quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
 ============  =========  ============  ============
 quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
 ============  =========  ============  ============
-0.7           0.5        12.09         11.70
-0.7           2          14.61         13.66
-0.7           5          20.30         18.88
-3.74          0.5        13.46         11.69
-3.74          2          15.40         13.21
-3.74          5          18.83         17.04
-20            0.5        15.05         11.12
-20            2          17.86         13.56
-20            5          18.70         16.37
+0.7           0.5        12.14         11.74
+0.7           2          14.64         13.70
+0.7           5          20.33         18.89
+3.74          0.5        13.81         11.92
+3.74          2          15.71         13.40
+3.74          5          19.02         17.16
+20            0.5        15.92         11.56
+20            2          18.79         13.97
+20            5          19.19         16.62
 ============  =========  ============  ============
 
 **ecrl_ao21_1**, PC charge:
@@ -625,15 +625,15 @@ quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
 ============  =========  ============  ============
 quarter (ns)  load (fF)  tt_025C_1v80  ss_100C_1v60
 ============  =========  ============  ============
-0.7           0.5        12.23         11.76
-0.7           2          15.06         14.11
-0.7           5          20.57         18.99
-3.74          0.5        13.72         11.77
-3.74          2          16.16         13.76
-3.74          5          19.40         17.50
-20            0.5        17.53         11.47
-20            2          19.38         14.54
-20            5          19.57         17.05
+0.7           0.5        12.28         11.80
+0.7           2          15.10         14.15
+0.7           5          20.59         19.01
+3.74          0.5        14.04         12.01
+3.74          2          16.51         13.96
+3.74          5          19.57         17.61
+20            0.5        18.45         11.87
+20            2          20.29         14.95
+20            5          20.08         17.31
 ============  =========  ============  ============
 
 Four-phase operation

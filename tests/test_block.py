@@ -122,17 +122,17 @@ def test_every_rail_holds_its_load(checked):
 
 
 def test_hand_count_of_one_rail():
-    # carry0_d2 feeds A2 of ecrl_ao21_1 u_carry1_d3 (0.000829061 pF in the typical library), B of
-    # ecrl_and2_1 u_sum_half0_d3 (0.000857446 pF) and A of ecrl_buf_1 u_carry0_d3 (0.000828885 pF),
+    # carry0_d2 feeds A2 of ecrl_ao21_1 u_carry1_d3 (0.000829428 pF in the typical library), B of
+    # ecrl_and2_1 u_sum_half0_d3 (0.000857921 pF) and A of ecrl_buf_1 u_carry0_d3 (0.00082931 pF),
     # each with 2.0 fF of wire
-    hand = 0.829061 + 0.857446 + 0.828885 + 3 * 2.0
+    hand = 0.829428 + 0.857921 + 0.82931 + 3 * 2.0
     netlist = block.parse(block.generate())
     rails = block.estimate(netlist, block.pins(LOGIC))
     found = {load.pin: load for load in rails if load.instance == "u_carry0_d2"}
     assert found["X"].net == "carry0_d2"
     assert found["X"].sinks == 3
     assert found["X"].farads / FEMTO == pytest.approx(hand, abs=1e-6)
-    assert hand == pytest.approx(8.515392)
+    assert hand == pytest.approx(8.516659)
 
 
 def test_output_rail_counts_one_sink_of_wire_alone(checked):
@@ -319,7 +319,7 @@ def test_bad_library_list_fails(tmp_path, content, message):
 # the load check
 
 # u_two's X feeds two ecrl_buf_1 A pins of 0.000828885 pF in the typical library, with 2.0 fF of wire each
-TWO = 2 * (0.828885 + 2.0)
+TWO = 2 * (0.82931 + 2.0)
 
 
 def two_sinks():
@@ -343,7 +343,7 @@ def test_load_just_under_the_limit_passes(tmp_path):
 def test_load_just_past_the_limit_fails(tmp_path):
     path = liberty_with(tmp_path, "max_capacitance : 0.005;\n", "max_capacitance : 0.010;\n", 2)
     path.write_text(path.read_text().replace("max_capacitance : 0.010;", f"max_capacitance : {(TWO - 0.001) / 1000:.9f};", 1))
-    with pytest.raises(block.LoadError, match="two of u_two pin X carries 5.658 fF"):
+    with pytest.raises(block.LoadError, match="two of u_two pin X carries 5.659 fF"):
         block.loads(two_sinks(), block.pins(LOGIC, path))
 
 
@@ -392,9 +392,9 @@ def test_garbled_or_missing_liberty_fails(tmp_path):
     ("capacitive_load_unit (1, pf);", "", "no capacitive_load_unit"),
     ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, kf);", "no capacitive_load_unit"),
     ("capacitive_load_unit (1, pf);", "capacitive_load_unit (one, pf);", "not a number"),
-    ("capacitance : 0.000828885;", "capacitance : none;", "ecrl_buf_1 pin A gives capacitance 'none'"),
-    ("capacitance : 0.000828885;", "capacitance : 0;", "not a positive figure"),
-    ("capacitance : 0.000828885;", "", "ecrl_buf_1 pin A has no capacitance"),
+    ("capacitance : 0.00082931;", "capacitance : none;", "ecrl_buf_1 pin A gives capacitance 'none'"),
+    ("capacitance : 0.00082931;", "capacitance : 0;", "not a positive figure"),
+    ("capacitance : 0.00082931;", "", "ecrl_buf_1 pin A has no capacitance"),
     ("max_capacitance : 0.005;", "", "ecrl_buf_1 pin X has no max_capacitance"),
     ("cell (ecrl_buf_1)", "cell (ecrl_buf_0)", "0 cell groups for ecrl_buf_1"),
 ])
@@ -406,5 +406,5 @@ def test_liberty_without_a_figure_fails(tmp_path, old, new, message):
 def test_units_scale_the_figures(tmp_path):
     path = liberty_with(tmp_path, "capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);")
     figures = block.pins(LOGIC, path)
-    assert figures.capacitance["ecrl_buf_1", "A"] == pytest.approx(0.000828885e-15)
-    assert block.pins(LOGIC).capacitance["ecrl_buf_1", "A"] == pytest.approx(0.828885e-15)
+    assert figures.capacitance["ecrl_buf_1", "A"] == pytest.approx(0.00082931e-15)
+    assert block.pins(LOGIC).capacitance["ecrl_buf_1", "A"] == pytest.approx(0.82931e-15)

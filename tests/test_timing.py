@@ -176,12 +176,12 @@ def test_slack_from_the_liberty_agrees_with_a_hand_count(typical):
     path = timing.read_paths(PATHS)[0]
     slack, delay, setup = timing.liberty_slack(path, typical, 0.7)
 
-    # ecrl_ao21_1 X cell_rise at a 0.21 ns PC slew, between 2 and 5 fF: 0.285938 + (0.338451 - 0.285938)
-    # x (4.79 - 2) / 3 = 0.334775 ns; A2's setup rise_constraint at 0.21 ns is 0.0448 ns; the capture
-    # comes one 0.7 ns quarter after the launch, so the slack is 0.7 - 0.334775 - 0.0448 = 0.320425 ns
-    assert delay == pytest.approx(0.334775, abs=1e-6)
+    # ecrl_ao21_1 X cell_rise at a 0.21 ns PC slew, between 2 and 5 fF: 0.286445 + (0.338778 - 0.286445)
+    # x (4.79 - 2) / 3 = 0.335115 ns; A2's setup rise_constraint at 0.21 ns is 0.0448 ns; the capture
+    # comes one 0.7 ns quarter after the launch, so the slack is 0.7 - 0.335115 - 0.0448 = 0.320085 ns
+    assert delay == pytest.approx(0.335115, abs=1e-6)
     assert setup == pytest.approx(0.0448)
-    assert slack == pytest.approx(0.320425, abs=1e-6)
+    assert slack == pytest.approx(0.320085, abs=1e-6)
     assert abs(slack - path.slack()) < timing.SLACK_TOLERANCE_NS
 
 
@@ -189,9 +189,10 @@ def test_net_load_agrees_with_a_hand_count(typical):
     net, gates, wire = timing.read_spef_load(SPEF, "u_carry2_d3/X", typical)
     assert net == "carry2_d3"
 
-    # carry2_d3 feeds ecrl_buf_1 A (0.828885 fF) and ecrl_ao21_1 A2 (0.829061 fF) at tt, and the SPEF
-    # gives 3.13173 fF of wire; OpenSTA reported 4.790 fF for the net in the same run
-    assert gates == pytest.approx(0.001657946, abs=1e-9)
+    # carry2_d3 feeds ecrl_buf_1 A (0.82931 fF) and ecrl_ao21_1 A2 (0.829428 fF) at tt, and the SPEF
+    # gives 3.13173 fF of wire; OpenSTA reported 4.790 fF for the net in the run of the SPEF, whose
+    # library gave each pin under 0.001 fF less
+    assert gates == pytest.approx(0.001658738, abs=1e-9)
     assert wire == pytest.approx(0.00313173, abs=1e-9)
     assert gates + wire == pytest.approx(0.004790, abs=1e-6)
 
