@@ -149,6 +149,11 @@ def sweep_label(cell, pair, label):
     return pair.upper() + (f" ({held})" if held else "")
 
 
+def vector_label(cell, one, zero):
+    """an energy copy in words: its pairs and the two vectors it alternates"""
+    return f"{' '.join(pair.upper() for pair in dc.pairs(cell))} = {one}, {zero}"
+
+
 def tap_run(corner, folder):
     deck = (ROOT / "benches" / "tap.sp").read_text()
     title, _, rest = deck.partition("\n")
@@ -374,15 +379,15 @@ def build(out):
     text += section("Energy")
     text += ["Energy drawn from PC per cycle with the data toggling every cycle, 5 ns quarters and "
              f"{catalogue.LOAD_PER_DRIVE * 1e15:g} fF",
-             "times the drive on each rail (run energy). A gate toggles each pair in turn under every vector",
-             "of the other pairs that leaves X to it, and its figure is the worst copy. Each copy's figure is",
+             "times the drive on each rail (run energy). A gate alternates, one each cycle, every two valid",
+             "vectors on which X differs, and its figure is the worst copy. Each copy's figure is",
              "the larger of two consecutive cycles, whose mean is checked against ngspice's own integral",
              f"over ten cycles. The deck integrates the power of {BALANCED}'s inputs only, so the balance",
              f"against the sum of the devices' dissipation is shown for {BALANCED} alone.", ""]
     rows = []
     for cell in cells:
         for copy in energy.copies(cell):
-            label = "A" if copy == cell else sweep_label(cell, *copy[len(cell) + 1:].split("_"))
+            label = "A" if copy == cell else vector_label(cell, *copy[len(cell) + 1:].split("_"))
             line = [cell, label]
             for name in CORNERS:
                 found = energies[name]
@@ -391,7 +396,7 @@ def build(out):
                          f"{found[copy + '_energy_ten_fj']:.2f}",
                          f"{max(found[copy + '_residual_first_v'], found[copy + '_residual_second_v']):.3f}"]
             rows.append(line)
-    text += grid(["cell", "toggled (others)", "tt (fJ)", "tt cycles (fJ)", "tt ten (fJ)", "tt residual (V)",
+    text += grid(["cell", "vectors", "tt (fJ)", "tt cycles (fJ)", "tt ten (fJ)", "tt residual (V)",
                   "ss (fJ)", "ss cycles (fJ)", "ss ten (fJ)", "ss residual (V)"], rows)
     text += ["", "Each cell's figure, the worst copy:", ""]
     text += grid(["cell", *[f"{name} (fJ)" for name in CORNERS]],

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ecrl import ROOT, catalogue, dc, spice
+from ecrl import ROOT, catalogue, dc, liberty, spice
 
 DECK = ROOT / "benches" / "energy.sp"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -242,16 +242,33 @@ def judge(cell, cycles, ten_cycle):
     return found, complaints
 
 
-def copies(cell):
-    """the deck's copies of a cell: the cell itself for one pair, else one for each pair and vector of
-    the others under which X follows it, named as the dc study names its sweeps"""
+def vectors(cell):
+    """every valid vector of a cell's pairs as digits in port order, from all ones down, each with the
+    value of X that the function gives it"""
     try:
-        labels = dc.steering(cell)
-    except dc.StudyError as error:
-        raise EnergyError(str(error)) from None
-    if len(labels) == 1:
+        inputs = dc.pairs(cell)
+        function = catalogue.cell(cell).function
+        found = []
+        for number in range(2 ** len(inputs) - 1, -1, -1):
+            bits = [number >> place & 1 for place in reversed(range(len(inputs)))]
+            value = liberty.evaluate(function, {pair.upper(): bit for pair, bit in zip(inputs, bits)})
+            found.append(("".join(map(str, bits)), value))
+    except (dc.StudyError, liberty.LibertyError) as error:
+        raise EnergyError(f"{cell}: {error}") from None
+    return found
+
+
+def copies(cell):
+    """the deck's copies of a cell: the cell itself for one pair, else one for every two valid vectors
+    on which X differs, named by the vector that raises X and then the one that raises X_N"""
+    found = vectors(cell)
+    if len(found) == 2:
         return [cell]
-    return [dc.stem(cell, pair, label) for pair, each in labels.items() for label in each]
+    ones = [bits for bits, value in found if value]
+    zeros = [bits for bits, value in found if not value]
+    if not ones or not zeros:
+        raise EnergyError(f"{cell}: X is {1 if ones else 0} on every vector, so no copy toggles it")
+    return [f"{cell}_{one}_{zero}" for one in ones for zero in zeros]
 
 
 def gather(found, stems):
@@ -403,6 +420,10 @@ def bench(deck, out, cell="ecrl_buf_1", devices=False):
     expect = [f"{cell}_energy_ten_fj"]
     if devices:
         expect += ["measured_from_ns", "dissipation_first", "dissipation_second", "input_first", "input_second"]
+
+    # the reader takes every waveform in the folder, so an earlier deck's copies go first
+    for stale in Path(out).glob("*" + SUFFIX):
+        stale.unlink()
     result = spice.run(deck, out, expect=expect)
     found, complaints, measured = evaluate(out, Path(out) / "ngspice.log")
     found[f"{cell}_energy_ten_fj"] = result.figures[f"{cell}_energy_ten_fj"]

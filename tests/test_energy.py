@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ecrl import energy, spice
+from ecrl import catalogue, energy, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 DECK = Path(__file__).resolve().parent.parent / "benches" / "energy.sp"
@@ -160,17 +160,42 @@ def gate(tmp_path, energies):
     return tmp_path
 
 
-def test_gate_copies_follow_the_dc_study():
+def test_gate_copies_are_every_two_vectors_on_which_x_differs():
     assert energy.copies("ecrl_buf_1") == ["ecrl_buf_1"]
-    assert energy.copies("ecrl_and2_1") == ["ecrl_and2_1_a_1", "ecrl_and2_1_b_1"]
-    assert energy.copies("ecrl_ao21_1") == ["ecrl_ao21_1_a1_10", "ecrl_ao21_1_a2_10", "ecrl_ao21_1_b1_00",
-                                            "ecrl_ao21_1_b1_01", "ecrl_ao21_1_b1_10"]
+    assert energy.copies("ecrl_and2_1") == ["ecrl_and2_1_11_10", "ecrl_and2_1_11_01", "ecrl_and2_1_11_00"]
+    found = energy.copies("ecrl_ao21_1")
+    assert len(found) == 5 * 3
+    assert found[:4] == ["ecrl_ao21_1_111_100", "ecrl_ao21_1_111_010", "ecrl_ao21_1_111_000", "ecrl_ao21_1_110_100"]
+    assert "ecrl_ao21_1_110_000" in found and "ecrl_ao21_1_001_000" in found
 
 
-@pytest.mark.parametrize("worst", ["ecrl_and2_1_a_1", "ecrl_and2_1_b_1"])
+def test_vectors_carry_the_function_of_the_true_rails():
+    assert energy.vectors("ecrl_and2_1") == [("11", True), ("10", False), ("01", False), ("00", False)]
+    assert dict(energy.vectors("ecrl_ao21_1"))["001"] is True
+
+
+def test_gate_whose_x_never_changes_has_no_copy(monkeypatch):
+    stuck = catalogue.Cell(name="ecrl_stuck_1", kind="logic", inputs=("A", "A_N", "B", "B_N"),
+                           outputs=("X", "X_N"), function="A | !A")
+    monkeypatch.setitem(catalogue.CELLS, "ecrl_stuck_1", stuck)
+    with pytest.raises(energy.EnergyError, match="X is 1 on every vector"):
+        energy.copies("ecrl_stuck_1")
+
+
+def test_gate_with_a_function_of_no_rail_fails(monkeypatch):
+    wrong = catalogue.Cell(name="ecrl_wrong_1", kind="logic", inputs=("A", "A_N", "B", "B_N"),
+                           outputs=("X", "X_N"), function="A & C")
+    monkeypatch.setitem(catalogue.CELLS, "ecrl_wrong_1", wrong)
+    with pytest.raises(energy.EnergyError, match="ecrl_wrong_1: 'C'"):
+        energy.copies("ecrl_wrong_1")
+
+
+AND2_COPIES = {"ecrl_and2_1_11_10": 3.6, "ecrl_and2_1_11_01": 3.6, "ecrl_and2_1_11_00": 3.6}
+
+
+@pytest.mark.parametrize("worst", ["ecrl_and2_1_11_10", "ecrl_and2_1_11_00"])
 def test_gate_takes_its_worst_copy_in_either_order(tmp_path, worst):
-    found, complaints, _ = energy.evaluate(gate(tmp_path, {"ecrl_and2_1_a_1": 3.6, "ecrl_and2_1_b_1": 3.6}),
-                                           tmp_path / "run.log")
+    found, complaints, _ = energy.evaluate(gate(tmp_path, AND2_COPIES), tmp_path / "run.log")
     assert found["ecrl_and2_1_energy_fj"] == pytest.approx(3.6)
     path = tmp_path / f"{worst}.energy.txt"
     lines = path.read_text().splitlines()
@@ -181,9 +206,9 @@ def test_gate_takes_its_worst_copy_in_either_order(tmp_path, worst):
 
 
 def test_gate_missing_one_copy_fails(tmp_path):
-    gate(tmp_path, {"ecrl_ao21_1_a1_10": 3.6, "ecrl_ao21_1_a2_10": 3.6, "ecrl_ao21_1_b1_00": 3.6,
-                    "ecrl_ao21_1_b1_10": 3.6})
-    with pytest.raises(energy.EnergyError, match="ecrl_ao21_1: no waveform of ecrl_ao21_1_b1_01"):
+    copies = {stem: 3.6 for stem in energy.copies("ecrl_ao21_1") if stem != "ecrl_ao21_1_110_000"}
+    gate(tmp_path, copies)
+    with pytest.raises(energy.EnergyError, match="ecrl_ao21_1: no waveform of ecrl_ao21_1_110_000"):
         energy.evaluate(tmp_path, tmp_path / "run.log")
 
 
@@ -300,7 +325,16 @@ def test_a_halved_reader_fails_the_ten_cycle_comparison(stand_in_run, tmp_path):
     found, complaints, _ = halved.evaluate(out, out / "ngspice.log")
     assert found["ecrl_buf_1_energy_fj"] == pytest.approx(135, rel=2e-3)
     # every copy of every cell in the deck
-    assert len(complaints) == 9 and all("apart" in complaint for complaint in complaints)
+    copies = sum(len(energy.copies(cell)) for cell, entry in catalogue.CELLS.items() if entry.is_logic)
+    assert copies == 20
+    assert len(complaints) == copies and all("apart" in complaint for complaint in complaints)
+
+
+def test_waveform_of_an_earlier_deck_is_cleared(tmp_path):
+    shutil.copy(CASES / "energy_steady.txt", tmp_path / "ecrl_and2_1_a_1.energy.txt")
+    found, complaints = energy.bench(stand_in(), tmp_path)
+    assert complaints == [] and "ecrl_and2_1_a_1_energy_fj" not in found
+    assert not (tmp_path / "ecrl_and2_1_a_1.energy.txt").exists()
 
 
 def test_deck_with_an_error_fails(tmp_path):

@@ -32,14 +32,12 @@ ARITHMETIC = 0.002
 
 GUARD = 300
 
-# a gate's toggled histories in the library may change several input pairs in one cycle, while each
-# copy of the energy bench toggles one pair
-SEVERAL_PAIRS = ("listed miss: the library keeps the worst toggled history, which may change several input "
-                 "pairs at once, and the energy bench toggles one pair a copy")
-MISSES = {
-    ("tt_025C_1v80", "ecrl_and2_1"): SEVERAL_PAIRS + " (13.152 fJ against 11.892 fJ)",
-    ("tt_025C_1v80", "ecrl_ao21_1"): SEVERAL_PAIRS + " (13.552 fJ against 12.554 fJ)",
-    ("ss_100C_1v60", "ecrl_and2_1"): SEVERAL_PAIRS + " (11.870 fJ against 10.628 fJ)",
+# a halved internal_power moves the total by half the internal figure, which at 5 fF and ss lies
+# near zero for ecrl_ao21_1, since the cell draws about the load's C vdd squared there
+HALVED_MISSES = {
+    ("ss_100C_1v60", "ecrl_ao21_1"): "listed miss: the internal_power at 5 fF is -0.61 fJ, so halving it "
+                                      "moves OpenSTA's figure by 0.30 fJ, to 12.498 fJ inside the window of "
+                                      "12.001 to 12.940 fJ",
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -511,10 +509,7 @@ def bench():
 
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_report_power_agrees_with_the_simulated_energy(request, corner, cell, bench):
-    miss = MISSES.get((corner, cell))
-    if miss:
-        request.node.add_marker(pytest.mark.xfail(strict=True, reason=miss))
+def test_report_power_agrees_with_the_simulated_energy(corner, cell, bench):
     liberty = ROOT / "build" / "lib" / f"ecrl__{corner}.lib"
     reported, figures, activities = opensta(liberty, RUNS / "sta" / corner / cell, cell, load_pf(cell))
     text = liberty.read_text()
@@ -532,7 +527,10 @@ def test_report_power_agrees_with_the_simulated_energy(request, corner, cell, be
 
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_halved_internal_power_fails_the_comparison(corner, cell, bench):
+def test_halved_internal_power_fails_the_comparison(request, corner, cell, bench):
+    miss = HALVED_MISSES.get((corner, cell))
+    if miss:
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason=miss))
     text = halved((ROOT / "build" / "lib" / f"ecrl__{corner}.lib").read_text())
     copy = RUNS / "halved" / f"ecrl__{corner}.lib"
     copy.parent.mkdir(parents=True, exist_ok=True)
