@@ -6,7 +6,7 @@ Datasheet of ecrl_buf_1, ecrl_buf_2, ecrl_and2_1, ecrl_ao21_1 and ecrl_tap
 The logic cells are ecrl_buf_1, ecrl_buf_2, ecrl_and2_1 and ecrl_ao21_1. Each is a dual-rail gate built from a pair of
 cross-coupled pfet_01v8 devices fed from PC and an nfet pull-down network on each output rail.
 ecrl_tap ties the n-well to VPWR and the substrate to VGND and has no logic. Every figure below
-comes from the extracted netlists (signoff extract) of commit 40acbb3, with the combined
+comes from the extracted netlists (signoff extract) of commit 5a11cf5, with the combined
 sky130A models, in the run named beside it.
 
 Cells
@@ -44,7 +44,7 @@ fourphase         python3 -m ecrl.fourphase                                     
 hs                $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib  areas of the high-speed cells, as the platform library states them
 ================  ===================================================================  ==================================================================
 
-All were run by `make datasheet` on commit 40acbb3.
+All were run by `make datasheet` on commit 5a11cf5.
 
 Conditions
 ----------
@@ -157,24 +157,35 @@ Energy
 ------
 
 Energy drawn from PC per cycle with the data toggling every cycle, 5 ns quarters and 5 fF
-times the drive on each rail (run energy). A gate toggles each pair in turn under every vector
-of the other pairs that leaves X to it, and its figure is the worst copy. Each copy's figure is
+times the drive on each rail (run energy). A gate alternates, one each cycle, every two valid
+vectors on which X differs, and its figure is the worst copy. Each copy's figure is
 the larger of two consecutive cycles, whose mean is checked against ngspice's own integral
 over ten cycles. The deck integrates the power of ecrl_buf_1's inputs only, so the balance
 against the sum of the devices' dissipation is shown for ecrl_buf_1 alone.
 
 ===========  ===================  =======  ==============  ===========  ===============  =======  ==============  ===========  ===============
-cell         toggled (others)     tt (fJ)  tt cycles (fJ)  tt ten (fJ)  tt residual (V)  ss (fJ)  ss cycles (fJ)  ss ten (fJ)  ss residual (V)
+cell         vectors              tt (fJ)  tt cycles (fJ)  tt ten (fJ)  tt residual (V)  ss (fJ)  ss cycles (fJ)  ss ten (fJ)  ss residual (V)
 ===========  ===================  =======  ==============  ===========  ===============  =======  ==============  ===========  ===============
 ecrl_buf_1   A                    11.14    11.14, 11.00    11.07        0.673            9.84     9.84, 9.68      9.76         0.627
 ecrl_buf_2   A                    20.16    20.16, 20.14    20.15        0.664            17.63    17.63, 17.55    17.59        0.617
-ecrl_and2_1  A (B = 1)            11.68    11.68, 11.38    11.53        0.679            10.44    10.44, 10.02    10.23        0.633
-ecrl_and2_1  B (A = 1)            11.89    11.89, 9.98     10.94        0.675            10.63    10.63, 9.31     9.97         0.629
-ecrl_ao21_1  A1 (A2 = 1, B1 = 0)  12.12    12.12, 12.03    12.08        0.675            10.85    10.85, 10.72    10.78        0.629
-ecrl_ao21_1  A2 (A1 = 1, B1 = 0)  12.55    12.55, 10.49    11.52        0.672            11.23    11.23, 9.86     10.55        0.628
-ecrl_ao21_1  B1 (A1 = 0, A2 = 0)  11.63    11.02, 11.63    11.32        0.675            10.35    10.35, 10.31    10.33        0.631
-ecrl_ao21_1  B1 (A1 = 0, A2 = 1)  11.92    11.43, 11.92    11.68        0.675            10.65    10.65, 10.60    10.63        0.630
-ecrl_ao21_1  B1 (A1 = 1, A2 = 0)  11.39    11.39, 10.75    11.07        0.666            10.62    10.62, 10.12    10.37        0.621
+ecrl_and2_1  A B = 11, 10         11.89    11.89, 9.98     10.94        0.675            10.63    10.63, 9.31     9.97         0.629
+ecrl_and2_1  A B = 11, 01         11.68    11.68, 11.38    11.53        0.679            10.44    10.44, 10.02    10.23        0.633
+ecrl_and2_1  A B = 11, 00         12.56    12.56, 11.20    11.88        0.664            11.19    11.19, 9.83     10.51        0.620
+ecrl_ao21_1  A1 A2 B1 = 111, 100  11.97    11.97, 10.94    11.45        0.666            10.63    10.63, 10.29    10.46        0.621
+ecrl_ao21_1  A1 A2 B1 = 111, 010  12.89    11.59, 12.89    12.24        0.675            11.43    10.32, 11.43    10.87        0.629
+ecrl_ao21_1  A1 A2 B1 = 111, 000  12.97    12.97, 12.55    12.76        0.656            11.48    11.48, 11.09    11.29        0.613
+ecrl_ao21_1  A1 A2 B1 = 110, 100  12.55    12.55, 10.49    11.52        0.672            11.23    11.23, 9.86     10.55        0.628
+ecrl_ao21_1  A1 A2 B1 = 110, 010  12.12    12.12, 12.03    12.08        0.675            10.85    10.85, 10.72    10.78        0.629
+ecrl_ao21_1  A1 A2 B1 = 110, 000  13.70    13.70, 11.75    12.73        0.672            12.25    12.25, 10.44    11.34        0.628
+ecrl_ao21_1  A1 A2 B1 = 101, 100  11.39    11.39, 10.75    11.07        0.666            10.62    10.62, 10.12    10.37        0.621
+ecrl_ao21_1  A1 A2 B1 = 101, 010  12.95    11.18, 12.95    12.07        0.675            11.49    10.41, 11.49    10.95        0.629
+ecrl_ao21_1  A1 A2 B1 = 101, 000  12.61    12.19, 12.61    12.40        0.655            11.41    11.41, 11.15    11.28        0.612
+ecrl_ao21_1  A1 A2 B1 = 011, 100  11.65    11.65, 10.21    10.93        0.675            10.88    10.88, 9.57     10.22        0.630
+ecrl_ao21_1  A1 A2 B1 = 011, 010  11.92    11.43, 11.92    11.68        0.675            10.65    10.65, 10.60    10.63        0.630
+ecrl_ao21_1  A1 A2 B1 = 011, 000  12.53    12.53, 11.65    12.09        0.675            11.73    11.73, 10.33    11.03        0.630
+ecrl_ao21_1  A1 A2 B1 = 001, 100  10.52    10.52, 8.93     9.73         0.675            9.79     9.79, 8.35      9.07         0.631
+ecrl_ao21_1  A1 A2 B1 = 001, 010  11.91    10.40, 11.91    11.15        0.675            10.58    9.65, 10.58     10.12        0.631
+ecrl_ao21_1  A1 A2 B1 = 001, 000  11.63    11.02, 11.63    11.32        0.675            10.35    10.35, 10.31    10.33        0.631
 ===========  ===================  =======  ==============  ===========  ===============  =======  ==============  ===========  ===============
 
 Each cell's figure, the worst copy:
@@ -184,8 +195,8 @@ cell         tt_025C_1v80 (fJ)  ss_100C_1v60 (fJ)
 ===========  =================  =================
 ecrl_buf_1   11.14              9.84
 ecrl_buf_2   20.16              17.63
-ecrl_and2_1  11.89              10.63
-ecrl_ao21_1  12.55              11.23
+ecrl_and2_1  12.56              11.19
+ecrl_ao21_1  13.70              12.25
 ===========  =================  =================
 
 The devices of ecrl_buf_1 dissipate 11.22 fJ at tt_025C_1v80 and 9.91 fJ at ss_100C_1v60 in the first measured cycle.

@@ -430,6 +430,13 @@ The block's OpenSTA run, the access-point report and the utilisation study of st
      - Serious
      - Delay copies step at most 25 ps, searches 250 ps.
      - tests/test_time_step.py. reports/time_step.md.
+   * - **R49**
+
+       Energy bench toggled one pair a copy
+     - ecrl_and2_1 alternating A B = 11 and 00 draws 12.56 fJ at tt.
+     - Minor
+     - Copies alternate every two vectors on which X differs. Three circuit attempts missed.
+     - tests/test_energy.py. signoff/pending.
 
 Items noted but not shown to fail
 ---------------------------------
