@@ -13,7 +13,7 @@ Every PC edge and every input edge of the characterisation is a straight ramp on
 Working range
 -------------
 
-The working range is the set of quarters for which, at both corners and with 5 fF times the drive on each rail, the residual of a recovered rail stays under the stated low level of 0.9 V and the rising rail reaches 90% of vdd by the middle of the hold quarter. ``python3 -m ecrl.working_range`` measures both figures from 0.2 to 20 ns quarters on every logic cell of the catalogue, each with 5 fF times its drive, with toggling and repeating data, takes the worst cell at each quarter and writes the range to reports/working_range.toml. The range today is 0.5 to 20 ns. The Liberty index of PC transitions holds the shortest quarter, the longest quarter and their geometric mean.
+The working range is the set of quarters for which, at both corners and with 5 fF times the drive on each rail, the residual of a recovered rail stays under the stated low level of 0.9 V and the rising rail reaches 90% of vdd by the middle of the hold quarter. ``python3 -m ecrl.working_range`` measures both figures from 0.2 to 20 ns quarters on every logic cell of the catalogue, each with 5 fF times its drive, with toggling and repeating data, takes the worst cell at each quarter and writes the range to reports/working_range.toml. The range today is 0.7 to 20 ns (reports/working_range.toml). The Liberty index of PC transitions holds the shortest quarter, the longest quarter and their geometric mean.
 
 Thresholds
 ----------
@@ -174,7 +174,7 @@ signoff's liberty and logic checks pass these files. Its arcs check simulates ea
    * - rise delay and slew of X, rise slew of X_N, fall delay and fall slew of X
      - tests/test_second_opinion.py, one deck of the output arcs of every logic cell at each corner, at the shortest quarter and 2 fF times the drive
    * - setup and hold
-     - tests/test_second_opinion.py: the Liberty value at tt and the shortest quarter, found again there by plain bisection, and the Liberty value and 30% short of it at the grid point whose setup is the largest share of its quarter (ss and 0.5 ns today); the power-up case starts with its outputs held at 0 V
+     - tests/test_second_opinion.py: the Liberty value at tt and the shortest quarter, found again there by plain bisection, and the Liberty value and 30% short of it at the grid point whose setup is the largest share of its quarter (ss and 0.7 ns today); the power-up case starts with its outputs held at 0 V
    * - energy
      - tests/test_power.py, OpenSTA's report_power for each logic cell at 5 fF times the drive against the energy bench
    * - rise delay of X and X_N, and energy, at the longest quarter

@@ -22,7 +22,7 @@ Every logic cell also has PC, VGND, VNB, VPB and VPWR. The SPICE port order is t
 | PC | input | li1 on rows 6 and 7 | power clock, routed as a signal with a wider rule |
 | X, X_N | output | li1 on rows 6 and 7 | dual-rail result, one rail following PC up |
 | VGND | inout | li1 and met1 rail at y = 0 | nfet sources |
-| VPWR | inout | li1 and met1 rail at the top edge | well bias through the tap, no device current in a logic cell |
+| VPWR | inout | li1 and met1 rail at the top edge | well bias through the tap, no device current in a logic cell. It must reach its level before PC rises, and PC must never rise above it, because the latch pfets' PC diffusions sit in the VPWR n-well. |
 | VNB | inout | pwell | nfet bodies, tied to VGND by the tap |
 | VPB | inout | nwell | pfet bodies, tied to VPWR by the tap |
 
