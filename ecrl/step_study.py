@@ -119,12 +119,26 @@ def largest(found):
     return worst
 
 
+def largest_steps(result, source="result"):
+    """the largest time step of each transient at each quarter, as the characterisation wrote them"""
+    steps = result.get("largest_step")
+    if not isinstance(steps, dict) or set(steps) != {"arcs", "searches"} \
+            or not all(isinstance(values, list) and values for values in steps.values()):
+        raise StudyError(f"{source} names no largest steps of its arcs and searches")
+    return {kind: [number(value, f"{source} {kind} step") for value in values] for kind, values in steps.items()}
+
+
 def compare(step_folder, halved_folder, names):
     rows = []
     for name in names:
         step = read(Path(step_folder) / f"{name}.json")
         halved = read(Path(halved_folder) / f"{name}.json")
-        for table, move in largest(moves(step, halved, name)).items():
+        full, half = largest_steps(step, name), largest_steps(halved, f"{name} at the halved step")
+        for kind in full:
+            if len(full[kind]) != len(half[kind]) or not all(
+                    math.isclose(finer, 0.5 * value, rel_tol=1e-6) for value, finer in zip(full[kind], half[kind])):
+                raise StudyError(f"{name}: the halved run's {kind} steps are not half of the step's")
+        for move in largest(moves(step, halved, name)).values():
             rows.append((name, move))
     return rows
 
@@ -169,11 +183,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         rows = compare(arguments.step, arguments.halved, arguments.names)
-        first = read(arguments.step / f"{arguments.names[0]}.json")
-        steps = first.get("largest_step")
-        if not isinstance(steps, dict) or set(steps) != {"arcs", "searches"}:
-            raise StudyError(f"{arguments.names[0]} names no largest steps")
-        said = "; ".join(f"{kind} {', '.join(f'{number(value, kind) * 1e12:g} ps' for value in values)}"
+        steps = largest_steps(read(arguments.step / f"{arguments.names[0]}.json"), arguments.names[0])
+        said = "; ".join(f"{kind} {', '.join(f'{value * 1e12:g} ps' for value in values)}"
                          for kind, values in steps.items())
     except StudyError as error:
         print(f"step_study: {error}", file=sys.stderr)

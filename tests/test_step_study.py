@@ -117,8 +117,15 @@ def write(folder, name, data):
     (folder / f"{name}.json").write_text(data if isinstance(data, str) else json.dumps(data))
 
 
+def halved_run():
+    """a run at half of every largest step of result(), with the same figures"""
+    found = result()
+    found["largest_step"] = {kind: [value / 2 for value in values] for kind, values in found["largest_step"].items()}
+    return found
+
+
 def test_report_lists_each_miss_and_fails(tmp_path):
-    halved = result()
+    halved = halved_run()
     halved["arcs"]["X"]["cell_rise"][1][1] *= 1.3
     write(tmp_path / "step", "ecrl_buf_1__tt", result())
     write(tmp_path / "half", "ecrl_buf_1__tt", halved)
@@ -134,7 +141,7 @@ def test_report_lists_each_miss_and_fails(tmp_path):
 
 def test_report_of_agreeing_runs_passes(tmp_path):
     write(tmp_path / "step", "ecrl_buf_1__tt", result())
-    write(tmp_path / "half", "ecrl_buf_1__tt", result())
+    write(tmp_path / "half", "ecrl_buf_1__tt", halved_run())
     out = tmp_path / "time_step.md"
     assert step_study.main(["--step", str(tmp_path / "step"), "--halved", str(tmp_path / "half"),
                             "--names", "ecrl_buf_1__tt", "--run", "test", "--out", str(out)]) == 0
@@ -149,3 +156,24 @@ def test_missing_or_garbled_run_fails(tmp_path, text, capsys):
     assert step_study.main(["--step", str(tmp_path / "step"), "--halved", str(tmp_path / "half"),
                             "--names", "ecrl_buf_1__tt", "--run", "test", "--out", str(tmp_path / "out.md")]) == 1
     assert "step_study:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0000005, True), (1.000002, False), (2.0, False), (0.5, False)])
+def test_run_just_off_half_the_step_fails(tmp_path, factor, passes, capsys):
+    halved = halved_run()
+    halved["largest_step"]["searches"][1] *= factor
+    write(tmp_path / "step", "ecrl_buf_1__tt", result())
+    write(tmp_path / "half", "ecrl_buf_1__tt", halved)
+    status = step_study.main(["--step", str(tmp_path / "step"), "--halved", str(tmp_path / "half"),
+                              "--names", "ecrl_buf_1__tt", "--run", "test", "--out", str(tmp_path / "out.md")])
+    assert (status == 0) is passes
+    assert ("not half of the step's" in capsys.readouterr().err) is not passes
+
+
+@pytest.mark.parametrize("steps", [None, {"arcs": [25e-12]}, {"arcs": [], "searches": []},
+                                   {"arcs": "25e-12", "searches": [1e-10]}, {"arcs": [None], "searches": [1e-10]}])
+def test_missing_or_garbled_steps_fail(steps):
+    found = result()
+    found["largest_step"] = steps
+    with pytest.raises(StudyError):
+        step_study.largest_steps(found)
