@@ -81,8 +81,7 @@ def simulated(quarter, scale):
     return found
 
 
-# the longest quarter, where a step bounded only as a share of the quarter left the rise delay
-# 30% long and the energy 8% short
+# the longest quarter, where the step is shortest against the quarter
 
 def test_library_agrees_with_a_step_ten_times_finer_at_the_longest_quarter():
     _, quarter = chars.working_range(ROOT / "reports" / "working_range.toml")
@@ -92,7 +91,7 @@ def test_library_agrees_with_a_step_ten_times_finer_at_the_longest_quarter():
     assert found == pytest.approx(expected, rel=AGREEMENT, abs=0)
 
 
-def test_figures_of_a_made_up_table_are_read_at_its_grid_point(tmp_path):
+def test_figures_of_a_made_up_table_are_read_at_its_grid_point():
     text = (ROOT / "tests" / "cases" / "time_step.lib").read_text()
     top = liberty.parse(text)
     found = stated(top, 20e-9, 0.5e-15)

@@ -63,7 +63,7 @@ make library
 make test
 ```
 
-`make library` writes every view under build/ from the committed sizes table, including the characterisation, which takes two to four minutes of one core for each cell and corner. `make test` first prints the inverter calibration table, then runs the sizing study, builds the library, runs the four-phase bench, installs pytest into .venv, places and routes the adder block and checks its pin access and timing, routes it a second time to show that the run repeats, runs its Icarus bench and the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
+`make library` writes every view under build/ from the committed sizes table, including the characterisation, which takes from under two minutes (ecrl_buf_1) to 23 minutes (ecrl_ao21_1) of one core for each cell and corner. `make test` first prints the inverter calibration table, then runs the sizing study, builds the library, runs the four-phase bench, installs pytest into .venv, places and routes the adder block and checks its pin access and timing, routes it a second time to show that the run repeats, runs its Icarus bench and the project's tests and then `signoff run signoff/ecrl.toml`. Each stage prints its wall time, its core-seconds and its count of ngspice processes. CI runs .ci/run, which installs any missing Debian packages and then runs `make test`.
 
 | target | writes |
 |---|---|
@@ -176,26 +176,25 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 
 ## Run times
 
-These times were taken in fresh clones with an empty HOME on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed in the run of commit 4ac85af under `taskset -c 0,1`, the two-core machine that sets the budgets. The whole `signoff run` includes the eight planted faults.
+These times were taken in a fresh clone with an empty HOME on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed in the run of commit 492cf70 under `taskset -c 0,1`, the two-core machine that sets the budgets. The whole `signoff run` includes the eight planted faults.
 
 | stage | wall time | core-seconds | ngspice processes |
 |---|---|---|---|
-| install | 11 s | | 0 |
+| install | 10 s | | 0 |
 | calibration | 7 s | 7 | 1 |
-| sizing (four sessions) | 30 s | 56 | 8 |
-| views (schematics, netlists, layouts, GDS, LEF, extraction) | 18 s | 18 | 0 |
-| characterisation (working range and eight sessions) | 1907 s | 3309 | 16 |
-| four-phase bench | 45 s | 87 | 8 |
-| block (netlist, placement and routing, extraction, stream, pin access, timing, report) | 27 s | 28 | 0 |
-| block-repeat (the committed step routed again and compared) | 21 s | 23 | 0 |
-| Icarus bench of the block and project tests | 307 s | 390 | 18 |
-| `signoff run signoff/ecrl.toml`, whole | 127 s | 243 | 50 |
+| sizing (four sessions) | 32 s | 60 | 8 |
+| views (schematics, netlists, layouts, GDS, LEF, extraction) | 16 s | 16 | 0 |
+| characterisation (working range and eight sessions) | 2199 s | 4089 | 24 |
+| four-phase bench | 37 s | 73 | 8 |
+| block (netlist, placement and routing, extraction, stream, pin access, timing, report) | 22 s | 22 | 0 |
+| block-repeat (the committed step routed again and compared) | 14 s | 16 | 0 |
+| Icarus bench of the block and project tests | 286 s | 349 | 20 |
+| `signoff run signoff/ecrl.toml`, whole | 98 s | 186 | 50 |
 
-| run | cores | wall time | CPU time |
+| run | cores | wall time | core-seconds of the stages |
 |---|---|---|---|
-| `taskset -c 0,1 bash .ci/run` on commit 4ac85af | 2 | 2502 s | 4174 s |
-| `taskset -c 2-7 bash .ci/run` on commit 4ac85af | 6 | 1839 s | 4254 s |
+| `taskset -c 0,1 bash .ci/run` on commit 492cf70 | 2 | 2723 s | 4818 |
 
-Both runs passed, with SIGNOFF OPEN as the last line of signoff. On two cores the run takes 42 minutes, within the hour that the architecture's budget gives, and 70 of its 120 core-minutes. The block's two stages take 51 core-seconds together, against the 8 core-minutes that the budget gives one block run.
+The run passed, with SIGNOFF OPEN as the last line of signoff. On two cores it takes 45 minutes, within the hour that the architecture's budget gives, and 80 of its 120 core-minutes. The block's two stages take 38 core-seconds together, against the 8 core-minutes that the budget gives one block run.
 
-The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. In the run of commit 5eb8583 the sessions took 71 and 74 s (ecrl_buf_1), 99 and 105 s (ecrl_buf_2), 225 and 253 s (ecrl_and2_1) and 1250 and 1312 s (ecrl_ao21_1) of one core, 3389 core-seconds for eight sessions, so the budget is a release row of signoff/pending (design review R22). The sizing budget of 12 core-minutes is met, since the four sessions took 83 core-seconds in all (design review R33).
+The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. In the same run the sessions took 104 and 95 s (ecrl_buf_1), 141 and 145 s (ecrl_buf_2), 345 and 329 s (ecrl_and2_1) and 1396 and 1379 s (ecrl_ao21_1) of one core at tt and ss, 3934 core-seconds for eight sessions, so the budget is a release row of signoff/pending (design review R22). The sessions of ecrl_ao21_1 start first, and each session runs its delay copies and its searches as two ngspice processes. The sizing budget of 12 core-minutes is met, since the four sessions took 83 core-seconds in all (design review R33).
