@@ -106,7 +106,7 @@ $(BUILD)/lib/ecrl__%.lib: $$(foreach cell,$$(LOGIC),$(BUILD)/lib/cells/$$(cell)_
 
 characterisation: $(LIBERTY)
 
-# the sessions of ecrl_ao21_1 take about half of the stage's core time, so they start first and
+# the sessions of ecrl_ao21_1 take about two thirds of the stage's core time, so they start first and
 # the other sessions share the cores after them
 FIRST_SESSIONS = $(filter $(BUILD)/lib/cells/ecrl_ao21_1__%,$(RESULTS))
 
