@@ -130,7 +130,7 @@ Findings
      - The probe and2 at tt with 5 ns quarters and 5 fF on each rail draws 9.4 fJ from PC per cycle, which already includes charging the load and the charge returned to PC. A timing tool adds C times vdd squared (16.2 fJ) for the rail that rises and falls, so it would report at least 25.6 fJ.
      - Serious
      - internal_power holds the PC energy per cycle less the load term that the tool adds, and it may be negative.
-     - Covered for ecrl_buf_1 and ecrl_buf_2. tests/test_power.py runs flow/power.tcl in OpenSTA for each logic cell driving 5 fF times its drive with 5 ns quarters and compares the reported power over one period with the energy bench at both corners, and a copy of the Liberty with halved internal power fails it.
+     - Covered for ecrl_buf_1 and ecrl_buf_2. tests/test_power.py runs flow/power.tcl in OpenSTA for each logic cell driving 5 fF times its drive with 5 ns quarters and compares the reported power over one period with the energy bench at both corners, and a copy of the Liberty with halved internal power fails it, but for ecrl_ao21_1 at ss, a listed miss.
    * - **R15**
 
        Nothing limits a cell's load to the one its working range holds for
@@ -244,7 +244,7 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - If internal_power held the energy drawn from PC per cycle, which already charges and recovers the load, the timing tool would add C vdd^2 for each rail transition on top. For the probe and2 at 5 ns quarters and 5 fF that reports 25.6 fJ or more against the 9.4 fJ drawn.
      - Serious
      - Already in the plan and built. internal_power holds the PC energy per cycle less the load's C vdd^2, and may be negative.
-     - tests/test_power.py runs OpenSTA's report_power on every logic cell at 5 fF times its drive at both corners and requires it to agree with the energy bench, and a copy of the library with the internal power halved must fail that comparison.
+     - tests/test_power.py runs OpenSTA's report_power on every logic cell at 5 fF times its drive at both corners and requires it to agree with the energy bench, and a copy of the library with the internal power halved must fail that comparison. For ecrl_ao21_1 at ss the halved copy passes, a listed miss, because its internal power at 5 fF is -0.61 fJ.
    * - **R29**
 
        Nothing limits a cell's load to the one its working range holds
