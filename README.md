@@ -176,25 +176,25 @@ The planted faults are patches in tests/faults/. Each starts by saying that it i
 
 ## Run times
 
-These times were taken in a fresh clone with an empty HOME on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed in the run of commit 492cf70 under `taskset -c 0,1`, the two-core machine that sets the budgets. The whole `signoff run` includes the eight planted faults.
+These times were taken in a fresh clone with an empty HOME on an 8-core machine (Intel Xeon at 2.00 GHz). Each stage line is what CI printed in the run of commit f74cee4 under `taskset -c 0,1`, the two-core machine that sets the budgets. The whole `signoff run` includes the eight planted faults.
 
 | stage | wall time | core-seconds | ngspice processes |
 |---|---|---|---|
-| install | 10 s | | 0 |
+| install | 8 s | | 0 |
 | calibration | 7 s | 7 | 1 |
-| sizing (four sessions) | 32 s | 60 | 8 |
+| sizing (four sessions) | 31 s | 58 | 8 |
 | views (schematics, netlists, layouts, GDS, LEF, extraction) | 16 s | 16 | 0 |
-| characterisation (working range and eight sessions) | 2199 s | 4089 | 24 |
-| four-phase bench | 37 s | 73 | 8 |
-| block (netlist, placement and routing, extraction, stream, pin access, timing, report) | 22 s | 22 | 0 |
-| block-repeat (the committed step routed again and compared) | 14 s | 16 | 0 |
-| Icarus bench of the block and project tests | 286 s | 349 | 20 |
-| `signoff run signoff/ecrl.toml`, whole | 98 s | 186 | 50 |
+| characterisation (working range and eight sessions) | 1949 s | 3596 | 24 |
+| four-phase bench | 38 s | 74 | 8 |
+| block (netlist, placement and routing, extraction, stream, pin access, timing, report) | 22 s | 23 | 0 |
+| block-repeat (the committed step routed again and compared) | 17 s | 18 | 0 |
+| Icarus bench of the block and project tests | 528 s | 662 | 20 |
+| `signoff run signoff/ecrl.toml`, whole | 159 s | 306 | 50 |
 
-| run | cores | wall time | core-seconds of the stages |
+| run | cores | wall time | CPU time |
 |---|---|---|---|
-| `taskset -c 0,1 bash .ci/run` on commit 492cf70 | 2 | 2723 s | 4818 |
+| `taskset -c 0,1 bash .ci/run` on commit f74cee4 | 2 | 2776 s | 4770 s |
 
-The run passed, with SIGNOFF OPEN as the last line of signoff. On two cores it takes 45 minutes, within the hour that the architecture's budget gives, and 80 of its 120 core-minutes. The block's two stages take 38 core-seconds together, against the 8 core-minutes that the budget gives one block run.
+The run passed, with SIGNOFF OPEN as the last line of signoff. On two cores it takes 46 minutes, within the hour that the architecture's budget gives, and 80 of its 120 core-minutes. The block's two stages take 41 core-seconds together, against the 8 core-minutes that the budget gives one block run. The project tests, the four-phase bench and the Icarus run take 736 core-seconds against their 8 core-minutes, a release row of signoff/pending.
 
-The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. In the same run the sessions took 104 and 95 s (ecrl_buf_1), 141 and 145 s (ecrl_buf_2), 345 and 329 s (ecrl_and2_1) and 1396 and 1379 s (ecrl_ao21_1) of one core at tt and ss, 3934 core-seconds for eight sessions, so the budget is a release row of signoff/pending (design review R22). The sessions of ecrl_ao21_1 start first, and each session runs its delay copies and its searches as two ngspice processes. The sizing budget of 12 core-minutes is met, since the four sessions took 83 core-seconds in all (design review R33).
+The characterisation budget is 30 core-minutes for 24 sessions, 75 core-seconds a session on average. In the same run the sessions took 92 and 88 s (ecrl_buf_1), 118 and 134 s (ecrl_buf_2), 321 and 345 s (ecrl_and2_1) and 1182 and 1154 s (ecrl_ao21_1) of one core at tt and ss, 3434 core-seconds for eight sessions, so the budget is a release row of signoff/pending (design review R22). The sessions of ecrl_ao21_1 start first, and each session runs its delay copies and its searches as two ngspice processes. The sizing budget of 12 core-minutes is met, since the four sessions took 83 core-seconds in all (design review R33).
